@@ -1,0 +1,154 @@
+"""Small helpers shared by the plumsa command benches.
+
+A bench writes plain ngspice decks into its own run folder ($SIGNOFF_DIR), each
+including signoff's corner header ($SIGNOFF_HEADER) and the listed cells
+($SIGNOFF_NETLIST), runs them one at a time on one thread, and prints its
+figures as `name = number`. Nothing here is a check: these are the deck runner,
+the measure parser and edge arithmetic that every bench needs.
+
+Any failure (missing environment, ngspice error, a measure that failed, no
+edges) raises, so the bench exits non-zero and signoff fails the row.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    """A SIGNOFF_* variable; a bench run outside signoff cannot run."""
+    v = os.environ.get("SIGNOFF_" + name)
+    if v is None or v == "":
+        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return v
+
+
+def corner():
+    """The corner as signoff gives it: name, process, supply (V), temperature (C)."""
+    return dict(name=env("CORNER"), process=env("PROCESS"),
+                vdd=float(env("VDD")), temp=float(env("TEMP")))
+
+
+def run_dir():
+    d = env("DIR")
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def deck_head(title, temp=None):
+    """Title line, the corner header, the listed cells and one-thread options.
+
+    temp overrides the corner's temperature (for the osc bench's -40/27/125 C)."""
+    lines = [f"* {title}",
+             f".include {env('HEADER')}",
+             f".include {env('NETLIST')}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines.append(".option method=trap")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, name, timeout=3600):
+    """Write deck to <run folder>/<name>.sp, run ngspice in batch, return the log.
+
+    The deck's .control block must end in quit. Raises on a non-zero exit, on an
+    ngspice error line, or on a time-out (a check that can't run fails)."""
+    d = run_dir()
+    sp = os.path.join(d, name + ".sp")
+    log = os.path.join(d, name + ".log")
+    with open(sp, "w") as f:
+        f.write(deck)
+    init = os.path.join(d, ".spiceinit")
+    if not os.path.exists(init):
+        with open(init, "w") as f:
+            f.write("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
+    try:
+        p = subprocess.run(["ngspice", "-b", sp], cwd=d, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise BenchError(f"ngspice {name} timed out after {timeout} s") from e
+    text = (p.stdout or "") + (p.stderr or "")
+    with open(log, "w") as f:
+        f.write(text)
+    bad = [l for l in text.splitlines()
+           if re.match(r"^\s*(Error|error:|ERROR)", l)
+           or "simulation(s) aborted" in l or "Timestep too small" in l
+           or "doAnalyses: TRAN:" in l]
+    if p.returncode != 0 or bad:
+        tail = "\n".join(bad[:5]) or text[-800:]
+        raise BenchError(f"ngspice {name} failed (exit {p.returncode}); see {log}:\n{tail}")
+    return text
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+
+
+def measures(log, names):
+    """Values of the named .meas/meas results in a log; a missing one raises."""
+    found = {}
+    for line in log.splitlines():
+        m = _MEAS.match(line)
+        if m:
+            try:
+                found[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    out = {}
+    for n in names:
+        if n.lower() not in found:
+            raise BenchError(f"measure {n} failed or is missing")
+        out[n] = found[n.lower()]
+    return out
+
+
+def wrdata(path):
+    """Columns of an ngspice wrdata file (x, y pairs per vector) as arrays:
+    returns t and a list of the y columns."""
+    a = np.loadtxt(path)
+    if a.ndim != 2 or a.shape[0] < 2:
+        raise BenchError(f"{path}: no data")
+    t = a[:, 0]
+    ys = [a[:, i] for i in range(1, a.shape[1], 2)]
+    return t, ys
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (linear interpolation)."""
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+
+
+def figure(name, value):
+    """Print one figure for signoff. Prints nothing else in that form."""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def note(text):
+    """A line for the log that signoff does not read as a figure."""
+    print("# " + text.replace("=", ":"))
+    sys.stdout.flush()
+
+
+def main(fn):
+    """Run a bench's main, turning any failure into a message and exit 1."""
+    try:
+        fn()
+    except BenchError as e:
+        print(f"bench failed: {e}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)
