@@ -38,7 +38,8 @@ NINT, FRAC = 9, 0xFD71          # N = 9.98999 (999.0 MHz)
 N = NINT + FRAC / 65536.0
 FREF = 100e6
 ICP = 9                         # Icp = 100 uA
-WAIT_CYC, SETTLE_CYC = 8, 200   # logic: REF cycles to closing, closing to handover
+WAIT_CYC, SETTLE_CYC = 8, 70    # logic: REF cycles to closing, closing to handover (0.7 us: the
+                                # loop settles from the preset in about 0.6 us)
 T_REL = 50e-9                   # reset release
 T_FIT = 2e-6                    # fit window at the end
 TSTEP = 20e-12                  # 50 steps a 1 GHz cycle
@@ -171,6 +172,10 @@ def main():
     ics = {"pfd": ["UP", "DN"], "div": ["FB"], "mux": ["ACK", "CLK_OUT"], "vco": ["CKV"]}
     ic_lines = "".join(f".ic v({n})=0\n" for b, ns in ics.items() if b not in behav for n in ns)
     d = spice.deck_head(f"plumsa loop at N = {N:.5f}: {run_name}")
+    # Simulation tolerances of the loop run (DR9): KLU, reltol 3e-3, trtol 10 and device bypass
+    # halve its CPU time against the defaults over the same 40 ns (measured, doc/failures.md).
+    # A phase-locked loop's mean frequency does not depend on them; power moves by well under 1%.
+    d += ".option klu reltol=3e-3 trtol=10 bypass=1\n"
     d += behav_includes(behav)
     d += f".include {top}\n"
     d += models

@@ -17,7 +17,20 @@
 * pfet-input comparator, each with a common-source gain stage and an inverter, give full-swing flags.
 *
 * First-cut figures (benches/pump.py, IREF as noted):
-* (not measured yet)
+* Icp at VCTRL = VDD/2: 9.49 uA (code 0) to 151.8 uA (code 15) at tt, bias block giving 10.0 uA
+*   (each unit runs at Vds 0.28 V, 5% below the IREF diode's 10 uA); ss 10.06 to 160.9 uA, ff 9.49 to 151.8
+* up/down mismatch, largest over 0.4 V to VDD - 0.4 V and every code: 0.25% tt, 0.75% ss, 0.22% ff
+* supply power, code 9, detector running in phase: 0.413 mW tt (0.413 ss, 0.441 ff)
+* FRZ: VCTRL moves 0.0005 mV in 500 ns of 2 ns UP pulses at code 15 (218 mV in 200 ns unfrozen) at tt
+* PRE: 0.905 V (mid + 5 mV) and 1.303 V (mid + 0.4 V + 3 mV) at tt; ss 0.866 V (+10 mV) and 1.241 V (-14 mV), ff 0.943 V (-2 mV) and 1.365 V (+20 mV);
+*   the filter's C1 node settles within 10 mV 1926 ns after PRE0 from 0 V at tt (2371 ss, 1432 ff):
+*   bounded by the filter's own R x C1 = 360 ns, not by this driver (about 1 kOhm)
+* VHI at 1.245 V, VLO at 0.547 V at tt (targets 1.25, 0.55); ss 1.183/0.520 (targets 1.205/0.505),
+*   ff 1.308/0.576 (targets 1.295/0.595)
+* Known limit: with UP (or DN) held on for long (acquisition), DUMP runs near a rail (DC at code 9:
+*   0.05 to 0.14 V): the follower gives 40 uA against Icp up to 160 uA; the 4 pF reservoir covers pulses
+*   of a few ns only. The charge error on returning from a long pulse is not measured yet.
+*   signoff sim signoff/pll.toml pump --corner tt   (ss and ff: the same with --corner ss / ff)
 .subckt cp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF VCTRL VHI VLO VDD VSS
 * --- bias: PA (plain pfet mirror of one IREF unit) feeds the cascode-bias legs ---
 XMNA pa IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,13 +42,13 @@ XMPB1 vbnc pa VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XMNBC vbnc vbnc nbs VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ replica of one nfet cascode unit at its current: its Vgs
 XMNBS nbs vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-+ $ triode device: adds the source-unit Vds (about 0.25 V) to the cascode gate
++ $ triode device: adds the source-unit Vds (0.28 V at tt) to the cascode gate
 XMNC pbs_d IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ IREF unit: 10 uA out of the pfet cascode-bias leg
 XMPBC pbs_d pbs_d pbs VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ replica of one pfet cascode unit at its current: gate line VBPC
 XMPBS pbs pbs_d VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-+ $ triode device: source-unit Vsd of about 0.25 V under the cascode
++ $ triode device: source-unit Vsd (0.28 V at tt) under the cascode
 * pbs_d is VBPC, the pfet cascode gate line
 * --- reference leg (wide-swing cascode): two nfet units set 20 uA; PB is the up sources' gate line ---
 XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2

@@ -8,7 +8,9 @@
 * about 33,800 um2 = 0.034 mm2 against 0.04 mm2.
 *
 * First-cut figures (benches/pump.py):
-* (not measured yet)
+* used in the pump bench's freeze and preset runs (no figure of its own): preset settling above
+*   follows 1/(R C1) as designed; area is the estimate above
+*   signoff sim signoff/pll.toml pump --corner tt   (ss and ff: the same with --corner ss / ff)
 .subckt lf VCTRL VSS
 XR VCTRL nz VSS sky130_fd_pr__res_high_po w=1.41 l=24.81
 + $ 6.0 kOhm at tt: 221 Ohm head plus 24.8 um of body at 325 Ohm/sq over w=1.41; w=1.41 for matching and noise

@@ -26,6 +26,8 @@
 * band 12, VCTRL 1.00 V, 0.9994 GHz; 52 cases), by `signoff sim signoff/pll.toml mux --corner tt`:
 *   min_pulse_ps 484.8 (switchover, limit 450; the ring's own high time is 490.5 ps, duty 49%)
 *   duty_dist_ps 2.3 (CLK_OUT high time 2.3 ps shorter than CKV's), power_mw_1g 5.17 (into 1 pF)
+* Same bench at ss: min_pulse_ps 479.8, duty_dist_ps 8.8,
+* power_mw_1g 4.74; at ff: 487.0, 1.2, 5.64 (`--corner ss`, `--corner ff`).
 *
 * --- cells of this block (names prefixed mux_ so no other block's cells collide) ---
 .subckt mux_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
@@ -128,7 +130,6 @@ XFR2 QR1 QR2 RP RN CLRR CLRRB VDD VSS mux_dffr
 * --- CKV side ---
 XNDC SELCB QR2 DC VDD VSS mux_nor2
 + $ minimum: CKV request, interlocked with the REF side
-* POR & ~CKV: high only while CKV is low
 * POR delayed: six long inverters (l=1.5, their own gates the load), about 6 ns each way at tt
 XPD1 POR PD1 VDD VSS mux_inv wn=0.42 wp=1.26 l=1.5
 + $ l=1.5: slow on purpose, about 1 ns a stage (POR delay about 6 ns at tt)

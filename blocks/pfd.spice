@@ -11,7 +11,10 @@
 * inverter, with a weak cross-coupled pair between them, so UP/UPB (DN/DNB) cross within 10 ps.
 *
 * First-cut figures (benches/pump.py, pfd loaded by the cp block):
-* (not measured yet)
+* reset pulse (UP and DN both high, REF and FB rising together): 273 ps at tt, 376 ps at ss, 196 ps at ff
+* UP/UPB and DN/DNB skew: 1.3 ps at tt, 7.8 ps at ss, 1.5 ps at ff
+* supply power at 100 MHz, in phase: 0.113 mW at tt (0.105 ss, 0.123 ff)
+*   signoff sim signoff/pll.toml pump --corner tt   (ss and ff: the same with --corner ss / ff)
 .subckt pfd REF FB UP UPB DN DNB VDD VSS
 * --- input buffers: REF squares the crystal's edge; FB gets the same pair so both paths match ---
 XIR1N refm REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -18,3 +18,71 @@ Each design failure met while building the IP: what failed, its cause, and the f
   up to 54.5% at ff (osc bench, signoff sim at each corner); open against DR14, not a locked row.
 - The osc bench ran out of CKV edges: the first point's period was unknown and one -40 C run got
   12 of the 13 edges it needed. Fix: a coarse first run sizes the window, and 24 cycles a point.
+
+## div (TSPC 2/3 chain)
+- TSPC first stage: with the clocked pfet at the supply end of the stack, stack nodes shared charge
+  onto the dynamic node while the clock was high and the cell's output flipped. Fix: the clocked
+  pfet next to the dynamic node.
+- Modulus 9 divided by 5 at 2.4 GHz (tt): buffers on the chain's control nodes made the ripple
+  slower than one CKV period, so the register's update raced the third cell's clock. Fix: the
+  chain's control clocked from the first cell's output with no buffers, a bigger CKV buffer.
+- Re-sampling the modulus control on the first cell's output edge was tried to relax timing; an
+  edge model of the chain found no register timing that keeps a change consistent. Dropped.
+- FB was high for only 1.91 CKV periods (the retimer's rising edge 36 ps slower than its falling
+  edge). Fix: a second flop and a NAND stretch FB to 3 to 4 CKV periods.
+- The retimer's own clock inverters made it miss its input at 3.0 GHz (tt), so FB never rose.
+  Fix: clock it from the input buffer's pair.
+
+## pfd, cp, lf
+- Dump follower overloaded: with 20 uA tails the dump node went to 0.02 V or 1.75 V whenever one
+  current was steered to VCTRL (a class-A follower carries at most its tail). Fix: 40 uA tails and
+  a 4 pF MIM reservoir, which covers short pulses; long pulses (acquisition) still drive the dump
+  node near a rail: open, not measured against the spur yet.
+- UP/UPB skew 9.8 ps at ff once the pump loaded the detector: the complement driver's pull-up made
+  UPB rise early. Fix: pull-up trimmed from 2.5 to 1.6 um; skew <= 7.8 ps at every corner.
+- First-cut reset pulse 735 ps: a weak NOR and long-channel delay stages. Fix: stronger NOR, flop and
+  chain sizing; 196 to 376 ps over the corners.
+- Preset level 23 mV low at tt: the string's top enable pfet was about 94 Ohm against the nfet's
+  29 Ohm. Fix: pfet widened, the string's end resistors shortened by the switch resistance.
+- The preset takes 1.4 to 2.4 us to settle within 10 mV from 0 V, not well under a microsecond:
+  the filter's own R x C1 (360 ns) seen through the VCTRL port limits any driver. Open: a preset
+  path to the C1 node needs a port on lf; the loop run starts from the operating point with the
+  preset already holding VCTRL, so it does not wait on this.
+- Bench: `uic` in the pump decks skipped the operating point, so the pump ran without IREF (its
+  power read 0.06 mW). Fix: .ic on the filter nodes without uic.
+
+## logic and co-simulation (d_cosim)
+- A second Icarus d_cosim instance is refused ("This VVP simulation has already run"): Icarus runs
+  one simulation a process. Fix: the behavioural divider of the stand-in loop runs in Verilator.
+- Two d_cosim instances with the default irreversible=1 crash ngspice (segfault after a duplicate
+  warning). Fix: irreversible 1 and 2.
+- A missing co-simulation library only prints "d_cosim failed to load simulation binary" and ngspice
+  still exits 0. Fix: the loop bench checks its log for it (benches/cosim.py, check_log).
+- The loop with the transistor divider failed in its operating point: FB solved to the latches'
+  metastable mid-rail point, right on the input bridge's threshold ("Convergence problems at node").
+  Fix: .ic 0 on each transistor block's outputs that reach a bridge or a ring.
+- The behavioural ring's phase node had no DC path (singular matrix). Fix: its integrator is fed only
+  after t > 0, with 1 TOhm to ground.
+- One d_cosim port carries at most 32 bits: the straps (29 bits) could not join the input vector.
+  Fix: the straps are build parameters of the wrapper (register values, fixed a run).
+
+## whole-loop simulation cost (DR9)
+- The first whole transistor loop ran at about 2.3 CPU-s a nanosecond (682 s for 300 ns at tt),
+  hours for the loop run. Cause: 645 transistors evaluated at every step of a 1 GHz loop (about 64
+  steps a ns), a quarter of the steps rejected, and the default tolerances. Measured on 40 ns:
+  KLU, reltol 3e-3, trtol 10 and device bypass took the analysis from 105 s to 55 s. The divider
+  (218 transistors, 8.4 s of a 40 ns run) and the mux (158, 6.8 s) cost most; the ring with its bias
+  1.3 s. Fix in progress: fewer devices toggling at the CKV rate in div and mux, and a shorter run
+  (0.7 us from closing to handover, then the 2 us window).
+
+## bias
+- A pfet of w = 0.42, l = 20 landed in a model bin that aborts at ss ("Pclm is not positive").
+  Fix: two l = 8 pfets in series.
+- The first cut gave 5.4 uA: the w = 4, l = 4 pfet mirror needed 1.42 V of gate drive, leaving the
+  K = 4 nfet only 0.38 V of drain. Fix: pfets w = 8, l = 2 and a shorter resistor.
+
+## mux
+- The POR delay chain of l = 4 inverters took about 45 ns a stage pair and held the CKV side cleared
+  long after POR fell; the bench's outcome check caught it. Fix: l = 1.5, about 6 ns.
+- Clearing the ring's output flop from POR races the ring's rising edge: 234 ps pulses at CLK_OUT.
+  Fix: POR clears only the first CKV flop; a delayed POR clears both (for a dead or stuck ring).
