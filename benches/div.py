@@ -12,7 +12,7 @@ each later rising edge is that phase plus the expected moduli times the CKV peri
 
 CKV rising edges are counted in each FB period (rising edge to rising edge) from the waveform and
 compared with the expected modulus, allowing the divider's fixed latency: a value written after FB's
-rising edge k is divided in the period from rising edge k+2 to k+3 (blocks/div.spice, DR2).
+rising edge k is divided in the period from rising edge k+1 to k+2 (blocks/div.spice, DR2).
 
 Figures:
   fmax_ghz         highest CKV frequency at which every period of the whole sequence is right
@@ -39,7 +39,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
 MODULI = list(range(5, 13))
-LATENCY = 2              # FB periods from the write (after rising edge k) to the divided period
+LATENCY = 1              # FB periods from the write (after rising edge k) to the divided period
 T_EARLY = 100e-12        # change this long after FB's rising edge
 T_EDGE_CK = 40e-12       # CKV rise and fall time
 T_EDGE_P = 30e-12        # P rise and fall time

@@ -38,8 +38,8 @@ NINT, FRAC = 9, 0xFD71          # N = 9.98999 (999.0 MHz)
 N = NINT + FRAC / 65536.0
 FREF = 100e6
 ICP = 9                         # Icp = 100 uA
-WAIT_CYC, SETTLE_CYC = 8, 70    # logic: REF cycles to closing, closing to handover (0.7 us: the
-                                # loop settles from the preset in about 0.6 us)
+WAIT_CYC, SETTLE_CYC = 8, 50    # logic: REF cycles to closing, closing to handover (0.5 us: the
+                                # transistor loop settled from the preset in about 0.35 us at tt)
 T_REL = 50e-9                   # reset release
 T_FIT = 2e-6                    # fit window at the end
 TSTEP = 20e-12                  # 50 steps a 1 GHz cycle
@@ -184,6 +184,9 @@ Vdd VDD 0 {vdd}
 * 100 MHz reference, 200 ps edges
 Vref REF_IN 0 PULSE(0 {vdd} 2n 200p 200p 4.8n 10n)
 Vrst RSTN 0 PWL(0 0 {T_REL} 0 {T_REL + 200e-12} {vdd})
+* The mux's POR is the chip's reset (RST_N low) itself, high from t = 0: the logic's copy
+* (POR_LOGIC) reaches the mux only after its bridge, too late for the flops' power-up state
+Vpor POR 0 PWL(0 {vdd} {T_REL} {vdd} {T_REL + 200e-12} 0)
 xpll REF_IN CLK_OUT BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 P3 P2 P1 P0
 + SEL RSTREF RSTCKV POR FB UP DN VHI VLO ACK VCTRL CKV VDD 0 pll
 Cload CLK_OUT 0 1p
@@ -194,7 +197,7 @@ alogic [dref dfb drstn dup ddn dvhi dvlo dack]
 + [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0]
 + pll_logic_sim
 alg_out [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0]
-+ [BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 SEL RSTREF RSTCKV POR P3 P2 P1 P0]
++ [BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 SEL RSTREF RSTCKV POR_LOGIC P3 P2 P1 P0]
 + lg_out
 .model lg_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
 .ic v(VCTRL)={vdd / 2}

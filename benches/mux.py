@@ -6,21 +6,27 @@ supply). CKV is the ring (blocks/vco.spice with the real bias) tuned to 1.0 GHz 
          band by secant steps until the ring is within 0.3% of 1.0 GHz. The ring carries the mux's
          clock pin and 15 fF for the divider's input in every run.
 Then five decks, each a string of cases one after another (the state of one case is where the next
-starts). SEL, POR, RSTREF, RSTCKV and REF are ideal, 50 ps edges (REF 100 ps):
-  select  SEL toggled 0 -> 1 and 1 -> 0, 8 times each, at phases spread over the REF period and, in
-          eighth-of-a-cycle steps, over the CKV period; three of them within 20 ps of a REF fall.
-  por     POR asserted at 6 phases while the ring drives CLK_OUT (SEL = 1) and released 35 ns later
-          (REF takes over, then the ring again); once more while REF drives (SEL = 0).
-  ramp    both supplies ramp from 0 V over 100 ns with POR high and SEL = 1; POR falls at 500 ns
-          (bias and ring settled) and CLK_OUT goes to the ring. Pulses count once the supply is above 95% of its value,
+starts; each case starts once the previous hand-over is done and has shown its outcome). SEL, POR,
+RSTREF, RSTCKV and REF are ideal, 50 ps edges (REF 100 ps):
+  select  SEL toggled 0 -> 1 five times (at -20 ps, 0, +20 ps, +2.5 ns and +6.25 ns from a REF fall,
+          where the REF side samples it) and 1 -> 0 five times (in steps of 3/8 of a CKV cycle from a
+          REF fall, where the CKV side samples it).
+  por     POR asserted at 4 phases over the REF period while the ring drives CLK_OUT (SEL = 1) and
+          released 30 ns later (REF takes over, then the ring again); once more while REF drives
+          (SEL = 0).
+  ramp    both supplies ramp from 0 V over 100 ns with POR high and SEL = 1; POR falls at 400 ns
+          and CLK_OUT goes to the ring. Pulses count once the supply is above 95% of its value,
           measured at 50% of the supply at that instant.
   rstref  SEL -> 1, then REF stops high or low 0, 1 or 2 REF falling edges later; RSTREF rises two
           REF periods after REF's last edge; REF comes back, RSTREF falls, SEL -> 0 (6 cases).
   rstckv  on the ring, CKV stops high or low (an ideal copy of the ring's output that freezes on a
-          ring edge, through XSPICE flops with every delay set); 20 ns later RSTCKV rises and SEL -> 0;
+          ring edge, through XSPICE flops with every delay set); 15 ns later RSTCKV rises and SEL -> 0;
           then CKV comes back, RSTCKV falls, SEL -> 1 (4 cases, two phases against REF).
 Each case is also checked for its outcome (who drives CLK_OUT at its end, and ACK): a mux that does
 not hand over fails the bench rather than passing on pulse width.
+CPU: every deck uses KLU (the same solution, about 15% faster); steps stay at 20 ps (50 a cycle).
+The cases (43) are those of the first bench (52 cases, 13 to 15 CPU-minutes a corner) with fewer
+redundant SEL and POR phases and the idle time between cases cut to what each hand-over needs.
 
 Figures:
   min_pulse_ps   shortest CLK_OUT pulse, high or low, at 50% of VDD, over every case (switchover)
@@ -47,6 +53,8 @@ TSTEP = 20e-12        # 50 steps a CKV cycle at 1.0 GHz (trap)
 CDIV = "15f"          # the divider's clock input and its wire, on the ring's output
 CMUXIN = "5f"         # the mux's CKV pin, where an ideal copy drives it (rstckv deck)
 EDGE = 50e-12
+T_TUNE = 30e-9        # tuning runs: 8 periods from the ring's 4th rise (12 rises fit in 30 ns down to
+                      # 0.4 GHz, below any band the search visits)
 
 
 def ring_lines(vdd_node, vctl, band, vdd):
@@ -69,6 +77,11 @@ def ring_lines(vdd_node, vctl, band, vdd):
         ic]) + "\n"
 
 
+def head(title):
+    """The shared deck head plus KLU (same solution as the default solver, faster; no .noise here)."""
+    return spice.deck_head(title) + ".option klu\n"
+
+
 def check_vco_present():
     if BEHAV:
         return
@@ -82,7 +95,7 @@ def check_vco_present():
 # ---------------------------------------------------------------- tuning
 def ring_freq(c, band, vctl, name):
     vdd = c["vdd"]
-    deck = spice.deck_head(f"mux: tune the ring, band {band}, VCTRL {vctl:.4f}") + f"""
+    deck = head(f"mux: tune the ring, band {band}, VCTRL {vctl:.4f}") + f"""
 VDDR vddr 0 {vdd}
 VDDM vddm 0 {vdd}
 {ring_lines('vddr', vctl, band, vdd)}
@@ -96,14 +109,14 @@ Vpor por 0 {vdd}
 xmux ref ckv sel rr rc por ack out vddm 0 mux
 CL out 0 1p
 .control
-tran {TSTEP:g} 40n 0 {TSTEP:g}
-meas tran tp trig v(ckvr) val={vdd / 2} rise=6 targ v(ckvr) val={vdd / 2} rise=16
+tran {TSTEP:g} {T_TUNE:g} 0 {TSTEP:g}
+meas tran tp trig v(ckvr) val={vdd / 2} rise=4 targ v(ckvr) val={vdd / 2} rise=12
 quit
 .endc
 .end
 """
     log = spice.run(deck, name)
-    tp = spice.measures(log, ["tp"])["tp"] / 10
+    tp = spice.measures(log, ["tp"])["tp"] / 8
     if not tp > 0:
         raise spice.BenchError(f"{name}: no ring period")
     return 1.0 / tp
@@ -222,7 +235,7 @@ Cack ack 0 5f
 
 
 def run_deck(c, name, body, tstop, title):
-    deck = spice.deck_head(f"mux: {title}") + body + f"""
+    deck = head(f"mux: {title}") + body + f"""
 .control
 tran {TSTEP:g} {tstop:g} 0 {TSTEP:g}
 wrdata {name}.dat v(out) v(ckv) i(vddm) v(vddm) v(ack)
@@ -299,39 +312,52 @@ def high_times(t, v, thr, t0, t1):
 
 
 # ---------------------------------------------------------------- decks
+def next_ref_fall(t):
+    """The first nominal REF fall (50%) at or after t."""
+    return REF_FALL0 + np.ceil((t - REF_FALL0) / TREF - 1e-9) * TREF
+
+
+# A hand-over, either way, is done within two falling edges of the clock that lets go plus two of
+# the one that joins (at most 22.5 ns with REF at 100 MHz); its outcome is then read over 10 ns.
+GAP_UP = 35e-9        # SEL 0 -> 1 to the next case: REF lets go (<= 20 ns), CKV joins, 10 ns of CKV
+GAP_DOWN = 32e-9      # SEL 1 -> 0 to the next case: CKV lets go, REF joins (<= 22.5 ns), a REF rise
+T_DUTY = 20e-9        # the last SEL 0 -> 1 case runs this much longer: duty, power, frequency
+
+
 def deck_select(c, band, vctl, cases):
     vdd = c["vdd"]
-    t_first, spacing = 40e-9, 40e-9
-    up = [-0.02e-9, 0.0, 0.02e-9, 1.25e-9, 3.75e-9, 5.0e-9, 6.25e-9, 8.75e-9]
-    down = [k * 1.25e-9 + k * 0.125e-9 for k in range(8)]
-    times = []
-    for j in range(16):
-        base = t_first + j * spacing
-        # align to the REF fall at or before base, then add the offset
-        kf = np.floor((base - REF_FALL0) / TREF)
-        tf = REF_FALL0 + kf * TREF
-        off = up[j // 2] if j % 2 == 0 else down[j // 2]
-        times.append(tf + off)
-    tstop = t_first + 16 * spacing + 5e-9
-    sel = [(0.0, 0)] + [(tj, 1 if j % 2 == 0 else 0) for j, tj in enumerate(times)]
+    up = [-0.02e-9, 0.0, 0.02e-9, 2.5e-9, 6.25e-9]          # from a REF fall (the REF side samples)
+    down = [k * 1.375e-9 for k in range(5)]                  # 3/8 of a CKV cycle apart
+    t = 30e-9                                                # POR until 15 ns; REF drives by then
+    times, dirs = [], []
+    for k in range(5):
+        for d, off, gap in ((1, up[k], GAP_UP), (0, down[k], GAP_DOWN)):
+            tj = next_ref_fall(t - off) + off      # the first such phase once the last case is done
+            times.append(tj)
+            dirs.append(d)
+            t = tj + gap
+    # the last case goes 0 -> 1 and stays on the ring for the duty window
+    times.append(next_ref_fall(t - up[3]) + up[3])
+    dirs.append(1)
+    tstop = times[-1] + GAP_UP + T_DUTY
+    sel = [(0.0, 0)] + [(tj, d) for tj, d in zip(times, dirs)]
     body = circuit(c, band, vctl) + ref_pwl(tstop) + pwl(sel, "sel") + \
         pwl([(0.0, 1), (15e-9, 0)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
     w = run_deck(c, "select", body, tstop, "SEL toggled at swept phases")
     ends = times[1:] + [tstop]
     for j, tj in enumerate(times):
-        d = "0->1" if j % 2 == 0 else "1->0"
+        d = "0->1" if dirs[j] else "1->0"
         rel = (tj - REF_FALL0) % TREF
         rel = rel - TREF if rel > TREF - 0.1e-9 else rel
         cases.add("select", f"SEL {d} at REF fall {rel * 1e9:+.3f} ns", w, tj, ends[j],
-                  "ckv" if j % 2 == 0 else "ref")
-    # the ring drives CLK_OUT well before times[15] (SEL 0 -> 1 at times[14], REF off within two
-    # REF falls): duty, power and frequency over the 19 ns before times[15]
-    a, b = times[15] - 20e-9, times[15] - 1e-9
+                  "ckv" if dirs[j] else "ref")
+    # the ring drives CLK_OUT over the last T_DUTY - 1 ns: duty, power and frequency there
+    a, b = tstop - T_DUTY, tstop - 1e-9
     if np.min(w["ack"][(w["t"] >= a) & (w["t"] <= b)]) < vdd / 2:
         raise spice.BenchError("select: ACK is not high over the duty and power window")
     t = w["t"]
     hc = high_times(t, w["ckv"], vdd / 2, a, b)
-    ho = high_times(t, w["out"], vdd / 2, a + 0.3e-9, b + 0.3e-9)
+    ho = high_times(t, w["out"], vdd / 2, a + 0.4e-9, b + 0.4e-9)
     if len(hc) < 15 or len(ho) < 15:
         raise spice.BenchError("select: too few ring cycles for duty and power")
     r = spice.crossings(t, w["ckv"], vdd / 2, rising=True)
@@ -346,37 +372,38 @@ def deck_select(c, band, vctl, cases):
 
 
 def deck_por(c, band, vctl, cases):
-    t0 = 50e-9
-    per = 80e-9
-    offs = [k * 1.7e-9 + k * 0.11e-9 for k in range(6)]
+    t0 = 45e-9            # POR until 15 ns with SEL = 1: the ring drives by about 37 ns
+    t_on, t_off = 30e-9, 35e-9    # POR high (REF takes over), then low (the ring takes over)
     ev_por = [(0.0, 1), (15e-9, 0)]
     ev_sel = [(0.0, 1)]
     marks = []
-    for k, o in enumerate(offs):
-        ta = t0 + k * per + o
-        ev_por += [(ta, 1), (ta + 35e-9, 0)]
+    for k in range(4):
+        ta = t0 + k * (t_on + t_off + 2.53e-9)     # 2.53 ns further into the REF period each time
+        ev_por += [(ta, 1), (ta + t_on, 0)]
         marks.append((ta, f"POR on CKV at REF rise +{((ta + 1e-12) % TREF) * 1e9:.3f} ns"))
     # once while REF drives: SEL -> 0 first, then a POR pulse, then SEL -> 1
-    tq = t0 + 6 * per + 20e-9
-    ev_sel += [(tq, 0), (tq + 100e-9, 1)]
-    ev_por += [(tq + 40e-9, 1), (tq + 60e-9, 0)]
-    tstop = tq + 140e-9
+    tq = ta + t_on + t_off
+    ev_sel += [(tq, 0), (tq + 55e-9, 1)]
+    ev_por += [(tq + 30e-9, 1), (tq + 40e-9, 0)]
+    tstop = tq + 55e-9 + GAP_UP
     body = circuit(c, band, vctl) + ref_pwl(tstop) + pwl(ev_sel, "sel") + pwl(ev_por, "por") + \
         pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
     w = run_deck(c, "por", body, tstop, "POR asserted and released")
     nxt = [m[0] for m in marks[1:]] + [tq]
     for (ta, lab), te in zip(marks, nxt):
-        cases.add("por", lab + " (assert)", w, ta, ta + 35e-9, "ref")
-        cases.add("por", lab + " (release)", w, ta + 35e-9, te, "ckv")
-    cases.add("por", "POR while on REF (SEL 0)", w, tq, tq + 100e-9, "ref")
-    cases.add("por", "SEL -> 1 after it", w, tq + 100e-9, tstop, "ckv")
+        cases.add("por", lab + " (assert)", w, ta, ta + t_on, "ref")
+        cases.add("por", lab + " (release)", w, ta + t_on, te, "ckv")
+    cases.add("por", "POR while on REF (SEL 0)", w, tq, tq + 55e-9, "ref")
+    cases.add("por", "SEL -> 1 after it", w, tq + 55e-9, tstop, "ckv")
 
 
 def deck_ramp(c, band, vctl, cases):
     vdd = c["vdd"]
-    # the bias and the ring take about 300 ns after the ramp to settle (ring at 0.98 GHz at 400 ns,
-    # 0.998 GHz at 500 ns at tt): POR falls at 500 ns, as the logic waits 64 REF cycles anyway
-    tr, trel, tstop = 100e-9, 500e-9, 550e-9
+    # the bias and the ring start as the supply comes up and settle some 300 ns after the ramp
+    # (at ss the ring is still near 0.8 GHz 230 ns after it); POR falls at 400 ns (the logic waits
+    # 64 REF cycles anyway, and a slower ring only lengthens the pulses)
+    tr, trel = 100e-9, 400e-9
+    tstop = trel + GAP_UP
     body = circuit(c, band, vctl, ramp=tr) + ref_pwl(tstop) + pwl([(0.0, 1)], "sel") + \
         pwl([(0.0, 1), (trel, 0)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
     w = run_deck(c, "ramp", body, tstop, "supply ramp with POR high")
@@ -385,13 +412,11 @@ def deck_ramp(c, band, vctl, cases):
 
 
 def deck_rstref(c, band, vctl, cases):
-    t0, per = 40e-9, 110e-9
     ev_sel, ev_rr, stops, marks = [(0.0, 0)], [(0.0, 0)], [], []
-    k = 0
+    t = 30e-9
     for level in (1, 0):
         for n in (0, 1, 2):
-            base = t0 + k * per
-            kf = np.ceil((base - REF_FALL0) / TREF)
+            kf = np.ceil((t - REF_FALL0) / TREF)
             ts = REF_FALL0 + kf * TREF + 2.5e-9          # SEL -> 1 in REF's low phase
             fall_n = REF_FALL0 + (kf + n) * TREF - 0.05e-9   # start of the n-th fall after ts
             if level == 0:
@@ -402,16 +427,16 @@ def deck_rstref(c, band, vctl, cases):
                 t_stop = rise + 1e-9
                 last = rise
             t_rr = last + 2 * TREF
-            # REF resumes on a nominal edge leaving the stop level: a fall after a high stop,
-            # a rise after a low one
-            t_back = np.ceil((t_rr + 12e-9) / TREF) * TREF + (5e-9 if level else 0.0)
+            # REF resumes on a nominal edge leaving the stop level (a fall after a high stop, a
+            # rise after a low one), once the ring has had time to take over and show it
+            t_back = np.ceil((t_rr + 8e-9) / TREF) * TREF + (5e-9 if level else 0.0)
             stops.append((t_stop, t_back, float(level)))
             ev_sel += [(ts, 1), (t_back + 6e-9, 0)]
             ev_rr += [(t_rr, 1), (t_back + 3e-9, 0)]
             marks.append((ts, t_rr, t_back + 6e-9,
-                           f"REF stops {'high' if level else 'low'} {n} falls after SEL"))
-            k += 1
-    tstop = t0 + k * per + 10e-9
+                          f"REF stops {'high' if level else 'low'} {n} falls after SEL"))
+            t = t_back + 6e-9 + GAP_DOWN
+    tstop = t
     body = circuit(c, band, vctl) + ref_pwl(tstop, stops) + pwl(ev_sel, "sel") + \
         pwl([(0.0, 1), (15e-9, 0)], "por") + pwl(ev_rr, "rstref") + pwl([(0.0, 0)], "rstckv")
     w = run_deck(c, "rstref", body, tstop, "RSTREF with REF stopped")
@@ -422,20 +447,21 @@ def deck_rstref(c, band, vctl, cases):
 
 
 def deck_rstckv(c, band, vctl, cases):
-    t0, per = 50e-9, 100e-9
+    t_dead, t_ref, t_ret = 15e-9, 35e-9, 5e-9   # CKV stopped -> RSTCKV; -> CKV back; -> SEL 1
     ev_sel, ev_rc, ev_h, ev_l, marks = [(0.0, 1)], [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], []
-    k = 0
+    t = 45e-9                                   # POR until 15 ns with SEL = 1: the ring drives
     for level in (1, 0):
         for ph in (0.0, 5.3e-9):
-            ts = t0 + k * per + ph
-            (ev_h if level else ev_l).extend([(ts, 1), (ts + 45e-9, 0)])
-            trc = ts + 20e-9
-            ev_rc += [(trc, 1), (ts + 48e-9, 0)]
-            ev_sel += [(trc, 0), (ts + 50e-9, 1)]
-            marks.append((ts, ts + 50e-9, f"CKV stops {'high' if level else 'low'}, "
+            trc = np.ceil((t + t_dead) / TREF) * TREF + ph   # RSTCKV at REF rise + ph
+            ts = trc - t_dead
+            t_sel1 = trc + t_ref
+            (ev_h if level else ev_l).extend([(ts, 1), (t_sel1 - t_ret, 0)])
+            ev_rc += [(trc, 1), (t_sel1 - 2e-9, 0)]
+            ev_sel += [(trc, 0), (t_sel1, 1)]
+            marks.append((ts, t_sel1, f"CKV stops {'high' if level else 'low'}, "
                           f"RSTCKV at REF rise +{((trc + 1e-12) % TREF) * 1e9:.2f} ns"))
-            k += 1
-    tstop = t0 + k * per + 5e-9
+            t = t_sel1 + GAP_UP
+    tstop = t
     # the freeze requests go through the XSPICE flops, not to the mux: plain 0..1 sources
     reqs = [f"V{name} {name} 0 pwl({pwl_text(ev, c['vdd'])})"
             for name, ev in (("hreqn", ev_h), ("lreqn", ev_l))]
@@ -445,7 +471,7 @@ def deck_rstckv(c, band, vctl, cases):
     w = run_deck(c, "rstckv", body, tstop, "RSTCKV with CKV stopped")
     vdd = c["vdd"]
     for (ts, t_back, lab) in marks:       # the freeze worked: no CKV edge, at the stop level
-        a, b = ts + 1e-9, ts + 44e-9
+        a, b = ts + 1e-9, t_back - t_ret - 1e-9
         m = (w["t"] >= a) & (w["t"] <= b)
         lv = w["ckv"][m]
         want_high = "high" in lab

@@ -2,58 +2,59 @@
 *
 * .subckt div CKV P3 P2 P1 P0 FB VDD VSS
 *   CKV      full-swing clock from the ring's level restorer; it clocks cell 1's two flops directly
-*            (about 17 fF of clock gates and wire; the restorer is sized for 20 to 50 fF)
+*            (about 15 fF of clock gates plus wire; the restorer is sized for 20 to 50 fF)
 *   P3..P0   modulus M = binary P3..P0, 5 to 12, CMOS levels; changed by the logic (MASH clocked by FB)
 *            at any time within an FB period after FB's rising edge, up to one CKV period before the
 *            next rising edge
-*   FB       CKV / M; its rising edge is the timing edge into the phase detector, a fixed delay
-*            (one TSPC flop and two gates) after a CKV rising edge; FB is high 2 to 5 CKV periods
+*   FB       CKV / M; its rising edge is the timing edge into the phase detector, a fixed delay (one
+*            TSPC flop output and three gates, about 150 ps at tt) after a CKV rising edge; FB is low
+*            for the last CKV period of each cycle (less the chain's ripple) and high for the other
+*            M - 1 (4 to 11 CKV periods)
+*   Latency: a value of P written after FB's rising edge k is divided in the FB period from rising
+*            edge k+1 to k+2 (one FB period, as the MASH and the loop model assume).
 *
-* Structure: a Vaucher-style chain of three TSPC 2/3 cells with extension; cell 1's mod-out flop is the
-* output's timing flop, a set-reset latch stretches it into FB, and a 4-bit P latch opens for one CKV
-* period just before each cycle boundary.
+* Structure: a Vaucher-style chain of three TSPC 2/3 cells with extension, two flops a cell and no
+* other flop: cell 1's mod out is also the output's timing source, and P is held by a latch that is
+* open for the one CKV period before each cycle boundary.
 *   cell k (cell 1 on CKV, cell 2 on a1, cell 3 on a2) holds a (output) and mo (mod out), updated on
 *   its clock's rising edge:
 *     a  <- NOR(a, mo & p)       divide by 2, held one more input period when mo & p = 1 (divide by 3)
 *     mo <- a & m                mod out to the faster cell: one input period wide, once a cycle
-*   m1 = mo2, m2 = mo3; p1 = q0, p2 = q1, p3 = q2 (the latched P0..P2). The swallow is mo & p itself:
-*   mo is registered on the same edge as the swallow flag of a textbook cell, so no separate s flop.
-*   Cell 3 (m3 = 1) with the extension (q3 = latched P3):
-*     a3  <- q3 & NOR(a3, mo3 & q2)
-*     mo3 <- a3 | not q3
-*   q3 = 0 parks cell 3 at a3 = 0, mo3 = 1, which is exactly the state it holds at every cycle boundary
-*   when running: cell 2 then ends the chain (M = 4 + 2 P1 + P0), and a park or an unpark at the
-*   boundary continues the count seamlessly (M = 8 + 4 P2 + 2 P1 + P0 with q3 = 1).
-*   Output: mo1 = a1 & mo2 is high for exactly one CKV period once a cycle; it is computed one CKV
-*   period ahead as L = a1 & mo2 (a static NAND, then the flop), so mo1 is a CKV-clocked flop output
-*   with no ripple of the chain in its timing. FB is a NOR set-reset latch: set by mo1, reset by
-*   a2 & not a1 (first true 2 to 5 CKV periods after the set, ripple-timed: it moves the falling edge
-*   only).
-*   DR2: P3..P0 are latched while L = a1 & mo2 is high, the CKV period just before the cycle boundary
-*   (the CKV edge that raises mo1 and FB). No flop of the chain reads a P bit in that period, and cells
-*   1 to 3 read the latch on the first edges of the new cycle. So a value written after FB's rising
-*   edge k (up to one CKV period before edge k+1) is divided in the FB period from rising edge k+1 to
-*   k+2: a fixed latency of one FB period, and no change of modulus or of chain length lands
-*   mid-cycle. The latch closes about 90 ps after the CKV edge, FB rises about 130 ps after it: a
-*   change that the logic makes on FB's rising edge arrives after the latch has closed.
-*   (An edge-level model of this chain was checked for every modulus 5..12 from all 64 start states,
-*   and for the bench's whole sequence with each bit arriving at any CKV edge of its period.)
-*   P0..P2 are dynamic (transmission-gate latch onto the gates they drive): each is read within two
-*   CKV periods of the latch closing. P3 is read by cell 3 on every one of its edges, so its latch is
-*   static (a weak keeper).
-* Timing (what sets fmax): within one CKV period, ck -> a1 -> mo2 (a1-clocked) -> L's NAND -> mo1's
-* input stage, and a1 -> its own AOI stage; within two, a1 -> a2 -> mo3b (a2-clocked) -> mo2's stage.
+*   m1 = mo2, m2 = mo3, p1 = q0, p2 = q1, p3 = q2 (the latched P0..P2). mo is registered on the same
+*   edge as a textbook cell's swallow flag, so the swallow is mo & p itself and needs no flop of its own.
+*   Extension (q3 = latched P3): cell 3 has m3 = 1 and mo3 <- a3 | not q3. q3 = 0 holds mo3 = 1, and
+*   with P2 = 1 (true for M = 5, 6, 7) a3 <- NOR(a3, mo3 & q2) holds a3 = 0: cell 3 parks at a3 = 0,
+*   mo3 = 1, the very state it is in at every cycle boundary while it runs. Cell 2 then ends the chain
+*   (M = 4 + 2 P1 + P0); q3 = 1 gives M = 8 + 4 P2 + 2 P1 + P0. Since q3 only moves at the boundary,
+*   a park or an unpark continues the count seamlessly.
+*   Boundary: L = a1 & mo2 (static NAND, then an inverter) is high for exactly the last CKV period of
+*   each cycle. mo1 <- L (a CKV-clocked flop), and FB = not L: FB rises when a1 falls on the CKV edge
+*   that ends the cycle, so its timing is one TSPC stage and three gates, with no ripple of the chain.
+*   DR2: the P latch is open while L = 1 (transmission gates, NMOS on L, PMOS on Lb). No flop of the
+*   chain reads a P bit in that period; cells 1 to 3 read the latch on the first edges of the new
+*   cycle, and cell 3 holds q3 all cycle. So a value written after FB's rising edge k (up to one CKV
+*   period before edge k+1) is divided in the period from edge k+1 to k+2, and no change of modulus
+*   or of chain length lands mid-cycle. The latch's gates are off one and two gate delays before FB
+*   rises (FB = not L): a change the logic makes on FB's rising edge arrives after it has closed.
+*   An edge-level model of this chain (each domain on its own clock, slower domains updating after
+*   faster ones) divides every modulus 5..12 from all 64 start states, and the bench's whole sequence
+*   with each P bit arriving at any CKV edge of its period, independently, with latency one.
+*   q0..q2 are dynamic (the gate's output node and the gates it drives): each is read within two CKV
+*   periods of the close. q3 is read on every edge of cell 3, so its latch is static (a weak keeper).
+* Timing (what sets fmax): within one CKV period, CKV -> a1 -> mo2 (a1-clocked) -> L's NAND -> mo1's
+* input stage; within two, a1 -> a2 -> mo3b (a2-clocked) -> mo2's stage. At tt, constant moduli divide
+* right up to about 3.0 GHz; above, mo1 misses L and odd moduli lose the swallow.
 * Glitch-free clocks: a TSPC output dips when it stays high across its clock edge. a1, a2, mo1 and
-* mo2 are never high on two successive edges of their clocks, and a3 only when parked at 0: they carry
-* no dip into clocks, L, or the FB latch. mo3b dips just after a2 rises; its readers are mo2's stage
-* (a1-clocked, then in its hold phase) and the mo3 inverter into cell 3's own stage.
+* mo2 are never high on two successive edges of their clocks (a3 parks low): they carry no dip into
+* clocks, L or FB. mo3b dips just after a2 rises; its readers are mo2's stage (a1-clocked, then in its
+* hold phase) and the mo3 inverter into cell 3's own stage (also in its hold phase).
 *
 * First-cut figures at tt (27 C, 1.8 V), wire-loaded schematic, bench benches/div.py, measured by
 *   signoff sim signoff/pll.toml div --corner tt
 *   (to be filled in)
 *
-* Devices: sky130_fd_pr 1.8 V core devices, L = 0.15 um (the speed path; 1.0 um on P3's keeper),
-* diffusion as doc/interfaces.md. 104 transistors flattened.
+* Devices: sky130_fd_pr 1.8 V core devices, L = 0.15 um (the speed path; 1.0 um on q3's keeper),
+* diffusion as doc/interfaces.md. 94 transistors flattened (the previous cut: 218).
 * Wire loads: 2 fF on every routed net and on each TSPC flop's internal X, Y nodes; stack-internal
 * diffusion nodes carry none.
 
@@ -75,37 +76,19 @@ XMNa Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 XMNb n1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends div_nand2
 
-* Static two-input NOR (series PMOS at wp each).
-.subckt div_nor2 A B Y VDD VSS wn=0.42 wp=1.68
-XMPa n1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMPb Y B n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMNa Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends div_nor2
-
-* Static AOI, Y = NOT(C + A & B): PMOS C in series with (A || B); NMOS C || (A series B).
-.subckt div_aoi21 A B C Y VDD VSS wn=1.0 wp=2.0
-XMPc n1 C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMPa Y A n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMPb Y B n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMNc Y C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNa Y A n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNb n2 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends div_aoi21
-
 * TSPC flop, Q <- not D on CK rising. Stage 1: clocked-PMOS inverter (transparent while CK = 0);
 * stage 2: precharged NMOS stage, Y = not X while CK = 1; stage 3: Q = not Y while CK = 1, held
-* while CK = 0.
-.subckt div_tspc_inv CK D Q VDD VSS wn=0.84 wp=1.68
+* while CK = 0. In every TSPC cell, wn / wp size the input stage and wn2 / wp2 stages 2 and 3.
+.subckt div_tspc_inv CK D Q VDD VSS wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
 XP1a n1 D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XP1c X CK n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XN1a X D VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 * wire load
 CwlX X VSS 2f
 * wire load
@@ -113,7 +96,7 @@ CwlY Y VSS 2f
 .ends div_tspc_inv
 
 * TSPC flop, Q <- NOR(A, B) on CK rising (stages 2 and 3 as above).
-.subckt div_tspc_nor2 CK A B Q VDD VSS wn=0.84 wp=1.68
+.subckt div_tspc_nor2 CK A B Q VDD VSS wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
 * stage 1: three PMOS in series (A, B, CK), wp doubled on this stack only; the clocked PMOS sits
 * next to X so that no stack node shares charge onto X while CK = 1
 XP1a n2 A VDD VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
@@ -121,12 +104,12 @@ XP1b n1 B n2 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp
 XP1c X CK n1 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
 XN1a X A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XN1b X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 * wire load
 CwlX X VSS 2f
 * wire load
@@ -134,7 +117,7 @@ CwlY Y VSS 2f
 .ends div_tspc_nor2
 
 * TSPC flop, Q <- NOR(C, A & B) on CK rising: a cell's a flop (C = a, A = mo, B = p).
-.subckt div_tspc_aoi21 CK A B C Q VDD VSS wn=0.84 wp=1.68
+.subckt div_tspc_aoi21 CK A B C Q VDD VSS wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
 * pull-up: C, then A || B, then the clocked PMOS next to X; three deep, so 2 wp
 XP1d n2 C VDD VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
 XP1a n1 A n2 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
@@ -144,42 +127,17 @@ XP1c X CK n1 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp
 XN1d X C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XN1a X A n5 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
 XN1b n5 B VSS VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
-XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 * wire load
 CwlX X VSS 2f
 * wire load
 CwlY Y VSS 2f
 .ends div_tspc_aoi21
-
-* TSPC flop, Q <- NOR(D, C, A & B) on CK rising: cell 3's a flop (D = not q3, C = a3, A = mo3,
-* B = q2). Cell 3 runs at a quarter of the CKV rate or less, so the four-deep PMOS stack has at
-* least two CKV periods to pull X up.
-.subckt div_tspc_a3 CK A B C D Q VDD VSS wn=0.42 wp=0.84
-XP1e n3p D VDD VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
-XP1d n2 C n3p VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
-XP1a n1 A n2 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
-XP1b n1 B n2 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
-XP1c X CK n1 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
-XN1e X D VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN1d X C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN1a X A n5 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
-XN1b n5 B VSS VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
-XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* wire load
-CwlX X VSS 2f
-* wire load
-CwlY Y VSS 2f
-.ends div_tspc_a3
 
 * ---------------------------------------------------------------------------------------------
 * The divider
@@ -187,38 +145,40 @@ CwlY Y VSS 2f
 .subckt div CKV P3 P2 P1 P0 FB VDD VSS
 
 * cell 1, on CKV itself (no input buffer: two inverters would only add CKV-rate edges; the ring's
-* restorer drives the two flops' clock gates, about 15 fF). The speed path.
-* a1 <- NOR(a1, mo1 & q0): wn 1.2 / wp 2.4 for the a1 net (about 20 fF: own stage, cell 2's two
-* clocks, L's NAND, the inverter).
-XA1 CKV mo1 q0 a1 a1 VDD VSS div_tspc_aoi21 wn=1.2 wp=2.4
-* mo1 <- L = a1 & mo2 (input Lb): cell 1's mod out and FB's timing flop; drives A1's AOI inputs
-* and the FB latch (about 12 fF)
-XM1 CKV Lb mo1 VDD VSS div_tspc_inv wn=0.84 wp=1.68
-* L = a1 & mo2, the latch-open window: Lb falls within the CKV period after a1 rises (the one-
-* period path ck -> a1 -> mo2 -> Lb -> mo1's stage), series NMOS 1.2 for that edge; it drives mo1's
-* stage, four latch PMOS and L's inverter (about 8 fF)
+* restorer drives the two flops' clock gates). The speed path.
+* a1 <- NOR(a1, mo1 & q0): input stage at wn 0.84 / wp 1.68 (a light load on a1 and mo1), output
+* stages at 1.5 / 3.0 for the a1 net (about 20 fF: own stage, cell 2's two clocks, L's NAND)
+XA1 CKV mo1 q0 a1 a1 VDD VSS div_tspc_aoi21 wn=0.84 wp=1.68 wn2=1.5 wp2=3.0
+* mo1 <- L (input Lb): high for the first CKV period of each cycle; drives A1's AOI inputs (about
+* 8 fF)
+XM1 CKV Lb mo1 VDD VSS div_tspc_inv wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
+* Lb = NAND(a1, mo2): falls within the CKV period after a1 rises (the one-period path CKV -> a1 ->
+* mo2 -> Lb -> mo1's stage), series NMOS 1.2 for that edge; drives mo1's stage, L's inverter and the
+* four latch PMOS (about 12 fF)
 XLn a1 mo2 Lb VDD VSS div_nand2 wn=1.2 wp=0.84
-* L: the latch NMOS gates (about 4 fF), minimum
-XLi Lb L VDD VSS div_inv wn=0.42 wp=0.84
-* cell 2, on a1 (half the CKV rate or less), about two thirds of cell 1's size.
-* a2 <- NOR(a2, mo2 & q1): a2 clocks cell 3 and feeds the FB latch (about 15 fF)
-XA2 a1 mo2 q1 a2 a2 VDD VSS div_tspc_aoi21 wn=0.84 wp=1.68
-* mo2 <- a2 & mo3 = NOR(a2b, mo3b): on the one-period path into L, wn 0.84 / wp 1.68 so that its
-* three-PMOS stage rises within the a1-low time after mo3b moves
-XM2 a1 a2b mo3b mo2 VDD VSS div_tspc_nor2 wn=0.84 wp=1.68
+* L: the four latch NMOS gates and FB's inverter (about 6 fF); its falling edge times FB
+XLi Lb L VDD VSS div_inv wn=0.84 wp=1.68
+
+* cell 2, on a1 (half the CKV rate or less): minimum input stages (light loads on mo2, a2 and the
+* a1 clock), output stages 0.84 / 1.68.
+* a2 <- NOR(a2, mo2 & q1): a2 clocks cell 3 (about 12 fF with the inverter and wire)
+XA2 a1 mo2 q1 a2 a2 VDD VSS div_tspc_aoi21 wn=0.42 wp=0.84 wn2=0.84 wp2=1.68
+* mo2 <- a2 & mo3 = NOR(a2b, mo3b): its clock-to-output is on the one-period path into Lb
+XM2 a1 a2b mo3b mo2 VDD VSS div_tspc_nor2 wn=0.42 wp=0.84 wn2=0.84 wp2=1.68
 * a2b for mo2's stage: minimum
 Xa2i a2 a2b VDD VSS div_inv wn=0.42 wp=0.84
 
 * cell 3, on a2 (a quarter of the CKV rate or less): minimum sizes; carries the extension q3
-* a3 <- q3 & NOR(a3, mo3 & q2)
-XA3 a2 mo3 q2 a3 q3b a3 VDD VSS div_tspc_a3 wn=0.42 wp=0.84
+* a3 <- NOR(a3, mo3 & q2)
+XA3 a2 mo3 q2 a3 a3 VDD VSS div_tspc_aoi21 wn=0.42 wp=0.84 wn2=0.42 wp2=0.84
 * mo3b <- NOR(a3, q3b) (mo3 = a3 | not q3)
-XM3 a2 a3 q3b mo3b VDD VSS div_tspc_nor2 wn=0.42 wp=0.84
+XM3 a2 a3 q3b mo3b VDD VSS div_tspc_nor2 wn=0.42 wp=0.84 wn2=0.42 wp2=0.84
 * mo3 for cell 3's own stage: minimum
 Xm3i mo3b mo3 VDD VSS div_inv wn=0.42 wp=0.84
 
-* P latch, open while L = 1. P0..P2: transmission gates onto the gates they drive (dynamic, read
-* within two CKV periods of the close); minimum, each charges about 5 to 10 fF within the window.
+* P latch, open while L = 1 (NMOS on L, PMOS on Lb: both gates are off before FB rises, since FB
+* is L's inverter). P0..P2: transmission gates onto the gates they drive (dynamic, read within two
+* CKV periods of the close); minimum, each charges about 5 to 10 fF well within the window.
 XT0n P0 L q0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT0p P0 Lb q0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1n P1 L q1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
