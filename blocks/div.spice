@@ -2,14 +2,14 @@
 *
 * .subckt div CKV P3 P2 P1 P0 FB VDD VSS
 *   CKV      full-swing clock from the ring's level restorer; it clocks cell 1's two flops directly
-*            (about 15 fF of clock gates plus wire; the restorer is sized for 20 to 50 fF)
+*            (about 12 um of gate plus wire, near 15 fF; the restorer is sized for 20 to 50 fF)
 *   P3..P0   modulus M = binary P3..P0, 5 to 12, CMOS levels; changed by the logic (MASH clocked by FB)
 *            at any time within an FB period after FB's rising edge, up to one CKV period before the
 *            next rising edge
 *   FB       CKV / M; its rising edge is the timing edge into the phase detector, a fixed delay (one
-*            TSPC flop output and three gates, about 150 ps at tt) after a CKV rising edge; FB is low
-*            for the last CKV period of each cycle (less the chain's ripple) and high for the other
-*            M - 1 (4 to 11 CKV periods)
+*            TSPC flop output and three gates: 313 ps at tt, 251 ps at ff into 10 fF) after a CKV
+*            rising edge; FB is low for the last CKV period of each cycle (less the chain's ripple)
+*            and high for the other M - 1 (4 to 11 CKV periods)
 *   Latency: a value of P written after FB's rising edge k is divided in the FB period from rising
 *            edge k+1 to k+2 (one FB period, as the MASH and the loop model assume).
 *
@@ -51,7 +51,19 @@
 *
 * First-cut figures at tt (27 C, 1.8 V), wire-loaded schematic, bench benches/div.py, measured by
 *   signoff sim signoff/pll.toml div --corner tt
-*   (to be filled in)
+*   fmax 2.90 GHz (every modulus 5..12, all 64 ordered changes, MASH 1-1 sequences at N = 6.5, 7.5,
+*   8.5, latency one FB period; bisection: right at 2.90, wrong at 3.06), ring top 2.10 GHz (band 31,
+*   VCTRL = VDD - 0.4 V), fmax / ring top 1.38 (row divider_margin: at least 1.2); at 1.0 GHz: 0 wrong
+*   periods of 138, FB high at least 4.05 CKV periods, supply power 0.16 mW. Bench CPU 355 s.
+*   Same command with --corner ff: fmax 3.62 GHz (right at 3.62, the last probe), ring top 2.14 GHz,
+*   ratio 1.69, 0 wrong at 1.0 GHz, FB high at least 4.03 CKV periods, 0.17 mW. Bench CPU 435 s.
+*   Hold against the logic: with P moving (50 ps edges) from 50 ps before FB's mid-crossing, the first
+*   30 values of the bench's sequence still divide right at 1.0 GHz, tt (a one-off run of the bench's
+*   run_at with T_EARLY = -50 ps, not part of the bench).
+* Simulation cost (DR9): 40 ns of ring + bias + div at VCTRL = 1.0 V, band 12, P = 9 (about 1 GHz),
+*   .option method=trap klu reltol=3e-3 trtol=10 bypass=1, .ic v(ckv)=0, .tran 20p 40n, rusage:
+*   transient analysis time 3.6 s median (2.8 s least) of 7 interleaved runs, against 7.5 s (6.2 s)
+*   for the previous 218-transistor cut and 1.3 s (0.8 s) for ring and bias alone, on a shared host.
 *
 * Devices: sky130_fd_pr 1.8 V core devices, L = 0.15 um (the speed path; 1.0 um on q3's keeper),
 * diffusion as doc/interfaces.md. 94 transistors flattened (the previous cut: 218).

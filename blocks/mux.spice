@@ -14,7 +14,7 @@
 *   REF side: RSTREF clears FR1 and FR2 (REF dead, stopped high or low).
 *   CKV side: RSTCKV clears FC1 and FC2 (CKV dead). POR clears FC1 at once, so a live CKV lets go at
 *   a falling edge through FC2 (a reset at any phase ends on a whole CKV pulse); POR delayed by XPD
-*   (one long pfet, about 6 ns at tt) clears FC2: a CKV stuck high or absent at power-up lets go too
+*   (one long pfet, about 5 ns at tt) clears FC2: a CKV stuck high or absent at power-up lets go too
 *   (a live CKV has gone long before, and a CKV high for the whole delay gives a pulse that long).
 * POR also forces the REF side's request: with the CKV side cleared, REF joins after two REF falling
 * edges, so at power-up no flop stays as it came up.
@@ -24,15 +24,27 @@
 * toward its precharged value, at every edge: tried first, see doc/failures.md). M and Q hold on their
 * own capacitance in their closed phase, refreshed every cycle; a stopped clock is met by its side's
 * clear (the clear nfets hold Q statically; released once the clock runs again, as the logic does).
+* DC: a flop's closed-phase nodes float in an operating point. With POR and SEL both low at t = 0
+* and reltol 3e-3, the operating point needs true gmin stepping and leaves the bias block off its
+* point (IREF 0.90 V, not 0.75 V; the ring near 2 GHz for tens of ns); with POR high (the CKV side's
+* clears give it a DC path), SEL high or the default reltol it is found directly.
 * Cost: 78 devices flattened (the first cut's static transmission-gate flops gave 158); the loop's
 * run time goes with the number of devices evaluated at every step, switching or not.
 *
 * First-cut figures at tt (benches/mux.py: ring blocks/vco.spice with the bias block, tuned to
-* band 12, VCTRL 1.00 V; CASES cases), by `signoff sim signoff/pll.toml mux --corner tt`:
-*   FIGURES_TT
-* FIGURES_CORNERS
-* Simulation cost, 40 ns with the ring at 1 GHz (ring + bias + mux, CKV selected, 1 pF, trap, klu,
-* reltol 3e-3, trtol 10, bypass 1): COST_LINE
+* band 12, VCTRL 1.00 V, 0.9989 GHz; 43 cases), by `signoff sim signoff/pll.toml mux --corner tt`:
+*   min_pulse_ps 486.2 (REF stopped low, limit 450; the ring's own high time is 491.0 ps, duty 49%)
+*   duty_dist_ps 1.8 (CLK_OUT high time 1.8 ps shorter than CKV's), power_mw_1g 4.79 (into 1 pF)
+* Same bench at ss: min_pulse_ps SS_MIN, duty_dist_ps SS_DUTY, power_mw_1g SS_PWR; at ff: FF_MIN, FF_DUTY,
+* FF_PWR (`--corner ss`, `--corner ff`). The first cut (static flops, 158 devices): 484.8, 2.3, 5.17 at
+* tt; 479.8, 8.8, 4.74 at ss; 487.0, 1.2, 5.64 at ff.
+* POR delay (XPD): with CKV stuck high, CLK_OUT falls 5.4 ns after POR rises at tt (a deck of the
+* block alone with ideal REF and CKV, not in the repository).
+* Simulation cost, 40 ns with the ring at 1 GHz (signoff's tt header, blocks bias, vco and mux,
+* VCTRL 1.0 V, band 12, REF 100 MHz, SEL = 1, POR low, 1 pF on CLK_OUT, trap, klu, reltol 3e-3,
+* trtol 10, bypass 1, tran 20p 40n, rusage; a deck not in the repository), "Transient analysis
+* time", three runs each, alternating, on a shared machine: ring and bias alone 1.3 to 1.6 s; with
+* the first cut 5.7 to 8.0 s (mean 7.1); with this mux 3.3 to 4.5 s (mean 3.9).
 *
 * --- cells of this block (names prefixed mux_ so no other block's cells collide) ---
 .subckt mux_inv A Y VDD VSS wn=0.42 wp=0.84 lnn=0.15 lpp=0.15
@@ -171,15 +183,16 @@ XISEL SEL SELB VDD VSS mux_inv wn=0.42 wp=0.84
 XIPOR POR PORB VDD VSS mux_inv wn=0.42 wp=0.84
 + $ minimum: drives the long pfet of XPD (about 35 fF: 0.3 ns, POR is slow)
 XPD PORB PORD VDD VSS mux_inv wn=0.42 wp=0.42 lpp=10
-+ $ PORD: POR delayed by the long pfet (l=10) charging FC2's clear gate, about 6 ns at tt; its fall
-+ $ (POR released) is not delayed
++ $ PORD: POR delayed by the long pfet (l=10) charging FC2's clear gate (a CKV stuck high lets go
++ $ 5.4 ns after POR at tt); its fall (POR released) is not delayed
 * --- REF side: request = (~SEL | POR) & ~QC2 ---
 XFR1 SELB POR QC2B R1 RP RN VDD VSS mux_c2dff_oai
 + $ FR1: takes the request on REF's falling edge (may go metastable; has a REF period to settle)
 XFR2 R1 QR2 RP RN VDD VSS mux_c2dff
 + $ FR2: QR2, the one that gates REF
 XCR1 R1 RSTREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-+ $ RSTREF clears FR1 (R1 = 0): 2x the slave's series pfets, wins while they fight (REF stopped low)
++ $ RSTREF clears FR1 (R1 = 0): as wide as the slave's two series pfets, about 5x their current,
++ $ so it wins while they fight (REF stopped low with R1 high)
 XCR2 QR2 RSTREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 + $ RSTREF clears FR2 (QR2 = 0), as XCR1
 XIQR QR2 QR2B VDD VSS mux_inv wn=0.42 wp=0.84
@@ -211,7 +224,7 @@ XGO CN QC2B GR OR VDD VSS mux_oai21 wn=4 wp=9 wpb=4
 XB1 OR B1 VDD VSS mux_inv wn=10 wp=24
 + $ taper: fan-out about 5 from XB2
 XB2 B1 CLK_OUT VDD VSS mux_inv wn=50 wp=118
-+ $ 1 pF at 1 GHz; wp/wn sets the duty
++ $ 1 pF at 1 GHz; wp/wn sets the duty (tuned: CLK_OUT's high time within 2 ps of CKV's at tt)
 * --- wire loads (2 fF a node) ---
 * wire load
 CwlRN RN VSS 2f $ wire load

@@ -86,3 +86,20 @@ Each design failure met while building the IP: what failed, its cause, and the f
   long after POR fell; the bench's outcome check caught it. Fix: l = 1.5, about 6 ns.
 - Clearing the ring's output flop from POR races the ring's rising edge: 234 ps pulses at CLK_OUT.
   Fix: POR clears only the first CKV flop; a delayed POR clears both (for a dead or stuck ring).
+
+## div, second version (simulation cost)
+- The first divider had 218 transistors and cost 8.4 s of every 40 ns of loop (the ring with its
+  bias 1.3 s). Fix: a chain of three TSPC 2/3 cells with two flops each, FB decoded from the
+  chain (high M - 1 CKV periods), the P latch opened only in the last CKV period of a cycle; the
+  retiming flop, FB stretch flop, CKV buffer and static P register went: 94 transistors, about
+  0.45 of the cost, latency one FB period instead of two.
+- Above about 2.9 GHz (tt) odd moduli divided one short: the one-period path through the first two
+  cells into the first cell's modulus input missed setup with 25 fF on the first cell's output.
+  Fix: separate input-stage and output-stage widths in the TSPC cells, minimum input stages in
+  the second cell.
+- P latch hold: with its pfet gated by FB it was still on at FB's mid-crossing, where the
+  co-simulated logic moves P. Fix: gate it from the decoded last-period signal, off before FB rises.
+- A cost deck of ring, bias and divider without an initial condition on CKV went through gmin
+  stepping and left the bias in a wrong state (IREF line 0.93 V instead of 0.755 V) that relaxed for
+  tens of ns. Every loop deck sets CKV low for its operating point; the bias's behaviour there is
+  open (not seen in the bias bench's ramps).
