@@ -3,15 +3,19 @@
 Decks (each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; IREF comes from blocks/bias.spice):
   pfd    REF and FB rising together at 100 MHz into pfd -> cp (code 9) -> lf: the reset pulse
          (time UP and DN are both high), the UP/UPB and DN/DNB crossing skews, pfd and cp power.
+         2 ps steps for the ps-level skews; one cycle to settle and three measured (the detector is
+         periodic after the first).
   dc     VCTRL forced by a source, swept over the control window (0.4 V to VDD - 0.4 V) with UP held
          on, then DN held on, at every current code: Iup, Idn, their mismatch; a unit nfet on IREF
          gives the bias current. A finer sweep gives the VHI and VLO thresholds.
   frz    VCTRL preset to mid, then REF leading FB by 2 ns at 100 MHz (code 15): 500 ns frozen, then
-         200 ns free, so the frozen drift is judged against what the same pulses do unfrozen.
+         200 ns free, so the frozen drift is judged against what the same pulses do unfrozen. Steps of
+         at most 50 ps (40 a 2 ns pulse; trap's error control refines the edges): 20 ps gave the same
+         drift and a free step 0.7% larger, at twice the CPU time.
   pre    filter from 0 V: PRE0 for 3 us (mid), PRE0 + PRE1 for 3 us (mid + 0.4 V), then released.
 
 Figures:
-  reset_pulse_ps   UP and DN both high (50 % of VDD) when REF and FB rise together, smallest of 4 cycles after one to settle
+  reset_pulse_ps   UP and DN both high (50 % of VDD) when REF and FB rise together, smallest of 3 cycles after one to settle
   updn_skew_ps     largest |t(UP) - t(UPB)| or |t(DN) - t(DNB)| at 50 % over all edges of those cycles
   pfd_power_mw     pfd supply power at 100 MHz, REF and FB in phase (loaded by the cp)
   cp_power_mw      cp supply power in the same run (code 9)
@@ -29,6 +33,8 @@ Figures:
   vhi_th_v, vlo_th_v               VCTRL at which VHI and VLO switch (DC sweep)
   vhi_err_mv, vlo_err_mv           those against VDD/2 + 0.35 V and VDD/2 - 0.35 V
 The reference spur (pump.ref_spur_dbc) needs the oscillator's measured gain and is not printed here.
+CPU: about 2.5 minutes a corner on one thread (the dc deck, about half of it, falls back to gmin stepping
+at most points: the off pfet groups' units sit at exactly Vds = 0).
 """
 import os
 import sys
@@ -40,6 +46,8 @@ import spice  # noqa: E402
 
 PERIOD = 10e-9          # 100 MHz reference
 EDGE = 100e-12          # REF and FB edges (the REF buffer squares slower crystal edges)
+FRZ_HOLD, FRZ_FREE = 500e-9, 200e-9    # freeze run: frozen, then free
+FRZ_STEP = 50e-12       # its largest time step
 
 
 def controls(vdd, code, frz=0, pre0=0, pre1=0):
@@ -71,7 +79,7 @@ def clock(name, node, vdd, delay):
 
 def pfd_run(c):
     vdd = c["vdd"]
-    t0, ncyc = 2e-9, 5
+    t0, ncyc = 2e-9, 4          # one cycle to settle, three measured (the detector is periodic after one)
     tstop = t0 + ncyc * PERIOD
     deck = spice.deck_head("pump: pfd reset pulse, skew and power") + core(vdd) + controls(vdd, 9) + \
         clock("ref", "ref", vdd, t0) + clock("fb", "fb", vdd, t0) + f"""
@@ -79,8 +87,8 @@ def pfd_run(c):
 .control
 tran 2p {tstop:g}
 wrdata pfd.txt v(up) v(upb) v(dn) v(dnb)
-meas tran ipfd avg i(vdpfd) from={t0 + 1 * PERIOD:g} to={t0 + 5 * PERIOD:g}
-meas tran icp avg i(vdcp) from={t0 + 1 * PERIOD:g} to={t0 + 5 * PERIOD:g}
+meas tran ipfd avg i(vdpfd) from={t0 + 1 * PERIOD:g} to={tstop:g}
+meas tran icp avg i(vdcp) from={t0 + 1 * PERIOD:g} to={tstop:g}
 quit
 .endc
 .end
@@ -97,7 +105,7 @@ quit
     dbf, dbr = spice.crossings(t, dnb, h, False), spice.crossings(t, dnb, h, True)
     n = min(len(ur), len(uf), len(dr), len(df), len(ubf), len(ubr), len(dbf), len(dbr))
     if n < 3:
-        raise spice.BenchError(f"pfd: only {n} UP/DN pulses seen (expected 4)")
+        raise spice.BenchError(f"pfd: only {n} UP/DN pulses seen (expected 3)")
     pulses, skews = [], []
     kinds = {"UP rise/UPB fall": [], "UP fall/UPB rise": [], "DN rise/DNB fall": [], "DN fall/DNB rise": []}
     for k in range(n):
@@ -198,14 +206,14 @@ quit
 def frz_run(c):
     vdd = c["vdd"]
     t0, lead = 5e-9, 2e-9
-    tf = 505e-9          # frozen until here
-    tstop = tf + 200e-9
+    tf = t0 + FRZ_HOLD          # frozen until here
+    tstop = tf + FRZ_FREE
     deck = spice.deck_head("pump: freeze hold") + core(vdd) + controls(vdd, 15, frz=None) + \
         f"Vfrz frz 0 pwl(0 {vdd} {tf:g} {vdd} {tf + 0.1e-9:g} 0)\n" + \
         clock("ref", "ref", vdd, t0) + clock("fb", "fb", vdd, t0 + lead) + f"""
 .ic v(vc)={vdd / 2} v(xlf.nz)={vdd / 2}
 .control
-tran 20p {tstop:g}
+tran {FRZ_STEP:g} {tstop:g}
 meas tran va find v(vc) at={t0:g}
 meas tran vb find v(vc) at={tf:g}
 meas tran vlast find v(vc) at={tstop:g}

@@ -35,9 +35,10 @@
 * band 12, VCTRL 1.00 V, 0.9989 GHz; 43 cases), by `signoff sim signoff/pll.toml mux --corner tt`:
 *   min_pulse_ps 486.2 (REF stopped low, limit 450; the ring's own high time is 491.0 ps, duty 49%)
 *   duty_dist_ps 1.8 (CLK_OUT high time 1.8 ps shorter than CKV's), power_mw_1g 4.79 (into 1 pF)
-* Same bench at ss: min_pulse_ps SS_MIN, duty_dist_ps SS_DUTY, power_mw_1g SS_PWR; at ff: FF_MIN, FF_DUTY,
-* FF_PWR (`--corner ss`, `--corner ff`). The first cut (static flops, 158 devices): 484.8, 2.3, 5.17 at
-* tt; 479.8, 8.8, 4.74 at ss; 487.0, 1.2, 5.64 at ff.
+* Same bench at ss: min_pulse_ps 482.3, duty_dist_ps 5.0, power_mw_1g 4.38; at ff: 484.3, 1.3,
+* 5.23 (`--corner ss`, `--corner ff`). Bench CPU 5.5, 4.0 and 5.4 minutes at tt, ss, ff.
+* The first cut (static flops, 158 devices): 484.8, 2.3, 5.17 at tt; 479.8, 8.8, 4.74 at ss;
+* 487.0, 1.2, 5.64 at ff.
 * POR delay (XPD): with CKV stuck high, CLK_OUT falls 5.4 ns after POR rises at tt (a deck of the
 * block alone with ideal REF and CKV, not in the repository).
 * Simulation cost, 40 ns with the ring at 1 GHz (signoff's tt header, blocks bias, vco and mux,

@@ -103,3 +103,20 @@ Each design failure met while building the IP: what failed, its cause, and the f
   stepping and left the bias in a wrong state (IREF line 0.93 V instead of 0.755 V) that relaxed for
   tens of ns. Every loop deck sets CKV low for its operating point; the bias's behaviour there is
   open (not seen in the bias bench's ramps).
+
+## mux, second version (simulation cost)
+- The first mux had 158 transistors and cost 6.8 s of every 40 ns of loop; its bench took 13 to 15
+  CPU-minutes a corner. Fix: 8-transistor C2MOS master-slave flops with one clearing nfet each, a
+  POR delay from one long pfet, REF gated by a NAND and both sides joined in one OAI21, two
+  inverters into 1 pF: 78 transistors, about 0.55 of the cost; bench 4 to 5.5 minutes a corner.
+- TSPC flops, tried first: their outputs followed the precharged internal node at each sampling
+  edge (a held 0 rose to 1.2 V at each REF fall), which could raise a false request or ACK. Fix:
+  C2MOS flops, which have no precharge.
+- One OAI22 for both gated clocks: the idle REF side's device shifted the CKV path's delay by 15 to
+  30 ps with REF's level; high pulses fell to 474 ps. Fix: gate REF first, then an OAI21.
+- POR delay from an l = 20 pfet took 12 ns, and RSTCKV through the same delayed path let REF take
+  over too late (the CKV-stopped-high case ended on neither clock). Fix: l = 10, and RSTCKV
+  clears the second flop directly.
+- With POR low, SEL low and reltol 3e-3, the mux's operating point needs gmin stepping, which
+  leaves the bias in its wrong state (see div above). Every deck starts with POR high (the loop
+  bench drives POR from the reset pin from t = 0).
