@@ -23,11 +23,29 @@
 * pfet-input five-transistor comparator, each with a common-source stage on a unit current load, give the
 * flags directly (slow flags: the logic wants them held 1 us).
 * Cut from 136 to 85 transistors for the loop's simulation time (DR9): one bias leg fewer, code switches
-* of 3 devices a bit instead of 8, steering of 10 devices instead of 22, preset of 8 instead of 20, flags
+* of 3 devices a bit instead of 8, steering of 10 devices instead of 22, preset of 9 instead of 22, flags
 * of 14 instead of 18.
 *
 * First-cut figures (benches/pump.py, IREF from the bias block):
-* (figures: see below)
+* Icp at VCTRL = VDD/2: 9.53 uA (code 0) to 152.4 uA (code 15) at tt, bias block giving 10.0 uA
+*   (each unit runs at Vds 0.28 V, 5% below the IREF diode's 10 uA); ss 10.10 to 161.4 uA, ff 9.54 to 152.5
+* up/down mismatch, largest over 0.4 V to VDD - 0.4 V and every code: 0.27% tt, 0.90% ss (code 15 at
+*   VCTRL = 0.4 V, where the down cascodes run short of Vds), 0.21% ff
+* supply power, code 9, detector running in phase: 0.366 mW tt (0.372 ss, 0.389 ff)
+* FRZ: VCTRL moves 0.004 mV in 500 ns of 2 ns UP pulses at code 15 (214 mV in 200 ns unfrozen) at tt;
+*   ss 0.084 mV (245 mV free: the open freeze gate's leakage at 125 C), ff 0.003 mV (200 mV)
+* PRE: 0.904 V (mid + 4 mV) and 1.299 V (mid + 0.4 V - 1 mV) at tt; ss 0.865 V (+10 mV) and 1.242 V (-14 mV),
+*   ff 0.942 V (-3 mV) and 1.355 V (+10 mV);
+*   the filter's C1 node settles within 10 mV 1925 ns after PRE0 from 0 V at tt (2371 ss, 1432 ff):
+*   bounded by the filter's own R x C1 = 360 ns, not by this driver (about 1 kOhm)
+* VHI at 1.255 V, VLO at 0.553 V at tt (targets 1.25, 0.55); ss 1.192/0.526 (targets 1.205/0.505),
+*   ff 1.317/0.580 (targets 1.295/0.595)
+* 85 transistors (136 before); 40 ns of bias + pfd + cp + lf (the pfd's header has the test):
+*   1.9 to 2.1 s of transient analysis against 3.6 to 3.8 s before, three runs each on the same machine
+* Known limit: with UP (or DN) held on for long (acquisition), DUMP runs near a rail: the follower gives
+*   40 uA against Icp up to 160 uA; the 4 pF reservoir covers pulses of a few ns only. The charge error
+*   on returning from a long pulse is not measured yet.
+*   signoff sim signoff/pll.toml pump --corner tt   (ss and ff: the same with --corner ss / ff)
 .subckt cp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF VCTRL VHI VLO VDD VSS
 * --- bias: VBPC (pbs_d) from one IREF unit through a pfet cascode replica over a triode pfet; a copy of
 *     that triode pfet, saturated, feeds the VBNC leg (nfet cascode replica over a triode nfet) ---

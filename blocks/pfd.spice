@@ -20,7 +20,14 @@
 * leaks; the logic freezes the pump then (lost reference), and the first edge after restores it.
 *
 * First-cut figures (benches/pump.py, pfd loaded by the cp block):
-* (figures: see below)
+* reset pulse (UP and DN both high, REF and FB rising together): 269 ps at tt, 335 ps at ss, 219 ps at ff
+* UP/UPB and DN/DNB skew: 4.2 ps at tt, 5.3 ps at ss, 6.4 ps at ff; DN rises 4 ps after UP at tt (the
+*   pfet and nfet switch gates load the two sides differently)
+* supply power at 100 MHz, in phase: 0.076 mW at tt (0.071 ss, 0.083 ff)
+* 42 transistors (86 before); 40 ns of bias + pfd + cp + lf at REF 100 MHz, FB 100 ps behind, code 9,
+*   tran 20p 40n 0 20p with the loop's options (klu reltol=3e-3 trtol=10 bypass=1), tt header: pfd alone
+*   0.76 s of transient analysis against 1.38 s before, on the same machine and load
+*   signoff sim signoff/pll.toml pump --corner tt   (ss and ff: the same with --corner ss / ff)
 .subckt pfd REF FB UP UPB DN DNB VDD VSS
 * --- input buffers: REF squares the crystal's edge; FB gets the same pair so both paths match ---
 XIR1N refm REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -80,7 +87,7 @@ XMXN1 rst bf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 + $ NOR pull-down, as MXN0
 * --- UP/UPB from br: UPB through two inverters, UP through an always-on gate and one inverter ---
 XIOr1N xr br VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-+ $ first inverter of the complement path; 1.3 um sets its fall against the gate path (skew)
++ $ first inverter of the complement path; 1.4 um sets its fall against the gate path (skew)
 XIOr1P xr br VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 + $ pull-up of the same inverter; 3.2 um sets its rise against the gate path (skew)
 XIOr2N UPB xr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,7 +104,7 @@ XIOr3P UP yr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 + $ pull-up of the same inverter, 2x for equal edges
 * --- DN/DNB from bf: the same paths; DN, DNB drive nfet switches ---
 XIOf1N xf bf VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-+ $ first inverter of the complement path; 1.3 um sets its fall against the gate path (skew)
++ $ first inverter of the complement path; 1.25 um (1.4 on UP) for the nfet switches' load on DN/DNB
 XIOf1P xf bf VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ pull-up; 4 um (not 3.2 as on UP): the nfet switches load DN/DNB differently from the pfet ones
 XIOf2N DNB xf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

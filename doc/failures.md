@@ -120,3 +120,22 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - With POR low, SEL low and reltol 3e-3, the mux's operating point needs gmin stepping, which
   leaves the bias in its wrong state (see div above). Every deck starts with POR high (the loop
   bench drives POR from the reset pin from t = 0).
+
+## pfd and cp, second version (simulation cost)
+- The first detector (86 transistors) and pump (136) cost about 6.5 s of every 40 ns of loop. Fix:
+  six-transistor edge flops with a keeper and a NOR reset with no extra delay stages (42
+  transistors); in the pump each binary group one instance with m = 2^i, switched with 3 devices,
+  steering onto one node that FRZ separates from VCTRL, a fixed preset tap that PRE1 shifts, and
+  five-transistor flag comparators (85 transistors): about half the cost; pump bench 2 to 4
+  minutes a corner instead of about 8.
+- A series FRZ switch in each of the up and down paths left the node between it and the steering
+  switch floating while frozen: 0.175 mV of drift in 500 ns at tt. Fix: both paths meet at one node
+  joined to VCTRL by one transmission gate that FRZ opens (0.004 mV).
+- A lone pfet passing the preset's mid tap was weak from body effect at 0.9 V: mid came out 18 mV
+  low. Fix: the nfet half of a transmission gate added.
+- Flag comparators with single unit-current loads were 19 and 33 mV off at tt (nfet/pfet unit
+  current ratio). Fix: mirror-load stages with the inputs swapped.
+- Down switch and freeze gate in series starved the down cascodes of Vds at VCTRL 0.4 V at ss:
+  1.35% mismatch. Fix: wider down switches and freeze gate, 0.90%.
+- The detector's first cut with two l = 0.3 delay inverters gave a 415 ps reset pulse at tt, over
+  the 400 ps limit. Fix: no extra stages; the NOR's pull-up sets the pulse (269 ps).
