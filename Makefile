@@ -1,11 +1,12 @@
 # plumsa PLL: the two commands of the README, and a few conveniences.
 #   make sim   the whole transistor loop at the typical corner, its figures and the lock-transient plot
-#   make test  what CI runs: the logic lint, then the whole sign-off (its last line is the verdict)
+#   make test  what CI runs: the logic lint, the project's check that blocks are transistors, the
+#              pending list, then the whole sign-off (its last line is the verdict)
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint signoff osc results clean
+.PHONY: sim test lint blocks signoff osc results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -14,10 +15,14 @@ sim:
 lint:
 	verilator --lint-only -Wall -Irtl rtl/pll_logic.sv rtl/mash.sv --top-module pll_logic
 
+# signoff's kind models does not check that blocks are transistors: the project does.
+blocks:
+	$(PY) tests/blocks_are_transistors.py
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: lint
+test: lint blocks
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run $(CONFIG)

@@ -38,8 +38,11 @@ NINT, FRAC = 9, 0xFD71          # N = 9.98999 (999.0 MHz)
 N = NINT + FRAC / 65536.0
 FREF = 100e6
 ICP = 9                         # Icp = 100 uA
-WAIT_CYC, SETTLE_CYC = 8, 50    # logic: REF cycles to closing, closing to handover (0.5 us: the
-                                # transistor loop settled from the preset in about 0.35 us at tt)
+WAIT_CYC, SETTLE_CYC = 8, 180   # logic: REF cycles to closing, closing to handover (1.8 us). The loop
+                                # closes with FB's phase anywhere in a REF period; the phase error then
+                                # decays with the filter zero's slow tail (about 0.45 us an e-fold at
+                                # tt), and the fit window must start with well under 0.2 ns of it left
+                                # (100 ppm of 2 us): 0.5 us gave 425 ppm (doc/failures.md)
 T_REL = 50e-9                   # reset release
 T_FIT = 2e-6                    # fit window at the end
 TSTEP = 20e-12                  # 50 steps a 1 GHz cycle

@@ -81,7 +81,8 @@ def run(deck, name, timeout=3600):
     bad = [l for l in text.splitlines()
            if re.match(r"^\s*(Error|error:|ERROR)", l)
            or "simulation(s) aborted" in l or "Timestep too small" in l
-           or "doAnalyses: TRAN:" in l]
+           or "doAnalyses: TRAN:" in l
+           or "d_cosim failed to load" in l]
     if p.returncode != 0 or bad:
         tail = "\n".join(bad[:5]) or text[-800:]
         raise BenchError(f"ngspice {name} failed (exit {p.returncode}); see {log}:\n{tail}")

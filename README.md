@@ -72,7 +72,15 @@ RESULTS_TABLE
 Each block's file records its own first-cut figures in its header, with the command that measured
 them. In short, at tt from the block benches:
 
-BLOCK_TABLE
+| block | first-cut figures at tt (from its bench; ss and ff in the block's header) | transistors |
+|---|---|---|
+| pfd | reset pulse 269 ps (150 to 400), UP/DN skew 4.2 ps (<= 10), 0.076 mW | 42 |
+| cp | Icp 9.5 to 152 uA over the 16 codes, up/down mismatch 0.27% (<= 5), VHI 1.255 V, VLO 0.553 V, preset 0.904 / 1.299 V, 0.37 mW | 85 |
+| lf | R 6.0 kOhm (res_high_po), C1 60 pF, C2 3 pF (MIM), about 0.034 mm2 (estimate, not drawn) | 0 |
+| vco | 0.197 to 2.102 GHz over the DAC (10.7:1), band overlap 73%, Kvco 274 MHz/V at 999 MHz (band 12, VCTRL 1.00 V), duty 49.1 to 50.7%, 1.84 mW | 37 |
+| div | every modulus 5..12 and every change correct to 2.90 GHz (1.38 x the ring's top), FB high >= 4 CKV periods, 0.16 mW at 1 GHz | 94 |
+| bias | IREF 9.995 uA, back to 1.000 of it after every supply ramp (1 ns to 1 ms), 55 uW | 10 |
+| mux | shortest CLK_OUT pulse 486 ps over 43 hand-over cases with the ring at 1.0 GHz, duty distortion 1.8 ps, 4.8 mW into 1 pF | 78 |
 
 ## CPU time (DR9)
 

@@ -139,3 +139,18 @@ Each design failure met while building the IP: what failed, its cause, and the f
   1.35% mismatch. Fix: wider down switches and freeze gate, 0.90%.
 - The detector's first cut with two l = 0.3 delay inverters gave a 415 ps reset pulse at tt, over
   the 400 ps limit. Fix: no extra stages; the NOR's pull-up sets the pulse (269 ps).
+
+## loop (whole transistor loop at tt)
+- The MASH-driven loop with the first transistor divider (latency two FB periods) locked, but the
+  loop deck's mux came up with ACK high for the first nanosecond: the mux's flops power up anyhow in
+  the operating point and the logic's POR reached the mux only after the co-simulation's bridge.
+  Fix: the deck drives POR from the reset pin itself, high from t = 0 (as the chip's reset would).
+- With the loop closing from the preset and the fit window 0.5 us after closing, the whole run gave
+  425 ppm (locked row failed, signoff run on a clean clone). Not a divider fault: a 1.3 us rerun of
+  the same deck counted every FB period against the latched modulus (107 periods, none wrong) and
+  showed FB lagging REF by 4.5 ns after closing, decaying only to 0.8 ns at 0.7 us and 0.24 ns at
+  1.25 us. Cause: the loop closes with FB's phase anywhere in the REF period, and the phase error
+  decays with the filter zero's slow tail (about 0.45 us an e-fold); over a 2 us window the
+  remaining drift reads as a frequency error. Fix: 1.8 us from closing to the handover, so the
+  window starts with a few ps of phase error left. A phase-aligned closing (close on an FB edge
+  near a REF edge) would shorten it; it belongs to the sequencer of the next issue.
