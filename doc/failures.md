@@ -154,3 +154,14 @@ Each design failure met while building the IP: what failed, its cause, and the f
   remaining drift reads as a frequency error. Fix: 1.8 us from closing to the handover, so the
   window starts with a few ps of phase error left. A phase-aligned closing (close on an FB edge
   near a REF edge) would shorten it; it belongs to the sequencer of the next issue.
+- With 1.8 us from closing to the handover the locked row passed at 63 ppm, not the few ppm the
+  settling alone would leave: 0.5 us means of the CKV frequency wander by +-300 ppm with a period
+  near 1 us (same run). Cause: at N = 9.99 the undithered MASH puts its fractional tone at 1 MHz,
+  inside the loop's 2.6 MHz bandwidth, and a 2 us least-squares fit over two periods of it reads
+  tens of ppm. Open (pending locked_margin_fractional): dither the MASH's last bit, and measure the
+  pump's charge error on long pulses, which can fold quantization noise down.
+
+## divider at ss
+- divider_margin missed at ss in the whole run: fmax 2.19 GHz against the ring's top 2.04 GHz
+  (1.07, limit 1.2). Cause: the one-period path CKV -> first cell -> boundary decode -> first cell's
+  modulus input at 125 C and 1.71 V; the bench had been run at tt and ff only. Open, attempt 1 of 3.
