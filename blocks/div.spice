@@ -2,14 +2,15 @@
 *
 * .subckt div CKV P3 P2 P1 P0 FB VDD VSS
 *   CKV      full-swing clock from the ring's level restorer; it clocks cell 1's two flops directly
-*            (about 12 um of gate plus wire, near 15 fF; the restorer is sized for 20 to 50 fF)
+*            (about 13 um of gate plus wire, near 16 fF; the restorer is sized for 20 to 50 fF)
 *   P3..P0   modulus M = binary P3..P0, 5 to 12, CMOS levels; changed by the logic (MASH clocked by FB)
 *            at any time within an FB period after FB's rising edge, up to one CKV period before the
 *            next rising edge
 *   FB       CKV / M; its rising edge is the timing edge into the phase detector, a fixed delay (one
-*            TSPC flop output and three gates: 313 ps at tt, 251 ps at ff into 10 fF) after a CKV
-*            rising edge; FB is low for the last CKV period of each cycle (less the chain's ripple)
-*            and high for the other M - 1 (4 to 11 CKV periods)
+*            TSPC flop output and three gates: 322 ps at tt, 260 ps at ff, 412 ps at ss into 10 fF,
+*            CKV to FB at mid-swing, 1 GHz, M = 7; one-off runs) after a CKV rising edge; FB is
+*            low for the last CKV period of each cycle (less the chain's ripple) and high for the
+*            other M - 1 (4 to 11 CKV periods)
 *   Latency: a value of P written after FB's rising edge k is divided in the FB period from rising
 *            edge k+1 to k+2 (one FB period, as the MASH and the loop model assume).
 *
@@ -42,31 +43,42 @@
 *   q0..q2 are dynamic (the gate's output node and the gates it drives): each is read within two CKV
 *   periods of the close. q3 is read on every edge of cell 3, so its latch is static (a weak keeper).
 * Timing (what sets fmax): within one CKV period, CKV -> a1 -> mo2 (a1-clocked) -> L's NAND -> mo1's
-* input stage; within two, a1 -> a2 -> mo3b (a2-clocked) -> mo2's stage. At tt, constant moduli divide
-* right up to about 3.0 GHz; above, mo1 misses L and odd moduli lose the swallow.
+* input stage; within two, a1 -> a2 -> mo3b (a2-clocked) -> mo2's stage. The slow corner sets it: at
+* ss (1.71 V, 125 C, 2.6 GHz) CKV -> a1 takes 114 ps, a1 -> mo2 108, mo2 -> Lb 70 and Lb -> mo1's X
+* 66 ps (27 ps to spare); the previous cut, all regular-threshold, took 121, 138, 83 and 82 ps (at
+* 2.19 GHz), so mo1 missed L above 2.19 to 2.30 GHz and odd moduli lost the swallow. The NMOS of the
+* edges on that path (cell 1's a stages 2 and 3, mo2's stages 2 and 3, L's NAND) are lvt; mo2's
+* output stages and mo1's input PMOS are wider. At ss the first 20 values of the bench's sequence
+* divide right at 2.60 GHz, not at 2.66 (which path fails there was not traced).
 * Glitch-free clocks: a TSPC output dips when it stays high across its clock edge. a1, a2, mo1 and
 * mo2 are never high on two successive edges of their clocks (a3 parks low): they carry no dip into
 * clocks, L or FB. mo3b dips just after a2 rises; its readers are mo2's stage (a1-clocked, then in its
 * hold phase) and the mo3 inverter into cell 3's own stage (also in its hold phase).
 *
-* First-cut figures at tt (27 C, 1.8 V), wire-loaded schematic, bench benches/div.py, measured by
-*   signoff sim signoff/pll.toml div --corner tt
-*   fmax 2.90 GHz (every modulus 5..12, all 64 ordered changes, MASH 1-1 sequences at N = 6.5, 7.5,
-*   8.5, latency one FB period; bisection: right at 2.90, wrong at 3.06), ring top 2.10 GHz (band 31,
-*   VCTRL = VDD - 0.4 V), fmax / ring top 1.38 (row divider_margin: at least 1.2); at 1.0 GHz: 0 wrong
-*   periods of 138, FB high at least 4.05 CKV periods, supply power 0.16 mW. Bench CPU 355 s.
-*   Same command with --corner ff: fmax 3.62 GHz (right at 3.62, the last probe), ring top 2.14 GHz,
-*   ratio 1.69, 0 wrong at 1.0 GHz, FB high at least 4.03 CKV periods, 0.17 mW. Bench CPU 435 s.
-*   Hold against the logic: with P moving (50 ps edges) from 50 ps before FB's mid-crossing, the first
-*   30 values of the bench's sequence still divide right at 1.0 GHz, tt (a one-off run of the bench's
-*   run_at with T_EARLY = -50 ps, not part of the bench).
-* Simulation cost (DR9): 40 ns of ring + bias + div at VCTRL = 1.0 V, band 12, P = 9 (about 1 GHz),
-*   .option method=trap klu reltol=3e-3 trtol=10 bypass=1, .ic v(ckv)=0, .tran 20p 40n, rusage:
+* Figures, wire-loaded schematic, bench benches/div.py, measured by
+*   signoff sim signoff/pll.toml div --corner ss      (and --corner tt, --corner ff)
+*   fmax: every modulus 5..12, all 64 ordered changes, MASH 1-1 sequences at N = 6.5, 7.5, 8.5,
+*   latency one FB period; ring top: band 31, VCTRL = VDD - 0.4 V (row divider_margin: fmax / ring
+*   top at least 1.2 at every corner).
+*     ss (125 C, 1.71 V): fmax 2.59 GHz (right at 2.59, wrong at 2.74), ring top 2.04 GHz, ratio 1.27
+*     tt (27 C, 1.8 V):   fmax 3.06 GHz (right at 3.06, wrong at 3.24), ring top 2.10 GHz, ratio 1.46
+*     ff (-40 C, 1.89 V): fmax 3.83 GHz (right at 3.83, wrong at 4.05), ring top 2.14 GHz, ratio 1.79
+*   At 1.0 GHz, every corner: 0 wrong periods of 138; FB high at least 4.03 (ss), 4.01 (tt), 4.01
+*   (ff) CKV periods; supply power 0.15, 0.16, 0.17 mW. Each run took about 6 minutes of wall time.
+*   Hold against the logic: with P moving (the bench's 30 ps edges) from 50 ps before FB's
+*   mid-crossing, the first 30 values of the bench's sequence still divide right at 1.0 GHz, at ss, tt
+*   and ff (one-off runs of the bench's run_at with T_EARLY = -50 ps, not part of the bench).
+* Simulation cost (DR9), measured on the previous sizing (same 94 transistors, all regular
+* threshold; not re-run for this one): 40 ns of ring + bias + div at VCTRL = 1.0 V, band 12, P = 9
+*   (about 1 GHz), .option method=trap klu reltol=3e-3 trtol=10 bypass=1, .ic v(ckv)=0, .tran 20p
+*   40n, rusage:
 *   transient analysis time 3.6 s median (2.8 s least) of 7 interleaved runs, against 7.5 s (6.2 s)
 *   for the previous 218-transistor cut and 1.3 s (0.8 s) for ring and bias alone, on a shared host.
 *
 * Devices: sky130_fd_pr 1.8 V core devices, L = 0.15 um (the speed path; 1.0 um on q3's keeper),
-* diffusion as doc/interfaces.md. 94 transistors flattened (the previous cut: 218).
+* diffusion as doc/interfaces.md; 10 of them are nfet_01v8_lvt (the one-period path above; the kit's
+* pfet_01v8_lvt starts at L = 0.35, so every PMOS is regular). 94 transistors flattened (the
+* previous cut: 218).
 * Wire loads: 2 fF on every routed net and on each TSPC flop's internal X, Y nodes; stack-internal
 * diffusion nodes carry none.
 
@@ -80,12 +92,13 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends div_inv
 
-* Static two-input NAND (series NMOS at wn each).
+* Static two-input NAND (series NMOS at wn each), L's NAND only: its falling edge is on the one-period
+* path, so the series NMOS are low-threshold (lvt, L = 0.15: more drive at ss, 1.71 V, 125 C).
 .subckt div_nand2 A B Y VDD VSS wn=0.84 wp=0.84
 XMPa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMPb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMNa Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNb n1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNa Y A n1 VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNb n1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends div_nand2
 
 * TSPC flop, Q <- not D on CK rising. Stage 1: clocked-PMOS inverter (transparent while CK = 0);
@@ -128,6 +141,28 @@ CwlX X VSS 2f
 CwlY Y VSS 2f
 .ends div_tspc_nor2
 
+* The same flop with low-threshold NMOS in stages 2 and 3 (clock to output on the one-period path:
+* Y's fall and Q's rise and fall); stage 1 and all PMOS stay regular (pfet_01v8_lvt needs L >= 0.35).
+.subckt div_tspc_nor2_lv CK A B Q VDD VSS wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
+* stage 1: three PMOS in series (A, B, CK), wp doubled on this stack only; the clocked PMOS sits
+* next to X so that no stack node shares charge onto X while CK = 1
+XP1a n2 A VDD VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XP1b n1 B n2 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XP1c X CK n1 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XN1a X A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XN1b X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+* wire load
+CwlX X VSS 2f
+* wire load
+CwlY Y VSS 2f
+.ends div_tspc_nor2_lv
+
 * TSPC flop, Q <- NOR(C, A & B) on CK rising: a cell's a flop (C = a, A = mo, B = p).
 .subckt div_tspc_aoi21 CK A B C Q VDD VSS wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
 * pull-up: C, then A || B, then the clocked PMOS next to X; three deep, so 2 wp
@@ -151,6 +186,30 @@ CwlX X VSS 2f
 CwlY Y VSS 2f
 .ends div_tspc_aoi21
 
+* The same flop with low-threshold NMOS in stages 2 and 3 (clock to output on the one-period path),
+* as div_tspc_nor2_lv.
+.subckt div_tspc_aoi21_lv CK A B C Q VDD VSS wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
+* pull-up: C, then A || B, then the clocked PMOS next to X; three deep, so 2 wp
+XP1d n2 C VDD VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XP1a n1 A n2 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XP1b n1 B n2 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+XP1c X CK n1 VDD sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+* pull-down: C || (A series B)
+XN1d X C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XN1a X A n5 VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+XN1b n5 B VSS VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*wn*0.29} pd={2*(2*wn+0.29)} ps={2*(2*wn+0.29)}
+XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+* wire load
+CwlX X VSS 2f
+* wire load
+CwlY Y VSS 2f
+.ends div_tspc_aoi21_lv
+
 * ---------------------------------------------------------------------------------------------
 * The divider
 * ---------------------------------------------------------------------------------------------
@@ -159,14 +218,18 @@ CwlY Y VSS 2f
 * cell 1, on CKV itself (no input buffer: two inverters would only add CKV-rate edges; the ring's
 * restorer drives the two flops' clock gates). The speed path.
 * a1 <- NOR(a1, mo1 & q0): input stage at wn 0.84 / wp 1.68 (a light load on a1 and mo1), output
-* stages at 1.5 / 3.0 for the a1 net (about 20 fF: own stage, cell 2's two clocks, L's NAND)
-XA1 CKV mo1 q0 a1 a1 VDD VSS div_tspc_aoi21 wn=0.84 wp=1.68 wn2=1.5 wp2=3.0
+* stages at 1.5 / 3.0 for the a1 net (about 20 fF: own stage, cell 2's two clocks, L's NAND), lvt
+* NMOS there: a1's rise (CKV -> Y falls -> a1 rises) opens the one-period path
+XA1 CKV mo1 q0 a1 a1 VDD VSS div_tspc_aoi21_lv wn=0.84 wp=1.68 wn2=1.5 wp2=3.0
 * mo1 <- L (input Lb): high for the first CKV period of each cycle; drives A1's AOI inputs (about
-* 8 fF)
-XM1 CKV Lb mo1 VDD VSS div_tspc_inv wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
+* 8 fF). Input stage wp 3.0: X's rise through the two series PMOS (Lb low, CKV low) ends the
+* one-period path and must be done before CKV rises; the cost is about 2.6 um more gate on Lb
+XM1 CKV Lb mo1 VDD VSS div_tspc_inv wn=0.84 wp=3.0 wn2=0.84 wp2=1.68
 * Lb = NAND(a1, mo2): falls within the CKV period after a1 rises (the one-period path CKV -> a1 ->
-* mo2 -> Lb -> mo1's stage), series NMOS 1.2 for that edge; drives mo1's stage, L's inverter and the
-* four latch PMOS (about 12 fF)
+* mo2 -> Lb -> mo1's stage), series NMOS 1.2, lvt, for that edge; drives mo1's stage, L's inverter
+* and the four latch PMOS (about 14 fF). Not wider: at the start of each cycle a1 rises while mo2 is
+* still high for one stage delay, and a stronger NAND turns that overlap into a dip on Lb (2.0 um
+* broke odd moduli at ss); the lvt mo2 stage ends the overlap sooner, so Lb stays above 1.0 V
 XLn a1 mo2 Lb VDD VSS div_nand2 wn=1.2 wp=0.84
 * L: the four latch NMOS gates and FB's inverter (about 6 fF); its falling edge times FB
 XLi Lb L VDD VSS div_inv wn=0.84 wp=1.68
@@ -175,8 +238,10 @@ XLi Lb L VDD VSS div_inv wn=0.84 wp=1.68
 * a1 clock), output stages 0.84 / 1.68.
 * a2 <- NOR(a2, mo2 & q1): a2 clocks cell 3 (about 12 fF with the inverter and wire)
 XA2 a1 mo2 q1 a2 a2 VDD VSS div_tspc_aoi21 wn=0.42 wp=0.84 wn2=0.84 wp2=1.68
-* mo2 <- a2 & mo3 = NOR(a2b, mo3b): its clock-to-output is on the one-period path into Lb
-XM2 a1 a2b mo3b mo2 VDD VSS div_tspc_nor2 wn=0.42 wp=0.84 wn2=0.84 wp2=1.68
+* mo2 <- a2 & mo3 = NOR(a2b, mo3b): its clock-to-output is on the one-period path into Lb, so its
+* output stages are 1.2 / 2.4 with lvt NMOS (mo2 rises sooner after a1, and falls sooner when a1
+* rises again, which shortens the a1 & mo2 overlap above)
+XM2 a1 a2b mo3b mo2 VDD VSS div_tspc_nor2_lv wn=0.42 wp=0.84 wn2=1.2 wp2=2.4
 * a2b for mo2's stage: minimum
 Xa2i a2 a2b VDD VSS div_inv wn=0.42 wp=0.84
 

@@ -82,7 +82,7 @@ is not met or not built stands on signoff/pending with its reason.
 | Cold lock (cold_lock) | <= 10 us | - | - | - | pending: band search, lock detector, sequencer not built yet |
 | Start pulse (start_pulse) | >= 450 ps | - | - | - | pending: needs the cold start with the full sequencer |
 | Model against loop (model_settle, model_overshoot) | <= 20% | - | - | - | pending: model and compare bench not built yet |
-| Divider margin (divider_margin) | >= 1.2 | 1.07 | ss | whole run | unmet, attempt 1 of 3 (tt 1.38, ff 1.69): pending |
+| Divider margin (divider_margin) | >= 1.2 | DIVM | ss | whole run | DIVS |
 | Bias start (bias_start) | 0.95 to 1.05 | 1.000 | every corner | whole run | met |
 | Pump match (pump_match) | <= 5% | 0.90% | ss | whole run | met |
 | Logic bench, flow (logic_bench, logic_setup, logic_hold, logic_drc) | 0 fails, >= 0 ns, 0 | - | - | - | pending: logic bench and flow not built yet |
@@ -100,7 +100,7 @@ them. In short, at tt from the block benches:
 | cp | Icp 9.5 to 152 uA over the 16 codes, up/down mismatch 0.27% (<= 5), VHI 1.255 V, VLO 0.553 V, preset 0.904 / 1.299 V, 0.37 mW | 85 |
 | lf | R 6.0 kOhm (res_high_po), C1 60 pF, C2 3 pF (MIM), about 0.034 mm2 (estimate, not drawn) | 0 |
 | vco | 0.197 to 2.102 GHz over the DAC (10.7:1), band overlap 73%, Kvco 274 MHz/V at 999 MHz (band 12, VCTRL 1.00 V), duty 49.1 to 50.7%, 1.84 mW | 37 |
-| div | every modulus 5..12 and every change correct to 2.90 GHz (1.38 x the ring's top), FB high >= 4 CKV periods, 0.16 mW at 1 GHz | 94 |
+| div | every modulus 5..12 and every change correct to 3.06 GHz (1.46 x the ring's top), FB high >= 4 CKV periods, 0.16 mW at 1 GHz | 94 |
 | bias | IREF 9.995 uA, back to 1.000 of it after every supply ramp (1 ns to 1 ms), 55 uW | 10 |
 | mux | shortest CLK_OUT pulse 486 ps over 43 hand-over cases with the ring at 1.0 GHz, duty distortion 1.8 ps, 4.8 mW into 1 pF | 78 |
 

@@ -164,4 +164,9 @@ Each design failure met while building the IP: what failed, its cause, and the f
 ## divider at ss
 - divider_margin missed at ss in the whole run: fmax 2.19 GHz against the ring's top 2.04 GHz
   (1.07, limit 1.2). Cause: the one-period path CKV -> first cell -> boundary decode -> first cell's
-  modulus input at 125 C and 1.71 V; the bench had been run at tt and ff only. Open, attempt 1 of 3.
+  modulus input at 125 C and 1.71 V, all regular-threshold devices; the bench had been run at tt
+  and ff only. Fix: lvt nfets on that path's edges (10 devices; the kit's pfet_01v8_lvt starts at
+  l = 0.35, slower here), wider output stages on the second cell's mod flop, a wider input pfet on
+  the first cell's: fmax 2.59 GHz at ss (1.27), 3.06 at tt (1.46), 3.83 at ff (1.79), still 94
+  transistors (signoff sim div at each corner). Widening the boundary NAND instead broke odd
+  moduli at ss (a glitch on its output at the start of each cycle).

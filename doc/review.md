@@ -7,7 +7,7 @@ covers it and that test's latest result. "Built" means the test exists and runs 
 | finding | what must be shown | test or run | status today |
 |---|---|---|---|
 | DR1 range span | >= 6.5:1 over the DAC at tt with wire loads; range_low, range_high, band_overlap at every corner and -40/27/125 C; again with wire loads at 0.45 of bare speed | osc bench (range_low, range_high, band_overlap; also kvco, step_span_max) | built and passing for the locked rows: 10.7:1 at tt (0.197 to 2.102 GHz); range_low worst 0.490 GHz (ff 125 C), range_high worst 1.339 GHz (ss -40 C), overlap worst 62.7% (whole run). Open: band step up to 0.41 of a span when hot (budget 0.3); the 0.45-speed wire-load run is not built yet (pending dr1_slow_wire_case) |
-| DR2 divider modulus changes | every ordered pair of moduli and the MASH sequences at N = 6.5, 7.5, 8.5 divide correctly at 1.2 x the ring's top | div bench (divider_margin; errors_1g) | built: every ordered pair and the MASH sequences at 1.0 GHz with 0 wrong periods at every corner; divider_margin 1.38 at tt and 1.69 at ff, but 1.07 at ss (built and failing: pending, attempt 1) |
+| DR2 divider modulus changes | every ordered pair of moduli and the MASH sequences at N = 6.5, 7.5, 8.5 divide correctly at 1.2 x the ring's top | div bench (divider_margin; errors_1g) | built: every ordered pair and the MASH sequences at 1.0 GHz with 0 wrong periods at every corner; divider_margin DIVREVIEW |
 | DR3 lost-reference detection | no false flag over 2 us locked with the MASH running; flag and freeze within 4 periods at N = 6.01 and 9.99 | lostref bench (lost_ref, lost_ref_quiet) | not built yet: the detector and the lostref bench come with the logic issue (pending) |
 | DR4 pump-gain correction | worst PM >= 50 deg with the 128-cycle gain count's error carried into the model | logic bench over 100 seeds, model bench (phase_margin) | not built yet: gain count, logic bench and model come with the logic and model issue (pending) |
 | DR5 reset or restart on the PLL | SEL = REF first, reset of band/PRE/FRZ/MASH only once ACK shows REF; mux POR | mux bench (switchover: POR with a supply ramp, select both ways); sequencer in the logic bench | partly built: the mux's POR (with a supply ramp) and select both ways pass switchover at every corner (worst 482.3 ps, whole run); the sequencer's ordering (SEL = REF first, reset of band/PRE/FRZ/MASH once ACK shows REF) is not built yet (pending logic_full) |
