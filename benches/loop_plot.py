@@ -7,6 +7,7 @@ title carries it.
 """
 import os
 import sys
+import time
 
 import matplotlib
 matplotlib.use("Agg")
@@ -20,6 +21,9 @@ def main():
         os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "img", "lock_tt.png")
     with open(src) as f:
         title = f.readline().lstrip("#").strip()
+    # name the run: the bench's run folder and when it wrote the data
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(src)))
+    title += f"\nrun: {os.path.dirname(os.path.abspath(src))}, {stamp}"
     a = np.loadtxt(src, delimiter=",", skiprows=2)
     t, v, f = a[:, 0], a[:, 1], a[:, 2]
     fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.6))
