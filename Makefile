@@ -13,7 +13,7 @@ sim:
 	$(PY) benches/loop_plot.py build/signoff/pll.sim.loop/spec/loop/tt/lock.csv doc/img/lock_tt.png
 
 lint:
-	verilator --lint-only -Wall -Irtl rtl/pll_logic.sv rtl/mash.sv --top-module pll_logic
+	verilator --lint-only -Wall -Irtl rtl/pll_cosim.sv rtl/pll_logic.sv rtl/mash.sv --top-module pll_cosim
 
 # signoff's kind models does not check that blocks are transistors: the project does.
 blocks:
