@@ -24,7 +24,7 @@ RAMPS = [("1ns", 1e-9, 20e-6), ("1us", 1e-6, 20e-6), ("100us", 100e-6, 50e-6), (
 def dut(vdd_src):
     """The bias block with one consumer unit whose drain is held at VDD/2."""
     return f"""{vdd_src}
-XDUT iref vdd 0 bias
+XDUT iref irvco vdd 0 bias
 * consumer: unit nfet w=4 l=2, drain held at VDD/2 through an ammeter
 Emid mid 0 vdd 0 0.5
 Vcons mid dcons 0

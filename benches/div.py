@@ -237,7 +237,7 @@ def ring_top(vdd):
         spice.deck_head("div bench: ring top (band 31, VCTRL = VDD - 0.4 V)"),
         f"VDDR vddr 0 {vdd}",
         f"VCT vctrl 0 {vdd - 0.4}",
-        "XB iref vddr 0 bias",
+        "XB ircp iref vddr 0 bias",
         f"XV vctrl vddr vddr vddr vddr vddr iref ckv vddr 0 vco",
         f"XD ckv vddr 0 vddr 0 fb vddr 0 div",
         f"CFB fb 0 {C_FB:.3e}",

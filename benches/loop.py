@@ -118,7 +118,7 @@ Vb3 B3 0 0
 Vb2 B2 0 0
 Vb1 B1 0 0
 Vb0 B0 0 0
-xbias IREF VDD 0 {name('bias', behav)}
+xbias IRCP IREF VDD 0 {name('bias', behav)}
 xvco VC B4 B3 B2 B1 B0 IREF CKV VDD 0 {name('vco', behav)}
 * the divider's and the mux's inputs on CKV
 Cin CKV 0 10f

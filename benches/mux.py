@@ -69,7 +69,7 @@ def ring_lines(vdd_node, vctl, band, vdd):
         vco = f"xvco vctl b4 b3 b2 b1 b0 iref ckvr {vdd_node} 0 vco"
         ic = f".ic v(xvco.n1)=0 v(xvco.n2)={vdd}"   # kick the ring (as the osc bench does)
     return inc + "\n".join([
-        f"xbias iref {vdd_node} 0 bias",
+        f"xbias ircp iref {vdd_node} 0 bias",
         f"VCT vctl 0 {vctl:.5f}",
         *bits,
         vco,

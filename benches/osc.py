@@ -39,7 +39,7 @@ STEPS = 50           # per cycle, trap
 def circuit(vdd):
     return f"""VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
-xbias iref vddb 0 bias
+xbias ircp iref vddb 0 bias
 VB4 b4 0 0
 VB3 b3 0 0
 VB2 b2 0 0

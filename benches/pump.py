@@ -65,7 +65,7 @@ def core(vdd):
     return f"""Vdd vdd 0 {vdd}
 Vdpfd vpfd 0 {vdd}
 Vdcp vcp 0 {vdd}
-XBIAS iref vdd 0 bias
+XBIAS iref irvco vdd 0 bias
 XPFD ref fb up upb dn dnb vpfd 0 pfd
 XCP up upb dn dnb icp3 icp2 icp1 icp0 frz pre1 pre0 iref vc vhi vlo vcp 0 cp
 XLF vc 0 lf
@@ -145,7 +145,7 @@ def dc_run(c):
               f"dc vvc {vdd / 2 - 0.5:.3f} {vdd / 2 - 0.2:.3f} 0.002", "wrdata flagl.txt v(vlo)"]
     ctl = "\n".join(lines)
     deck = spice.deck_head("pump: DC currents, mismatch and flags") + f"""Vdd vdd 0 {vdd}
-XBIAS iref vdd 0 bias
+XBIAS iref irvco vdd 0 bias
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0

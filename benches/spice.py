@@ -56,6 +56,31 @@ def deck_head(title, temp=None):
     return "\n".join(lines) + "\n"
 
 
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]
+
+
+def drivers():
+    """Deck lines for the bench drivers of benches/drive.spice (ctl_drv, ref_drv) and the kit's
+    standard cells under them, copied from the PDK's netlist at run time."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set: the kit's standard cells can't be found")
+    path = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise BenchError(f"kit cell netlist missing: {path}") from e
+    out = []
+    for cell in KIT_CELLS:
+        m = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M | re.I)
+        if not m:
+            raise BenchError(f"{cell} not in {path}")
+        out.append(m.group(0))
+    out.append(f".include {os.path.join(ROOT, 'benches', 'drive.spice')}")
+    return "\n".join(out) + "\n"
+
+
 def run(deck, name, timeout=3600):
     """Write deck to <run folder>/<name>.sp, run ngspice in batch, return the log.
 

@@ -32,7 +32,7 @@ significant first: `BAND4 ... BAND0`.
 | lf | VCTRL VSS | R in series with C1 from VCTRL to VSS, C2 from VCTRL to VSS. |
 | vco | VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF CKV VDD VSS | frequency rises with VCTRL and with the band code; CKV is full swing, duty 48 to 52%. Control window: VCTRL 0.4 V to VDD - 0.4 V. |
 | div | CKV P3 P2 P1 P0 FB VDD VSS | FB = CKV / M, M = binary P3..P0, 5 to 12. P is sampled once an output cycle at the cycle boundary, so a change never lands mid-cycle. FB's rising edge is the timing edge; FB stays high for at least 2 CKV periods. |
-| bias | IREF VDD VSS | IREF is the gate line of an NMOS mirror: a unit `nfet_01v8 w=4 l=2` with its source on VSS carries 10 uA in saturation. Consumers connect gates only (no current is drawn from the line); k units (m=k) give k x 10 uA. |
+| bias | IREF_CP IREF_VCO VDD VSS | IREF_CP (to cp's IREF) and IREF_VCO (to vco's IREF) are each the gate line of an NMOS mirror: a unit `nfet_01v8 w=4 l=2` with its source on VSS carries 10 uA in saturation. Each block has a line of its own (no single diode drives every unit gate). Consumers connect gates only (no current is drawn from a line); k units give k x 10 uA. |
 | mux | REF CKV SEL RSTREF RSTCKV POR ACK CLK_OUT VDD VSS | SEL = 0 selects REF, 1 selects CKV. Each side has two flops clocked on its own clock's falling edge. POR = 1 (active high, during power-up and reset; in decks the chip's reset pin itself, high from t = 0) clears the CKV side's first flop at once and its second after a short delay (so a running ring lets go at its next falling edge and a dead one is still cleared), and forces the REF side's request, so REF drives CLK_OUT after two REF falling edges. RSTREF = 1 clears the REF side's flops asynchronously (REF dead), RSTCKV = 1 the CKV side's (CKV dead). ACK = 1 while the CKV side drives CLK_OUT. CLK_OUT is a tapered CMOS buffer into 1 pF (the bench's load). |
 
 ## Top (blocks/pll.spice, not a listed cell)
