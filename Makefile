@@ -6,14 +6,25 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint blocks signoff osc results clean
+.PHONY: sim test lint smoke blocks signoff osc results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PY) benches/loop_plot.py build/signoff/pll.sim.loop/spec/loop/tt/lock.csv doc/img/lock_tt.png
 
+RTL := rtl/pll_cosim.sv rtl/pll_logic.sv rtl/sequencer.sv rtl/apb_regs.sv rtl/lost_ref.sv \
+       rtl/fb_counter.sv rtl/mash.sv rtl/clock_gate.sv rtl/sync2.sv
+
 lint:
-	verilator --lint-only -Wall -Irtl rtl/pll_cosim.sv rtl/pll_logic.sv rtl/mash.sv --top-module pll_cosim
+	verilator --lint-only -Wall -Irtl $(RTL) --top-module pll_cosim
+	iverilog -g2012 -Wall -s pll_cosim -o /dev/null $(RTL)
+
+# the logic in a behavioural loop: cold start, lost reference, return (Icarus)
+smoke:
+	mkdir -p build
+	iverilog -g2012 -Wall -s logic_smoke -o build/logic_smoke.vvp tests/logic_smoke.sv $(RTL)
+	vvp -n build/logic_smoke.vvp | tee build/logic_smoke.log
+	grep -q '^logic smoke: PASS' build/logic_smoke.log
 
 # signoff's kind models does not check that blocks are transistors: the project does.
 blocks:
@@ -22,7 +33,7 @@ blocks:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: lint blocks
+test: lint smoke blocks
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run $(CONFIG)
