@@ -19,12 +19,21 @@ lint:
 	verilator --lint-only -Wall -Irtl $(RTL) --top-module pll_cosim
 	iverilog -g2012 -Wall -s pll_cosim -o /dev/null $(RTL)
 
-# the logic in a behavioural loop: cold start, lost reference, return (Icarus)
+# the logic in a behavioural loop: cold start, lost reference, return (Icarus), at six ratios
+# (Nint F nearest-band other-band Icp-code)
+SMOKE_CASES := 10,0,13,13,6 6,0,7,7,3 6,32768,8,8,4 8,0,10,10,5 9,0,12,12,6 9,64881,13,14,6
+
 smoke:
 	mkdir -p build
-	iverilog -g2012 -Wall -s logic_smoke -o build/logic_smoke.vvp tests/logic_smoke.sv $(RTL)
-	vvp -n build/logic_smoke.vvp | tee build/logic_smoke.log
-	grep -q '^logic smoke: PASS' build/logic_smoke.log
+	@set -e; for c in $(SMOKE_CASES); do \
+	  set -- $$(echo $$c | tr , ' '); \
+	  iverilog -g2012 -Wall -s logic_smoke -Plogic_smoke.NINT=$$1 -Plogic_smoke.FRAC=$$2 \
+	    -Plogic_smoke.EXPECT_BAND=$$3 -Plogic_smoke.OTHER_BAND=$$4 -Plogic_smoke.EXPECT_ICP=$$5 \
+	    -o build/logic_smoke.vvp tests/logic_smoke.sv $(RTL); \
+	  vvp -n build/logic_smoke.vvp > build/logic_smoke_$$1_$$2.log; \
+	  grep 'lock flag\|FAIL\|PASS' build/logic_smoke_$$1_$$2.log; \
+	  grep -q '^logic smoke: PASS' build/logic_smoke_$$1_$$2.log; \
+	done
 
 # signoff's kind models does not check that blocks are transistors: the project does.
 blocks:

@@ -5,7 +5,13 @@
 // A behavioural loop around pll_cosim: a ring with 32 linear bands, a divider that latches its
 // modulus at the cycle boundary, a detector with a 0.2 ns reset, a pump into R and C1, a preset,
 // and a two-flop mux. It runs a cold start to lock, stops REF, and brings it back.
-module logic_smoke;
+module logic_smoke #(
+    parameter int NINT        = 10,
+    parameter int FRAC        = 0,
+    parameter int EXPECT_BAND = 13,    // nearest band at mid-supply
+    parameter int OTHER_BAND  = 13,    // the other side's band, when within a count of the nearest
+    parameter int EXPECT_ICP  = 6      // round(102 N / (Nint D)) - 1, D = 0.4 V KVCO 1.28 us / Nint
+);
     // ring and loop at the typical corner
     localparam real F0     = 0.200;     // GHz, band 0 at mid-supply
     localparam real FSTEP  = 0.0595;    // GHz a band
@@ -34,7 +40,7 @@ module logic_smoke;
     wire       vhi   = vc1 > VMID + 0.35;
     wire       vlo   = vc1 < VMID - 0.35;
 
-    pll_cosim dut (.din({ref_clk, fb, rst_n, up, dn, vhi, vlo, ack, rlost}), .dout(dout));
+    pll_cosim #(.NINT(NINT), .FRAC(FRAC)) dut (.din({ref_clk, fb, rst_n, up, dn, vhi, vlo, ack, rlost}), .dout(dout));
 
     // reference, 100 MHz
     always #5 if (ref_run) ref_clk = ~ref_clk;
@@ -48,17 +54,18 @@ module logic_smoke;
     always #1 if ($realtime - last_ref > 25.0) rlost <= 1'b1;
 
     // ring: frequency from band and VCTRL; a phase kick from R shortens the next half period
-    real freq;
+    real freq, half;
     always begin
         freq = F0 + FSTEP * band + KVCO * (vc1 - VMID);
         if (freq < 0.05) freq = 0.05;
-        #(0.5 / freq - kick);
+        half = 0.5 / freq - kick;
         kick = 0.0;
+        #(half > 0.05 ? half : 0.05);
         ckv = ~ckv;
     end
 
     // divider: modulus taken at the cycle boundary, FB high for half the cycle
-    integer div_count = 0, modulus = 10;
+    integer div_count = 0, modulus = NINT;
     always @(posedge ckv) begin
         if (div_count == 0) begin
             modulus = p;
@@ -70,8 +77,9 @@ module logic_smoke;
 
     // detector and pump
     real t_up = 0.0, t_dn = 0.0;
-    always @(posedge ref_clk) begin up <= 1'b1; t_up = $realtime; end
-    always @(posedge fb)      begin dn <= 1'b1; t_dn = $realtime; end
+    // a pulse runs from the first edge that raised it
+    always @(posedge ref_clk) if (!up) begin up <= 1'b1; t_up = $realtime; end
+    always @(posedge fb)      if (!dn) begin dn <= 1'b1; t_dn = $realtime; end
     always @(posedge (up & dn)) begin
         real net, icp_a;
         #0.2;
@@ -81,7 +89,8 @@ module logic_smoke;
         icp_a = (icp + 1) * 10.0e-6;
         if (!frz && pre[0] == 1'b0) begin
             vc1  = vc1 + icp_a * net / C1;
-            kick = KVCO * icp_a * R * net * 1.0e9 / (F0 + FSTEP * band) / 2.0;
+            // R's share: the ring runs Kvco Icp R faster for the pulse's width
+            kick = KVCO * icp_a * R * net * 1.0e9 / freq;
         end
     end
 
@@ -113,7 +122,7 @@ module logic_smoke;
     endtask
 
     initial begin
-        $display("logic smoke: reset release at 100 ns, N = 10.0, reset values");
+        $display("logic smoke: reset release at 100 ns, N = %0d + %0d / 65536", NINT, FRAC);
         #1 rst_n = 1'b0;
         #99 rst_n = 1'b1;
         t_release = $realtime;
@@ -126,8 +135,10 @@ module logic_smoke;
         $display("logic smoke: lock flag at %0.2f us after release, band %0d, icp code %0d",
                  (t_lock - t_release) / 1000.0, band, icp);
         check(lock && t_lock - t_release < 10000.0, "lock within 10 us");
-        check(band == 13, "nearest band 13 at 1.0 GHz");
-        check(icp >= 5 && icp <= 7, "icp code 6 +- 1 for Kvco 270 MHz/V");
+        check(band == EXPECT_BAND || band == OTHER_BAND,
+              $sformatf("nearest band %0d (or %0d)", EXPECT_BAND, OTHER_BAND));
+        check(icp >= EXPECT_ICP - 1 && icp <= EXPECT_ICP + 1,
+              $sformatf("icp code %0d +- 1 for Kvco 270 MHz/V", EXPECT_ICP));
         #200;
         check(sel && ack, "CLK_OUT handed to the ring after lock");
         check(irq == 1'b0, "no interrupt while locked");
