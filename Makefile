@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke blocks signoff osc results clean
+.PHONY: sim test lint smoke cells blocks signoff osc results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -34,6 +34,17 @@ smoke:
 	  grep 'lock flag\|FAIL\|PASS' build/logic_smoke_$$1_$$2.log; \
 	  grep -q '^logic smoke: PASS' build/logic_smoke_$$1_$$2.log; \
 	done
+
+# cell count of the logic on sky130hd (typical Liberty), no placement
+LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+cells:
+	mkdir -p build/cells
+	TMPDIR=/tmp yosys -q -l build/cells/yosys.log -p "read_liberty -lib $(LIB_TT); \
+	  read_slang -D SYNTHESIS $(filter-out rtl/pll_cosim.sv,$(RTL)) --top pll_logic; \
+	  synth -top pll_logic -flatten; dfflibmap -liberty $(LIB_TT) -dont_use *lpflow*; \
+	  abc -liberty $(LIB_TT) -dont_use *lpflow*; opt_clean; stat -liberty $(LIB_TT)"
+	grep -E '^ +[0-9]+ .* cells$$|Chip area' build/cells/yosys.log
 
 # signoff's kind models does not check that blocks are transistors: the project does.
 blocks:

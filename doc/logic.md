@@ -56,13 +56,24 @@ the registers (table below).
 | domain | clock | contains |
 |---|---|---|
 | REF | ref_clk rising (UP/DN also sampled on the falling edge) | sequencer, target division, lock detector, control registers |
-| FB | fb, and FB/2 from the counter's first stage | Gray FB counter, lost-reference detector, parking count, MASH (through the clock gate) |
+| FB | fb rising (falling for the detector chains), FB/2 from the counter's first stage (both edges), FB through the clock gate | Gray FB counter, lost-reference detector, parking count, MASH |
 | PCLK | pclk | registers, sticky status, interrupt |
 
 FB reaches about 433 MHz during the search at ff (band 16, modulus 6). Only the counter's first
-stage, the two-flop synchronisers into FB, the detector chains and the clock gate run at that rate;
-the counter's other bits and the parking count run at FB/2. The MASH's clock is gated off except
-while the loop is closed, where FB's shortest period is 8.3 ns.
+stage, the two-flop synchronisers into FB, the detector chains, the 4-bit parking count and the
+clock gate run at that rate; the counter's other bits run at FB/2. The MASH's clock is gated off
+(sky130_fd_sc_hd__dlclkp_1) except while the loop is closed, where FB's shortest period is 8.3 ns.
+The gate opens one FB cycle before the MASH starts and closes once it has returned to P = Nint.
+
+The flow must know these timing exceptions:
+- FB/2 (fb_counter's first flop) is a generated clock, divide by 2 of FB, used on both edges.
+- The detector chains are cleared asynchronously by REF's level. Each chain shifts in ones, so it
+  is a reset synchroniser and its release needs no recovery timing.
+- The lost-reference flag is set asynchronously by RLOST or a chain; it is read only through
+  two-flop synchronisers and in the output overrides.
+- Nint and F reach the MASH from REF registers that change only while the MASH's clock is off.
+- The handshake data (configuration, status word) is held while its request crosses, so those paths
+  need only a maximum delay of one destination period.
 
 | signal | from | to | how |
 |---|---|---|---|
@@ -85,10 +96,11 @@ All counts are REF cycles (10 ns) unless stated. The model of lock time mirrors 
 1. Reset. While RST_N is low, SEL = 0 and POR = 1. Band, PRE, FRZ and the MASH take their reset
    values (band = BAND register, PRE = 01, FRZ = 1, MASH clock off, P = Nint) only once ACK shows REF.
    After RST_N rises, a two-flop reset synchroniser on REF (2 cycles), then the start state waits for
-   the synchronised ACK to be 0 (1 cycle at a cold start) and loads the working copy of the
-   registers.
-2. Bias wait: BIAS_WAIT cycles (reset 64). The target T128 = 128 N / Nint is divided out meanwhile
-   (18 cycles), so the wait lasts at least 18 cycles.
+   the synchronised ACK to be 0 (1 cycle at a cold start) and takes Nint and F from the registers.
+   A restart (CTRL.restart, CTRL.enable set again) enters the same start state: SEL = 0 at once, and
+   the band, PRE, FRZ and MASH keep their values until the synchronised ACK is 0.
+2. Bias wait: max(BIAS_WAIT, 20) cycles (BIAS_WAIT resets to 64). The target T128 = 128 N / Nint,
+   with N taken to 8 fraction bits, is divided out meanwhile by a restoring divider (19 cycles).
 3. Band search, skipped when CTRL.force_band is 1 (band = BAND.code). PRE = 01, FRZ = 1, MASH off,
    P = Nint. Five tests, MSB first from band 16. Each test sets its band, waits a guard of 3 cycles,
    takes the FB count as its base, and judges the running count at gates 4, 8, 16, 32 and 64 cycles
@@ -96,19 +108,22 @@ All counts are REF cycles (10 ns) unless stated. The model of lock time mirrors 
    bits): count - T_g >= 2 means the ring is fast and the tested bit is cleared; T_g - count >= 2
    means it is slow and the bit is kept; otherwise the test goes on to the next gate. At gate 64 with
    |count - T_64| < 2 the search ends on the tested band (exact match). A test therefore lasts
-   3 + g cycles, and the next test's band is set on the judging cycle.
+   3 + g cycles, and the next test's band is set on the judging cycle. Each decided test keeps its
+   distance |count - T_g| x 64 / g (4 fraction bits, saturating at 255.9) and its gate.
 4. Neighbour test (DR6). The search leaves a pair of adjacent bands, lo and hi = lo + 1, that bracket
    the target: after five decisions lo is the last band judged slow and hi the last judged fast; after
    an exact match on band t, the pair is (t, t + 1) when t's count was below target, else (t - 1, t).
-   A member outside 0..31 ends the test on the other. The member whose stored result is less precise
-   (judged at an earlier gate, or never tested) is counted once more for 3 + 64 cycles. The other's
-   stored distance is scaled to 64 cycles (|count - T_g| x 64 / g) and the band with the smaller
-   distance is kept; a tie keeps the lower band. When both members were judged at gate 64 the test is
-   skipped and the stored distances decide.
+   A member outside 0..31 ends the test on the other. One cycle after the search's last judging, the
+   member whose stored result is less precise (judged at an earlier gate, or never tested; the
+   upper one on a tie) gets its band and is counted for 3 + 64 cycles. Its distance at gate 64 is
+   compared with the other's stored distance and the band with the smaller distance is kept; a tie
+   keeps the lower band. When both members were judged at gate 64, or one is missing, the test is
+   skipped and the choice takes 2 cycles.
 5. Mid count, only when ICP.auto is 1. The chosen band at PRE = 01 is counted for 128 cycles
    (C_mid). When the chosen band is the one the neighbour test just counted, its count continues to
    128 cycles from the same base (64 more cycles); otherwise the band is set and the count takes
-   3 + 128 cycles. With a forced band the count is taken on the forced band (3 + 128).
+   3 + 128 cycles. With a forced band the count is taken on the forced band (3 + 128). With
+   ICP.auto = 0 the loop closes on the cycle that chooses the band.
 6. Gain count, only when ICP.auto is 1 (DR4). PRE = 11 (mid + 0.4 V), 16 cycles of preset wait, then a
    128-cycle count C_hi. Then PRE = 01 for 16 cycles, during which the Icp code is worked out
    (next section). With ICP.auto = 0 the code is ICP.code and steps 5 and 6 are skipped.
@@ -131,19 +146,32 @@ filter's R of 6 kOhm (fc = Icp R Kvco / (2 pi N)): with m = code + 1,
 
 and m = 16 when D <= 0. In hardware N / Nint is T128 / 128, and m is the largest value in 1..16 with
 (2m - 1) x D x 64 <= (K x T128_8.8) >> 8, found by one comparison a cycle (at most 15 cycles, inside
-the 16-cycle preset wait). Each count is within one of its true value, so D is within two.
+the 16-cycle preset wait); D saturates at 255. Each count is within one of its true value, so D is
+within two. At the smallest expected gain (Kvco 150 MHz/V, Nint 10, D = 7.7) two counts move m by
+about 26%; at Kvco 270 MHz/V and Nint 10 (D = 13.8) by 15%; the code's own step adds up to half a
+step (5% at m = 10).
 
 ### Time to lock (for the model)
 
 | step | REF cycles |
 |---|---|
 | reset synchroniser and start | 3 |
-| bias wait | max(BIAS_WAIT, 18) |
+| bias wait | max(BIAS_WAIT, 20) |
 | search | sum over the tests run of (3 + g), g the deciding gate |
-| neighbour test | 3 + 64, or 0 when skipped |
-| mid count | 64 (continued) or 3 + 128 (ICP.auto only) |
-| gain count and return to mid | 16 + 128 + 16 (ICP.auto only) |
-| lock | loop settling, then up to 64 + 32 for two good windows aligned to closing |
+| neighbour test | 1 + 3 + 64, or 2 when skipped |
+| mid count (ICP.auto only) | 64 when the counted neighbour is kept, else 3 + 128 |
+| gain count and return to mid (ICP.auto only) | 16 + 128 + 16 |
+| lock | loop settling, then the end of the second of two good windows (windows end at 32, 64, 96, ... after closing) |
+| hand-over | 1 after the lock flag |
+
+With a forced band, the search and neighbour test are replaced by nothing (ICP.auto = 0, closing
+on the bias wait's last cycle) or by the mid count (3 + 128). A lock timeout adds 400 + 16 cycles
+and a second pass from step 3.
+
+The smoke test (tests/logic_smoke.sv, `make smoke`) closes the logic around a behavioural loop with
+a linear band map (band 0 at 200 MHz, 59.5 MHz a band, Kvco 270 MHz/V, R 6 kOhm, C1 60 pF) and
+reads the lock flag 5.8 to 6.9 us after reset release at N = 6.0, 6.5, 8.0, 9.0, 9.99 and 10.0,
+with closing after 5.1 to 6.0 us.
 
 ## Running, loss of lock and drift
 
@@ -168,8 +196,8 @@ until CTRL.restart or a reset.
 | R1 | Two chains of three flops on FB's falling edge count FB falling edges. One is held cleared while REF is high and the other while REF is low, so every REF edge clears one of them; three FB falling edges with no REF edge between them set the lost-reference flag. Both chains are held cleared until the loop is closed (armed), because FB runs far above REF during the search. |
 | R3 | The pfd's RLOST input sets the flag in every state after reset (bias wait, search, gain count, closed loop). |
 | FRZ | FRZ = 1 straight from the flag (an asynchronously set flop), so the pump is frozen without REF. |
-| R4 and parking | While the flag is set, the band output is forced to 0 and PRE to 01 over the REF-domain registers. The flag, synchronised into FB, starts a count of 16 FB cycles; after it, RSTREF = RLOST and SEL = 1, so CLK_OUT is handed to the parked ring. If CLK_OUT was already on the ring (locked), it stays there while the ring slows to band 0. |
-| R2 | When REF returns, RLOST falls at its first rising edge, so RSTREF and the parking's SEL fall. The sequencer, seeing the synchronised flag, sets SEL = 0, band 0, PRE = 01, FRZ = 1 in its own registers and waits for ACK = 0. Only then does it count 64 consecutive good cycles (RLOST low), clear the flag, and run steps 3 to 9. The band and PRE cannot change before that because the flag's override holds them. |
+| R4 and parking | While the flag is set, the band output is forced to 0 and PRE to 01 over the REF-domain registers, and the MASH stops (P = Nint). The flag, synchronised into FB (2 FB cycles), starts a count of 16 FB cycles; after it, RSTREF = RLOST and SEL = 1, so CLK_OUT is handed to the parked ring. If CLK_OUT was already on the ring (locked), it stays there while the ring slows to band 0. |
+| R2 | When REF returns, RLOST falls at its first rising edge, so RSTREF and the parking's SEL fall. The sequencer, seeing the synchronised flag, sets SEL = 0, band 0, PRE = 01, FRZ = 1 in its own registers and waits for ACK = 0. Only then does it count 64 consecutive good cycles (synchronised RLOST low), clear the flag, and run steps 2 to 9 (the bias wait divides the target again). The band and PRE cannot change before that because the flag's override holds them. A REF gap long enough to raise RLOST while the loop runs takes the same path. |
 
 STATUS.lost_ref is sticky and raises the interrupt; the interrupt also follows the flag directly, so
 it rises without PCLK.
@@ -180,15 +208,18 @@ it rises without PCLK.
 |---|---|
 | SEL | sequencer's select, or 1 while parked with RLOST high |
 | RSTREF | parking done and RLOST high (REF dead) |
-| RSTCKV | FB count unchanged for 32 cycles (FB dead) |
+| RSTCKV | FB count's three low bits unchanged for 32 cycles (FB dead); while locked this is also a loss of lock |
 | POR | ~RST_N |
 
 ## Registers
 
-APB3 on PCLK, 8-bit byte addresses, 32-bit data, no wait states. Configuration (NDIV, ICP, BAND,
-CTRL.force_band, CTRL.bias_wait) is copied into the sequencer when it starts, that is after reset,
-CTRL.restart, or CTRL.enable going to 1. CTRL.enable, CTRL.bypass and the interrupt enables act at
-once. Sticky bits are cleared by writing 1.
+APB3 on PCLK, 8-bit byte addresses, 32-bit data, no wait states. Every write is copied to the REF
+domain through a handshake (a few REF and PCLK cycles). NDIV is taken by the sequencer when it
+starts, that is after reset, CTRL.restart, or CTRL.enable going to 1, and a restart always carries
+the values written before it. CTRL.force_band, CTRL.bias_wait, ICP and BAND are read when the
+sequence reaches the step that uses them, so write them before a restart. CTRL.enable, CTRL.bypass
+and the interrupt enables act at once. Sticky bits are cleared by writing 1. RST_N resets the
+register block too; PRESETN resets it alone.
 
 | address | name | bits | field | access | reset |
 |---|---|---|---|---|---|
@@ -219,4 +250,22 @@ STATUS.error is set and PSLVERR is 1 for that transfer. Reads of unused addresse
 
 State codes: 0 start, 1 bias wait, 2 preset wait, 3 search, 4 neighbour test, 5 mid count, 6 gain
 count, 7 return to mid, 8 closed, 9 locked, 10 leave (SEL to REF), 11 REF return, 12 error, 13 idle
-(CTRL.enable = 0).
+(CTRL.enable = 0), 14 choice of the pair (one cycle after the search).
+
+The interrupt is the OR of the sticky bits, each with its enable, registered on PCLK, and of the
+lost-reference flag itself when its enable is set.
+
+## Co-simulation wrapper
+
+rtl/pll_cosim.sv presents the logic to ngspice's d_cosim as one input and one output vector, most
+significant bit first in the deck's bracket lists: din = [REF FB RST_N UP DN VHI VLO ACK RLOST] and
+dout = [BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 SEL RSTREF RSTCKV POR P3 P2
+P1 P0 LOCK IRQ]. The APB3 bus is idle and PCLK is REF. Its parameters are the registers' reset
+values, and benches/cosim.py's logic_model() builds it from them. A run that must start near lock
+sets them as the product would: a forced band, ICP.auto = 0 with a code, and a short bias wait.
+
+## Size
+
+`make cells` synthesises pll_logic with Yosys (read_slang, synth, the kit's typical Liberty, lpflow
+cells excluded) and prints the cell count: 2751 cells, 535 of them flops, 28150 um2 of cell area.
+The sequencer is about 1900 of them, the registers 460, the MASH 230.
