@@ -65,6 +65,17 @@ Each design failure met while building the IP: what failed, its cause, and the f
   after t > 0, with 1 TOhm to ground.
 - One d_cosim port carries at most 32 bits: the straps (29 bits) could not join the input vector.
   Fix: the straps are build parameters of the wrapper (register values, fixed a run).
+- Yosys's read_slang refused the lost-reference flag written with an asynchronous set and an
+  asynchronous reset ("multiple asynchronous loads unsupported"). Fix: the flag keeps only its
+  asynchronous set, gated off during reset, and the sequencer clears it on REF while in reset.
+- The first full logic synthesised to 2913 cells against the 3,000 budget, with lpflow cells picked
+  by abc. Fix: T128 kept in the divider's register, D stored instead of its shifted step, three count
+  bits watched for a dead FB, stored distances cut to 12 bits, band and Icp fields read from the
+  register copy instead of a second copy; lpflow cells excluded: 2751 cells.
+- The smoke test's behavioural loop rang at N = 6 and 9 and its lock detector rightly never fired:
+  the ring model cleared each proportional kick after the half period that should have used it, and
+  the detector model restarted a pulse on a second REF edge. Fix: the kick is taken when the half
+  period is computed, a pulse runs from its first edge; lock at every ratio tested.
 
 ## whole-loop simulation cost (DR9)
 - The first whole transistor loop ran at about 2.3 CPU-s a nanosecond (682 s for 300 ns at tt),
