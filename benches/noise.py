@@ -53,6 +53,7 @@ GATE_LINES = ["PB", "NB"]
 PUMP_CODE = 9
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12
+RESET_STEP = 5e-12         # largest step of the reset-pulse transient
 
 # every block's ports to bench nets, by port name; a port missing here stops the bench
 NETS = {
@@ -395,11 +396,20 @@ def ring_isf(text, vdd, band, vctrl, period, kicks=KICKS, charge=KICK_CHARGE):
             for rising in (True, False):
                 series.append(spice.crossings(t, cols[n], vdd / 2, rising))
         per, delays, phase = kick_shifts(series, times, period, KICK_SETTLE * period)
-        out[node] = dict(phase=phase, isf=-2 * math.pi * delays / per / charges)
+        out[node] = dict(phase=phase, isf=isf_from_delays(delays, per, charges))
         out["period_s"] = per
         if k == 0:
             out["wave"] = one_cycle(t, cols, series[0], times[0], per, kicks)
     return out
+
+
+def isf_from_delays(delays, period, charges):
+    """Impulse sensitivity (rad/C) from each kick's delay of later edges (s): a delay is a phase
+    lag, so isf = -2 pi delay / (period charge)."""
+    charges = np.asarray(charges, float)
+    if np.any(charges == 0) or not period > 0:
+        raise spice.BenchError("isf: a kick of no charge or no period")
+    return -2 * math.pi * np.asarray(delays, float) / period / charges
 
 
 def one_cycle(t, cols, rises, first_kick, period, points):
@@ -713,3 +723,255 @@ def ring_noise(corner=None, target=F_TARGET):
     out["devices"] = {i: float(np.interp(6.0, np.log10(freq), w + f)) for i, (w, f) in parts.items()}
     out["cpu_s"] = cpu_seconds() - cpu0
     return out
+
+
+# ---------------------------------------------------------------- pump and filter resistor
+
+def psd_fit(freq, white, flicker, band=(1e4, 5e7)):
+    """A current or voltage noise density as white + k / f over the band: white is the mean of the
+    white part, k the geometric mean of flicker x f; slope is the flicker's log-log slope."""
+    freq = np.asarray(freq, float)
+    sel = (freq >= band[0]) & (freq <= band[1])
+    if np.sum(sel) < 3:
+        raise spice.BenchError("psd fit: fewer than 3 offsets in the band")
+    fl = np.asarray(flicker, float)[sel]
+    out = dict(white=float(np.mean(np.asarray(white, float)[sel])), k=0.0, slope=float("nan"))
+    if np.all(fl > 0):
+        out["k"] = float(np.exp(np.mean(np.log(fl * freq[sel]))))
+        out["slope"] = float(np.polyfit(np.log(freq[sel]), np.log(fl), 1)[0])
+    return out
+
+
+def logic_drivers(levels, vdd):
+    """Logic lines driven through the bench's drivers: {net: 0 or 1} to deck lines."""
+    lines = []
+    for net, level in levels.items():
+        lines += [f"Vl_{net} l_{net} 0 {vdd * level}", f"Xl_{net} l_{net} {net} vdd 0 ctl_drv"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_states(code):
+    """Logic levels of the pump for each noise state: both currents on, UP alone, DN alone."""
+    bits = {f"icp{i}": (code >> i) & 1 for i in range(4)}
+    rest = dict(frz=0, pre1=0, pre0=0, **bits)
+    return {"both_on": dict(up=1, upb=0, dn=1, dnb=0, **rest),
+            "up_only": dict(up=1, upb=0, dn=0, dnb=1, **rest),
+            "dn_only": dict(up=0, upb=1, dn=1, dnb=0, **rest)}
+
+
+def reset_pulse(text, vdd, code):
+    """Time (s) UP and DN are both high when REF and FB rise together at 100 MHz.
+
+    pfd into cp (code) into lf, REF and FB through the bench's reference drivers, one cycle to
+    settle and two measured; the mean of the two."""
+    t0, cycles = 2e-9, 3
+    edge = (f"pulse(0 {vdd} {t0:g} {REF_EDGE:g} {REF_EDGE:g} {REF_PERIOD / 2 - REF_EDGE:g} "
+            f"{REF_PERIOD:g})")
+    states = pump_states(code)["both_on"]
+    deck = (spice.deck_head("noise: detector reset pulse") + spice.drivers() +
+            f"Vdd vdd 0 {vdd}\n" + instance(text, "Xbias", "bias") + "\n" +
+            f"Vref refs 0 {edge}\nXrefd refs ref vdd 0 ref_drv\n"
+            f"Vfb fbs 0 {edge}\nXfbd fbs fb vdd 0 ref_drv\n" +
+            logic_drivers({k: v for k, v in states.items() if k.startswith(("icp", "frz", "pre"))}, vdd) +
+            instance(text, "Xpfd", "pfd") + "\n" + instance(text, "Xcp", "cp") + "\n" +
+            instance(text, "Xlf", "lf") + "\n" +
+            f".ic v(vctrl)={vdd / 2}\n.control\nset num_threads=1\n"
+            f"tran {RESET_STEP:g} {t0 + cycles * REF_PERIOD:g}\nwrdata reset.dat v(up) v(dn)\nquit\n.endc\n.end\n")
+    print("noise: detector reset pulse (one transient)", flush=True)
+    spice.run(deck, "reset")
+    path = os.path.join(spice.run_dir(), "reset.dat")
+    t, (up, dn) = spice.wrdata(path)
+    os.remove(path)
+    h = vdd / 2
+    widths = []
+    for k in range(1, cycles):
+        a, b = t0 + k * REF_PERIOD - 1e-9, t0 + k * REF_PERIOD + 5e-9
+        sel = (t > a) & (t < b)
+        ur, uf = spice.crossings(t[sel], up[sel], h, True), spice.crossings(t[sel], up[sel], h, False)
+        dr, df = spice.crossings(t[sel], dn[sel], h, True), spice.crossings(t[sel], dn[sel], h, False)
+        if not (len(ur) == len(uf) == len(dr) == len(df) == 1):
+            raise spice.BenchError(f"reset pulse: cycle {k} has no single UP and DN pulse")
+        widths.append(min(uf[0], df[0]) - max(ur[0], dr[0]))
+    if min(widths) <= 0:
+        raise spice.BenchError("reset pulse: UP and DN do not overlap")
+    return float(np.mean(widths))
+
+
+def pump_noise(corner=None, code=PUMP_CODE):
+    """Output current noise of the charge pump into VCTRL at lock, from its schematic.
+
+    Input: the corner (default from signoff's environment) and the pump code (default 9, 100 uA).
+    Method: the cp with the bias block, its switches held by the bench's logic drivers, VCTRL held
+    at mid-supply by a source whose current is the .noise output (short circuit); one .noise with
+    both currents on, one with UP alone and one with DN alone. At lock both are on for the
+    detector's reset pulse (reset_pulse) each reference period, so the average density is the
+    on-state white part times duty = reset / period, and its flicker part times duty^2 (a slow
+    source gated by a periodic window keeps duty x its value below the reference rate).
+    Returns a dict: code, icp_a (UP alone, A), reset_s, duty, freq_hz; both_on, up_only,
+    dn_only: {white_a2hz, flicker_a2hz (arrays), white (A^2/Hz), k (A^2, flicker = k/f),
+    slope}; average: {white (A^2/Hz), k (A^2)}; devices {instance: A^2/Hz at 1 MHz, both on};
+    cpu_s. An estimate from device noise; the MASH's extra on-time is the model's to add."""
+    c = corner or spice.corner()
+    vdd = c["vdd"]
+    text = netlist_text()
+    cpu0 = cpu_seconds()
+    reset = reset_pulse(text, vdd, code)
+    states = pump_states(code)
+    head = (spice.drivers() + f"Vdd vdd 0 {vdd}\n" + instance(text, "Xbias", "bias") + "\n" +
+            instance(text, "Xcp", "cp") + "\n" +
+            f"Vh_vctrl vctrl 0 dc {vdd / 2}\nHs_vctrl s_vctrl 0 Vh_vctrl 1\n"
+            f"Vz vz 0 dc {vdd / 2}\nVnin nin 0 dc 0 ac 1\nRnin nin 0 1k\n")
+    out = dict(code=code, reset_s=reset, duty=reset / REF_PERIOD)
+    path = os.path.join(spice.run_dir(), "pump.raw")
+    if os.path.exists(path):
+        os.remove(path)
+    first = states["both_on"]
+    cmds = ["set filetype=ascii", "set appendwrite"]
+    for name, levels in states.items():
+        cmds += [f"alter Vl_{n} dc={vdd * v}" for n, v in levels.items()]
+        if name == "up_only":
+            cmds += ["op", 'echo "icp_up $&i(vh_vctrl)"', "destroy all"]
+        cmds += [f"noise v(s_vctrl) Vnin dec {NOISE_PER_DECADE} {NOISE_FSTART:g} {NOISE_FSTOP:g} 1",
+                 "setplot noise1", "write pump.raw", "destroy all"]
+    deck = (spice.deck_head("noise: pump output current noise") + head + logic_drivers(first, vdd) +
+            ".control\nset num_threads=1\n" + "\n".join(cmds) + "\nquit\n.endc\n.end\n")
+    print(f"noise: pump code {code}, .noise in {len(states)} states", flush=True)
+    log = spice.run(deck, "pump")
+    m = re.search(r"^icp_up\s+(\S+)", log, re.M)
+    if not m:
+        raise spice.BenchError("pump: no UP current in the log")
+    out["icp_a"] = float(m.group(1))
+    if not out["icp_a"] > 0:
+        raise spice.BenchError(f"pump: UP alone gives {out['icp_a']:.3g} A into VCTRL (wrong sign or off)")
+    plots = read_raw(path)
+    os.remove(path)
+    if len(plots) != len(states):
+        raise spice.BenchError(f"pump: {len(plots)} noise plots, expected {len(states)}")
+    for (name, _), plot in zip(states.items(), plots):
+        freq, parts = split_noise(plot)
+        white = sum(w for w, _ in parts.values())
+        flick = sum(f for _, f in parts.values())
+        out[name] = dict(white_a2hz=white, flicker_a2hz=flick, **psd_fit(freq, white, flick))
+        if name == "both_on":
+            out["devices"] = {i: float(np.interp(6.0, np.log10(freq), w + f))
+                              for i, (w, f) in parts.items()}
+    out["freq_hz"] = freq
+    d = out["duty"]
+    out["average"] = dict(white=out["both_on"]["white"] * d, k=out["both_on"]["k"] * d ** 2)
+    out["cpu_s"] = cpu_seconds() - cpu0
+    return out
+
+
+def resistor_noise(corner=None):
+    """Voltage noise of the loop filter's resistor(s), from the kit's res_high_po in .noise.
+
+    Input: the corner (default from signoff's environment). Method: every res_high_po instance of
+    the lf subcircuit is copied with its own size between two held nodes at mid-supply (the
+    filter carries no DC current at lock); the short-circuit current noise from .noise times R^2
+    (R from a 10 mV operating point) is its voltage noise, so excess noise shows if the kit's
+    model has any. Returns a dict: freq_hz; resistors {instance: r_ohm, white_v2hz, k_v2 (flicker
+    = k/f), thermal_v2hz (4kTR at the corner's temperature)}; total: the sums (V^2/Hz, for the
+    resistors in series, as the filter uses them); cpu_s."""
+    c = corner or spice.corner()
+    vdd = c["vdd"]
+    text = netlist_text()
+    cpu0 = cpu_seconds()
+    ports, body = subckt(text, "lf")
+    lines = [l for l in body if "res_high_po" in l.lower()]
+    if not lines:
+        raise spice.BenchError("lf: no res_high_po in the filter")
+    out = dict(resistors={})
+    for k, line in enumerate(lines):
+        words = line.split()
+        nodes = element_nodes(line)
+        nets = ["ra", "rb"]
+        for n in nodes[2:]:
+            if n not in ports:
+                raise spice.BenchError(f"lf: {words[0]} has an inner node {n} beyond its two ends")
+            nets.append(NETS["lf"][n])
+        copy = " ".join([words[0]] + nets + words[1 + len(nodes):])
+        mid = vdd / 2
+        deck = (spice.deck_head(f"noise: filter resistor {words[0]}") + copy + "\n" +
+                f"Vh_ra ra 0 dc {mid}\nHs_ra s_ra 0 Vh_ra 1\nVb rb 0 dc {mid}\n"
+                "Vnin nin 0 dc 0 ac 1\nRnin nin 0 1k\n.control\nset num_threads=1\n"
+                "set filetype=ascii\n"
+                f"alter Vb dc={mid - 0.01}\nop\n"
+                'echo "rcur $&i(vh_ra)"\ndestroy all\n'
+                f"alter Vb dc={mid}\n"
+                f"noise v(s_ra) Vnin dec {NOISE_PER_DECADE} {NOISE_FSTART:g} {NOISE_FSTOP:g} 1\n"
+                f"setplot noise1\nwrite res{k}.raw\nquit\n.endc\n.end\n")
+        print(f"noise: filter resistor {words[0]} ({k + 1} of {len(lines)})", flush=True)
+        log = spice.run(deck, f"res{k}")
+        m = re.search(r"^rcur\s+(\S+)", log, re.M)
+        if not m or float(m.group(1)) == 0:
+            raise spice.BenchError(f"lf: no current through {words[0]}")
+        r = abs(0.01 / float(m.group(1)))
+        path = os.path.join(spice.run_dir(), f"res{k}.raw")
+        plots = read_raw(path)
+        os.remove(path)
+        if len(plots) != 1:
+            raise spice.BenchError(f"lf: {len(plots)} noise plots for {words[0]}")
+        freq, parts = split_noise(plots[0])
+        white = sum(w for w, _ in parts.values()) * r ** 2
+        flick = sum(f for _, f in parts.values()) * r ** 2
+        fit = psd_fit(freq, white, flick)
+        out["resistors"][words[0]] = dict(r_ohm=r, white_v2hz=fit["white"], k_v2=fit["k"],
+                                         thermal_v2hz=4 * K_BOLTZMANN * (c["temp"] + 273.15) * r)
+        out["freq_hz"] = freq
+    res = out["resistors"].values()
+    out["total"] = dict(r_ohm=sum(x["r_ohm"] for x in res), white_v2hz=sum(x["white_v2hz"] for x in res),
+                        k_v2=sum(x["k_v2"] for x in res), thermal_v2hz=sum(x["thermal_v2hz"] for x in res))
+    out["cpu_s"] = cpu_seconds() - cpu0
+    return out
+
+
+# ---------------------------------------------------------------- bench
+
+def main():
+    c = spice.corner()
+    name = c["name"]
+    spice.note(f"corner {name}: vdd {c['vdd']} V, {c['temp']} C")
+    spice.note("every figure below is from the schematic: an estimate from simulated sensitivities "
+               "(charge kicks) and device noise (.noise at held bias points), not a noise simulation")
+
+    ring = ring_noise(c)
+    for f in (1e5, 1e6, 1e7):
+        spice.figure(f"ring_l_{int(f / 1e3)}k_dbc_hz", float(ring["L"](f)))
+    own = l_dbc(ring["own"]["a2"], ring["own"]["a3"])
+    spice.figure("ring_own_l_1000k_dbc_hz", float(own(1e6)))
+    spice.figure("ring_corner_mhz", ring["total"]["corner_hz"] / 1e6)
+    spice.figure("ring_own_corner_mhz", ring["own"]["corner_hz"] / 1e6)
+    spice.figure("ring_bias_line_ratio", ring["bias_line_ratio"])
+    spice.figure("ring_f_mhz", ring["f_hz"] / 1e6)
+    spice.figure("ring_kvco_mhz_v", ring["kvco_hz_v"] / 1e6)
+    for n, v in ring["isf"].items():
+        spice.figure(f"isf_rms_{n}_rad_fc", v["rms"] * 1e-15)
+        spice.figure(f"isf_dc_{n}_rad_fc", v["dc"] * 1e-15)
+    top = sorted(ring["devices"].items(), key=lambda kv: -kv[1])[:8]
+    spice.note("largest at 1 MHz (dBc/Hz): " + ", ".join(f"{i} {10 * np.log10(v):.1f}" for i, v in top))
+    spice.figure("ring_cpu_s", ring["cpu_s"])
+
+    pump = pump_noise(c)
+    spice.figure("pump_reset_ps", pump["reset_s"] * 1e12)
+    spice.figure("pump_icp_ua", pump["icp_a"] * 1e6)
+    for s in ("both_on", "up_only", "dn_only"):
+        spice.figure(f"pump_{s}_white_pa_rthz", math.sqrt(pump[s]["white"]) * 1e12)
+        spice.figure(f"pump_{s}_1m_pa_rthz",
+                     math.sqrt(float(np.interp(6.0, np.log10(pump["freq_hz"]),
+                                               pump[s]["white_a2hz"] + pump[s]["flicker_a2hz"]))) * 1e12)
+    spice.figure("pump_avg_white_pa_rthz", math.sqrt(pump["average"]["white"]) * 1e12)
+    top = sorted(pump["devices"].items(), key=lambda kv: -kv[1])[:5]
+    spice.note("pump, both on, at 1 MHz (pA/rtHz): " +
+               ", ".join(f"{i} {math.sqrt(v) * 1e12:.2f}" for i, v in top))
+    spice.figure("pump_cpu_s", pump["cpu_s"])
+
+    res = resistor_noise(c)
+    spice.figure("lf_r_kohm", res["total"]["r_ohm"] / 1e3)
+    spice.figure("lf_r_nv_rthz", math.sqrt(res["total"]["white_v2hz"]) * 1e9)
+    spice.figure("lf_r_excess_ratio", res["total"]["white_v2hz"] / res["total"]["thermal_v2hz"])
+    spice.figure("lf_r_flicker_k_v2", res["total"]["k_v2"])
+    spice.figure("lf_cpu_s", res["cpu_s"])
+
+
+if __name__ == "__main__":
+    spice.main(main)
