@@ -1,14 +1,4 @@
-"""Noise estimate of the ring, the pump and the filter resistor.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
-here is an estimate from simulated sensitivities and device noise (schematic, transistors): the
-ring's impulse sensitivity function from charge kicks in one transient, device noise from .noise
-at bias points held from the oscillating waveform, and the phase noise from "A General Theory of
-Phase Noise in Electrical Oscillators" (IEEE Journal of Solid-State Circuits, 1998). The loop
-model calls ring_noise, pump_noise and resistor_noise with the run's header and netlist.
-
-    python3 benches/noise.py      (through signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner)
-"""
+"""Noise estimate of the ring, the pump and the filter resistor."""
 import math
 import os
 import re
@@ -606,7 +596,8 @@ def fit_slopes(freq, white_l, flicker_l, band=(1e4, 5e7)):
     """Coefficients of L(f) = a2 / f^2 + a3 / f^3 (linear) over the band, and the flicker corner.
 
     a2 is the mean of white_l f^2 and a3 the geometric mean of flicker_l f^3 over the offsets in
-    band; corner_hz = a3 / a2. slope is the fitted log-log slope of flicker_l (about -3)."""
+    band; corner_hz = a3 / a2. slope is the fitted log-log slope of flicker_l (about -3), and
+    fit_error_db the largest difference between the fit and white_l + flicker_l over the band."""
     freq = np.asarray(freq, float)
     sel = (freq >= band[0]) & (freq <= band[1])
     if np.sum(sel) < 3:
@@ -617,12 +608,26 @@ def fit_slopes(freq, white_l, flicker_l, band=(1e4, 5e7)):
         raise spice.BenchError("fit: no white or no flicker noise")
     a3 = float(np.exp(np.mean(np.log(fl * freq[sel] ** 3))))
     slope = float(np.polyfit(np.log(freq[sel]), np.log(fl), 1)[0])
-    return dict(a2=a2, a3=a3, corner_hz=a3 / a2, slope=slope)
+    model = a2 / freq[sel] ** 2 + a3 / freq[sel] ** 3
+    error = float(np.max(np.abs(10 * np.log10(model / (np.asarray(white_l)[sel] + fl)))))
+    return dict(a2=a2, a3=a3, corner_hz=a3 / a2, slope=slope, fit_error_db=error)
 
 
 def l_dbc(a2, a3):
     """L(f) in dBc/Hz as a function of offset f (Hz) from the coefficients of fit_slopes."""
     return lambda f: 10 * np.log10(a2 / np.asarray(f, float) ** 2 + a3 / np.asarray(f, float) ** 3)
+
+
+def l_function(freq, lin, a2, a3):
+    """L(f) in dBc/Hz: log-log interpolation of the computed lin (1/Hz) on freq inside the sweep,
+    the coefficients a2 and a3 outside it."""
+    lf, ll, fit = np.log10(freq), 10 * np.log10(lin), l_dbc(a2, a3)
+
+    def level(f):
+        f = np.asarray(f, float)
+        inside = (f >= freq[0]) & (f <= freq[-1])
+        return np.where(inside, np.interp(np.log10(f), lf, ll), fit(f))
+    return level
 
 
 # ---------------------------------------------------------------- ring
@@ -667,20 +672,24 @@ def group_of(inst):
 
 
 def ring_noise(corner=None, target=F_TARGET):
-    """Phase noise of the ring at the frequency of the jitter row, from its schematic.
+    """Phase noise of the ring at the frequency of the jitter row, from its schematic, after "A
+    General Theory of Phase Noise in Electrical Oscillators" (IEEE Journal of Solid-State
+    Circuits, 1998).
 
     Input: the corner (spice.corner(), default from signoff's environment; the decks include the
     run's header and netlist) and the target frequency (Hz, default 999 MHz). Method: band and
     VCTRL for the target (ring_operating_point), Kvco and the gate lines' frequency sensitivity
     (ring_sensitivities), the impulse sensitivity of each ring node from charge kicks (ring_isf),
-    the device noise at bias points held from the waveform (held_noise), then L(f) after Hajimiri
-    and Lee (ring_contributions). An estimate from simulated sensitivities and device noise.
+    the device noise at bias points held from the waveform (held_noise), then L(f)
+    (ring_contributions). ngspice has no periodic noise analysis and its devices are silent in
+    transient, so this is an estimate from simulated sensitivities and device noise.
     Returns a dict:
       f_hz, band, vctrl_v, kvco_hz_v, gate_hz_a {PB, NB}   operating point and sensitivities
       freq_hz; own, bias_line, other, total: {white_l, flicker_l (1/Hz, linear, on freq_hz),
         a2, a3 (L = a2/f^2 + a3/f^3, linear), corner_hz, slope}   own is the vco's devices,
         bias_line the bias block's line to the ring, other the bench's band drivers
-      L: function of offset (Hz) giving the total in dBc/Hz from a2 and a3
+      L: function of offset (Hz) giving the total in dBc/Hz (the computed values inside the
+        .noise sweep, 1 kHz to 100 MHz, a2 and a3 outside; fit_error_db says how well they fit)
       bias_line_ratio: bias line over own at 1 MHz; bias_line_significant: ratio above 0.1
       isf {node: phase, isf (rad/C), rms, dc}; devices {instance: L at 1 MHz}; cpu_s."""
     c = corner or spice.corner()
@@ -710,7 +719,8 @@ def ring_noise(corner=None, target=F_TARGET):
         if g in ("own", "total"):
             entry.update(fit_slopes(freq, white, flick))
         out[g] = entry
-    out["L"] = l_dbc(out["total"]["a2"], out["total"]["a3"])
+    total = out["total"]
+    out["L"] = l_function(freq, total["white_l"] + total["flicker_l"], total["a2"], total["a3"])
 
     def at_1m(entry):
         return float(np.interp(6.0, np.log10(freq), entry["white_l"] + entry["flicker_l"]))
@@ -937,8 +947,12 @@ def main():
     ring = ring_noise(c)
     for f in (1e5, 1e6, 1e7):
         spice.figure(f"ring_l_{int(f / 1e3)}k_dbc_hz", float(ring["L"](f)))
-    own = l_dbc(ring["own"]["a2"], ring["own"]["a3"])
-    spice.figure("ring_own_l_1000k_dbc_hz", float(own(1e6)))
+    own = ring["own"]
+    own_l = l_function(ring["freq_hz"], own["white_l"] + own["flicker_l"], own["a2"], own["a3"])
+    for f in (1e5, 1e6, 1e7):
+        spice.figure(f"ring_own_l_{int(f / 1e3)}k_dbc_hz", float(own_l(f)))
+    spice.figure("ring_fit_error_db", ring["total"]["fit_error_db"])
+    spice.figure("ring_own_fit_error_db", own["fit_error_db"])
     spice.figure("ring_corner_mhz", ring["total"]["corner_hz"] / 1e6)
     spice.figure("ring_own_corner_mhz", ring["own"]["corner_hz"] / 1e6)
     spice.figure("ring_bias_line_ratio", ring["bias_line_ratio"])
@@ -969,7 +983,10 @@ def main():
     spice.figure("lf_r_kohm", res["total"]["r_ohm"] / 1e3)
     spice.figure("lf_r_nv_rthz", math.sqrt(res["total"]["white_v2hz"]) * 1e9)
     spice.figure("lf_r_excess_ratio", res["total"]["white_v2hz"] / res["total"]["thermal_v2hz"])
-    spice.figure("lf_r_flicker_k_v2", res["total"]["k_v2"])
+    if res["total"]["k_v2"] == 0:
+        spice.note("the kit's res_high_po model has no flicker term: thermal noise only")
+    else:
+        spice.figure("lf_r_flicker_nv_rthz_1m", math.sqrt(res["total"]["k_v2"] / 1e6) * 1e9)
     spice.figure("lf_cpu_s", res["cpu_s"])
 
 

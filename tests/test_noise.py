@@ -1,7 +1,4 @@
-"""Tests of the noise estimate's arithmetic (benches/noise.py), without ngspice.
-
-    python3 tests/test_noise.py      # prints each test as it runs, exits 1 on any failure
-"""
+"""Tests of the noise estimate's arithmetic."""
 import math
 import os
 import sys

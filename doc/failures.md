@@ -170,3 +170,22 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the first cell's: fmax 2.59 GHz at ss (1.27), 3.06 at tt (1.46), 3.83 at ff (1.79), still 94
   transistors (signoff sim div at each corner). Widening the boundary NAND instead broke odd
   moduli at ss (a glitch on its output at the start of each cycle).
+
+## noise (ring, pump and filter resistor noise estimate)
+- The first kick transient put 2 fC kicks of one sign into a ring node: at the peak of the impulse
+  sensitivity (2.3e13 rad/C) each kick moved the phase by 7 ps, the lags piled up over the run and
+  the kick phases bunched (two kicks at 0.834 and 0.835 of a cycle). Fix: 1 fC kicks of
+  alternating sign, so the lag stays within one kick's.
+- The band search ran out of edges at the slow bands with a period guessed from the target. Fix:
+  a coarse 40 ns run sizes each search run, as in the osc bench.
+- ngspice's ASCII raw file puts a blank line between points; the first parser read it as a cut
+  short file. Fix: blank lines are skipped, and a file that really ends early still fails.
+- The ring misses its noise budget by far: at 999 MHz (tt, band 12, VCTRL 1.00 V) L(1 MHz) is
+  -68.3 dBc/Hz against -93 (DR10). Cause: the bias block's gate line carries about 5 to 7 pA/rtHz
+  on each 10 uA unit (its own white and flicker noise, the beta multiplier's loop included), which
+  the DAC copies, fully correlated, onto the ring's whole current; this is 9.4 times the ring's own
+  noise at 1 MHz. The ring's own part (-77.3 dBc/Hz, flicker corner 14.5 MHz) is three quarters
+  the bottom mirror's diode ND (w=10, l=0.15), whose flicker the three bottom starvers copy.
+  Fix, not made here: a low-pass on the ring's IREF line ahead of the DAC units (res_high_po and
+  MIM, pole well below the loop bandwidth, outside the tuning path), and longer, wider ND and
+  bottom starvers (the review's twice-minimum length in switches and starvers).
