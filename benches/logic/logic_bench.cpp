@@ -305,6 +305,13 @@ int value_before(const Loop& L, double t, const std::string& name, int fallback)
     return v;
 }
 
+// Icp code for a gain count difference d: m = round(102 N / (Nint d)) in 1..16, code = m - 1
+int icp_code(double n, int nint, int d) {
+    if (d <= 0) return 15;
+    long m = std::lround(102.0 * n / (nint * d));
+    return int(std::clamp(m, 1L, 16L)) - 1;
+}
+
 std::string lock_summary(const Loop& L, const Track& tr) {
     char s[160];
     snprintf(s, sizeof s, "band %d, icp %d, lock %.2f us", L.band, L.icp,
@@ -638,11 +645,7 @@ void gain(Bench& b, const Case& c) {
         int band = tr.band_at_close;
         double df = (m.at(band, m.vmid + 0.4) - m.at(band, m.vmid)) * L.freq_scale * L.gain_scale;
         double d_true = 128 * 10.0 * df / nint;
-        auto code = [&](int d) {
-            if (d <= 0) return 15;
-            long mm = std::lround(102.0 * n / (nint * d));
-            return int(std::clamp(mm, 1L, 16L)) - 1;
-        };
+        auto code = [&](int d) { return icp_code(n, nint, d); };
         std::set<int> allowed;
         for (int d = int(std::ceil(d_true - 2)); d <= int(std::floor(d_true + 2)); d++)
             if (std::fabs(d - d_true) < 2) allowed.insert(code(d));
@@ -713,12 +716,75 @@ void registers(Bench& b, const Case& c) {
 
 }  // namespace kinds
 
+// Short tests of the bench's own arithmetic; any failure stops the bench
+bool selftest() {
+    int bad = 0;
+    auto expect = [&](bool ok, const char* what) {
+        if (!ok) {
+            printf("selftest failed: %s\n", what);
+            bad++;
+        }
+    };
+
+    // band maps: a straight map, then garbled, short and missing files
+    auto write = [](const char* path, int bands, const char* extra) {
+        FILE* f = fopen(path, "w");
+        fprintf(f, "# test map\nband,vctrl_v,f_ghz,duty_pct,p_mw\n");
+        for (int b = 0; b < bands; b++)
+            for (double v : {0.4, 0.9, 1.4}) fprintf(f, "%d,%.1f,%.4f,50,1\n", b, v, 0.3 + 0.05 * b + 0.1 * (v - 0.9));
+        fputs(extra, f);
+        fclose(f);
+    };
+    std::string err;
+    BandMap good, garbled, short_map, missing;
+    write("selftest_map.csv", 32, "");
+    expect(good.load("selftest_map.csv", err), "a straight map loads");
+    expect(std::fabs(good.at(10, 0.9) - 0.8) < 1e-9 && std::fabs(good.at(10, 1.15) - 0.825) < 1e-9,
+           "map interpolation");
+    expect(std::fabs(good.at(10, 1.6) - 0.87) < 1e-9, "map extension past the window");
+    write("selftest_bad.csv", 32, "7,0.9,abc,50,1\n");
+    expect(!garbled.load("selftest_bad.csv", err), "a garbled map fails");
+    write("selftest_short.csv", 31, "");
+    expect(!short_map.load("selftest_short.csv", err), "a map of 31 bands fails");
+    expect(!missing.load("selftest_none.csv", err), "a missing map fails");
+
+    // expected band: nearer of the two around the target, in both orders, and the tie allowance
+    Loop probe(&good, 1);
+    BandRule r = expected_band(probe, good, 8.10);   // 0.810 GHz: band 10 at 0.800, 11 at 0.850
+    expect(r.nearer == 10 && r.other == -1, "target nearer the lower band");
+    r = expected_band(probe, good, 8.41);
+    expect(r.nearer == 11 && r.other == -1, "target nearer the upper band");
+    r = expected_band(probe, good, 8.26);
+    expect((r.nearer == 10 && r.other == 11) || (r.nearer == 11 && r.other == 10), "near tie takes either band");
+    expect(expected_band(probe, good, 2.0).nearer == 0 && expected_band(probe, good, 20.0).nearer == 31,
+           "targets beyond the map");
+    expect(reaches(probe, good, 10, 8.4) && !reaches(probe, good, 10, 8.6), "reach of a band");
+
+    // Icp code
+    expect(icp_code(10.0, 10, 10) == 9, "code at D = 10");
+    expect(icp_code(10.0, 10, 20) == 4, "code at D = 20");
+    expect(icp_code(10.0, 10, 0) == 15 && icp_code(10.0, 10, 1) == 15, "code at D <= 6");
+    expect(icp_code(6.5, 6, 100) == 0, "code at the smallest current");
+
+    // the ring of the loop model, held in reset at a fixed band and VCTRL: f x time cycles
+    Loop ring(&good, 3);
+    ring.run_for(100);
+    long c0 = ring.ckv_rises;
+    ring.run_for(1000);
+    double f = ring.freq_ghz();
+    expect(std::fabs((ring.ckv_rises - c0) - f * 1000) <= 1, "ring cycles against f x time");
+
+    printf("selftest: %s\n", bad ? "failed" : "passed");
+    return bad == 0;
+}
+
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
     if (argc < 2) {
         fprintf(stderr, "usage: logic_bench CASES_DIR [CASE...]\n");
         return 2;
     }
+    if (!selftest()) return 2;
     Bench b;
     b.cases_dir = argv[1];
     std::set<std::string> only(argv + 2, argv + argc);
