@@ -766,8 +766,9 @@ bool selftest() {
     expect(icp_code(10.0, 10, 0) == 15 && icp_code(10.0, 10, 1) == 15, "code at D <= 6");
     expect(icp_code(6.5, 6, 100) == 0, "code at the smallest current");
 
-    // the ring of the loop model, held in reset at a fixed band and VCTRL: f x time cycles
+    // the ring of the loop model with no gain from VCTRL, logic held in reset: f x time cycles
     Loop ring(&good, 3);
+    ring.gain_scale = 0;
     ring.run_for(100);
     long c0 = ring.ckv_rises;
     ring.run_for(1000);
