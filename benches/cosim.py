@@ -1,8 +1,10 @@
 """Builds the co-simulated Verilog of a bench into its run folder, every run (no cache).
 
-logic_model(...) compiles rtl/*.sv with Icarus (iverilog -g2012, top pll_cosim, straps as
-parameters) into <run folder>/cosim/pll_cosim.vvp and returns the d_cosim .model line
-(model name pll_logic_sim) that runs it through ngspice's ivlng shim.
+logic_model(...) compiles rtl/*.sv with Icarus (iverilog -g2012, top pll_cosim, the register
+block's reset values as parameters) into <run folder>/cosim/pll_cosim.vvp and returns the d_cosim
+.model line (model name pll_logic_sim) that runs it through ngspice's ivlng shim. The wrapper's
+vectors are din = [REF FB RST_N UP DN VHI VLO ACK RLOST] and dout = [BAND4..BAND0 ICP3..ICP0 FRZ
+PRE1 PRE0 SEL RSTREF RSTCKV POR P3..P0 LOCK IRQ].
 
 div_model() builds benches/behav/div_behav.sv, the behavioural divider, with Verilator through
 ngspice's vlnggen script into <run folder>/cosim/div_behav.so and returns its .model line
@@ -40,8 +42,9 @@ def _run(cmd, cwd, what, timeout=600):
     return (p.stdout or "") + (p.stderr or "")
 
 
-def logic_model(band, nint, frac, icp, wait_cyc=8, settle_cyc=200, delay="100p"):
-    """Compile the logic wrapper with its straps; return the d_cosim .model line."""
+def logic_model(nint=10, frac=0, force_band=0, band=16, icp_auto=1, icp=7, bias_wait=64,
+                delay="100p"):
+    """Compile the logic wrapper with these register reset values; return the d_cosim .model line."""
     d = _build_dir()
     vvp = os.path.join(d, "pll_cosim.vvp")
     if os.path.exists(vvp):
@@ -49,8 +52,16 @@ def logic_model(band, nint, frac, icp, wait_cyc=8, settle_cyc=200, delay="100p")
     srcs = sorted(glob.glob(os.path.join(spice.ROOT, "rtl", "*.sv")))
     if not srcs:
         raise spice.BenchError("no rtl/*.sv to build")
-    params = dict(BAND=band, NINT=nint, FRAC=frac, ICP=icp,
-                  WAIT_CYC=wait_cyc, SETTLE_CYC=settle_cyc)
+    params = dict(NINT=nint, FRAC=frac, FORCE_BAND=force_band, BAND=band, ICP_AUTO=icp_auto,
+                  ICP=icp, BIAS_WAIT=bias_wait)
+    limits = dict(NINT=(6, 10), FRAC=(0, 65535), FORCE_BAND=(0, 1), BAND=(0, 31), ICP_AUTO=(0, 1),
+                  ICP=(0, 15), BIAS_WAIT=(0, 255))
+    for k, v in params.items():
+        lo, hi = limits[k]
+        if int(v) != v or not lo <= v <= hi:
+            raise spice.BenchError(f"logic reset value {k} = {v} is outside {lo}..{hi}")
+    if nint == 10 and frac != 0:
+        raise spice.BenchError("logic reset value N = 10 + F/65536 is above 10.0")
     cmd = ["iverilog", "-g2012", "-Wall", "-s", "pll_cosim", "-o", vvp]
     cmd += [f"-Ppll_cosim.{k}={int(v)}" for k, v in params.items()]
     cmd += srcs

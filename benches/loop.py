@@ -3,10 +3,12 @@
 blocks/pll.spice wires the seven leaf blocks; the logic (rtl/*.sv) runs through ngspice's d_cosim
 (Icarus), built into this run's folder. Steps, all in this run:
   1. sweep: the ring (with the bias) at VCTRL = VDD/2, every band; the band nearest 999 MHz is kept.
-  2. build: the logic with its straps (band from 1, Nint 9, F 0xFD71, Icp code 9).
+  2. build: the logic with its register reset values (band from 1 forced, Nint 9, F 0xFD71, Icp
+     code 9 by hand, bias wait 8 REF cycles).
   3. loop: 100 MHz REF (200 ps edges), reset released at 50 ns; the logic holds VCTRL at mid-supply
-     (preset) with the pump frozen, closes the loop after 8 REF cycles, hands CLK_OUT to the PLL
-     200 REF cycles later; a 2 us fit window follows. 1 pF on CLK_OUT; trap, 20 ps steps (50 a
+     (preset) with the pump frozen, closes the loop 23 REF cycles after release (the bias wait
+     lasts at least 20), hands CLK_OUT to the PLL the cycle after its lock flag; a 2 us fit window
+     follows 180 REF cycles after closing. 1 pF on CLK_OUT; trap, 20 ps steps (50 a
      cycle at 1 GHz).
 Figures (tt):
   freq_error_ppm  |f - N fref| / (N fref) x 1e6, f from a least-squares fit of CLK_OUT rising-edge
@@ -38,7 +40,9 @@ NINT, FRAC = 9, 0xFD71          # N = 9.98999 (999.0 MHz)
 N = NINT + FRAC / 65536.0
 FREF = 100e6
 ICP = 9                         # Icp = 100 uA
-WAIT_CYC, SETTLE_CYC = 8, 180   # logic: REF cycles to closing, closing to handover (1.8 us). The loop
+BIAS_WAIT = 8                   # logic: bias wait register; it closes 3 + max(8, 20) cycles after release
+CLOSE_CYC = 3 + max(BIAS_WAIT, 20)
+SETTLE_CYC = 180                # REF cycles from closing to the fit window (1.8 us). The loop
                                 # closes with FB's phase anywhere in a REF period; the phase error then
                                 # decays with the filter zero's slow tail (about 0.45 us an e-fold at
                                 # tt), and the fit window must start with well under 0.2 ns of it left
@@ -162,12 +166,13 @@ def main():
 
     band, _ = sweep_band(behav, vdd)
 
-    models = cosim.logic_model(band, NINT, FRAC, ICP, WAIT_CYC, SETTLE_CYC) + "\n"
+    models = cosim.logic_model(nint=NINT, frac=FRAC, force_band=1, band=band, icp_auto=0, icp=ICP,
+                               bias_wait=BIAS_WAIT) + "\n"
     if "div" in behav:
         models += cosim.div_model() + "\n"
     top = top_copy(behav)
 
-    t_sel = T_REL + (WAIT_CYC + SETTLE_CYC + 4) * 1 / FREF      # handover, with the synchroniser
+    t_sel = T_REL + (CLOSE_CYC + SETTLE_CYC + 4) * 1 / FREF     # latest handover, with the synchroniser
     tstop = t_sel + 100e-9 + T_FIT
     # Transistor latches and rings solve to their metastable mid-point in the operating point, and
     # an adc_bridge at exactly its threshold never settles ("Convergence problems at node"): pin
@@ -191,16 +196,16 @@ Vrst RSTN 0 PWL(0 0 {T_REL} 0 {T_REL + 200e-12} {vdd})
 * (POR_LOGIC) reaches the mux only after its bridge, too late for the flops' power-up state
 Vpor POR 0 PWL(0 {vdd} {T_REL} {vdd} {T_REL + 200e-12} 0)
 xpll REF_IN CLK_OUT BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 P3 P2 P1 P0
-+ SEL RSTREF RSTCKV POR FB UP DN VHI VLO ACK VCTRL CKV VDD 0 pll
++ SEL RSTREF RSTCKV POR FB UP DN VHI VLO ACK RLOST VCTRL CKV VDD 0 pll
 Cload CLK_OUT 0 1p
 * logic: one input and one output vector (bit map in rtl/pll_cosim.sv)
-alg_in [REF_IN FB RSTN UP DN VHI VLO ACK] [dref dfb drstn dup ddn dvhi dvlo dack] lg_in
+alg_in [REF_IN FB RSTN UP DN VHI VLO ACK RLOST] [dref dfb drstn dup ddn dvhi dvlo dack drlost] lg_in
 .model lg_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-alogic [dref dfb drstn dup ddn dvhi dvlo dack]
-+ [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0]
+alogic [dref dfb drstn dup ddn dvhi dvlo dack drlost]
++ [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0 dlock dirq]
 + pll_logic_sim
-alg_out [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0]
-+ [BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 SEL RSTREF RSTCKV POR_LOGIC P3 P2 P1 P0]
+alg_out [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0 dlock dirq]
++ [BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 SEL RSTREF RSTCKV POR_LOGIC P3 P2 P1 P0 LOCK IRQ]
 + lg_out
 .model lg_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
 .ic v(VCTRL)={vdd / 2}

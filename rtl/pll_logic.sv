@@ -1,126 +1,235 @@
-// plumsa PLL: first-cut logic, enough sequencing to close the loop from a preset.
-//
-// The full sequencer (band search, gain count, lock and loss-of-lock detectors, lost
-// reference, APB3 registers) comes next; here the register values stand as strap inputs
-// (force_band, nint, frac, icp), quasi-static, changed only while rst_n is low.
-//
-// Sequence (REF domain):
-//   reset       sel = 0 (REF), band = forced, pre = 01 (VCTRL tied to mid-supply), frz = 1,
-//               MASH held (p = nint)
-//   rst_n rises -> WAIT_CYC REF cycles (rst_n synchronised to REF first)
-//   close       pre = 00, frz = 0: the loop closes from mid-supply; the MASH starts
-//   +SETTLE_CYC REF cycles (long enough for the loop to settle: 200 = 2 us at 100 MHz)
-//   run         sel = 1: CLK_OUT is handed to the PLL (the mux's own flops make it glitch-free)
-//
-// Clock domains: REF (sequencer) and FB (MASH). Each domain has its own reset synchroniser
-// (asynchronous assert, two-flop release); run crosses REF -> FB through a two-flop
-// synchroniser. rstref and rstckv stay 0 until the lost-reference detector exists.
+// plumsa PLL logic
 `timescale 1ns / 1ps
 `default_nettype none
 
 module pll_logic #(
-    parameter int WAIT_CYC   = 8,     // REF cycles from reset release to closing the loop
-    parameter int SETTLE_CYC = 200    // REF cycles from closing the loop to the handover
+    parameter int NINT       = 10,
+    parameter int FRAC       = 0,
+    parameter int FORCE_BAND = 0,
+    parameter int BAND       = 16,
+    parameter int ICP_AUTO   = 1,
+    parameter int ICP        = 7,
+    parameter int BIAS_WAIT  = 64
 ) (
-    input  wire        ref_clk,       // REF_IN, 100 MHz
-    input  wire        fb,            // divider output
-    input  wire        rst_n,         // asynchronous reset, active low
-    // straps standing for register values
-    input  wire [4:0]  force_band,
-    input  wire [3:0]  nint,
-    input  wire [15:0] frac,
-    input  wire [3:0]  icp_code,
-    // controls to the analog blocks
+    input  wire        ref_clk,
+    input  wire        fb,
+    input  wire        rst_n,
+    input  wire        up,
+    input  wire        dn,
+    input  wire        vhi,
+    input  wire        vlo,
+    input  wire        ack,
+    input  wire        rlost,
+
+    input  wire        pclk,
+    input  wire        presetn,
+    input  wire        psel,
+    input  wire        penable,
+    input  wire        pwrite,
+    input  wire [7:0]  paddr,
+    input  wire [31:0] pwdata,
+    output wire [31:0] prdata,
+    output wire        pready,
+    output wire        pslverr,
+
     output wire [4:0]  band,
     output wire [3:0]  icp,
-    output logic       frz,
-    output logic [1:0] pre,           // pre[0] = preset on, pre[1] = the +0.4 V preset
-    output logic       sel,
+    output wire        frz,
+    output wire [1:0]  pre,
+    output wire        sel,
     output wire        rstref,
     output wire        rstckv,
-    output wire [3:0]  p
+    output wire        por,
+    output wire [3:0]  p,
+    output wire        lock,
+    output wire        irq
 );
-    // ---- REF domain -------------------------------------------------------------------
-    logic [1:0] rst_ref_s;            // reset synchroniser
-    wire        rst_ref_n = rst_ref_s[1];
+    // reset synchronisers, one a domain
+    wire rst_ref_n, rst_fb_n, rst_pclk_n;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) rst_ref_s <= 2'b00;
-        else        rst_ref_s <= {rst_ref_s[0], 1'b1};
+    sync2 reset_ref  (.clk(ref_clk), .rst_n(rst_n),           .d(1'b1), .q(rst_ref_n));
+    sync2 reset_fb   (.clk(fb),      .rst_n(rst_n),           .d(1'b1), .q(rst_fb_n));
+    sync2 reset_pclk (.clk(pclk),    .rst_n(rst_n & presetn), .d(1'b1), .q(rst_pclk_n));
+
+    // observations into REF; UP and DN are taken at REF's falling edge
+    logic updn_fall, updn_s;
+    wire  vhi_s, vlo_s, ack_s, rlost_s, lost_s;
+
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) updn_fall <= 1'b0;
+        else            updn_fall <= up | dn;
     end
-
-    typedef enum logic [1:0] {S_WAIT, S_CLOSED, S_RUN} state_t;
-    state_t      state;
-    logic [15:0] cnt;
-    logic        run;                 // MASH enable, REF domain
-
-    localparam logic [15:0] WAIT_LAST   = 16'(WAIT_CYC - 1);
-    localparam logic [15:0] SETTLE_LAST = 16'(SETTLE_CYC - 1);
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
-            state <= S_WAIT;
-            cnt   <= '0;
-            pre   <= 2'b01;
-            frz   <= 1'b1;
-            run   <= 1'b0;
-            sel   <= 1'b0;
-        end else begin
-            case (state)
-                S_WAIT: begin
-                    if (cnt == WAIT_LAST) begin
-                        state <= S_CLOSED;
-                        cnt   <= '0;
-                        pre   <= 2'b00;
-                        frz   <= 1'b0;
-                        run   <= 1'b1;
-                    end else begin
-                        cnt <= cnt + 16'd1;
-                    end
-                end
-                S_CLOSED: begin
-                    if (cnt == SETTLE_LAST) begin
-                        state <= S_RUN;
-                        cnt   <= '0;
-                        sel   <= 1'b1;
-                    end else begin
-                        cnt <= cnt + 16'd1;
-                    end
-                end
-                default: ;                // S_RUN: hold
-            endcase
-        end
+        if (!rst_ref_n) updn_s <= 1'b0;
+        else            updn_s <= updn_fall;
     end
 
-    // ---- FB domain --------------------------------------------------------------------
-    logic [1:0] rst_fb_s;             // reset synchroniser
-    wire        rst_fb_n = rst_fb_s[1];
-    logic [1:0] run_s;                // run, REF -> FB
+    wire lost;
 
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n) rst_fb_s <= 2'b00;
-        else        rst_fb_s <= {rst_fb_s[0], 1'b1};
+    sync2 sync_vhi   (.clk(ref_clk), .rst_n(rst_ref_n), .d(vhi),   .q(vhi_s));
+    sync2 sync_vlo   (.clk(ref_clk), .rst_n(rst_ref_n), .d(vlo),   .q(vlo_s));
+    sync2 sync_ack   (.clk(ref_clk), .rst_n(rst_ref_n), .d(ack),   .q(ack_s));
+    sync2 sync_rlost (.clk(ref_clk), .rst_n(rst_ref_n), .d(rlost), .q(rlost_s));
+    sync2 sync_lost  (.clk(ref_clk), .rst_n(rst_ref_n), .d(lost),  .q(lost_s));
+
+    // FB count into REF, Gray coded
+    wire [9:0] count_gray, count_gray_s;
+    wire  [9:0] count;
+
+    fb_counter counter (.fb(fb), .rst_n(rst_fb_n), .count_gray(count_gray));
+
+    for (genvar i = 0; i < 10; i++) begin : g_count_sync
+        sync2 sync_bit (.clk(ref_clk), .rst_n(rst_ref_n), .d(count_gray[i]), .q(count_gray_s[i]));
     end
 
-    always_ff @(posedge fb or negedge rst_fb_n) begin
-        if (!rst_fb_n) run_s <= 2'b00;
-        else           run_s <= {run_s[0], run};
+    assign count[9] = count_gray_s[9];
+    for (genvar i = 0; i < 9; i++) begin : g_count_decode
+        assign count[i] = count[i + 1] ^ count_gray_s[i];
     end
 
-    mash u_mash (
-        .fb    (fb),
-        .rst_n (rst_fb_n),
-        .run   (run_s[1]),
-        .nint  (nint),
-        .frac  (frac),
-        .p     (p)
+    // register block
+    wire        cfg_enable, cfg_bypass, cfg_force_band, cfg_icp_auto, cfg_restart;
+    wire [7:0]  cfg_bias_wait;
+    wire [3:0]  cfg_nint, cfg_icp;
+    wire [15:0] cfg_frac;
+    wire [4:0]  cfg_band;
+    wire        search_done, event_loss, event_drift, event_error;
+    wire [3:0]  state_code;
+
+    // sequencer
+    wire [4:0]  band_seq;
+    wire [1:0]  pre_seq;
+    wire        frz_seq, mash_on, armed, sel_seq, lost_clear;
+    wire [3:0]  nint, icp_seq;
+    wire [15:0] frac;
+
+    sequencer #(
+        .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .ICP(ICP), .FORCE_BAND(FORCE_BAND),
+        .ICP_AUTO(ICP_AUTO)
+    ) seq (
+        .clk            (ref_clk),
+        .rst_n          (rst_ref_n),
+        .ctrl_rst_n     (rst_n | ack),
+        .updn           (updn_s),
+        .drift_in       (vhi_s | vlo_s),
+        .ack            (ack_s),
+        .rlost          (rlost_s),
+        .lost           (lost_s),
+        .count          (count),
+        .cfg_enable     (cfg_enable),
+        .cfg_bypass     (cfg_bypass),
+        .cfg_force_band (cfg_force_band),
+        .cfg_icp_auto   (cfg_icp_auto),
+        .cfg_restart    (cfg_restart),
+        .cfg_bias_wait  (cfg_bias_wait),
+        .cfg_nint       (cfg_nint),
+        .cfg_frac       (cfg_frac),
+        .cfg_icp        (cfg_icp),
+        .cfg_band       (cfg_band),
+        .band           (band_seq),
+        .icp            (icp_seq),
+        .frz            (frz_seq),
+        .pre            (pre_seq),
+        .mash_on        (mash_on),
+        .armed          (armed),
+        .sel            (sel_seq),
+        .rstckv         (rstckv),
+        .lost_clear     (lost_clear),
+        .nint           (nint),
+        .frac           (frac),
+        .lock           (lock),
+        .search_done    (search_done),
+        .state_code     (state_code),
+        .event_loss     (event_loss),
+        .event_drift    (event_drift),
+        .event_error    (event_error)
     );
 
-    // ---- straight from the registers --------------------------------------------------
-    assign band   = force_band;
-    assign icp    = icp_code;
-    assign rstref = 1'b0;
-    assign rstckv = 1'b0;
+    apb_regs #(
+        .NINT(NINT), .FRAC(FRAC), .FORCE_BAND(FORCE_BAND), .BAND(BAND), .ICP_AUTO(ICP_AUTO),
+        .ICP(ICP), .BIAS_WAIT(BIAS_WAIT)
+    ) regs (
+        .pclk           (pclk),
+        .prst_n         (rst_pclk_n),
+        .psel           (psel),
+        .penable        (penable),
+        .pwrite         (pwrite),
+        .paddr          (paddr),
+        .pwdata         (pwdata),
+        .prdata         (prdata),
+        .pready         (pready),
+        .pslverr        (pslverr),
+        .irq            (irq),
+        .ref_clk        (ref_clk),
+        .rst_ref_n      (rst_ref_n),
+        .cfg_enable     (cfg_enable),
+        .cfg_bypass     (cfg_bypass),
+        .cfg_force_band (cfg_force_band),
+        .cfg_icp_auto   (cfg_icp_auto),
+        .cfg_restart    (cfg_restart),
+        .cfg_bias_wait  (cfg_bias_wait),
+        .cfg_nint       (cfg_nint),
+        .cfg_frac       (cfg_frac),
+        .cfg_icp        (cfg_icp),
+        .cfg_band       (cfg_band),
+        .st_lock        (lock),
+        .st_search_done (search_done),
+        .st_state       (state_code),
+        .st_band        (band_seq),
+        .st_icp         (icp_seq),
+        .ev_loss        (event_loss),
+        .ev_drift       (event_drift),
+        .ev_error       (event_error),
+        .lost           (lost)
+    );
+
+    // lost reference (R1, R3) and parking (R4)
+    wire armed_fb, lost_fb, parked;
+
+    sync2 sync_armed (.clk(fb), .rst_n(rst_fb_n), .d(armed), .q(armed_fb));
+
+    lost_ref lost_detector (
+        .ref_clk (ref_clk),
+        .fb      (fb),
+        .rst_n   (rst_n),
+        .rst_fb_n(rst_fb_n),
+        .armed   (armed_fb),
+        .rlost   (rlost),
+        .clear   (lost_clear),
+        .lost    (lost),
+        .lost_fb (lost_fb),
+        .parked  (parked)
+    );
+
+    // MASH, clocked only while the loop is closed
+    wire run_fb, mash_clk, mash_active;
+    wire mash_run = run_fb & ~lost_fb;
+
+    sync2 sync_run (.clk(fb), .rst_n(rst_fb_n), .d(mash_on), .q(run_fb));
+
+    clock_gate mash_gate (.clk(fb), .enable(mash_run | mash_active), .gclk(mash_clk));
+
+    mash modulator (
+        .clk    (mash_clk),
+        .rst_n  (rst_fb_n),
+        .run    (mash_run),
+        .nint   (nint),
+        .frac   (frac),
+        .p      (p),
+        .active (mash_active)
+    );
+
+    // controls, with the lost-reference override over the REF-domain registers
+    wire parked_dead = parked & rlost;
+
+    assign band   = lost ? 5'd0 : band_seq;
+    assign pre    = lost ? 2'b01 : pre_seq;
+    assign frz    = frz_seq | lost;
+    assign icp    = icp_seq;
+    assign sel    = sel_seq | parked_dead;
+    assign rstref = parked_dead;
+    assign por    = ~rst_n;
 endmodule
 
 `default_nettype wire
