@@ -140,6 +140,8 @@ struct Track {
     double released = 0;
     double lock_at = NEVER;              // first lock rise after the start
     double worst_lock_phase = 0, worst_lock_freq = 0;
+    int lock_pump_busy = 0;              // lock rises with UP or DN seen in the 28 cycles before
+    long worst_lock_count_error = 0;     // FB count over the 60 cycles before a lock rise, against 60
     int lock_rises = 0, closings = 0, reopens = 0;
     double first_close_at = NEVER, last_close_at = NEVER;
     int icp_at_close = -1, band_at_close = -1;
@@ -155,7 +157,12 @@ void track(Loop& L, Track& tr) {
             double phase = std::fabs(l.last_fb_rise - l.last_ref_rise);
             phase = std::min(phase, std::fabs(l.ref_period - phase));
             tr.worst_lock_phase = std::max(tr.worst_lock_phase, phase);
-            double ferr = l.freq_ghz() / (0.1 * tr.n) - 1;
+            // the detector's own terms, allowing it a few cycles of synchroniser latency
+            if (l.pump_history & ((1ull << 28) - 1)) tr.lock_pump_busy++;
+            long count_error = std::labs(l.fb_count(60) - 60);
+            tr.worst_lock_count_error = std::max(tr.worst_lock_count_error, count_error);
+            // mean ring frequency over the last 63 REF cycles, against N (reported)
+            double ferr = l.ring_ratio_64() / tr.n - 1;
             if (std::fabs(ferr) > std::fabs(tr.worst_lock_freq)) tr.worst_lock_freq = ferr;
         }
         tr.last_lock = l.lock;
@@ -243,8 +250,9 @@ void check_locked(Loop& L, const BandMap& m, Track& tr, Check& c, double lock_li
         c.expect(tr.lock_at - tr.released <= lock_limit_ns,
                  fmt("lock flag %.2f us after the start", (tr.lock_at - tr.released) * 1e-3));
     c.expect(tr.worst_lock_phase < 5.0, fmt("phase error %.2f ns at a lock flag", tr.worst_lock_phase));
-    c.expect(std::fabs(tr.worst_lock_freq) < 0.02, fmt("frequency off by %.2f%% at a lock flag",
-                                                       100 * tr.worst_lock_freq));
+    c.expect(tr.lock_pump_busy == 0, "lock flag with UP or DN high at a REF falling edge of the last 28");
+    c.expect(tr.worst_lock_count_error <= 3, fmt("lock flag with %.0f FB cycles off in the last 60",
+                                                 double(tr.worst_lock_count_error)));
 
     long c0 = L.ckv_rises, r0 = L.ref_rises;
     L.run_for(2000);
@@ -314,8 +322,8 @@ int icp_code(double n, int nint, int d) {
 
 std::string lock_summary(const Loop& L, const Track& tr) {
     char s[160];
-    snprintf(s, sizeof s, "band %d, icp %d, lock %.2f us", L.band, L.icp,
-             tr.lock_at < NEVER ? (tr.lock_at - tr.released) * 1e-3 : -1.0);
+    snprintf(s, sizeof s, "band %d, icp %d, lock %.2f us (mean frequency %+.2f%% there)", L.band, L.icp,
+             tr.lock_at < NEVER ? (tr.lock_at - tr.released) * 1e-3 : -1.0, 100 * tr.worst_lock_freq);
     return s;
 }
 
@@ -392,9 +400,9 @@ void nocal(Bench& b, const Case& c) {
     check_parked(L, chk, false);
     chk.expect(int(reg::status_state(status(L))) == reg::ERROR, "state is not error");
     check_common(L, chk, 25);
-    char summary[120];
-    snprintf(summary, sizeof summary, "error after %.1f us, band %d, PRE %d, closings %d", took * 1e-3, L.band,
-             L.pre, tr.closings);
+    char summary[160];
+    snprintf(summary, sizeof summary, "error after %.1f us, band %d, PRE %d, closings %d, lock rises %d (worst %.2f%% off)",
+             took * 1e-3, L.band, L.pre, tr.closings, tr.lock_rises, 100 * tr.worst_lock_freq);
     b.report(c.name, chk, summary);
 }
 
@@ -534,10 +542,13 @@ void drift(Bench& b, const Case& c) {
         b.report(c.name, chk, fmt("comparator high for %.0f ns, no new search", high_for));
         return;
     }
-    bool left = L.run_until([&] { return L.frz == 1; }, 3000);
-    chk.expect(left, "no freeze within 3 us of the comparator");
-    double left_after = L.t - flag_at;
-    chk.expect(left_after >= 950 && left_after <= 1200, fmt("frozen %.0f ns after the comparator", left_after));
+    bool left = L.run_until([&] { return L.frz == 1; }, 5000);
+    chk.expect(left, "no freeze within 5 us of the comparator");
+    // the logic samples the comparators on REF: the run counts from the first REF edge of the
+    // unbroken run of samples that saw them high
+    double run_start = L.comparator_run_start;
+    double left_after = L.t - run_start;
+    chk.expect(left_after >= 990 && left_after <= 1060, fmt("frozen %.0f ns into an unbroken comparator run", left_after));
     L.drift_per_us = 0;
     double t_leave = L.t;
     L.run_until([&] { return !L.ack(); }, 1000);
@@ -554,7 +565,7 @@ void drift(Bench& b, const Case& c) {
     chk.expect(s & reg::STATUS_DRIFT, "STATUS.drift clear");
     chk.expect(L.irq, "no interrupt");
     check_common(L, chk, 25);
-    b.report(c.name, chk, fmt("frozen %.0f ns after the comparator, ", left_after) + lock_summary(L, tr));
+    b.report(c.name, chk, fmt("frozen %.0f ns into the comparator's run, ", left_after) + lock_summary(L, tr));
 }
 
 // DR5: reset pin or CTRL.restart in a state; SEL = REF first, then a new acquisition

@@ -96,6 +96,16 @@ double Loop::freq_ghz() const {
     return std::max(f, 0.02);   // the ring never stops on its own
 }
 
+double Loop::ring_ratio_64() const {
+    if (ref_rises < 64) return 0;
+    return double(ckv_at_ref[ref_rises % 64] - ckv_at_ref[(ref_rises + 1) % 64]) / 63.0;
+}
+
+long Loop::fb_count(int cycles) const {
+    if (ref_rises < cycles) return -1;
+    return fb_at_ref[ref_rises % 64] - fb_at_ref[(ref_rises - cycles) % 64];
+}
+
 double Loop::next_ref_rise() const {
     if (ref_next >= NEVER) return NEVER;
     return ref ? ref_next + ref_period / 2 : ref_next;
@@ -154,7 +164,6 @@ void Loop::evaluate() {
 }
 
 void Loop::read_outputs() {
-    int was_ack = qc2;
     int n_band = top->band, n_icp = top->icp, n_frz = top->frz, n_pre = top->pre, n_sel = top->sel;
     int n_rstref = top->rstref, n_rstckv = top->rstckv, n_por = top->por, n_p = top->p, n_lock = top->lock, n_irq = top->irq;
     bool changed = n_band != band || n_icp != icp || n_frz != frz || n_pre != pre || n_sel != sel ||
@@ -171,6 +180,7 @@ void Loop::read_outputs() {
     note("rstckv", rstckv, n_rstckv);
     note("lock", lock, n_lock);
     note("irq", irq, n_irq);
+    if ((n_pre & 1) && !(pre & 1)) preset_since = t;
     band = n_band;
     icp = n_icp;
     frz = n_frz;
@@ -188,14 +198,15 @@ void Loop::read_outputs() {
     if (rstckv) qc1 = qc2 = 0;
     if (!rst_n) qc1 = 0;
     update_clk_out();
-    if (qc2 != was_ack) {
+    if (changed && on_output_change) on_output_change(*this);
+    if (qc2 != logged_ack) {
+        // ACK moved (a mux flop or a clear): log it and let the logic see it at once
+        logged_ack = qc2;
         log.push_back({t, "ack=" + std::to_string(qc2)});
         top->ack = qc2;
         top->eval();
         read_outputs();
-        return;
     }
-    if (changed && on_output_change) on_output_change(*this);
 }
 
 void Loop::update_clk_out() {
@@ -215,6 +226,8 @@ void Loop::update_clk_out() {
 void Loop::update_comparators() {
     int h = v2 > map->vmid + 0.35, l = v2 < map->vmid - 0.35;
     if (h != vhi || l != vlo) {
+        if (h != vhi) log.push_back({t, "vhi=" + std::to_string(h)});
+        if (l != vlo) log.push_back({t, "vlo=" + std::to_string(l)});
         vhi = h;
         vlo = l;
         evaluate();
@@ -272,11 +285,16 @@ void Loop::ref_edge() {
     }
     if (ref) {
         ref_rises++;
+        ckv_at_ref[ref_rises % 64] = ckv_rises;
+        fb_at_ref[ref_rises % 64] = fb_rises;
         last_ref_rise = t;
         up = 1;
         rlost = 0;
+        if (!(vhi || vlo)) comparator_run_start = NEVER;
+        else if (comparator_run_start == NEVER) comparator_run_start = t;
         rlost_at = t + rlost_ns;
     } else {
+        pump_history = pump_history << 1 | uint64_t(up | dn);
         // mux REF side, falling edge
         int n1 = (!sel || !rst_n) && !qc2;
         qr2 = qr1;
@@ -303,7 +321,9 @@ void Loop::ckv_edge() {
         if (div_count >= div_modulus) {
             div_count = 0;
             if (p < 5 || p > 12) p_illegal++;
-            if (watch_nint && (pre & 1) && p != watch_nint) p_off_nint++;
+            // watched from the first cycle at the new Nint on (a restart takes a few cycles to land)
+            if (watch_nint && p == watch_nint) watch_armed = true;
+            if (watch_armed && (pre & 1) && t - preset_since > 100 && p != watch_nint) p_off_nint++;
             div_modulus = std::clamp(p, 5, 12);
             fb_rise_at = t + fb_delay_ns;
         }

@@ -62,6 +62,7 @@ public:
     int qr1 = 0, qr2 = 0, qc1 = 0, qc2 = 0, clk_out = 0;
     int div_count = 0, div_modulus = 10;
     int pclk = 0;
+    int logged_ack = 0;
 
     // logic outputs, as last read
     int band = 0, icp = 0, frz = 0, pre = 0, sel = 0, rstref = 0, rstckv = 0, por = 0, p = 0, lock = 0, irq = 0;
@@ -73,8 +74,15 @@ public:
     long p_illegal = 0;
     int watch_nint = 0;                          // Nint expected while the preset is on
     long p_off_nint = 0;
+    bool watch_armed = false;
+    double comparator_run_start = NEVER;         // first of the REF rising edges that saw VHI or VLO, unbroken
+    double preset_since = 0;                     // the 16-cycle preset wait precedes every search
     long bus_hangs = 0;
     long ref_rises = 0, fb_rises = 0, ckv_rises = 0, clk_edges = 0;
+    std::array<long, 64> ckv_at_ref{}, fb_at_ref{};  // ring and FB cycles at each of the last 64 REF rising edges
+    uint64_t pump_history = 0;                       // UP or DN at each REF falling edge, newest in bit 0
+    double ring_ratio_64() const;                    // ring cycles a REF cycle over the last 63
+    long fb_count(int cycles) const;                 // FB rising edges over the last `cycles` REF cycles (< 64)
     double last_ref_rise = -NEVER, last_fb_rise = -NEVER;
     std::vector<Event> log;                      // changes of the logic's outputs and of ACK
     std::function<void(Loop&)> on_output_change; // optional hook after every change
