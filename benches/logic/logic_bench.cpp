@@ -401,8 +401,9 @@ void nocal(Bench& b, const Case& c) {
     chk.expect(int(reg::status_state(status(L))) == reg::ERROR, "state is not error");
     check_common(L, chk, 25);
     char summary[160];
-    snprintf(summary, sizeof summary, "error after %.1f us, band %d, PRE %d, closings %d, lock rises %d (worst %.2f%% off)",
-             took * 1e-3, L.band, L.pre, tr.closings, tr.lock_rises, 100 * tr.worst_lock_freq);
+    snprintf(summary, sizeof summary, "%s %.1f us, band %d, PRE %d, closings %d, lock rises %d (mean frequency %+.2f%%)",
+             (s & reg::STATUS_ERROR) ? "error after" : "no error in", took * 1e-3, L.band, L.pre, tr.closings,
+             tr.lock_rises, 100 * tr.worst_lock_freq);
     b.report(c.name, chk, summary);
 }
 
