@@ -9,7 +9,7 @@ module lost_ref (
     input  wire rst_fb_n,
     input  wire armed,       // loop closed, synchronised to FB
     input  wire rlost,       // pfd timer: no REF rising edge for 15 to 35 ns
-    input  wire clear,       // REF domain: REF has been good for 64 cycles
+    input  wire clear,       // REF domain: in reset, or REF good for 64 cycles
     output logic lost,
     output wire lost_fb,     // flag synchronised to FB
     output logic parked
@@ -34,12 +34,12 @@ module lost_ref (
     wire missing = edges_low[2] | edges_high[2];
 
     // Set the flag without any clock, since REF is what was lost; only the REF domain clears it.
+    // The set is off during reset.
     wire set_lost = (rlost | missing) & rst_n;
 
-    always_ff @(posedge ref_clk or negedge rst_n or posedge set_lost) begin
-        if (!rst_n)        lost <= 1'b0;
-        else if (set_lost) lost <= 1'b1;
-        else if (clear)    lost <= 1'b0;
+    always_ff @(posedge ref_clk or posedge set_lost) begin
+        if (set_lost)    lost <= 1'b1;
+        else if (clear)  lost <= 1'b0;
     end
 
     // Count 16 FB cycles once the flag is seen in FB, then the parked ring may take CLK_OUT.

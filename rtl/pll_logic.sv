@@ -104,10 +104,7 @@ module pll_logic #(
     wire [3:0]  nint, icp_seq;
     wire [15:0] frac;
 
-    sequencer #(
-        .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .ICP(ICP), .FORCE_BAND(FORCE_BAND),
-        .ICP_AUTO(ICP_AUTO)
-    ) seq (
+    sequencer #(.NINT(NINT), .FRAC(FRAC), .BAND(BAND), .ICP(ICP)) seq (
         .clk            (ref_clk),
         .rst_n          (rst_ref_n),
         .ctrl_rst_n     (rst_n | ack),
@@ -192,8 +189,8 @@ module pll_logic #(
     lost_ref lost_detector (
         .ref_clk (ref_clk),
         .fb      (fb),
-        .rst_n   (rst_n),
-        .rst_fb_n(rst_fb_n),
+        .rst_n    (rst_n),
+        .rst_fb_n (rst_fb_n),
         .armed   (armed_fb),
         .rlost   (rlost),
         .clear   (lost_clear),

@@ -6,9 +6,7 @@ module sequencer #(
     parameter int NINT       = 10,
     parameter int FRAC       = 0,
     parameter int BAND       = 16,
-    parameter int ICP        = 7,
-    parameter int FORCE_BAND = 0,
-    parameter int ICP_AUTO   = 1
+    parameter int ICP        = 7
 ) (
     input  wire        clk,
     input  wire        rst_n,          // synchronised to REF
@@ -94,11 +92,6 @@ module sequencer #(
     logic       armed_r, armed_hold;
     logic       ctrl_live;
 
-    // working copy of the registers
-    logic       force_w, icp_auto_w;
-    logic [7:0] bias_w;
-    logic [4:0] band_w;
-    logic [3:0] icp_w;
     logic       restart_seen;
 
     // step timing and FB count
@@ -106,10 +99,10 @@ module sequencer #(
     logic [9:0] base;
     wire  [9:0] window = count - base;
 
-    // target T128 = 128 N / Nint, 8 fraction bits
+    // target T128 = 128 N / Nint, 8 fraction bits, left in the divider's low bits
     logic [23:0] div_reg;
     logic [4:0]  div_steps;
-    logic [15:0] t128;
+    wire  [15:0] t128 = div_reg[15:0];
     wire  [4:0]  div_top = {div_reg[22:19], div_reg[18]};
     wire         div_fits = div_top >= {1'b0, nint};
 
@@ -120,14 +113,14 @@ module sequencer #(
     logic        exact;
     logic        exact_slow;
     logic        low_valid, high_valid;
-    logic [15:0] low_dist, high_dist;
+    logic [11:0] low_dist, high_dist;
     logic [2:0]  low_gate, high_gate;
 
     // neighbour test and gain count
     logic [4:0]  measure_code, keep_code, chosen;
-    logic [15:0] keep_dist;
+    logic [11:0] keep_dist;
     logic [9:0]  count_mid;
-    logic [15:0] gain_step;
+    logic [7:0]  gain_d;
     logic [15:0] gain_sum;
     logic [4:0]  gain_m;
     logic        gain_valid;
@@ -140,7 +133,7 @@ module sequencer #(
     logic [6:0]  drift_cnt;
     logic [6:0]  good_cnt;
     logic        retry;
-    logic [9:0]  count_prev;
+    logic [2:0]  count_prev;
     logic [5:0]  idle_cnt;
 
     // gate length and target of the test in progress
@@ -151,7 +144,7 @@ module sequencer #(
     wire         ring_fast = !delta[18] && distance >= TWO_COUNTS;
     wire         ring_slow = delta[18] && distance >= TWO_COUNTS;
     wire  [21:0] dist_scaled = {4'd0, distance} << (3'd4 - gate_index);
-    wire  [15:0] dist_64 = |dist_scaled[21:16] ? 16'hffff : dist_scaled[15:0];
+    wire  [11:0] dist_64 = |dist_scaled[21:16] ? 12'hfff : dist_scaled[15:4];
     wire         judge = cyc == GUARD_LAST + {2'd0, gate_len};
 
     // pair left by the search: lo = hi - 1
@@ -180,7 +173,7 @@ module sequencer #(
     // Icp: largest m with (2m - 1) D 64 <= K T128 / 256
     wire  [22:0] gain_limit_full = 23'(GAIN_K) * {7'd0, t128};
     wire  [14:0] gain_limit = gain_limit_full[22:8];
-    wire  [16:0] gain_trial = {1'b0, gain_sum} + {1'b0, gain_step};
+    wire  [16:0] gain_trial = {1'b0, gain_sum} + {2'd0, gain_d, 7'd0};
     wire  [10:0] gain_count = {1'b0, window} - {1'b0, count_mid};
 
     wire         restart_req = cfg_restart != restart_seen;
@@ -197,20 +190,14 @@ module sequencer #(
             ctrl_live    <= 1'b0;
             sel          <= 1'b0;
             rstckv       <= 1'b0;
-            lost_clear   <= 1'b0;
+            lost_clear   <= 1'b1;
             nint         <= 4'(NINT);
             frac         <= 16'(FRAC);
-            force_w      <= FORCE_BAND != 0;
-            icp_auto_w   <= ICP_AUTO != 0;
-            bias_w       <= 8'd0;
-            band_w       <= 5'(BAND);
-            icp_w        <= 4'(ICP);
             restart_seen <= 1'b0;
             cyc          <= '0;
             base         <= '0;
             div_reg      <= '0;
             div_steps    <= '0;
-            t128         <= '0;
             code         <= 5'd16;
             mask         <= 5'd16;
             gate_index   <= '0;
@@ -227,7 +214,7 @@ module sequencer #(
             keep_dist    <= '0;
             chosen       <= '0;
             count_mid    <= '0;
-            gain_step    <= '0;
+            gain_d       <= '0;
             gain_sum     <= '0;
             gain_m       <= 5'd1;
             gain_valid   <= 1'b0;
@@ -251,8 +238,8 @@ module sequencer #(
             cyc        <= cyc + 9'd1;
 
             // watch FB for activity
-            count_prev <= count;
-            if (count != count_prev) idle_cnt <= '0;
+            count_prev <= count[2:0];
+            if (count[2:0] != count_prev) idle_cnt <= '0;
             else if (!fb_dead)       idle_cnt <= idle_cnt + 6'd1;
             rstckv <= fb_dead;
 
@@ -292,11 +279,6 @@ module sequencer #(
                             ctrl_live   <= 1'b1;
                             nint        <= cfg_nint;
                             frac        <= cfg_frac;
-                            force_w     <= cfg_force_band;
-                            icp_auto_w  <= cfg_icp_auto;
-                            bias_w      <= cfg_bias_wait;
-                            band_w      <= cfg_band;
-                            icp_w       <= cfg_icp;
                             band_r      <= cfg_band;
                             icp_r       <= cfg_icp;
                             frz_r       <= 1'b1;
@@ -321,13 +303,12 @@ module sequencer #(
                             else
                                 div_reg <= {div_reg[22:0], 1'b0};
                         end
-                        if (div_steps == 5'd19 && {1'b0, cyc} + 10'd1 >= {2'd0, bias_w}) begin
-                            t128 <= div_reg[15:0];
-                            if (force_w) begin
-                                band_r <= band_w;
-                                chosen <= band_w;
+                        if (div_steps == 5'd19 && {1'b0, cyc} + 10'd1 >= {2'd0, cfg_bias_wait}) begin
+                            if (cfg_force_band) begin
+                                band_r <= cfg_band;
+                                chosen <= cfg_band;
                                 search_done <= 1'b1;
-                                if (icp_auto_w) begin
+                                if (cfg_icp_auto) begin
                                     state <= MID;
                                     cyc   <= '0;
                                 end else begin
@@ -342,7 +323,7 @@ module sequencer #(
                                     frz_r       <= 1'b0;
                                     mash_r      <= 1'b1;
                                     armed_r     <= 1'b1;
-                                    icp_r       <= icp_w;
+                                    icp_r       <= cfg_icp;
                                 end
                             end else begin
                                 state      <= SEARCH;
@@ -360,11 +341,11 @@ module sequencer #(
 
                     PRESET: begin
                         if (cyc == PRESET_LAST) begin
-                            if (force_w) begin
-                                band_r      <= band_w;
-                                chosen      <= band_w;
+                            if (cfg_force_band) begin
+                                band_r      <= cfg_band;
+                                chosen      <= cfg_band;
                                 search_done <= 1'b1;
-                                if (icp_auto_w) begin
+                                if (cfg_icp_auto) begin
                                     state <= MID;
                                     cyc   <= '0;
                                 end else begin
@@ -379,7 +360,7 @@ module sequencer #(
                                     frz_r       <= 1'b0;
                                     mash_r      <= 1'b1;
                                     armed_r     <= 1'b1;
-                                    icp_r       <= icp_w;
+                                    icp_r       <= cfg_icp;
                                 end
                             end else begin
                                 state      <= SEARCH;
@@ -471,7 +452,7 @@ module sequencer #(
                             chosen      <= neighbour_pick;
                             band_r      <= neighbour_pick;
                             search_done <= 1'b1;
-                            if (icp_auto_w) begin
+                            if (cfg_icp_auto) begin
                                 state <= MID;
                                 // the band just counted goes on counting from its own base
                                 if (!neighbour_skipped && neighbour_pick == measure_code)
@@ -490,7 +471,7 @@ module sequencer #(
                                 frz_r       <= 1'b0;
                                 mash_r      <= 1'b1;
                                 armed_r     <= 1'b1;
-                                icp_r       <= icp_w;
+                                icp_r       <= cfg_icp;
                             end
                         end
                     end
@@ -514,7 +495,7 @@ module sequencer #(
                             gain_m     <= 5'd1;
                             gain_valid <= !gain_count[10] && gain_count != 11'd0;
                             // D saturates at 255 counts; 2 D 64 is the step of (2m - 1) D 64
-                            gain_step  <= |gain_count[9:8] ? 16'd32640 : {1'b0, gain_count[7:0], 7'd0};
+                            gain_d     <= |gain_count[9:8] ? 8'd255 : gain_count[7:0];
                             gain_sum   <= |gain_count[9:8] ? 16'd16320 : {2'd0, gain_count[7:0], 6'd0};
                         end
                     end
@@ -676,7 +657,7 @@ module sequencer #(
 
     assign state_code = state;
 
-    wire unused = &{1'b0, div_reg[23], gain_trial[16], gain_limit_full[7:0]};
+    wire unused = &{1'b0, div_reg[23], gain_trial[16], gain_limit_full[7:0], dist_scaled[3:0]};
 endmodule
 
 `default_nettype wire
