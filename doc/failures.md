@@ -65,6 +65,28 @@ Each design failure met while building the IP: what failed, its cause, and the f
   after t > 0, with 1 TOhm to ground.
 - One d_cosim port carries at most 32 bits: the straps (29 bits) could not join the input vector.
   Fix: the straps are build parameters of the wrapper (register values, fixed a run).
+- Yosys's read_slang refused the lost-reference flag written with an asynchronous set and an
+  asynchronous reset ("multiple asynchronous loads unsupported"). Fix: the flag keeps only its
+  asynchronous set, gated off during reset, and the sequencer clears it on REF while in reset.
+- The first full logic synthesised to 2913 cells against the 3,000 budget, with lpflow cells picked
+  by abc. Fix: T128 kept in the divider's register, D stored instead of its shifted step, three count
+  bits watched for a dead FB, stored distances cut to 12 bits, band and Icp fields read from the
+  register copy instead of a second copy; lpflow cells excluded: 2751 cells.
+- The smoke test's behavioural loop rang at N = 6 and 9 and its lock detector rightly never fired:
+  the ring model cleared each proportional kick after the half period that should have used it, and
+  the detector model restarted a pulse on a second REF edge. Fix: the kick is taken when the half
+  period is computed, a pulse runs from its first edge; lock at every ratio tested.
+- The logic bench logged ACK only when a clear moved it, never when the mux's own flops did, so
+  every hand-over looked missing. Fix: ACK is logged wherever it changes.
+- The logic bench counted moduli other than Nint from the moment PRE went to mid-supply, while the
+  MASH's run input still takes two FB cycles to reach the gated clock; the search itself was right.
+  Fix: the modulus is watched from the end of the 16-cycle preset wait that precedes every search.
+- The logic bench timed the drift freeze from the comparator's first rise, but the pump's ripple
+  makes VHI chatter near its threshold for hundreds of ns. Fix: the run is timed from the first of
+  the REF rising edges that saw the comparator high without a break, as the logic samples it.
+- The logic bench first judged the lock flag by the ring's instantaneous frequency, which carries the
+  pump's ripple. Fix: the flag is judged on the detector's own terms (UP and DN low at the REF falling
+  edges before it, FB count over the last 60 cycles), and the mean frequency there is printed.
 
 ## whole-loop simulation cost (DR9)
 - The first whole transistor loop ran at about 2.3 CPU-s a nanosecond (682 s for 300 ns at tt),
