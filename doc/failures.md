@@ -76,6 +76,17 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the ring model cleared each proportional kick after the half period that should have used it, and
   the detector model restarted a pulse on a second REF edge. Fix: the kick is taken when the half
   period is computed, a pulse runs from its first edge; lock at every ratio tested.
+- The logic bench logged ACK only when a clear moved it, never when the mux's own flops did, so
+  every hand-over looked missing. Fix: ACK is logged wherever it changes.
+- The logic bench counted moduli other than Nint from the moment PRE went to mid-supply, while the
+  MASH's run input still takes two FB cycles to reach the gated clock; the search itself was right.
+  Fix: the modulus is watched from the end of the 16-cycle preset wait that precedes every search.
+- The logic bench timed the drift freeze from the comparator's first rise, but the pump's ripple
+  makes VHI chatter near its threshold for hundreds of ns. Fix: the run is timed from the first of
+  the REF rising edges that saw the comparator high without a break, as the logic samples it.
+- The logic bench first judged the lock flag by the ring's instantaneous frequency, which carries the
+  pump's ripple. Fix: the flag is judged on the detector's own terms (UP and DN low at the REF falling
+  edges before it, FB count over the last 60 cycles), and the mean frequency there is printed.
 
 ## whole-loop simulation cost (DR9)
 - The first whole transistor loop ran at about 2.3 CPU-s a nanosecond (682 s for 300 ns at tt),
