@@ -3,13 +3,14 @@
 The Verilator harness (benches/logic/) closes the logic's loops around a behavioural loop built from
 the osc bench's band maps in tests/cases/logic/, runs every case of tests/cases/logic/cases.txt and
 prints one line a case. The Icarus reset test (benches/logic/reset_test.sv) holds reset with X on
-every input that may be X, releases it with every clock running and counts the output bits of
-pll_logic and pll_cosim that are ever X or Z afterwards.
+every input that may be X and every clock running, releases it, and counts the output bits of
+pll_logic and pll_cosim that are ever X or Z while reset is held (from its fifth REF rising edge on)
+or after release.
 
 Figures:
   failures        failed cases not on tests/cases/logic/misses.txt
   listed_misses   failed cases on that list, each with its reason
-  reset_unknown   output bits found X or Z after reset
+  reset_unknown   output bits found X or Z while reset is held or after it
 Everything is built in the run folder ($SIGNOFF_DIR) on every run. A build failure, a crash or a
 missing case file fails the bench.
 """

@@ -74,7 +74,7 @@ module apb_regs #(
     wire        ndiv_refused = write && paddr == A_NDIV && !ndiv_ok;
 
     assign pready  = 1'b1;
-    assign pslverr = ndiv_refused;
+    assign pslverr = ndiv_refused && prst_n;
 
     // events from REF and the lost flag, each through two flops
     wire loss_s, drift_s, error_s, lost_s;
@@ -233,7 +233,7 @@ module apb_regs #(
             A_ICP:    prdata = {20'd0, rx_icp, 3'd0, icp_auto, icp_code};
             A_BAND:   prdata = {19'd0, rx_band, 3'd0, band_code};
             A_STATUS: prdata = {20'd0, rx_state, 1'b0, lost_s, sticky_error, rx_search_done,
-                                sticky_drift, sticky_lost, sticky_loss, rx_lock};
+                                sticky_drift, sticky_lost, sticky_loss, rx_lock & ~lost_s};
             default:  prdata = '0;
         endcase
     end

@@ -51,6 +51,19 @@ module pll_logic #(
     sync2 reset_fb   (.clk(fb),      .rst_n(rst_n),           .d(1'b1), .q(rst_fb_n));
     sync2 reset_pclk (.clk(pclk),    .rst_n(rst_n & presetn), .d(1'b1), .q(rst_pclk_n));
 
+    // Count four REF edges into a reset, then reset the held controls whatever ACK says. The
+    // mux's POR has taken ACK low within about 6 ns by then, and an unknown or stuck ACK at
+    // power-up must not leave the controls undefined. The chain is held cleared out of reset
+    // and shifts in ones, so its asynchronous release needs no recovery timing.
+    logic [3:0] reset_age;
+
+    always_ff @(posedge ref_clk or posedge rst_n) begin
+        if (rst_n) reset_age <= '0;
+        else       reset_age <= {reset_age[2:0], 1'b1};
+    end
+
+    wire ctrl_rst_n = rst_n | (ack & ~reset_age[3]);
+
     // observations into REF; UP and DN are taken at REF's falling edge
     logic updn_fall, updn_s;
     wire  vhi_s, vlo_s, ack_s, rlost_s, lost_s;
@@ -100,14 +113,14 @@ module pll_logic #(
     // sequencer
     wire [4:0]  band_seq;
     wire [1:0]  pre_seq;
-    wire        frz_seq, mash_on, armed, sel_seq, lost_clear;
+    wire        frz_seq, mash_on, armed, sel_seq, lost_clear, lock_seq;
     wire [3:0]  nint, icp_seq;
     wire [15:0] frac;
 
     sequencer #(.NINT(NINT), .FRAC(FRAC), .BAND(BAND), .ICP(ICP)) seq (
         .clk            (ref_clk),
         .rst_n          (rst_ref_n),
-        .ctrl_rst_n     (rst_n | ack),
+        .ctrl_rst_n     (ctrl_rst_n),
         .updn           (updn_s),
         .drift_in       (vhi_s | vlo_s),
         .ack            (ack_s),
@@ -135,7 +148,7 @@ module pll_logic #(
         .lost_clear     (lost_clear),
         .nint           (nint),
         .frac           (frac),
-        .lock           (lock),
+        .lock           (lock_seq),
         .search_done    (search_done),
         .state_code     (state_code),
         .event_loss     (event_loss),
@@ -170,7 +183,7 @@ module pll_logic #(
         .cfg_frac       (cfg_frac),
         .cfg_icp        (cfg_icp),
         .cfg_band       (cfg_band),
-        .st_lock        (lock),
+        .st_lock        (lock_seq),
         .st_search_done (search_done),
         .st_state       (state_code),
         .st_band        (band_seq),
@@ -227,6 +240,9 @@ module pll_logic #(
     assign sel    = sel_seq | parked_dead;
     assign rstref = parked_dead;
     assign por    = ~rst_n;
+
+    // The lock flag is a REF register, so it would hold with REF stopped: the flag clears it.
+    assign lock   = lock_seq & ~lost;
 endmodule
 
 `default_nettype wire

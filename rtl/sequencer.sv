@@ -10,7 +10,7 @@ module sequencer #(
 ) (
     input  wire        clk,
     input  wire        rst_n,          // synchronised to REF
-    input  wire        ctrl_rst_n,     // low while in reset with ACK showing REF
+    input  wire        ctrl_rst_n,     // low in reset once ACK shows REF, or after four REF cycles
 
     // synchronised observations
     input  wire        updn,           // UP or DN high at REF's falling edge
@@ -127,7 +127,7 @@ module sequencer #(
 
     // lock detector
     logic [4:0]  window_cyc;
-    logic [5:0]  quiet;
+    logic [6:0]  quiet;
     logic [2:0]  hits;
     logic        good_prev, bad_prev;
     logic [6:0]  drift_cnt;
@@ -165,7 +165,8 @@ module sequencer #(
     // lock windows
     wire         window_end = window_cyc == 5'd31;
     wire         window_good = window >= 10'd31 && window <= 10'd33;
-    wire  [5:0]  quiet_next = updn ? 6'd0 : (quiet[5] ? quiet : quiet + 6'd1);
+    // quiet: UP, DN, VHI and VLO all low, counted to 64
+    wire  [6:0]  quiet_next = (updn || drift_in) ? 7'd0 : (quiet[6] ? quiet : quiet + 7'd1);
     wire  [2:0]  hits_next = (updn && hits != 3'd7) ? hits + 3'd1 : hits;
     wire         window_bad = !window_good || hits_next >= 3'd4;
     wire         fb_dead = idle_cnt[5];
@@ -529,7 +530,10 @@ module sequencer #(
                             good_prev <= window_good;
                             bad_prev  <= 1'b0;
                         end
-                        if (window_end && window_good && good_prev && quiet_next[5]) begin
+                        // Lock needs the quiet run to span both good windows, and never comes
+                        // with VCTRL past a comparator (a ring out of reach slips slowly enough to
+                        // pass the window counts).
+                        if (window_end && window_good && good_prev && quiet_next[6]) begin
                             lock      <= 1'b1;
                             retry     <= 1'b0;
                             state     <= LOCKED;
@@ -629,7 +633,8 @@ module sequencer #(
     end
 
     // Hold the controls through a reset that comes while the ring drives CLK_OUT, and give the
-    // reset values only once ACK shows REF (DR5). The hold copies reset only in that case.
+    // reset values only once ACK shows REF (DR5). The hold copies reset only in that case, or
+    // once the reset has lasted four REF cycles.
     always_ff @(posedge clk or negedge ctrl_rst_n) begin
         if (!ctrl_rst_n) begin
             band_hold  <= 5'(BAND);

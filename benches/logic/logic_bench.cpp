@@ -284,6 +284,8 @@ void check_parked(Loop& L, Check& c, bool on_ring) {
     c.expect(L.pre == 1, "PRE " + std::to_string(L.pre) + " while parked");
     c.expect(L.frz, "pump not frozen while parked");
     c.expect(!L.lock, "lock flag while parked");
+    uint32_t s = status(L);
+    c.expect(s != 0xffffffff && !(s & reg::STATUS_LOCK), "STATUS.lock set while parked");
     if (on_ring) c.expect(L.ack(), "CLK_OUT not handed to the parked ring");
     else c.expect(!L.ack(), "CLK_OUT not on REF");
     long e0 = L.clk_edges;

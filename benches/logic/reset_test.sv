@@ -54,7 +54,7 @@ module reset_test;
         return $sformatf("prdata[%0d]", k - 2);
     endfunction
 
-    // count a bit once; bits unknown while reset is held are only reported
+    // count a bit once; bits unknown in the first REF cycles of the reset are only reported
     task automatic sample(string when, bit count);
         for (int k = 0; k < 22; k++) begin
             if ((dout[k] === 1'bx || dout[k] === 1'bz) && !seen_cosim[k]) begin
@@ -77,21 +77,37 @@ module reset_test;
         end
     endtask
 
+    int held_bits;
+
     initial begin
-        // reset with every input that may be X at X
+        // reset with every input that may be X at X, every clock running
         {up, dn, vhi, vlo, ack, rlost} = 'x;
         {psel, penable, pwrite, paddr, pwdata} = 'x;
-        #400;
-        sample("while reset is held (not counted)", 0);
+
+        // Leave the reset's first five REF rising edges out: the lost-reference flag is cleared
+        // at the first, and the held controls take their reset values at the fourth.
+        repeat (5) @(posedge ref_clk);
+        #1 sample("in the first REF cycles of reset (not counted)", 0);
+        $display("reset test: reset held, counting unknown outputs");
+        repeat (35) begin
+            @(ref_clk);
+            #1 sample("while reset is held", 1);
+            @(ref_clk);
+            #1 sample("while reset is held", 1);
+        end
+        held_bits = unknown_bits;
+        $display("reset test: %0d unknown output bits while reset is held", held_bits);
 
         // release with defined inputs, every clock running
         {up, dn, vhi, vlo, ack, rlost} = '0;
         {psel, penable, pwrite, paddr, pwdata} = '0;
         @(negedge ref_clk) rst_n = 1;
+        $display("reset test: reset released");
         repeat (400) begin
             @(posedge ref_clk);
             #1 sample("after reset", 1);
         end
+        $display("reset test: %0d unknown output bits after release", unknown_bits - held_bits);
         $display("reset test: %0d unknown output bits", unknown_bits);
         $finish;
     end
