@@ -87,6 +87,23 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - The logic bench first judged the lock flag by the ring's instantaneous frequency, which carries the
   pump's ripple. Fix: the flag is judged on the detector's own terms (UP and DN low at the REF falling
   edges before it, FB count over the last 60 cycles), and the mean frequency there is printed.
+- The lock flag stayed 1 with REF lost while locked (logic bench: lost_locked_low, lost_locked_high,
+  back_locked): it is a REF register, and REF had stopped. Fix: LOCK is cleared by the
+  lost-reference flag itself, and STATUS.lock by the flag synchronised into PCLK; the bench now
+  also reads STATUS.lock while parked.
+- With the ring out of reach (gain cut to 5%, nocal_no_reach) the lock flag rose with VCTRL at a
+  rail and the ring about 1% off: the slow phase slip passed both windows and the 32-cycle quiet run
+  now and then, so lock, loss of lock and new searches followed each other and STATUS.error never
+  came. Fix: VHI and VLO are part of the quiet run.
+- The lock flag rose with the ring's mean frequency over the 63 cycles before it still -1.69% to
+  +0.76% off N in the sweeps: the UP and DN samples see only phase errors beyond 5 ns, so a 32-cycle
+  quiet run allows 3%. Fix: the quiet run must span both windows (64 cycles): -0.84% to +0.50%,
+  lock 0 or 0.32 us later.
+- With ACK and the bus unknown while reset was held, band, Icp, FRZ, PRE and PSLVERR were unknown (25
+  bits over pll_logic and pll_cosim; the reset test counted only after release). Cause: the held
+  controls reset only once ACK shows REF, and PSLVERR followed the bus. Fix: the held controls also
+  reset after four REF cycles of reset, PSLVERR is 0 in reset, and the reset test counts unknown
+  outputs while reset is held, from its fifth REF edge on.
 
 ## whole-loop simulation cost (DR9)
 - The first whole transistor loop ran at about 2.3 CPU-s a nanosecond (682 s for 300 ns at tt),

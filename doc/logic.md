@@ -36,7 +36,7 @@ none is needed: the reset values lock the loop at N = 10.0.
 | pwdata | in | 32 | APB3 write data |
 | prdata | out | 32 | APB3 read data |
 | pready | out | 1 | always 1 (no wait states) |
-| pslverr | out | 1 | 1 on a refused NDIV write |
+| pslverr | out | 1 | 1 on a refused NDIV write, 0 in reset |
 | band | out | 5 | ring band code |
 | icp | out | 4 | pump current code, Icp = (code + 1) x 10 uA |
 | frz | out | 1 | pump frozen (VCTRL held) |
@@ -45,7 +45,7 @@ none is needed: the reset values lock the loop at N = 10.0.
 | rstref, rstckv | out | 1 | clear the mux's REF side or CKV side (that clock is dead) |
 | por | out | 1 | mux power-on reset, equal to ~rst_n |
 | p | out | 4 | divider modulus 5..12 |
-| lock | out | 1 | lock flag |
+| lock | out | 1 | lock flag, 0 while the lost-reference flag is set |
 | irq | out | 1 | interrupt, active high |
 
 The parameters NINT, FRAC, FORCE_BAND, BAND, ICP_AUTO, ICP and BIAS_WAIT are the reset values of
@@ -70,7 +70,9 @@ The flow must know these timing exceptions:
 - The detector chains are cleared asynchronously by REF's level. Each chain shifts in ones, so it
   is a reset synchroniser and its release needs no recovery timing.
 - The lost-reference flag is set asynchronously by RLOST or a chain; it is read only through
-  two-flop synchronisers and in the output overrides.
+  two-flop synchronisers and in the output overrides (band, PRE, FRZ, LOCK).
+- The reset-age chain (four flops on REF) is held cleared while RST_N is high and shifts in ones
+  during a reset, so it is a reset synchroniser and its release needs no recovery timing.
 - Nint and F reach the MASH from REF registers that change only while the MASH's clock is off.
 - The handshake data (configuration, status word) is held while its request crosses, so those paths
   need only a maximum delay of one destination period.
@@ -94,7 +96,10 @@ The register block never waits on REF or FB: a handshake that cannot finish only
 All counts are REF cycles (10 ns) unless stated. The model of lock time mirrors this section.
 
 1. Reset. While RST_N is low, SEL = 0 and POR = 1. Band, PRE, FRZ and the MASH take their reset
-   values (band = BAND register, PRE = 01, FRZ = 1, MASH clock off, P = Nint) only once ACK shows REF.
+   values (band = BAND register, PRE = 01, FRZ = 1, MASH clock off, P = Nint) only once ACK shows REF,
+   or once the reset has seen four REF rising edges (30 to 40 ns). The mux's POR has taken ACK low
+   long before that (within about 6 ns), so the second condition only matters when ACK is unknown
+   at power-up or stuck high, where it keeps the controls from staying undefined.
    After RST_N rises, a two-flop reset synchroniser on REF (2 cycles), then the start state waits for
    the synchronised ACK to be 0 (1 cycle at a cold start) and takes Nint and F from the registers.
    A restart (CTRL.restart, CTRL.enable set again) enters the same start state: SEL = 0 at once, and
@@ -130,9 +135,10 @@ All counts are REF cycles (10 ns) unless stated. The model of lock time mirrors 
 7. Close: PRE = 00, FRZ = 0, the MASH clock is enabled and the MASH runs. The lost-reference detector
    (R1) is armed. The lock timer starts.
 8. Lock (DR12). Back-to-back 32-cycle windows of the FB count start at closing. A window is good when
-   its count is 31, 32 or 33. UP and DN, sampled at each REF falling edge, must both be low for 32
-   consecutive cycles. The lock flag rises at the end of a window when both of the last two windows
-   were good and the quiet run has reached 32.
+   its count is 31, 32 or 33. The quiet run counts consecutive cycles in which UP and DN (sampled at
+   each REF falling edge), VHI and VLO are all low. The lock flag rises at the end of a window when
+   both of the last two windows were good and the quiet run has reached 64, so it spans both windows.
+   The lock flag is cleared at once, without REF, by the lost-reference flag.
 9. Hand-over: the cycle after the lock flag, SEL = 1 (unless CTRL.bypass is 1). CLK_OUT then comes
    from the ring through the mux's own two-flop switch.
 
@@ -151,6 +157,25 @@ within two. At the smallest expected gain (Kvco 150 MHz/V, Nint 10, D = 7.7) two
 about 26%; at Kvco 270 MHz/V and Nint 10 (D = 13.8) by 15%; the code's own step adds up to half a
 step (5% at m = 10).
 
+### Lock criterion
+
+The UP and DN samples show a phase error only beyond 5 ns, half a REF period. A quiet run of 32
+cycles therefore lets the phase move by up to 10 ns across it, a mean frequency error of up to 3%,
+and windows of 32 +- 1 allow as much. With the run spanning both windows (64 cycles) the bound is
+1.6%. In the logic bench's sweeps (N = 6.000 to 10.000 by 0.010 on the tt, ss and ff band maps) the
+ring's mean frequency over the 63 REF cycles before the flag is within -0.84% to +0.50% of N, where a
+32-cycle run gave -1.69% to +0.76%. The flag comes 5.66 to 7.90 us after reset release, at most one
+window (0.32 us) later than with the 32-cycle run, against the specification's 10 us. Two other
+tests were run in the same sweeps and not kept: a third good window with a 32-cycle run still left
+-1.36%, and a last window of exactly 32 left -1.62% and took up to 8.79 us.
+
+VHI and VLO are part of the quiet run. When the ring cannot reach the target (a band with too little
+gain), VCTRL goes to a rail and the ring stays about 1% off; the phase then slips slowly enough that
+both windows and a 32-cycle run pass now and then. Without the comparators the flag would rise and
+fall in turns, each loss of lock would start a new search, and the lock timeout would never end it
+in STATUS.error. A loop that needs VCTRL beyond a comparator's threshold is not given a lock flag; it
+times out and searches again.
+
 ### Time to lock (for the model)
 
 | step | REF cycles |
@@ -161,7 +186,7 @@ step (5% at m = 10).
 | neighbour test | 1 + 3 + 64, or 2 when skipped |
 | mid count (ICP.auto only) | 64 when the counted neighbour is kept, else 3 + 128 |
 | gain count and return to mid (ICP.auto only) | 16 + 128 + 16 |
-| lock | loop settling, then the end of the second of two good windows (windows end at 32, 64, 96, ... after closing) |
+| lock | loop settling, then the end of the second of two good windows with UP, DN, VHI and VLO low through both (windows end at 32, 64, 96, ... after closing) |
 | hand-over | 1 after the lock flag |
 
 With a forced band, the search and neighbour test are replaced by nothing (ICP.auto = 0, closing
@@ -170,8 +195,8 @@ and a second pass from step 3.
 
 The smoke test (tests/logic_smoke.sv, `make smoke`) closes the logic around a behavioural loop with
 a linear band map (band 0 at 200 MHz, 59.5 MHz a band, Kvco 270 MHz/V, R 6 kOhm, C1 60 pF) and
-reads the lock flag 5.8 to 6.9 us after reset release at N = 6.0, 6.5, 8.0, 9.0, 9.99 and 10.0,
-with closing after 5.1 to 6.0 us.
+reads the lock flag 6.1 to 7.2 us after reset release at N = 6.0, 6.5, 8.0, 9.0, 9.99 and 10.0,
+with closing after 5.2 to 6.3 us.
 
 ## Running, loss of lock and drift
 
@@ -195,7 +220,7 @@ until CTRL.restart or a reset.
 |---|---|
 | R1 | Two chains of three flops on FB's falling edge count FB falling edges. One is held cleared while REF is high and the other while REF is low, so every REF edge clears one of them; three FB falling edges with no REF edge between them set the lost-reference flag. Both chains are held cleared until the loop is closed (armed), because FB runs far above REF during the search. |
 | R3 | The pfd's RLOST input sets the flag in every state after reset (bias wait, search, gain count, closed loop). |
-| FRZ | FRZ = 1 straight from the flag (an asynchronously set flop), so the pump is frozen without REF. |
+| FRZ | FRZ = 1 straight from the flag (an asynchronously set flop), so the pump is frozen without REF. LOCK is cleared by the flag in the same way, and STATUS.lock by the flag synchronised into PCLK. |
 | R4 and parking | While the flag is set, the band output is forced to 0 and PRE to 01 over the REF-domain registers, and the MASH stops (P = Nint). The flag, synchronised into FB (2 FB cycles), starts a count of 16 FB cycles; after it, RSTREF = RLOST and SEL = 1, so CLK_OUT is handed to the parked ring. If CLK_OUT was already on the ring (locked), it stays there while the ring slows to band 0. |
 | R2 | When REF returns, RLOST falls at its first rising edge, so RSTREF and the parking's SEL fall. The sequencer, seeing the synchronised flag, sets SEL = 0, band 0, PRE = 01, FRZ = 1 in its own registers and waits for ACK = 0. Only then does it count 64 consecutive good cycles (synchronised RLOST low), clear the flag, and run steps 2 to 9 (the bias wait divides the target again). The band and PRE cannot change before that because the flag's override holds them. A REF gap long enough to raise RLOST while the loop runs takes the same path. |
 
@@ -236,7 +261,7 @@ register block too; PRESETN resets it alone.
 | | | 11:8 | code in use | R | |
 | 0x0C | BAND | 4:0 | forced code | RW | BAND (16) |
 | | | 12:8 | band in use | R | |
-| 0x10 | STATUS | 0 | lock | R | 0 |
+| 0x10 | STATUS | 0 | lock (0 while the lost-reference flag is set) | R | 0 |
 | | | 1 | loss of lock | W1C | 0 |
 | | | 2 | lost reference | W1C | 0 |
 | | | 3 | drift | W1C | 0 |
@@ -267,5 +292,5 @@ sets them as the product would: a forced band, ICP.auto = 0 with a code, and a s
 ## Size
 
 `make cells` synthesises pll_logic with Yosys (read_slang, synth, the kit's typical Liberty, lpflow
-cells excluded) and prints the cell count: 2751 cells, 535 of them flops, 28150 um2 of cell area.
+cells excluded) and prints the cell count: 2794 cells, 540 of them flops, 28455 um2 of cell area.
 The sequencer is about 1900 of them, the registers 460, the MASH 230.
