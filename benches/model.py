@@ -224,7 +224,7 @@ def preset_network(text, vdd):
 
 def reset_pulse(text, vdd):
     """UP and DN both high when REF and FB rise together (the pump and filter loading them)."""
-    t0, period, cycles = 2e-9, 10e-9, 4
+    t0, period, cycles = 2e-9, 10e-9, 3
     src = []
     for net in ("ref", "fb"):
         src += [f"V{net}_s {net}_s 0 pulse(0 {vdd} {t0:g} 100p 100p {period / 2 - 100e-12:g} {period:g})",
@@ -234,7 +234,7 @@ def reset_pulse(text, vdd):
          driven(vdd, ["icp3", "icp2", "icp1", "icp0", "frz", "pre1", "pre0"], [1, 0, 0, 1, 0, 0, 0]),
          instance(text, "Xcp", "cp"), instance(text, "Xlf", "lf"),
          f".ic v(vctrl)={vdd / 2}" + (f" v(vz)={vdd / 2}" if has_port(text, "lf", "VZ") else "")]
-    cmds = [f"tran 5p {t0 + cycles * period:g}", "wrdata reset.txt v(up) v(dn)"]
+    cmds = [f"tran 10p {t0 + cycles * period:g}", "wrdata reset.txt v(up) v(dn)"]
     deck = spice.deck_head("model: detector reset pulse") + "\n".join(body) + \
         "\n.control\nset num_threads=1\n" + "\n".join(cmds) + "\nquit\n.endc\n.end\n"
     spice.run(deck, "reset")
@@ -346,7 +346,7 @@ def main():
         nint = int(math.floor(n + 1e-9))
         frac = int(round((n - nint) * 65536))
         divider = model.Divider(lambda b, a, z: corner.freq(b, mid) * (z - a) / corner.fref, nint)
-        band, _, _ = model.band_search(divider, nint, frac, seq)
+        band = model.band_search(divider, nint, frac, seq)["band"]
         vctrl = corner.lock_vctrl(band, n * corner.fref)
         if not np.isfinite(vctrl):
             unreachable.append(n)
@@ -357,7 +357,8 @@ def main():
     if unreachable:
         spice.note(f"{len(unreachable)} ratios have no VCTRL in their band's curve, first N {unreachable[0]}")
 
-    # cold start, phase margin and bandwidth over the output range
+    # cold start, phase margin and bandwidth over the output range; each count of the gain count
+    # is within one of its true value, so D is within two of the exact difference
     progress(f"cold start at {RATIOS_LOCK} ratios, two divider phases")
     lock_ratios = np.round(np.linspace(6, 10, RATIOS_LOCK), 3)
     worst_lock, worst_pm, bw = (0.0, None), (math.inf, None), [math.inf, 0.0]
@@ -368,22 +369,22 @@ def main():
                 failed.append(x["n"])
             elif x["lock"] > worst_lock[0]:
                 worst_lock = (x["lock"], x)
-            for error in (-1, 0, 1):
-                code = seq.icp_code(x["difference"] + error)
+            for difference in range(math.floor(x["exact"]) - 1, math.ceil(x["exact"]) + 2):
+                code = seq.icp_code(difference, x["nint"], x["frac"])
                 loop = corner.loop(x["band"], code, x["n"])
                 pm = model.phase_margin(loop)
                 if pm < worst_pm[0]:
-                    worst_pm = (pm, dict(x, code=code, error=error, kvco=loop.kvco))
+                    worst_pm = (pm, dict(x, code=code, counted=difference, kvco=loop.kvco))
                 b = model.bandwidth(loop)
                 bw = [min(bw[0], b), max(bw[1], b)]
     if failed:
-        spice.note(f"no lock flag within {seq.lock_timeout * 1e6:.0f} us of closing at N {sorted(set(failed))}")
+        spice.note(f"no lock flag within {seq.lock_timeout} cycles of closing at N {sorted(set(failed))}")
     x = worst_lock[1]
     spice.note(f"slowest cold start (model): N {x['n']}, band {x['band']}, code {x['code']}, "
                f"closed at {x['close'] * 1e6:.2f} us, lock flag {x['settle'] * 1e6:.2f} us later")
     y = worst_pm[1]
-    spice.note(f"lowest phase margin (model): N {y['n']}, band {y['band']}, gain count "
-               f"{y['difference']}{y['error']:+d}, code {y['code']}, Kvco {y['kvco'] / 1e6:.0f} MHz/V")
+    spice.note(f"lowest phase margin (model): N {y['n']}, band {y['band']}, gain count D {y['counted']} "
+               f"(exact {y['exact']:.2f}), code {y['code']}, Kvco {y['kvco'] / 1e6:.0f} MHz/V")
 
     # jitter and fractional spur at N = 9.99
     progress("jitter and fractional spur at N = 9.99")

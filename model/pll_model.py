@@ -254,8 +254,9 @@ class Batch:
 
 @dataclass
 class Lock:
-    """The lock flag's rule: UP and DN both low at REF's falling edge for a run of REF cycles,
-    and FB edges within count +- tolerance in successive REF windows."""
+    """The lock flag's rule: at the end of a window of REF cycles (windows back to back from
+    closing), FB edges within window +- tolerance in this and the previous windows, and UP and DN
+    both low at REF's falling edge for the last quiet_cycles cycles."""
     quiet_cycles: int = 32
     window: int = 32
     tolerance: int = 1
@@ -426,8 +427,9 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
             good_windows = np.where(closing, np.where(ok, good_windows + 1, 0), good_windows)
             window_cycles = np.where(closing, 0, window_cycles)
             window_edges = np.where(closing, 0, window_edges)
-        flag = (quiet >= lock.quiet_cycles) & (good_windows >= lock.windows) & np.isnan(locked_at)
-        locked_at = np.where(flag, t1, locked_at)
+            flag = closing & (quiet >= lock.quiet_cycles) & (good_windows >= lock.windows) & \
+                np.isnan(locked_at)
+            locked_at = np.where(flag, t1, locked_at)
 
         if record:
             for i in np.nonzero(ref_rise)[0]:
@@ -532,30 +534,38 @@ def step_response(loop, kind, size, settle_in=None, steps=100, duration=None, ba
 
 @dataclass
 class Sequence:
-    """Cycle counts and rules of the logic's start-up, in REF cycles."""
+    """The logic's start-up as its description gives it, in REF cycles."""
+    start: int = 3                  # reset synchroniser and start state
     bias_wait: int = 64
+    guard: int = 3                  # after a band change, before the count's base
     gates: tuple = (4, 8, 16, 32, 64)
-    decide: int = 2                 # |count - target| at or above this decides a test
-    band_settle: int = 1            # cycles between a band change and its count
+    decide: int = 2                 # counts from the target that decide a test
     neighbour: int = 64
+    mid_cycles: int = 128
+    preset_wait: int = 16           # at mid + 0.4 V before the gain count, and back at mid after it
     gain_cycles: int = 128
-    gain_settle: int = 64           # after PRE goes to mid + 0.4 V, before the count
-    close_settle: int = 1
-    lock_timeout: float = 4e-6
+    gain_k: int = 102               # m = round(K N / (Nint D))
+    lock_timeout: int = 400         # cycles after closing
     lock: Lock = field(default_factory=Lock)
-    gain_reference: float = 11.4    # difference the nominal loop gives (Kvco 200 MHz/V, Nint 9)
-    gain_code_nominal: int = 9      # Icp code for that difference (100 uA)
 
-    def target_scaled(self, cycles, nint, frac):
-        """Target count of a window, times Nint 2^16 (exact): cycles (Nint 2^16 + F)."""
-        return cycles * (nint * 65536 + frac)
+    def t128(self, nint, frac):
+        """128 N / Nint with 8 fraction bits, from Nint and the top 8 bits of F, truncated."""
+        return (128 * (256 * nint + (frac >> 8))) // nint
 
-    def icp_code(self, difference):
-        """Icp code from the gain count's difference: Icp scaled by the nominal over the measured."""
+    def target(self, gate, nint, frac):
+        """T_g with 8 fraction bits: T128 shifted right, truncated."""
+        return self.t128(nint, frac) >> int(round(math.log2(128 // gate)))
+
+    def icp_code(self, difference, nint, frac):
+        """Code m - 1, m the largest in 1..16 with (2m - 1) D 64 <= K T128 / 256; m = 16 for D <= 0."""
         if difference <= 0:
             return 15
-        code = round((self.gain_code_nominal + 1) * self.gain_reference / difference) - 1
-        return int(min(15, max(0, code)))
+        limit = (self.gain_k * self.t128(nint, frac)) >> 8
+        d = min(difference, 255)
+        m = 1
+        while m < 16 and (2 * (m + 1) - 1) * d * 64 <= limit:
+            m += 1
+        return m - 1
 
 
 @dataclass
@@ -678,45 +688,86 @@ class Divider:
 
 
 def band_search(divider, nint, frac, seq, start=0):
-    """The logic's dynamic binary-branch search and its neighbour test.
+    """The logic's dynamic binary-branch search, neighbour test and mid count.
 
-    Five tests MSB first from band 16; each keeps one running count of FB edges, judged at the
-    gates against W (Nint + F/2^16)/Nint; |count - target| >= decide settles the bit at once (count
-    high: the ring is fast, the bit goes 0), a smaller difference waits for the next gate, and
-    still less at the last gate ends the search on that band. One more test of the neighbour on
-    the target's side keeps the nearer band. Returns (band, end cycle, trace)."""
-    scale = nint * 65536
+    Five tests MSB first from band 16: each sets its band, waits the guard, and judges the running
+    FB count at the gates against T_g; count - T_g >= 2 clears the bit (ring fast), T_g - count >= 2
+    keeps it, less goes on to the next gate, and less at the last gate ends the search on that band.
+    The pair of adjacent bands left bracketing the target is settled by counting its less precise
+    member for 64 cycles against the other's distance scaled to 64 cycles (a tie keeps the lower).
+    Returns a dict: band, cycle at the end of the mid count, mid count and trace of the tests."""
     t = start
-    code = 0
+    code, mask = 16, 16
+    low = high = None           # (distance scaled to 64 cycles in 1/256, gate) of the last slow, fast test
+    exact = exact_slow = False
     trace = []
-    for bit in range(4, -1, -1):
-        trial = code | (1 << bit)
-        t += seq.band_settle
-        for gate in seq.gates:
-            error = divider.count(trial, t, gate) * scale - seq.target_scaled(gate, nint, frac)
-            if abs(error) >= seq.decide * scale:
-                break
-        trace.append((trial, gate, error / scale))
-        t += gate
-        if abs(error) < seq.decide * scale:
-            code = trial
-            break
-        if error < 0:
-            code = trial
 
-    # neighbour on the target's side of the chosen band, nearer by error a cycle
-    own = [(gate, error) for trial, gate, error in trace if trial == code]
-    own_error = own[-1][1] / own[-1][0] if own else math.inf
-    neighbour = code + (1 if own_error < 0 else -1)
-    if 0 <= neighbour <= 31:
-        t += seq.band_settle
-        other = divider.count(neighbour, t, seq.neighbour) - \
-            seq.target_scaled(seq.neighbour, nint, frac) / scale
-        t += seq.neighbour
-        trace.append((neighbour, seq.neighbour, other))
-        if abs(other) / seq.neighbour < abs(own_error):
-            code = neighbour
-    return code, t, trace
+    def judge(band, at, gate):
+        window = divider.count(band, at + seq.guard, gate)
+        delta = window * 256 - seq.target(gate, nint, frac)
+        distance = min(abs(delta) * (64 // gate), 0xFFFF)
+        return window, delta, distance
+
+    while True:
+        for gate in seq.gates:
+            window, delta, distance = judge(code, t, gate)
+            if abs(delta) >= seq.decide * 256:
+                break
+        trace.append((code, gate, delta / 256))
+        t += seq.guard + gate
+        if abs(delta) < seq.decide * 256:
+            exact, exact_slow = True, delta < 0
+            if exact_slow:
+                low, high = (distance, gate), None
+            else:
+                low, high = None, (distance, gate)
+            break
+        if delta < 0:
+            low = (distance, gate)
+        else:
+            high = (distance, gate)
+        if delta > 0:
+            code &= ~mask
+        if mask == 1:
+            break
+        mask >>= 1
+        code |= mask
+
+    # the pair and the neighbour test
+    down = exact and not exact_slow
+    lo, hi = (code - 1, code) if down else (code, code + 1)
+    counted = None
+    if lo < 0:
+        chosen = hi
+    elif hi > 31:
+        chosen = lo
+    elif low and high and low[1] == high[1] == seq.gates[-1]:
+        chosen = hi if high[0] < low[0] else lo
+    else:
+        measure_lo = low is None or (high is not None and low[1] < high[1])
+        measured, kept = (lo, hi) if measure_lo else (hi, lo)
+        kept_distance = (high if measure_lo else low)[0]
+        window, delta, distance = judge(measured, t, seq.neighbour)
+        trace.append((measured, seq.neighbour, delta / 256))
+        base = t + seq.guard
+        t += seq.guard + seq.neighbour
+        if distance != kept_distance:
+            chosen = measured if distance < kept_distance else kept
+        else:
+            chosen = min(measured, kept)
+        if chosen == measured:
+            counted = (base, window)
+
+    # mid count: the band just counted goes on from its own base
+    if counted:
+        base, window = counted
+        extra = seq.mid_cycles - seq.neighbour
+        count_mid = window + divider.count(chosen, t, extra)
+        t += extra
+    else:
+        count_mid = divider.count(chosen, t + seq.guard, seq.mid_cycles)
+        t += seq.guard + seq.mid_cycles
+    return dict(band=chosen, end=t, count_mid=count_mid, trace=trace)
 
 
 # ---------------------------------------------------------------- cold start
@@ -736,41 +787,43 @@ def _ckv_table(corner, key, state, cycles):
 
 
 def cold_start(corner, ratios, seq=None, phase=0.5, steps=50):
-    """Reset release to lock flag at each ratio: bias wait, search, gain count, closing, settling.
+    """Reset release to lock flag at each ratio, by the logic's own sequence.
 
-    VCTRL starts at 0 V with PRE at mid from reset release; the search and the gain count count
-    FB edges of the ring on VCTRL's actual path under the pump's preset. Returns a list of dicts
-    (n, band, code, difference, close time, lock time in s or nan, trace)."""
+    VCTRL and VZ start at 0 V at reset release with PRE at mid; the search, neighbour test and
+    counts see the ring on VCTRL's actual path under the pump's preset (PRE 01, then 11 for the gain
+    count, then 01 again), and the loop closes from where that leaves VCTRL. Returns a list of
+    dicts: n, band, code, difference (C_hi - C_mid) and its exact value, close time, settling to
+    the lock flag and lock time (s, nan without a flag within the timeout), trace."""
     seq = seq or Sequence()
-    horizon = seq.bias_wait + 7 * (seq.band_settle + seq.gates[-1]) + 2 * seq.gain_cycles + \
-        seq.gain_settle + seq.close_settle + 8
+    period = 1 / corner.fref
+    begin = seq.start + seq.bias_wait
+    horizon = begin + 6 * (seq.guard + seq.gates[-1]) + seq.guard + seq.mid_cycles + 8
     mid_table, mid_state = _ckv_table(corner, "mid", np.zeros(2), horizon)
+    gain_span = seq.preset_wait + seq.gain_cycles
     results = []
     for n in ratios:
         nint = int(math.floor(n + 1e-9))
-        if nint == 10 and n > 10 + 1e-9 or not 6 <= n <= 10 + 1e-9:
-            raise ModelError(f"ratio {n} is outside 6.0 to 10.0")
         frac = int(round((n - nint) * 65536))
+        if not (6 <= nint <= 10 and (nint < 10 or frac == 0)):
+            raise ModelError(f"ratio {n} is outside 6.0 to 10.0")
         divider = Divider(lambda b, a, z: mid_table[b, z] - mid_table[b, a], nint, phase)
-        band, t, trace = band_search(divider, nint, frac, seq, start=seq.bias_wait)
+        found = band_search(divider, nint, frac, seq, start=begin)
+        band, t = found["band"], found["end"]
 
-        # gain count: the band's count at mid, then at mid + 0.4 V
-        t += seq.band_settle
-        count_mid = divider.count(band, t, seq.gain_cycles)
-        t += seq.gain_cycles
+        # gain count at mid + 0.4 V, then back to mid, then close
         divider.advance(band, t)
-        span = seq.gain_settle + seq.gain_cycles + seq.close_settle
-        high_table, high_state = _ckv_table(corner, "high", mid_state[t], span)
-        before = divider.phase + high_table[band, seq.gain_settle] / nint
-        after = divider.phase + high_table[band, seq.gain_settle + seq.gain_cycles] / nint
-        count_high = int(math.floor(after) - math.floor(before))
-        difference = count_high - count_mid
-        code = seq.icp_code(difference)
-        close = t + span
-        phase_close = divider.phase + high_table[band, span] / nint
-        results.append(dict(n=n, nint=nint, frac=frac, band=band, code=code, difference=difference,
-                            close=close / corner.fref, state=high_state[span],
-                            divider=(phase_close % 1) * nint, trace=trace))
+        high_table, high_state = _ckv_table(corner, "high", mid_state[t], gain_span)
+        back_table, back_state = _ckv_table(corner, "mid", high_state[gain_span], seq.preset_wait)
+        first = divider.phase + high_table[band, seq.preset_wait] / nint
+        last = divider.phase + high_table[band, gain_span] / nint
+        difference = int(math.floor(last) - math.floor(first)) - found["count_mid"]
+        exact = (high_table[band, gain_span] - high_table[band, seq.preset_wait]) / nint - \
+            (mid_table[band, t] - mid_table[band, t - seq.mid_cycles]) / nint
+        closing = divider.phase + (high_table[band, gain_span] + back_table[band, -1]) / nint
+        close = t + gain_span + seq.preset_wait
+        results.append(dict(n=n, nint=nint, frac=frac, band=band, difference=difference, exact=exact,
+                            code=seq.icp_code(difference, nint, frac), close=close * period,
+                            state=back_state[-1], divider=(closing % 1) * nint, trace=found["trace"]))
 
     # closing and settling, every ratio at once
     batch = Batch(icp_up=[corner.up[x["code"]] for x in results],
@@ -780,7 +833,7 @@ def cold_start(corner, ratios, seq=None, phase=0.5, steps=50):
                   vctrl=[x["state"][1] for x in results], vz=[x["state"][0] for x in results],
                   divider=[x["divider"] for x in results], nint=[x["nint"] for x in results],
                   frac=[x["frac"] for x in results], ref_phase=0.0, fref=corner.fref)
-    run = run_loop(batch, seq.lock_timeout, steps=steps, lock=seq.lock)
+    run = run_loop(batch, seq.lock_timeout * period, steps=steps, lock=seq.lock)
     for x, settle in zip(results, run["lock"]):
         x["settle"] = settle
         x["lock"] = x["close"] + settle
