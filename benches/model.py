@@ -266,13 +266,22 @@ def filter_values(text, vdd):
     data = np.loadtxt(os.path.join(spice.run_dir(), "lf.txt"))
     if data.ndim != 2 or data.shape[1] < 3 or len(data) < 20:
         raise spice.BenchError("lf: no AC data")
-    f, y = data[:, 0], -(data[:, 1] + 1j * data[:, 2])
+    return fit_filter(data[:, 0], -(data[:, 1] + 1j * data[:, 2]))
+
+
+def fit_filter(f, y):
+    """R, C1, C2 and the largest relative misfit from the admittance y (S) at frequencies f."""
+    f, y = np.asarray(f, float), np.asarray(y, complex)
+    if f.shape != y.shape or len(f) < 5 or not np.all(np.isfinite(y)) or np.any(f <= 0):
+        raise spice.BenchError("lf: admittance and frequencies differ in length or are not finite")
     w = 2 * np.pi * f
 
     def spread(c2):
         return np.std((1 / (y - 1j * w * c2)).real)
 
     low, high = 0.0, float(np.min(y.imag / w))
+    if not high > 0:
+        raise spice.BenchError("lf: the admittance is not capacitive")
     for _ in range(100):
         a, b = low + (high - low) / 3, high - (high - low) / 3
         if spread(a) < spread(b):

@@ -185,6 +185,9 @@ def output_noise(loop, f, ring_psd=None, pump_psd=None, resistor_psd=None, mash=
     pump_psd: pump noise current averaged over a reference period, A^2/Hz;
     resistor_psd: voltage noise of R, V^2/Hz. Each is an array on f, or None to leave it out."""
     f = np.asarray(f, float)
+    for name, psd in (("ring", ring_psd), ("pump", pump_psd), ("resistor", resistor_psd)):
+        if psd is not None and np.shape(psd) != f.shape:
+            raise ModelError(f"noise source {name} is not on the frequency grid")
     out = {}
     if mash:
         out["mash"] = mash_phase_psd(f, loop.fref) * np.abs(closed_loop(loop, f)) ** 2
@@ -604,6 +607,8 @@ class Corner:
         if not (0 <= self.reset < 0.5 / self.fref):
             raise ModelError("reset pulse outside 0 to half a reference period")
         for key in ("mid", "high"):
+            if not isinstance(self.preset, dict) or key not in self.preset:
+                raise ModelError(f"preset {key} is missing")
             offset, slope = self.preset[key]
             if np.shape(offset) != (2,) or np.shape(slope) != (2, 2) or \
                     not np.all(np.isfinite(offset)) or not np.all(np.isfinite(slope)):
