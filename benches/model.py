@@ -12,6 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import spice  # noqa: E402
+import noise  # noqa: E402
 import pll_model as model  # noqa: E402
 
 # every block's ports to bench nets, by port name; a port missing here stops the bench
@@ -131,9 +132,9 @@ def ring_map(text, vdd):
     1.0 GHz, and their neighbours, also half-way to mid, at mid + 0.4 V and at VDD - 0.4 V."""
     low, mid, high = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
     progress("ring map: 32 bands at mid")
-    f = ring_points(text, vdd, [(b, mid) for b in range(32)], 3e-9, "ring_mid")
+    f = ring_points(text, vdd, [(b, mid) for b in range(32)], 3e-9, "model_ring_mid")
     progress("ring map: 32 bands at 0.4 V")
-    f.update(ring_points(text, vdd, [(b, low) for b in range(32)], 1.5 / f[(0, mid)], "ring_low"))
+    f.update(ring_points(text, vdd, [(b, low) for b in range(32)], 1.5 / f[(0, mid)], "model_ring_low"))
     serve = [b for b in range(32) if f[(b, low)] <= OUTPUT[1] and 2 * f[(b, mid)] - f[(b, low)] >= OUTPUT[0]]
     if not serve:
         raise spice.BenchError("no band reaches 0.6 to 1.0 GHz")
@@ -143,7 +144,7 @@ def ring_map(text, vdd):
     for k, b in enumerate(fine):
         points += [(b, v) for v in (extra if k % 2 == 0 else extra[::-1])]
     progress(f"ring map: bands {fine[0]} to {fine[-1]} at {len(extra)} more points")
-    f.update(ring_points(text, vdd, points, 1 / f[(fine[0], low)], "ring_fine"))
+    f.update(ring_points(text, vdd, points, 1 / f[(fine[0], low)], "model_ring_fine"))
     curves = []
     for b in range(32):
         volts = sorted(v for (band, v) in f if band == b)
@@ -180,7 +181,7 @@ def pump_currents(text, vdd):
                  f'echo "up{code} = $&up{code}"',
                  "alter Vup_s dc=0", f"alter Vupb_s dc={vdd}", f"alter Vdn_s dc={vdd}", "alter Vdnb_s dc=0",
                  "op", f"let dn{code} = -i(vvctrl)", f'echo "dn{code} = $&dn{code}"']
-    log = spice.run(pump_deck(text, vdd, "pump currents", cmds, forced), "pump")
+    log = spice.run(pump_deck(text, vdd, "pump currents", cmds, forced), "model_icp")
     m = spice.measures(log, [f"up{c}" for c in range(16)] + [f"dn{c}" for c in range(16)])
     up = np.array([m[f"up{c}"] for c in range(16)])
     dn = np.array([m[f"dn{c}"] for c in range(16)])
@@ -206,7 +207,7 @@ def preset_network(text, vdd):
             cmds += ["op", f"let {key}{tag}c = i(vvctrl)", f'echo "{key}{tag}c = $&{key}{tag}c"']
             if vz:
                 cmds += [f"let {key}{tag}z = i(vvz)", f'echo "{key}{tag}z = $&{key}{tag}z"']
-    log = spice.run(pump_deck(text, vdd, "preset", cmds, forced), "preset")
+    log = spice.run(pump_deck(text, vdd, "preset", cmds, forced), "model_preset")
     for key, level in (("mid", vdd / 2), ("high", vdd / 2 + 0.4)):
         names = [f"{key}{t}c" for t in "abc"] + ([f"{key}{t}z" for t in "abc"] if vz else [])
         m = spice.measures(log, names)
@@ -234,11 +235,11 @@ def reset_pulse(text, vdd):
          driven(vdd, ["icp3", "icp2", "icp1", "icp0", "frz", "pre1", "pre0"], [1, 0, 0, 1, 0, 0, 0]),
          instance(text, "Xcp", "cp"), instance(text, "Xlf", "lf"),
          f".ic v(vctrl)={vdd / 2}" + (f" v(vz)={vdd / 2}" if has_port(text, "lf", "VZ") else "")]
-    cmds = [f"tran 10p {t0 + cycles * period:g}", "wrdata reset.txt v(up) v(dn)"]
+    cmds = [f"tran 10p {t0 + cycles * period:g}", "wrdata model_reset.txt v(up) v(dn)"]
     deck = spice.deck_head("model: detector reset pulse") + "\n".join(body) + \
         "\n.control\nset num_threads=1\n" + "\n".join(cmds) + "\nquit\n.endc\n.end\n"
-    spice.run(deck, "reset")
-    t, (up, dn) = spice.wrdata(os.path.join(spice.run_dir(), "reset.txt"))
+    spice.run(deck, "model_reset")
+    t, (up, dn) = spice.wrdata(os.path.join(spice.run_dir(), "model_reset.txt"))
     pulses = []
     for k in range(1, cycles):
         edge = t0 + k * period
@@ -261,9 +262,9 @@ def filter_values(text, vdd):
     is the value that makes that real part flattest, then R and C1 are its mean parts."""
     body = [f"Vt vctrl 0 dc {vdd / 2} ac 1", instance(text, "Xlf", "lf")]
     deck = spice.deck_head("model: loop filter admittance") + "\n".join(body) + \
-        "\n.control\nset num_threads=1\nac dec 10 10k 100meg\nwrdata lf.txt i(vt)\nquit\n.endc\n.end\n"
-    spice.run(deck, "lf")
-    data = np.loadtxt(os.path.join(spice.run_dir(), "lf.txt"))
+        "\n.control\nset num_threads=1\nac dec 10 10k 100meg\nwrdata model_lf.txt i(vt)\nquit\n.endc\n.end\n"
+    spice.run(deck, "model_lf")
+    data = np.loadtxt(os.path.join(spice.run_dir(), "model_lf.txt"))
     if data.ndim != 2 or data.shape[1] < 3 or len(data) < 20:
         raise spice.BenchError("lf: no AC data")
     return fit_filter(data[:, 0], -(data[:, 1] + 1j * data[:, 2]))
@@ -327,14 +328,48 @@ def fit():
 
 # ---------------------------------------------------------------- noise inputs
 
-def noise_inputs(corner, loop, band, vctrl, f):
-    """Noise sources of the loop at the jitter point on the grid f, as the model takes them:
-    ring (rad^2/Hz at the output, free-running), pump (A^2/Hz averaged over a REF period) and
-    resistor (V^2/Hz). A source that can't be had is None, and the jitter is then not given."""
-    return dict(ring=None, pump=None, resistor=model.resistor_psd(corner.r, corner.temp) * np.ones_like(f))
+def noise_inputs(corner, loop, code, f):
+    """Noise sources of the loop at N = 9.99 on the grid f, from benches/noise.py (schematic, this
+    run's header and netlist): ring (rad^2/Hz, free-running at 999 MHz), pump (A^2/Hz averaged over
+    a REF period) and resistor (V^2/Hz). Estimates from simulated sensitivities and device noise.
+
+    The pump's average from noise.py counts both currents on for the reset pulse; the MASH keeps
+    one current on for the divider's phase error besides, so its mean |error| adds that share of
+    the one-current density (white times the share, flicker times its square)."""
+    progress("noise: ring (noise.ring_noise)")
+    ring = noise.ring_noise()
+    progress("noise: pump (noise.pump_noise)")
+    pump = noise.pump_noise(code=code)
+    progress("noise: filter resistor (noise.resistor_noise)")
+    resistor = noise.resistor_noise()
+    nint, frac = N_JITTER
+    moduli = model.mash_sequence(nint, frac, 4 * 65536)[65536:]
+    error = np.cumsum(moduli - (nint + frac / 65536.0))
+    share = float(np.mean(np.abs(error - error.mean()))) / F_JITTER * corner.fref
+    one = pump["up_only"]
+    pump_psd = pump["average"]["white"] + one["white"] * share + \
+        (pump["average"]["k"] + one["k"] * share ** 2) / f
+    spice.note(f"noise operating point: band {ring['band']}, VCTRL {ring['vctrl_v']:.4f} V, "
+               f"{ring['f_hz'] / 1e6:.2f} MHz; pump code {code}, reset duty {pump['duty']:.4f}, "
+               f"MASH one-current share {share:.4f}; R {resistor['total']['r_ohm'] / 1e3:.3f} kOhm")
+    return dict(ring=2 * 10 ** (np.asarray(ring["L"](f), float) / 10), pump=pump_psd,
+                resistor=resistor["total"]["white_v2hz"] + resistor["total"]["k_v2"] / f, parts=ring)
 
 
 # ---------------------------------------------------------------- figures
+
+def write_noise(f, psd, loop, at):
+    """Output phase noise by source, dBc/Hz, into the run folder for the plot script."""
+    path = os.path.join(spice.run_dir(), "phase_noise.csv")
+    names = list(psd)
+    with open(path, "w") as out:
+        out.write(f"# model phase noise at N {loop.n:.4f}, band {at['band']}, code {at['code']}, "
+                  f"corner {spice.corner()['name']}, run {spice.run_dir()}\n")
+        out.write("offset_hz," + ",".join(names) + "\n")
+        for k in range(len(f)):
+            out.write(f"{f[k]:.6g}," + ",".join(f"{10 * math.log10(psd[n][k] / 2 + 1e-300):.3f}"
+                                                for n in names) + "\n")
+
 
 def main():
     start = cpu_seconds()
@@ -402,12 +437,15 @@ def main():
     loop = corner.loop(at["band"], at["code"], nint + frac / 65536)
     spur, spur_at = model.frac_spur_dbc(loop, nint, frac)
     f = np.logspace(3, math.log10(60e6), 600)
-    sources = noise_inputs(corner, loop, at["band"], corner.lock_vctrl(at["band"], F_JITTER), f)
+    with_noise = spice.corner()["name"] == "tt"
+    sources = noise_inputs(corner, loop, at["code"], f) if with_noise else \
+        dict(ring=None, pump=None, resistor=None)
     psd = model.output_noise(loop, f, ring_psd=sources["ring"], pump_psd=sources["pump"],
                              resistor_psd=sources["resistor"])
     parts = {k: model.integrated_jitter(f, v, F_JITTER) for k, v in psd.items()}
     spice.note("jitter by source (model, an estimate from simulated sensitivities and device noise), "
                "ps rms 10 kHz to 50 MHz: " + ", ".join(f"{k} {v * 1e12:.2f}" for k, v in parts.items()))
+    write_noise(f, psd, loop, at)
 
     spice.note(f"figures from the model fitted to the schematic's block runs at {corner.name}")
     spice.figure("lock_time_us", worst_lock[0] * 1e6)
@@ -416,10 +454,11 @@ def main():
     spice.figure("bw_max_mhz", bw[1] / 1e6)
     spice.figure("vctrl_need_span_max", need_max)
     spice.figure("frac_spur_dbc", spur)
-    if sources["ring"] is None or sources["pump"] is None:
-        spice.note("jitter not given: the ring's and the pump's noise sources are not wired in yet")
-    else:
+    if with_noise:
+        spice.note("jitter_ps is an estimate from simulated sensitivities and device noise (model)")
         spice.figure("jitter_ps", math.sqrt(sum(v ** 2 for v in parts.values())) * 1e12)
+    else:
+        spice.note("jitter is taken at the typical corner only; the device-noise runs are skipped here")
     progress(f"done, {cpu_seconds() - start:.0f} CPU seconds")
 
 

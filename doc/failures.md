@@ -170,3 +170,16 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the first cell's: fmax 2.59 GHz at ss (1.27), 3.06 at tt (1.46), 3.83 at ff (1.79), still 94
   transistors (signoff sim div at each corner). Widening the boundary NAND instead broke odd
   moduli at ss (a glitch on its output at the start of each cycle).
+
+## model (loop model and its bench)
+- The ring map's deck failed on its eighth point: band 1 at 0.4 V runs at 0.6 of the point before
+  it, so the run sized from the last period held too few CKV edges and the measure failed. Fix:
+  points run in an order where each is near the last (every band at mid, then at 0.4 V, then the
+  bands that serve the output range in a serpentine), a short first run sizes the first point, and
+  each run has room for a point 1.4x slower or faster.
+- The preset's currents came out with the wrong sign (ngspice's i(V) is already the current the
+  pump delivers into the forced node), and the bench stopped on its own check that the preset pulls
+  VCTRL back to its level. Fix: the sign.
+- The time-domain loop took 12 s for one step response at 100 steps a reference cycle. Fix: one
+  long step while the pump is off and no edge is near, with VCTRL's exact path integrated for the
+  ring's phase; 1.6 s, with the same overshoot to 0.2%.
