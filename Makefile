@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint blocks unit signoff osc results clean
+.PHONY: sim test lint blocks unit signoff osc noise-plot results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -34,6 +34,11 @@ test: lint blocks unit
 osc:
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(PY) benches/osc_plot.py build/signoff/pll.sim.osc/spec/osc/tt_temp_27
+
+# doc/img/phase_noise_tt.png is generated: the model bench at tt, then its plot
+noise-plot:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PY) benches/model_plot.py build/signoff/pll.sim.model/spec/model/tt doc/img/phase_noise_tt.png
 
 # doc/results.md is generated: signoff's own table of the last whole run, with the run named.
 results:

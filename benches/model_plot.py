@@ -44,8 +44,9 @@ def main():
     ax.set_ylabel("L (dBc/Hz)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(loc="lower left")
-    ax.set_title(f"plumsa phase noise by source (model, estimate from device noise)\n"
-                 f"{COMMAND}, {when}; {head.split(', run')[0]}", fontsize=9)
+    point = ", ".join(head.replace("model phase noise at ", "").split(", ")[:3])
+    ax.set_title(f"plumsa phase noise by source (model, estimate from device noise), {point}\n"
+                 f"{COMMAND}, {when}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=110)
     print(f"model plot: wrote {out}", flush=True)

@@ -843,3 +843,10 @@ def cold_start(corner, ratios, seq=None, phase=0.5, steps=50):
         x["settle"] = settle
         x["lock"] = x["close"] + settle
     return results
+
+
+def operating_loop(corner, n, seq=None, phase=0.5):
+    """The loop at ratio n as the logic sets it up from a cold start: the searched band, the gain
+    count's Icp code and the ring's gain at the locked VCTRL. Returns (Loop, cold-start record)."""
+    start = cold_start(corner, [n], seq, phase=phase)[0]
+    return corner.loop(start["band"], start["code"], n), start
