@@ -258,8 +258,8 @@ def reset_pulse(text, vdd):
 def filter_values(text, vdd):
     """R, C1 and C2 from the filter's admittance at VCTRL (AC, 10 kHz to 100 MHz).
 
-    Y = jw C2 + jw C1 / (1 + jw R C1): with C2 taken out, 1 / (Y - jw C2) = R + 1 / (jw C1), so C2
-    is the value that makes that real part flattest, then R and C1 are its mean parts."""
+    Y = jw C2 + jw C1 / (1 + jw R C1), which is linear in C1 + C2, R C1 C2 and R C1 once multiplied
+    by 1 + jw R C1 (fit_filter)."""
     body = [f"Vt vctrl 0 dc {vdd / 2} ac 1", instance(text, "Xlf", "lf")]
     deck = spice.deck_head("model: loop filter admittance") + "\n".join(body) + \
         "\n.control\nset num_threads=1\nac dec 10 10k 100meg\nwrdata model_lf.txt i(vt)\nquit\n.endc\n.end\n"
@@ -277,22 +277,20 @@ def fit_filter(f, y):
         raise spice.BenchError("lf: admittance and frequencies differ in length or are not finite")
     w = 2 * np.pi * f
 
-    def spread(c2):
-        return np.std((1 / (y - 1j * w * c2)).real)
-
-    low, high = 0.0, float(np.min(y.imag / w))
-    if not high > 0:
-        raise spice.BenchError("lf: the admittance is not capacitive")
-    for _ in range(100):
-        a, b = low + (high - low) / 3, high - (high - low) / 3
-        if spread(a) < spread(b):
-            high = b
-        else:
-            low = a
-    c2 = 0.5 * (low + high)
-    z = 1 / (y - 1j * w * c2)
-    r = float(np.mean(z.real))
-    c1 = float(np.mean(-1 / (w * z.imag)))
+    # solve Y = jw (C1 + C2) - w^2 R C1 C2 - jw R C1 Y for (C1 + C2, R C1 C2, R C1), each row
+    # weighted by 1/|Y| so every frequency counts by its relative error
+    rows = np.column_stack([1j * w, -w ** 2 + 0j, -1j * w * y]) / np.abs(y)[:, None]
+    rhs = y / np.abs(y)
+    a = np.vstack([rows.real, rows.imag])
+    b = np.concatenate([rhs.real, rhs.imag])
+    scale = np.linalg.norm(a, axis=0)
+    solution, *_ = np.linalg.lstsq(a / scale, b, rcond=None)
+    total, product, time_constant = solution / scale
+    if not (total > 0 and product > 0 and time_constant > 0):
+        raise spice.BenchError("lf: the admittance is not that of R-C1 with C2 across")
+    c2 = product / time_constant
+    c1 = total - c2
+    r = time_constant / c1 if c1 > 0 else -1.0
     if not (r > 0 and c1 > 0 and c2 > 0):
         raise spice.BenchError(f"lf fit failed: R {r}, C1 {c1}, C2 {c2}")
     fit = 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)

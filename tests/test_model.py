@@ -210,12 +210,12 @@ class Bench(unittest.TestCase):
     def test_filter_fit(self):
         f = np.logspace(4, 8, 41)
         w = 2 * np.pi * f
-        r, c1, c2 = 6.2e3, 57e-12, 3.3e-12
-        y = 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
-        fr, fc1, fc2, error = bench.fit_filter(f, y)
-        self.assertAlmostEqual(fr / r, 1, delta=1e-3)
-        self.assertAlmostEqual(fc1 / c1, 1, delta=1e-3)
-        self.assertAlmostEqual(fc2 / c2, 1, delta=1e-3)
+        for r, c1, c2 in ((6.2e3, 57e-12, 3.3e-12), (5.0e3, 53e-12, 10.6e-12), (7.2e3, 67e-12, 0.5e-12)):
+            y = 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+            fr, fc1, fc2, error = bench.fit_filter(f, y)
+            self.assertAlmostEqual(fr / r, 1, delta=1e-3)
+            self.assertAlmostEqual(fc1 / c1, 1, delta=1e-3)
+            self.assertAlmostEqual(fc2 / c2, 1, delta=1e-3)
         with self.assertRaises(spice.BenchError):
             bench.fit_filter(f, 1 / (1e3 + 0 * y))
         with self.assertRaises(spice.BenchError):

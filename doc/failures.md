@@ -183,3 +183,7 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - The time-domain loop took 12 s for one step response at 100 steps a reference cycle. Fix: one
   long step while the pump is off and no edge is near, with VCTRL's exact path integrated for the
   ring's phase; 1.6 s, with the same overshoot to 0.2%.
+- The filter fit failed on a filter with C2 at C1/5 (a planted fault): a one-dimensional search for
+  C2 assumed a single minimum of the spread of R's estimate, and that spread has a hump between 0 and
+  the true C2. Fix: a linear least-squares fit of Y (1 + jw R C1) = jw (C1 + C2) - w^2 R C1 C2, with
+  columns normalised; it gives the clean filters' values to 1e-4 and the faulty one's exactly.
