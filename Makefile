@@ -1,12 +1,12 @@
 # plumsa PLL: the two commands of the README, and a few conveniences.
 #   make sim   the whole transistor loop at the typical corner, its figures and the lock-transient plot
 #   make test  what CI runs: the logic lint, the project's check that blocks are transistors, the
-#              measurement tests, the pending list, then the whole sign-off (its last line is the verdict)
+#              model and measurement tests, the pending list, then the whole sign-off (its last line is the verdict)
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke cells blocks unit signoff osc results clean
+.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -65,6 +65,11 @@ test: lint smoke blocks unit
 osc:
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(PY) benches/osc_plot.py build/signoff/pll.sim.osc/spec/osc/tt_temp_27
+
+# doc/img/phase_noise_tt.png is generated: the model bench at tt, then its plot
+noise-plot:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PY) benches/model_plot.py build/signoff/pll.sim.model/spec/model/tt doc/img/phase_noise_tt.png
 
 # doc/results.md is generated: signoff's own table of the last whole run, with the run named.
 results:

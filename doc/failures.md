@@ -228,3 +228,19 @@ Each design failure met while building the IP: what failed, its cause, and the f
   Fix, not made here: a low-pass on the ring's IREF line ahead of the DAC units (res_high_po and
   MIM, pole well below the loop bandwidth, outside the tuning path), and longer, wider ND and
   bottom starvers (the review's twice-minimum length in switches and starvers).
+## model (loop model and its bench)
+- The ring map's deck failed on its eighth point: band 1 at 0.4 V runs at 0.6 of the point before
+  it, so the run sized from the last period held too few CKV edges and the measure failed. Fix:
+  points run in an order where each is near the last (every band at mid, then at 0.4 V, then the
+  bands that serve the output range in a serpentine), a short first run sizes the first point, and
+  each run has room for a point 1.4x slower or faster.
+- The preset's currents came out with the wrong sign (ngspice's i(V) is already the current the
+  pump delivers into the forced node), and the bench stopped on its own check that the preset pulls
+  VCTRL back to its level. Fix: the sign.
+- The time-domain loop took 12 s for one step response at 100 steps a reference cycle. Fix: one
+  long step while the pump is off and no edge is near, with VCTRL's exact path integrated for the
+  ring's phase; 1.6 s, with the same overshoot to 0.2%.
+- The filter fit failed on a filter with C2 at C1/5 (a planted fault): a one-dimensional search for
+  C2 assumed a single minimum of the spread of R's estimate, and that spread has a hump between 0 and
+  the true C2. Fix: a linear least-squares fit of Y (1 + jw R C1) = jw (C1 + C2) - w^2 R C1 C2, with
+  columns normalised; it gives the clean filters' values to 1e-4 and the faulty one's exactly.
