@@ -1,40 +1,8 @@
-"""Bench pump: phase-frequency detector, charge pump and loop filter, with the real bias block.
+"""Pump bench: phase detector, charge pump and loop filter on the bias block's line.
 
-Decks (each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; IREF comes from blocks/bias.spice):
-  pfd    REF and FB rising together at 100 MHz into pfd -> cp (code 9) -> lf: the reset pulse
-         (time UP and DN are both high), the UP/UPB and DN/DNB crossing skews, pfd and cp power.
-         2 ps steps for the ps-level skews; one cycle to settle and three measured (the detector is
-         periodic after the first).
-  dc     VCTRL forced by a source, swept over the control window (0.4 V to VDD - 0.4 V) with UP held
-         on, then DN held on, at every current code: Iup, Idn, their mismatch; a unit nfet on IREF
-         gives the bias current. A finer sweep gives the VHI and VLO thresholds.
-  frz    VCTRL preset to mid, then REF leading FB by 2 ns at 100 MHz (code 15): 500 ns frozen, then
-         200 ns free, so the frozen drift is judged against what the same pulses do unfrozen. Steps of
-         at most 50 ps (40 a 2 ns pulse; trap's error control refines the edges): 20 ps gave the same
-         drift and a free step 0.7% larger, at twice the CPU time.
-  pre    filter from 0 V: PRE0 for 3 us (mid), PRE0 + PRE1 for 3 us (mid + 0.4 V), then released.
-
-Figures:
-  reset_pulse_ps   UP and DN both high (50 % of VDD) when REF and FB rise together, smallest of 3 cycles after one to settle
-  updn_skew_ps     largest |t(UP) - t(UPB)| or |t(DN) - t(DNB)| at 50 % over all edges of those cycles
-  pfd_power_mw     pfd supply power at 100 MHz, REF and FB in phase (loaded by the cp)
-  cp_power_mw      cp supply power in the same run (code 9)
-  iref_ua          current of a consumer's unit nfet on IREF (drain at VDD/2)
-  icp_ua_min       mean of Iup and Idn at VCTRL = VDD/2, code 0
-  icp_ua_max       the same at code 15
-  mismatch_pct     largest |Iup - Idn| / mean over the control window and every code (row pump_match)
-  frz_drift_mv     |VCTRL change| over 500 ns frozen with 2 ns UP pulses every 10 ns
-  frz_free_mv      VCTRL change over the next 200 ns unfrozen (the pulses' effect; shows the test bites)
-  pre_mid_v        VCTRL with PRE0 = 1 after 3 us (target VDD/2)
-  pre_high_v       VCTRL with PRE0 = PRE1 = 1 after 3 us (target VDD/2 + 0.4 V)
-  pre_mid_err_mv, pre_high_err_mv   those against their targets
-  pre_settle_ns    from PRE0 rising until the filter's C1 node (not only VCTRL) is within 10 mV of its
-                   final value, from 0 V
-  vhi_th_v, vlo_th_v               VCTRL at which VHI and VLO switch (DC sweep)
-  vhi_err_mv, vlo_err_mv           those against VDD/2 + 0.35 V and VDD/2 - 0.35 V
-The reference spur (pump.ref_spur_dbc) needs the oscillator's measured gain and is not printed here.
-CPU: about 2.5 minutes a corner on one thread (the dc deck, about half of it, falls back to gmin stepping
-at most points: the off pfet groups' units sit at exactly Vds = 0).
+Each deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST. REF and FB reach the detector through
+ref_drv, the pump's control lines through ctl_drv (benches/drive.spice); UP, DN and RLOST each
+drive one kit buffer as the logic's input would. Every figure comes from the schematic.
 """
 import os
 import sys
@@ -45,50 +13,136 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
 PERIOD = 10e-9          # 100 MHz reference
-EDGE = 100e-12          # REF and FB edges (the REF buffer squares slower crystal edges)
-FRZ_HOLD, FRZ_FREE = 500e-9, 200e-9    # freeze run: frozen, then free
-FRZ_STEP = 50e-12       # its largest time step
+EDGE = 100e-12          # source edges into the drivers
+CODE = 9                # 100 uA, the loop's current
+SWEEP_NS = [-1.5, -1.0, -0.5, -0.2, 0.0, 0.2, 0.5, 1.0, 1.5]
+SWEEP_CYCLES = 3        # cycles at each step; the first is not judged
+LONG_CYCLES = 5         # a long UP (or DN) pulse: FB (or REF) skips this many edges
+AFTER_CYCLES = 6        # in-phase cycles judged after it
+CONTROLS = ["icp0", "icp1", "icp2", "icp3", "frz", "pre0", "pre1"]
 
 
-def controls(vdd, code, frz=0, pre0=0, pre1=0):
-    """DC sources for the cp's static controls."""
-    bits = [(code >> i) & 1 for i in range(4)]
-    s = "".join(f"Vicp{i} icp{i} 0 {vdd * bits[i]}\n" for i in range(4))
-    for name, v in (("pre0", pre0), ("pre1", pre1), ("frz", frz)):
-        if v is not None:       # None: the caller drives this control itself
-            s += f"V{name} {name} 0 {vdd * v}\n"
-    return s
+# ---- measurement ----
+
+def high_time(t, v, level, t0, t1):
+    """Time v spends above level between t0 and t1 (linear interpolation between samples)."""
+    if t1 <= t0 or t[0] > t0 or t[-1] < t1:
+        raise spice.BenchError(f"high_time: window {t0:g}..{t1:g} outside the data")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    s = np.interp(grid, t, v) - level
+    total = 0.0
+    for a, b, sa, sb in zip(grid[:-1], grid[1:], s[:-1], s[1:]):
+        if sa >= 0 and sb >= 0:
+            total += b - a
+        elif sa > 0 or sb > 0:
+            total += (b - a) * max(sa, sb) / abs(sb - sa)
+    return total
 
 
-def core(vdd):
-    """Supplies (separate for pfd and cp, to split their power), bias, pfd, cp, lf."""
-    return f"""Vdd vdd 0 {vdd}
+def window_charge(t, i, t0, t1):
+    """Integral of i over t0..t1 (trapezoidal on the simulator's own points)."""
+    if t1 <= t0 or t[0] > t0 or t[-1] < t1:
+        raise spice.BenchError(f"window_charge: window {t0:g}..{t1:g} outside the data")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    y = np.interp(grid, t, i)
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(grid)))
+
+
+def line_fit(x, y, span):
+    """Least-squares line y = slope x + offset; nonlinearity is the largest residual over
+    slope x span, in percent."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < 3 or len(x) != len(y) or not np.all(np.isfinite(y)):
+        raise spice.BenchError("line_fit: fewer than 3 points or a garbled value")
+    slope, offset = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise spice.BenchError("line_fit: zero slope")
+    residual = y - (slope * x + offset)
+    return slope, offset, float(np.max(np.abs(residual)) / abs(slope * span) * 100)
+
+
+def settle_time(t, v, t0, t1, tol):
+    """Time after t0 at which v last leaves final +- tol before t1 (final: v at t1)."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 3:
+        raise spice.BenchError(f"settle_time: no data in {t0:g}..{t1:g}")
+    tt, vv = t[sel], v[sel]
+    out = np.nonzero(np.abs(vv - vv[-1]) > tol)[0]
+    if len(out) and out[-1] == len(vv) - 1:
+        raise spice.BenchError("settle_time: still moving at the end of the window")
+    return tt[out[-1] + 1] - t0 if len(out) else 0.0
+
+
+def first_after(times, t0, what):
+    later = times[times > t0]
+    if not len(later):
+        raise spice.BenchError(f"no {what} after {t0 * 1e9:.1f} ns")
+    return later[0]
+
+
+# ---- decks ----
+
+def core(vdd, vctrl=None):
+    """Supplies (detector and pump apart, to split their power), bias, drivers, pfd, cp, lf.
+    vctrl: hold VCTRL with a source at that level."""
+    drv = "".join(f"Xd{n} {n}_in {n} vdd 0 ctl_drv\n" for n in CONTROLS)
+    hold = f"Vvc vc 0 {vctrl}\n" if vctrl is not None else ""
+    return spice.drivers() + f"""Vdd vdd 0 {vdd}
 Vdpfd vpfd 0 {vdd}
 Vdcp vcp 0 {vdd}
 XBIAS iref irvco vdd 0 bias
-XPFD ref fb up upb dn dnb vpfd 0 pfd
-XCP up upb dn dnb icp3 icp2 icp1 icp0 frz pre1 pre0 iref vc vhi vlo vcp 0 cp
-XLF vc 0 lf
-"""
+Xdref ref_in ref vdd 0 ref_drv
+Xdfb fb_in fb vdd 0 ref_drv
+{drv}XPFD ref fb up upb dn dnb rlost vpfd 0 pfd
+XCP up upb dn dnb icp3 icp2 icp1 icp0 frz pre1 pre0 iref vc vz vhi vlo vcp 0 cp
+XLF vc vz 0 lf
+Xlup up up_l vdd 0 ctl_drv
+Xldn dn dn_l vdd 0 ctl_drv
+Xlrl rlost rlost_l vdd 0 ctl_drv
+{hold}"""
 
 
-def clock(name, node, vdd, delay):
-    return (f"V{name} {node} 0 pulse(0 {vdd} {delay:g} {EDGE:g} {EDGE:g} "
-            f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\n")
+def controls(vdd, code, **levels):
+    """Sources into the control drivers; a control given as None is driven by the caller."""
+    bits = {f"icp{i}": (code >> i) & 1 for i in range(4)}
+    bits.update(frz=0, pre0=0, pre1=0)
+    bits.update(levels)
+    return "".join(f"V{n} {n}_in 0 {vdd * v}\n" for n, v in bits.items() if v is not None)
+
+
+def pwl(name, node, points):
+    """A PWL source from (time, volts) pairs."""
+    body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"V{name} {node} 0 pwl({body})\n"
+
+
+def clock_edges(vdd, rises, high, stop=None):
+    """PWL points of a clock rising at each time in rises, high for `high`; the last rise of a
+    stopped-high clock never falls (stop = 'high')."""
+    pts = [(0.0, 0.0)]
+    for k, r in enumerate(rises):
+        pts += [(r, 0.0), (r + EDGE, vdd)]
+        if stop == "high" and k == len(rises) - 1:
+            break
+        pts += [(r + high, vdd), (r + high + EDGE, 0.0)]
+    return pts
 
 
 def pfd_run(c):
+    """REF and FB rising together: reset pulse, skew, power."""
     vdd = c["vdd"]
-    t0, ncyc = 2e-9, 4          # one cycle to settle, three measured (the detector is periodic after one)
+    t0, ncyc = 2e-9, 4
     tstop = t0 + ncyc * PERIOD
-    deck = spice.deck_head("pump: pfd reset pulse, skew and power") + core(vdd) + controls(vdd, 9) + \
-        clock("ref", "ref", vdd, t0) + clock("fb", "fb", vdd, t0) + f"""
-.ic v(vc)={vdd / 2} v(xlf.nz)={vdd / 2}
+    rises = [t0 + k * PERIOD for k in range(ncyc)]
+    deck = spice.deck_head("pump: detector reset pulse, skew and power") + core(vdd) + controls(vdd, CODE) + \
+        pwl("ref", "ref_in", clock_edges(vdd, rises, PERIOD / 2)) + \
+        pwl("fb", "fb_in", clock_edges(vdd, rises, PERIOD / 2)) + f"""
+.ic v(vc)={vdd / 2} v(vz)={vdd / 2}
 .control
-tran 2p {tstop:g}
+tran 5p {tstop:g} 0 20p
 wrdata pfd.txt v(up) v(upb) v(dn) v(dnb)
-meas tran ipfd avg i(vdpfd) from={t0 + 1 * PERIOD:g} to={tstop:g}
-meas tran icp avg i(vdcp) from={t0 + 1 * PERIOD:g} to={tstop:g}
+meas tran ipfd avg i(vdpfd) from={t0 + PERIOD:g} to={tstop:g}
+meas tran icp avg i(vdcp) from={t0 + PERIOD:g} to={tstop:g}
 quit
 .endc
 .end
@@ -96,66 +150,191 @@ quit
     log = spice.run(deck, "pfd")
     m = spice.measures(log, ["ipfd", "icp"])
     t, (up, upb, dn, dnb) = spice.wrdata(os.path.join(spice.run_dir(), "pfd.txt"))
-    h = vdd / 2
-    sel = t > t0 + PERIOD - 1e-9          # the first cycle settles the detector
+    pulses, skews = pulse_and_skew(t, up, upb, dn, dnb, vdd / 2, t0 + PERIOD - 1e-9)
+    spice.note(f"pfd: reset pulses {', '.join(f'{p * 1e12:.1f}' for p in pulses)} ps")
+    spice.figure("reset_pulse_ps", min(pulses) * 1e12)
+    spice.figure("reset_pulse_max_ps", max(pulses) * 1e12)
+    spice.figure("skew_ps", max(skews) * 1e12)
+    spice.figure("pfd_power_mw", -m["ipfd"] * vdd * 1e3)
+    spice.figure("cp_power_mw", -m["icp"] * vdd * 1e3)
+
+
+def pulse_and_skew(t, up, upb, dn, dnb, h, tfrom):
+    """Reset pulses (UP and DN both above h, from the later rise to the earlier fall) and the
+    crossing skews of UP/UPB and DN/DNB, for every pulse after tfrom."""
+    sel = t > tfrom
     t, up, upb, dn, dnb = t[sel], up[sel], upb[sel], dn[sel], dnb[sel]
     ur, uf = spice.crossings(t, up, h, True), spice.crossings(t, up, h, False)
     dr, df = spice.crossings(t, dn, h, True), spice.crossings(t, dn, h, False)
     ubf, ubr = spice.crossings(t, upb, h, False), spice.crossings(t, upb, h, True)
     dbf, dbr = spice.crossings(t, dnb, h, False), spice.crossings(t, dnb, h, True)
-    n = min(len(ur), len(uf), len(dr), len(df), len(ubf), len(ubr), len(dbf), len(dbr))
-    if n < 3:
-        raise spice.BenchError(f"pfd: only {n} UP/DN pulses seen (expected 3)")
+    n = min(len(ur), len(dr))
+    if n < 2 or min(len(uf), len(df), len(ubf), len(ubr), len(dbf), len(dbr)) < n:
+        raise spice.BenchError(f"pfd: {n} UP/DN pulses with their complements (expected 3)")
     pulses, skews = [], []
-    kinds = {"UP rise/UPB fall": [], "UP fall/UPB rise": [], "DN rise/DNB fall": [], "DN fall/DNB rise": []}
     for k in range(n):
-        # the pulse following each rise: both high from the later rise to the earlier fall
-        fu = uf[uf > ur[k]][0]
-        fd = df[df > dr[k]][0]
+        fu = first_after(uf, ur[k], "UP fall")
+        fd = first_after(df, dr[k], "DN fall")
         pulses.append(min(fu, fd) - max(ur[k], dr[k]))
-        for kind, a, b in zip(kinds, (ur[k], fu, dr[k], fd), (ubf, ubr, dbf, dbr)):
-            j = np.argmin(np.abs(b - a))
-            skews.append(abs(b[j] - a))
-            kinds[kind].append(b[j] - a)
-    offset = np.mean(dr[:n] - ur[:n])
-    spice.note(f"pfd: {n} pulses; UP width {np.mean(uf[:n] - ur[:n]) * 1e12:.1f} ps, "
-               f"DN width {np.mean(df[:n] - dr[:n]) * 1e12:.1f} ps, DN rise - UP rise {offset * 1e12:.2f} ps")
-    spice.note("complement minus true, ps: " + ", ".join(
-        f"{k} {min(v) * 1e12:+.1f}..{max(v) * 1e12:+.1f}" for k, v in kinds.items()))
-    spice.figure("reset_pulse_ps", min(pulses) * 1e12)
-    spice.figure("updn_skew_ps", max(skews) * 1e12)
-    spice.figure("pfd_power_mw", -m["ipfd"] * vdd * 1e3)
-    spice.figure("cp_power_mw", -m["icp"] * vdd * 1e3)
+        for a, b in ((ur[k], ubf), (fu, ubr), (dr[k], dbf), (fd, dbr)):
+            skews.append(np.min(np.abs(b - a)))
+    return pulses, skews
+
+
+def stop_run(c, level):
+    """REF stopped high (1 us) or low (100 ns) with FB running: the timer's expiry and clearing,
+    and (stopped high) UP, UPB, DN and DNB against their rails."""
+    vdd = c["vdd"]
+    t0, nrun = 2e-9, 5
+    hold = 1e-6 if level == "high" else 100e-9
+    high = (0.6 if level == "high" else 0.4) * PERIOD     # the duty extreme that stops at that level
+    rises = [t0 + k * PERIOD for k in range(nrun)]
+    last = rises[-1]
+    resume = last + PERIOD * round(hold / PERIOD)
+    back = [resume + k * PERIOD for k in range(2)]
+    if level == "high":
+        pts = clock_edges(vdd, rises, high, stop="high")
+        pts += [(resume - 0.5 * PERIOD, vdd), (resume - 0.5 * PERIOD + EDGE, 0.0)]
+    else:
+        pts = clock_edges(vdd, rises, high)
+    pts += clock_edges(vdd, back, high)[1:]
+    tstop = back[-1] + PERIOD
+    fb = [t0 + k * PERIOD for k in range(int((tstop - t0) / PERIOD))]
+    deck = spice.deck_head(f"pump: REF stopped {level}") + core(vdd) + controls(vdd, CODE, frz=1) + \
+        pwl("ref", "ref_in", pts) + pwl("fb", "fb_in", clock_edges(vdd, fb, PERIOD / 2)) + f"""
+.ic v(vc)={vdd / 2} v(vz)={vdd / 2}
+.control
+tran 50p {tstop:g} 0 1n
+wrdata stop_{level}.txt v(ref) v(rlost) v(up) v(upb) v(dn) v(dnb)
+quit
+.endc
+.end
+"""
+    spice.run(deck, f"stop_{level}")
+    t, (ref, rlost, up, upb, dn, dnb) = spice.wrdata(os.path.join(spice.run_dir(), f"stop_{level}.txt"))
+    h = vdd / 2
+    ref_rise = spice.crossings(t, ref, h, True)
+    lost_rise = spice.crossings(t, rlost, h, True)
+    lost_fall = spice.crossings(t, rlost, h, False)
+    t_last = ref_rise[ref_rise < last + 1e-9][-1]
+    expiry = first_after(lost_rise, t_last, "RLOST rise") - t_last
+    t_back = first_after(ref_rise, resume - 1e-9, "REF rise on return")
+    clear = first_after(lost_fall, t_back - 1e-9, "RLOST fall") - t_back
+    quiet = np.max(rlost[(t > rises[1]) & (t < last + 1e-9)])
+    spice.note(f"REF stopped {level} (duty {high / PERIOD * 100:.0f}%): RLOST {expiry * 1e9:.2f} ns after the "
+               f"last rising edge, cleared {clear * 1e12:.0f} ps after the next, {quiet:.3f} V at most while running")
+    rails = None
+    if level == "high":
+        w = (t > t_last + 20e-9) & (t < resume - 0.5 * PERIOD - 1e-9)
+        rails = max(np.max(up[w]), vdd - np.min(upb[w]), vdd - np.min(dn[w]), np.max(dnb[w]))
+        spice.note(f"REF stopped high for {(resume - 0.5 * PERIOD - t_last) * 1e6:.2f} us: UP at most "
+                   f"{np.max(up[w]) * 1e3:.2f} mV, DN at least {np.min(dn[w]):.4f} V")
+    return expiry, clear, quiet, rails
+
+
+def timer_figures(c):
+    hi = stop_run(c, "high")
+    lo = stop_run(c, "low")
+    spice.figure("rlost_ns", max(hi[0], lo[0]) * 1e9)
+    spice.figure("rlost_min_ns", min(hi[0], lo[0]) * 1e9)
+    spice.figure("rlost_clear_ns", max(hi[1], lo[1]) * 1e9)
+    spice.figure("rlost_quiet_v", max(hi[2], lo[2]))
+    spice.figure("stop_rail_mv", hi[3] * 1e3)
+
+
+def charge_run(c):
+    """VCTRL held at mid-supply by a source, dump node live: charge a REF period against the
+    UP-minus-DN width, then a long UP and a long DN pulse and the cycles after them."""
+    vdd = c["vdd"]
+    t0 = 3e-9
+    plan = []                       # (REF rises?, FB offset or None) a cycle
+    for d in SWEEP_NS:
+        plan += [(True, d * 1e-9)] * SWEEP_CYCLES
+    base = len(plan)
+    plan += [(True, 0.0)] * 2
+    long_up = len(plan)
+    plan += [(True, None)] * LONG_CYCLES + [(True, 0.0)] * (AFTER_CYCLES + 1)
+    long_dn = len(plan)
+    plan += [(False, 0.0)] * LONG_CYCLES + [(True, 0.0)] * (AFTER_CYCLES + 1)
+    edges = [t0 + k * PERIOD for k in range(len(plan))]
+    ref = [e for e, (r, _) in zip(edges, plan) if r]
+    fb = [e + d for e, (_, d) in zip(edges, plan) if d is not None]
+    tstop = edges[-1] + PERIOD
+    deck = spice.deck_head("pump: charge against pulse width") + core(vdd, vdd / 2) + controls(vdd, CODE) + \
+        pwl("ref", "ref_in", clock_edges(vdd, ref, PERIOD / 2)) + \
+        pwl("fb", "fb_in", clock_edges(vdd, fb, PERIOD / 2)) + f"""
+.control
+tran 10p {tstop:g} 0 50p
+wrdata charge.txt i(vvc) v(up) v(dn) v(xcp.dump)
+quit
+.endc
+.end
+"""
+    spice.run(deck, "charge")
+    d = spice.run_dir()
+    t, (i, up, dn, dump) = spice.wrdata(os.path.join(d, "charge.txt"))
+    h = vdd / 2
+    rows = []
+    for k, e in enumerate(edges):
+        a, b = e - 3e-9, e + 7e-9
+        q = window_charge(t, i, a, b)
+        w = high_time(t, up, h, a, b) - high_time(t, dn, h, a, b)
+        rows.append((k, plan[k][1], w, q))
+    with open(os.path.join(d, "charge.csv"), "w") as f:
+        f.write("cycle,fb_offset_ns,up_minus_dn_ns,charge_fc\n")
+        for k, off, w, q in rows:
+            f.write(f"{k},{'' if off is None else f'{off * 1e9:.3f}'},{w * 1e9:.5f},{q * 1e15:.4f}\n")
+    judged = [r for r in rows[:base] if r[0] % SWEEP_CYCLES]
+    slope, offset, nonlin = line_fit([r[2] for r in judged], [r[3] for r in judged], 1.5e-9)
+    spread = max(abs(rows[k][3] - rows[k - 1][3]) for k in range(base) if k % SWEEP_CYCLES == 2)
+    q0 = np.mean([r[3] for r in rows[base:long_up]])
+    spice.note(f"charge: {len(judged)} cycles from {SWEEP_NS[0]} to {SWEEP_NS[-1]} ns; in phase {q0 * 1e15:.2f} fC "
+               f"a cycle; charge.csv in the run folder")
+    spice.figure("charge_slope_ua", slope * 1e6)
+    spice.figure("charge_offset_fc", offset * 1e15)
+    spice.figure("charge_nonlin_pct", nonlin)
+    spice.figure("charge_repeat_fc", spread * 1e15)
+    for name, start in (("up", long_up), ("dn", long_dn)):
+        end = start + LONG_CYCLES + 1        # the cycle whose edge ends the long pulse
+        during = sum(rows[k][3] - q0 - slope * rows[k][2] for k in range(start, end))
+        after = sum(rows[k][3] - q0 for k in range(end, end + AFTER_CYCLES))
+        sel = (t > edges[start]) & (t < edges[end])
+        swing = max(np.max(dump[sel]) - vdd / 2, vdd / 2 - np.min(dump[sel]))
+        spice.note(f"long {name.upper()} pulse ({LONG_CYCLES} edges missing): {during * 1e15:+.1f} fC against the "
+                   f"swept slope, dump node {swing:.2f} V from VCTRL at most")
+        spice.figure(f"dump_after_{name}_fc", after * 1e15)
+        spice.figure(f"dump_after_{name}_ps", after / slope * 1e12)
 
 
 def dc_run(c):
+    """VCTRL swept over the control window with UP held on, then DN, at every code; the flags'
+    thresholds; the preset gate's leakage into C1 with the preset released."""
     vdd = c["vdd"]
     lo, hi = 0.4, round(vdd - 0.4, 3)
     lines = []
+    states = {"both": (1, 1), "up": (1, 0), "dn": (0, 1)}
     for code in range(16):
-        bits = [(code >> i) & 1 for i in range(4)]
-        lines += [f"alter vicp{i} dc={vdd * bits[i]}" for i in range(4)]
-        lines += [f"alter vup dc={vdd}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={vdd}",
-                  f"dc vvc {lo} {hi} 0.02", f"wrdata up{code}.txt i(vvc)",
-                  "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
-                  f"dc vvc {lo} {hi} 0.02", f"wrdata dn{code}.txt i(vvc)"]
-    # flags: UP and DN off (both to the dump), fine sweep across both thresholds
-    lines += ["alter vdn dc=0", f"alter vdnb dc={vdd}",
-              f"dc vvc {vdd / 2 + 0.2:.3f} {vdd / 2 + 0.5:.3f} 0.002", "wrdata flagh.txt v(vhi)",
-              f"dc vvc {vdd / 2 - 0.5:.3f} {vdd / 2 - 0.2:.3f} 0.002", "wrdata flagl.txt v(vlo)"]
+        lines += [f"alter vicp{i} dc={vdd * ((code >> i) & 1)}" for i in range(4)]
+        for name, (u, n) in states.items():
+            step = 0.05 if name == "both" else 0.1
+            lines += [f"alter vup_in dc={vdd * u}", f"alter vupb_in dc={vdd * (1 - u)}",
+                      f"alter vdn_in dc={vdd * n}", f"alter vdnb_in dc={vdd * (1 - n)}",
+                      f"dc vvc {lo} {hi} {step}", f"wrdata {name}{code}.txt i(vvc)"]
+    lines += ["alter vup_in dc=0", f"alter vupb_in dc={vdd}",
+              f"dc vvc {vdd / 2 + 0.2:.3f} {vdd / 2 + 0.5:.3f} 0.005", "wrdata flagh.txt v(vhi)",
+              f"dc vvc {vdd / 2 - 0.5:.3f} {vdd / 2 - 0.2:.3f} 0.005", "wrdata flagl.txt v(vlo)",
+              f"alter vvc dc={vdd / 2}", f"dc vvz {lo} {hi} 0.05", "wrdata leak.txt i(vvz)"]
     ctl = "\n".join(lines)
-    deck = spice.deck_head("pump: DC currents, mismatch and flags") + f"""Vdd vdd 0 {vdd}
+    deck = spice.deck_head("pump: DC currents, mismatch, flags and preset leakage") + spice.drivers() + \
+        f"""Vdd vdd 0 {vdd}
 XBIAS iref irvco vdd 0 bias
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Vvc vc 0 {vdd / 2}
-XCP up upb dn dnb icp3 icp2 icp1 icp0 frz pre1 pre0 iref vc vhi vlo vdd 0 cp
-* a consumer's unit on IREF, drain at VDD/2: the bias current the pump mirrors
+""" + "".join(f"Xd{n} {n}_in {n} vdd 0 ctl_drv\n" for n in CONTROLS + ["up", "upb", "dn", "dnb"]) + f"""Vvc vc 0 {vdd / 2}
+Vvz vz 0 {vdd / 2}
+XCP up upb dn dnb icp3 icp2 icp1 icp0 frz pre1 pre0 iref vc vz vhi vlo vdd 0 cp
+* a consumer's unit on IREF, drain at VDD/2
 Vprobe pd 0 {vdd / 2}
 XPROBE pd iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-""" + controls(vdd, 0) + f"""
+""" + controls(vdd, 0) + f"Vup_in up_in 0 0\nVupb_in upb_in 0 {vdd}\nVdn_in dn_in 0 0\nVdnb_in dnb_in 0 {vdd}\n" + f"""
 .control
 op
 let iprobe = -i(vprobe)
@@ -169,23 +348,29 @@ quit
     m = spice.measures(log, ["iprobe"])
     spice.figure("iref_ua", m["iprobe"] * 1e6)
     d = spice.run_dir()
-    worst, worst_at = 0.0, None
+    worst, worst_at, check = 0.0, None, 0.0
     icp = {}
     for code in range(16):
+        v, (diff,) = spice.wrdata(os.path.join(d, f"both{code}.txt"))
         vu, (iu,) = spice.wrdata(os.path.join(d, f"up{code}.txt"))
         vd, (idn,) = spice.wrdata(os.path.join(d, f"dn{code}.txt"))
         idn = -idn
         if len(vu) != len(vd) or np.any(iu <= 0) or np.any(idn <= 0):
             raise spice.BenchError(f"dc: code {code}: a current has the wrong sign or the sweeps differ")
-        mis = np.abs(iu - idn) / (0.5 * (iu + idn)) * 100
+        mean = np.interp(v, vu, 0.5 * (iu + idn))
+        mis = np.abs(diff) / mean * 100
         k = int(np.argmax(mis))
         if mis[k] > worst:
-            worst, worst_at = mis[k], (code, vu[k], iu[k], idn[k])
+            worst, worst_at = mis[k], (code, v[k], diff[k], mean[k])
+        check = max(check, np.max(np.abs(np.interp(vu, v, diff) - (iu - idn)) / (0.5 * (iu + idn))) * 100)
         j = int(np.argmin(np.abs(vu - vdd / 2)))
         icp[code] = 0.5 * (iu[j] + idn[j]) * 1e6
     spice.note("icp (uA) by code at VDD/2: " + " ".join(f"{k}:{v:.1f}" for k, v in icp.items()))
     code, v, a, b = worst_at
-    spice.note(f"worst mismatch at code {code}, VCTRL {v:.2f} V: Iup {a * 1e6:.2f} uA, Idn {b * 1e6:.2f} uA")
+    spice.note(f"worst mismatch at code {code}, VCTRL {v:.2f} V: Iup - Idn {a * 1e9:+.1f} nA of {b * 1e6:.2f} uA; "
+               f"one-sided sweeps agree within {check:.3f}% of Icp")
+    if check > 0.5:
+        raise spice.BenchError(f"dc: Iup - Idn with both on and from one-sided sweeps differ by {check:.2f}%")
     spice.figure("icp_ua_min", icp[0])
     spice.figure("icp_ua_max", icp[15])
     spice.figure("mismatch_pct", worst)
@@ -197,23 +382,26 @@ quit
         raise spice.BenchError(f"flags: VHI switched {len(th)} times, VLO {len(tl)} times over the sweep")
     if vh[0] > vdd / 2 or vh[-1] < vdd / 2 or vl[0] < vdd / 2 or vl[-1] > vdd / 2:
         raise spice.BenchError("flags: VHI or VLO has the wrong sense at the ends of the sweep")
-    spice.figure("vhi_th_v", th[0])
-    spice.figure("vlo_th_v", tl[0])
     spice.figure("vhi_err_mv", (th[0] - (vdd / 2 + 0.35)) * 1e3)
     spice.figure("vlo_err_mv", (tl[0] - (vdd / 2 - 0.35)) * 1e3)
+    vz, (iz,) = spice.wrdata(os.path.join(d, "leak.txt"))
+    spice.figure("vz_leak_pa", np.max(np.abs(iz)) * 1e12)
 
 
 def frz_run(c):
+    """VCTRL at mid, REF leading FB by 2 ns (code 15): 300 ns frozen, then 100 ns free."""
     vdd = c["vdd"]
-    t0, lead = 5e-9, 2e-9
-    tf = t0 + FRZ_HOLD          # frozen until here
-    tstop = tf + FRZ_FREE
+    t0, lead, hold, free = 5e-9, 2e-9, 300e-9, 100e-9
+    tf = t0 + hold
+    tstop = tf + free
+    rises = [t0 + k * PERIOD for k in range(int((tstop - t0) / PERIOD) + 1)]
     deck = spice.deck_head("pump: freeze hold") + core(vdd) + controls(vdd, 15, frz=None) + \
-        f"Vfrz frz 0 pwl(0 {vdd} {tf:g} {vdd} {tf + 0.1e-9:g} 0)\n" + \
-        clock("ref", "ref", vdd, t0) + clock("fb", "fb", vdd, t0 + lead) + f"""
-.ic v(vc)={vdd / 2} v(xlf.nz)={vdd / 2}
+        pwl("frz", "frz_in", [(0, vdd), (tf, vdd), (tf + EDGE, 0)]) + \
+        pwl("ref", "ref_in", clock_edges(vdd, rises, PERIOD / 2)) + \
+        pwl("fb", "fb_in", clock_edges(vdd, [r + lead for r in rises], PERIOD / 2)) + f"""
+.ic v(vc)={vdd / 2} v(vz)={vdd / 2}
 .control
-tran {FRZ_STEP:g} {tstop:g}
+tran 20p {tstop:g} 0 50p
 meas tran va find v(vc) at={t0:g}
 meas tran vb find v(vc) at={tf:g}
 meas tran vlast find v(vc) at={tstop:g}
@@ -228,51 +416,63 @@ quit
 
 
 def pre_run(c):
+    """Filter from 0 V, frozen: PRE = 01, 11, 01 for 400 ns each, then released for 500 ns."""
     vdd = c["vdd"]
-    t1, t2, t3, tstop = 50e-9, 3.05e-6, 6.05e-6, 7.05e-6
-    deck = spice.deck_head("pump: preset levels and time") + core(vdd) + \
-        controls(vdd, 9, frz=1, pre0=None, pre1=None) + \
-        f"Vpre0 pre0 0 pwl(0 0 {t1:g} 0 {t1 + 1e-9:g} {vdd} {t3:g} {vdd} {t3 + 1e-9:g} 0)\n" + \
-        f"Vpre1 pre1 0 pwl(0 0 {t2:g} 0 {t2 + 1e-9:g} {vdd})\n" + \
-        f"Vref ref 0 0\nVfb fb 0 0\n" + f"""
-.ic v(vc)=0 v(xlf.nz)=0
+    t1, span = 20e-9, 400e-9
+    t2, t3, t4 = t1 + span, t1 + 2 * span, t1 + 3 * span
+    tstop = t4 + 500e-9
+    deck = spice.deck_head("pump: preset levels and settling") + core(vdd) + \
+        controls(vdd, CODE, frz=1, pre0=None, pre1=None) + \
+        pwl("pre0", "pre0_in", [(0, 0), (t1, 0), (t1 + EDGE, vdd), (t4, vdd), (t4 + EDGE, 0)]) + \
+        pwl("pre1", "pre1_in", [(0, 0), (t2, 0), (t2 + EDGE, vdd), (t3, vdd), (t3 + EDGE, 0)]) + \
+        "Vref ref_in 0 0\nVfb fb_in 0 0\n" + f"""
+.ic v(vc)=0 v(vz)=0
 .control
-tran 1n {tstop:g}
-meas tran vmid find v(vc) at={t2:g}
-meas tran vhigh find v(vc) at={t3:g}
-meas tran vrel find v(vc) at={tstop:g}
-wrdata pre.txt v(vc) v(xlf.nz)
+tran 0.5n {tstop:g} 0 1n
+wrdata pre.txt v(vc) v(vz)
 quit
 .endc
 .end
 """
-    log = spice.run(deck, "pre")
-    m = spice.measures(log, ["vmid", "vhigh", "vrel"])
-    t, (vc, nz) = spice.wrdata(os.path.join(spice.run_dir(), "pre.txt"))
-    ph = (t > t1) & (t <= t2)
-    fin = nz[ph][-1]
-    out = np.nonzero(np.abs(nz[ph] - fin) > 0.010)[0]
-    settle = t[ph][out[-1] + 1] - t1 if len(out) else 0.0
-    ph2 = (t > t2) & (t <= t3)
-    fin2 = nz[ph2][-1]
-    out2 = np.nonzero(np.abs(nz[ph2] - fin2) > 0.010)[0]
-    settle2 = t[ph2][out2[-1] + 1] - t2 if len(out2) else 0.0
-    spice.note(f"preset: C1 node within 10 mV {settle2 * 1e9:.0f} ns after PRE1 rises (mid to mid + 0.4 V); "
-               f"VCTRL {m['vrel']:.3f} V 1 us after release (frozen)")
-    spice.figure("pre_mid_v", m["vmid"])
-    spice.figure("pre_high_v", m["vhigh"])
-    spice.figure("pre_mid_err_mv", (m["vmid"] - vdd / 2) * 1e3)
-    spice.figure("pre_high_err_mv", (m["vhigh"] - (vdd / 2 + 0.4)) * 1e3)
-    spice.figure("pre_settle_ns", settle * 1e9)
+    spice.run(deck, "pre")
+    t, (vc, vz) = spice.wrdata(os.path.join(spice.run_dir(), "pre.txt"))
+    settle = []
+    for a, b, what in ((t1, t2, "0 V to mid"), (t2, t3, "mid to mid + 0.4 V"), (t3, t4, "back to mid")):
+        s = max(settle_time(t, vc, a, b, 0.010), settle_time(t, vz, a, b, 0.010))
+        spice.note(f"preset {what}: VCTRL and C1 within 10 mV after {s * 1e9:.1f} ns")
+        settle.append(s)
+    vmid = np.interp(t2, t, vc)
+    vhigh = np.interp(t3, t, vc)
+    before = np.interp(t4, t, vz)
+    step = np.interp(t4 + 20e-9, t, vz) - before
+    drift = np.interp(tstop, t, vz) - np.interp(t4 + 20e-9, t, vz)
+    spice.figure("preset_settle_ns", max(settle) * 1e9)
+    spice.figure("pre_mid_err_mv", (vmid - vdd / 2) * 1e3)
+    spice.figure("pre_high_err_mv", (vhigh - (vdd / 2 + 0.4)) * 1e3)
+    spice.figure("pre_release_step_mv", step * 1e3)
+    spice.figure("pre_release_drift_mv", drift * 1e3)
+
+
+def mismatch_note():
+    with open(spice.env("HEADER")) as f:
+        text = f.read().replace(" ", "").lower()
+    on = "mc_mm_switch=1" in text
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    spice.note(f"device mismatch {'on' if on else 'off'} in the corner header (seed {seed})")
 
 
 def main():
     c = spice.corner()
-    spice.note(f"corner {c['name']}: {c['process']}, {c['vdd']} V, {c['temp']} C; IREF from blocks/bias.spice")
-    pfd_run(c)
-    dc_run(c)
-    frz_run(c)
-    pre_run(c)
+    spice.note(f"pump {c['name']}: {c['process']}, {c['vdd']} V, {c['temp']} C; schematic, IREF from the bias block")
+    mismatch_note()
+    parts = [("dc", dc_run), ("pfd", pfd_run), ("timer", timer_figures), ("charge", charge_run),
+             ("pre", pre_run), ("frz", frz_run)]
+    only = os.environ.get("PUMP_PARTS", "").split()
+    for k, (name, fn) in enumerate(parts):
+        if only and name not in only:
+            continue
+        spice.note(f"pump {c['name']}: {name} ({k + 1} of {len(parts)})")
+        fn(c)
 
 
 if __name__ == "__main__":
