@@ -62,14 +62,16 @@ def line_fit(x, y, span):
 
 
 def settle_time(t, v, t0, t1, tol):
-    """Time after t0 at which v last leaves final +- tol before t1 (final: v at t1)."""
+    """Time after t0 at which v last leaves final +- tol (final: v at t1). The last tenth of the
+    window must already lie within tol, else v is still moving and the window is too short."""
     sel = (t >= t0) & (t <= t1)
-    if np.count_nonzero(sel) < 3:
+    if np.count_nonzero(sel) < 10:
         raise spice.BenchError(f"settle_time: no data in {t0:g}..{t1:g}")
     tt, vv = t[sel], v[sel]
-    out = np.nonzero(np.abs(vv - vv[-1]) > tol)[0]
-    if len(out) and out[-1] == len(vv) - 1:
+    err = np.abs(vv - vv[-1])
+    if np.max(err[tt >= t0 + 0.9 * (t1 - t0)]) > tol:
         raise spice.BenchError("settle_time: still moving at the end of the window")
+    out = np.nonzero(err > tol)[0]
     return tt[out[-1] + 1] - t0 if len(out) else 0.0
 
 
@@ -182,11 +184,12 @@ def pulse_and_skew(t, up, upb, dn, dnb, h, tfrom):
 
 
 def stop_run(c, level):
-    """REF stopped high (1 us) or low (100 ns) with FB running: the timer's expiry and clearing,
-    and (stopped high) UP, UPB, DN and DNB against their rails."""
+    """REF stopped high or low with FB running: the timer's expiry and clearing, and (stopped high)
+    UP, UPB, DN and DNB against their rails. The slow corner holds REF high for 1 us, where leakage
+    is largest; every other stop lasts 100 ns."""
     vdd = c["vdd"]
     t0, nrun = 2e-9, 5
-    hold = 1e-6 if level == "high" else 100e-9
+    hold = 1e-6 if level == "high" and c["name"] == "ss" else 100e-9
     high = (0.6 if level == "high" else 0.4) * PERIOD     # the duty extreme that stops at that level
     rises = [t0 + k * PERIOD for k in range(nrun)]
     last = rises[-1]
@@ -264,7 +267,7 @@ def charge_run(c):
         pwl("ref", "ref_in", clock_edges(vdd, ref, PERIOD / 2)) + \
         pwl("fb", "fb_in", clock_edges(vdd, fb, PERIOD / 2)) + f"""
 .control
-tran 10p {tstop:g} 0 50p
+tran 20p {tstop:g} 0 200p
 wrdata charge.txt i(vvc) v(up) v(dn) v(xcp.dump)
 quit
 .endc
@@ -401,7 +404,7 @@ def frz_run(c):
         pwl("fb", "fb_in", clock_edges(vdd, [r + lead for r in rises], PERIOD / 2)) + f"""
 .ic v(vc)={vdd / 2} v(vz)={vdd / 2}
 .control
-tran 20p {tstop:g} 0 50p
+tran 20p {tstop:g} 0 200p
 meas tran va find v(vc) at={t0:g}
 meas tran vb find v(vc) at={tf:g}
 meas tran vlast find v(vc) at={tstop:g}
@@ -467,10 +470,7 @@ def main():
     mismatch_note()
     parts = [("dc", dc_run), ("pfd", pfd_run), ("timer", timer_figures), ("charge", charge_run),
              ("pre", pre_run), ("frz", frz_run)]
-    only = os.environ.get("PUMP_PARTS", "").split()
     for k, (name, fn) in enumerate(parts):
-        if only and name not in only:
-            continue
         spice.note(f"pump {c['name']}: {name} ({k + 1} of {len(parts)})")
         fn(c)
 

@@ -135,29 +135,34 @@ XMA8 DUMP ba VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 XCDMP DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 + $ dump reservoir, 4 pF: a 2 ns, 100 uA pulse moves DUMP 50 mV; the amplifier restores it
 * --- preset: string VDD - MPRT - RP1 - RP2 - tap - RP3 - MPRB - VSS; the tap is VDD/2, or 0.722 VDD with RP1 shorted ---
-XIP0N pre0b PRE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP0P pre0b PRE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the string is enabled after the gates close and disabled after they open, so a change of PRE0 never glitches C1
+XIP0N pre0b PRE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0P pre0b PRE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP2N pre0d pre0b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP2P pre0d pre0b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP3N pre0e pre0d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP3P pre0e pre0d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIP1N pre1b PRE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP1P pre1b PRE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPRT rt pre0b VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
-+ $ string enable at the top, about 12 Ohm; the string floats while PRE0 = 0
-XRP1 rt tapj VSS sky130_fd_pr__res_high_po w=2.85 l=2.7
+XMPRT rt pre0e VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
++ $ string enable at the top, about 10 Ohm; the string floats while PRE0 = 0
+XRP1 rt tapj VSS sky130_fd_pr__res_high_po w=2.85 l=2.23
 + $ top part, shorted by MPRS for the high tap
-XRP2 tapj tapx VSS sky130_fd_pr__res_high_po w=2.85 l=0.77
+XRP2 tapj tapx VSS sky130_fd_pr__res_high_po w=5.73 l=1.35
 + $ RP2 : RP3 with the switches sets 0.722 VDD while RP1 is shorted
-XRP3 tapx rb VSS sky130_fd_pr__res_high_po w=2.85 l=4.63
-+ $ 0.7 kOhm with MPRB: tap source resistance 350 Ohm, so C1 settles in about 100 ns
-XMPRB rb PRE0 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-+ $ string enable at the bottom, about 30 Ohm
-XMPRS tapj pre1b rt VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRP3 tapx rb VSS sky130_fd_pr__res_high_po w=2.85 l=3.53
++ $ 0.56 kOhm with MPRB: tap source resistance 280 Ohm, so C1 settles in about 100 ns
+XMPRB rb pre0d VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
++ $ string enable at the bottom, about 15 Ohm
+XMPRS tapj pre1b rt VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
 + $ shorts RP1 while PRE1 = 1; PRE1 alone does nothing with the string off
 * preset gates to VCTRL and to C1 (VZ)
 XMPRP VCTRL pre0b tapx VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 + $ both halves needed at mid-supply
 XMPRN tapx PRE0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPZP VZ pre0b tapx VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPZP VZ pre0b tapx VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
 + $ drives C1 directly, so the filter's R x C1 does not set the preset time
-XMPZN tapx PRE0 VZ VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPZN tapx PRE0 VZ VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * --- flags: thresholds from a 180 kOhm string 11:14:11 (mid +- 0.35 V at 1.8 V), 10 uA ---
 XRT1 VDD vth VSS sky130_fd_pr__res_high_po w=0.35 l=54.24
 + $ 11/36 of the string

@@ -1,0 +1,108 @@
+"""Short tests of the pump bench's measurements, on signals with known answers.
+
+    python3 tests/test_pump_measure.py      # prints one line a test, exits 1 on any failure
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import pump   # noqa: E402
+import spice  # noqa: E402
+
+PS = 1e-12
+
+
+def ramp_wave(t, edges, vdd=1.8, edge=20 * PS):
+    """0/vdd wave with linear edges starting at the given times (alternating rise, fall)."""
+    v = np.zeros_like(t)
+    level = 0.0
+    for k, e in enumerate(edges):
+        target = vdd if k % 2 == 0 else 0.0
+        frac = np.clip((t - e) / edge, 0, 1)
+        v = np.where(t >= e, level + (target - level) * frac, v)
+        level = target
+    return v
+
+
+def raises(fn):
+    try:
+        fn()
+    except spice.BenchError:
+        return True
+    return False
+
+
+def test_high_time():
+    t = np.linspace(0, 10e-9, 2001)
+    v = ramp_wave(t, [2e-9 - 0.5 * PS, 5e-9 - 0.5 * PS], edge=1 * PS)
+    assert abs(pump.high_time(t, v, 0.9, 0, 10e-9) - 3e-9) < 1e-11
+    assert abs(pump.high_time(t, v, 0.9, 3e-9, 4e-9) - 1e-9) < 1e-11
+    assert raises(lambda: pump.high_time(t, v, 0.9, -1e-9, 5e-9))
+
+
+def test_window_charge():
+    t = np.linspace(0, 20e-9, 401)
+    i = np.where((t > 5e-9) & (t <= 15e-9), 1e-6, 0.0)
+    q = pump.window_charge(t, i, 0, 20e-9)
+    assert abs(q - 10e-15) < 0.1e-15, q
+    assert pump.window_charge(t, -i, 0, 20e-9) < 0
+    assert raises(lambda: pump.window_charge(t, i, 5e-9, 4e-9))
+
+
+def test_line_fit():
+    x = np.array([-1.5, -1, 0, 1, 1.5]) * 1e-9
+    slope, offset, nonlin = pump.line_fit(x, 100e-6 * x + 2e-15, 1.5e-9)
+    assert abs(slope - 100e-6) < 1e-9 and abs(offset - 2e-15) < 1e-18 and nonlin < 1e-6
+    y = 100e-6 * x
+    y[2] += 3e-15
+    _, _, nonlin = pump.line_fit(x, y, 1.5e-9)
+    assert 1.0 < nonlin < 3.0, nonlin            # 3 fC against 150 fC, less the fit's share
+    slope, _, _ = pump.line_fit(x, -100e-6 * x, 1.5e-9)
+    assert slope < 0
+    assert raises(lambda: pump.line_fit(x[:2], y[:2], 1.5e-9))
+    assert raises(lambda: pump.line_fit(x, np.where(x > 0, np.nan, y), 1.5e-9))
+
+
+def test_settle_time():
+    t = np.linspace(0, 400e-9, 4001)
+    v = 0.9 * (1 - np.exp(-t / 20e-9))
+    s = pump.settle_time(t, v, 0, 400e-9, 0.010)
+    assert abs(s - 20e-9 * np.log(90)) < 0.2e-9, s
+    assert raises(lambda: pump.settle_time(t, v, 0, 50e-9, 0.010))
+
+
+def test_pulse_and_skew():
+    t = np.arange(0, 40e-9, 1 * PS)
+    rises = [10e-9, 20e-9, 30e-9]
+    for up_first in (True, False):
+        a, b = (0, 30 * PS) if up_first else (30 * PS, 0)
+        up = ramp_wave(t, [x for r in rises for x in (r + a, r + 250 * PS)])
+        dn = ramp_wave(t, [x for r in rises for x in (r + b, r + 260 * PS)])
+        upb = 1.8 - ramp_wave(t, [x for r in rises for x in (r + a + 4 * PS, r + 250 * PS - 2 * PS)])
+        dnb = 1.8 - ramp_wave(t, [x for r in rises for x in (r + b - 7 * PS, r + 260 * PS)])
+        pulses, skews = pump.pulse_and_skew(t, up, upb, dn, dnb, 0.9, 5e-9)
+        assert len(pulses) == 3
+        assert all(abs(p - 220 * PS) < 1 * PS for p in pulses), pulses
+        assert abs(max(skews) - 7 * PS) < 0.5 * PS, max(skews)
+    flat = np.zeros_like(t)
+    assert raises(lambda: pump.pulse_and_skew(t, flat, upb, dn, dnb, 0.9, 5e-9))
+
+
+def main():
+    failed = 0
+    for name, fn in sorted(globals().items()):
+        if name.startswith("test_") and callable(fn):
+            try:
+                fn()
+                print(f"pump measure: {name} passed")
+            except AssertionError as e:
+                failed += 1
+                print(f"pump measure: {name} FAILED {e}")
+    print(f"pump measure: {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
