@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint blocks signoff osc results clean
+.PHONY: sim test lint blocks measure signoff osc results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -19,10 +19,14 @@ lint:
 blocks:
 	$(PY) tests/blocks_are_transistors.py
 
+# short tests of the benches' own measurements
+measure:
+	$(PY) tests/test_pump_measure.py
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: lint blocks
+test: lint blocks measure
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run $(CONFIG)

@@ -1,9 +1,4 @@
-"""Pump bench: phase detector, charge pump and loop filter on the bias block's line.
-
-Each deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST. REF and FB reach the detector through
-ref_drv, the pump's control lines through ctl_drv (benches/drive.spice); UP, DN and RLOST each
-drive one kit buffer as the logic's input would. Every figure comes from the schematic.
-"""
+"""Pump bench: phase detector, charge pump and loop filter."""
 import os
 import sys
 

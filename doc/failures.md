@@ -170,3 +170,35 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the first cell's: fmax 2.59 GHz at ss (1.27), 3.06 at tt (1.46), 3.83 at ff (1.79), still 94
   transistors (signoff sim div at each corner). Widening the boundary NAND instead broke odd
   moduli at ss (a glitch on its output at the start of each cycle).
+
+## pfd and cp, third version (static detector, timer, preset to C1)
+- The static NAND detector's first sizing gave a 527 ps reset pulse at tt. Cause: seven gates in the
+  reset loop (the reset NAND fed from the output inverters) and weak pull-ups on the u gates. Fix: a
+  4-input reset NAND on both flops' a and b nodes, wider u and latch gates, two reset delay
+  inverters kept: 279, 363 and 218 ps at tt, ss and ff.
+- UP/UPB skew reached 10 ps at ss after that resizing. Cause: the complement path's first inverter
+  outran the always-on gate path. Fix: that inverter trimmed (2.8 um pull-up on UP, 1.2 um pull-down
+  on DN): 1.2 to 4.1 ps.
+- The missing-edge timer spanned 16.4 to 35.5 ns over the corners with a detector switching at
+  VDD/2. Cause: R and C both high at ss (+17% and +15%) and low at ff, on top of the threshold's
+  drift. Fix: an nfet-strong detector whose threshold follows the nfet's Vt, which falls when hot:
+  18.0 to 32.7 ns.
+- In phase, DN came out 40 ps wider than UP (a static phase offset). Cause: the timer's gates load
+  the REF pin and slowed REF's edge. Fix: a dummy copy of that load on FB: 8 ps left.
+- The preset's high tap was 90 mV low once the string was cut to 0.56 kOhm a side. Cause: the
+  switches' resistance at 1.7 to 3 mA. Fix: wider shorting pfet and retrimmed resistors.
+- Releasing the preset stepped C1 by 7.9 mV. Cause: the string's bottom switch opened one inverter
+  delay before the top switch and the gates' pfets, so the tap pulled C1 towards VDD. Fix: the gates
+  open first and the string is disabled two inverter delays later: 0.16 mV.
+- The DC sweeps fell back to gmin stepping at every point at code 0. Cause: the pass nfets that
+  hand VBPC to a current group's cascode gates were written with their drain on VBPC, so every off
+  group held one device reversed, and Newton failed there. Fix: drain on the group's gate line.
+  About 150 fallbacks a run remain, in the dump follower's half whose input pair is cut off (the
+  pfet half above about 0.7 V, the nfet half near 0.4 V): its mirror diode is then biased by
+  subthreshold current alone. Open.
+- Under a mismatch sample each current group (one instance with m = 2, 4 or 8) drew a single unit's
+  mismatch. Fix: mult beside m, which the kit's mismatch divides by its square root.
+- After a long UP or DN pulse (five missing edges, code 9) the dump node sat 0.49 or 0.68 V from
+  VCTRL, and the next six in-phase cycles delivered -92 and +295 fC (1.0 and 3.2 ns of Icp). Cause:
+  the class-A follower (40 uA tails) can't hold the dump node against 100 uA, and each switching
+  edge then shares the steering nodes' charge at the wrong potential. Open.
