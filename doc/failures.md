@@ -195,10 +195,19 @@ Each design failure met while building the IP: what failed, its cause, and the f
   group held one device reversed, and Newton failed there. Fix: drain on the group's gate line.
   About 150 fallbacks a run remain, in the dump follower's half whose input pair is cut off (the
   pfet half above about 0.7 V, the nfet half near 0.4 V): its mirror diode is then biased by
-  subthreshold current alone. Open.
+  subthreshold current alone; at ff (-40 C) they reach about 850 a run and the bench takes 6
+  CPU-minutes. Open.
 - Under a mismatch sample each current group (one instance with m = 2, 4 or 8) drew a single unit's
   mismatch. Fix: mult beside m, which the kit's mismatch divides by its square root.
 - After a long UP or DN pulse (five missing edges, code 9) the dump node sat 0.49 or 0.68 V from
   VCTRL, and the next six in-phase cycles delivered -92 and +295 fC (1.0 and 3.2 ns of Icp). Cause:
   the class-A follower (40 uA tails) can't hold the dump node against 100 uA, and each switching
   edge then shares the steering nodes' charge at the wrong potential. Open.
+- Released, the preset gate on C1 leaks 12 nA at ss (125 C) into the floating string, against 55 pA
+  at tt and 1.5 pA at ff. Cause: the 64 and 32 um off gates at 125 C. Open: a gate with its middle
+  node tied to a rail while released.
+- The preset settles within 10 mV in 153 ns at ss (119 tt, 81 ff), not 100 ns. Cause: the tap's
+  0.28 kOhm source and the gates' on-resistance at 1.71 V and 125 C against 63 pF. Open.
+- Up/down mismatch with device mismatch reached 5.19% at seed 5 (2.8 to 5.2% over five seeds, at
+  VCTRL = VDD - 0.4 V). Cause: the up and down mirrors share no device, and the two-unit reference
+  leg and the unit sinks are small (w = 4, l = 2). Open.
