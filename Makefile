@@ -52,7 +52,7 @@ blocks:
 
 # arithmetic of the project's own measurements, without ngspice
 unit:
-	$(PY) -m unittest discover -s tests -p 'test_*.py' -v
+	@set -e; for t in tests/test_*.py; do echo "== $$t"; $(PY) $$t; done
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
