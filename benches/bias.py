@@ -261,6 +261,7 @@ def ramp_deck(c, name, trise, hold, lines, with_vco=True, from_op_at=None):
     # the ring sets the step where it runs; elsewhere the supply's breakpoints and the hold do
     tmax = 0.1e-9 if with_vco else hold / 200
     uic = " uic" if from_op_at is None else ""
+    avg_window = max(20e-9, 5 * tmax)              # a few steps at least
     # the ring starts off its balance point, where a simulated ring could otherwise stay
     ring_ic = ""
     if with_vco:
@@ -269,8 +270,8 @@ def ramp_deck(c, name, trise, hold, lines, with_vco=True, from_op_at=None):
         circuit(vdd, supply, with_vco) + ring_ic + f"""
 .control
 tran {tmax / 2:g} {tstop:g} 0 {tmax:g}{uic}
-meas tran icp avg i(vpcp) from={tstop - 20e-9:g} to={tstop:g}
-meas tran ivco avg i(vpvco) from={tstop - 20e-9:g} to={tstop:g}
+meas tran icp avg i(vpcp) from={tstop - avg_window:g} to={tstop:g}
+meas tran ivco avg i(vpvco) from={tstop - avg_window:g} to={tstop:g}
 """
     if lines:
         deck += f"wrdata {name}.dat v(vdd) {line_vectors(lines)}\n"
