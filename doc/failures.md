@@ -80,6 +80,22 @@ Each design failure met while building the IP: what failed, its cause, and the f
   Fix: two l = 8 pfets in series.
 - The first cut gave 5.4 uA: the w = 4, l = 4 pfet mirror needed 1.42 V of gate drive, leaving the
   K = 4 nfet only 0.38 V of drain. Fix: pfets w = 8, l = 2 and a shorter resistor.
+- The lines were slow to settle. With one line for every block, about 94 unit gates (4 pF) hung on one
+  10 uA diode and rose in about 0.3 us. With a line for each block, the ring's 68 DAC gates still
+  held IREF_VCO 4% low 200 ns after a 1 ns supply ramp, and the start-up's sub-uA pull-up delayed
+  the core by about 30 ns. Fix: the ring re-mirrors its line into an 8-unit diode at 80 uA that
+  carries the DAC, the start-up pulls up with about 3 uA, and a follower lifts the pump's line until
+  it nears its operating point.
+- Releasing the start-up kick only once both lines were up held BP low too long: NG overshot to
+  1.05 V and every line relaxed over about 100 ns. Fix: the kick is released by NG alone and the
+  pump's line has a boost of its own.
+- A deck solved through gmin stepping left the bias at NG 0.90 V, SU 0.68 V, relaxing for tens of ns.
+  This is not a second state of the circuit. With its start-up, the core has one equilibrium at every
+  corner (a sweep of forced NG has one zero, and it is stable). That operating point broke Kirchhoff's
+  current law (6 uA unbalanced at SU) and appeared only with device bypass (bypass=1) in the operating
+  point; the same deck solves right without it. The slow relaxation from there came from the heavy
+  line. Fix: fast lines, so the bias recovers from that point within about 70 ns. The bias bench
+  checks an operating point forced through gmin stepping and five forced initial states.
 
 ## mux
 - The POR delay chain of l = 4 inverters took about 45 ns a stage pair and held the CKV side cleared
