@@ -17,7 +17,8 @@ Decks:
   start   bias and cp only (the ring would cost hours at these lengths): ramps of 1 ns, 1 us,
           100 us and 1 ms from 0 V
   state   bias and cp only, transients of 300 ns from forced initial states of the core and the
-          lines (dead, high, the gmin state, pfets on)
+          lines (dead, high, the point a bypassed gmin stepping once gave, pfets on, start-up on with
+          the core high): each state is held by .ic through the operating point, then released
 
 A line's settling is read on a 5 ns moving mean (the ring ripples its own lines), against the line's
 final value (mean of the last 100 ns), as the gate drive from its source rail: the line's voltage to
@@ -295,7 +296,7 @@ meas tran ivco avg i(vpvco) from={tstop - avg_window:g} to={tstop:g}
 STATES = [
     ("dead", dict(ng=0, bp="vdd", su=0, lines=0)),
     ("high", dict(ng="vdd", bp="vdd", su=0, lines="vdd")),
-    ("gmin state", dict(ng=0.93, bp=0.30, su=0.68, lines=0.93)),
+    ("gmin point", dict(ng=0.93, bp=0.30, su=0.68, lines=0.93)),
     ("pfets on", dict(ng=0, bp=0, su=0, lines=0)),
     ("start-up on, core high", dict(ng="vdd", bp=0, su="vdd", lines="vdd")),
 ]
@@ -311,7 +312,7 @@ def state_deck(c, k, label, st):
     deck = spice.deck_head(f"bias: from the {label} state") + OPTIONS + \
         circuit(vdd, f"Vdd vdd 0 {vdd}", with_vco=False) + ic + f"""
 .control
-tran 0.05n {STATE_TIME:g} 0 0.2n uic
+tran 0.05n {STATE_TIME:g} 0 0.2n
 meas tran icp avg i(vpcp) from={STATE_TIME - 5e-9:g} to={STATE_TIME:g}
 meas tran ivco avg i(vpvco) from={STATE_TIME - 5e-9:g} to={STATE_TIME:g}
 quit
