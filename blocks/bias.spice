@@ -20,16 +20,16 @@ XMNV IREF_VCO IREF_VCO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 + $ pull-up of about 3 uA: lifts SU within a few ns of the supply
 XMS2 SU NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ two units: outruns MS1 well below NG's operating point and holds SU near VSS
++ $ drive of two units on a quarter of their gate: outruns MS1 well below NG's operating point
 XMS3 BP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ kick of about 100 uA: the core runs within about 10 ns
++ $ kick of about 50 uA: the core runs within about 15 ns
 * pump line boost: LU high lifts IREF_CP through MS6 until the line runs
 XMS4 LU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 + $ pull-up of about 3 uA, as MS1
 XMS5 LU IREF_CP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ two units: LU falls while IREF_CP is still well below its operating point
++ $ as MS2: LU falls while IREF_CP is still well below its operating point
 XMS6 VDD LU IREF_CP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ follower: tens of uA into the pump's 30 unit gates, off (VGS < 0) once LU is low
++ $ follower: tens of uA into the pump's 25 unit gates, off (VGS < 0) once LU is low
 * wire load
 CwlNG NG VSS 2f $ wire load
 * wire load
