@@ -253,17 +253,27 @@ class Batch:
     frac: np.ndarray = None     # MASH fraction (None or 0: integer N)
     ref_phase: float = 0.0      # REF phase at t = 0, in cycles (0.5: REF falls at t = 0)
     fref: float = FREF
+    lead: int = 0               # REF rising edges up to the closing one, pump frozen and VCTRL held
+    comparators: tuple = None   # VLO and VHI thresholds on VCTRL (V), or None for no comparators
+    mash_edges: int = 3         # FB edges from closing to the MASH's first modulus
 
 
 @dataclass
 class Lock:
-    """The lock flag's rule: at the end of a window of REF cycles (windows back to back from
-    closing), FB edges within window +- tolerance in this and the previous windows, and UP and DN
-    both low at REF's falling edge for the last quiet_cycles cycles."""
-    quiet_cycles: int = 32
+    """The lock flag's rule of the sequencer's closed state, at its REF rising edges.
+
+    Windows of window cycles run back to back from the closing edge; the flag rises at the end of
+    a window whose FB count and the previous window's are both within window +- tolerance, when the
+    quiet run (edges in a row with UP or DN low at the REF falling edge before, and VHI and VLO
+    low) reaches quiet_cycles there. The FB count reaches REF through a two-flop Gray synchroniser
+    (count_delay edges late), UP or DN through a falling-edge flop and a rising-edge flop, VHI and
+    VLO through two flops (comparator_delay). The lost-reference flag clears the lock flag, but the
+    model's REF never stops, so that flag never rises here."""
+    quiet_cycles: int = 64
     window: int = 32
     tolerance: int = 1
-    windows: int = 2
+    count_delay: int = 2
+    comparator_delay: int = 2
 
 
 def _polyval_rows(coeffs, x):
@@ -285,8 +295,15 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
     reference moves by phase_step seconds (its edges come earlier) and its frequency by the
     fraction freq_step.
 
-    Returns a dict: 'lock' (time of the lock flag, nan if none) and, if record, 'ref' and 'fb'
-    (lists of edge times per case) and 'vctrl' (VCTRL at each REF rising edge)."""
+    With batch.lead, the run starts that many REF rising edges before closing: the pump is frozen
+    and the filter held (the preset) until the closing edge, while the detector, the divider and
+    the logic's synchronisers already run, so the first window and the quiet run see the cycles
+    before closing as the logic does. The MASH gives its first modulus at the mash_edges-th FB
+    edge after closing (two synchroniser flops and the clock gate).
+
+    Returns a dict: 'lock' (time of the lock flag after the closing edge, nan if none) and, if
+    record, 'ref' and 'fb' (lists of edge times per case) and 'vctrl' (VCTRL at each REF rising
+    edge)."""
     cases = len(np.atleast_1d(batch.vctrl))
 
     def arr(x):
@@ -304,6 +321,12 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
         ring = np.repeat(ring, cases, axis=0)
     if ring.shape[0] != cases:
         raise ModelError("ring curves and cases differ in number")
+    if not (isinstance(batch.lead, (int, np.integer)) and batch.lead >= 0 and batch.mash_edges >= 1):
+        raise ModelError("lead must be a whole number of REF cycles and the MASH start at least one FB edge")
+    if batch.comparators is not None:
+        vlo_level, vhi_level = batch.comparators
+        if not (np.isfinite(vlo_level) and np.isfinite(vhi_level) and vlo_level < vhi_level):
+            raise ModelError(f"comparator thresholds {batch.comparators!r} are not a rising pair")
     low_v, high_v = batch.window
     v2, v1 = arr(batch.vctrl), arr(batch.vz)
     theta = arr(batch.divider)
@@ -328,11 +351,21 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
     dn_since = np.zeros(cases)
     clear_at = np.full(cases, np.inf)
 
+    # the sequencer's closed state and its synchronisers
     lock = lock or Lock()
+    closed = batch.lead == 0
+    t_close = 0.0 if closed else np.inf
+    rises = 0
+    fb_total = np.zeros(cases, np.int64)
+    fb_after = np.zeros(cases, np.int64)
+    count_pipe = np.zeros((cases, lock.count_delay), np.int64)
+    drift_pipe = np.zeros((cases, lock.comparator_delay), bool)
+    updn_fall = np.zeros(cases, bool)
+    updn_seen = np.zeros(cases, bool)
+    base = np.zeros(cases, np.int64)
+    window_cycle = 0
     quiet = np.zeros(cases, np.int64)
-    window_cycles = np.zeros(cases, np.int64)
-    window_edges = np.zeros(cases, np.int64)
-    good_windows = np.zeros(cases, np.int64)
+    good_prev = np.zeros(cases, bool)
     locked_at = np.full(cases, np.nan)
     ref_edges = [[] for _ in range(cases)] if record else None
     fb_edges = [[] for _ in range(cases)] if record else None
@@ -365,6 +398,8 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
         ref_rise = np.floor(new_ref) > np.floor(ref_phase)
         t_ref = t0 + (np.floor(new_ref) - ref_phase) / rate
         ref_fall = np.floor(new_ref - 0.5) > np.floor(ref_phase - 0.5)
+        if not closed and ref_rise.any() and rises + 1 == batch.lead:
+            t_close = float(t_ref.min())
 
         # divider edge at the ring's present frequency
         new_theta = theta + freq * h
@@ -372,6 +407,7 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
         t_fb = t0 + (modulus - theta) / freq
 
         # raise UP and DN, schedule their clear
+        up_before, dn_before = up.copy(), dn.copy()
         rise_up = ref_rise & ~up
         rise_dn = fb & ~dn
         up_since = np.where(rise_up, t_ref, up_since)
@@ -381,58 +417,95 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
         both = up & dn & np.isinf(clear_at)
         clear_at = np.where(both, np.maximum(up_since, dn_since) + reset, clear_at)
 
-        # pump charge in this step, then clear
+        # pump charge in this step (none before closing), then clear
         end = np.minimum(t1, clear_at)
-        on_up = np.where(up, np.clip(end - np.maximum(t0, up_since), 0, h), 0.0)
-        on_dn = np.where(dn, np.clip(end - np.maximum(t0, dn_since), 0, h), 0.0)
+        clear_at_step = clear_at.copy()
+        on_up = np.where(up, np.clip(end - np.maximum(np.maximum(t0, t_close), up_since), 0, h), 0.0)
+        on_dn = np.where(dn, np.clip(end - np.maximum(np.maximum(t0, t_close), dn_since), 0, h), 0.0)
         current = (iup * on_up - idn * on_dn) / h
         cleared = clear_at <= t1
         up &= ~cleared
         dn &= ~cleared
         clear_at = np.where(cleared, np.inf, clear_at)
 
-        # filter: the charge's mean rises, the C2-C1 difference relaxes towards I R C1 / Ctot
-        mean = (c1 * v1 + c2 * v2) / ctot
-        diff = v2 - v1
-        diff_final = current * r * c1 / ctot
-        relax = 1 - np.exp(-h / tau)
-        vctrl_mean = mean + current * h / (2 * ctot) + \
-            c1 / ctot * (diff_final + (diff - diff_final) * tau * relax / h)
-        mean = mean + current * h / ctot
-        diff = diff + (diff_final - diff) * relax
-        v2 = mean + c1 / ctot * diff
-        v1 = mean - c2 / ctot * diff
+        # filter, held by the preset until closing: the charge's mean rises, the C2-C1 difference
+        # relaxes towards I R C1 / Ctot
+        if t1 > t_close:
+            mean = (c1 * v1 + c2 * v2) / ctot
+            diff = v2 - v1
+            diff_final = current * r * c1 / ctot
+            relax = 1 - np.exp(-h / tau)
+            vctrl_mean = mean + current * h / (2 * ctot) + \
+                c1 / ctot * (diff_final + (diff - diff_final) * tau * relax / h)
+            mean = mean + current * h / ctot
+            diff = diff + (diff_final - diff) * relax
+            v2 = mean + c1 / ctot * diff
+            v1 = mean - c2 / ctot * diff
+        else:
+            vctrl_mean = v2
 
         # ring phase over the step from VCTRL's mean, divider wrap, latched modulus
         freq = np.maximum(_polyval_rows(ring, np.clip(vctrl_mean, low_v, high_v)), 1e6)
         new_theta = theta + freq * h
         theta = np.where(fb, new_theta - modulus, new_theta)
+        fb_before_ref = fb_total + (fb & (t_fb < t_ref))
+        fb_total += fb
+        fb_after += fb & (t_fb > t_close)
         if fb.any():
             s1 = acc1 + frac
             s2 = acc2 + (s1 & 0xFFFF)
             carry1, carry2 = s1 >> 16, s2 >> 16
             mash = nint + carry1 + carry2 - carry_last
-            go = fb & running
+            go = fb & running & (fb_after >= batch.mash_edges)
             acc1 = np.where(go, s1 & 0xFFFF, acc1)
             acc2 = np.where(go, s2 & 0xFFFF, acc2)
             carry_last = np.where(go, carry2, carry_last)
             modulus = np.where(fb, modulus_next, modulus)
             modulus_next = np.where(go, mash, modulus_next)
+
+        # UP or DN at REF's falling edge, from the edge times within the step
+        if ref_fall.any():
+            t_fall = t0 + (np.floor(new_ref - 0.5) + 0.5 - ref_phase) / rate
+            gone = clear_at_step <= t_fall
+            up_fall = (up_before | (ref_rise & (t_ref <= t_fall))) & ~gone
+            dn_fall = (dn_before | (fb & (t_fb <= t_fall))) & ~gone
+            updn_fall = np.where(ref_fall, up_fall | dn_fall, updn_fall)
         ref_phase = new_ref
 
-        # lock flag
-        quiet = np.where(ref_fall, np.where(up | dn, 0, quiet + 1), quiet)
-        window_edges += fb
-        window_cycles += ref_rise
-        closing = window_cycles >= lock.window
-        if closing.any():
-            ok = np.abs(window_edges - lock.window) <= lock.tolerance
-            good_windows = np.where(closing, np.where(ok, good_windows + 1, 0), good_windows)
-            window_cycles = np.where(closing, 0, window_cycles)
-            window_edges = np.where(closing, 0, window_edges)
-            flag = closing & (quiet >= lock.quiet_cycles) & (good_windows >= lock.windows) & \
-                np.isnan(locked_at)
-            locked_at = np.where(flag, t1, locked_at)
+        # the closed state at REF's rising edge, on the synchronisers' outputs, then the
+        # synchronisers take this edge's values
+        if ref_rise.any():
+            rises += 1
+            count_seen = count_pipe[:, -1] if lock.count_delay else fb_before_ref
+            if batch.comparators is None:
+                drift_now = np.zeros(cases, bool)
+            else:
+                drift_now = (v2 > vhi_level) | (v2 < vlo_level)
+            drift_seen = drift_pipe[:, -1] if lock.comparator_delay else drift_now
+            if closed:
+                quiet_next = np.where(updn_seen | drift_seen, 0,
+                                      np.where(quiet >= lock.quiet_cycles, quiet, quiet + 1))
+                if window_cycle == lock.window - 1:
+                    good = np.abs(count_seen - base - lock.window) <= lock.tolerance
+                    flag = good & good_prev & (quiet_next >= lock.quiet_cycles) & np.isnan(locked_at)
+                    locked_at = np.where(flag, t_ref - t_close, locked_at)
+                    base = count_seen.copy()
+                    good_prev = good
+                window_cycle = (window_cycle + 1) % lock.window
+                quiet = quiet_next
+            elif rises == batch.lead:
+                closed = True
+                base = count_seen.copy()
+                window_cycle = 0
+                quiet[:] = 0
+                good_prev[:] = False
+            if lock.count_delay:
+                count_pipe = np.roll(count_pipe, 1, axis=1)
+                count_pipe[:, 0] = fb_before_ref
+            if lock.comparator_delay:
+                drift_pipe = np.roll(drift_pipe, 1, axis=1)
+                drift_pipe[:, 0] = drift_now
+            updn_seen = updn_fall.copy()
 
         if record:
             for i in np.nonzero(ref_rise)[0]:
@@ -537,12 +610,20 @@ def step_response(loop, kind, size, settle_in=None, steps=100, duration=None, ba
 
 @dataclass
 class Sequence:
-    """The logic's start-up as its description gives it, in REF cycles."""
-    start: int = 3                  # reset synchroniser and start state
-    bias_wait: int = 64
+    """The logic's start-up as the sequencer runs it, in REF cycles.
+
+    Every count the sequencer takes reaches it through the FB count's two-flop Gray synchroniser,
+    so a count based on the third edge after a band change holds the FB edges from the first edge
+    on (count_delay), and a gate judged at edge 3 + g ends at edge 1 + g."""
+    start: int = 3                  # reset synchroniser and start state (2 to 3 by REF's phase)
+    bias_wait: int = 64             # BIAS_WAIT
+    bias_least: int = 20            # the target's 19 division steps and the cycle that leaves
     guard: int = 3                  # after a band change, before the count's base
+    count_delay: int = 2            # FB count through the Gray synchroniser
     gates: tuple = (4, 8, 16, 32, 64)
     decide: int = 2                 # counts from the target that decide a test
+    pair: int = 1                   # the cycle after the search that picks the member to count
+    skip: int = 2                   # the pair cycle and the choice, neighbour test skipped
     neighbour: int = 64
     mid_cycles: int = 128
     preset_wait: int = 16           # at mid + 0.4 V before the gain count, and back at mid after it
@@ -550,6 +631,16 @@ class Sequence:
     gain_k: int = 102               # m = round(K N / (Nint D))
     lock_timeout: int = 400         # cycles after closing
     lock: Lock = field(default_factory=Lock)
+
+    @property
+    def bias_cycles(self):
+        """Bias wait: the division needs 20 cycles whatever BIAS_WAIT says."""
+        return max(self.bias_wait, self.bias_least)
+
+    def distance(self, delta, gate):
+        """|count - T_g| scaled to 64 cycles as stored: 4 fraction bits, saturating at 255.9375
+        (in 1/16 counts)."""
+        return min(abs(delta) * (64 // gate), 0xFFFF) >> 4
 
     def t128(self, nint, frac):
         """128 N / Nint with 8 fraction bits, from Nint and the top 8 bits of F, truncated."""
@@ -579,7 +670,8 @@ class Corner:
     window: VCTRL span the curves hold over; up, dn: pump currents (A) by code 0..15; reset: the
     detector's reset pulse (s); r, c1, c2: the filter; preset: {'mid': (offset, slope), 'high': ...}
     for PRE 01 and 11, the pump's preset at the filter's nodes (VZ, VCTRL), linear about its
-    level: currents into the nodes = offset + slope @ v (A and S, slope 2 x 2)."""
+    level: currents into the nodes = offset + slope @ v (A and S, slope 2 x 2); comparators: the
+    VLO and VHI thresholds on VCTRL."""
     ring: np.ndarray
     window: tuple
     up: np.ndarray
@@ -592,8 +684,11 @@ class Corner:
     vdd: float
     temp: float
     fref: float = FREF
+    comparators: tuple = None       # VLO and VHI thresholds (V); None: 0.306 and 0.694 of VDD
 
     def __post_init__(self):
+        if self.comparators is None:
+            self.comparators = (0.306 * self.vdd, 0.694 * self.vdd)
         self.ring = np.asarray(self.ring, float)
         self.up = np.asarray(self.up, float)
         self.dn = np.asarray(self.dn, float)
@@ -613,6 +708,9 @@ class Corner:
             if np.shape(offset) != (2,) or np.shape(slope) != (2, 2) or \
                     not np.all(np.isfinite(offset)) or not np.all(np.isfinite(slope)):
                 raise ModelError(f"preset {key} needs two finite currents and a 2 x 2 slope")
+        low, high = self.comparators
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high < self.vdd):
+            raise ModelError(f"comparator thresholds {self.comparators!r} are not a rising pair inside the supply")
 
     def level(self, key):
         """VCTRL the preset key settles to."""
@@ -693,26 +791,31 @@ class Divider:
 
 
 def band_search(divider, nint, frac, seq, start=0):
-    """The logic's dynamic binary-branch search, neighbour test and mid count.
+    """The logic's dynamic binary-branch search, neighbour test and mid count, from the edge that
+    sets band 16 (start).
 
-    Five tests MSB first from band 16: each sets its band, waits the guard, and judges the running
-    FB count at the gates against T_g; count - T_g >= 2 clears the bit (ring fast), T_g - count >= 2
-    keeps it, less goes on to the next gate, and less at the last gate ends the search on that band.
-    The pair of adjacent bands left bracketing the target is settled by counting its less precise
-    member for 64 cycles against the other's distance scaled to 64 cycles (a tie keeps the lower).
-    Returns a dict: band, cycle at the end of the mid count, mid count and trace of the tests."""
+    Five tests MSB first from band 16: each sets its band, and its count is based three edges
+    later and judged at the gates against T_g (each count holding the FB edges count_delay edges
+    earlier); count - T_g >= 2 clears the bit (ring fast), T_g - count >= 2 keeps it, less goes on
+    to the next gate, and less at the last gate ends the search on that band. The next band is
+    set on the judging edge. The pair of adjacent bands left bracketing the target is settled one
+    edge later by counting its less precise member for 64 cycles against the other's distance
+    scaled to 64 cycles (4 fraction bits; a tie keeps the lower band), or, with both members judged
+    at gate 64 or one missing, by the stored distances two edges after the search.
+    Returns a dict: band, edge at the end of the mid count, mid count and the cycles it spans
+    (mid_from, mid_to), and the trace of the tests."""
     t = start
     code, mask = 16, 16
-    low = high = None           # (distance scaled to 64 cycles in 1/256, gate) of the last slow, fast test
+    low = high = None           # (distance to 64 cycles, gate) of the last slow and fast tests
     exact = exact_slow = False
     trace = []
 
     def judge(band, at, gate):
-        window = divider.count(band, at + seq.guard, gate)
+        window = divider.count(band, at + seq.guard - seq.count_delay, gate)
         delta = window * 256 - seq.target(gate, nint, frac)
-        distance = min(abs(delta) * (64 // gate), 0xFFFF)
-        return window, delta, distance
+        return window, delta, seq.distance(delta, gate)
 
+    divider.advance(code, t)
     while True:
         for gate in seq.gates:
             window, delta, distance = judge(code, t, gate)
@@ -737,24 +840,29 @@ def band_search(divider, nint, frac, seq, start=0):
             break
         mask >>= 1
         code |= mask
+        divider.advance(code, t)
 
     # the pair and the neighbour test
     down = exact and not exact_slow
     lo, hi = (code - 1, code) if down else (code, code + 1)
     counted = None
-    if lo < 0:
-        chosen = hi
-    elif hi > 31:
-        chosen = lo
-    elif low and high and low[1] == high[1] == seq.gates[-1]:
-        chosen = hi if high[0] < low[0] else lo
+    if lo < 0 or hi > 31 or (low and high and low[1] == high[1] == seq.gates[-1]):
+        if lo < 0:
+            chosen = hi
+        elif hi > 31:
+            chosen = lo
+        else:
+            chosen = hi if high[0] < low[0] else lo
+        t += seq.skip
     else:
         measure_lo = low is None or (high is not None and low[1] < high[1])
         measured, kept = (lo, hi) if measure_lo else (hi, lo)
         kept_distance = (high if measure_lo else low)[0]
+        t += seq.pair
+        divider.advance(measured, t)
         window, delta, distance = judge(measured, t, seq.neighbour)
         trace.append((measured, seq.neighbour, delta / 256))
-        base = t + seq.guard
+        base = t + seq.guard - seq.count_delay
         t += seq.guard + seq.neighbour
         if distance != kept_distance:
             chosen = measured if distance < kept_distance else kept
@@ -765,14 +873,17 @@ def band_search(divider, nint, frac, seq, start=0):
 
     # mid count: the band just counted goes on from its own base
     if counted:
-        base, window = counted
+        mid_from, window = counted
         extra = seq.mid_cycles - seq.neighbour
-        count_mid = window + divider.count(chosen, t, extra)
+        count_mid = window + divider.count(chosen, mid_from + seq.neighbour, extra)
         t += extra
     else:
-        count_mid = divider.count(chosen, t + seq.guard, seq.mid_cycles)
+        divider.advance(chosen, t)
+        mid_from = t + seq.guard - seq.count_delay
+        count_mid = divider.count(chosen, mid_from, seq.mid_cycles)
         t += seq.guard + seq.mid_cycles
-    return dict(band=chosen, end=t, count_mid=count_mid, trace=trace)
+    return dict(band=chosen, end=t, count_mid=count_mid, mid_from=mid_from,
+                mid_to=mid_from + seq.mid_cycles, trace=trace)
 
 
 # ---------------------------------------------------------------- cold start
@@ -796,15 +907,19 @@ def cold_start(corner, ratios, seq=None, phase=0.5, steps=50):
 
     VCTRL and VZ start at 0 V at reset release with PRE at mid; the search, neighbour test and
     counts see the ring on VCTRL's actual path under the pump's preset (PRE 01, then 11 for the gain
-    count, then 01 again), and the loop closes from where that leaves VCTRL. Returns a list of
-    dicts: n, band, code, difference (C_hi - C_mid) and its exact value, close time, settling to
-    the lock flag and lock time (s, nan without a flag within the timeout), trace."""
+    count, then 01 again), and the loop closes from where that leaves VCTRL. phase is the divider's
+    phase (in FB cycles) on the edge that starts the search. Returns a list of dicts: n, band,
+    code, difference (C_hi - C_mid) and its exact value, close time, settling to the lock flag and
+    lock time (s, nan without a flag within the timeout), trace."""
     seq = seq or Sequence()
     period = 1 / corner.fref
-    begin = seq.start + seq.bias_wait
-    horizon = begin + 6 * (seq.guard + seq.gates[-1]) + seq.guard + seq.mid_cycles + 8
+    begin = seq.start + seq.bias_cycles
+    horizon = begin + 5 * (seq.guard + seq.gates[-1]) + seq.pair + 2 * seq.guard + seq.neighbour + \
+        seq.mid_cycles + 8
     mid_table, mid_state = _ckv_table(corner, "mid", np.zeros(2), horizon)
     gain_span = seq.preset_wait + seq.gain_cycles
+    shift = seq.count_delay
+    lead = seq.lock.count_delay + 1
     results = []
     for n in ratios:
         nint = int(math.floor(n + 1e-9))
@@ -819,16 +934,19 @@ def cold_start(corner, ratios, seq=None, phase=0.5, steps=50):
         divider.advance(band, t)
         high_table, high_state = _ckv_table(corner, "high", mid_state[t], gain_span)
         back_table, back_state = _ckv_table(corner, "mid", high_state[gain_span], seq.preset_wait)
-        first = divider.phase + high_table[band, seq.preset_wait] / nint
-        last = divider.phase + high_table[band, gain_span] / nint
+        first = divider.phase + high_table[band, seq.preset_wait - shift] / nint
+        last = divider.phase + high_table[band, gain_span - shift] / nint
         difference = int(math.floor(last) - math.floor(first)) - found["count_mid"]
-        exact = (high_table[band, gain_span] - high_table[band, seq.preset_wait]) / nint - \
-            (mid_table[band, t] - mid_table[band, t - seq.mid_cycles]) / nint
+        exact = (high_table[band, gain_span - shift] - high_table[band, seq.preset_wait - shift]) / nint - \
+            (mid_table[band, found["mid_to"]] - mid_table[band, found["mid_from"]]) / nint
         closing = divider.phase + (high_table[band, gain_span] + back_table[band, -1]) / nint
+
+        # the run starts lead edges before closing at the closing VCTRL, held by the preset
+        ahead = closing - lead * corner.freq(band, back_state[-1][1]) / (corner.fref * nint)
         close = t + gain_span + seq.preset_wait
         results.append(dict(n=n, nint=nint, frac=frac, band=band, difference=difference, exact=exact,
                             code=seq.icp_code(difference, nint, frac), close=close * period,
-                            state=back_state[-1], divider=(closing % 1) * nint, trace=found["trace"]))
+                            state=back_state[-1], divider=(ahead % 1) * nint, trace=found["trace"]))
 
     # closing and settling, every ratio at once
     batch = Batch(icp_up=[corner.up[x["code"]] for x in results],
@@ -837,8 +955,9 @@ def cold_start(corner, ratios, seq=None, phase=0.5, steps=50):
                   ring=np.array([corner.ring[x["band"]] for x in results]), window=corner.window,
                   vctrl=[x["state"][1] for x in results], vz=[x["state"][0] for x in results],
                   divider=[x["divider"] for x in results], nint=[x["nint"] for x in results],
-                  frac=[x["frac"] for x in results], ref_phase=0.0, fref=corner.fref)
-    run = run_loop(batch, seq.lock_timeout * period, steps=steps, lock=seq.lock)
+                  frac=[x["frac"] for x in results], ref_phase=0.0, fref=corner.fref, lead=lead,
+                  comparators=corner.comparators)
+    run = run_loop(batch, (lead + seq.lock_timeout) * period, steps=steps, lock=seq.lock)
     for x, settle in zip(results, run["lock"]):
         x["settle"] = settle
         x["lock"] = x["close"] + settle

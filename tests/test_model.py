@@ -116,24 +116,62 @@ class Step(unittest.TestCase):
 
 class Search(unittest.TestCase):
     """Nint 8, F 0 (T_g = g exactly); band b gives 1 + (b - 10)/8 FB edges a REF cycle, so band 10
-    is on target. With the divider's phase at 0.5 the tests run:
-      band 16 (1.75 a cycle): base at cycle 3, gate 4 counts floor(0.5 + 7) = 7, 3 above: fast, ends at 7
-      band 8 (0.75): base at 10, phase 12.75; gate 4 counts 3 (1 below), gate 8 counts 6: slow, ends at 18
-      band 12 (1.25): base at 21, phase 21.0; gate 4 counts 5, gate 8 counts 10: fast, ends at 29
-      band 10 (1.0): counts g at every gate: exact at gate 64, not below target, ends at 96
-    The pair is (9, 10); band 9 was never tested, so it is counted: base at 99, phase 101.75,
-    56 edges in 64 cycles, 8 below against 10's 0: band 10 kept, neighbour test ends at 163. The
-    mid count of band 10 then takes 3 + 128 cycles (128 edges), ending at 294."""
+    is on target. A test's band is set on edge s, its count is based on edge s + 3 and judged on
+    s + 3 + g, and through the FB count's synchroniser it holds the edges of cycles s + 1 to
+    s + 1 + g. With the divider's phase at 0.5 on edge 0 the tests run:
+      band 16 (1.75 a cycle): phase 2.25 at 1, gate 4 counts floor(9.25) - 2 = 7, 3 above: fast, judged on 7
+      band 8 (0.75): phase 12.75 at 7, 13.5 at 8; gate 4 counts 3 (1 below), gate 8 counts 6: slow, judged on 18
+      band 12 (1.25): phase 21.0 at 18, 22.25 at 19; gate 4 counts 5, gate 8 counts 10: fast, judged on 29
+      band 10 (1.0): counts g at every gate: exact at gate 64, not below target, judged on 96
+    The pair is (9, 10); band 9 was never tested, so one edge later (97) it is set and counted:
+    phase 103.625 at 98, 56 edges in 64 cycles, 8 below against 10's 0: band 10 kept, judged on 164.
+    Band 10 is set again and its mid count takes 3 + 128 cycles (128 edges), ending on 295."""
 
-    def divider(self):
-        return model.Divider(lambda b, a, z: (1 + (b - 10) / 8) * 8 * (z - a), 8, phase=0.5)
+    def divider(self, rate=lambda b: 1 + (b - 10) / 8, phase=0.5):
+        return model.Divider(lambda b, a, z: rate(b) * 8 * (z - a), 8, phase=phase)
 
     def test_known_search(self):
         found = model.band_search(self.divider(), 8, 0, model.Sequence())
         self.assertEqual(found["band"], 10)
-        self.assertEqual(found["end"], 294)
+        self.assertEqual(found["end"], 295)
+        self.assertEqual((found["mid_from"], found["mid_to"]), (165, 293))
         self.assertEqual(found["count_mid"], 128)
         self.assertEqual(found["trace"], [(16, 4, 3.0), (8, 8, -2.0), (12, 8, 2.0), (10, 64, 0.0), (9, 64, -8.0)])
+
+    def test_skipped_neighbour_test(self):
+        # half an edge a cycle at every band: each test counts 2 at gate 4 and keeps its bit, so
+        # the search ends on band 31 at 5 x 7 = 35; band 32 does not exist, the choice takes two
+        # cycles (37), and the mid count 3 + 128 more (64 edges), ending on 168
+        found = model.band_search(self.divider(rate=lambda b: 0.5), 8, 0, model.Sequence())
+        self.assertEqual(found["band"], 31)
+        self.assertEqual(found["end"], 168)
+        self.assertEqual(found["count_mid"], 64)
+        self.assertEqual([gate for _, gate, _ in found["trace"]], [4] * 5)
+
+    def test_count_through_the_synchroniser(self):
+        # band 16 at 1.375 edges a cycle, phase 0.25: cycles 1 to 5 hold floor(7.125) - 1 = 6 edges,
+        # 2 above target, so it is judged fast at gate 4; cycles 3 to 7 would hold 5 (judged at 8)
+        rate = lambda b: 1 + (b - 10) / 16  # noqa: E731
+        first = model.band_search(self.divider(rate, 0.25), 8, 0, model.Sequence())["trace"][0]
+        self.assertEqual(first, (16, 4, 2.0))
+        for delay in (0, -2):
+            first = model.band_search(self.divider(rate, 0.25), 8, 0, model.Sequence(count_delay=delay))["trace"][0]
+            self.assertEqual(first[:2], (16, 8))
+
+    def test_stored_distance(self):
+        # 4 fraction bits of |count - T_g| x 64 / g, saturating at 255.9375
+        seq = model.Sequence()
+        self.assertEqual(seq.distance(3 * 256, 8), 24 * 16)
+        self.assertEqual(seq.distance(-3 * 256, 8), 24 * 16)
+        self.assertEqual(seq.distance(3 * 256, 16), 12 * 16)
+        self.assertEqual(seq.distance(40 * 256, 4), 0xFFF)
+        self.assertEqual(seq.distance(0x30, 64), seq.distance(-0x3F, 64))
+        self.assertEqual(seq.distance(0x30, 64), 3)
+
+    def test_bias_wait(self):
+        self.assertEqual(model.Sequence().bias_cycles, 64)
+        self.assertEqual(model.Sequence(bias_wait=5).bias_cycles, 20)
+        self.assertEqual(model.Sequence(bias_wait=21).bias_cycles, 21)
 
     def test_target_and_icp_code(self):
         seq = model.Sequence()
@@ -153,6 +191,39 @@ class Search(unittest.TestCase):
         divider.count(16, 10, 4)
         with self.assertRaises(model.ModelError):
             divider.count(16, 5, 4)
+
+
+class LockFlag(unittest.TestCase):
+    """No pump current, VCTRL held at 1.0 V, N = 10 and the ring at 10 / 9.9 ns, so FB gains 0.1 ns
+    on REF every cycle. REF rises at 10, 20, 30 ns ... and closes on 30 ns; FB rises at 17.05 ns +
+    9.9 ns k, lagging the REF edge before it by 7.05 - 0.1 k ns. UP is high at the falling edges of
+    cycles 1 to 21 (lag above 5 ns), UP and DN low at those of cycles 22 to 120. The logic's edge r
+    sees the falling edge of cycle r - 2, so the quiet run reads r - 23 from edge 24 on. The windows
+    end on edges 35, 67 and 99 and count 32, 32 and 33 edges (all good); the run first reaches 64 on
+    edge 87, so the flag rises on edge 99, 960 ns after closing (a 32-cycle run would give 640 ns)."""
+
+    def flag(self, comparators=(0.5, 1.5), quiet=64, duration=1.3e-6):
+        f = 10 / 9.9e-9
+        batch = model.Batch(icp_up=0.0, icp_dn=0.0, r=6e3, c1=60e-12, c2=3e-12, reset=0.0,
+                            ring=np.array([[0.0, f]]), window=(-1e3, 1e3), vctrl=1.0, vz=1.0,
+                            divider=10 - f * 17.05e-9, nint=10, ref_phase=0.0, lead=3,
+                            comparators=comparators)
+        return model.run_loop(batch, duration, steps=40, lock=model.Lock(quiet_cycles=quiet))["lock"][0]
+
+    def test_quiet_run_spans_both_windows(self):
+        self.assertAlmostEqual(self.flag() * 1e9, 960.0, delta=1e-3)
+        self.assertAlmostEqual(self.flag(quiet=32) * 1e9, 640.0, delta=1e-3)
+
+    def test_no_flag_past_a_comparator(self):
+        # VCTRL above VHI, then below VLO, all through: the quiet run never starts
+        self.assertTrue(np.isnan(self.flag(comparators=(0.2, 0.8))))
+        self.assertTrue(np.isnan(self.flag(comparators=(1.2, 1.6))))
+
+    def test_garbled_comparators(self):
+        with self.assertRaises(model.ModelError):
+            self.flag(comparators=(1.5, 0.5))
+        with self.assertRaises(model.ModelError):
+            self.flag(comparators=(float("nan"), 1.5))
 
 
 class Noise(unittest.TestCase):
@@ -251,6 +322,15 @@ class Corner(unittest.TestCase):
         self.assertEqual(x["band"], 9)
         self.assertTrue(np.isfinite(x["lock"]))
         self.assertLess(x["close"], x["lock"])
+        # closing by the time-to-lock table: start 3, bias wait 64, tests of 7 + 35 + 11 + 35 + 67,
+        # the neighbour test 1 + 3 + 64 on band 10, band 9 kept so the mid count takes 3 + 128,
+        # then 16 + 128 + 16; the flag comes at the end of a window, two or more after closing
+        self.assertEqual([(band, gate) for band, gate, _ in x["trace"]],
+                         [(16, 4), (8, 32), (12, 8), (10, 32), (9, 64), (10, 64)])
+        self.assertAlmostEqual(x["close"] * 1e9, 10 * (3 + 64 + 155 + 68 + 131 + 160), delta=1e-3)
+        windows = x["settle"] / 320e-9
+        self.assertAlmostEqual(windows, round(windows), delta=1e-6)
+        self.assertGreaterEqual(round(windows), 2)
 
     def test_garbled_corner(self):
         with self.assertRaises(model.ModelError):
@@ -261,6 +341,10 @@ class Corner(unittest.TestCase):
             self.corner(preset={"mid": (np.zeros(2), np.zeros((2, 2)))})
         with self.assertRaises(model.ModelError):
             model.cold_start(self.corner(), [10.5])
+        with self.assertRaises(model.ModelError):
+            self.corner(comparators=(1.25, 0.55))
+        with self.assertRaises(model.ModelError):
+            self.corner(comparators=(0.55, 1.9))
 
 
 if __name__ == "__main__":
