@@ -223,6 +223,23 @@ def preset_network(text, vdd):
     return out
 
 
+def comparator_levels(text, vdd):
+    """VLO and VHI thresholds: VCTRL swept through each with VZ at mid, the pump frozen."""
+    forced = ["vctrl"] + (["vz"] if has_port(text, "cp", "VZ") else [])
+    mid = vdd / 2
+    cmds = [f"dc Vvctrl {mid + 0.2:.3f} {mid + 0.5:.3f} 0.002", "wrdata model_vhi.txt v(vhi)",
+            f"dc Vvctrl {mid - 0.5:.3f} {mid - 0.2:.3f} 0.002", "wrdata model_vlo.txt v(vlo)"]
+    spice.run(pump_deck(text, vdd, "comparator thresholds", cmds, forced), "model_flags")
+    levels = []
+    for name, rising in (("vlo", False), ("vhi", True)):
+        v, (out,) = spice.wrdata(os.path.join(spice.run_dir(), f"model_{name}.txt"))
+        cross = spice.crossings(v, out, vdd / 2, rising)
+        if len(cross) != 1 or (out[0] > vdd / 2) == rising or (out[-1] > vdd / 2) != rising:
+            raise spice.BenchError(f"{name.upper()} does not switch once, with the right sense, over its sweep")
+        levels.append(float(cross[0]))
+    return tuple(levels)
+
+
 def reset_pulse(text, vdd):
     """UP and DN both high when REF and FB rise together (the pump and filter loading them)."""
     t0, period, cycles = 2e-9, 10e-9, 3
@@ -314,12 +331,14 @@ def fit():
     up, dn = pump_currents(text, vdd)
     progress("preset at mid and mid + 0.4 V")
     preset = preset_network(text, vdd)
+    progress("VLO and VHI thresholds")
+    comparators = comparator_levels(text, vdd)
     progress("detector reset pulse")
     reset = reset_pulse(text, vdd)
     progress("loop filter admittance")
     r, c1, c2, error = filter_values(text, vdd)
     corner = model.Corner(ring=ring, window=window, up=up, dn=dn, reset=reset, r=r, c1=c1, c2=c2,
-                          preset=preset, vdd=vdd, temp=c["temp"])
+                          preset=preset, vdd=vdd, temp=c["temp"], comparators=comparators)
     corner.points, corner.filter_error, corner.name = points, error, c["name"]
     return corner
 
@@ -377,7 +396,8 @@ def main():
     progress(f"fit: R {corner.r / 1e3:.3f} kOhm, C1 {corner.c1 * 1e12:.2f} pF, C2 {corner.c2 * 1e12:.3f} pF "
              f"(admittance within {corner.filter_error:.1%}), reset pulse {corner.reset * 1e12:.0f} ps, "
              f"Icp {corner.icp(0) * 1e6:.2f} to {corner.icp(15) * 1e6:.2f} uA, preset mid {mid:.4f} V, "
-             f"high {corner.level('high'):.4f} V")
+             f"high {corner.level('high'):.4f} V, VLO below {corner.comparators[0]:.4f} V, "
+             f"VHI above {corner.comparators[1]:.4f} V")
 
     # DR6: the search's band at every ratio, and the VCTRL it needs
     progress(f"search at {RATIOS_DR6} ratios (N 6.000 to 10.000 by 0.001)")
@@ -420,10 +440,12 @@ def main():
                 b = model.bandwidth(loop)
                 bw = [min(bw[0], b), max(bw[1], b)]
     if failed:
-        spice.note(f"no lock flag within {seq.lock_timeout} cycles of closing at N {sorted(set(failed))}")
-    x = worst_lock[1]
-    spice.note(f"slowest cold start (model): N {x['n']}, band {x['band']}, code {x['code']}, "
-               f"closed at {x['close'] * 1e6:.2f} us, lock flag {x['settle'] * 1e6:.2f} us later")
+        spice.note(f"no lock flag within {seq.lock_timeout} cycles of closing at N {sorted(set(failed))}: "
+                   "the logic would search again, which the model does not follow")
+    else:
+        x = worst_lock[1]
+        spice.note(f"slowest cold start (model): N {x['n']}, band {x['band']}, code {x['code']}, "
+                   f"closed at {x['close'] * 1e6:.2f} us, lock flag {x['settle'] * 1e6:.2f} us later")
     y = worst_pm[1]
     spice.note(f"lowest phase margin (model): N {y['n']}, band {y['band']}, gain count D {y['counted']} "
                f"(exact {y['exact']:.2f}), code {y['code']}, Kvco {y['kvco'] / 1e6:.0f} MHz/V")
@@ -446,7 +468,8 @@ def main():
     write_noise(f, psd, loop, at)
 
     spice.note(f"figures from the model fitted to the schematic's block runs at {corner.name}")
-    spice.figure("lock_time_us", worst_lock[0] * 1e6)
+    if not failed:
+        spice.figure("lock_time_us", worst_lock[0] * 1e6)
     spice.figure("pm_min_deg", worst_pm[0])
     spice.figure("bw_min_mhz", bw[0] / 1e6)
     spice.figure("bw_max_mhz", bw[1] / 1e6)
@@ -458,6 +481,8 @@ def main():
     else:
         spice.note("jitter is taken at the typical corner only; the device-noise runs are skipped here")
     progress(f"done, {cpu_seconds() - start:.0f} CPU seconds")
+    if failed:
+        raise spice.BenchError(f"no lock time: the model's first pass gives no lock flag at {len(set(failed))} ratios")
 
 
 if __name__ == "__main__":
