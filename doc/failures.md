@@ -244,6 +244,23 @@ Each design failure met while building the IP: what failed, its cause, and the f
   C2 assumed a single minimum of the spread of R's estimate, and that spread has a hump between 0 and
   the true C2. Fix: a linear least-squares fit of Y (1 + jw R C1) = jw (C1 + C2) - w^2 R C1 C2, with
   columns normalised; it gives the clean filters' values to 1e-4 and the faulty one's exactly.
+- The model's cold start had fallen behind the sequencer. It counted a quiet run of 32 cycles of UP
+  and DN alone, took BIAS_WAIT without its floor of 20 cycles, gave the neighbour test 3 + 64 cycles
+  instead of 1 + 3 + 64 and a skipped test none instead of 2, compared the stored distances at 8
+  fraction bits where the logic keeps 4, ran the guard cycles after a band change at the previous
+  band's frequency, and started the closed loop between two REF edges, so the closing edge's UP
+  pulse was lost. Fix: the model follows the sequencer's RTL cycle by cycle, with the lock flag's
+  rule run at each REF rising edge on the synchronisers' outputs and VHI and VLO at the pump's own
+  thresholds (a DC sweep in the model bench).
+- Where the sequencer's RTL and the logic's description differ, the model follows the RTL. Every FB
+  count reaches the sequencer two cycles late through the Gray synchroniser, so a count based three
+  cycles after a band change holds the FB edges from one cycle after it: the description's guard of
+  3 cycles is 1 cycle for the ring (10 ns), the gain count starts after 14 of the 16 cycles of
+  preset wait, and the first lock window holds the two cycles before closing. The quiet run starts
+  with the UP and DN sample half a cycle before closing (a falling-edge flop, then a rising-edge
+  flop) and sees VHI and VLO two cycles late. The MASH gives its first modulus at the third FB edge
+  after closing. The reset synchroniser and the start state take 2 or 3 cycles by REF's phase at
+  release, and the model keeps 3.
 ## pfd and cp, third version (static detector, timer, preset to C1)
 - The static NAND detector's first sizing gave a 527 ps reset pulse at tt. Cause: seven gates in the
   reset loop (the reset NAND fed from the output inverters) and weak pull-ups on the u gates. Fix: a
