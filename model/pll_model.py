@@ -298,7 +298,8 @@ def run_loop(batch, duration, steps=100, lock=None, record=False, step_at=None,
     With batch.lead, the run starts that many REF rising edges before closing: the pump is frozen
     and the filter held (the preset) until the closing edge, while the detector, the divider and
     the logic's synchronisers already run, so the first window and the quiet run see the cycles
-    before closing as the logic does. The MASH gives its first modulus at the mash_edges-th FB
+    before closing as the logic does (with a lead of at least count_delay + 1; with none, the
+    synchronisers start empty). The MASH gives its first modulus at the mash_edges-th FB
     edge after closing (two synchroniser flops and the clock gate).
 
     Returns a dict: 'lock' (time of the lock flag after the closing edge, nan if none) and, if
