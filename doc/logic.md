@@ -109,7 +109,11 @@ All counts are REF cycles (10 ns) unless stated. The model of lock time mirrors 
 3. Band search, skipped when CTRL.force_band is 1 (band = BAND.code). PRE = 01, FRZ = 1, MASH off,
    P = Nint. Five tests, MSB first from band 16. Each test sets its band, waits a guard of 3 cycles,
    takes the FB count as its base, and judges the running count at gates 4, 8, 16, 32 and 64 cycles
-   after the base. At each gate the count is compared with the target T_g = g N / Nint (8 fraction
+   after the base. Note that the Gray count reaches the sequencer through its synchroniser two cycles
+   late, so every window counts FB edges from two cycles before its base and judging cycles: a
+   test's count holds FB edges from one cycle after the band change, the gain count's from the 14th
+   cycle of its 16-cycle preset wait, and the first lock window takes in the two cycles before
+   closing. The ring's current follows a band change within a few ns, well inside that cycle. At each gate the count is compared with the target T_g = g N / Nint (8 fraction
    bits): count - T_g >= 2 means the ring is fast and the tested bit is cleared; T_g - count >= 2
    means it is slow and the bit is kept; otherwise the test goes on to the next gate. At gate 64 with
    |count - T_64| < 2 the search ends on the tested band (exact match). A test therefore lasts
