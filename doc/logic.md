@@ -113,7 +113,7 @@ All counts are REF cycles (10 ns) unless stated. The model of lock time mirrors 
    late, so every window counts FB edges from two cycles before its base and judging cycles: a
    test's count holds FB edges from one cycle after the band change, the gain count's from the 14th
    cycle of its 16-cycle preset wait, and the first lock window takes in the two cycles before
-   closing. The ring's current follows a band change within a few ns, well inside that cycle. At each gate the count is compared with the target T_g = g N / Nint (8 fraction
+   closing. The ring's settling after a band change has not yet been measured against that one cycle. At each gate the count is compared with the target T_g = g N / Nint (8 fraction
    bits): count - T_g >= 2 means the ring is fast and the tested bit is cleared; T_g - count >= 2
    means it is slow and the bit is kept; otherwise the test goes on to the next gate. At gate 64 with
    |count - T_64| < 2 the search ends on the tested band (exact match). A test therefore lasts
