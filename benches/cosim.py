@@ -1,7 +1,7 @@
 """Builds the co-simulated Verilog of a bench into its run folder, every run (no cache).
 
-logic_model(...) compiles rtl/*.sv with Icarus (iverilog -g2012, top pll_cosim, straps as
-parameters) into <run folder>/cosim/pll_cosim.vvp and returns the d_cosim .model line
+logic_model(params) compiles rtl/*.sv with Icarus (iverilog -g2012, top pll_cosim, the
+wrapper's build parameters from the dict) into <run folder>/cosim/pll_cosim.vvp and returns the d_cosim .model line
 (model name pll_logic_sim) that runs it through ngspice's ivlng shim.
 
 div_model() builds benches/behav/div_behav.sv, the behavioural divider, with Verilator through
@@ -40,8 +40,8 @@ def _run(cmd, cwd, what, timeout=600):
     return (p.stdout or "") + (p.stderr or "")
 
 
-def logic_model(band, nint, frac, icp, wait_cyc=8, settle_cyc=200, delay="100p"):
-    """Compile the logic wrapper with its straps; return the d_cosim .model line."""
+def logic_model(params, delay="100p"):
+    """Compile the logic wrapper with its build parameters; return the d_cosim .model line."""
     d = _build_dir()
     vvp = os.path.join(d, "pll_cosim.vvp")
     if os.path.exists(vvp):
@@ -49,8 +49,6 @@ def logic_model(band, nint, frac, icp, wait_cyc=8, settle_cyc=200, delay="100p")
     srcs = sorted(glob.glob(os.path.join(spice.ROOT, "rtl", "*.sv")))
     if not srcs:
         raise spice.BenchError("no rtl/*.sv to build")
-    params = dict(BAND=band, NINT=nint, FRAC=frac, ICP=icp,
-                  WAIT_CYC=wait_cyc, SETTLE_CYC=settle_cyc)
     cmd = ["iverilog", "-g2012", "-Wall", "-s", "pll_cosim", "-o", vvp]
     cmd += [f"-Ppll_cosim.{k}={int(v)}" for k, v in params.items()]
     cmd += srcs

@@ -1,64 +1,93 @@
-"""Bench `loop`: the whole plumsa loop at N = 9.99 with the logic co-simulated.
-
-blocks/pll.spice wires the seven leaf blocks; the logic (rtl/*.sv) runs through ngspice's d_cosim
-(Icarus), built into this run's folder. Steps, all in this run:
-  1. sweep: the ring (with the bias) at VCTRL = VDD/2, every band; the band nearest 999 MHz is kept.
-  2. build: the logic with its straps (band from 1, Nint 9, F 0xFD71, Icp code 9).
-  3. loop: 100 MHz REF (200 ps edges), reset released at 50 ns; the logic holds VCTRL at mid-supply
-     (preset) with the pump frozen, closes the loop after 8 REF cycles, hands CLK_OUT to the PLL
-     200 REF cycles later; a 2 us fit window follows. 1 pF on CLK_OUT; trap, 20 ps steps (50 a
-     cycle at 1 GHz).
-Figures (tt):
-  freq_error_ppm  |f - N fref| / (N fref) x 1e6, f from a least-squares fit of CLK_OUT rising-edge
-                  times over the final 2 us
-  power_mw        mean supply current of the whole loop (1 pF buffer included) x VDD, final 2 us
-  cpu_s           ngspice CPU seconds of this bench's simulations (sweep and loop)
-  lock_settle_us  from the loop closing (FRZ falling) until VCTRL, averaged over 100 ns, stays
-                  within 5 mV of its mean over the fit window (informative)
-It writes lock.csv (time, VCTRL, CKV frequency in 10 ns bins) in the run folder for
-benches/loop_plot.py.
-
-PLUMSA_BEHAV = "all" or a comma-separated list of blocks (pfd, cp, lf, vco, div, bias, mux) swaps
-those instances for the stand-ins NAME_behav of benches/behav/ in a copy of the top in the run
-folder. Unset (signoff's run): every block in transistors.
-"""
+"""Bench loop: the whole plumsa loop at N = 9.99 with its logic co-simulated."""
 import os
-import re
 import resource
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice   # noqa: E402
 import cosim   # noqa: E402
+import phase   # noqa: E402
+
+# logic wrapper rtl/pll_cosim.sv: d_cosim vectors, most significant bit first, as deck nodes
+LOGIC_IN = ["REF_IN", "FB", "RSTN", "UP", "DN", "VHI", "VLO", "ACK"]
+LOGIC_OUT = ["BAND4", "BAND3", "BAND2", "BAND1", "BAND0", "ICP3", "ICP2", "ICP1", "ICP0", "FRZ",
+             "PRE1", "PRE0", "SEL", "RSTREF", "RSTCKV", "POR_LOGIC", "P3", "P2", "P1", "P0"]
+
+# top blocks/pll.spice, ports in order
+TOP_PORTS = ["REF_IN", "CLK_OUT", "BAND4", "BAND3", "BAND2", "BAND1", "BAND0", "ICP3", "ICP2",
+             "ICP1", "ICP0", "FRZ", "PRE1", "PRE0", "P3", "P2", "P1", "P0", "SEL", "RSTREF",
+             "RSTCKV", "POR", "FB", "UP", "DN", "VHI", "VLO", "ACK", "VCTRL", "CKV", "VDD", "VSS"]
+
+FREF = 100e6
+NINT, FRAC = 9, 0xFD71          # N = 9.98999 (999.0 MHz), the locked row's ratio
+ICP = 9                         # Icp = 100 uA
+WAIT_CYC = 8                    # REF cycles from reset release to closing
+SETTLE_CYC = 150                # REF cycles from closing to the hand-over
+
+
+def logic_params(band, nint, frac):
+    """Build parameters of the wrapper: the register values of this run."""
+    return dict(BAND=band, NINT=nint, FRAC=frac, ICP=ICP, WAIT_CYC=WAIT_CYC, SETTLE_CYC=SETTLE_CYC)
+
+
+# The loop closes with FB anywhere in a REF period; the filter zero's slow tail (about 0.45 us an
+# e-fold) must have decayed to a few ps before the fit window opens, 1.8 us after closing.
+T_REL = 50e-9                   # reset release
+T_SEL = T_REL + (WAIT_CYC + SETTLE_CYC + 4) / FREF     # hand-over, with the synchronisers
+T_AFTER_SEL = 0.3e-6            # hand-over to the fit window
+T_FIT = 2e-6
+TSTEP = 20e-12                  # 50 steps a 1 GHz cycle
+T_BAND = 30e-9                  # band runs: 6 periods after 20 ns
+
+# Device bypass lets the ring's bias line drift by a millivolt in the solution, which moves the
+# ring by up to 0.5% (doc/failures.md, loop): the loop runs with bypass off.
+OPTIONS = {"bench": ".option klu reltol=3e-3 trtol=10 bypass=0",
+           "default": ".option bypass=0",
+           "loose": ".option klu reltol=3e-3 trtol=10 bypass=1"}
 
 BLOCKS = ["pfd", "cp", "lf", "vco", "div", "bias", "mux"]
-NINT, FRAC = 9, 0xFD71          # N = 9.98999 (999.0 MHz)
-N = NINT + FRAC / 65536.0
-FREF = 100e6
-ICP = 9                         # Icp = 100 uA
-WAIT_CYC, SETTLE_CYC = 8, 180   # logic: REF cycles to closing, closing to handover (1.8 us). The loop
-                                # closes with FB's phase anywhere in a REF period; the phase error then
-                                # decays with the filter zero's slow tail (about 0.45 us an e-fold at
-                                # tt), and the fit window must start with well under 0.2 ns of it left
-                                # (100 ppm of 2 us): 0.5 us gave 425 ppm (doc/failures.md)
-T_REL = 50e-9                   # reset release
-T_FIT = 2e-6                    # fit window at the end
-TSTEP = 20e-12                  # 50 steps a 1 GHz cycle
 
 
-def behav_set():
-    v = os.environ.get("PLUMSA_BEHAV", "").strip()
-    if not v:
-        return []
-    if v == "all":
-        return list(BLOCKS)
-    names = [s.strip() for s in v.split(",") if s.strip()]
-    bad = [s for s in names if s not in BLOCKS]
+def switches():
+    """Development switches from the environment; signoff's run sets none of them.
+
+    PLUMSA_BEHAV   "all" or blocks (pfd, cp, lf, vco, div, bias, mux) swapped for benches/behav
+    PLUMSA_LOOP_N  "10" runs at N = 10.0 with the modulator static
+    PLUMSA_LOOP_TOL "default" (ngspice's tolerances) or "loose" (with device bypass)
+    PLUMSA_LOOP_SEL "held": SEL stays low, the CKV side of the mux never takes CLK_OUT; the figures
+                   then come from CKV"""
+    env = os.environ
+    v = env.get("PLUMSA_BEHAV", "").strip()
+    behav = list(BLOCKS) if v == "all" else [s.strip() for s in v.split(",") if s.strip()]
+    bad = [s for s in behav if s not in BLOCKS]
     if bad:
         raise spice.BenchError(f"PLUMSA_BEHAV names unknown blocks: {bad}")
-    return names
+    n = env.get("PLUMSA_LOOP_N", "").strip()
+    if n not in ("", "10"):
+        raise spice.BenchError(f"PLUMSA_LOOP_N must be 10 or unset, not {n!r}")
+    tol = env.get("PLUMSA_LOOP_TOL", "").strip() or "bench"
+    if tol not in OPTIONS:
+        raise spice.BenchError(f"PLUMSA_LOOP_TOL must be one of {sorted(OPTIONS)}, not {tol!r}")
+    sel = env.get("PLUMSA_LOOP_SEL", "").strip()
+    if sel not in ("", "held"):
+        raise spice.BenchError(f"PLUMSA_LOOP_SEL must be held or unset, not {sel!r}")
+    return dict(behav=behav, nint=10 if n else NINT, frac=0 if n else FRAC, tol=tol, held=bool(sel))
+
+
+def describe(sw):
+    parts = []
+    if sw["behav"]:
+        parts.append("PLUMSA_BEHAV=" + ("all" if set(sw["behav"]) == set(BLOCKS) else ",".join(sw["behav"])))
+    if sw["nint"] == 10:
+        parts.append("PLUMSA_LOOP_N=10")
+    if sw["tol"] != "bench":
+        parts.append("PLUMSA_LOOP_TOL=" + sw["tol"])
+    if sw["held"]:
+        parts.append("PLUMSA_LOOP_SEL=held")
+    return " ".join(parts)
 
 
 def name(blk, behav):
@@ -75,8 +104,8 @@ def top_copy(behav):
     with open(os.path.join(spice.ROOT, "blocks", "pll.spice")) as f:
         lines = f.read().splitlines()
     done = set()
-    for i, l in enumerate(lines):
-        tok = l.split()
+    for i, line in enumerate(lines):
+        tok = line.split()
         if len(tok) > 2 and tok[0].lower().startswith("x") and tok[-1] in behav:
             if tok[-1] in done:
                 raise spice.BenchError(f"blocks/pll.spice has two {tok[-1]} instances")
@@ -103,104 +132,119 @@ def run_timed(deck, nm, timeout):
     return log
 
 
-def sweep_band(behav, vdd):
-    """Ring and bias alone, VCTRL = VDD/2, each band: frequency; returns the band nearest 999 MHz."""
-    ftarget = N * FREF
-    d = spice.deck_head("plumsa loop: band sweep of the ring at mid-supply")
-    d += behav_includes([b for b in behav if b in ("vco", "bias")])
+def band_deck(band, behav, vdd, options):
+    """Ring with its bias at mid-supply in one band, loaded by the divider and the mux."""
+    d = spice.deck_head(f"plumsa loop: ring at mid-supply, band {band}")
+    d += options + "\n"
+    d += behav_includes([b for b in behav if b in ("vco", "bias", "div", "mux")])
+    if "div" in behav:
+        d += cosim.div_model() + "\n"
+    bits = "".join(f"Vb{k} B{k} 0 {vdd if (band >> k) & 1 else 0}\n" for k in (4, 3, 2, 1, 0))
     # a transistor ring solves to its metastable point in the operating point: kick it
-    kick = "" if "vco" in behav else ".ic v(CKV)=0\n"
+    ics = [] if "vco" in behav else ["CKV"]
+    ics += [] if "div" in behav else ["FB"]
+    ics += [] if "mux" in behav else ["CLK_OUT"]
+    ic = (".ic " + " ".join(f"v({n})=0" for n in ics) + "\n") if ics else ""
     d += f"""
 Vdd VDD 0 {vdd}
 Vc VC 0 {vdd / 2}
-Vb4 B4 0 0
-Vb3 B3 0 0
-Vb2 B2 0 0
-Vb1 B1 0 0
-Vb0 B0 0 0
-xbias IRCP IREF VDD 0 {name('bias', behav)}
-xvco VC B4 B3 B2 B1 B0 IREF CKV VDD 0 {name('vco', behav)}
-* the divider's and the mux's inputs on CKV
-Cin CKV 0 10f
-{kick}.save v(ckv)
+{bits}Vp3 P3 0 {vdd}
+Vp2 P2 0 0
+Vp1 P1 0 {vdd}
+Vp0 P0 0 0
+Vpor POR 0 {vdd}
+xbias IRCP IRV VDD 0 {name('bias', behav)}
+xvco VC B4 B3 B2 B1 B0 IRV CKV VDD 0 {name('vco', behav)}
+xdiv CKV P3 P2 P1 P0 FB VDD 0 {name('div', behav)}
+xmux 0 CKV 0 0 0 POR ACK CLK_OUT VDD 0 {name('mux', behav)}
+Cload CLK_OUT 0 1p
+{ic}.save v(ckv)
 .control
+tran {TSTEP} {20e-9 + T_BAND} 0 {TSTEP}
+meas tran ta when v(ckv)={vdd / 2} rise=1 td=20n
+meas tran tb when v(ckv)={vdd / 2} rise=7 td=20n
+quit
+.endc
+.end
 """
-    for b in range(32):
-        bits = [(b >> k) & 1 for k in (4, 3, 2, 1, 0)]
-        for k, bit in zip((4, 3, 2, 1, 0), bits):
-            d += f"alter vb{k} dc = {vdd if bit else 0}\n"
-        d += "tran 20p 45n 0 20p\n"
-        d += f"meas tran ta{b} when v(ckv)={vdd / 2} rise=1 td=20n\n"
-        d += f"meas tran tb{b} when v(ckv)={vdd / 2} rise=6 td=20n\n"
-        d += "destroy all\n"
-    d += "quit\n.endc\n.end\n"
-    log = run_timed(d, "sweep", timeout=1800)
-    m = spice.measures(log, [f"t{x}{b}" for b in range(32) for x in "ab"])
-    f = np.array([5.0 / (m[f"tb{b}"] - m[f"ta{b}"]) for b in range(32)])
-    spice.note("band sweep at mid-supply (MHz): " + " ".join(f"{b}:{x / 1e6:.0f}" for b, x in enumerate(f)))
-    band = int(np.argmin(np.abs(f - ftarget)))
-    spice.note(f"band {band}: {f[band] / 1e6:.1f} MHz at mid-supply (target {ftarget / 1e6:.2f} MHz)")
-    return band, f
+    return d
 
 
-def moving_avg(t, v, width, dt=10e-12):
-    tu = np.arange(t[0], t[-1], dt)
-    vu = np.interp(tu, t, v)
-    n = max(1, int(round(width / dt)))
-    k = np.ones(n) / n
-    return tu, np.convolve(vu, k, mode="same"), n
+def pick_band(behav, vdd, options, ftarget):
+    """Band nearest the target at mid-supply: bisection for the lowest band at or above it, then
+    its lower neighbour."""
+    freq = {}
+
+    def f(band):
+        if band not in freq:
+            log = run_timed(band_deck(band, behav, vdd, options), f"band{band}", timeout=900)
+            m = spice.measures(log, ["ta", "tb"])
+            if not m["tb"] > m["ta"] > 0:
+                raise spice.BenchError(f"band {band}: no ring edges")
+            freq[band] = 6.0 / (m["tb"] - m["ta"])
+            spice.note(f"loop {os.environ.get('SIGNOFF_CORNER', '')}: band {band} of 32: "
+                       f"{freq[band] / 1e6:.1f} MHz at mid-supply")
+        return freq[band]
+
+    lo, hi = 0, 31
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if f(mid) >= ftarget:
+            hi = mid
+        else:
+            lo = mid + 1
+    cands = [b for b in (lo - 1, lo) if 0 <= b <= 31]
+    band = min(cands, key=lambda b: abs(f(b) - ftarget))
+    spice.note(f"band {band}: {freq[band] / 1e6:.1f} MHz at mid-supply (target {ftarget / 1e6:.2f} MHz)")
+    return band
 
 
-def main():
-    c = spice.corner()
-    vdd = c["vdd"]
-    behav = behav_set()
-    run_name = ("PLUMSA_BEHAV=" + ",".join(behav)) if behav else "all blocks in transistors"
-    if set(behav) == set(BLOCKS):
-        run_name = "PLUMSA_BEHAV=all"
-    spice.note(f"loop at {c['name']}: {run_name}")
-
-    band, _ = sweep_band(behav, vdd)
-
-    models = cosim.logic_model(band, NINT, FRAC, ICP, WAIT_CYC, SETTLE_CYC) + "\n"
-    if "div" in behav:
-        models += cosim.div_model() + "\n"
-    top = top_copy(behav)
-
-    t_sel = T_REL + (WAIT_CYC + SETTLE_CYC + 4) * 1 / FREF      # handover, with the synchroniser
-    tstop = t_sel + 100e-9 + T_FIT
+def loop_deck(sw, band, vdd, tstop, top, models, run_name):
+    behav = sw["behav"]
+    n = sw["nint"] + sw["frac"] / 65536.0
     # Transistor latches and rings solve to their metastable mid-point in the operating point, and
-    # an adc_bridge at exactly its threshold never settles ("Convergence problems at node"): pin
-    # each transistor block's outputs that reach a bridge or a ring low for the operating point.
+    # an adc_bridge at exactly its threshold never settles: pin each transistor block's outputs that
+    # reach a bridge or a ring low for the operating point.
     ics = {"pfd": ["UP", "DN"], "div": ["FB"], "mux": ["ACK", "CLK_OUT"], "vco": ["CKV"]}
-    ic_lines = "".join(f".ic v({n})=0\n" for b, ns in ics.items() if b not in behav for n in ns)
-    d = spice.deck_head(f"plumsa loop at N = {N:.5f}: {run_name}")
-    # Simulation tolerances of the loop run (DR9): KLU, reltol 3e-3, trtol 10 and device bypass
-    # halve its CPU time against the defaults over the same 40 ns (measured, doc/failures.md).
-    # A phase-locked loop's mean frequency does not depend on them; power moves by well under 1%.
-    d += ".option klu reltol=3e-3 trtol=10 bypass=1\n"
+    ic_lines = "".join(f".ic v({n_})=0\n" for b, ns in ics.items() if b not in behav for n_ in ns)
+    d = spice.deck_head(f"plumsa loop at N = {n:.5f}: {run_name}")
+    d += OPTIONS[sw["tol"]] + "\n"
+    d += spice.drivers()
     d += behav_includes(behav)
     d += f".include {top}\n"
     d += models
+
+    # controls: bridge output L_NAME, then a kit buffer into the block's pin
+    controls = [p for p in LOGIC_OUT if p in TOP_PORTS]
+    if sw["held"]:
+        controls.remove("SEL")
+    drive = "".join(f"xd{p} L_{p} {p} VDD 0 ctl_drv\n" for p in controls)
+    if sw["held"]:
+        drive += "* SEL held low: the CKV side never takes CLK_OUT\nxdSEL 0 SEL VDD 0 ctl_drv\n"
+    outs = [f"L_{p}" for p in LOGIC_OUT]
+    dig_in = ["d_" + p.lower() for p in LOGIC_IN]
+    dig_out = ["q_" + p.lower() for p in LOGIC_OUT]
+    ports = " ".join("0" if p == "VSS" else p for p in TOP_PORTS)
     d += f"""
 Vdd VDD 0 {vdd}
-* 100 MHz reference, 200 ps edges
-Vref REF_IN 0 PULSE(0 {vdd} 2n 200p 200p 4.8n 10n)
+* 100 MHz reference through the crystal buffer
+Vref REF_SRC 0 PULSE(0 {vdd} 2n 200p 200p 4.8n 10n)
+xdref REF_SRC REF_IN VDD 0 ref_drv
 Vrst RSTN 0 PWL(0 0 {T_REL} 0 {T_REL + 200e-12} {vdd})
-* The mux's POR is the chip's reset (RST_N low) itself, high from t = 0: the logic's copy
-* (POR_LOGIC) reaches the mux only after its bridge, too late for the flops' power-up state
-Vpor POR 0 PWL(0 {vdd} {T_REL} {vdd} {T_REL + 200e-12} 0)
-xpll REF_IN CLK_OUT BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 P3 P2 P1 P0
-+ SEL RSTREF RSTCKV POR FB UP DN VHI VLO ACK VCTRL CKV VDD 0 pll
+* The mux's POR is the chip's reset itself, high from t = 0: the logic's copy (POR_LOGIC) comes
+* after its bridge, too late for the flops' power-up state
+Vpor POR_SRC 0 PWL(0 {vdd} {T_REL} {vdd} {T_REL + 200e-12} 0)
+xdPOR POR_SRC POR VDD 0 ctl_drv
+{drive}xpll {ports} pll
 Cload CLK_OUT 0 1p
-* logic: one input and one output vector (bit map in rtl/pll_cosim.sv)
-alg_in [REF_IN FB RSTN UP DN VHI VLO ACK] [dref dfb drstn dup ddn dvhi dvlo dack] lg_in
+* logic: one input and one output vector
+alg_in [{' '.join(LOGIC_IN)}] [{' '.join(dig_in)}] lg_in
 .model lg_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-alogic [dref dfb drstn dup ddn dvhi dvlo dack]
-+ [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0]
+alogic [{' '.join(dig_in)}]
++ [{' '.join(dig_out)}]
 + pll_logic_sim
-alg_out [db4 db3 db2 db1 db0 di3 di2 di1 di0 dfrz dpre1 dpre0 dsel drstref drstckv dpor dp3 dp2 dp1 dp0]
-+ [BAND4 BAND3 BAND2 BAND1 BAND0 ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 SEL RSTREF RSTCKV POR_LOGIC P3 P2 P1 P0]
+alg_out [{' '.join(dig_out)}]
++ [{' '.join(outs)}]
 + lg_out
 .model lg_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
 .ic v(VCTRL)={vdd / 2}
@@ -213,7 +257,48 @@ quit
 .endc
 .end
 """
-    log = run_timed(d, "loop", timeout=6 * 3600)
+    return d
+
+
+def moving_avg(t, v, width, dt=10e-12):
+    tu = np.arange(t[0], t[-1], dt)
+    vu = np.interp(tu, t, v)
+    n = max(1, int(round(width / dt)))
+    return tu, np.convolve(vu, np.ones(n) / n, mode="same")
+
+
+def command_line(corner):
+    """The signoff command that made this run, read from its folder's name."""
+    if os.sep + "pll.sim.loop" + os.sep in spice.run_dir():
+        return f"signoff sim signoff/pll.toml loop --corner {corner}"
+    return "signoff run signoff/pll.toml"
+
+
+def main():
+    c = spice.corner()
+    vdd = c["vdd"]
+    sw = switches()
+    behav = sw["behav"]
+    n = sw["nint"] + sw["frac"] / 65536.0
+    ftarget = n * FREF
+    run_name = describe(sw) or "all blocks in transistors"
+    source = ("the schematic, every block in transistors" if not behav else
+              f"behavioural stand-ins for {', '.join(behav)}, the rest schematic (a development run)")
+    spice.note(f"loop at {c['name']}: {run_name}; N = {n:.5f}; figures from {source}")
+
+    # band nearest the target at mid-supply
+    band = pick_band(behav, vdd, OPTIONS[sw["tol"]], ftarget)
+
+    # logic with this run's register values
+    models = cosim.logic_model(logic_params(band, sw["nint"], sw["frac"])) + "\n"
+    if "div" in behav:
+        models += cosim.div_model() + "\n"
+    top = top_copy(behav)
+
+    # loop: preset, closing, hand-over, fit window
+    tstop = T_SEL + T_AFTER_SEL + T_FIT
+    spice.note(f"loop {c['name']}: {tstop * 1e6:.2f} us of loop, hand-over near {T_SEL * 1e6:.2f} us")
+    log = run_timed(loop_deck(sw, band, vdd, tstop, top, models, run_name), "loop", timeout=6 * 3600)
     cosim.check_log(log)
     iavg = spice.measures(log, ["iavg"])["iavg"]
 
@@ -221,45 +306,55 @@ quit
     t, (vc, ckv, out, frz, sel, ack) = spice.wrdata(raw)
     os.remove(raw)      # tens of MB of waveform: the run keeps lock.csv and the logs
     t0 = tstop - T_FIT
-    # the sequence happened: loop closed, output handed to the PLL before the window, held there
+
+    # sequence: closed, handed over before the window and held there
     tf = spice.crossings(t, frz, vdd / 2, rising=False)
-    ts = spice.crossings(t, sel, vdd / 2, rising=True)
-    ta = spice.crossings(t, ack, vdd / 2, rising=True)
-    if len(tf) < 1 or len(ts) < 1 or len(ta) < 1:
-        raise spice.BenchError("the logic did not close the loop and hand over (FRZ, SEL, ACK)")
-    if ta[0] > t0 or np.min(ack[t >= t0]) < vdd / 2:
-        raise spice.BenchError(f"CLK_OUT not on the PLL through the fit window (ACK rose at {ta[0]:.3g} s)")
-    spice.note(f"loop closed at {tf[0] * 1e9:.1f} ns, SEL at {ts[0] * 1e9:.1f} ns, ACK at {ta[0] * 1e9:.1f} ns")
+    if len(tf) < 1:
+        raise spice.BenchError("the logic did not close the loop (FRZ never fell)")
+    if sw["held"]:
+        if np.max(ack) > vdd / 2:
+            raise spice.BenchError("ACK rose with SEL held low")
+        clock, which = ckv, "CKV"
+        spice.note(f"loop closed at {tf[0] * 1e9:.1f} ns; SEL held low, figures from CKV")
+    else:
+        ts = spice.crossings(t, sel, vdd / 2, rising=True)
+        ta = spice.crossings(t, ack, vdd / 2, rising=True)
+        if len(ts) < 1 or len(ta) < 1:
+            raise spice.BenchError("the logic did not hand over (SEL, ACK)")
+        if ts[0] > T_SEL + 20e-9 or ta[0] > t0 - T_AFTER_SEL / 2:
+            raise spice.BenchError(f"hand-over late: SEL at {ts[0] * 1e9:.1f} ns, ACK at {ta[0] * 1e9:.1f} ns")
+        if np.min(ack[t >= t0]) < vdd / 2:
+            raise spice.BenchError("CLK_OUT left the PLL in the fit window")
+        clock, which = out, "CLK_OUT"
+        spice.note(f"loop closed at {tf[0] * 1e9:.1f} ns, SEL at {ts[0] * 1e9:.1f} ns, ACK at {ta[0] * 1e9:.1f} ns")
 
-    # shortest CLK_OUT pulse from reset release on (the start_pulse row's measure; a note until the
-    # cold start with band search exists)
-    er = spice.crossings(t, out, vdd / 2, rising=True)
-    ef = spice.crossings(t, out, vdd / 2, rising=False)
-    ee = np.sort(np.concatenate([er, ef]))
-    ee = ee[ee >= T_REL]
-    if len(ee) > 2:
-        spice.note(f"shortest CLK_OUT pulse after reset release {np.min(np.diff(ee)) * 1e12:.0f} ps")
-
-    e = spice.crossings(t, out, vdd / 2, rising=True)
-    e = e[(e >= t0) & (e <= tstop)]
-    if len(e) < 1000:
-        raise spice.BenchError(f"only {len(e)} CLK_OUT edges in the fit window")
-    k = np.arange(len(e))
-    period = np.polyfit(k, e, 1)[0]
-    f = 1.0 / period
-    ftarget = N * FREF
-    ppm = abs(f - ftarget) / ftarget * 1e6
-    spice.note(f"CLK_OUT {f / 1e6:.4f} MHz from {len(e)} edges (target {ftarget / 1e6:.4f} MHz)")
+    # phase error against the ideal N x fref grid over the window
+    e = spice.crossings(t, clock, vdd / 2, rising=True)
+    ew = e[(e >= t0) & (e <= tstop)]
+    if len(ew) < 1000:
+        raise spice.BenchError(f"only {len(ew)} {which} edges in the fit window")
+    try:
+        fig = phase.figures(ew, 1.0 / ftarget)
+        eck = spice.crossings(t, ckv, vdd / 2, rising=True)
+        wins = phase.window_ppm(eck[eck >= tf[0]], 1.0 / ftarget, 0.25e-6)
+    except phase.PhaseError as err:
+        raise spice.BenchError(f"{which}: {err}") from err
+    spice.note(f"{which} {ftarget * (1 + fig['ppm'] * 1e-6) / 1e6:.4f} MHz from {len(ew)} edges "
+               f"(target {ftarget / 1e6:.4f} MHz), {fig['ppm']:+.1f} ppm")
+    spice.note("CKV 0.25 us windows from closing (start us: ppm): "
+               + " ".join(f"{s * 1e6:.2f}: {p:+.0f}" for s, p in wins))
 
     # VCTRL settling, ripple filtered (100 ns centred average)
-    tu, vf, n = moving_avg(t, vc, 100e-9)
+    tu, vf = moving_avg(t, vc, 100e-9)
     final = float(np.mean(vf[(tu >= t0) & (tu <= tstop - 50e-9)]))
     valid = (tu >= tf[0]) & (tu <= tstop - 50e-9)
     off = np.nonzero(valid & (np.abs(vf - final) >= 5e-3))[0]
     t_settle = (tu[off[-1]] if len(off) else tf[0]) - tf[0]
-    spice.note(f"VCTRL final {final:.4f} V (mid {vdd / 2:.3f} V)")
+    swing = vf[(tu >= t0 + 50e-9) & (tu <= tstop - 50e-9)]
+    spice.note(f"VCTRL final {final:.4f} V (mid {vdd / 2:.3f} V), 100 ns means over the window "
+               f"{(np.max(swing) - np.min(swing)) * 1e3:.1f} mV peak to peak")
 
-    # lock.csv: 10 ns bins of VCTRL and the instantaneous CKV frequency
+    # lock.csv: 10 ns bins of VCTRL and the CKV frequency
     ec = spice.crossings(t, ckv, vdd / 2, rising=True)
     fi = 1.0 / np.diff(ec)
     tm = 0.5 * (ec[1:] + ec[:-1])
@@ -271,15 +366,21 @@ quit
         if sv.any() and sf.any():
             rows.append((0.5 * (a + b) * 1e6, vc[sv].mean(), fi[sf].mean() / 1e6))
     csv = os.path.join(spice.run_dir(), "lock.csv")
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    cmd = command_line(c["name"]) + (f" with {describe(sw)}" if describe(sw) else "")
     with open(csv, "w") as fh:
-        fh.write(f"# plumsa loop, corner {c['name']}, {run_name}, band {band}, N {N:.5f}; "
-                 f"loop closed {tf[0] * 1e6:.3f} us, SEL {ts[0] * 1e6:.3f} us\n")
+        fh.write(f"# plumsa loop, corner {c['name']}, {run_name}, band {band}, N {n:.5f}; "
+                 f"loop closed {tf[0] * 1e6:.3f} us\n")
+        fh.write(f"# run: {cmd}, {stamp}\n")
         fh.write("t_us,vctrl_v,f_ckv_mhz\n")
         for r in rows:
             fh.write(f"{r[0]:.4f},{r[1]:.5f},{r[2]:.3f}\n")
     spice.note(f"wrote {csv}")
 
-    spice.figure("freq_error_ppm", ppm)
+    spice.note(f"figures from {source}")
+    spice.figure("freq_error_ppm", abs(fig["ppm"]))
+    spice.figure("phase_range_ps", fig["range"] * 1e12)
+    spice.figure("phase_resid_ps", fig["resid"] * 1e12)
     spice.figure("power_mw", -iavg * vdd * 1e3)
     spice.figure("cpu_s", CPU[0])
     spice.figure("lock_settle_us", t_settle * 1e6)
