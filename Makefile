@@ -1,12 +1,12 @@
 # plumsa PLL: the two commands of the README, and a few conveniences.
 #   make sim   the whole transistor loop at the typical corner, its figures and the lock-transient plot
 #   make test  what CI runs: the logic lint, the project's check that blocks are transistors, the
-#              pending list, then the whole sign-off (its last line is the verdict)
+#              measurement tests, the pending list, then the whole sign-off (its last line is the verdict)
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint blocks signoff osc results clean
+.PHONY: sim test lint blocks measures signoff osc results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -19,10 +19,14 @@ lint:
 blocks:
 	$(PY) tests/blocks_are_transistors.py
 
+# the benches' own measurement code against signals with known answers
+measures:
+	$(PY) tests/test_phase.py
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: lint blocks
+test: lint blocks measures
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run $(CONFIG)

@@ -160,6 +160,35 @@ Each design failure met while building the IP: what failed, its cause, and the f
   inside the loop's 2.6 MHz bandwidth, and a 2 us least-squares fit over two periods of it reads
   tens of ppm. Open (pending locked_margin_fractional): dither the MASH's last bit, and measure the
   pump's charge error on long pulses, which can fold quantization noise down.
+- The locked figure (82.5 ppm at N = 9.99, 83.5 ppm at N = 10.0 with the modulator static) and
+  the loop's wander (0.25 us means of CKV from -870 to +890 ppm, VCTRL moving by about 20 mV) came
+  from the simulator's device bypass, not from a block. With bypass on, ngspice skips a device's
+  evaluation while its voltages move less than reltol times their value (2.3 mV at 0.755 V), and
+  the ring's bias line (IREF_VCO, gates of 30 DAC units and the line diode) drifted by up to 0.6 mV
+  in the solution. The ring moves about 0.9% a millivolt of that line, so with VCTRL held by an
+  ideal source it wandered by +-0.5% over a few hundred ns, which the locked loop could only track.
+  Fix: the loop's decks run with bypass off (KLU, reltol 3e-3 and trtol 10 kept). The split, every
+  run at tt:
+
+  | run | held | figure |
+  |---|---|---|
+  | ring, bias, divider and mux, 0.8 us, KLU, reltol 3e-3, trtol 10, bypass | VCTRL 1.00 V (ideal), band 12, SEL rising at 0.4 us | 50 ns means of CKV -6940 to +4560 ppm; IREF_VCO 754.33 to 755.57 mV; 189 CPU-s |
+  | the same at ngspice's default tolerances | as above | -4 to +110 ppm, no step at the hand-over; IREF_VCO 754.677 mV throughout; 209 CPU-s |
+  | ring and bias, 0.5 us, KLU, reltol 3e-3, trtol 10, bypass | VCTRL 1.00 V, band 12, no mux | -2630 to +3360 ppm; 23 CPU-s |
+  | the same, bypass off | as above | -4 to +103 ppm; 22 CPU-s |
+  | ring and bias, reltol 3e-3 alone; KLU alone; trtol 10 alone; KLU and trtol 10 | as above | each -7 to +141 ppm, IREF_VCO constant to 1 uV |
+  | ring and bias, bypass alone (default reltol) | as above | -1785 to 0 ppm, drifting; 16 CPU-s |
+  | ring and bias, KLU, reltol 1e-3, trtol 10, bypass | as above | -656 to +765 ppm |
+
+  The remaining +-100 ppm in 50 ns windows without bypass is edge-time resolution of 50 edges (20 ps
+  steps) and averages out over the 2 us fit. The mux's load at the hand-over did not move the ring
+  (second row).
+- Bypass off made the whole loop too slow for its bench: the loop bench at N = 10.0 with bypass off
+  and the kit's drivers on REF and the 21 control lines (136 more transistors, all evaluated at
+  every step once bypass is off) had run 53 CPU-minutes of its 3.97 us when signoff's 60-minute
+  time-out stopped it, against 23 CPU-minutes for 4.07 us with bypass and no drivers. Open: the
+  locked and power rows are not measured with bypass off; the loop needs a cheaper accurate
+  run (see the cost split below) before the row can be judged.
 
 ## divider at ss
 - divider_margin missed at ss in the whole run: fmax 2.19 GHz against the ring's top 2.04 GHz
