@@ -186,9 +186,12 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - Bypass off made the whole loop too slow for its bench: the loop bench at N = 10.0 with bypass off
   and the kit's drivers on REF and the 21 control lines (136 more transistors, all evaluated at
   every step once bypass is off) had run 53 CPU-minutes of its 3.97 us when signoff's 60-minute
-  time-out stopped it, against 23 CPU-minutes for 4.07 us with bypass and no drivers. Open: the
-  locked and power rows are not measured with bypass off; the loop needs a cheaper accurate
-  run (see the cost split below) before the row can be judged.
+  time-out stopped it, against 23 CPU-minutes for 4.07 us with bypass and no drivers. The first
+  60 ns of the same deck (preset, ring running; user CPU, operating point included) cost 27 s with
+  bypass and 100 Ohm resistors in place of the drivers, 37 s with bypass off, 43 s with bypass and
+  the drivers, 47 s with bypass off and the drivers: the drivers cost more than bypass off. Open:
+  the locked and power rows are not measured with bypass off, and the loop bench is over its
+  25-minute budget until the drivers' cost is cut.
 
 ## divider at ss
 - divider_margin missed at ss in the whole run: fmax 2.19 GHz against the ring's top 2.04 GHz
