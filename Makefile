@@ -1,12 +1,12 @@
 # plumsa PLL: the two commands of the README, and a few conveniences.
 #   make sim   the whole transistor loop at the typical corner, its figures and the lock-transient plot
 #   make test  what CI runs: the logic lint, the project's check that blocks are transistors, the
-#              pending list, then the whole sign-off (its last line is the verdict)
+#              measurement tests, the pending list, then the whole sign-off (its last line is the verdict)
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint blocks signoff osc results clean
+.PHONY: sim test lint blocks measure signoff osc results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -19,10 +19,14 @@ lint:
 blocks:
 	$(PY) tests/blocks_are_transistors.py
 
+# run the bench measurements and the deck runner on known answers
+measure:
+	$(PY) tests/test_measure.py
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: lint blocks
+test: lint blocks measure
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run $(CONFIG)

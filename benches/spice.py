@@ -1,20 +1,13 @@
-"""Small helpers shared by the plumsa command benches.
-
-A bench writes plain ngspice decks into its own run folder ($SIGNOFF_DIR), each
-including signoff's corner header ($SIGNOFF_HEADER) and the listed cells
-($SIGNOFF_NETLIST), runs them one at a time on one thread, and prints its
-figures as `name = number`. Nothing here is a check: these are the deck runner,
-the measure parser and edge arithmetic that every bench needs.
-
-Any failure (missing environment, ngspice error, a measure that failed, no
-edges) raises, so the bench exits non-zero and signoff fails the row.
-"""
+"""plumsa bench decks: runner, measure parser, figures"""
 import os
 import re
 import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -100,18 +93,25 @@ def run(deck, name, timeout=3600):
                            text=True, timeout=timeout)
     except subprocess.TimeoutExpired as e:
         raise BenchError(f"ngspice {name} timed out after {timeout} s") from e
+    except OSError as e:
+        raise BenchError(f"ngspice {name} could not start: {e}") from e
     text = (p.stdout or "") + (p.stderr or "")
     with open(log, "w") as f:
         f.write(text)
-    bad = [l for l in text.splitlines()
-           if re.match(r"^\s*(Error|error:|ERROR)", l)
-           or "simulation(s) aborted" in l or "Timestep too small" in l
-           or "doAnalyses: TRAN:" in l
-           or "d_cosim failed to load" in l]
-    if p.returncode != 0 or bad:
-        tail = "\n".join(bad[:5]) or text[-800:]
-        raise BenchError(f"ngspice {name} failed (exit {p.returncode}); see {log}:\n{tail}")
+    check_log(text, p.returncode, name, log)
     return text
+
+
+_FAILED = re.compile(r"^\s*(Error|error:|ERROR)|simulation\(s\) aborted|Timestep too small"
+                     r"|doAnalyses: TRAN:|d_cosim failed to load")
+
+
+def check_log(text, returncode, name, log="the log"):
+    """Raise on a non-zero exit or on any ngspice failure line in a run's log."""
+    bad = [line for line in text.splitlines() if _FAILED.search(line)]
+    if returncode != 0 or bad:
+        tail = "\n".join(bad[:5]) or text[-800:]
+        raise BenchError(f"ngspice {name} failed (exit {returncode}); see {log}:\n{tail}")
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
@@ -146,15 +146,8 @@ def wrdata(path):
     return t, ys
 
 
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (linear interpolation)."""
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
-    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+# Older benches read edges here; measure.edges is the one definition.
+crossings = measure.edges
 
 
 def figure(name, value):
@@ -175,6 +168,6 @@ def main(fn):
     """Run a bench's main, turning any failure into a message and exit 1."""
     try:
         fn()
-    except BenchError as e:
+    except (BenchError, measure.MeasureError) as e:
         print(f"bench failed: {e}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)
