@@ -153,7 +153,7 @@ Each design failure met while building the IP: what failed, its cause, and the f
   decays with the filter zero's slow tail (about 0.45 us an e-fold); over a 2 us window the
   remaining drift reads as a frequency error. Fix: 1.8 us from closing to the handover, so the
   window starts with a few ps of phase error left. A phase-aligned closing (close on an FB edge
-  near a REF edge) would shorten it; it belongs to the sequencer of the next issue.
+  near a REF edge) would shorten it; it belongs to the full sequencer, not built yet.
 - With 1.8 us from closing to the handover the locked row passed at 63 ppm, not the few ppm the
   settling alone would leave: 0.5 us means of the CKV frequency wander by +-300 ppm with a period
   near 1 us (same run). Cause: at N = 9.99 the undithered MASH puts its fractional tone at 1 MHz,

@@ -13,7 +13,7 @@ project's own reviews found (doc/design_review.rst) and says what is built today
   are strap inputs for now.
 - rtl/pll_cosim.sv: the d_cosim wrapper, one input vector and one output vector.
 
-## Not built yet (next issue): rules they must keep
+## Not built yet: rules they must keep
 The full sequencer, band search, gain count, lock and loss-of-lock detectors, lost-reference
 detector, registers (APB3) and the mux's select logic. Besides the plan of record:
 
