@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -49,11 +50,12 @@ def deck_head(title, temp=None):
     return "\n".join(lines) + "\n"
 
 
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dlclkp_1",
+             "sky130_fd_sc_hd__clkinv_2"]
 
 
 def drivers():
-    """Deck lines for the bench drivers of benches/drive.spice (ctl_drv, ref_drv) and the kit's
+    """Deck lines for the bench drivers of benches/drive.spice and the kit's
     standard cells under them, copied from the PDK's netlist at run time."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -77,8 +79,9 @@ def drivers():
 def run(deck, name, timeout=3600):
     """Write deck to <run folder>/<name>.sp, run ngspice in batch, return the log.
 
-    The deck's .control block must end in quit. Raises on a non-zero exit, on an
-    ngspice error line, or on a time-out (a check that can't run fails)."""
+    The deck's .control block must end in quit. A line the deck echoes as `progress TEXT` is
+    printed as TEXT while the run goes on. Raises on a non-zero exit, on an ngspice error line,
+    or on a time-out (a check that can't run fails)."""
     d = run_dir()
     sp = os.path.join(d, name + ".sp")
     log = os.path.join(d, name + ".log")
@@ -89,16 +92,32 @@ def run(deck, name, timeout=3600):
         with open(init, "w") as f:
             f.write("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
     try:
-        p = subprocess.run(["ngspice", "-b", sp], cwd=d, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise BenchError(f"ngspice {name} timed out after {timeout} s") from e
+        p = subprocess.Popen(["ngspice", "-b", sp], cwd=d, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
     except OSError as e:
         raise BenchError(f"ngspice {name} could not start: {e}") from e
-    text = (p.stdout or "") + (p.stderr or "")
+
+    # stream the log, echo progress, stop the run at the time-out
+    timer = threading.Timer(timeout, p.kill)
+    timer.start()
+    lines = []
+    try:
+        for line in p.stdout:
+            lines.append(line)
+            if line.startswith("progress "):
+                print(line[len("progress "):].rstrip().replace("=", ":"))
+                sys.stdout.flush()
+        code = p.wait()
+    finally:
+        expired = not timer.is_alive()
+        timer.cancel()
+        p.stdout.close()
+    text = "".join(lines)
     with open(log, "w") as f:
         f.write(text)
-    check_log(text, p.returncode, name, log)
+    if expired:
+        raise BenchError(f"ngspice {name} timed out after {timeout} s; see {log}")
+    check_log(text, code, name, log)
     return text
 
 

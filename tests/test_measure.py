@@ -1,4 +1,6 @@
 """Tests of the bench measurements and the deck runner"""
+import contextlib
+import io
 import math
 import os
 import stat
@@ -307,10 +309,11 @@ class RunnerWithStandIn(unittest.TestCase):
         os.makedirs(bindir)
         stand_in = os.path.join(bindir, "ngspice")
         with open(stand_in, "w") as fh:
-            fh.write('#!/bin/sh\ncat "$PLUMSA_TEST_LOG"\nexit "${PLUMSA_TEST_EXIT:-0}"\n')
+            fh.write('#!/bin/sh\n[ -z "$PLUMSA_TEST_SLEEP" ] || exec sleep "$PLUMSA_TEST_SLEEP"\n'
+                     'cat "$PLUMSA_TEST_LOG"\nexit "${PLUMSA_TEST_EXIT:-0}"\n')
         os.chmod(stand_in, stat.S_IRWXU)
         self.saved = {k: os.environ.get(k) for k in ("PATH", "SIGNOFF_DIR", "PLUMSA_TEST_LOG",
-                                                     "PLUMSA_TEST_EXIT")}
+                                                     "PLUMSA_TEST_EXIT", "PLUMSA_TEST_SLEEP")}
         os.environ["PATH"] = bindir + os.pathsep + os.environ.get("PATH", "")
         os.environ["SIGNOFF_DIR"] = os.path.join(self.work.name, "run")
 
@@ -322,14 +325,22 @@ class RunnerWithStandIn(unittest.TestCase):
                 os.environ[k] = v
         self.work.cleanup()
 
-    def run_with(self, log, code=0):
+    def run_with(self, log, code=0, timeout=60):
         os.environ["PLUMSA_TEST_LOG"] = os.path.join(CASES, log)
         os.environ["PLUMSA_TEST_EXIT"] = str(code)
-        return spice.run("* stand-in deck\n.end\n", "probe")
+        return spice.run("* stand-in deck\n.end\n", "probe", timeout=timeout)
 
     def test_clean_run_returns_the_log(self):
-        self.assertIn("tpn", self.run_with("ngspice_ok.log"))
+        shown = io.StringIO()
+        with contextlib.redirect_stdout(shown):
+            self.assertIn("tpn", self.run_with("ngspice_ok.log"))
         self.assertTrue(os.path.exists(os.path.join(os.environ["SIGNOFF_DIR"], "probe.log")))
+        self.assertEqual(shown.getvalue(), "osc tt: point 1 of 96\n")
+
+    def test_time_out_fails(self):
+        os.environ["PLUMSA_TEST_SLEEP"] = "5"
+        with self.assertRaises(spice.BenchError):
+            self.run_with("ngspice_ok.log", timeout=0.5)
 
     def test_aborted_run_fails(self):
         with self.assertRaises(spice.BenchError):
