@@ -1,25 +1,4 @@
-"""Bench osc: the ring's band map f(band, VCTRL) at one corner and one temperature.
-
-Cells vco and bias (the real IREF line). One deck measures every band 0..31 at the two edges of
-the control window (VCTRL = 0.4 V and VDD - 0.4 V) and at mid (VDD/2): a .control loop alters the
-band and VCTRL sources and runs a transient of about 24 cycles at 50 steps a cycle (trap), each
-step sized from the period just measured; the points run in a serpentine (low, mid, high, then
-high, mid, low) so that each estimate is close. CKV, the ring's supply current and nothing else
-are written per point; the period, duty and power come from the last 10 whole cycles.
-A second deck takes Kvco at mid +- 0.1 V in the band nearest 1.0 GHz at mid.
-
-Figures:
-  f_low_ghz        band 0 at VCTRL = 0.4 V
-  f_high_ghz       band 31 at VCTRL = VDD - 0.4 V
-  overlap_min_pct  min over b of (f_hi(b) - f_lo(b+1)) / min(span(b), span(b+1)), in %
-  step_span_max    max over b of (f_mid(b+1) - f_mid(b)) / min(span(b), span(b+1))
-  kvco_mhz_v       band nearest 1.0 GHz at mid, slope at mid (+-0.1 V)
-  duty_min_pct, duty_max_pct   CKV duty at VDD/2 over every point inside 0.6 to 1.0 GHz
-  power_mw_1g      the vco block's supply (ring, DAC, starver bias, restorer; not the bias block)
-                   at the band nearest 1.0 GHz, mid
-The whole map is written to $SIGNOFF_DIR/band_map.csv (band, vctrl_v, f_ghz, duty_pct, p_mw).
-CKV drives 20 fF here: the divider's and the mux's clock inputs with their wires.
-"""
+"""Ring oscillator bench: band map, range, overlap, gain and duty"""
 import csv
 import os
 import sys
@@ -27,145 +6,174 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 NB = 32
-CKV_LOAD = "20f"
-CYCLES = 24          # per point; the first ones are start-up, the last 10 are measured
+CYCLES = 24          # a point; the first ones are start-up, the last MEASURED are measured
 MEASURED = 10
-STEPS = 50           # per cycle, trap
+STEPS = 50           # a cycle, trap
+DIV_MODULUS = 10     # the divider's static modulus while it loads CKV
+CKV_STAND_IN = "20f" # the divider's and mux's clock inputs with their wires, in the map only
+
+# The map stands CKV's next stages in by a capacitor, because the divider and the mux in every one
+# of its 96 points cost five times the ring's own CPU time. The range, gain and power points run
+# with the real next stages, and load_shift_pct says how far the stand-in moves the ring there.
 
 
-def circuit(vdd):
+def circuit(vdd, loaded):
+    """Bias, ring, band bits through the logic's drivers, and CKV loaded by its next stages
+    (or, not loaded, by their stand-in)."""
+    bits = "\n".join(f"VB{b} b{b}s 0 0\nxdb{b} b{b}s b{b} vddl 0 ctl_drv" for b in range(5))
+    p = ["vddl" if DIV_MODULUS >> b & 1 else "0" for b in (3, 2, 1, 0)]
     return f"""VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
+VDDL vddl 0 {vdd}
 xbias ircp iref vddb 0 bias
-VB4 b4 0 0
-VB3 b3 0 0
-VB2 b2 0 0
-VB1 b1 0 0
-VB0 b0 0 0
+{bits}
 VCT vctl 0 {vdd / 2}
 xvco vctl b4 b3 b2 b1 b0 iref ckv vddr 0 vco
-CL ckv 0 {CKV_LOAD}
 .ic v(xvco.n1)=0 v(xvco.n2)={vdd}
-"""
+""" + (f"""* CKV's next stages, their static inputs tied: the divider at a fixed modulus, and the mux's
+* clock pin with its CKV side held clear by POR as at power-up
+xdiv ckv {' '.join(p)} fb vddl 0 div
+xmux 0 ckv 0 0 0 vddl ack out vddl 0 mux
+CL out 0 1p
+""" if loaded else f"Cstand ckv 0 {CKV_STAND_IN}\n")
 
 
 def point_cmds(vdd, band, vctl, fname):
-    """Alter the sources, run one transient sized from the last period, write CKV and I(VDDR)."""
+    """Set the band and VCTRL, run one transient sized from the last period, write CKV and I(VDDR)."""
     c = [f"alter VB{b} dc={vdd if band >> b & 1 else 0}" for b in range(5)]
     c += [f"alter VCT dc={vctl:.4f}",
           f"let ts = $tp/{STEPS}",
           f"let tstop = $tp*{CYCLES}",
           "tran $&ts $&tstop",
-          f"wrdata {fname} v(ckv) i(vddr)",
-          # next estimate: a period from cycles 4..6 of this run (start-up is over by then)
-          f"meas tran tpn trig v(ckv) val={vdd / 2} rise=4 targ v(ckv) val={vdd / 2} rise=6",
-          "let tpx = tpn/2",
-          'set tp = "$&tpx"']
+          f"wrdata {fname} v(ckv) i(vddr)"]
     return c
+
+
+def next_estimate(vdd):
+    """Take the next point's period from cycles 4 to 6 of this run, once start-up is over."""
+    return [f"meas tran tpn trig v(ckv) val={vdd / 2} rise=4 targ v(ckv) val={vdd / 2} rise=6",
+            "let tpx = tpn/2",
+            'set tp = "$&tpx"']
 
 
 def analyse(path, vdd):
     """Frequency, duty at VDD/2 and ring supply power over the last whole cycles."""
     t, (v, i) = spice.wrdata(path)
-    r = spice.crossings(t, v, vdd / 2, rising=True)
-    fl = spice.crossings(t, v, vdd / 2, rising=False)
-    if len(r) < MEASURED + 3:
-        raise spice.BenchError(f"{path}: only {len(r)} rising CKV edges (ring not running?)")
-    r = r[-(MEASURED + 1):]
-    per = np.diff(r)
-    f = 1.0 / per.mean()
-    highs = []
-    for a, b in zip(r[:-1], r[1:]):
-        x = fl[(fl > a) & (fl < b)]
-        if len(x) != 1:
-            raise spice.BenchError(f"{path}: CKV has {len(x)} falling edges in a cycle")
-        highs.append(x[0] - a)
-    duty = 100.0 * np.sum(highs) / (r[-1] - r[0])
-    m = (t >= r[0]) & (t <= r[-1])
-    q = np.trapezoid(-i[m], t[m])
-    p = vdd * q / (r[-1] - r[0])
-    if not (np.isfinite(f) and f > 0 and p > 0):
-        raise spice.BenchError(f"{path}: no valid frequency or power")
-    return f, duty, p
+    rises = measure.edges(t, v, vdd / 2, rising=True)
+    falls = measure.edges(t, v, vdd / 2, rising=False)
+    if len(rises) < MEASURED + 3:
+        raise spice.BenchError(f"{path}: only {len(rises)} rising CKV edges (ring not running?)")
+    rises = rises[-(MEASURED + 1):]
+    f = measure.frequency(rises)
+    duty = measure.duty(rises, falls)
+    window = (t >= rises[0]) & (t <= rises[-1])
+    power = vdd * np.trapezoid(-i[window], t[window]) / (rises[-1] - rises[0])
+    if not power > 0:
+        raise spice.BenchError(f"{path}: no supply power")
+    return f, duty, power
 
 
-def run_points(name, vdd, points, tp0):
+def run_points(name, vdd, points, tp0, label, loaded=False):
     """One deck over the points [(band, vctl)]; returns {(band, vctl): (f, duty, p)}."""
     d = spice.run_dir()
-    lines = [spice.deck_head(f"osc {name}: ring band map"), circuit(vdd),
+    lines = [spice.deck_head(f"osc {name}: ring band map"), spice.drivers(), circuit(vdd, loaded),
              ".control", "set num_threads=1", f"set tp = {tp0:.4e}"]
-    # a coarse start-up run at the first point sets the first estimate of the period
-    lines += point_cmds(vdd, points[0][0], points[0][1], "none")[:-4]
-    lines += [f"meas tran tpn trig v(ckv) val={vdd / 2} rise=4 targ v(ckv) val={vdd / 2} rise=6",
-              "let tpx = tpn/2", 'set tp = "$&tpx"', "destroy all"]
+
+    # start-up run at the first point for the first period estimate
+    lines += point_cmds(vdd, points[0][0], points[0][1], "none")[:-1]
+    lines += next_estimate(vdd) + ["destroy all"]
+
     files = []
     for k, (b, vc) in enumerate(points):
+        if k == 0 or b != points[k - 1][0]:
+            lines.append(f"echo progress {label}: band {b} of {NB}")
         fn = f"{name}_{k:03d}.dat"
         files.append(fn)
-        lines += point_cmds(vdd, b, vc, fn)
-        lines.append("destroy all")
+        lines += point_cmds(vdd, b, vc, fn) + next_estimate(vdd) + ["destroy all"]
     lines += ["quit", ".endc", ".end", ""]
-    spice.run("\n".join(lines), name)
+    spice.run("\n".join(lines), name, timeout=60 * len(points) + 300)
+
     out = {}
     for (b, vc), fn in zip(points, files):
         out[(b, vc)] = analyse(os.path.join(d, fn), vdd)
-        os.remove(os.path.join(d, fn))   # waveforms are not kept
+        os.remove(os.path.join(d, fn))
     return out
 
 
 def main():
     c = spice.corner()
     vdd = c["vdd"]
-    lo, mid, hi = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
-    pts = []
-    for b in range(NB):
-        seq = (lo, mid, hi) if b % 2 == 0 else (hi, mid, lo)
-        pts += [(b, v) for v in seq]
-    m = run_points("map", vdd, pts, 10e-9)
+    label = f"osc {c['name']} {c['temp']:g} C"
+    spice.note(f"{label}: vdd {vdd} V; figures from the schematic (transistors with wire loads)")
 
+    # map every band at the window's edges and at mid, in a serpentine so each estimate is close
+    lo, mid, hi = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
+    points = []
+    for b in range(NB):
+        points += [(b, v) for v in ((lo, mid, hi) if b % 2 == 0 else (hi, mid, lo))]
+    m = run_points("map", vdd, points, 10e-9, label)
     f = {k: v[0] for k, v in m.items()}
+
+    # range, overlap and step against the smaller span of two neighbours
     span = [f[(b, hi)] - f[(b, lo)] for b in range(NB)]
     if min(span) <= 0:
         raise spice.BenchError("a band's frequency does not rise with VCTRL")
-    ov = [(f[(b, hi)] - f[(b + 1, lo)]) / min(span[b], span[b + 1]) for b in range(NB - 1)]
-    st = [(f[(b + 1, mid)] - f[(b, mid)]) / min(span[b], span[b + 1]) for b in range(NB - 1)]
+    overlap = [(b, (f[(b, hi)] - f[(b + 1, lo)]) / min(span[b], span[b + 1])) for b in range(NB - 1)]
+    step = [(b, (f[(b + 1, mid)] - f[(b, mid)]) / min(span[b], span[b + 1])) for b in range(NB - 1)]
+    overlap_min, overlap_at = measure.worst(overlap, "min")
+    step_max, step_at = measure.worst(step, "max")
 
-    # band nearest 1.0 GHz at mid: Kvco and power there
+    # range ends, gain and power with the real next stages; gain in the band nearest 1.0 GHz at mid
     b1 = min(range(NB), key=lambda b: abs(f[(b, mid)] - 1e9))
-    k = run_points("kvco", vdd, [(b1, mid - 0.1), (b1, mid + 0.1)], 1.0 / f[(b1, mid)])
+    print(f"{label}: range, gain and power with the next stages (band {b1} for the gain)")
+    ends = [(0, lo), (NB - 1, hi), (b1, mid)]
+    k = run_points("loaded", vdd, ends + [(b1, mid - 0.1), (b1, mid + 0.1)], 1.0 / f[(b1, mid)],
+                   label, loaded=True)
     kvco = (k[(b1, mid + 0.1)][0] - k[(b1, mid - 0.1)][0]) / 0.2
+    shift = [(key, 100.0 * abs(k[key][0] / f[key] - 1)) for key in ends]
+    shift_max, shift_at = measure.worst(shift, "max")
 
-    inr = [v[1] for (key, v) in m.items() if 0.6e9 <= v[0] <= 1.0e9]
-    if not inr:
+    # duty over every point inside the output range
+    inside = [((b, v), 100.0 * m[(b, v)][1]) for (b, v) in m if 0.6e9 <= f[(b, v)] <= 1.0e9]
+    if not inside:
         raise spice.BenchError("no point of the map lies inside 0.6 to 1.0 GHz")
+    duty_min, duty_min_at = measure.worst(inside, "min")
+    duty_max, duty_max_at = measure.worst(inside, "max")
 
+    # band map for the tuning plot
     with open(os.path.join(spice.run_dir(), "band_map.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["# osc band map", c["name"], f"vdd {vdd} V", f"temp {c['temp']} C",
-                    f"dir {spice.run_dir()}"])
+        w.writerow(["# osc band map (schematic)", c["name"], f"vdd {vdd} V", f"temp {c['temp']} C"])
         w.writerow(["band", "vctrl_v", "f_ghz", "duty_pct", "p_mw"])
         for b in range(NB):
             for v in (lo, mid, hi):
                 fr, du, p = m[(b, v)]
-                w.writerow([b, v, f"{fr / 1e9:.5f}", f"{du:.2f}", f"{p * 1e3:.4f}"])
+                w.writerow([b, v, f"{fr / 1e9:.5f}", f"{100 * du:.2f}", f"{p * 1e3:.4f}"])
 
-    spice.note(f"corner {c['name']} vdd {vdd} V temp {c['temp']} C")
     spice.note(f"band {b1} is nearest 1.0 GHz at mid ({f[(b1, mid)] / 1e9:.4f} GHz)")
+    spice.note(f"the stand-in moves the ring most at band {shift_at[0]}, {shift_at[1]} V")
+    spice.note(f"overlap smallest between bands {overlap_at} and {overlap_at + 1}, "
+               f"step largest between {step_at} and {step_at + 1}")
+    spice.note(f"duty lowest at band {duty_min_at[0]} {duty_min_at[1]} V, "
+               f"highest at band {duty_max_at[0]} {duty_max_at[1]} V")
     spice.note("band  f(0.4V)  f(mid)  f(VDD-0.4)  GHz")
     for b in range(NB):
         spice.note(f"{b:4d}  {f[(b, lo)] / 1e9:.4f}  {f[(b, mid)] / 1e9:.4f}  {f[(b, hi)] / 1e9:.4f}")
 
-    spice.figure("f_low_ghz", f[(0, lo)] / 1e9)
-    spice.figure("f_high_ghz", f[(NB - 1, hi)] / 1e9)
-    spice.figure("overlap_min_pct", 100.0 * min(ov))
-    spice.figure("step_span_max", max(st))
+    spice.figure("f_low_ghz", k[(0, lo)][0] / 1e9)
+    spice.figure("f_high_ghz", k[(NB - 1, hi)][0] / 1e9)
+    spice.figure("overlap_min_pct", 100.0 * overlap_min)
+    spice.figure("step_span_max", step_max)
     spice.figure("kvco_mhz_v", kvco / 1e6)
-    spice.figure("duty_min_pct", min(inr))
-    spice.figure("duty_max_pct", max(inr))
-    spice.figure("power_mw_1g", m[(b1, mid)][2] * 1e3)
+    spice.figure("duty_min_pct", duty_min)
+    spice.figure("duty_max_pct", duty_max)
+    # the vco block's own supply: ring, DAC, starver bias and restorer, not the bias block
+    spice.figure("power_mw_1g", k[(b1, mid)][2] * 1e3)
+    spice.figure("load_shift_pct", shift_max)
 
 
 if __name__ == "__main__":
