@@ -1,85 +1,54 @@
-"""Bench mux: the output multiplexer handing CLK_OUT between REF and the ring, shortest pulse.
-
-Cells mux, vco, bias. CLK_OUT drives 1 pF. REF is 100 MHz (100 ps edges, ideal, scaled to the mux
-supply). CKV is the ring (blocks/vco.spice with the real bias) tuned to 1.0 GHz at the corner:
-  tune   a binary search over the band code at VCTRL = VDD/2 (five short runs), then VCTRL in that
-         band by secant steps until the ring is within 0.3% of 1.0 GHz. The ring carries the mux's
-         clock pin and 15 fF for the divider's input in every run.
-Then five decks, each a string of cases one after another (the state of one case is where the next
-starts; each case starts once the previous hand-over is done and has shown its outcome). SEL, POR,
-RSTREF, RSTCKV and REF are ideal, 50 ps edges (REF 100 ps):
-  select  SEL toggled 0 -> 1 five times (at -20 ps, 0, +20 ps, +2.5 ns and +6.25 ns from a REF fall,
-          where the REF side samples it) and 1 -> 0 five times (in steps of 3/8 of a CKV cycle from a
-          REF fall, where the CKV side samples it).
-  por     POR asserted at 4 phases over the REF period while the ring drives CLK_OUT (SEL = 1) and
-          released 30 ns later (REF takes over, then the ring again); once more while REF drives
-          (SEL = 0).
-  ramp    both supplies ramp from 0 V over 100 ns with POR high and SEL = 1; POR falls at 400 ns
-          and CLK_OUT goes to the ring. Pulses count once the supply is above 95% of its value,
-          measured at 50% of the supply at that instant.
-  rstref  SEL -> 1, then REF stops high or low 0, 1 or 2 REF falling edges later; RSTREF rises two
-          REF periods after REF's last edge; REF comes back, RSTREF falls, SEL -> 0 (6 cases).
-  rstckv  on the ring, CKV stops high or low (an ideal copy of the ring's output that freezes on a
-          ring edge, through XSPICE flops with every delay set); 15 ns later RSTCKV rises and SEL -> 0;
-          then CKV comes back, RSTCKV falls, SEL -> 1 (4 cases, two phases against REF).
-Each case is also checked for its outcome (who drives CLK_OUT at its end, and ACK): a mux that does
-not hand over fails the bench rather than passing on pulse width.
-CPU: every deck uses KLU (the same solution, about 15% faster); steps stay at 20 ps (50 a cycle).
-The cases (43) are those of the first bench (52 cases, 13 to 15 CPU-minutes a corner) with fewer
-redundant SEL and POR phases and the idle time between cases cut to what each hand-over needs.
-
-Figures:
-  min_pulse_ps   shortest CLK_OUT pulse, high or low, at 50% of VDD, over every case (switchover)
-  duty_dist_ps   |mean CLK_OUT high time - mean CKV high time| while the ring drives CLK_OUT
-  power_mw_1g    the mux block's own supply (flops, gates, buffer into 1 pF) on the ring at 1.0 GHz
-  cases          the number of cases run
-  ckv_ghz        the tuned ring's frequency in the select deck
-Development only: `python3 benches/mux.py --behav [--only por,ramp]` (with SIGNOFF_* set by hand)
-uses the behavioural ring benches/behav/vco_behav.spice and prints notes, never figures.
-"""
+"""Output mux bench: hand-over between REF and the ring, shortest CLK_OUT pulse"""
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
+# Development only: --behav [--only por,ramp] (SIGNOFF_* set by hand) takes the behavioural ring
+# of benches/behav and prints notes, never figures
 BEHAV = "--behav" in sys.argv[1:]
 TREF = 10e-9          # REF period; REF rises (50%) at k*TREF, falls at k*TREF + 5 ns
 REF_FALL0 = 5e-9
 REF_EDGE = 100e-12
 TSTEP = 20e-12        # 50 steps a CKV cycle at 1.0 GHz (trap)
-CDIV = "15f"          # the divider's clock input and its wire, on the ring's output
-CMUXIN = "5f"         # the mux's CKV pin, where an ideal copy drives it (rstckv deck)
-EDGE = 50e-12
+EDGE = 50e-12         # edges of the ideal sources ahead of the drivers
 T_TUNE = 30e-9        # tuning runs: 8 periods from the ring's 4th rise (12 rises fit in 30 ns down to
                       # 0.4 GHz, below any band the search visits)
 
+# Control sources move this much later than their nominal times, so that at the mux's pins they
+# keep their phase to REF's falling edge through the drivers (set from the first tuning run)
+SHIFT = {"rise": 0.0, "fall": 0.0}
 
-def ring_lines(vdd_node, vctl, band, vdd):
-    """Bias, ring and its loads; the ring's output is ckvr."""
-    bits = [f"BB{b} b{b} 0 V={1 if band >> b & 1 else 0}*v({vdd_node})" for b in range(5)]
+
+def ring_lines(vdd_node, vctl, band, vdd, out="ckv"):
+    """Bias, ring (band bits through the logic's drivers) and the divider on its output."""
+    bits = [f"BB{b} b{b}s 0 V={1 if band >> b & 1 else 0}*v({vdd_node})\n"
+            f"xdb{b} b{b}s b{b} vddl 0 ctl_drv" for b in range(5)]
     if BEHAV:
         inc = f".include {os.path.join(spice.ROOT, 'benches', 'behav', 'vco_behav.spice')}\n"
-        vco = f"xvco vctl b4 b3 b2 b1 b0 iref ckvr {vdd_node} 0 vco_behav"
+        vco = f"xvco vctl b4 b3 b2 b1 b0 iref {out} {vdd_node} 0 vco_behav"
         ic = ""
     else:
         inc = ""
-        vco = f"xvco vctl b4 b3 b2 b1 b0 iref ckvr {vdd_node} 0 vco"
+        vco = f"xvco vctl b4 b3 b2 b1 b0 iref {out} {vdd_node} 0 vco"
         ic = f".ic v(xvco.n1)=0 v(xvco.n2)={vdd}"   # kick the ring (as the osc bench does)
     return inc + "\n".join([
         f"xbias ircp iref {vdd_node} 0 bias",
         f"VCT vctl 0 {vctl:.5f}",
         *bits,
         vco,
-        f"Cdiv ckvr 0 {CDIV}",
+        f"xdiv {out} {vdd_node} 0 {vdd_node} 0 fb {vdd_node} 0 div",
         ic]) + "\n"
 
 
 def head(title):
-    """The shared deck head plus KLU (same solution as the default solver, faster; no .noise here)."""
-    return spice.deck_head(title) + ".option klu\n"
+    """The shared deck head, the drivers, and KLU (same solution as the default solver, faster;
+    no .noise here)."""
+    return spice.deck_head(title) + ".option klu\n" + spice.drivers()
 
 
 def check_vco_present():
@@ -94,42 +63,58 @@ def check_vco_present():
 
 # ---------------------------------------------------------------- tuning
 def ring_freq(c, band, vctl, name):
+    """The ring's frequency, and the drivers' delays into the mux's REF and SEL pins."""
     vdd = c["vdd"]
+    h = vdd / 2
     deck = head(f"mux: tune the ring, band {band}, VCTRL {vctl:.4f}") + f"""
 VDDR vddr 0 {vdd}
 VDDM vddm 0 {vdd}
+VDDL vddl 0 {vdd}
 {ring_lines('vddr', vctl, band, vdd)}
-* the mux as the ring's load: REF static, POR high (CKV side cleared)
-Vckv ckvr ckv 0
-Vref ref 0 0
-Vsel sel 0 0
-Vrr rr 0 0
-Vrc rc 0 0
-Vpor por 0 {vdd}
-xmux ref ckv sel rr rc por ack out vddm 0 mux
+* the mux as the ring's load, POR high (CKV side cleared); REF and SEL move once for the delays
+Vrefs refs 0 PULSE(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} 4.9n 10n)
+xdref refs ref vddl 0 ref_drv
+Vsels sels 0 PULSE(0 {vdd} 3n {EDGE:g} {EDGE:g} 10n 20n)
+xdsel sels sel vddl 0 ctl_drv
+xmux ref ckv sel 0 0 vddm ack out vddm 0 mux
 CL out 0 1p
 .control
 tran {TSTEP:g} {T_TUNE:g} 0 {TSTEP:g}
-meas tran tp trig v(ckvr) val={vdd / 2} rise=4 targ v(ckvr) val={vdd / 2} rise=12
+meas tran tp trig v(ckv) val={h} rise=4 targ v(ckv) val={h} rise=12
+meas tran d_ref_r trig v(refs) val={h} rise=1 targ v(ref) val={h} rise=1
+meas tran d_ref_f trig v(refs) val={h} fall=1 targ v(ref) val={h} fall=1
+meas tran d_ctl_r trig v(sels) val={h} rise=1 targ v(sel) val={h} rise=1
+meas tran d_ctl_f trig v(sels) val={h} fall=1 targ v(sel) val={h} fall=1
 quit
 .endc
 .end
 """
-    log = spice.run(deck, name)
-    tp = spice.measures(log, ["tp"])["tp"] / 8
-    if not tp > 0:
-        raise spice.BenchError(f"{name}: no ring period")
-    return 1.0 / tp
+    m = spice.measures(spice.run(deck, name), ["tp", "d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f"])
+    tp = m["tp"] / 8
+    if not tp > 0 or min(m[k] for k in ("d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f")) <= 0:
+        raise spice.BenchError(f"{name}: no ring period or driver delay")
+    return 1.0 / tp, m
 
 
-def tune(c):
+def tune(c, label):
+    """Band by binary search at mid VCTRL, then VCTRL by secant steps to within 0.3% of 1.0 GHz."""
     vdd = c["vdd"]
     mid = round(vdd / 2, 4)
     lo, hi = 0, 31
     seen = {}
-    while lo <= hi:            # highest band whose mid-VCTRL frequency is <= 1.0 GHz
+    delays = None
+
+    def probe(band, vctl, name):
+        nonlocal delays
+        print(f"{label}: tune band {band}, VCTRL {vctl:.3f} V")
+        f, m = ring_freq(c, band, vctl, name)
+        delays = delays or m
+        return f
+
+    # highest band whose mid-VCTRL frequency is at most 1.0 GHz
+    while lo <= hi:
         b = (lo + hi) // 2
-        f = ring_freq(c, b, mid, f"tune_b{b}")
+        f = probe(b, mid, f"tune_b{b}")
         seen[b] = f
         spice.note(f"tune: band {b} at VCTRL {mid} V: {f / 1e9:.4f} GHz")
         if f <= 1e9:
@@ -139,12 +124,13 @@ def tune(c):
     cand = [b for b in (hi, hi + 1) if 0 <= b <= 31]
     for b in cand:
         if b not in seen:
-            seen[b] = ring_freq(c, b, mid, f"tune_b{b}")
+            seen[b] = probe(b, mid, f"tune_b{b}")
     band = min(cand, key=lambda b: abs(seen[b] - 1e9))
+
     # secant on VCTRL inside the control window
     v0, f0 = mid, seen[band]
     v1 = mid + (0.1 if f0 < 1e9 else -0.1)
-    f1 = ring_freq(c, band, v1, "tune_v1")
+    f1 = probe(band, v1, "tune_v1")
     v, f = v1, f1
     for k in range(4):
         if abs(f / 1e9 - 1) < 0.003:
@@ -153,11 +139,17 @@ def tune(c):
             raise spice.BenchError("tune: frequency does not move with VCTRL")
         v = v1 + (1e9 - f1) * (v1 - v0) / (f1 - f0)
         v = min(max(v, 0.4), vdd - 0.4)
-        f = ring_freq(c, band, v, f"tune_v{k + 2}")
+        f = probe(band, v, f"tune_v{k + 2}")
         v0, f0, v1, f1 = v1, f1, v, f
     spice.note(f"tune: band {band}, VCTRL {v:.4f} V: {f / 1e9:.4f} GHz")
     if abs(f / 1e9 - 1) > 0.01:
         raise spice.BenchError(f"tune: the ring reaches only {f / 1e9:.4f} GHz near 1.0 GHz")
+
+    # keep the controls' phase to REF's falling edge at the pins
+    SHIFT["rise"] = delays["d_ref_f"] - delays["d_ctl_r"]
+    SHIFT["fall"] = delays["d_ref_f"] - delays["d_ctl_f"]
+    spice.note("drivers: REF {:.0f}/{:.0f} ps, controls {:.0f}/{:.0f} ps (rise/fall)".format(
+        *(1e12 * delays[k] for k in ("d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f"))))
     return band, v, f
 
 
@@ -174,16 +166,27 @@ def pwl_text(events, scale, edge=EDGE):
     return " ".join(f"{t:.6e} {lv * scale:g}" for t, lv in pts)
 
 
-def pwl(events, name):
-    """A control input: a normalised PWL step list, scaled to the mux supply by a B source."""
+def shifted(events):
+    """Move each step of a control line by its driver's shift (SHIFT), keeping the first level."""
+    out = [events[0]]
+    for t, lv in events[1:]:
+        out.append((t + SHIFT["rise" if lv > out[-1][1] else "fall"], lv))
+    return out
+
+
+def pwl(events, name, shift=True):
+    """A control line from the logic: a step list at the supply's level, through ctl_drv."""
+    events = shifted(events) if shift else events
     return (f"V{name}n {name}n 0 pwl({pwl_text(events, 1)})\n"
-            f"B{name} {name} 0 V=v({name}n)*v(vddm)\n")
+            f"B{name} {name}s 0 V=v({name}n)*v(vddl)\n"
+            f"xd{name} {name}s {name} vddl 0 ctl_drv\n")
 
 
 def ref_pwl(tstop, stops=()):
-    """REF: 100 MHz, 100 ps edges, rising (50%) at k*TREF, falling at k*TREF + 5 ns.
-    stops = [(t_from, t_to, level)]: no edge in [t_from, t_to), REF held at level (t_from is
-    chosen where REF already is at that level, t_to at a nominal edge that leaves it)."""
+    """REF: 100 MHz, 100 ps edges, rising (50%) at k*TREF, falling at k*TREF + 5 ns, through the
+    reference's buffer. stops = [(t_from, t_to, level)]: no edge in [t_from, t_to), REF held at
+    level (t_from is chosen where REF already is at that level, t_to at a nominal edge that
+    leaves it)."""
     ev = [(0.0, 0)]
     k = 0
     while k * TREF < tstop:
@@ -202,34 +205,28 @@ def ref_pwl(tstop, stops=()):
         if lv != clean[-1][1]:
             clean.append((t, lv))
     return (f"Vrefn refn 0 pwl({pwl_text(clean, 1, REF_EDGE)})\n"
-            f"Bref ref 0 V=v(refn)*v(vddm)\n")
+            f"Bref refs 0 V=v(refn)*v(vddl)\n"
+            f"xdref refs ref vddl 0 ref_drv\n")
 
 
 def circuit(c, band, vctl, ramp=None, stop_ckv=False):
+    """Supplies, the ring with the divider on its output, the mux into 1 pF and ACK into a kit
+    gate as the logic's input. stop_ckv puts the kit's clock gates between ring and mux, so CKV
+    can be stopped high or low without a glitch (lines runh and runl)."""
     vdd = c["vdd"]
+    names = ("VDDR vddr", "VDDM vddm", "VDDL vddl")
     if ramp:
-        sup = (f"VDDR vddr 0 pwl(0 0 {ramp:g} {vdd})\n"
-               f"VDDM vddm 0 pwl(0 0 {ramp:g} {vdd})\n")
+        txt = "".join(f"{n} 0 pwl(0 0 {ramp:g} {vdd})\n" for n in names)
     else:
-        sup = f"VDDR vddr 0 {vdd}\nVDDM vddm 0 {vdd}\n"
-    txt = sup + ring_lines("vddr", vctl, band, vdd)
+        txt = "".join(f"{n} 0 {vdd}\n" for n in names)
     if stop_ckv:
-        # an ideal copy of the ring that freezes high (hreq) or low (lreq) on a ring edge
-        txt += f"""Cmuxin ckvr 0 {CMUXIN}
-aadc [ckvr hreqn lreqn] [dck dhr dlr] adc_stop
-.model adc_stop adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-ahs dhr dck null null dhs null dff_stop
-als dlr ~dck null null dls null dff_stop
-.model dff_stop d_dff clk_delay=50p set_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p
-adac [dhs dls] [hs ls] dac_stop
-.model dac_stop dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
-Bckv ckv 0 V=v(hs)*v(vddm) + (1-v(hs))*(1-v(ls))*v(ckvr)
-"""
+        txt += ring_lines("vddr", vctl, band, vdd, out="ckvr")
+        txt += "xstop ckvr ckv runl runh vddl 0 ckv_stop\n"
     else:
-        txt += "Vckv ckvr ckv 0\n"
+        txt += ring_lines("vddr", vctl, band, vdd)
     txt += """xmux ref ckv sel rstref rstckv por ack out vddm 0 mux
 CL out 0 1p
-Cack ack 0 5f
+xack ack ackl vddl 0 ctl_drv
 """
     return txt
 
@@ -252,27 +249,19 @@ quit
 
 # ---------------------------------------------------------------- analysis
 def pulses(w, t0, t1, vmin=None):
-    """CLK_OUT pulses (start, width, 'H'/'L') that start inside [t0, t1) (and end), at 50% of the
-    supply at that instant; with vmin, only while the supply is above vmin."""
-    t, v, s = w["t"], w["out"], w["vdd"]
-    x = v - s / 2
-    r = spice.crossings(t, x, 0.0, rising=True)
-    f = spice.crossings(t, x, 0.0, rising=False)
-    e = sorted([(a, "H") for a in r] + [(a, "L") for a in f])
-    out = []
-    for (ta, kind), (tb, _) in zip(e[:-1], e[1:]):
-        if ta < t0 or ta >= t1:
-            continue
-        if vmin is not None and np.interp(ta, t, s) < vmin:
-            continue
-        out.append((ta, tb - ta, kind))
-    return out
+    """CLK_OUT pulses (start, width, 'high'/'low') that start inside [t0, t1) and end, at 50% of
+    the supply at that instant; with vmin, only while the supply is above vmin."""
+    t, s = w["t"], w["vdd"]
+    x = w["out"] - s / 2
+    every = measure.pulses(measure.edges(t, x, 0.0, rising=True), measure.edges(t, x, 0.0, rising=False))
+    return [p for p in every
+            if t0 <= p[0] < t1 and (vmin is None or np.interp(p[0], t, s) >= vmin)]
 
 
 def outcome(w, t_end, vdd):
     """Who drives CLK_OUT over the 10 ns before t_end: 'ckv', 'ref', or 'none'; and ACK."""
     t, v = w["t"], w["out"]
-    r = spice.crossings(t, v, vdd / 2, rising=True)
+    r = measure.edges(t, v, vdd / 2, rising=True)
     n = int(np.sum((r > t_end - 10.5e-9) & (r <= t_end)))
     ack = np.interp(t_end, t, w["ack"]) > vdd / 2
     who = "ckv" if n >= 8 else ("ref" if 1 <= n <= 2 else "none")
@@ -288,27 +277,25 @@ class Cases:
         p = pulses(w, t0, t1, vmin)
         if not p:
             raise spice.BenchError(f"{deck} {label}: no CLK_OUT pulse in the case")
-        m = min(p, key=lambda q: q[1])
+        width, start = measure.worst([(q[0], q[1]) for q in p], "min")
+        kind = next(q[2] for q in p if q[0] == start)
         who, ack, n = outcome(w, t1, self.vdd)
         ok = who == expect and ack == (expect == "ckv")
-        spice.note(f"{deck:7s} {label:34s} min {m[1] * 1e12:8.1f} ps ({m[2]} at {m[0] * 1e9:8.3f} ns)"
+        spice.note(f"{deck:7s} {label:34s} min {width * 1e12:8.1f} ps ({kind} at {start * 1e9:8.3f} ns)"
                    f"  ends on {who} ({n} rises), ACK {int(ack)}")
         if not ok:
             raise spice.BenchError(f"{deck} {label}: CLK_OUT ends on {who} with ACK {int(ack)}, "
                                    f"expected {expect}")
-        self.rows.append((deck, label, m[1]))
+        self.rows.append((f"{deck}: {label}", width))
 
 
 def high_times(t, v, thr, t0, t1):
-    r = spice.crossings(t, v, thr, rising=True)
-    f = spice.crossings(t, v, thr, rising=False)
+    """High times of v at thr for the pulses wholly inside [t0, t1]."""
+    r = measure.edges(t, v, thr, rising=True)
+    f = measure.edges(t, v, thr, rising=False)
     r = r[(r >= t0) & (r <= t1)]
-    hs = []
-    for a in r:
-        x = f[f > a]
-        if len(x) and x[0] <= t1:
-            hs.append(x[0] - a)
-    return np.array(hs)
+    f = f[(f >= t0) & (f <= t1)]
+    return measure.high_times(r, f)
 
 
 # ---------------------------------------------------------------- decks
@@ -325,6 +312,9 @@ T_DUTY = 20e-9        # the last SEL 0 -> 1 case runs this much longer: duty, po
 
 
 def deck_select(c, band, vctl, cases):
+    """SEL 0 -> 1 five times (-20 ps, 0, +20 ps, 2.5 ns and 6.25 ns from a REF fall, where the REF
+    side samples it) and 1 -> 0 five times (3/8 of a CKV cycle apart, where the CKV side samples
+    it); then duty, frequency and power on the ring."""
     vdd = c["vdd"]
     up = [-0.02e-9, 0.0, 0.02e-9, 2.5e-9, 6.25e-9]          # from a REF fall (the REF side samples)
     down = [k * 1.375e-9 for k in range(5)]                  # 3/8 of a CKV cycle apart
@@ -360,9 +350,9 @@ def deck_select(c, band, vctl, cases):
     ho = high_times(t, w["out"], vdd / 2, a + 0.4e-9, b + 0.4e-9)
     if len(hc) < 15 or len(ho) < 15:
         raise spice.BenchError("select: too few ring cycles for duty and power")
-    r = spice.crossings(t, w["ckv"], vdd / 2, rising=True)
+    r = measure.edges(t, w["ckv"], vdd / 2, rising=True)
     r = r[(r >= a) & (r <= b)]
-    fck = (len(r) - 1) / (r[-1] - r[0])
+    fck = measure.frequency(r)
     m = (t >= r[0]) & (t <= r[-1])
     p = vdd * np.trapezoid(-w["i"][m], t[m]) / (r[-1] - r[0])
     dist = hc.mean() - ho.mean()
@@ -372,6 +362,8 @@ def deck_select(c, band, vctl, cases):
 
 
 def deck_por(c, band, vctl, cases):
+    """POR asserted at 4 phases of REF while the ring drives CLK_OUT, released 30 ns later; once
+    more while REF drives."""
     t0 = 45e-9            # POR until 15 ns with SEL = 1: the ring drives by about 37 ns
     t_on, t_off = 30e-9, 35e-9    # POR high (REF takes over), then low (the ring takes over)
     ev_por = [(0.0, 1), (15e-9, 0)]
@@ -398,6 +390,8 @@ def deck_por(c, band, vctl, cases):
 
 
 def deck_ramp(c, band, vctl, cases):
+    """Every supply from 0 V in 100 ns with POR high and SEL = 1; pulses count once the supply is
+    above 95%, at 50% of the supply at that instant. POR falls at 400 ns."""
     vdd = c["vdd"]
     # the bias and the ring start as the supply comes up and settle some 300 ns after the ramp
     # (at ss the ring is still near 0.8 GHz 230 ns after it); POR falls at 400 ns (the logic waits
@@ -412,6 +406,8 @@ def deck_ramp(c, band, vctl, cases):
 
 
 def deck_rstref(c, band, vctl, cases):
+    """REF stops high or low 0, 1 or 2 falling edges after SEL -> 1; RSTREF two REF periods after
+    REF's last edge; REF comes back, RSTREF falls, SEL -> 0."""
     ev_sel, ev_rr, stops, marks = [(0.0, 0)], [(0.0, 0)], [], []
     t = 30e-9
     for level in (1, 0):
@@ -447,31 +443,31 @@ def deck_rstref(c, band, vctl, cases):
 
 
 def deck_rstckv(c, band, vctl, cases):
+    """On the ring, CKV stops high or low (the kit's clock gates); 15 ns later RSTCKV and SEL -> 0;
+    CKV comes back, RSTCKV falls, SEL -> 1 (two phases against REF)."""
     t_dead, t_ref, t_ret = 15e-9, 35e-9, 5e-9   # CKV stopped -> RSTCKV; -> CKV back; -> SEL 1
-    ev_sel, ev_rc, ev_h, ev_l, marks = [(0.0, 1)], [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], []
+    ev_sel, ev_rc, ev_h, ev_l, marks = [(0.0, 1)], [(0.0, 0)], [(0.0, 1)], [(0.0, 1)], []
     t = 45e-9                                   # POR until 15 ns with SEL = 1: the ring drives
     for level in (1, 0):
         for ph in (0.0, 5.3e-9):
             trc = np.ceil((t + t_dead) / TREF) * TREF + ph   # RSTCKV at REF rise + ph
             ts = trc - t_dead
             t_sel1 = trc + t_ref
-            (ev_h if level else ev_l).extend([(ts, 1), (t_sel1 - t_ret, 0)])
+            (ev_h if level else ev_l).extend([(ts, 0), (t_sel1 - t_ret, 1)])
             ev_rc += [(trc, 1), (t_sel1 - 2e-9, 0)]
             ev_sel += [(trc, 0), (t_sel1, 1)]
             marks.append((ts, t_sel1, f"CKV stops {'high' if level else 'low'}, "
                           f"RSTCKV at REF rise +{((trc + 1e-12) % TREF) * 1e9:.2f} ns"))
             t = t_sel1 + GAP_UP
     tstop = t
-    # the freeze requests go through the XSPICE flops, not to the mux: plain 0..1 sources
-    reqs = [f"V{name} {name} 0 pwl({pwl_text(ev, c['vdd'])})"
-            for name, ev in (("hreqn", ev_h), ("lreqn", ev_l))]
-    body = circuit(c, band, vctl, stop_ckv=True) + ref_pwl(tstop) + "\n".join(reqs) + "\n" + \
-        pwl(ev_sel, "sel") + pwl([(0.0, 1), (15e-9, 0)], "por") + pwl([(0.0, 0)], "rstref") + \
+    body = circuit(c, band, vctl, stop_ckv=True) + ref_pwl(tstop) + \
+        pwl(ev_h, "runh", shift=False) + pwl(ev_l, "runl", shift=False) + pwl(ev_sel, "sel") + pwl([(0.0, 1), (15e-9, 0)], "por") + pwl([(0.0, 0)], "rstref") + \
         pwl(ev_rc, "rstckv")
     w = run_deck(c, "rstckv", body, tstop, "RSTCKV with CKV stopped")
     vdd = c["vdd"]
-    for (ts, t_back, lab) in marks:       # the freeze worked: no CKV edge, at the stop level
-        a, b = ts + 1e-9, t_back - t_ret - 1e-9
+    # check the stop: no CKV edge at the mux, at the stop level
+    for (ts, t_back, lab) in marks:
+        a, b = ts + 2e-9, t_back - t_ret - 1e-9
         m = (w["t"] >= a) & (w["t"] <= b)
         lv = w["ckv"][m]
         want_high = "high" in lab
@@ -485,20 +481,24 @@ def deck_rstckv(c, band, vctl, cases):
 
 def main():
     c = spice.corner()
+    label = f"mux {c['name']}"
+    spice.note(f"{label}: figures from the schematic (transistors with wire loads)")
     check_vco_present()
-    band, vctl, f = tune(c)
+    band, vctl, f = tune(c, label)
     cases = Cases(c["vdd"])
     only = sys.argv[sys.argv.index("--only") + 1].split(",") if BEHAV and "--only" in sys.argv else None
     fck = dist = p = float("nan")
-    if only is None or "select" in only:
-        fck, dist, p = deck_select(c, band, vctl, cases)
-    for name, fn in (("por", deck_por), ("ramp", deck_ramp), ("rstref", deck_rstref),
-                     ("rstckv", deck_rstckv)):
+    for name, fn in (("select", deck_select), ("por", deck_por), ("ramp", deck_ramp),
+                     ("rstref", deck_rstref), ("rstckv", deck_rstckv)):
         if only is None or name in only:
-            fn(c, band, vctl, cases)
-    worst = min(cases.rows, key=lambda r: r[2])
-    spice.note(f"shortest pulse: {worst[2] * 1e12:.1f} ps in {worst[0]}: {worst[1]}")
-    vals = [("min_pulse_ps", worst[2] * 1e12), ("duty_dist_ps", dist * 1e12),
+            print(f"{label}: deck {name}, {len(cases.rows)} cases so far")
+            sys.stdout.flush()
+            got = fn(c, band, vctl, cases)
+            if name == "select":
+                fck, dist, p = got
+    shortest, where = measure.worst([(r[0], r[1]) for r in cases.rows], "min")
+    spice.note(f"shortest pulse: {shortest * 1e12:.1f} ps in {where}")
+    vals = [("min_pulse_ps", shortest * 1e12), ("duty_dist_ps", dist * 1e12),
             ("power_mw_1g", p * 1e3), ("cases", len(cases.rows)), ("ckv_ghz", fck / 1e9)]
     for name, v in vals:
         if BEHAV:
