@@ -170,3 +170,17 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the first cell's: fmax 2.59 GHz at ss (1.27), 3.06 at tt (1.46), 3.83 at ff (1.79), still 94
   transistors (signoff sim div at each corner). Widening the boundary NAND instead broke odd
   moduli at ss (a glitch on its output at the start of each cycle).
+
+## benches (drivers and next stages)
+- The ring with the divider alone on CKV (static modulus 10, band bits through the kit's buffers)
+  gave no answer in 10 minutes at tt, while the same deck with the mux beside the divider ran in
+  30 s. Cause not found; the divider's dynamic nodes float in the operating point, as the loop
+  deck's .ic lines note. Every deck that loads the ring with the divider also carries the mux,
+  and the decks of the osc bench have a time-out scaled to their points.
+- With KLU and device bypass the same deck put the ring at 2.59 GHz in band 12 at 0.9 V, against
+  0.972 GHz with the default solver: the operating point lands in another state of the bias
+  block (see the pending bias_second_state). The osc bench keeps the default solver.
+- The divider and the mux on CKV in every point of the band map cost five times the ring's own
+  CPU time (30 s against 5.7 s for four points at tt), which the osc bench's CPU budget can't
+  carry. The map keeps a 20 fF stand-in, and the range, gain and power points run with the real
+  next stages; the stand-in moved the ring by 0.02% at band 12 and 0.05% at band 31.
