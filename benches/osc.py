@@ -77,20 +77,24 @@ def analyse(path, vdd):
     return f, duty, power
 
 
-def run_points(name, vdd, points, tp0, label, loaded=False):
-    """One deck over the points [(band, vctl)]; returns {(band, vctl): (f, duty, p)}."""
+def run_points(name, vdd, points, tp0, label, loaded=False, periods=None):
+    """One deck over the points [(band, vctl)]; returns {(band, vctl): (f, duty, p)}. Each point's
+    window comes from the last point's period, or from periods {(band, vctl): period} if given."""
     d = spice.run_dir()
     lines = [spice.deck_head(f"osc {name}: ring band map"), spice.drivers(), circuit(vdd, loaded),
-             ".control", "set num_threads=1", f"set tp = {tp0:.4e}"]
+             ".control", "set num_threads=1", f"set tp = {tp0 or 1e-9:.4e}"]
 
     # start-up run at the first point for the first period estimate
-    lines += point_cmds(vdd, points[0][0], points[0][1], "none")[:-1]
-    lines += next_estimate(vdd) + ["destroy all"]
+    if periods is None:
+        lines += point_cmds(vdd, points[0][0], points[0][1], "none")[:-1]
+        lines += next_estimate(vdd) + ["destroy all"]
 
     files = []
     for k, (b, vc) in enumerate(points):
         if k == 0 or b != points[k - 1][0]:
             lines.append(f"echo progress {label}: band {b} of {NB}")
+        if periods is not None:
+            lines.append(f"set tp = {periods[(b, vc)]:.4e}")
         fn = f"{name}_{k:03d}.dat"
         files.append(fn)
         lines += point_cmds(vdd, b, vc, fn) + next_estimate(vdd) + ["destroy all"]
@@ -131,9 +135,11 @@ def main():
     b1 = min(range(NB), key=lambda b: abs(f[(b, mid)] - 1e9))
     print(f"{label}: range, gain and power with the next stages (band {b1} for the gain)")
     ends = [(0, lo), (NB - 1, hi), (b1, mid)]
-    k = run_points("loaded", vdd, ends + [(b1, mid - 0.1), (b1, mid + 0.1)], 1.0 / f[(b1, mid)],
-                   label, loaded=True)
-    kvco = (k[(b1, mid + 0.1)][0] - k[(b1, mid - 0.1)][0]) / 0.2
+    gain = [(b1, round(mid - 0.1, 4)), (b1, round(mid + 0.1, 4))]
+    periods = {key: 1.0 / f[key] for key in ends}
+    periods.update({key: 1.0 / f[(b1, mid)] for key in gain})
+    k = run_points("loaded", vdd, ends + gain, None, label, loaded=True, periods=periods)
+    kvco = (k[gain[1]][0] - k[gain[0]][0]) / (gain[1][1] - gain[0][1])
     shift = [(key, 100.0 * abs(k[key][0] / f[key] - 1)) for key in ends]
     shift_max, shift_at = measure.worst(shift, "max")
 
