@@ -22,6 +22,7 @@ WARM = 8                 # FB periods at the first modulus before the first chan
 # The drivers' delay comes from a spare driver with no load; the P pins then lag by a little more.
 # That lag, measured at the pins in the first whole run, moves every later schedule earlier.
 LAG = [0.0]
+DELAY = {}
 
 
 def debruijn_pairs(symbols):
@@ -103,9 +104,32 @@ def fb_load(netlist, vdd):
     return f"VDDP vddp 0 {vdd}\nxpfd {' '.join(nodes)} pfd\n"
 
 
-def div_deck(title, f, vdd, tstop, p_points, out, probe=False):
+def driver_delay(vdd):
+    """Rise and fall delay of the logic's driver, from a deck of its own so that the divider's
+    runs stay alike up to their first change."""
+    h = vdd / 2
+    deck = "\n".join([
+        spice.deck_head("div bench: driver delay"), spice.drivers(),
+        f"VDDC vddc 0 {vdd}",
+        f"VPR prs 0 PULSE(0 {vdd} 1n {T_EDGE:.3e} {T_EDGE:.3e} 2n 4n)",
+        "xpr prs pr vddc 0 ctl_drv",
+        ".tran 2p 5n",
+        ".control",
+        "run",
+        f"meas tran d_rise trig v(prs) val={h} rise=1 targ v(pr) val={h} rise=1",
+        f"meas tran d_fall trig v(prs) val={h} fall=1 targ v(pr) val={h} fall=1",
+        "quit",
+        ".endc",
+        ".end"]) + "\n"
+    delay = spice.measures(spice.run(deck, "drivers"), ["d_rise", "d_fall"])
+    if min(delay.values()) <= 0:
+        raise spice.BenchError("driver delay is not positive")
+    return delay
+
+
+def div_deck(title, f, vdd, tstop, p_points, out):
     """CKV at f through the restorer's stages, P3..P0 from PWL points through the logic's
-    drivers, FB loaded by the detector. probe adds a spare driver whose delay is measured."""
+    drivers, FB loaded by the detector."""
     t = 1.0 / f
     lines = [spice.deck_head(title), spice.drivers(),
              f"VDDD vddd 0 {vdd}",
@@ -118,16 +142,9 @@ def div_deck(title, f, vdd, tstop, p_points, out, probe=False):
         lines.append(f"xd{name} {name}s {name} vddc 0 ctl_drv")
     lines += ["XD ckv p3 p2 p1 p0 fb vddd 0 div",
               fb_load(spice.env("NETLIST"), vdd)]
-    meas = []
-    if probe:
-        lines += [f"VPR prs 0 PULSE(0 {vdd} 1n {T_EDGE:.3e} {T_EDGE:.3e} 2n 4n)",
-                  "xpr prs pr vddc 0 ctl_drv"]
-        meas = [f"meas tran d_rise trig v(prs) val={vdd / 2} rise=1 targ v(pr) val={vdd / 2} rise=1",
-                f"meas tran d_fall trig v(prs) val={vdd / 2} fall=1 targ v(pr) val={vdd / 2} fall=1"]
     lines += [f".tran {t / 20:.4e} {tstop:.6e} 0 {t / 25:.4e}",
               ".control",
               "run",
-              *meas,
               "set wr_singlescale",
               f"wrdata {out} v(ckv) v(fb) i(VDDD) v(p3) v(p2) v(p1) v(p0)",
               "quit",
@@ -155,12 +172,12 @@ def run_at(f, seq, vdd, tag, label):
     m0 = seq[0]
     print(f"{label}: {f / 1e9:.3f} GHz, {len(seq)} moduli")
 
-    # phase run: constant modulus m0, and the drivers' delay
+    # phase run: constant modulus m0
     pre_stop = 2e-9 + (WARM + 6) * m0 * t
     out = os.path.join(d, f"{tag}_pre.dat")
-    log = spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, pre_stop,
-                             const_points(m0, vdd), out, probe=True), f"{tag}_pre")
-    delay = spice.measures(log, ["d_rise", "d_fall"])
+    spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, pre_stop,
+                       const_points(m0, vdd), out), f"{tag}_pre")
+    delay = DELAY
     tt, ck, fb, _, _ = waves(out)
     rises = measure.edges(tt, fb, vdd / 2)
     res = dict(f=f, ok=False, errors=None, periods=0)
@@ -294,6 +311,7 @@ def main():
     spice.note(f"{label}: {len(seq)} moduli, {len(seq) - 1} changes, latency {LATENCY}; "
                "figures from the schematic (transistors with wire loads)")
 
+    DELAY.update(driver_delay(vdd))
     r1 = run_at(F_LOW, seq, vdd, "f1g", label)
     if r1["errors"] is None:
         raise spice.BenchError(f"1.0 GHz: {r1.get('why')}")

@@ -170,6 +170,15 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the first cell's: fmax 2.59 GHz at ss (1.27), 3.06 at tt (1.46), 3.83 at ff (1.79), still 94
   transistors (signoff sim div at each corner). Widening the boundary NAND instead broke odd
   moduli at ss (a glitch on its output at the start of each cycle).
+- With P3..P0 through the logic's drivers (the kit's buf_2) and CKV through the restorer's stages,
+  the div bench's fmax at tt fell from 3.06 to 2.74 GHz (divider_margin 1.46 to 1.30). Every
+  wrong period follows a late change, whose 50% point reaches the pins one CKV period before the
+  boundary as the divider's window allows, and every one wants the third cell (moduli 8 to 12
+  read as 4 or 5). Cause, as far as these runs show: the P drivers, whose edges are slower than
+  the ideal 30 ps ones (an ideal CKV with FB's old 10 fF fails alike at 2.90 GHz, and the same
+  run with the late changes 1.3 CKV periods before the boundary divides right there). Open: the divider's window (up to one CKV period before
+  the boundary) does not hold above about 2.7 GHz with a real driver; the logic changes P just
+  after FB's rising edge, far from that limit, but the bench keeps the window as written.
 
 ## benches (drivers and next stages)
 - The ring with the divider alone on CKV (static modulus 10, band bits through the kit's buffers)
