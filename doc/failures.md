@@ -208,7 +208,7 @@ Each design failure met while building the IP: what failed, its cause, and the f
   decays with the filter zero's slow tail (about 0.45 us an e-fold); over a 2 us window the
   remaining drift reads as a frequency error. Fix: 1.8 us from closing to the handover, so the
   window starts with a few ps of phase error left. A phase-aligned closing (close on an FB edge
-  near a REF edge) would shorten it; it belongs to the sequencer of the next issue.
+  near a REF edge) would shorten it; it belongs to the full sequencer, not built yet.
 - With 1.8 us from closing to the handover the locked row passed at 63 ppm, not the few ppm the
   settling alone would leave: 0.5 us means of the CKV frequency wander by +-300 ppm with a period
   near 1 us (same run). Cause: at N = 9.99 the undithered MASH puts its fractional tone at 1 MHz,
@@ -349,3 +349,26 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - Up/down mismatch with device mismatch reached 5.19% at seed 5 (2.8 to 5.2% over five seeds, at
   VCTRL = VDD - 0.4 V). Cause: the up and down mirrors share no device, and the two-unit reference
   leg and the unit sinks are small (w = 4, l = 2). Open.
+- With P3..P0 through the logic's drivers (the kit's buf_2) and CKV through the restorer's stages,
+  the div bench's fmax at tt fell from 3.06 to 2.74 GHz (divider_margin 1.46 to 1.30). Every
+  wrong period follows a late change, whose 50% point reaches the pins one CKV period before the
+  boundary as the divider's window allows, and every one wants the third cell (moduli 8 to 12
+  read as 4 or 5). Cause, as far as these runs show: the P drivers, whose edges are slower than
+  the ideal 30 ps ones (an ideal CKV with FB's old 10 fF fails alike at 2.90 GHz, and the same
+  run with the late changes 1.3 CKV periods before the boundary divides right there). Open: the divider's window (up to one CKV period before
+  the boundary) does not hold above about 2.7 GHz with a real driver; the logic changes P just
+  after FB's rising edge, far from that limit, but the bench keeps the window as written.
+
+## benches (drivers and next stages)
+- The ring with the divider alone on CKV (static modulus 10, band bits through the kit's buffers)
+  gave no answer in 10 minutes at tt, while the same deck with the mux beside the divider ran in
+  30 s. Cause not found; the divider's dynamic nodes float in the operating point, as the loop
+  deck's .ic lines note. Every deck that loads the ring with the divider also carries the mux,
+  and the decks of the osc bench have a time-out scaled to their points.
+- With KLU and device bypass the same deck put the ring at 2.59 GHz in band 12 at 0.9 V, against
+  0.972 GHz with the default solver: the operating point lands in another state of the bias
+  block (see the pending bias_second_state). The osc bench keeps the default solver.
+- The divider and the mux on CKV in every point of the band map cost five times the ring's own
+  CPU time (30 s against 5.7 s for four points at tt), which the osc bench's CPU budget can't
+  carry. The map keeps a 20 fF stand-in, and the range, gain and power points run with the real
+  next stages; the stand-in moved the ring by 0.02% at band 12 and 0.05% at band 31.
