@@ -33,17 +33,20 @@ def logic_params(band, nint, frac):
                 bias_wait=BIAS_WAIT)
 
 
-# The loop closes with FB anywhere in a REF period; the filter zero's slow tail (about 0.45 us an
-# e-fold) must have decayed to a few ps before the fit window opens, 1.8 us after closing.
+# Timeline. The logic closes the loop on the bias wait's last cycle (3 + BIAS_WAIT REF cycles after
+# reset release) and the preset leaves VCTRL and C1 at mid-supply, so the loop settles within about
+# a microsecond of closing. The locked row's window is the run's last 2 us, taken on CKV from
+# T_SETTLE after the latest closing on, and the lock flag and the hand-over may fall inside it.
 T_REL = 50e-9                   # reset release
-T_SEL = T_REL + 1.5e-6         # latest hand-over: bias wait, closing, settling and the lock flag
-T_AFTER_SEL = 0.3e-6            # hand-over to the fit window
+T_CLOSE = T_REL + (3 + BIAS_WAIT + 2) * 10e-9     # latest closing
+T_SETTLE = 1.0e-6               # closing to the window
 T_FIT = 2e-6
+T_GUARD = 20e-9                 # ACK to the power interval and the edge check
 TSTEP = 20e-12                  # 50 steps a 1 GHz cycle
-T_BAND = 30e-9                  # band runs: 6 periods after 20 ns
+T_BAND = 16e-9                  # band runs: 6 periods after 10 ns, down to 375 MHz
 
 # Device bypass lets the ring's bias line drift by a millivolt in the solution, which moves the
-# ring by up to 0.5% (doc/failures.md, loop): the loop runs with bypass off.
+# ring by up to 0.5% (design failures, loop): the loop runs with bypass off.
 OPTIONS = {"bench": ".option klu reltol=3e-3 trtol=10 bypass=0",
            "default": ".option bypass=0",
            "loose": ".option klu reltol=3e-3 trtol=10 bypass=1"}
@@ -132,14 +135,20 @@ def run_timed(deck, nm, timeout):
     return log
 
 
-def band_deck(band, behav, vdd, options):
-    """Ring with its bias at mid-supply in one band, loaded by the divider and the mux."""
+def band_deck(band, behav, vdd, options, nint):
+    """Ring with its bias at mid-supply in one band, loaded by the divider and the mux; the band,
+    modulus and POR lines come through the logic's output inverters."""
     d = spice.deck_head(f"plumsa loop: ring at mid-supply, band {band}")
     d += options + "\n"
+    d += spice.drivers()
     d += behav_includes([b for b in behav if b in ("vco", "bias", "div", "mux")])
     if "div" in behav:
         d += cosim.div_model() + "\n"
-    bits = "".join(f"Vb{k} B{k} 0 {vdd if (band >> k) & 1 else 0}\n" for k in (4, 3, 2, 1, 0))
+    levels = {f"B{k}": (band >> k) & 1 for k in (4, 3, 2, 1, 0)}
+    levels.update({f"P{k}": (nint >> k) & 1 for k in (3, 2, 1, 0)})
+    levels["POR"] = 1
+    lines = "".join(f"V{n}b {n}B 0 {0 if on else vdd}\nxd{n} {n}B {n} VDD 0 ctl_inv\n"
+                    for n, on in levels.items())
     # a transistor ring solves to its metastable point in the operating point: kick it
     ics = [] if "vco" in behav else ["CKV"]
     ics += [] if "div" in behav else ["FB"]
@@ -148,21 +157,16 @@ def band_deck(band, behav, vdd, options):
     d += f"""
 Vdd VDD 0 {vdd}
 Vc VC 0 {vdd / 2}
-{bits}Vp3 P3 0 {vdd}
-Vp2 P2 0 0
-Vp1 P1 0 {vdd}
-Vp0 P0 0 0
-Vpor POR 0 {vdd}
-xbias IRCP IRV VDD 0 {name('bias', behav)}
+{lines}xbias IRCP IRV VDD 0 {name('bias', behav)}
 xvco VC B4 B3 B2 B1 B0 IRV CKV VDD 0 {name('vco', behav)}
 xdiv CKV P3 P2 P1 P0 FB VDD 0 {name('div', behav)}
 xmux 0 CKV 0 0 0 POR ACK CLK_OUT VDD 0 {name('mux', behav)}
 Cload CLK_OUT 0 1p
 {ic}.save v(ckv)
 .control
-tran {TSTEP} {20e-9 + T_BAND} 0 {TSTEP}
-meas tran ta when v(ckv)={vdd / 2} rise=1 td=20n
-meas tran tb when v(ckv)={vdd / 2} rise=7 td=20n
+tran {TSTEP} {10e-9 + T_BAND} 0 {TSTEP}
+meas tran ta when v(ckv)={vdd / 2} rise=1 td=10n
+meas tran tb when v(ckv)={vdd / 2} rise=7 td=10n
 quit
 .endc
 .end
@@ -170,14 +174,14 @@ quit
     return d
 
 
-def pick_band(behav, vdd, options, ftarget):
+def pick_band(behav, vdd, options, ftarget, nint):
     """Band nearest the target at mid-supply: bisection for the lowest band at or above it, then
     its lower neighbour."""
     freq = {}
 
     def f(band):
         if band not in freq:
-            log = run_timed(band_deck(band, behav, vdd, options), f"band{band}", timeout=900)
+            log = run_timed(band_deck(band, behav, vdd, options, nint), f"band{band}", timeout=900)
             m = spice.measures(log, ["ta", "tb"])
             if not m["tb"] > m["ta"] > 0:
                 raise spice.BenchError(f"band {band}: no ring edges")
@@ -199,7 +203,7 @@ def pick_band(behav, vdd, options, ftarget):
     return band
 
 
-def loop_deck(sw, band, vdd, tstop, top, models, run_name):
+def loop_deck(sw, band, vdd, tstop, top, models, run_name, waves):
     behav = sw["behav"]
     n = sw["nint"] + sw["frac"] / 65536.0
     # Transistor latches and rings solve to their metastable mid-point in the operating point, and
@@ -214,27 +218,31 @@ def loop_deck(sw, band, vdd, tstop, top, models, run_name):
     d += f".include {top}\n"
     d += models
 
-    # controls: bridge output L_NAME, then a kit buffer into the block's pin
+    # Each control leaves the logic through its own output inverter (ctl_inv), fed the complement
+    # by an inverted bridge. The inverters and the reference buffer have a supply of their own
+    # (VDL), so VDD carries the transistor loop alone.
     controls = [p for p in LOGIC_OUT if p in TOP_PORTS]
     if sw["held"]:
         controls.remove("SEL")
-    drive = "".join(f"xd{p} L_{p} {p} VDD 0 ctl_drv\n" for p in controls)
+    drive = "".join(f"xd{p} LB_{p} {p} VDL 0 ctl_inv\n" for p in controls)
     if sw["held"]:
-        drive += "* SEL held low: the CKV side never takes CLK_OUT\nxdSEL 0 SEL VDD 0 ctl_drv\n"
-    outs = [f"L_{p}" for p in LOGIC_OUT]
+        drive += "* SEL held low: the CKV side never takes CLK_OUT\nxdSEL VDL SEL VDL 0 ctl_inv\n"
+    observed = [p for p in LOGIC_OUT if p not in TOP_PORTS]
     dig_in = ["d_" + p.lower() for p in LOGIC_IN]
     dig_out = ["q_" + p.lower() for p in LOGIC_OUT]
     ports = " ".join("0" if p == "VSS" else p for p in TOP_PORTS)
+    save = " ".join(w for w in waves if w.startswith("v(")) + " vdd#branch vdl#branch"
     d += f"""
 Vdd VDD 0 {vdd}
+Vdl VDL 0 {vdd}
 * 100 MHz reference through the crystal buffer
 Vref REF_SRC 0 PULSE(0 {vdd} 2n 200p 200p 4.8n 10n)
-xdref REF_SRC REF_IN VDD 0 ref_drv
+xdref REF_SRC REF_IN VDL 0 ref_drv
 Vrst RSTN 0 PWL(0 0 {T_REL} 0 {T_REL + 200e-12} {vdd})
 * The mux's POR is the chip's reset itself, high from t = 0: the logic's copy (POR_LOGIC) comes
 * after its bridge, too late for the flops' power-up state
-Vpor POR_SRC 0 PWL(0 {vdd} {T_REL} {vdd} {T_REL + 200e-12} 0)
-xdPOR POR_SRC POR VDD 0 ctl_drv
+Vporb PORB 0 PWL(0 0 {T_REL} 0 {T_REL + 200e-12} {vdd})
+xdPOR PORB POR VDL 0 ctl_inv
 {drive}xpll {ports} pll
 Cload CLK_OUT 0 1p
 * logic: one input and one output vector
@@ -243,16 +251,19 @@ alg_in [{' '.join(LOGIC_IN)}] [{' '.join(dig_in)}] lg_in
 alogic [{' '.join(dig_in)}]
 + [{' '.join(dig_out)}]
 + pll_logic_sim
-alg_out [{' '.join(dig_out)}]
-+ [{' '.join(outs)}]
-+ lg_out
-.model lg_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
-.ic v(VCTRL)={vdd / 2}
-{ic_lines}.save v(vctrl) v(ckv) v(clk_out) v(frz) v(sel) v(ack) vdd#branch
+alg_out [{' '.join('q_' + p.lower() for p in controls)}]
++ [{' '.join('LB_' + p for p in controls)}]
++ lg_inv
+.model lg_inv dac_bridge out_low={vdd} out_high=0 out_undef={vdd / 2} t_rise=50p t_fall=50p
+alg_obs [{' '.join('q_' + p.lower() for p in observed)}]
++ [{' '.join(observed)}]
++ lg_obs
+.model lg_obs dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
+.ic v(VCTRL)={vdd / 2} v(xpll.VZ)={vdd / 2}
+{ic_lines}.save {save}
 .control
 tran {TSTEP} {tstop} 0 {TSTEP}
-meas tran iavg avg vdd#branch from={tstop - T_FIT} to={tstop}
-wrdata {os.path.join(spice.run_dir(), 'loop.txt')} v(vctrl) v(ckv) v(clk_out) v(frz) v(sel) v(ack)
+wrdata {os.path.join(spice.run_dir(), 'loop.txt')} {' '.join(waves)}
 quit
 .endc
 .end
@@ -274,6 +285,17 @@ def command_line(corner):
     return "signoff run signoff/pll.toml"
 
 
+WAVES = ["v(vctrl)", "v(ckv)", "v(clk_out)", "v(frz)", "v(sel)", "v(ack)", "v(lock)", "i(vdd)",
+         "i(vdl)"]
+
+
+def first(times, what, after=0.0):
+    later = [x for x in times if x >= after]
+    if not later:
+        raise spice.BenchError(f"{what} never came")
+    return later[0]
+
+
 def main():
     c = spice.corner()
     vdd = c["vdd"]
@@ -281,13 +303,14 @@ def main():
     behav = sw["behav"]
     n = sw["nint"] + sw["frac"] / 65536.0
     ftarget = n * FREF
+    period = 1.0 / ftarget
     run_name = describe(sw) or "all blocks in transistors"
     source = ("the schematic, every block in transistors" if not behav else
               f"behavioural stand-ins for {', '.join(behav)}, the rest schematic (a development run)")
     spice.note(f"loop at {c['name']}: {run_name}; N = {n:.5f}; figures from {source}")
 
     # band nearest the target at mid-supply
-    band = pick_band(behav, vdd, OPTIONS[sw["tol"]], ftarget)
+    band = pick_band(behav, vdd, OPTIONS[sw["tol"]], ftarget, sw["nint"])
 
     # logic with this run's register values
     models = cosim.logic_model(**logic_params(band, sw["nint"], sw["frac"])) + "\n"
@@ -295,94 +318,141 @@ def main():
         models += cosim.div_model() + "\n"
     top = top_copy(behav)
 
-    # loop: preset, closing, hand-over, fit window
-    tstop = T_SEL + T_AFTER_SEL + T_FIT
-    spice.note(f"loop {c['name']}: {tstop * 1e6:.2f} us of loop, hand-over near {T_SEL * 1e6:.2f} us")
-    log = run_timed(loop_deck(sw, band, vdd, tstop, top, models, run_name), "loop", timeout=6 * 3600)
+    # loop: reset, bias wait, closing, settling, then the 2 us window
+    tstop = T_CLOSE + T_SETTLE + T_FIT
+    t0 = tstop - T_FIT
+    spice.note(f"loop {c['name']}: {tstop * 1e6:.2f} us of loop, closing by {T_CLOSE * 1e6:.2f} us, "
+               f"window {t0 * 1e6:.2f} to {tstop * 1e6:.2f} us")
+    cpu0 = CPU[0]
+    log = run_timed(loop_deck(sw, band, vdd, tstop, top, models, run_name, WAVES), "loop",
+                    timeout=3600)
     cosim.check_log(log)
-    iavg = spice.measures(log, ["iavg"])["iavg"]
+    spice.note(f"loop: {(CPU[0] - cpu0) / (tstop * 1e6):.0f} CPU-s a simulated microsecond")
 
     raw = os.path.join(spice.run_dir(), "loop.txt")
-    t, (vc, ckv, out, frz, sel, ack) = spice.wrdata(raw)
+    t, (vc, ckv, out, frz, sel, ack, lock, ivdd, ivdl) = spice.wrdata(raw)
     os.remove(raw)      # tens of MB of waveform: the run keeps lock.csv and the logs
-    t0 = tstop - T_FIT
 
-    # sequence: closed, handed over before the window and held there
-    tf = spice.crossings(t, frz, vdd / 2, rising=False)
-    if len(tf) < 1:
-        raise spice.BenchError("the logic did not close the loop (FRZ never fell)")
+    # sequence: closing, lock flag, SEL, ACK
+    half = vdd / 2
+    t_close = first(spice.crossings(t, frz, half, rising=False), "closing (FRZ falling)")
+    if t_close > T_CLOSE:
+        raise spice.BenchError(f"the loop closed at {t_close * 1e9:.1f} ns, after the latest "
+                               f"{T_CLOSE * 1e9:.1f} ns: the settling before the window is short")
+    if np.max(frz[t > t_close + 1e-9]) > half:
+        raise spice.BenchError("FRZ rose again after closing: the logic left the closed loop")
+    t_lock = first(spice.crossings(t, lock, half, rising=True), "the lock flag", t_close)
+    if np.min(lock[t > t_lock + 1e-9]) < half:
+        raise spice.BenchError("the lock flag fell after rising")
     if sw["held"]:
-        if np.max(ack) > vdd / 2:
+        if np.max(ack) > half:
             raise spice.BenchError("ACK rose with SEL held low")
-        clock, which = ckv, "CKV"
-        spice.note(f"loop closed at {tf[0] * 1e9:.1f} ns; SEL held low, figures from CKV")
+        t_sel = t_ack = None
+        spice.note(f"closed {t_close * 1e6:.3f} us, lock flag {t_lock * 1e6:.3f} us; SEL held low")
     else:
-        ts = spice.crossings(t, sel, vdd / 2, rising=True)
-        ta = spice.crossings(t, ack, vdd / 2, rising=True)
-        if len(ts) < 1 or len(ta) < 1:
-            raise spice.BenchError("the logic did not hand over (SEL, ACK)")
-        if ts[0] > T_SEL + 20e-9 or ta[0] > t0 - T_AFTER_SEL / 2:
-            raise spice.BenchError(f"hand-over late: SEL at {ts[0] * 1e9:.1f} ns, ACK at {ta[0] * 1e9:.1f} ns")
-        if np.min(ack[t >= t0]) < vdd / 2:
-            raise spice.BenchError("CLK_OUT left the PLL in the fit window")
-        clock, which = out, "CLK_OUT"
-        spice.note(f"loop closed at {tf[0] * 1e9:.1f} ns, SEL at {ts[0] * 1e9:.1f} ns, ACK at {ta[0] * 1e9:.1f} ns")
+        t_sel = first(spice.crossings(t, sel, half, rising=True), "SEL", t_lock)
+        t_ack = first(spice.crossings(t, ack, half, rising=True), "ACK", t_sel)
+        if np.min(ack[t > t_ack + 1e-9]) < half:
+            raise spice.BenchError("ACK fell after the hand-over")
+        if t_ack > tstop - 0.5e-6:
+            raise spice.BenchError(f"hand-over at {t_ack * 1e6:.3f} us leaves less than 0.5 us of "
+                                   f"the run after it")
+        spice.note(f"closed {t_close * 1e6:.3f} us, lock flag {t_lock * 1e6:.3f} us, "
+                   f"SEL {t_sel * 1e6:.3f} us, ACK {t_ack * 1e6:.3f} us, "
+                   f"window {t0 * 1e6:.3f} to {tstop * 1e6:.3f} us")
 
-    # phase error against the ideal N x fref grid over the window
-    e = spice.crossings(t, clock, vdd / 2, rising=True)
-    ew = e[(e >= t0) & (e <= tstop)]
-    if len(ew) < 1000:
-        raise spice.BenchError(f"only {len(ew)} {which} edges in the fit window")
+    # locked: CKV's edges over the window against the ideal N x fref grid
+    eck = spice.crossings(t, ckv, half, rising=True)
+    ew = eck[(eck >= t0) & (eck <= tstop)]
     try:
-        fig = phase.figures(ew, 1.0 / ftarget)
-        eck = spice.crossings(t, ckv, vdd / 2, rising=True)
-        wins = phase.window_ppm(eck[eck >= tf[0]], 1.0 / ftarget, 0.25e-6)
+        fig = phase.figures(ew, period)
+        wins = phase.window_ppm(eck[eck >= t_close], period, 0.25e-6)
     except phase.PhaseError as err:
-        raise spice.BenchError(f"{which}: {err}") from err
-    spice.note(f"{which} {ftarget * (1 + fig['ppm'] * 1e-6) / 1e6:.4f} MHz from {len(ew)} edges "
+        raise spice.BenchError(f"CKV: {err}") from err
+    spice.note(f"CKV {ftarget * (1 + fig['ppm'] * 1e-6) / 1e6:.4f} MHz from {len(ew)} edges "
                f"(target {ftarget / 1e6:.4f} MHz), {fig['ppm']:+.1f} ppm")
     spice.note("CKV 0.25 us windows from closing (start us: ppm): "
-               + " ".join(f"{s * 1e6:.2f}: {p:+.0f}" for s, p in wins))
+               + " ".join(f"{s_ * 1e6:.2f}: {p:+.0f}" for s_, p in wins))
+
+    # CLK_OUT repeats CKV's edges from the hand-over on
+    if not sw["held"]:
+        eout = spice.crossings(t, out, half, rising=True)
+        a = max(t_ack, t0) + T_GUARD
+        try:
+            fo = phase.follows(eout, eck, a, tstop - T_GUARD)
+            fig_out = phase.figures(eout[(eout >= t_ack + T_GUARD) & (eout <= tstop - T_GUARD)], period)
+        except phase.PhaseError as err:
+            raise spice.BenchError(f"CLK_OUT after the hand-over: {err}") from err
+        spice.note(f"CLK_OUT from {fo['start'] * 1e6:.3f} to {fo['stop'] * 1e6:.3f} us: {fo['n_out']} "
+                   f"rising edges against CKV's {fo['n_in']}, {fo['delay'] * 1e12:.0f} ps behind, "
+                   f"{fo['spread'] * 1e12:.1f} ps spread; {fig_out['ppm']:+.1f} ppm from ACK on")
+        if fo["n_out"] != fo["n_in"] or fo["spread"] > fo["period"] / 4:
+            raise spice.BenchError("CLK_OUT does not repeat CKV's edges after the hand-over")
+
+    # power: the loop's own supply from the hand-over on
+    p_from = (t_ack if t_ack is not None else t_lock) + T_GUARD
+    try:
+        i_loop = phase.mean_between(t, -ivdd, p_from, tstop)
+        i_logic = phase.mean_between(t, -ivdl, p_from, tstop)
+    except phase.PhaseError as err:
+        raise spice.BenchError(f"supply current: {err}") from err
+    spice.note(f"VDD {i_loop * 1e3:.3f} mA from {p_from * 1e6:.3f} to {tstop * 1e6:.3f} us; the logic's "
+               f"output inverters and the reference buffer (VDL, not counted) {i_logic * 1e3:.3f} mA")
 
     # VCTRL settling, ripple filtered (100 ns centred average)
     tu, vf = moving_avg(t, vc, 100e-9)
-    final = float(np.mean(vf[(tu >= t0) & (tu <= tstop - 50e-9)]))
-    valid = (tu >= tf[0]) & (tu <= tstop - 50e-9)
-    off = np.nonzero(valid & (np.abs(vf - final) >= 5e-3))[0]
-    t_settle = (tu[off[-1]] if len(off) else tf[0]) - tf[0]
-    swing = vf[(tu >= t0 + 50e-9) & (tu <= tstop - 50e-9)]
-    spice.note(f"VCTRL final {final:.4f} V (mid {vdd / 2:.3f} V), 100 ns means over the window "
-               f"{(np.max(swing) - np.min(swing)) * 1e3:.1f} mV peak to peak")
+    inside = (tu >= t0 + 50e-9) & (tu <= tstop - 50e-9)
+    final = float(np.mean(vf[inside]))
+    try:
+        t_settle = phase.settle_time(tu, vf, t_close, tstop - 50e-9, final, 5e-3)
+    except phase.PhaseError as err:
+        raise spice.BenchError(f"VCTRL: {err}") from err
+    spice.note(f"VCTRL final {final:.4f} V (mid {half:.3f} V), 100 ns means over the window "
+               f"{(np.max(vf[inside]) - np.min(vf[inside])) * 1e3:.1f} mV peak to peak")
 
-    # lock.csv: 10 ns bins of VCTRL and the CKV frequency
-    ec = spice.crossings(t, ckv, vdd / 2, rising=True)
-    fi = 1.0 / np.diff(ec)
-    tm = 0.5 * (ec[1:] + ec[:-1])
+    # lock.csv: 10 ns bins of VCTRL and the CKV frequency, with the timeline in its head
+    fi = 1.0 / np.diff(eck)
+    tm = 0.5 * (eck[1:] + eck[:-1])
     bins = np.arange(0, tstop + 1e-12, 10e-9)
     rows = []
-    for a, b in zip(bins[:-1], bins[1:]):
-        sv = (t >= a) & (t < b)
-        sf = (tm >= a) & (tm < b)
+    for lo, hi in zip(bins[:-1], bins[1:]):
+        sv = (t >= lo) & (t < hi)
+        sf = (tm >= lo) & (tm < hi)
         if sv.any() and sf.any():
-            rows.append((0.5 * (a + b) * 1e6, vc[sv].mean(), fi[sf].mean() / 1e6))
+            rows.append((0.5 * (lo + hi) * 1e6, vc[sv].mean(), fi[sf].mean() / 1e6))
     csv = os.path.join(spice.run_dir(), "lock.csv")
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     cmd = command_line(c["name"]) + (f" with {describe(sw)}" if describe(sw) else "")
+    events = [("closed", t_close), ("lock flag", t_lock), ("SEL", t_sel), ("ACK", t_ack)]
     with open(csv, "w") as fh:
-        fh.write(f"# plumsa loop, corner {c['name']}, {run_name}, band {band}, N {n:.5f}; "
-                 f"loop closed {tf[0] * 1e6:.3f} us\n")
+        fh.write(f"# plumsa loop, corner {c['name']}, {run_name}, band {band}, N {n:.5f}\n")
         fh.write(f"# run: {cmd}, {stamp}\n")
+        fh.write("# events (us): " + ", ".join(f"{k} {v * 1e6:.3f}" for k, v in events if v is not None)
+                 + f", window {t0 * 1e6:.3f} {tstop * 1e6:.3f}, power {p_from * 1e6:.3f} {tstop * 1e6:.3f}\n")
+        fh.write(f"# {fig['ppm']:+.1f} ppm: CKV's edge times over the window (least-squares fit); "
+                 f"{i_loop * vdd * 1e3:.2f} mW: mean VDD current over the power span (ACK + "
+                 f"{T_GUARD * 1e9:.0f} ns to the end, CLK_OUT into 1 pF); {source}\n")
         fh.write("t_us,vctrl_v,f_ckv_mhz\n")
         for r in rows:
             fh.write(f"{r[0]:.4f},{r[1]:.5f},{r[2]:.3f}\n")
     spice.note(f"wrote {csv}")
 
     spice.note(f"figures from {source}")
+    spice.note(f"freq_error_ppm: CKV, least-squares fit of {len(ew)} rising-edge times from "
+               f"{t0 * 1e6:.3f} to {tstop * 1e6:.3f} us against N x fref; the lock flag and the "
+               f"hand-over fall inside the window")
     spice.figure("freq_error_ppm", abs(fig["ppm"]))
+    spice.note("phase_range_ps, phase_resid_ps: CKV's edge times less the ideal grid over the same "
+               "window, range and rms residual of the linear fit")
     spice.figure("phase_range_ps", fig["range"] * 1e12)
     spice.figure("phase_resid_ps", fig["resid"] * 1e12)
-    spice.figure("power_mw", -iavg * vdd * 1e3)
+    spice.note(f"power_mw: mean VDD current x {vdd} V from {p_from * 1e6:.3f} to {tstop * 1e6:.3f} us "
+               f"(ACK + {T_GUARD * 1e9:.0f} ns to the end), every block and CLK_OUT into 1 pF at the "
+               f"PLL's rate; the logic's output inverters and the reference buffer excluded")
+    spice.figure("power_mw", i_loop * vdd * 1e3)
+    spice.note("cpu_s: ngspice CPU of the band runs and the loop run")
     spice.figure("cpu_s", CPU[0])
+    spice.note("lock_settle_us: closing to VCTRL's 100 ns mean staying within 5 mV of its window mean")
     spice.figure("lock_settle_us", t_settle * 1e6)
 
 

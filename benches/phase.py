@@ -49,3 +49,71 @@ def window_ppm(edges, period, width):
             out.append((start, figures(sel, period)["ppm"]))
         start += width
     return out
+
+
+def follows(out_edges, in_edges, start, stop):
+    """Whether a clock repeats another's edges after a fixed delay, from start to stop (seconds).
+
+    Input edges are counted between two mid-period points and output edges over the same span
+    shifted by the median delay, so a missing, extra or wandering output edge shows in the counts
+    or the spread. Returns the two counts, the delay and the largest departure from it."""
+    ein = np.asarray(in_edges, dtype=float)
+    eout = np.asarray(out_edges, dtype=float)
+    if ein.ndim != 1 or eout.ndim != 1 or not np.all(np.isfinite(ein)) or not np.all(np.isfinite(eout)):
+        raise PhaseError("edge times not finite")
+    if not np.isfinite(start) or not np.isfinite(stop) or stop <= start:
+        raise PhaseError(f"span {start} to {stop} s is empty")
+    inside = ein[(ein >= start) & (ein <= stop)]
+    if len(inside) < 4:
+        raise PhaseError(f"{len(inside)} input edges in the span: too few")
+    period = float(np.median(np.diff(inside)))
+
+    # delay of each output edge after the last input edge before it
+    out_in = eout[(eout >= inside[1]) & (eout <= inside[-1])]
+    if len(out_in) < 2:
+        raise PhaseError(f"{len(out_in)} output edges in the span: too few")
+    prior = np.searchsorted(ein, out_in, side="right") - 1
+    delay = float(np.median(out_in - ein[prior]))
+
+    # counts over whole periods, boundaries between edges
+    a = 0.5 * (inside[0] + inside[1])
+    b = 0.5 * (inside[-2] + inside[-1])
+    n_in = int(np.count_nonzero((ein >= a) & (ein < b)))
+    shifted = eout[(eout >= a + delay) & (eout < b + delay)]
+    n_out = len(shifted)
+
+    # departure of each output edge from its input edge plus the delay
+    back = shifted - delay
+    k = np.clip(np.searchsorted(ein, back), 1, len(ein) - 1)
+    nearest = np.where(np.abs(ein[k] - back) < np.abs(ein[k - 1] - back), ein[k], ein[k - 1])
+    spread = float(np.max(np.abs(back - nearest))) if n_out else float("inf")
+    return dict(n_in=n_in, n_out=n_out, delay=delay, spread=spread, period=period, start=a, stop=b)
+
+
+def mean_between(t, y, start, stop):
+    """Time average of a sampled waveform from start to stop (trapezoids, ends interpolated)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
+        raise PhaseError("waveform garbled: time and value differ in shape or are too short")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)) or np.any(np.diff(t) < 0):
+        raise PhaseError("waveform not finite or time not increasing")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise PhaseError(f"span {start} to {stop} s is empty or outside the waveform")
+    inner = (t > start) & (t < stop)
+    ts = np.concatenate([[start], t[inner], [stop]])
+    ys = np.concatenate([[np.interp(start, t, y)], y[inner], [np.interp(stop, t, y)]])
+    return float(np.sum(0.5 * (ys[1:] + ys[:-1]) * np.diff(ts)) / (stop - start))
+
+
+def settle_time(t, y, start, stop, final, tol):
+    """Time from start after which y stays within tol of final up to stop (seconds)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or not np.all(np.isfinite(y)) or not np.isfinite(final) or tol <= 0:
+        raise PhaseError("waveform or settling band garbled")
+    span = (t >= start) & (t <= stop)
+    if np.count_nonzero(span) < 2:
+        raise PhaseError(f"no samples from {start} to {stop} s")
+    outside = np.nonzero(span & (np.abs(y - final) >= tol))[0]
+    return float(t[outside[-1]] - start) if len(outside) else 0.0

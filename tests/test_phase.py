@@ -60,6 +60,51 @@ def main():
     check("two edges fail", raises(lambda: phase.figures(e[:2], T)))
     check("no edges fail", raises(lambda: phase.figures([], T)))
 
+    # an output clock that repeats its input 300 ps later, or 1.3 periods later
+    ein = 1e-6 + k * T
+    for lag in (300e-12, 1.3 * T):
+        f = phase.follows(ein + lag, ein, 1.2e-6, 2.5e-6)
+        check(f"follows at {lag * 1e12:.0f} ps", f["n_in"] == f["n_out"] > 1000
+              and abs(f["delay"] - (lag % T)) < 1e-15 and f["spread"] < 1e-15,
+              f"({f['n_in']} in, {f['n_out']} out, {f['delay'] * 1e12:.1f} ps)")
+
+    # a dropped, an extra and a late output edge show
+    eout = ein + 300e-12
+    f = phase.follows(np.delete(eout, 1000), ein, 1.2e-6, 2.5e-6)
+    check("follows sees a dropped edge", f["n_out"] == f["n_in"] - 1, f"({f['n_in']}, {f['n_out']})")
+    f = phase.follows(np.insert(eout, 1000, eout[1000] + 0.5 * T), ein, 1.2e-6, 2.5e-6)
+    check("follows sees an extra edge", f["n_out"] == f["n_in"] + 1, f"({f['n_in']}, {f['n_out']})")
+    late = eout.copy()
+    late[1000] += 200e-12
+    f = phase.follows(late, ein, 1.2e-6, 2.5e-6)
+    check("follows sees a late edge", abs(f["spread"] - 200e-12) < 1e-15, f"({f['spread'] * 1e12:.1f} ps)")
+    check("follows with no output fails", raises(lambda: phase.follows([], ein, 1.2e-6, 2.5e-6)))
+    check("follows over an empty span fails", raises(lambda: phase.follows(eout, ein, 2.5e-6, 1.2e-6)))
+    bad = eout.copy()
+    bad[10] = np.nan
+    check("follows with a NaN fails", raises(lambda: phase.follows(bad, ein, 1.2e-6, 2.5e-6)))
+
+    # mean of a 0/3 mA square wave with 25% duty, and of a ramp, on uneven steps
+    tt = np.sort(np.concatenate([np.linspace(0, 1e-6, 4001), np.linspace(0, 1e-6, 377)[1:-1]]))
+    sq = np.where((tt * 1e8) % 1.0 < 0.25, 3e-3, 0.0)
+    m = phase.mean_between(tt, sq, 0.1e-6, 0.9e-6)
+    check("mean of a 25% square wave", abs(m - 0.75e-3) < 0.01e-3, f"({m * 1e3:.4f} mA)")
+    m = phase.mean_between(tt, 2.0 * tt / 1e-6, 0.2e-6, 0.6e-6)
+    check("mean of a ramp", abs(m - 0.8) < 1e-9, f"({m:.6f})")
+    check("mean outside the waveform fails", raises(lambda: phase.mean_between(tt, sq, 0.5e-6, 1.5e-6)))
+    check("mean over a reversed span fails", raises(lambda: phase.mean_between(tt, sq, 0.6e-6, 0.2e-6)))
+    check("mean of a garbled waveform fails", raises(lambda: phase.mean_between(tt, sq[:-1], 0.1e-6, 0.9e-6)))
+
+    # settling of 0.1 V exp(-t / 100 ns) into 5 mV: 300 ns, and 0 when already inside
+    ts = np.linspace(0, 2e-6, 20001)
+    v = 0.9 + 0.1 * np.exp(-ts / 100e-9)
+    s = phase.settle_time(ts, v, 0.0, 2e-6, 0.9, 5e-3)
+    check("settling of an exponential", abs(s - 100e-9 * np.log(20)) < 0.2e-9, f"({s * 1e9:.1f} ns)")
+    s = phase.settle_time(ts, -v + 1.8, 0.0, 2e-6, 0.9, 5e-3)
+    check("settling from below", abs(s - 100e-9 * np.log(20)) < 0.2e-9, f"({s * 1e9:.1f} ns)")
+    check("settled from the start", phase.settle_time(ts, v, 1e-6, 2e-6, 0.9, 5e-3) == 0.0)
+    check("settling over no samples fails", raises(lambda: phase.settle_time(ts, v, 3e-6, 4e-6, 0.9, 5e-3)))
+
     if FAILED:
         print(f"phase tests: {len(FAILED)} failed: {', '.join(FAILED)}")
         sys.exit(1)
