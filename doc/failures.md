@@ -247,6 +247,30 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the drivers, 47 s with bypass off and the drivers: the drivers cost more than bypass off. Open:
   the locked and power rows are not measured with bypass off, and the loop bench is over its
   25-minute budget until the drivers' cost is cut.
+- With every control through the logic's own output inverter (ctl_inv, the kit's inv_1) in place
+  of the buffers, the loop still costs about 780 CPU-s a simulated microsecond at tt with bypass
+  off: 352 CPU-s for the first 0.45 us (band 13, closing at 0.272 us), 121 CPU-s for 150 ns, each
+  with its operating point. A 40 ns piece took 2278 time points (2000 from the 20 ps step), 4.4
+  Newton iterations each, and 2.6 ms of device evaluation an iteration for its 444 MOSFETs (pfd 76,
+  cp 91, div 94, mux 78, vco 41, bias 14, drivers 50), about 5.8 us a device. Device bypass took
+  only 10% off that piece, vntol 100 uV with abstol 1 nA 15%. Cause: every device is evaluated at
+  every iteration, and the step is held at 50 a cycle. The bench needs 3.3 us (closing by 0.30 us,
+  1 us of settling, the 2 us window), about 2600 CPU-s with the band runs, over the 30-minute bound
+  of any bench, so it was not run through signoff. The specification's two-run form does not fit
+  either: a behavioural ring and divider leave 309 of the 444 devices, about 540 CPU-s a
+  microsecond and 1800 CPU-s for the settling run alone. Open: the locked and power rows are not
+  measured. Each device costs about 1.75 CPU-s a simulated microsecond, so the bench fits 25
+  minutes with about 150 fewer devices evaluated at every step, or with a larger budget for it.
+- The 0.45 us piece showed the loop closing from the preset with a 1.7% frequency error (band 13 at
+  1015.6 MHz at mid-supply against 999 MHz; band 12 gives 955.6 MHz): VCTRL fell from 0.902 V to
+  0.687 V within 80 ns of closing and was back at 0.78 V at 0.45 us, CKV at 962 to 978 MHz. The
+  settling within 1 us of closing is not yet seen. VDD drew 3.50 mA before closing with CLK_OUT on
+  REF (6.3 mW), so the locked loop with CLK_OUT at 1 GHz into 1 pF should sit near 9.5 mW (an
+  estimate from that piece, not the power row).
+- A development run with every block behavioural (PLUMSA_BEHAV=all) stopped at 2.3 ns with
+  "Timestep too small", at REF's first edge through its buffer; so did runs with the detector, the
+  ring or the divider alone behavioural, while the behavioural mux alone ran. Not found yet; the
+  stand-ins stand in for no row.
 
 ## divider at ss
 - divider_margin missed at ss in the whole run: fmax 2.19 GHz against the ring's top 2.04 GHz
