@@ -14,6 +14,8 @@ SWEEP_NS = [-1.5, -1.0, -0.5, -0.2, 0.0, 0.2, 0.5, 1.0, 1.5]
 SWEEP_CYCLES = 3        # cycles at each step; the first is not judged
 LONG_CYCLES = 5         # a long UP (or DN) pulse: FB (or REF) skips this many edges
 AFTER_CYCLES = 6        # in-phase cycles judged after it
+MATCH_STEP = 0.1        # VCTRL step of the up/down match sweeps (V)
+ITL1 = 100
 CONTROLS = ["icp0", "icp1", "icp2", "icp3", "frz", "pre0", "pre1"]
 
 
@@ -304,27 +306,53 @@ quit
         spice.figure(f"dump_after_{name}_ps", after / slope * 1e12)
 
 
-def dc_run(c):
-    """VCTRL swept over the control window with UP held on, then DN, at every code; the flags'
-    thresholds; the preset gate's leakage into C1 with the preset released."""
+def worst_mismatch(v, diff, iup, idn):
+    """Largest |Iup - Idn| over the mean of Iup and Idn, in percent, and the VCTRL where it falls.
+    diff is the current into VCTRL, iup and idn the up and down switch currents of the same sweep;
+    a current of the wrong sign, a garbled value or a diff that the switch currents don't explain
+    raises (a probe on the wrong device or a swapped sign)."""
+    v, diff, iup, idn = (np.asarray(x, float) for x in (v, diff, iup, idn))
+    if len(v) < 2 or not (len(v) == len(diff) == len(iup) == len(idn)):
+        raise spice.BenchError("mismatch: the sweeps are empty or of unequal length")
+    if not all(np.all(np.isfinite(x)) for x in (v, diff, iup, idn)):
+        raise spice.BenchError("mismatch: a garbled value in the sweep")
+    if np.any(iup <= 0) or np.any(idn <= 0):
+        raise spice.BenchError("mismatch: a switch current has the wrong sign")
+    mean = 0.5 * (iup + idn)
+    check = np.max(np.abs(diff - (iup - idn)) / mean) * 100
+    if check > 0.5:
+        raise spice.BenchError(f"mismatch: Iup - Idn from the switches and into VCTRL differ by {check:.2f}% of Icp")
+    mis = np.abs(diff) / mean * 100
+    k = int(np.argmax(mis))
+    return float(mis[k]), float(v[k]), float(diff[k]), float(mean[k]), float(check)
+
+
+def dc_run(c, sample=False):
+    """VCTRL swept over the control window with UP and DN both on, at every code: Iup - Idn into
+    VCTRL and each switch's current. Outside a mismatch sample also the flags' thresholds and the
+    preset gate's leakage into C1 with the preset released."""
     vdd = c["vdd"]
     lo, hi = 0.4, round(vdd - 0.4, 3)
-    lines = []
-    states = {"both": (1, 1), "up": (1, 0), "dn": (0, 1)}
+    up_id = "@m.xcp.xmsu.msky130_fd_pr__pfet_01v8[id]"
+    dn_id = "@m.xcp.xmsd.msky130_fd_pr__nfet_01v8[id]"
+    lines = [f"save i(vvc) i(vvz) i(vprobe) v(vhi) v(vlo) {up_id} {dn_id}", "op",
+             "let iprobe = -i(vprobe)", 'echo "iprobe = $&iprobe"',
+             f"alter vup_in dc={vdd}", "alter vupb_in dc=0", f"alter vdn_in dc={vdd}", "alter vdnb_in dc=0"]
     for code in range(16):
         lines += [f"alter vicp{i} dc={vdd * ((code >> i) & 1)}" for i in range(4)]
-        for name, (u, n) in states.items():
-            step = 0.05 if name == "both" else 0.1
-            lines += [f"alter vup_in dc={vdd * u}", f"alter vupb_in dc={vdd * (1 - u)}",
-                      f"alter vdn_in dc={vdd * n}", f"alter vdnb_in dc={vdd * (1 - n)}",
-                      f"dc vvc {lo} {hi} {step}", f"wrdata {name}{code}.txt i(vvc)"]
-    lines += ["alter vup_in dc=0", f"alter vupb_in dc={vdd}",
-              f"dc vvc {vdd / 2 + 0.2:.3f} {vdd / 2 + 0.5:.3f} 0.005", "wrdata flagh.txt v(vhi)",
-              f"dc vvc {vdd / 2 - 0.5:.3f} {vdd / 2 - 0.2:.3f} 0.005", "wrdata flagl.txt v(vlo)",
-              f"alter vvc dc={vdd / 2}", f"dc vvz {lo} {hi} 0.05", "wrdata leak.txt i(vvz)"]
+        lines += [f"echo pump dc: code {code} of 16", f"dc vvc {lo} {hi} {MATCH_STEP}",
+                  f"wrdata both{code}.txt i(vvc) {up_id} {dn_id}"]
+    if not sample:
+        lines += ["alter vup_in dc=0", f"alter vupb_in dc={vdd}", "alter vdn_in dc=0", f"alter vdnb_in dc={vdd}",
+                  f"dc vvc {vdd / 2 + 0.2:.3f} {vdd / 2 + 0.5:.3f} 0.005", "wrdata flagh.txt v(vhi)",
+                  f"dc vvc {vdd / 2 - 0.5:.3f} {vdd / 2 - 0.2:.3f} 0.005", "wrdata flagl.txt v(vlo)",
+                  f"alter vvc dc={vdd / 2}", f"dc vvz {lo} {hi} 0.05", "wrdata leak.txt i(vvz)"]
     ctl = "\n".join(lines)
     deck = spice.deck_head("pump: DC currents, mismatch, flags and preset leakage") + spice.drivers() + \
-        f"""Vdd vdd 0 {vdd}
+        f"""* the sweeps take each point from the last in up to itl1 iterations: the dump follower's weakly
+* biased mirror nodes need more than the default 100, else each point falls back to gmin stepping
+.option itl1={ITL1}
+Vdd vdd 0 {vdd}
 XBIAS iref irvco vdd 0 bias
 """ + "".join(f"Xd{n} {n}_in {n} vdd 0 ctl_drv\n" for n in CONTROLS + ["up", "upb", "dn", "dnb"]) + f"""Vvc vc 0 {vdd / 2}
 Vvz vz 0 {vdd / 2}
@@ -334,44 +362,35 @@ Vprobe pd 0 {vdd / 2}
 XPROBE pd iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """ + controls(vdd, 0) + f"Vup_in up_in 0 0\nVupb_in upb_in 0 {vdd}\nVdn_in dn_in 0 0\nVdnb_in dnb_in 0 {vdd}\n" + f"""
 .control
-op
-let iprobe = -i(vprobe)
-echo "iprobe = $&iprobe"
 {ctl}
 quit
 .endc
 .end
 """
     log = spice.run(deck, "dc")
+    falls = log.count("Starting dynamic gmin stepping")
     m = spice.measures(log, ["iprobe"])
-    spice.figure("iref_ua", m["iprobe"] * 1e6)
     d = spice.run_dir()
     worst, worst_at, check = 0.0, None, 0.0
     icp = {}
     for code in range(16):
-        v, (diff,) = spice.wrdata(os.path.join(d, f"both{code}.txt"))
-        vu, (iu,) = spice.wrdata(os.path.join(d, f"up{code}.txt"))
-        vd, (idn,) = spice.wrdata(os.path.join(d, f"dn{code}.txt"))
-        idn = -idn
-        if len(vu) != len(vd) or np.any(iu <= 0) or np.any(idn <= 0):
-            raise spice.BenchError(f"dc: code {code}: a current has the wrong sign or the sweeps differ")
-        mean = np.interp(v, vu, 0.5 * (iu + idn))
-        mis = np.abs(diff) / mean * 100
-        k = int(np.argmax(mis))
-        if mis[k] > worst:
-            worst, worst_at = mis[k], (code, v[k], diff[k], mean[k])
-        check = max(check, np.max(np.abs(np.interp(vu, v, diff) - (iu - idn)) / (0.5 * (iu + idn))) * 100)
-        j = int(np.argmin(np.abs(vu - vdd / 2)))
-        icp[code] = 0.5 * (iu[j] + idn[j]) * 1e6
+        v, (diff, iup, idn) = spice.wrdata(os.path.join(d, f"both{code}.txt"))
+        mis, at, a, b, agree = worst_mismatch(v, diff, iup, idn)
+        check = max(check, agree)
+        if worst_at is None or mis > worst:
+            worst, worst_at = mis, (code, at, a, b)
+        icp[code] = float(np.interp(vdd / 2, v, 0.5 * (iup + idn))) * 1e6
     spice.note("icp (uA) by code at VDD/2: " + " ".join(f"{k}:{v:.1f}" for k, v in icp.items()))
     code, v, a, b = worst_at
     spice.note(f"worst mismatch at code {code}, VCTRL {v:.2f} V: Iup - Idn {a * 1e9:+.1f} nA of {b * 1e6:.2f} uA; "
-               f"one-sided sweeps agree within {check:.3f}% of Icp")
-    if check > 0.5:
-        raise spice.BenchError(f"dc: Iup - Idn with both on and from one-sided sweeps differ by {check:.2f}%")
+               f"switch currents explain the current into VCTRL within {check:.3f}% of Icp; "
+               f"{falls} gmin-stepping fallbacks in the DC deck")
+    spice.figure("mismatch_pct", worst)
+    if sample:
+        return
+    spice.figure("iref_ua", m["iprobe"] * 1e6)
     spice.figure("icp_ua_min", icp[0])
     spice.figure("icp_ua_max", icp[15])
-    spice.figure("mismatch_pct", worst)
     vs, (vh,) = spice.wrdata(os.path.join(d, "flagh.txt"))
     vs2, (vl,) = spice.wrdata(os.path.join(d, "flagl.txt"))
     th = spice.crossings(vs, vh, vdd / 2, True)
@@ -451,18 +470,26 @@ quit
     spice.figure("pre_release_drift_mv", drift * 1e3)
 
 
-def mismatch_note():
+def mismatch_sample():
+    """True under a mismatch sample (device mismatch switched on in the corner header). A seed
+    without mismatch in the header can't be judged, so it fails."""
     with open(spice.env("HEADER")) as f:
         text = f.read().replace(" ", "").lower()
     on = "mc_mm_switch=1" in text
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     spice.note(f"device mismatch {'on' if on else 'off'} in the corner header (seed {seed})")
+    if seed != "none" and not on:
+        raise spice.BenchError(f"seed {seed} given but the corner header has no device mismatch")
+    return on
 
 
 def main():
     c = spice.corner()
     spice.note(f"pump {c['name']}: {c['process']}, {c['vdd']} V, {c['temp']} C; schematic, IREF from the bias block")
-    mismatch_note()
+    if mismatch_sample():
+        spice.note(f"pump {c['name']}: mismatch sample, up/down match only (1 of 1)")
+        dc_run(c, sample=True)
+        return
     parts = [("dc", dc_run), ("pfd", pfd_run), ("timer", timer_figures), ("charge", charge_run),
              ("pre", pre_run), ("frz", frz_run)]
     for k, (name, fn) in enumerate(parts):

@@ -14,21 +14,21 @@ XMNBC vbnc vbnc nbs VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 + $ replica of one nfet cascode unit at its current: its Vgs
 XMNBS nbs vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 + $ triode device: adds the source-unit Vds (0.28 V at tt) to the cascode gate
-* --- reference leg (wide-swing cascode): two nfet units set 20 uA; PB is the up sources' gate line ---
-XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-+ $ two IREF units, same Vds as the down units (same cascode): 20 uA
+* --- reference leg (wide-swing cascode): two down units set 20 uA; PB is the up sources' gate line ---
+XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38 m=2 mult=2
++ $ two down units, same Vds as the down units (same cascode): 20 uA
 XMNRC PB vbnc nr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 + $ two nfet cascode units: their source sets the units' Vds
 XMPRC PB pbs_d pr VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 + $ two pfet cascode units, gate VBPC
-XMPR pr PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
-+ $ two pfet units; gate on the cascode's drain (wide-swing), so its Vsd equals the up units'
+XMPR pr PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2 mult=2
++ $ two up units; gate on the cascode's drain (wide-swing), so its Vsd equals the up units'
 * --- up sources: 1 unit always on plus 1, 2, 4, 8 switched on their cascode gates: (code + 1) x 10 uA into PU ---
-XMPOA psA PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ $ 1 pfet unit, mirror of MPR (always on: code 0 gives 10 uA)
+XMPOA psA PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
++ $ 1 up unit, mirror of MPR (always on: code 0 gives 10 uA); l=3 at 9 times the old area, for matching
 XMPOCA PU pbs_d psA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ 1 pfet cascode unit: wide, l=0.5, Vdsat about 0.1 V
-XMPO0 ps0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPO0 ps0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 + $ 1 pfet unit(s), mirror of MPR (m=1: one evaluation)
 XMPOC0 PU pcg0 ps0 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ 1 pfet cascode unit(s); gate pcg0 = VBPC when ICP0 = 1, VDD (off) when 0
@@ -36,7 +36,7 @@ XTP0 pcg0 ICP0 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 + $ passes VBPC (about 0.8 V) to the group's cascode gates; an nfet passes it, no inverter needed
 XMPOFF0 pcg0 ICP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
-XMPO1 ps1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+XMPO1 ps1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2 mult=2
 + $ 2 pfet unit(s), mirror of MPR (m=2: one evaluation)
 XMPOC1 PU pcg1 ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 + $ 2 pfet cascode unit(s); gate pcg1 = VBPC when ICP1 = 1, VDD (off) when 0
@@ -44,7 +44,7 @@ XTP1 pcg1 ICP1 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 + $ passes VBPC (about 0.8 V) to the group's cascode gates; an nfet passes it, no inverter needed
 XMPOFF1 pcg1 ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
-XMPO2 ps2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
+XMPO2 ps2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=4 mult=4
 + $ 4 pfet unit(s), mirror of MPR (m=4: one evaluation)
 XMPOC2 PU pcg2 ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 + $ 4 pfet cascode unit(s); gate pcg2 = VBPC when ICP2 = 1, VDD (off) when 0
@@ -52,7 +52,7 @@ XTP2 pcg2 ICP2 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 + $ passes VBPC (about 0.8 V) to the group's cascode gates; an nfet passes it, no inverter needed
 XMPOFF2 pcg2 ICP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
-XMPO3 ps3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+XMPO3 ps3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=8 mult=8
 + $ 8 pfet unit(s), mirror of MPR (m=8: one evaluation)
 XMPOC3 PU pcg3 ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
 + $ 8 pfet cascode unit(s); gate pcg3 = VBPC when ICP3 = 1, VDD (off) when 0
@@ -61,30 +61,30 @@ XTP3 pcg3 ICP3 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMPOFF3 pcg3 ICP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
 * --- down sinks: the same grouping, each group switched by a series nfet between unit and cascode ---
-XMNOA nsA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ 1 IREF unit (contract: w=4 l=2 on VSS is 10 uA), always on
+XMNOA nsA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38
++ $ 1 down unit, always on; w=6.9 l=4 carries 10 uA off the w=4 l=2 line at 3.4 times its area, for matching
 XMNOCA ND vbnc nsA VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 1 nfet cascode unit
-XMNO0 ns0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ 1 IREF unit(s) (contract: w=4 l=2 on VSS is 10 uA)
+XMNO0 ns0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38
++ $ 1 down unit(s)
 XMNS0 nc0 ICP0 ns0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
 XMNOC0 ND vbnc nc0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 1 nfet cascode unit(s)
-XMNO1 ns1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-+ $ 2 IREF unit(s) (contract: w=4 l=2 on VSS is 10 uA)
+XMNO1 ns1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38 m=2 mult=2
++ $ 2 down unit(s)
 XMNS1 nc1 ICP1 ns1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
 XMNOC1 ND vbnc nc1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 + $ 2 nfet cascode unit(s)
-XMNO2 ns2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-+ $ 4 IREF unit(s) (contract: w=4 l=2 on VSS is 10 uA)
+XMNO2 ns2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38 m=4 mult=4
++ $ 4 down unit(s)
 XMNS2 nc2 ICP2 ns2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
 XMNOC2 ND vbnc nc2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 + $ 4 nfet cascode unit(s)
-XMNO3 ns3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-+ $ 8 IREF unit(s) (contract: w=4 l=2 on VSS is 10 uA)
+XMNO3 ns3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38 m=8 mult=8
++ $ 8 down unit(s)
 XMNS3 nc3 ICP3 ns3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
 XMNOC3 ND vbnc nc3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
@@ -110,30 +110,32 @@ XMSDD DUMP DNB ND VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.
 + $ down dump switch, on while DNB is high; same as MSD so ND does not move and DN, DNB see equal loads
 XMFDD DUMP FRZ ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ sends the down current to DUMP while frozen
-* --- replica amplifier: unity-gain follower DUMP = VCTRL over 0.4 V to VDD - 0.4 V; an nfet-input and a pfet-input
-*     five-transistor stage share the output, so one of them works at either end of the window ---
-XMAT at IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-+ $ tail: 4 IREF units
-XMA1 aa VCTRL at VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ $ nfet pair, + input on VCTRL
-XMA2 DUMP DUMP at VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ $ nfet pair, - input on the output (follower)
-XMA3 aa aa VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
-+ $ pfet mirror load, diode side
-XMA4 DUMP aa VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
-+ $ pfet mirror load, output side
-XMAT2 bt PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
-+ $ tail: 4 pfet units off PB
-XMA5 ba VCTRL bt VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-+ $ pfet pair, + input on VCTRL
-XMA6 DUMP DUMP bt VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-+ $ pfet pair, - input on the output
-XMA7 ba ba VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-+ $ nfet mirror load, diode side
-XMA8 DUMP ba VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-+ $ nfet mirror load, output side
+* --- dump follower: DUMP = VCTRL over the control window; an nfet and a pfet input pair, each pair's currents
+*     summed into two diodes that drive a push-pull output at 10 times their current ---
+XMAT at IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ nfet pair tail: 1 IREF unit
+XMA1 a1 VCTRL at VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA2 a2 DUMP at VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAT2 bt PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ $ pfet pair tail: about 10 uA off PB
+XMA5 b5 VCTRL bt VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMA6 b6 DUMP bt VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pull-up diode a1 carries I(MA1) + I(MA6), pull-down diode b5 carries I(MA5) + I(MA2)
+XMA3 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 a2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA7 b5 b5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA8 b6 b6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC1 a1 b6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ copies I(MA6) into the pull-up diode
+XMC2 b5 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ copies I(MA2) into the pull-down diode
+* push-pull output
+XMOP DUMP a1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
++ $ 10 x the pull-up diode: 100 uA at rest mid-window, up to 200 uA
+XMON DUMP b5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
++ $ 10 x the pull-down diode
 XCDMP DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-+ $ dump reservoir, 4 pF: a 2 ns, 100 uA pulse moves DUMP 50 mV; the amplifier restores it
++ $ dump reservoir, 4 pF: the follower's dominant pole; a 2 ns, 100 uA pulse moves DUMP 50 mV
 * --- preset: string VDD - MPRT - RP1 - RP2 - tap - RP3 - MPRB - VSS; the tap is VDD/2, or 0.722 VDD with RP1 shorted ---
 * the string is enabled after the gates close and disabled after they open, so a change of PRE0 never glitches C1
 XIP0N pre0b PRE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -163,6 +165,10 @@ XMPRN tapx PRE0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd
 XMPZP VZ pre0b tapx VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
 + $ drives C1 directly, so the filter's R x C1 does not set the preset time
 XMPZN tapx PRE0 VZ VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* tap held at DUMP while released, so the open gates to VCTRL and C1 see no drain voltage in lock
+XMPTN tapx pre0e DUMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ closes with the string's top switch opening; DUMP carries the string's leakage
+XMPTP tapx pre0d DUMP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- flags: thresholds from a 180 kOhm string 11:14:11 (mid +- 0.35 V at 1.8 V), 10 uA ---
 XRT1 VDD vth VSS sky130_fd_pr__res_high_po w=0.35 l=54.24
 + $ 11/36 of the string
@@ -207,6 +213,14 @@ CwlPU PU VSS 2f $ wire load
 CwlND ND VSS 2f $ wire load
 * wire load
 CwlDUMP DUMP VSS 2f $ wire load
+* wire load
+Cwla1 a1 VSS 2f $ wire load
+* wire load
+Cwla2 a2 VSS 2f $ wire load
+* wire load
+Cwlb5 b5 VSS 2f $ wire load
+* wire load
+Cwlb6 b6 VSS 2f $ wire load
 * wire load
 Cwlfrzb frzb VSS 2f $ wire load
 * wire load

@@ -90,6 +90,24 @@ def test_pulse_and_skew():
     assert raises(lambda: pump.pulse_and_skew(t, flat, upb, dn, dnb, 0.9, 5e-9))
 
 
+def test_worst_mismatch():
+    v = np.linspace(0.4, 1.4, 21)
+    idn = np.full_like(v, 100e-6)
+    for end in (0, -1):
+        iup = idn + 1e-6
+        iup[end] = 104e-6                                   # the worst at one end, then the other
+        mis, at, diff, mean, _ = pump.worst_mismatch(v, iup - idn, iup, idn)
+        assert abs(mis - 4 / 102 * 100) < 1e-6, mis
+        assert at == v[end] and diff > 0 and abs(mean - 102e-6) < 1e-12
+    iup = idn * 1.02
+    assert abs(pump.worst_mismatch(v, iup - idn, iup, idn)[0] - 2 / 101 * 100) < 1e-6
+    assert abs(pump.worst_mismatch(v, idn - iup, idn, iup)[0] - 2 / 101 * 100) < 1e-6
+    assert raises(lambda: pump.worst_mismatch(v, iup - idn, -iup, idn))
+    assert raises(lambda: pump.worst_mismatch(v, idn - iup, iup, idn))
+    assert raises(lambda: pump.worst_mismatch(v, np.where(v > 1, np.nan, iup - idn), iup, idn))
+    assert raises(lambda: pump.worst_mismatch(v[:-1], iup - idn, iup, idn))
+
+
 def main():
     failed = 0
     for name, fn in sorted(globals().items()):
