@@ -494,7 +494,10 @@ def main():
              ("pre", pre_run), ("frz", frz_run)]
     for k, (name, fn) in enumerate(parts):
         spice.note(f"pump {c['name']}: {name} ({k + 1} of {len(parts)})")
+        start = os.times()
         fn(c)
+        end = os.times()
+        spice.note(f"pump {c['name']}: {name} took {end.children_user - start.children_user:.0f} CPU-s of ngspice")
 
 
 if __name__ == "__main__":

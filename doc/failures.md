@@ -284,3 +284,27 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - Up/down mismatch with device mismatch reached 5.19% at seed 5 (2.8 to 5.2% over five seeds, at
   VCTRL = VDD - 0.4 V). Cause: the up and down mirrors share no device, and the two-unit reference
   leg and the unit sinks are small (w = 4, l = 2). Open.
+## cp, fourth version (matching, dump follower, preset leakage)
+- Up/down mismatch under device mismatch (five fixed seeds at tt) came from the unit devices'
+  threshold spread at gm/Id near 10: about 1.2% a down unit (w = 4, l = 2) and 1.9% an up unit
+  (w = 10, l = 1). Fix: down units and the reference leg's nfets at w = 6.9, l = 4 (3.4 times the
+  area), up units and the reference leg's pfets at w = 30, l = 3 (9 times), same gm/Id and device
+  count: 1.07 to 1.81% over seeds 1 to 5 (2.81 to 5.19% before).
+- Down units at w = 8, l = 4 (the contract's W/L) carried 11.6 uA each off the w = 4, l = 2 line, so
+  Icp came out 22% high. Cause: the kit's threshold depends on length. Fix: w = 6.9 (10.0 uA).
+- The class-A dump follower lost the dump node on long pulses (see above). Fix: an nfet and a pfet
+  input pair whose currents are summed into two diodes that drive a push-pull output at ten times
+  their current: the dump node stays within 0.15 V of VCTRL through five missing edges, and the six
+  cycles after them deliver -1.7 to -3.7 fC at tt (-92 and +295 before). The output can deliver
+  100 uA at the ends of the window, where one pair is cut off, and 200 uA in between, so codes above
+  9 still pull the dump node off VCTRL at the window's ends. It draws about 130 uA at mid-window.
+- The new follower made the DC sweeps fall back to gmin stepping at most points near the ends of the
+  window (366 fallbacks, 82 CPU-s for the DC deck at tt). Raising itl2, other solvers, pivot
+  options, and small keep-alive currents into the starved diodes did not help; itl1 = 1000 cut the
+  fallbacks to 133 but doubled the deck's time. Newton needs more than 100 iterations wherever an
+  input pair is cut off. Workaround in the bench: one sweep a code with UP and DN both on, the up
+  and down currents read from the two steering switches, at 0.1 V steps (176 points instead of
+  624). The fallbacks themselves remain open.
+- The released preset gate on C1 leaked into the floating string (12 nA at ss). Cause: the wide off
+  gates at 125 C between C1 and a string whose potential only leakage sets. Fix: while released, a small transmission gate holds the tap at DUMP, a copy of VCTRL, so the gates
+  to VCTRL and C1 see only VZ - VCTRL: 133 pA at ss, 1.2 pA at tt, with VZ swept 0.5 V either side.
