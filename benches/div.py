@@ -11,18 +11,28 @@ import spice  # noqa: E402
 
 MODULI = list(range(5, 13))
 LATENCY = 1              # FB periods from the write (after rising edge k) to the divided period
-T_EARLY = 100e-12        # P changes this long after FB's rising edge, at the divider's pins
+T_EARLY = 100e-12        # earliest change: this long after FB's rising edge, at the divider's pins
+LEAD = 1.5               # latest change: this many CKV periods before FB's next rising edge
 T_EDGE = 40e-12          # edges of the ideal sources ahead of the drivers
-F_LOW, F_HIGH = 1.0e9, 6.0e9
-N_BISECT = 5
-SCREEN = 20              # a bisection probe first divides this many values; the whole sequence
-                         # runs only if they are all right
-WARM = 8                 # FB periods at the first modulus before the first change
+F_PHASE = 1.0e9          # CKV in the phase run
+RATIO = 1.2              # the search starts at this multiple of the ring's top (divider_margin)
+RATIO_TOP = 1.8          # and ends at this one
+N_BISECT = 3
+SCREEN = 20              # a probe divides this many values; the whole sequence runs only at the
+                         # highest probe that divides them right (and lower ones if it fails there)
+WARM = 4                 # FB periods at the first modulus before the first change
+MASH_VALUES = 13         # one period of the MASH at F = 1/2 (12 values) and its wrap
+M_POWER = 10             # the phase run's second modulus, for the supply power at 1.0 GHz
+TIME_TOL = 10e-12        # a change at the pins against its schedule
+RING_STEP = 8e-12        # 50 steps a cycle at 2.5 GHz, above the ring's top at every corner
+RING_CYCLES = 24         # the ring's run; the last 10 periods are measured
 
-# The drivers' delay comes from a spare driver with no load; the P pins then lag by a little more.
-# That lag, measured at the pins in the first whole run, moves every later schedule earlier.
-LAG = [0.0]
-DELAY = {}
+# FB's rising edge k0 = WARM follows the CKV edge that the phase run finds, at every frequency at
+# which the divider works (its start from the operating point counts CKV edges only). Its delay
+# behind that edge grows with frequency (465 ps at 1.0 GHz, 21 ps more at 3.05 GHz, tt), so it is
+# interpolated between runs, measured by a short run where a probe leaves their range, and a run
+# whose FB lands off its schedule runs once more with the delay it found.
+LAG_RANGE = 1.05         # a probe this far beyond the measured frequencies gets a short run first
 
 
 def debruijn_pairs(symbols):
@@ -61,12 +71,18 @@ def mash11(nint, frac, n, acc1=0x2AAA, acc2=0xF000):
 
 
 def sequence():
+    """The de Bruijn sequence of the eight moduli, then one period of the MASH at N = 6.5, 7.5 and
+    8.5. The MASH at F = 1/2 repeats every 12 values, so a longer run adds no change of its own."""
     seq = debruijn_pairs(MODULI)
     pairs = {(a, b) for a, b in zip(seq, seq[1:])}
     if len(pairs) != 64:
         raise spice.BenchError("the de Bruijn sequence does not cover the 64 ordered pairs")
     for nint in (6, 7, 8):
-        seq += mash11(nint, 0x8000, 24)
+        part = mash11(nint, 0x8000, MASH_VALUES)
+        longer = mash11(nint, 0x8000, 4 * MASH_VALUES)
+        if {(a, b) for a, b in zip(part, part[1:])} != {(a, b) for a, b in zip(longer, longer[1:])}:
+            raise spice.BenchError(f"MASH at N = {nint}.5: {MASH_VALUES} values miss a change")
+        seq += part
     if min(seq) < 5 or max(seq) > 12:
         raise spice.BenchError("a modulus outside 5..12 in the sequence")
     return seq
@@ -104,34 +120,11 @@ def fb_load(netlist, vdd):
     return f"VDDP vddp 0 {vdd}\nxpfd {' '.join(nodes)} pfd\n"
 
 
-def driver_delay(vdd):
-    """Rise and fall delay of the logic's driver, from a deck of its own so that the divider's
-    runs stay alike up to their first change."""
-    h = vdd / 2
-    deck = "\n".join([
-        spice.deck_head("div bench: driver delay"), spice.drivers(),
-        f"VDDC vddc 0 {vdd}",
-        f"VPR prs 0 PULSE(0 {vdd} 1n {T_EDGE:.3e} {T_EDGE:.3e} 2n 4n)",
-        "xpr prs pr vddc 0 ctl_drv",
-        ".tran 2p 5n",
-        ".control",
-        "run",
-        f"meas tran d_rise trig v(prs) val={h} rise=1 targ v(pr) val={h} rise=1",
-        f"meas tran d_fall trig v(prs) val={h} fall=1 targ v(pr) val={h} fall=1",
-        "quit",
-        ".endc",
-        ".end"]) + "\n"
-    delay = spice.measures(spice.run(deck, "drivers"), ["d_rise", "d_fall"])
-    if min(delay.values()) <= 0:
-        raise spice.BenchError("driver delay is not positive")
-    return delay
-
-
 def div_deck(title, f, vdd, tstop, p_points, out):
     """CKV at f through the restorer's stages, P3..P0 from PWL points through the logic's
     drivers, FB loaded by the detector."""
     t = 1.0 / f
-    lines = [spice.deck_head(title), spice.drivers(),
+    lines = [spice.deck_head(title), ".option klu", spice.drivers(),
              f"VDDD vddd 0 {vdd}",
              f"VDDC vddc 0 {vdd}",
              f"VCK ckvs 0 PULSE(0 {vdd} {t:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
@@ -153,10 +146,6 @@ def div_deck(title, f, vdd, tstop, p_points, out):
     return "\n".join(lines) + "\n"
 
 
-def const_points(m, vdd):
-    return [[(0.0, vdd * b)] for b in bits(m)]
-
-
 def waves(path):
     a = np.loadtxt(path)
     if a.ndim != 2 or a.shape[0] < 10 or a.shape[1] != 8:
@@ -164,71 +153,125 @@ def waves(path):
     return a[:, 0], a[:, 1], a[:, 2], a[:, 3], a[:, 4:8].T
 
 
-def run_at(f, seq, vdd, tag, label):
-    """Divide the whole sequence at CKV frequency f. Returns a result dict (errors counted,
-    never raised: a wrong division is a result; a failed simulation raises)."""
-    d = spice.run_dir()
+def edge_after(t, v, level, rising, t0, t1):
+    """The one crossing of v in (t0, t1); none or several fail."""
+    e = measure.edges(t, v, level, rising=rising)
+    e = e[(e > t0) & (e < t1)]
+    if len(e) != 1:
+        raise spice.BenchError(f"{len(e)} crossings where one was expected near {t0:.4g} s")
+    return float(e[0])
+
+
+def phase_run(vdd, m0, label):
+    """At F_PHASE: FB's first rising edges at the constant modulus m0 give the CKV edge that rise
+    WARM follows and FB's delay behind it; every P bit then moves (m0 to M_POWER and back), which
+    gives each pin's delay behind its source, and the supply power is taken at M_POWER."""
+    f = F_PHASE
+    t = 1.0 / f
+    run = spice.run_dir()
+    t_move = 2e-9 + (WARM + 3) * m0 * t
+    t_back = t_move + 4 * M_POWER * t
+    old, new = bits(m0), bits(M_POWER)
+    if any(a == b for a, b in zip(old, new)):
+        raise spice.BenchError(f"moduli {m0} and {M_POWER} share a bit: a pin's delay is not measured")
+    pts = [[(0.0, vdd * a), (t_move, vdd * a), (t_move + T_EDGE, vdd * b),
+            (t_back, vdd * b), (t_back + T_EDGE, vdd * a)] for a, b in zip(old, new)]
+    tstop = t_back + 3e-9
+    out = os.path.join(run, "phase.dat")
+    print(f"{label}: phase run, {f / 1e9:.3f} GHz, modulus {m0} then {M_POWER}")
+    spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out), "phase")
+    tt, ck, fb, idd, pins = waves(out)
+    os.remove(out)
+    rises = measure.edges(tt, fb, vdd / 2)
+
+    # the CKV edge under rise WARM: CKV's source falls (CKV rises) at (1.5 + j) t
+    first = rises[rises < t_move]
+    if len(first) < WARM + 2:
+        raise spice.BenchError(f"phase run: only {len(first)} FB edges before P moves")
+    per = np.diff(first[WARM - 3:WARM + 1]) / t
+    if np.any(np.abs(per - m0) > 0.25):
+        raise spice.BenchError(f"phase run: no steady division by {m0} ({np.round(per, 2)})")
+    r0 = first[WARM]
+    j0 = int(np.floor((r0 - 1.5 * t) / t))
+    lag = r0 - (1.5 + j0) * t
+    if not 0.05 * t < lag < 0.95 * t:
+        raise spice.BenchError(f"phase run: FB's delay {lag * 1e12:.0f} ps leaves its CKV edge unclear")
+
+    # each pin's delay behind its source's mid-point, both ways
+    delay = {}
+    for b in range(4):
+        for ts, level in ((t_move, new[b]), (t_back, old[b])):
+            at = edge_after(tt, pins[b], vdd / 2, bool(level), ts, ts + 2e-9)
+            delay[(b, level)] = at - ts - T_EDGE / 2
+    if min(delay.values()) <= 0:
+        raise spice.BenchError("phase run: a pin moved before its source")
+
+    # supply power at M_POWER, from the second FB period after the move on
+    r = rises[(rises > t_move) & (rises < t_back)]
+    if len(r) < 4:
+        raise spice.BenchError(f"phase run: only {len(r)} FB edges at modulus {M_POWER}")
+    r = r[1:]
+    per = np.diff(r) / t
+    if np.any(np.abs(per - M_POWER) > 0.25):
+        raise spice.BenchError(f"phase run: no steady division by {M_POWER} ({np.round(per, 2)})")
+    sel = (tt >= r[0]) & (tt <= r[-1])
+    power = vdd * -np.trapezoid(idd[sel], tt[sel]) / (r[-1] - r[0])
+    return dict(j0=j0, lags={f: lag}, delay=delay, power=power)
+
+
+def run_at(f, seq, vdd, tag, label, ph):
+    """Divide the sequence at CKV frequency f, each change at the pins on its schedule: after
+    FB's rising edge by T_EARLY, or LEAD CKV periods before the next one, by turns. Returns a result
+    dict (a wrong division is a result; a failed simulation or a change off its schedule raises)."""
+    run = spice.run_dir()
     t = 1.0 / f
     m0 = seq[0]
+    k0 = WARM
     print(f"{label}: {f / 1e9:.3f} GHz, {len(seq)} moduli")
 
-    # phase run: constant modulus m0
-    pre_stop = 2e-9 + (WARM + 6) * m0 * t
-    out = os.path.join(d, f"{tag}_pre.dat")
-    spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, pre_stop,
-                       const_points(m0, vdd), out), f"{tag}_pre")
-    delay = DELAY
-    tt, ck, fb, _, _ = waves(out)
-    rises = measure.edges(tt, fb, vdd / 2)
-    res = dict(f=f, ok=False, errors=None, periods=0)
-    if len(rises) < WARM + 2:
-        res["why"] = f"only {len(rises)} FB edges in the phase run"
-        return res
-    k0 = WARM
-    per = np.diff(rises[k0 - 3:k0 + 1]) / t
-    if np.any(np.abs(per - m0) > 0.25):
-        res["why"] = f"no steady division by {m0} in the phase run ({np.round(per, 2)})"
-        return res
-    r0 = rises[k0]
-
-    # expected modulus of the period that starts at rising edge k0 + i; seq[i] is written after
-    # edge k0 + i
+    # FB's rising edges as they will be if every period divides right
+    r0 = (1.5 + ph["j0"]) * t + lag_at(ph, f)
     exp = [m0] * LATENCY + list(seq)
     pred = [r0]
     for m in exp:
         pred.append(pred[-1] + m * t)
 
-    # P schedule at the pins; each source moves its driver's delay earlier
+    # the P schedule at the pins, each source ahead by its pin's delay
     pts = [[(0.0, vdd * b)] for b in bits(m0)]
     cur = bits(m0)
-    timing = []
+    moves = []
     for i in range(1, len(seq)):
         late = (i % 2 == 0)
-        tc = (pred[i + 1] - t) if late else (pred[i] + T_EARLY)
+        tc = (pred[i + 1] - LEAD * t) if late else (pred[i] + T_EARLY)
         new = bits(seq[i])
-        if new != cur:
-            timing.append((i, late, tc))
         for b in range(4):
             if new[b] != cur[b]:
-                ts = tc - (delay["d_rise"] if new[b] else delay["d_fall"]) - LAG[0] - T_EDGE / 2
+                ts = tc - ph["delay"][(b, new[b])] - T_EDGE / 2
                 pts[b].append((ts, vdd * cur[b]))
                 pts[b].append((ts + T_EDGE, vdd * new[b]))
+                moves.append((i, late, tc, b, new[b]))
         cur = new
 
     tstop = pred[-1] + 2.5 * t
-    out = os.path.join(d, f"{tag}.dat")
+    out = os.path.join(run, f"{tag}.dat")
     spice.run(div_deck(f"div sequence {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out), tag)
     tt, ck, fb, idd, pins = waves(out)
     os.remove(out)
     rises = measure.edges(tt, fb, vdd / 2)
     falls = measure.edges(tt, fb, vdd / 2, rising=False)
     ck_r = measure.edges(tt, ck, vdd / 2)
+    res = dict(f=f, ok=False, errors=len(exp), periods=len(exp))
 
-    # count CKV edges in periods k0 .. k0 + len(exp) - 1
+    # FB's rise k0 where the phase run put it (a divider too slow to count from the start misses it)
     if len(rises) <= k0 or abs(rises[k0] - r0) > 0.1 * t:
-        res["why"] = "the main run left the phase run before the first change"
-        res["errors"] = len(exp)
+        res["why"] = "FB's rise before the first change is off its CKV edge"
         return res
+    ph["lags"][f] = rises[k0] - (1.5 + ph["j0"]) * t
+    if abs(rises[k0] - r0) > TIME_TOL / 2:
+        res["retry"] = rises[k0] - r0
+        return res
+
+    # CKV edges in periods k0 .. k0 + len(exp) - 1
     errors, wrong = 0, []
     for i, m in enumerate(exp):
         k = k0 + i
@@ -240,49 +283,112 @@ def run_at(f, seq, vdd, tag, label):
         if n != m:
             errors += 1
             wrong.append((i, m, n))
-    res.update(errors=errors, periods=len(exp), ok=(errors == 0), wrong=wrong[:6])
+    res.update(errors=errors, ok=(errors == 0), wrong=wrong[:6])
 
-    # change timing at the pins against FB's edges, while the division is right
-    if errors == 0:
-        moved = np.sort(np.concatenate([measure.edges(tt, p, vdd / 2, rising=r)
-                                        for p in pins for r in (True, False)]))
-        early, lates, lag = [], [], []
-        for i, late, tc in timing:
-            at = moved[np.argmin(np.abs(moved - tc))]
-            if abs(at - tc) > 0.5 * t:
-                raise spice.BenchError(f"{tag}: P did not move near {tc:.4g} s")
-            lag.append(at - tc)
-            if late:
-                lates.append(rises[k0 + i + 1] - at)
-            else:
-                early.append(at - rises[k0 + i])
+    # every change up to the first wrong period on its schedule against FB's real edges
+    last = wrong[0][0] if wrong else len(exp)
+    early, lead = [], []
+    for i, late, tc, b, level in moves:
+        if i + 1 >= last:
+            break
+        at = edge_after(tt, pins[b], vdd / 2, bool(level), tc - 0.5 * t, tc + 0.5 * t)
+        if late:
+            lead.append(rises[k0 + i + 1] - at)
+        else:
+            early.append(at - rises[k0 + i])
+    if early and lead:
         res["early_ps"] = (1e12 * min(early), 1e12 * max(early))
-        res["late_ps"] = (1e12 * min(lates), 1e12 * max(lates))
-        res["lag"] = float(np.mean(lag))
+        res["lead_ckv"] = (min(lead) / t, max(lead) / t)
+        off = max(np.max(np.abs(np.array(early) - T_EARLY)), np.max(np.abs(np.array(lead) - LEAD * t)))
+        if off > TIME_TOL:
+            raise spice.BenchError(f"{tag}: a change reached the pins {off * 1e12:.0f} ps off its schedule")
 
     # FB high time and power over the sequence, from the first change on
     highs = [(r, w / t) for r, w in zip(rises[k0:], measure.high_times(rises[k0:], falls))]
     res["fb_high_min"] = measure.worst(highs, "min")[0]
-    sel = tt >= r0
-    res["power_mw"] = 1e3 * vdd * -np.trapezoid(idd[sel], tt[sel]) / (tt[sel][-1] - tt[sel][0])
     return res
+
+
+def lag_at(ph, f):
+    """FB's delay behind its CKV edge at f, linear in the CKV period between measured runs and
+    flat beyond them."""
+    known = sorted((1.0 / x, lag) for x, lag in ph["lags"].items())
+    if not known or not all(np.isfinite(v) for k in known for v in k):
+        raise spice.BenchError("no usable FB delay to predict from")
+    periods, lags = zip(*known)
+    return float(np.interp(1.0 / f, periods, lags))
+
+
+def lag_run(f, m0, vdd, tag, label, ph):
+    """FB's delay at f from a short run at the constant modulus m0; False if FB does not divide
+    by m0 there (the probe is then wrong)."""
+    t = 1.0 / f
+    out = os.path.join(spice.run_dir(), f"{tag}.dat")
+    print(f"{label}: {f / 1e9:.3f} GHz, FB's delay at modulus {m0}")
+    tstop = (1.5 + ph["j0"]) * t + 2 * m0 * t + lag_at(ph, f)
+    spice.run(div_deck(f"div delay run {f / 1e9:.4f} GHz", f, vdd, tstop, const_points(m0, vdd), out), tag)
+    tt, _, fb, _, _ = waves(out)
+    os.remove(out)
+    rises = measure.edges(tt, fb, vdd / 2)
+    if len(rises) < WARM + 1:
+        return False
+    per = np.diff(rises[WARM - 3:WARM + 1]) / t
+    lag = rises[WARM] - (1.5 + ph["j0"]) * t
+    if np.any(np.abs(per - m0) > 0.25) or abs(lag - lag_at(ph, f)) > 0.1 * t:
+        return False
+    ph["lags"][f] = lag
+    return True
+
+
+def divide(f, seq, vdd, tag, label, ph):
+    """run_at with FB's delay known at f: a short run first where f leaves the measured range,
+    and once more if FB lands off its schedule."""
+    known = list(ph["lags"])
+    if f > LAG_RANGE * max(known) or f < min(known) / LAG_RANGE:
+        if not lag_run(f, seq[0], vdd, tag + "_lag", label, ph):
+            return dict(f=f, ok=False, errors=None, periods=0,
+                        why=f"no steady division by {seq[0]} from the start")
+    r = run_at(f, seq, vdd, tag, label, ph)
+    if "retry" in r:
+        spice.note(f"{f / 1e9:.3f} GHz: FB {r['retry'] * 1e12:.0f} ps off its schedule; once more")
+        r = run_at(f, seq, vdd, tag + "_again", label, ph)
+        if "retry" in r:
+            raise spice.BenchError(f"{tag}: FB {r['retry'] * 1e12:.0f} ps off its schedule twice")
+    return r
+
+
+def const_points(m, vdd):
+    return [[(0.0, vdd * b)] for b in bits(m)]
+
+
+def describe(r):
+    """A probe's outcome for the log."""
+    text = f"{r['f'] / 1e9:.3f} GHz: {'right' if r['ok'] else 'wrong'}"
+    if not r["ok"]:
+        text += f" ({r.get('why', str(r['errors']) + ' wrong of ' + str(r['periods']))} {r.get('wrong', '')})"
+    if "lead_ckv" in r:
+        text += (" ; P moved {:.0f} to {:.0f} ps after FB's rising edge, or {:.3f} to {:.3f} CKV periods "
+                 "before the next".format(*r["early_ps"], *r["lead_ckv"]))
+    return text
 
 
 def ring_top(vdd):
     """The ring's highest frequency: band 31, VCTRL = VDD - 0.4 V, IREF from the bias block, CKV
-    loaded by its next stages as in the osc bench; 50 steps a cycle at about 3 GHz."""
-    d = spice.run_dir()
-    out = os.path.join(d, "ring.dat")
+    loaded by its next stages as in the osc bench, the ring kicked as there."""
+    run = spice.run_dir()
+    out = os.path.join(run, "ring.dat")
+    tstop = RING_CYCLES / 1.9e9
     deck = "\n".join([
         spice.deck_head("div bench: ring top (band 31, VCTRL = VDD - 0.4 V)"),
         f"VDDR vddr 0 {vdd}",
         f"VCT vctrl 0 {vdd - 0.4}",
         "XB ircp iref vddr 0 bias",
         "XV vctrl vddr vddr vddr vddr vddr iref ckv vddr 0 vco",
+        f".ic v(xv.n1)=0 v(xv.n2)={vdd}",
         "XD ckv vddr 0 vddr 0 fb vddr 0 div",
         "xmux 0 ckv 0 0 0 vddr ack out vddr 0 mux",
         "CL out 0 1p",
-        ".tran 5p 60n 0 6p",
+        f".tran {RING_STEP:.3e} {tstop:.4e} 0 {RING_STEP:.3e}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -294,12 +400,12 @@ def ring_top(vdd):
     t, (v,) = spice.wrdata(out)
     os.remove(out)
     r = measure.edges(t, v, vdd / 2)
-    r = r[r > 30e-9]
-    if len(r) < 20:
-        raise spice.BenchError(f"ring run: only {len(r)} CKV edges after 30 ns; the ring did not run")
+    if len(r) < RING_CYCLES - 4:
+        raise spice.BenchError(f"ring run: only {len(r)} CKV edges; the ring did not run")
+    r = r[-11:]
     per = np.diff(r)
     if np.std(per) > 0.02 * np.mean(per):
-        raise spice.BenchError("ring run: CKV period not steady after 30 ns")
+        raise spice.BenchError("ring run: CKV period not steady over its last 10 periods")
     return measure.frequency(r)
 
 
@@ -308,52 +414,66 @@ def main():
     vdd = c["vdd"]
     seq = sequence()
     label = f"div {c['name']}"
-    spice.note(f"{label}: {len(seq)} moduli, {len(seq) - 1} changes, latency {LATENCY}; "
+    spice.note(f"{label}: {len(seq)} moduli, {len(seq) - 1} changes, latency {LATENCY}, changes "
+               f"{T_EARLY * 1e12:.0f} ps after FB's rising edge or {LEAD} CKV periods before the next; "
                "figures from the schematic (transistors with wire loads)")
-
-    DELAY.update(driver_delay(vdd))
-    r1 = run_at(F_LOW, seq, vdd, "f1g", label)
-    if r1["errors"] is None:
-        raise spice.BenchError(f"1.0 GHz: {r1.get('why')}")
-    msg = f"1.0 GHz: {r1['errors']} wrong of {r1['periods']} periods {r1.get('wrong', '')}"
-    if "early_ps" in r1:
-        msg += (" ; P moved {:.0f} to {:.0f} ps after FB's rising edge, or {:.0f} to {:.0f} ps before"
-                " the next".format(*r1["early_ps"], *r1["late_ps"]))
-    spice.note(msg)
-    LAG[0] += r1.get("lag", 0.0)
-
-    # geometric bisection of the highest frequency at which the whole sequence divides right
-    lo, hi = F_LOW, F_HIGH
-    if not r1["ok"]:
-        raise spice.BenchError("the divider fails at 1.0 GHz: no fmax to bisect")
-    rh = run_at(hi, seq[:SCREEN], vdd, "fhis", label)
-    if rh["ok"]:
-        rh = run_at(hi, seq, vdd, "fhi", label)
-    spice.note(f"{hi / 1e9:.3f} GHz: {'right' if rh['ok'] else 'wrong'} ({rh.get('why', rh.get('errors'))})")
-    if rh["ok"]:
-        spice.note("the divider is right at the upper bracket: fmax is at least that")
-        lo = hi
-    else:
-        for n in range(N_BISECT):
-            f = np.sqrt(lo * hi)
-            r = run_at(f, seq[:SCREEN], vdd, f"b{n}s", label)
-            if r["ok"]:
-                r = run_at(f, seq, vdd, f"b{n}", label)
-            spice.note(f"{f / 1e9:.3f} GHz: {'right' if r['ok'] else 'wrong'} "
-                       f"({r.get('why', r.get('errors'))} {r.get('wrong', '')})")
-            if r["ok"]:
-                lo = f
-            else:
-                hi = f
-    fmax = lo
-    spice.figure("fmax_ghz", fmax / 1e9)
-    spice.figure("errors_1g", r1["errors"])
-    spice.figure("fb_high_min_ckv", r1["fb_high_min"])
-    spice.figure("power_mw_1g", r1["power_mw"])
 
     print(f"{label}: ring top")
     fr = ring_top(vdd)
     spice.note(f"ring top (band 31, VCTRL {vdd - 0.4:.2f} V): {fr / 1e9:.4f} GHz")
+    ph = phase_run(vdd, seq[0], label)
+    spice.note("phase run: FB's rise {} follows CKV edge {}, {:.0f} ps later; pins {} ps behind their "
+               "sources".format(WARM, ph["j0"], ph["lags"][F_PHASE] * 1e12,
+                                ", ".join(f"P{3 - b}{'+' if v else '-'} {d * 1e12:.0f}"
+                                          for (b, v), d in sorted(ph["delay"].items()))))
+
+    # probes above the bar, each on the first SCREEN values
+    f_req = RATIO * fr
+    lo, hi = f_req, RATIO_TOP * fr
+    right = []
+    for n in range(N_BISECT):
+        f = np.sqrt(lo * hi)
+        r = divide(f, seq[:SCREEN], vdd, f"probe{n}", label, ph)
+        spice.note(describe(r))
+        if r["ok"]:
+            lo = f
+            right.append(f)
+        else:
+            hi = f
+
+    # the whole sequence at the highest probe that was right, then lower ones, then the bar
+    best = None
+    for k, f in enumerate(sorted(right, reverse=True) + [f_req]):
+        r = divide(f, seq, vdd, f"whole{k}", label, ph)
+        spice.note(describe(r))
+        if r["ok"]:
+            best = r
+            break
+
+    # wrong at the bar: the whole sequence at 1.0 GHz, then probes between
+    if best is None:
+        lo, hi = F_PHASE, f_req
+        best = divide(lo, seq, vdd, "low", label, ph)
+        spice.note(describe(best))
+        if not best["ok"]:
+            raise spice.BenchError("the divider fails at 1.0 GHz: no fmax to bisect")
+        for n in range(N_BISECT):
+            f = np.sqrt(lo * hi)
+            r = divide(f, seq[:SCREEN], vdd, f"below{n}", label, ph)
+            if r["ok"]:
+                r = divide(f, seq, vdd, f"below{n}w", label, ph)
+            spice.note(describe(r))
+            if r["ok"]:
+                lo, best = f, r
+            else:
+                hi = f
+    fmax = best["f"]
+    if right and fmax == max(right) and len(right) == N_BISECT:
+        spice.note("every probe was right: fmax is at least the highest one")
+
+    spice.figure("fmax_ghz", fmax / 1e9)
+    spice.figure("fb_high_min_ckv", best["fb_high_min"])
+    spice.figure("power_mw_1g", 1e3 * ph["power"])
     spice.figure("ring_top_ghz", fr / 1e9)
     spice.figure("fmax_ratio", fmax / fr)
 

@@ -31,7 +31,7 @@ significant first: `BAND4 ... BAND0`.
 | cp | UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF VCTRL VZ VHI VLO VDD VSS | UP sources Icp into VCTRL (raises it), DN sinks Icp. Icp = (ICP code + 1) x 10 uA. FRZ = 1 steers both currents to the dump node (held at VCTRL by the replica amplifier): VCTRL holds. PRE0 = 1 ties VCTRL and VZ (the filter's C1 node) to mid-supply (VDD/2); PRE0 = PRE1 = 1 ties them to mid + 0.4 V; PRE0 = 0 releases both (PRE1 then ignored). VZ connects to nothing else in the pump. VHI = 1 while VCTRL > mid + 0.35 V; VLO = 1 while VCTRL < mid - 0.35 V. |
 | lf | VCTRL VZ VSS | R from VCTRL to VZ, C1 from VZ to VSS, C2 from VCTRL to VSS. VZ is brought out for the pump's preset. |
 | vco | VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF CKV VDD VSS | frequency rises with VCTRL and with the band code; CKV is full swing, duty 48 to 52%. Control window: VCTRL 0.4 V to VDD - 0.4 V. |
-| div | CKV P3 P2 P1 P0 FB VDD VSS | FB = CKV / M, M = binary P3..P0, 5 to 12. P is sampled once an output cycle at the cycle boundary, so a change never lands mid-cycle. FB's rising edge is the timing edge; FB stays high for at least 2 CKV periods. |
+| div | CKV P3 P2 P1 P0 FB VDD VSS | FB = CKV / M, M = binary P3..P0, 5 to 12. P is sampled once an output cycle at the cycle boundary, so a change never lands mid-cycle. FB's rising edge is the timing edge; FB stays high for at least 2 CKV periods. P may change at the pins from 100 ps after FB's rising edge until 1.5 CKV periods before the next one, and is divided in the next FB period. That window holds up to 1.2 times the ring's top frequency at every corner. A later change can be misread for one period (as modulus 4 or 5 when P3 rises 1.0 CKV period before the boundary, above 2.74 GHz at tt); the next period divides right. While the loop is closed only the modulator moves P, on its FB-clocked flops shortly after FB's rising edge, and an FB period is then at least 8.3 ns, so P arrives several CKV periods ahead. Nint is written only at a restart, with the loop open, and may land anywhere in an FB period. |
 | bias | IREF_CP IREF_VCO VDD VSS | IREF_CP (to cp's IREF) and IREF_VCO (to vco's IREF) are each the gate line of an NMOS mirror: a unit `nfet_01v8 w=4 l=2` with its source on VSS carries 10 uA in saturation. Each block has a line of its own (no single diode drives every unit gate). Consumers connect gates only (no current is drawn from a line); k units give k x 10 uA. |
 | mux | REF CKV SEL RSTREF RSTCKV POR ACK CLK_OUT VDD VSS | SEL = 0 selects REF, 1 selects CKV. Each side has two flops clocked on its own clock's falling edge. POR = 1 (active high, during power-up and reset; in decks the chip's reset pin itself, high from t = 0) clears the CKV side's first flop at once and its second after a short delay (so a running ring lets go at its next falling edge and a dead one is still cleared), and forces the REF side's request, so REF drives CLK_OUT after two REF falling edges. RSTREF = 1 clears the REF side's flops asynchronously (REF dead), RSTCKV = 1 the CKV side's (CKV dead). ACK = 1 while the CKV side drives CLK_OUT. CLK_OUT is a tapered CMOS buffer into 1 pF (the bench's load). |
 
