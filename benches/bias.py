@@ -9,22 +9,24 @@ held at VDD/2, is the consumer probe.
 
 Decks:
   op      operating point, supply at its value
-  gmin    the same deck's operating point forced through gmin stepping, then 300 ns of transient
-  fast    supply ramp 0 V to VDD in 1 ns, then 800 ns
-  slow    supply ramp 0 V to VDD in 100 us: the bench starts at its 99% point, from the operating
-          point there (the ramp moves the supply 0.02% in 100 ns, far slower than any line), runs the
-          ramp's last 1 us and 500 ns more
+  gmin    the same deck's operating point forced through gmin stepping, then 150 ns of transient
+  fast    supply ramp 0 V to VDD in 1 ns, then 400 ns (the lines settle within 190 ns at tt)
+  slow    supply ramp 0 V to VDD in 100 us: the bench starts 50 ns before its end, from the
+          operating point there (the ramp moves the supply 0.02% in 100 ns, far slower than any
+          line; from its 99% point every line stood within 1% throughout), runs those 50 ns and
+          150 ns more
   start   bias and cp only (the ring would cost hours at these lengths): ramps of 1 ns, 1 us,
           100 us and 1 ms from 0 V
   state   bias and cp only, transients of 300 ns from forced initial states of the core and the
           lines (dead, high, the point a bypassed gmin stepping once gave, pfets on, start-up on with
-          the core high): each state is held by .ic through the operating point, then released
+          the core high): each state is held by .ic through the operating point, then released;
+          no clock runs here, so the step is left to the truncation error (1 ns at most)
 
 A line's settling is read on a 5 ns moving mean (the ring ripples its own lines), against the line's
 final value (mean of the last 100 ns), as the gate drive from its source rail: the line's voltage to
 VSS for an nfet line, VDD minus it for a pfet line. It is settled from the last time it stood more
-than 1% away. The time counts from the supply's 95% point on the fast ramp and from its 99% point
-on the slow one: a line that follows the supply (the ring's NB moves about 1.5% over the ramp's last
+than 1% away. The time counts from the supply's 95% point on the fast ramp and from the start of
+the slow one: a line that follows the supply (the ring's NB moves about 1.5% over the ramp's last
 5%) cannot be within 1% of its final value before the supply is.
 
 Figures (schematic, transistors):
@@ -33,8 +35,8 @@ Figures (schematic, transistors):
   start_ratio      consumer current on IREF_CP and on IREF_VCO at the end of each ramp (fast, slow,
                    start decks), over its operating-point value; the one farthest from 1
   line_settle_ns   slowest line's time to within 1% of final, worst of the fast and slow ramps
-  state_ratio      consumer currents 300 ns after each forced state and after the gmin operating
-                   point, over the operating-point values; the one farthest from 1
+  state_ratio      consumer currents 300 ns after each forced state and 150 ns after the gmin
+                   operating point, over the operating-point values; the one farthest from 1
   startup_off_ua   current of the start-up's kick device (MS3) at the operating point
   power_uw         the bias block's supply power at the operating point
 """
@@ -62,11 +64,12 @@ ALL_LINES = [x for cell in ("bias", "cp", "vco") for x in LINES[cell]]
 TOL = 0.01            # settled within 1% of the final gate drive
 MEAN_WINDOW = 5e-9    # moving mean against the ring's ripple
 FINAL_WINDOW = 100e-9
-FAST_RISE, FAST_HOLD = 1e-9, 600e-9
-SLOW_RISE, SLOW_HOLD = 100e-6, 500e-9
+FAST_RISE, FAST_HOLD = 1e-9, 400e-9
+SLOW_RISE, SLOW_HOLD, SLOW_FROM = 100e-6, 150e-9, 0.9995
 START_RAMPS = [("1ns", 1e-9, 20e-6), ("1us", 1e-6, 20e-6), ("100us", 100e-6, 50e-6),
                ("1ms", 1e-3, 100e-6)]
 STATE_TIME = 300e-9
+GMIN_TIME = 150e-9    # the gmin point has sat at the operating point at once
 
 # cp controls through ctl_drv: steering idle, code 15, frozen, preset off
 CP_CONTROLS = {"UP": 0, "UPB": 1, "DN": 0, "DNB": 1, "ICP3": 1, "ICP2": 1, "ICP1": 1, "ICP0": 1,
@@ -215,11 +218,11 @@ def op_deck(c, gmin=False):
         deck += ".option noopiter\n"
     deck += circuit(vdd, f"Vdd vdd 0 {vdd}") + ".control\n"
     if gmin:
-        deck += f"""tran 0.1n {STATE_TIME:g}
+        deck += f"""tran 0.1n {GMIN_TIME:g}
 meas tran icp0 find i(vpcp) at=0
 meas tran ivco0 find i(vpvco) at=0
-meas tran icp avg i(vpcp) from={STATE_TIME - 5e-9:g} to={STATE_TIME:g}
-meas tran ivco avg i(vpvco) from={STATE_TIME - 5e-9:g} to={STATE_TIME:g}
+meas tran icp avg i(vpcp) from={GMIN_TIME - 5e-9:g} to={GMIN_TIME:g}
+meas tran ivco avg i(vpvco) from={GMIN_TIME - 5e-9:g} to={GMIN_TIME:g}
 quit
 .endc
 .end
@@ -312,7 +315,7 @@ def state_deck(c, k, label, st):
     deck = spice.deck_head(f"bias: from the {label} state") + OPTIONS + \
         circuit(vdd, f"Vdd vdd 0 {vdd}", with_vco=False) + ic + f"""
 .control
-tran 0.05n {STATE_TIME:g} 0 0.2n
+tran 0.05n {STATE_TIME:g} 0 1n
 meas tran icp avg i(vpcp) from={STATE_TIME - 5e-9:g} to={STATE_TIME:g}
 meas tran ivco avg i(vpvco) from={STATE_TIME - 5e-9:g} to={STATE_TIME:g}
 quit
@@ -342,7 +345,7 @@ def main():
 
     start, state, worst_settle = [], [], []
     for label, trise, hold, frm in (("fast", FAST_RISE, FAST_HOLD, None),
-                                    ("slow", SLOW_RISE, SLOW_HOLD, 0.99)):
+                                    ("slow", SLOW_RISE, SLOW_HOLD, SLOW_FROM)):
         spice.note(f"bias {name}: {label} ramp with cp and vco loads")
         m, settle = ramp_deck(c, label, trise, hold, ALL_LINES, from_op_at=frm)
         start += ratios(m)
@@ -363,7 +366,7 @@ def main():
     spice.note(f"bias {name}: operating point through gmin stepping")
     g = op_deck(c, gmin=True)
     spice.note(f"bias {name}: gmin point: IREF_CP probe {g['icp0'] * 1e6:.3f} uA at 0 ns, "
-               f"{g['icp'] * 1e6:.3f} uA at {STATE_TIME * 1e9:.0f} ns")
+               f"{g['icp'] * 1e6:.3f} uA at {GMIN_TIME * 1e9:.0f} ns")
     state += ratios(g)
     for k, (label, st) in enumerate(STATES):
         spice.note(f"bias {name}: from the {label} state ({k + 1} of {len(STATES)})")

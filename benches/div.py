@@ -334,7 +334,11 @@ def lag_run(f, m0, vdd, tag, label, ph):
         return False
     per = np.diff(rises[WARM - 3:WARM + 1]) / t
     lag = rises[WARM] - (1.5 + ph["j0"]) * t
-    if np.any(np.abs(per - m0) > 0.25) or abs(lag - lag_at(ph, f)) > 0.1 * t:
+    if np.any(np.abs(per - m0) > 0.25):
+        return False
+
+    # FB's rise WARM on another CKV edge: the divider miscounted as it started
+    if abs(lag - lag_at(ph, f)) > 0.4 * t:
         return False
     ph["lags"][f] = lag
     return True
@@ -347,7 +351,7 @@ def divide(f, seq, vdd, tag, label, ph):
     if f > LAG_RANGE * max(known) or f < min(known) / LAG_RANGE:
         if not lag_run(f, seq[0], vdd, tag + "_lag", label, ph):
             return dict(f=f, ok=False, errors=None, periods=0,
-                        why=f"no steady division by {seq[0]} from the start")
+                        why=f"no steady division by {seq[0]} from the start, or FB on another CKV edge")
     r = run_at(f, seq, vdd, tag, label, ph)
     if "retry" in r:
         spice.note(f"{f / 1e9:.3f} GHz: FB {r['retry'] * 1e12:.0f} ps off its schedule; once more")
