@@ -17,7 +17,8 @@ REF_EDGE = 100e-12
 TSTEP = 20e-12        # 50 steps a CKV cycle at 1.0 GHz (trap)
 EDGE = 50e-12         # edges of the ideal sources ahead of the drivers
 T_TUNE = 30e-9        # tuning runs: 8 periods from the ring's 4th rise (12 rises fit in 30 ns down to
-                      # 0.4 GHz, below any band the search visits)
+                      # 0.4 GHz, below any band the search visits); shorter where a lower band or an
+                      # earlier run bounds the frequency
 
 # Control sources move this much later than their nominal times, so that at the mux's pins they
 # keep their phase to REF's falling edge through the drivers (set from the first tuning run)
@@ -62,7 +63,12 @@ def check_vco_present():
 
 
 # ---------------------------------------------------------------- tuning
-def ring_freq(c, band, vctl, name):
+def tune_time(f_floor):
+    """A tuning run that holds 12 rises of a ring at f_floor or faster."""
+    return min(T_TUNE, 12.5 / f_floor) if f_floor else T_TUNE
+
+
+def ring_freq(c, band, vctl, name, tstop=T_TUNE):
     """The ring's frequency, and the drivers' delays into the mux's REF and SEL pins."""
     vdd = c["vdd"]
     h = vdd / 2
@@ -74,12 +80,12 @@ VDDL vddl 0 {vdd}
 * the mux as the ring's load, POR high (CKV side cleared); REF and SEL move once for the delays
 Vrefs refs 0 PULSE(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} 4.9n 10n)
 xdref refs ref vddl 0 ref_drv
-Vsels sels 0 PULSE(0 {vdd} 3n {EDGE:g} {EDGE:g} 10n 20n)
+Vsels sels 0 PULSE(0 {vdd} 3n {EDGE:g} {EDGE:g} 4n 20n)
 xdsel sels sel vddl 0 ctl_drv
 xmux ref ckv sel 0 0 vddm ack out vddm 0 mux
 CL out 0 1p
 .control
-tran {TSTEP:g} {T_TUNE:g} 0 {TSTEP:g}
+tran {TSTEP:g} {tstop:g} 0 {TSTEP:g}
 meas tran tp trig v(ckv) val={h} rise=4 targ v(ckv) val={h} rise=12
 meas tran d_ref_r trig v(refs) val={h} rise=1 targ v(ref) val={h} rise=1
 meas tran d_ref_f trig v(refs) val={h} fall=1 targ v(ref) val={h} fall=1
@@ -97,40 +103,60 @@ quit
 
 
 def tune(c, label):
-    """Band by binary search at mid VCTRL, then VCTRL by secant steps to within 0.3% of 1.0 GHz."""
+    """Band by interpolation at mid VCTRL (the map is near a straight line in the band), then VCTRL
+    by secant steps to within 0.3% of 1.0 GHz."""
     vdd = c["vdd"]
     mid = round(vdd / 2, 4)
-    lo, hi = 0, 31
     seen = {}
     delays = None
 
-    def probe(band, vctl, name):
+    def probe(band, vctl, name, f_floor=None):
         nonlocal delays
         print(f"{label}: tune band {band}, VCTRL {vctl:.3f} V")
-        f, m = ring_freq(c, band, vctl, name)
+        try:
+            f, m = ring_freq(c, band, vctl, name, tune_time(f_floor))
+        except spice.BenchError:
+            if not f_floor:
+                raise
+            # slower than its bound: the whole tuning window
+            f, m = ring_freq(c, band, vctl, name)
         delays = delays or m
         return f
 
-    # highest band whose mid-VCTRL frequency is at most 1.0 GHz
-    while lo <= hi:
-        b = (lo + hi) // 2
-        f = probe(b, mid, f"tune_b{b}")
-        seen[b] = f
-        spice.note(f"tune: band {b} at VCTRL {mid} V: {f / 1e9:.4f} GHz")
-        if f <= 1e9:
-            lo = b + 1
-        else:
-            hi = b - 1
-    cand = [b for b in (hi, hi + 1) if 0 <= b <= 31]
-    for b in cand:
+    def at_mid(b):
         if b not in seen:
-            seen[b] = probe(b, mid, f"tune_b{b}")
+            lower = [seen[k] for k in seen if k < b]
+            seen[b] = probe(b, mid, f"tune_b{b}", 0.97 * max(lower) if lower else None)
+            spice.note(f"tune: band {b} at VCTRL {mid} V: {seen[b] / 1e9:.4f} GHz")
+        return seen[b]
+
+    # the highest band whose mid-VCTRL frequency is at most 1.0 GHz, and the one above it
+    at_mid(8)
+    at_mid(16)
+    for _ in range(10):
+        below = [b for b in seen if seen[b] <= 1e9]
+        above = [b for b in seen if seen[b] > 1e9]
+        lo = max(below) if below else None
+        hi = min(above) if above else None
+        if (lo is not None and hi == lo + 1) or lo == 31 or hi == 0:
+            break
+        if lo is not None and hi is not None:
+            a, b = lo, hi
+        else:
+            a, b = sorted(seen, key=lambda k: abs(seen[k] - 1e9))[:2]
+        est = a + (1e9 - seen[a]) * (b - a) / (seen[b] - seen[a])
+        nxt = int(np.floor(est))
+        nxt = min(max(nxt, lo + 1 if lo is not None else 0), hi - 1 if hi is not None else 31)
+        at_mid(nxt)
+    else:
+        raise spice.BenchError("tune: no band brackets 1.0 GHz at mid VCTRL")
+    cand = [b for b in (lo, hi) if b is not None]
     band = min(cand, key=lambda b: abs(seen[b] - 1e9))
 
     # secant on VCTRL inside the control window
     v0, f0 = mid, seen[band]
     v1 = mid + (0.1 if f0 < 1e9 else -0.1)
-    f1 = probe(band, v1, "tune_v1")
+    f1 = probe(band, v1, "tune_v1", 0.8 * min(f0, 1e9))
     v, f = v1, f1
     for k in range(4):
         if abs(f / 1e9 - 1) < 0.003:
@@ -139,7 +165,7 @@ def tune(c, label):
             raise spice.BenchError("tune: frequency does not move with VCTRL")
         v = v1 + (1e9 - f1) * (v1 - v0) / (f1 - f0)
         v = min(max(v, 0.4), vdd - 0.4)
-        f = probe(band, v, f"tune_v{k + 2}")
+        f = probe(band, v, f"tune_v{k + 2}", 0.8 * min(f0, f1, 1e9))
         v0, f0, v1, f1 = v1, f1, v, f
     spice.note(f"tune: band {band}, VCTRL {v:.4f} V: {f / 1e9:.4f} GHz")
     if abs(f / 1e9 - 1) > 0.01:

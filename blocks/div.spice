@@ -4,8 +4,9 @@
 *   CKV      full-swing clock from the ring's level restorer; it clocks cell 1's two flops directly
 *            (about 13 um of gate plus wire, near 16 fF; the restorer is sized for 20 to 50 fF)
 *   P3..P0   modulus M = binary P3..P0, 5 to 12, CMOS levels; changed by the logic (MASH clocked by FB)
-*            at any time within an FB period after FB's rising edge, up to one CKV period before the
-*            next rising edge
+*            at any time within an FB period after FB's rising edge, up to 1.5 CKV periods before the
+*            next rising edge (doc/interfaces.md; at one CKV period a change of P3 is misread above
+*            2.74 GHz at tt)
 *   FB       CKV / M; its rising edge is the timing edge into the phase detector, a fixed delay (one
 *            TSPC flop output and three gates: 322 ps at tt, 260 ps at ff, 412 ps at ss into 10 fF,
 *            CKV to FB at mid-swing, 1 GHz, M = 7; one-off runs) after a CKV rising edge; FB is
@@ -33,8 +34,8 @@
 *   that ends the cycle, so its timing is one TSPC stage and three gates, with no ripple of the chain.
 *   DR2: the P latch is open while L = 1 (transmission gates, NMOS on L, PMOS on Lb). No flop of the
 *   chain reads a P bit in that period; cells 1 to 3 read the latch on the first edges of the new
-*   cycle, and cell 3 holds q3 all cycle. So a value written after FB's rising edge k (up to one CKV
-*   period before edge k+1) is divided in the period from edge k+1 to k+2, and no change of modulus
+*   cycle, and cell 3 holds q3 all cycle. So a value written after FB's rising edge k (up to 1.5 CKV
+*   periods before edge k+1) is divided in the period from edge k+1 to k+2, and no change of modulus
 *   or of chain length lands mid-cycle. The latch's gates are off one and two gate delays before FB
 *   rises (FB = not L): a change the logic makes on FB's rising edge arrives after it has closed.
 *   An edge-level model of this chain (each domain on its own clock, slower domains updating after

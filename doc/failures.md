@@ -372,3 +372,23 @@ Each design failure met while building the IP: what failed, its cause, and the f
   CPU time (30 s against 5.7 s for four points at tt), which the osc bench's CPU budget can't
   carry. The map keeps a 20 fF stand-in, and the range, gain and power points run with the real
   next stages; the stand-in moved the ring by 0.02% at band 12 and 0.05% at band 31.
+- The divider bench cost 891 CPU-s at tt, the mux bench about 941 and the bias bench 192, against
+  budgets of about 160, 160 and 40 a corner. Cause: a whole sequence (137 moduli, about 1150 CKV
+  cycles at 0.15 to 0.2 CPU-s a cycle) at 1.0 GHz and at every probe that passed its screen, a
+  phase run before every divider run, and ramp and forced-state decks held for hundreds of ns after
+  the lines had settled. Fix: the divider runs one whole sequence (the MASH's repeating period
+  once, 104 moduli), at the highest screened probe above 1.2 times the ring's top, and predicts
+  FB's phase from one short run; the bias decks stop once the run shows the lines settled.
+- A divider schedule predicted from FB's delay at 1.0 GHz (465 ps behind its CKV edge at tt) put
+  the changes 21 ps off at 3.05 GHz, where the delay is longer. Fix: the delay is interpolated in
+  the CKV period between runs, a short run measures it where a probe leaves that range, and a run
+  whose FB lands more than 5 ps off its schedule runs once more.
+
+## div, modulus-change window with the kit's drivers
+- With the kit's buffers on P3..P0, changes that move P3 (5 to 8 up to 12, 12 to 6) were divided
+  as 4 or 5 when P moved one CKV period before the cycle boundary, above 2.74 GHz at tt
+  (divider_margin 1.25 at tt, where it had been 1.46); the next period divided right. At 1.5 CKV
+  periods the same changes fail from 3.21 GHz at tt. Which node is late was not traced.
+  Fix: none in the divider. The loop moves P only on FB's rising edge, and an FB period is then at
+  least 8.3 ns, so the window is stated as 1.5 CKV periods before the boundary, which divides right
+  at 3.05 GHz at tt (1.47) and at 2.56 GHz at ss (1.26), where odd moduli lose the swallow first.
