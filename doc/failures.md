@@ -372,13 +372,16 @@ Each design failure met while building the IP: what failed, its cause, and the f
   CPU time (30 s against 5.7 s for four points at tt), which the osc bench's CPU budget can't
   carry. The map keeps a 20 fF stand-in, and the range, gain and power points run with the real
   next stages; the stand-in moved the ring by 0.02% at band 12 and 0.05% at band 31.
-- The divider bench cost 891 CPU-s at tt, the mux bench about 941 and the bias bench 192, against
-  budgets of about 160, 160 and 40 a corner. Cause: a whole sequence (137 moduli, about 1150 CKV
-  cycles at 0.15 to 0.2 CPU-s a cycle) at 1.0 GHz and at every probe that passed its screen, a
-  phase run before every divider run, and ramp and forced-state decks held for hundreds of ns after
-  the lines had settled. Fix: the divider runs one whole sequence (the MASH's repeating period
-  once, 104 moduli), at the highest screened probe above 1.2 times the ring's top, and predicts
-  FB's phase from one short run; the bias decks stop once the run shows the lines settled.
+- The divider bench cost 891 CPU-s at tt and the bias bench 192, against about 160 and 40 a corner.
+  Cause: a whole sequence (137 moduli, about 1150 CKV cycles at 0.15 to 0.2 CPU-s a cycle) at
+  1.0 GHz and at every probe that passed its screen, a phase run before every divider run, and
+  ramp and gmin decks held for hundreds of ns after the lines had settled. Fix: the divider runs
+  one whole sequence (the MASH's repeating period once, 104 moduli) at the highest screened probe
+  above 1.2 times the ring's top, and predicts FB's phase from one short run (264 CPU-s at tt);
+  the bias decks stop once the runs show the lines settled (72 CPU-s at tt).
+- The mux bench costs 1243 CPU-s at tt: 43 hand-over cases take about 1.9 us of ring, divider and
+  mux at about 0.5 CPU-s a ns, at 50 steps a CKV cycle. Only its tuning was cut (seven runs of 9 to
+  15 CPU-s, the band found by interpolation, each run as long as its frequency needs). Open.
 - A divider schedule predicted from FB's delay at 1.0 GHz (465 ps behind its CKV edge at tt) put
   the changes 21 ps off at 3.05 GHz, where the delay is longer. Fix: the delay is interpolated in
   the CKV period between runs, a short run measures it where a probe leaves that range, and a run
