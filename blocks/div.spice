@@ -58,14 +58,16 @@
 *
 * Figures, wire-loaded schematic, bench benches/div.py, measured by
 *   signoff sim signoff/pll.toml div --corner ss      (and --corner tt, --corner ff)
-*   fmax: every modulus 5..12, all 64 ordered changes, MASH 1-1 sequences at N = 6.5, 7.5, 8.5,
-*   latency one FB period; ring top: band 31, VCTRL = VDD - 0.4 V (row divider_margin: fmax / ring
-*   top at least 1.2 at every corner).
-*     ss (125 C, 1.71 V): fmax 2.59 GHz (right at 2.59, wrong at 2.74), ring top 2.04 GHz, ratio 1.27
-*     tt (27 C, 1.8 V):   fmax 3.06 GHz (right at 3.06, wrong at 3.24), ring top 2.10 GHz, ratio 1.46
-*     ff (-40 C, 1.89 V): fmax 3.83 GHz (right at 3.83, wrong at 4.05), ring top 2.14 GHz, ratio 1.79
-*   At 1.0 GHz, every corner: 0 wrong periods of 138; FB high at least 4.03 (ss), 4.01 (tt), 4.01
-*   (ff) CKV periods; supply power 0.15, 0.16, 0.17 mW. Each run took about 6 minutes of wall time.
+*   fmax: every modulus 5..12, all 64 ordered changes, one period of the MASH 1-1 at N = 6.5, 7.5,
+*   8.5, latency one FB period, changes 100 ps after FB's rising edge or 1.5 CKV periods before the
+*   next by turns; ring top: band 31, VCTRL = VDD - 0.4 V (row divider_margin: fmax / ring top at
+*   least 1.2 at every corner).
+*     ss (125 C, 1.71 V): fmax 2.56 GHz (wrong at 2.69, 5 divides by 4), ring top 2.02 GHz, ratio 1.26
+*     tt (27 C, 1.8 V):   fmax 3.05 GHz (wrong at 3.21), ring top 2.08 GHz, ratio 1.47
+*     ff (-40 C, 1.89 V): fmax 3.43 GHz (wrong at 3.61), ring top 2.11 GHz, ratio 1.63
+*   Above fmax at tt and ff, changes of P3 made 1.5 CKV periods before the boundary are misread
+*   first. FB high at least 4.13 (ss), 4.06 (tt), 4.03 (ff) CKV periods at fmax; supply power at
+*   1.0 GHz, modulus 10: 0.152, 0.163, 0.174 mW. CPU 225, 264 and 327 s a run.
 *   Hold against the logic: with P moving (the bench's 30 ps edges) from 50 ps before FB's
 *   mid-crossing, the first 30 values of the bench's sequence still divide right at 1.0 GHz, at ss, tt
 *   and ff (one-off runs of the bench's run_at with T_EARLY = -50 ps, not part of the bench).

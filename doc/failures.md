@@ -394,4 +394,5 @@ Each design failure met while building the IP: what failed, its cause, and the f
   periods the same changes fail from 3.21 GHz at tt. Which node is late was not traced.
   Fix: none in the divider. The loop moves P only on FB's rising edge, and an FB period is then at
   least 8.3 ns, so the window is stated as 1.5 CKV periods before the boundary, which divides right
-  at 3.05 GHz at tt (1.47) and at 2.56 GHz at ss (1.26), where odd moduli lose the swallow first.
+  at 3.05 GHz at tt (1.47), 2.56 GHz at ss (1.26, where modulus 5 divides by 4 first) and 3.43 GHz
+  at ff (1.63).
