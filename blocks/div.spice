@@ -4,8 +4,9 @@
 *   CKV      full-swing clock from the ring's level restorer; it clocks cell 1's two flops directly
 *            (about 13 um of gate plus wire, near 16 fF; the restorer is sized for 20 to 50 fF)
 *   P3..P0   modulus M = binary P3..P0, 5 to 12, CMOS levels; changed by the logic (MASH clocked by FB)
-*            at any time within an FB period after FB's rising edge, up to one CKV period before the
-*            next rising edge
+*            at any time within an FB period after FB's rising edge, up to 1.5 CKV periods before the
+*            next rising edge (doc/interfaces.md; at one CKV period a change of P3 is misread above
+*            2.74 GHz at tt)
 *   FB       CKV / M; its rising edge is the timing edge into the phase detector, a fixed delay (one
 *            TSPC flop output and three gates: 322 ps at tt, 260 ps at ff, 412 ps at ss into 10 fF,
 *            CKV to FB at mid-swing, 1 GHz, M = 7; one-off runs) after a CKV rising edge; FB is
@@ -33,8 +34,8 @@
 *   that ends the cycle, so its timing is one TSPC stage and three gates, with no ripple of the chain.
 *   DR2: the P latch is open while L = 1 (transmission gates, NMOS on L, PMOS on Lb). No flop of the
 *   chain reads a P bit in that period; cells 1 to 3 read the latch on the first edges of the new
-*   cycle, and cell 3 holds q3 all cycle. So a value written after FB's rising edge k (up to one CKV
-*   period before edge k+1) is divided in the period from edge k+1 to k+2, and no change of modulus
+*   cycle, and cell 3 holds q3 all cycle. So a value written after FB's rising edge k (up to 1.5 CKV
+*   periods before edge k+1) is divided in the period from edge k+1 to k+2, and no change of modulus
 *   or of chain length lands mid-cycle. The latch's gates are off one and two gate delays before FB
 *   rises (FB = not L): a change the logic makes on FB's rising edge arrives after it has closed.
 *   An edge-level model of this chain (each domain on its own clock, slower domains updating after
@@ -57,14 +58,16 @@
 *
 * Figures, wire-loaded schematic, bench benches/div.py, measured by
 *   signoff sim signoff/pll.toml div --corner ss      (and --corner tt, --corner ff)
-*   fmax: every modulus 5..12, all 64 ordered changes, MASH 1-1 sequences at N = 6.5, 7.5, 8.5,
-*   latency one FB period; ring top: band 31, VCTRL = VDD - 0.4 V (row divider_margin: fmax / ring
-*   top at least 1.2 at every corner).
-*     ss (125 C, 1.71 V): fmax 2.59 GHz (right at 2.59, wrong at 2.74), ring top 2.04 GHz, ratio 1.27
-*     tt (27 C, 1.8 V):   fmax 3.06 GHz (right at 3.06, wrong at 3.24), ring top 2.10 GHz, ratio 1.46
-*     ff (-40 C, 1.89 V): fmax 3.83 GHz (right at 3.83, wrong at 4.05), ring top 2.14 GHz, ratio 1.79
-*   At 1.0 GHz, every corner: 0 wrong periods of 138; FB high at least 4.03 (ss), 4.01 (tt), 4.01
-*   (ff) CKV periods; supply power 0.15, 0.16, 0.17 mW. Each run took about 6 minutes of wall time.
+*   fmax: every modulus 5..12, all 64 ordered changes, one period of the MASH 1-1 at N = 6.5, 7.5,
+*   8.5, latency one FB period, changes 100 ps after FB's rising edge or 1.5 CKV periods before the
+*   next by turns; ring top: band 31, VCTRL = VDD - 0.4 V (row divider_margin: fmax / ring top at
+*   least 1.2 at every corner).
+*     ss (125 C, 1.71 V): fmax 2.56 GHz (wrong at 2.69, 5 divides by 4), ring top 2.02 GHz, ratio 1.26
+*     tt (27 C, 1.8 V):   fmax 3.05 GHz (wrong at 3.21), ring top 2.08 GHz, ratio 1.47
+*     ff (-40 C, 1.89 V): fmax 3.43 GHz (wrong at 3.61), ring top 2.11 GHz, ratio 1.63
+*   Above fmax at tt and ff, changes of P3 made 1.5 CKV periods before the boundary are misread
+*   first. FB high at least 4.13 (ss), 4.06 (tt), 4.03 (ff) CKV periods at fmax; supply power at
+*   1.0 GHz, modulus 10: 0.152, 0.163, 0.174 mW. CPU 225, 264 and 327 s a run.
 *   Hold against the logic: with P moving (the bench's 30 ps edges) from 50 ps before FB's
 *   mid-crossing, the first 30 values of the bench's sequence still divide right at 1.0 GHz, at ss, tt
 *   and ff (one-off runs of the bench's run_at with T_EARLY = -50 ps, not part of the bench).

@@ -420,3 +420,27 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - The released preset gate on C1 leaked into the floating string (12 nA at ss). Cause: the wide off
   gates at 125 C between C1 and a string whose potential only leakage sets. Fix: while released, a small transmission gate holds the tap at DUMP, a copy of VCTRL, so the gates
   to VCTRL and C1 see only VZ - VCTRL: 133 pA at ss, 1.2 pA at tt, with VZ swept 0.5 V either side.
+- The divider bench cost 891 CPU-s at tt and the bias bench 192, against about 160 and 40 a corner.
+  Cause: a whole sequence (137 moduli, about 1150 CKV cycles at 0.15 to 0.2 CPU-s a cycle) at
+  1.0 GHz and at every probe that passed its screen, a phase run before every divider run, and
+  ramp and gmin decks held for hundreds of ns after the lines had settled. Fix: the divider runs
+  one whole sequence (the MASH's repeating period once, 104 moduli) at the highest screened probe
+  above 1.2 times the ring's top, and predicts FB's phase from one short run (264 CPU-s at tt);
+  the bias decks stop once the runs show the lines settled (72 CPU-s at tt).
+- The mux bench costs 1243 CPU-s at tt: 43 hand-over cases take about 1.9 us of ring, divider and
+  mux at about 0.5 CPU-s a ns, at 50 steps a CKV cycle. Only its tuning was cut (seven runs of 9 to
+  15 CPU-s, the band found by interpolation, each run as long as its frequency needs). Open.
+- A divider schedule predicted from FB's delay at 1.0 GHz (465 ps behind its CKV edge at tt) put
+  the changes 21 ps off at 3.05 GHz, where the delay is longer. Fix: the delay is interpolated in
+  the CKV period between runs, a short run measures it where a probe leaves that range, and a run
+  whose FB lands more than 5 ps off its schedule runs once more.
+
+## div, modulus-change window with the kit's drivers
+- With the kit's buffers on P3..P0, changes that move P3 (5 to 8 up to 12, 12 to 6) were divided
+  as 4 or 5 when P moved one CKV period before the cycle boundary, above 2.74 GHz at tt
+  (divider_margin 1.25 at tt, where it had been 1.46); the next period divided right. At 1.5 CKV
+  periods the same changes fail from 3.21 GHz at tt. Which node is late was not traced.
+  Fix: none in the divider. The loop moves P only on FB's rising edge, and an FB period is then at
+  least 8.3 ns, so the window is stated as 1.5 CKV periods before the boundary, which divides right
+  at 3.05 GHz at tt (1.47), 2.56 GHz at ss (1.26, where modulus 5 divides by 4 first) and 3.43 GHz
+  at ff (1.63).
