@@ -27,6 +27,7 @@ KICKS = 24
 KICK_CYCLES = 3            # a kick every 3 cycles
 KICK_SETTLE = 1            # cycles after a kick whose edges are dropped (amplitude recovery)
 KICK_START = 12            # cycles of start-up before the first kick
+KICK_LEAD = 4              # cycles before the first kick whose edges are used (the rest is start-up)
 KICK_WIDTH = 10e-12        # triangle of this base width, charge KICK_CHARGE
 KICK_CHARGE = 1e-15
 KICK_STEPS = 200           # per cycle, trap (jitter accuracy)
@@ -385,7 +386,9 @@ def ring_isf(text, vdd, band, vctrl, period, kicks=KICKS, charge=KICK_CHARGE):
         for n in RING_NODES:
             for rising in (True, False):
                 series.append(spice.crossings(t, cols[n], vdd / 2, rising))
-        per, delays, phase = kick_shifts(series, times, period, KICK_SETTLE * period)
+        # drop the start-up: its period is still settling and would bias the fit
+        lead = [e[e > times[0] - KICK_LEAD * period] for e in series]
+        per, delays, phase = kick_shifts(lead, times, period, KICK_SETTLE * period)
         out[node] = dict(phase=phase, isf=isf_from_delays(delays, per, charges))
         out["period_s"] = per
         if k == 0:
