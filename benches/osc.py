@@ -7,6 +7,9 @@ step sized from the period just measured; the points run in a serpentine (low, m
 high, mid, low) so that each estimate is close. CKV, the ring's supply current and nothing else
 are written per point; the period, duty and power come from the last 10 whole cycles.
 A second deck takes Kvco at mid +- 0.1 V in the band nearest 1.0 GHz at mid.
+A third deck starts the ring from its balance point: at each start point the transient begins at the
+operating point (every ring node at the same voltage, no .ic), a charge of START_KICK is put on the
+first ring node, and CKV must swing rail to rail at the end of the run.
 
 Figures:
   f_low_ghz        band 0 at VCTRL = 0.4 V
@@ -17,6 +20,8 @@ Figures:
   duty_min_pct, duty_max_pct   CKV duty at VDD/2 over every point inside 0.6 to 1.0 GHz
   power_mw_1g      the vco block's supply (ring, DAC, starver bias, restorer; not the bias block)
                    at the band nearest 1.0 GHz, mid
+  start_stopped    start points whose ring did not run from its balance point; any makes the
+                   bench fail, after the other figures are printed
 The whole map is written to $SIGNOFF_DIR/band_map.csv (band, vctrl_v, f_ghz, duty_pct, p_mw).
 CKV drives 20 fF here: the divider's and the mux's clock inputs with their wires.
 """
@@ -27,6 +32,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import noise  # noqa: E402
 import spice  # noqa: E402
 
 NB = 32
@@ -34,6 +40,15 @@ CKV_LOAD = "20f"
 CYCLES = 24          # per point; the first ones are start-up, the last 10 are measured
 MEASURED = 10
 STEPS = 50           # per cycle, trap
+
+# start from the balance point: (band, VCTRL as lo, mid or hi)
+START_POINTS = [(0, "lo"), (0, "mid"), (16, "lo"), (31, "lo"), (31, "hi")]
+START_KICK = 0.5e-15     # C into the first ring node, about 8 mV: far below any .ic kick
+START_AT = 2e-9
+START_TIME = 300e-9
+START_STEP = 20e-12
+START_WINDOW = 100e-9    # CKV is judged over the last part of the run
+START_EDGES = 5          # rising edges needed there (band 0 runs above 100 MHz at every corner)
 
 
 def circuit(vdd):
@@ -116,6 +131,42 @@ def run_points(name, vdd, points, tp0):
     return out
 
 
+def running(t, v, vdd, window=START_WINDOW, edges=START_EDGES):
+    """True if v swings rail to rail over the last window: at least edges rising crossings of
+    VDD/2, and lows under 10% and highs over 90% of VDD."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.diff(t) > 0):
+        raise spice.BenchError("start check: no usable CKV record")
+    if t[-1] - t[0] < window:
+        raise spice.BenchError("start check: CKV record shorter than the judged window")
+    m = t >= t[-1] - window
+    rises = spice.crossings(t[m], v[m], vdd / 2, rising=True)
+    return bool(len(rises) >= edges and v[m].min() < 0.1 * vdd and v[m].max() > 0.9 * vdd)
+
+
+def start_checks(corner, vdd, points):
+    """Run the ring from its balance point at each (band, vctrl); returns [(band, vctrl, ok)]."""
+    text = noise.netlist_text()
+    out = []
+    for k, (band, vctl) in enumerate(points):
+        print(f"osc {corner}: start from the balance point {k + 1} of {len(points)}, band {band}, "
+              f"VCTRL {vctl:.3f} V", flush=True)
+        kick = noise.kick_source(noise.RING_NODES[0], [START_AT], [START_KICK])
+        body, _ = noise.ring_circuit(text, vdd, band, vctl, kick)
+        name = f"start{k}"
+        deck = (spice.deck_head(f"osc: ring start from its balance point, band {band}") + body +
+                f".control\nset num_threads=1\ntran {START_STEP:g} {START_TIME:g}\n"
+                f"wrdata {name}.dat v(ckv)\nquit\n.endc\n.end\n")
+        spice.run(deck, name)
+        path = os.path.join(spice.run_dir(), name + ".dat")
+        t, (v,) = spice.wrdata(path)
+        os.remove(path)
+        ok = running(t, v, vdd)
+        spice.note(f"start band {band} VCTRL {vctl:.3f} V: {'runs' if ok else 'STOPPED'}")
+        out.append((band, vctl, ok))
+    return out
+
+
 def main():
     c = spice.corner()
     vdd = c["vdd"]
@@ -166,6 +217,15 @@ def main():
     spice.figure("duty_min_pct", min(inr))
     spice.figure("duty_max_pct", max(inr))
     spice.figure("power_mw_1g", m[(b1, mid)][2] * 1e3)
+
+    # start from the balance point, no initial condition
+    level = {"lo": lo, "mid": mid, "hi": hi}
+    starts = start_checks(c["name"], vdd, [(b, level[v]) for b, v in START_POINTS])
+    stopped = [(b, v) for b, v, ok in starts if not ok]
+    spice.figure("start_stopped", len(stopped))
+    if stopped:
+        raise spice.BenchError("the ring does not start from its balance point at " +
+                               ", ".join(f"band {b} VCTRL {v:.3f} V" for b, v in stopped))
 
 
 if __name__ == "__main__":
