@@ -18,6 +18,28 @@ Each design failure met while building the IP: what failed, its cause, and the f
   up to 54.5% at ff (osc bench, signoff sim at each corner); open against DR14, not a locked row.
 - The osc bench ran out of CKV edges: the first point's period was unknown and one -40 C run got
   12 of the 13 edges it needed. Fix: a coarse first run sizes the window, and 24 cycles a point.
+- Jitter row, attempt 1: 86.3 ps at tt (model bench; ring 84.3, quantization 18.7 ps). Cause: the
+  ring current is a copy of the 10 uA bias line, so that line's white and flicker noise and the
+  re-mirror's moved the whole ring current (the bias line was about five times the ring's own
+  devices at 1 MHz); of the ring's own devices, the bottom mirror diode ND (l = 0.15) dominated, its
+  flicker copied by all three bottom starvers. Fix: the DAC's gate line is filtered (400 kOhm and
+  7.2 pF, a pole near 40 kHz) behind a bypass that a timer opens 180 to 320 ns after the supply, and
+  the bottom diode and starvers run at l = 0.3. Jitter 26.6 ps at tt (ring 21.7 ps).
+- The noise bench's kick fit failed on the ring with the l = 0.3 bottom mirror (edge residual 20 ps,
+  above 2% of a period): its first periods after the initial condition still settle by 2%, and the
+  fit took every edge before the first kick. Fix: only the edges of the last four cycles before the
+  first kick enter the fit.
+- The ring does not start from its balance point at the lowest bands at ss (osc bench's start
+  check, 0.5 fC on one ring node). At 125 C the balance point is stable in bands 0 to 2 at
+  VCTRL 0.4 V and in band 0 at mid; at 27 C band 0 at 0.4 V settles into a 0.29 V sine near 0.5 GHz
+  that the restorer never crosses. Cause: with the starvers saturated, the switches' sources are
+  held only by the starver-to-switch nodes, so at balance a stage's gain falls to about the ratio
+  of those nodes' capacitance to the ring node's, and the only small-signal mode is a fast one fed
+  from those nodes whose swing the starver current limits. Tried: a parallel unstarved inverter
+  (w = 2 and 1) starts every case but holds band 0 near 0.7 GHz at ss, above the range's low end;
+  a weak keeper latch on each node starts 125 C but stops 27 C and -40 C; wider bottom starvers
+  and 100 fF on the starver-to-switch nodes start a 0.5 to 0.9 V mode at 0.7 GHz. Open: a start-up
+  kick that acts only while CKV stands still.
 
 ## div (TSPC 2/3 chain)
 - TSPC first stage: with the clocked pfet at the supply end of the stack, stack nodes shared charge
