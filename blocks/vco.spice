@@ -7,8 +7,8 @@ XPI1 n1 n3 sp1 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 + $ switch: 2.5x the nfet (mobility); as small as lets the starver, not the switch, set the current
 XNI1 n1 n3 sn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + $ switch: sets the node capacitance (41 fF with its pfet) and so the power, about 2 mW at 1 GHz
-XNS1 sn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58
-+ $ bottom starver: 1.25x ND; l=0.3 for flicker, the pair's ratio retrimmed for duty at mid bands
+XNS1 sn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ $ bottom starver: l=0.15 keeps the starver-to-switch node small; at l=0.3 band 0 stopped at 125 C
 * wire load
 Cwl1 n1 VSS 22f $ wire load: half of the node's 41 fF of devices
 XPS2 sp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -17,7 +17,7 @@ XPI2 n2 n1 sp2 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 + $ switch, as PI1
 XNI2 n2 n1 sn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + $ switch, as NI1
-XNS2 sn2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XNS2 sn2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ bottom starver, as NS1
 * wire load
 Cwl2 n2 VSS 22f $ wire load: half of the node's 41 fF of devices
@@ -27,7 +27,7 @@ XPI3 n3 n2 sp3 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 
 + $ switch, as PI1
 XNI3 n3 n2 sn3 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + $ switch, as NI1
-XNS3 sn3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XNS3 sn3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ bottom starver, as NS1
 * wire load
 Cwl3 n3 VSS 22f $ wire load: half of the node's 41 fF of devices
@@ -38,8 +38,8 @@ XRD VDD pd VDD sky130_fd_pr__res_high_po w=5.73 l=3.25
 + $ about 240 Ohm of degeneration: expands the current at the top bands (I R up to about 0.2 V)
 XPM NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ half a top starver: feeds the bottom diode at half the starver current (saves power)
-XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ $ bottom diode: l=0.3 halves its flicker, which all three bottom starvers copy
+XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ $ bottom diode: l=0.3 for the flicker all three starvers copy; w set for 50% duty at mid bands
 * --- IREF re-mirror into the DAC's line ---
 XMI IREFP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 + $ two IREF units: 20 uA, and IREF carries 2 gates instead of 68
