@@ -24,15 +24,20 @@ Each design failure met while building the IP: what failed, its cause, and the f
   devices at 1 MHz); of the ring's own devices, the bottom mirror diode ND (l = 0.15) dominated, its
   flicker copied by all three bottom starvers. Fix: the DAC's gate line is filtered (400 kOhm and
   7.2 pF, a pole near 40 kHz) behind a bypass that a timer opens 180 to 320 ns after the supply, and
-  the bottom diode and starvers run at l = 0.3. Jitter 26.6 ps at tt (ring 21.7 ps).
+  the bottom diode runs at l = 0.3. Jitter 28.6 ps at tt (ring 24.3 ps), met with little margin;
+  the bottom diode (about 12 ps) and the bottom starvers (about 5 ps each) still lead.
+- Bottom starvers at l = 0.3 with the diode (26.6 ps at tt, ring 21.7 ps) stopped band 0 at 125 C
+  at tt (a 0.5 V sine near 0.6 GHz or a stable balance point). Cause: the larger starver-to-switch
+  node (see the start failure below). Fix: starvers back at l = 0.15, only the diode at l = 0.3;
+  the mirror's ratio then moves with the corner.
 - The noise bench's kick fit failed on the ring with the l = 0.3 bottom mirror (edge residual 20 ps,
   above 2% of a period): its first periods after the initial condition still settle by 2%, and the
   fit took every edge before the first kick. Fix: only the edges of the last four cycles before the
   first kick enter the fit.
 - The ring does not start from its balance point at the lowest bands at ss (osc bench's start
-  check, 0.5 fC on one ring node). At 125 C the balance point is stable in bands 0 to 2 at
-  VCTRL 0.4 V and in band 0 at mid; at 27 C band 0 at 0.4 V settles into a 0.29 V sine near 0.5 GHz
-  that the restorer never crosses. Cause: with the starvers saturated, the switches' sources are
+  check, 0.5 fC on one ring node). At 125 C the balance point is stable in band 0 at VCTRL 0.4 V
+  and at mid, and at 27 C in band 0 at 0.4 V; with l = 0.3 bottom starvers, 27 C band 0 at 0.4 V
+  instead settled into a 0.29 V sine near 0.5 GHz that the restorer never crosses. Cause: with the starvers saturated, the switches' sources are
   held only by the starver-to-switch nodes, so at balance a stage's gain falls to about the ratio
   of those nodes' capacitance to the ring node's, and the only small-signal mode is a fast one fed
   from those nodes whose swing the starver current limits. Tried: a parallel unstarved inverter
