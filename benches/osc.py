@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import noise  # noqa: E402
 import spice  # noqa: E402
 
 NB = 32
@@ -15,6 +16,14 @@ MEASURED = 10
 STEPS = 50           # a cycle, trap
 DIV_MODULUS = 10     # the divider's static modulus while it loads CKV
 CKV_STAND_IN = "20f" # the divider's and mux's clock inputs with their wires, in the map only
+
+# start from the balance point: (band, VCTRL as lo, mid or hi)
+START_POINTS = [(0, "lo"), (0, "mid"), (16, "lo"), (31, "lo"), (31, "hi")]
+START_KICK = 0.5e-15     # C into the first ring node, about 8 mV: far below any .ic kick
+START_AT = 2e-9
+START_TIME = 300e-9
+START_WINDOW = 100e-9    # CKV is judged over the last part of the run
+START_EDGES = 5          # rising edges needed there (band 0 runs above 100 MHz at every corner)
 
 # The map stands CKV's next stages in by a capacitor, because the divider and the mux in every one
 # of its 96 points cost five times the ring's own CPU time. The range, gain and power points run
@@ -108,6 +117,72 @@ def run_points(name, vdd, points, tp0, label, loaded=False, periods=None):
     return out
 
 
+def running(t, v, vdd, window=START_WINDOW, edges=START_EDGES):
+    """True if v swings rail to rail over the last window: at least edges rising crossings of
+    VDD/2, and lows under 10% and highs over 90% of VDD."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.diff(t) > 0):
+        raise spice.BenchError("start check: no usable CKV record")
+    if t[-1] - t[0] < window:
+        raise spice.BenchError("start check: CKV record shorter than the judged window")
+    m = t >= t[-1] - window
+    rises = measure.edges(t[m], v[m], vdd / 2, rising=True)
+    return bool(len(rises) >= edges and v[m].min() < 0.1 * vdd and v[m].max() > 0.9 * vdd)
+
+
+def start_checks(label, vdd, points):
+    """Run the ring from its balance point at each (band, vctrl, frequency from the map), 50 steps
+    of the mapped period; returns [(band, vctrl, ok)]."""
+    text = noise.netlist_text()
+    out = []
+    for k, (band, vctl, freq) in enumerate(points):
+        print(f"{label}: start from the balance point {k + 1} of {len(points)}, band {band}, "
+              f"VCTRL {vctl:.3f} V", flush=True)
+        kick = noise.kick_source(noise.RING_NODES[0], [START_AT], [START_KICK])
+        body, _ = noise.ring_circuit(text, vdd, band, vctl, kick)
+        name = f"start{k}"
+        step = 1.0 / freq / STEPS
+        deck = (spice.deck_head(f"osc: ring start from its balance point, band {band}") + body +
+                f".control\nset num_threads=1\ntran {step:.4e} {START_TIME:g}\n"
+                f"wrdata {name}.dat v(ckv)\nquit\n.endc\n.end\n")
+        spice.run(deck, name)
+        path = os.path.join(spice.run_dir(), name + ".dat")
+        t, (v,) = spice.wrdata(path)
+        os.remove(path)
+        ok = running(t, v, vdd)
+        spice.note(f"start band {band} VCTRL {vctl:.3f} V: {'runs' if ok else 'STOPPED'}")
+        out.append((band, vctl, ok))
+    return out
+
+
+def mismatch_sample():
+    """True under a mismatch sample (device mismatch switched on in the corner header). A seed
+    without mismatch in the header can't be judged, so it fails."""
+    with open(spice.env("HEADER")) as f:
+        text = f.read().replace(" ", "").lower()
+    on = "mc_mm_switch=1" in text
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    if seed != "none" and not on:
+        raise spice.BenchError(f"seed {seed} given but the corner header has no device mismatch")
+    return on
+
+
+def overlap_only(label, vdd, lo, hi):
+    """A mismatch sample: the window's edges of every band and their overlap, nothing else."""
+    points = []
+    for b in range(NB):
+        points += [(b, v) for v in ((lo, hi) if b % 2 == 0 else (hi, lo))]
+    m = run_points("edges", vdd, points, 10e-9, label)
+    f = {k: v[0] for k, v in m.items()}
+    span = [f[(b, hi)] - f[(b, lo)] for b in range(NB)]
+    if min(span) <= 0:
+        raise spice.BenchError("a band's frequency does not rise with VCTRL")
+    overlap = [(b, (f[(b, hi)] - f[(b + 1, lo)]) / min(span[b], span[b + 1])) for b in range(NB - 1)]
+    overlap_min, overlap_at = measure.worst(overlap, "min")
+    spice.note(f"overlap smallest between bands {overlap_at} and {overlap_at + 1}")
+    spice.figure("overlap_min_pct", 100.0 * overlap_min)
+
+
 def main():
     c = spice.corner()
     vdd = c["vdd"]
@@ -116,6 +191,10 @@ def main():
 
     # map every band at the window's edges and at mid, in a serpentine so each estimate is close
     lo, mid, hi = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
+    if mismatch_sample():
+        spice.note(f"{label}: mismatch sample (seed {os.environ.get('SIGNOFF_SEED')}): band overlap only")
+        overlap_only(label, vdd, lo, hi)
+        return
     points = []
     for b in range(NB):
         points += [(b, v) for v in ((lo, mid, hi) if b % 2 == 0 else (hi, mid, lo))]
@@ -180,6 +259,15 @@ def main():
     # the vco block's own supply: ring, DAC, starver bias and restorer, not the bias block
     spice.figure("power_mw_1g", k[(b1, mid)][2] * 1e3)
     spice.figure("load_shift_pct", shift_max)
+
+    # start from the balance point, no initial condition. A ring that stays put is a design fault
+    # listed apart: the figures above come from kicked runs and stand as measured.
+    level = {"lo": lo, "mid": mid, "hi": hi}
+    starts = start_checks(label, vdd, [(b, level[v], f[(b, level[v])]) for b, v in START_POINTS])
+    stopped = [(b, v) for b, v, ok in starts if not ok]
+    for b, v in stopped:
+        spice.note(f"{label}: the ring does not start from its balance point at band {b}, VCTRL {v:.3f} V")
+    spice.figure("start_stopped", len(stopped))
 
 
 if __name__ == "__main__":
