@@ -6,6 +6,10 @@ block's reset values as parameters) into <run folder>/cosim/pll_cosim.vvp and re
 vectors are din = [REF FB RST_N UP DN VHI VLO ACK RLOST] and dout = [BAND4..BAND0 ICP3..ICP0 FRZ
 PRE1 PRE0 SEL RSTREF RSTCKV POR P3..P0 LOCK IRQ].
 
+ringdiv_model() builds benches/behav/ringdiv_count.sv, the cycle boundaries of the settling run's
+behavioural ring and divider, the same way into <run folder>/cosim/ringdiv/ringdiv_count.so and
+returns its .model line (ringdiv_sim).
+
 div_model() builds benches/behav/div_behav.sv, the behavioural divider, with Verilator through
 ngspice's vlnggen script into <run folder>/cosim/div_behav.so and returns its .model line
 (div_behav_sim). Icarus holds one simulation a process ("This VVP simulation has already run
@@ -85,6 +89,21 @@ def div_model(delay="20p"):
     if not os.path.exists(so):       # vlnggen quits with status 0 when Verilator fails
         raise spice.BenchError(f"vlnggen built no {so}:\n{out[-800:]}")
     return (f'.model div_behav_sim d_cosim simulation="{so}" delay={delay} '
+            f'irreversible=2')
+
+
+def ringdiv_model(delay="20p"):
+    """Build the behavioural ring and divider's counting module with vlnggen; return its .model line."""
+    d = os.path.join(_build_dir(), "ringdiv")
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    shutil.copy(os.path.join(spice.ROOT, "benches", "behav", "ringdiv_count.sv"),
+                os.path.join(d, "ringdiv_count.v"))
+    out = _run(["ngspice", "-b", VLNGGEN, "ringdiv_count.v"], d, "ringdiv_count")
+    so = os.path.join(d, "ringdiv_count.so")
+    if not os.path.exists(so):       # vlnggen quits with status 0 when Verilator fails
+        raise spice.BenchError(f"vlnggen built no {so}:\n{out[-800:]}")
+    return (f'.model ringdiv_sim d_cosim simulation="{so}" delay={delay} '
             f'irreversible=2')
 
 

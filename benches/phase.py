@@ -117,3 +117,83 @@ def settle_time(t, y, start, stop, final, tol):
         raise PhaseError(f"no samples from {start} to {stop} s")
     outside = np.nonzero(span & (np.abs(y - final) >= tol))[0]
     return float(t[outside[-1]] - start) if len(outside) else 0.0
+
+
+def phase_edges(t, cycles):
+    """Times at which a sampled phase (in cycles, rising) passes each whole cycle, by linear
+    interpolation: the rising edges of the clock that the phase describes."""
+    t = np.asarray(t, dtype=float)
+    p = np.asarray(cycles, dtype=float)
+    if t.ndim != 1 or t.shape != p.shape or len(t) < 2:
+        raise PhaseError("phase garbled: time and phase differ in shape or are too short")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(p)):
+        raise PhaseError("phase or time not finite")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(p) <= 0):
+        raise PhaseError("time or phase does not rise at every sample")
+    whole = np.arange(np.ceil(p[0]), np.floor(p[-1]) + 1)
+    if len(whole) < 3:
+        raise PhaseError(f"{len(whole)} whole cycles in the phase: too few")
+    return np.interp(whole, p, t)
+
+
+def period_counts(clock_edges, frame_edges, moduli):
+    """Clock edges in each frame period [frame k, frame k+1), against the modulus expected for it.
+
+    moduli has one value a frame period. Returns the counts and the indices of the periods whose
+    count differs."""
+    c = np.asarray(clock_edges, dtype=float)
+    f = np.asarray(frame_edges, dtype=float)
+    m = np.asarray(moduli, dtype=float)
+    if c.ndim != 1 or f.ndim != 1 or m.ndim != 1 or len(f) < 2:
+        raise PhaseError("edges or moduli garbled, or fewer than two frame edges")
+    if len(m) != len(f) - 1:
+        raise PhaseError(f"{len(m)} moduli for {len(f) - 1} frame periods")
+    for x in (c, f, m):
+        if not np.all(np.isfinite(x)):
+            raise PhaseError("edge time or modulus not finite")
+    if np.any(np.diff(c) <= 0) or np.any(np.diff(f) <= 0):
+        raise PhaseError("edge times do not rise")
+    counts = np.searchsorted(c, f[1:]) - np.searchsorted(c, f[:-1])
+    return counts, [k for k in range(len(m)) if counts[k] != m[k]]
+
+
+def per_window(edges, centres, half):
+    """Edges within half (seconds) either side of each centre."""
+    e = np.asarray(edges, dtype=float)
+    c = np.asarray(centres, dtype=float)
+    if e.ndim != 1 or c.ndim != 1 or len(c) < 1 or not np.all(np.isfinite(e)) \
+            or not np.all(np.isfinite(c)) or not half > 0:
+        raise PhaseError("edges or window centres garbled")
+    return np.searchsorted(e, c + half) - np.searchsorted(e, c - half)
+
+
+def high_time(t, v, level, start, stop):
+    """Time that v spends above level between start and stop (seconds), crossings interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise PhaseError("waveform garbled: time and value differ in shape or are too short")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
+        raise PhaseError("waveform not finite or time not increasing")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise PhaseError(f"span {start} to {stop} s is empty or outside the waveform")
+    inner = (t > start) & (t < stop)
+    ts = np.concatenate([[start], t[inner], [stop]])
+    s = np.concatenate([[np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]]) - level
+    total = 0.0
+    for a, b, sa, sb in zip(ts[:-1], ts[1:], s[:-1], s[1:]):
+        if sa >= 0 and sb >= 0:
+            total += b - a
+        elif sa >= 0 or sb >= 0:
+            cross = a + (b - a) * sa / (sa - sb)
+            total += (cross - a) if sa >= 0 else (b - cross)
+    return total
+
+
+def correction_right(lead, balance, step):
+    """Whether a detector's net pump time (UP less DN, seconds) and the control voltage's step
+    both follow the reference: positive when it leads (lead True), negative when it lags."""
+    if not np.isfinite(balance) or not np.isfinite(step):
+        raise PhaseError("pump time or control step not finite")
+    sign = 1.0 if lead else -1.0
+    return bool(balance * sign > 0 and step * sign > 0)
