@@ -1,4 +1,5 @@
 """Bench loop: the settling run and ten reference cycles on transistors, at N = 9.99."""
+import json
 import os
 import resource
 import sys
@@ -349,25 +350,33 @@ def settle(band, fit, vdd):
                f"{(np.max(vf[inside]) - np.min(vf[inside])) * 1e3:.1f} mV peak to peak; the ring's "
                f"fit gives {ring_at(fit, final) / 1e6:.3f} MHz there")
 
-    # the lock point: FB edges near the run's end, their moduli and REF's offset
+    # The lock point: an FB edge in the window from which REF's offset over the next ten cycles
+    # (the MASH's pattern) averages to its mean over the window, so the transistor cycles start
+    # with no net correction of their own; its modulus sequence, REF's offset and VZ (C1's node,
+    # where VCTRL rests between pulses).
     moduli = code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], efb, vdd)
-    last = [k for k in range(len(efb)) if efb[k] > tstop - 0.3e-6]
-    k0 = last[0]
-    nearest = eref[np.argmin(np.abs(eref - efb[k0]))]
-    offsets = []
-    for k in range(k0, len(efb)):
-        offsets.append(eref[np.argmin(np.abs(eref - efb[k]))] - efb[k])
+    offsets = np.array([eref[np.argmin(np.abs(eref - e))] - e for e in efb])
+    inwin = [k for k in range(len(efb)) if t0 <= efb[k] and k + CYCLES + 4 < len(efb)]
+    if not inwin:
+        raise spice.BenchError("no FB edge in the window with ten cycles after it")
+    mean_win = float(np.mean(offsets[inwin]))
+    k0 = min(inwin, key=lambda k: abs(np.mean(offsets[k:k + CYCLES]) - mean_win))
     i0 = int(np.argmin(np.abs(t - (efb[k0] - 1e-9))))
     src = spice.crossings(t, v["ref_src"], half, rising=True)
     n_ref = min(len(src), len(eref))
-    start = dict(vctrl=float(v["vctrl"][i0]), vz=float(v["vz"][i0]), moduli=[int(m) for m in moduli[k0:]],
-                 offset=float(nearest - efb[k0]), fb_index=k0, t_fb=float(efb[k0]),
+    start = dict(vctrl=float(v["vz"][i0]), vz=float(v["vz"][i0]), moduli=[int(m) for m in moduli[k0:]],
+                 offset=float(offsets[k0]), fb_index=k0, t_fb=float(efb[k0]),
+                 pattern=[float(x) for x in offsets[k0:k0 + CYCLES]],
                  ref_delay=float(np.median(eref[:n_ref] - src[:n_ref])))
-    spice.note(f"settling run: lock point at FB edge {k0} ({efb[k0] * 1e6:.4f} us): VCTRL "
-               f"{start['vctrl']:.4f} V, VZ {start['vz']:.4f} V, REF {start['offset'] * 1e12:+.0f} ps "
-               f"from FB; moduli from there {''.join(str(m % 10) if m < 10 else 'x' for m in start['moduli'][:40])}"
-               f" (x = 10, 11 shown as x); REF less FB over the last 0.3 us {min(offsets) * 1e12:+.0f} to "
-               f"{max(offsets) * 1e12:+.0f} ps")
+    spice.note(f"settling run: lock point at FB edge {k0} ({efb[k0] * 1e6:.4f} us): VZ "
+               f"{start['vz']:.4f} V, REF {start['offset'] * 1e12:+.0f} ps from FB; moduli from there "
+               f"{' '.join(str(m) for m in start['moduli'][:CYCLES + 4])}; REF less FB over the next ten "
+               f"cycles {' '.join(f'{x * 1e12:+.0f}' for x in start['pattern'])} ps (mean "
+               f"{np.mean(start['pattern']) * 1e12:+.0f}), over the window {np.min(offsets[inwin]) * 1e12:+.0f} "
+               f"to {np.max(offsets[inwin]) * 1e12:+.0f} ps (mean {mean_win * 1e12:+.0f}); reference "
+               f"buffer delay {start['ref_delay'] * 1e12:.0f} ps")
+    with open(os.path.join(spice.run_dir(), "lock_point.json"), "w") as fh:
+        json.dump(start, fh, indent=1)
 
     # the MASH's moduli in the window, and their mean against N
     win_mod = moduli[(efb >= t0) & (efb <= tstop)]
@@ -453,6 +462,7 @@ def cycles_deck(band, vdd, start, ref_rises, p_changes, t_free, tstop, path, tit
                     for k in (3, 2, 1, 0))
     d = spice.deck_head(f"plumsa loop at N = {N:.5f}: {title}")
     d += OPTIONS + "\n" + spice.drivers()
+    d += f".include {os.path.join(spice.ROOT, 'blocks', 'pll.spice')}\n"
     d += f"""
 Vdd VDD 0 {vdd}
 Vdl VDL 0 {vdd}
@@ -576,12 +586,16 @@ def judge_cycles(label, t, v, rises, pred, moduli, vdd):
         i_drv = phase.mean_between(t, -v["i(vdl)"], a, b)
     except phase.PhaseError as err:
         raise spice.BenchError(f"{label}: {err}") from err
+    # VCTRL: at rest before the first pair, against its mean over the last REF period
     va = float(np.interp(grid[0] - 1e-9, t, v["vctrl"]))
-    vb = float(np.interp(grid[CYCLES] - 1e-9, t, v["vctrl"]))
+    try:
+        vb = phase.mean_between(t, v["vctrl"], grid[CYCLES - 1] - TREF / 2, grid[CYCLES] - TREF / 2)
+    except phase.PhaseError as err:
+        raise spice.BenchError(f"{label}: {err}") from err
     za = float(np.interp(grid[0] - 1e-9, t, v["vz"]))
     zb = float(np.interp(grid[CYCLES] - 1e-9, t, v["vz"]))
     ack_low = np.min(v["ack"][(t >= a) & (t <= b)]) < half
-    offsets = [efb[np.argmin(np.abs(efb - r))] - r for r in grid[:CYCLES]]
+    offsets = [r - efb[np.argmin(np.abs(efb - r))] for r in grid[:CYCLES]]
     return dict(counts=counts, wrong=wrong, latched=latched, per_ref=per_ref, balance=balance,
                 dv=vb - va, dz=zb - za, i_loop=i_loop, i_drv=i_drv, span=(a, b), ack_low=ack_low,
                 delay=delay, offsets=offsets, counts_all=counts_all, wrong_all=wrong_all)
@@ -618,11 +632,12 @@ def main():
         spice.note(f"transistor cycles, REF {label}: CKV edges a FB period {' '.join(str(x) for x in j['counts'])} "
                    f"against latched moduli {' '.join(str(x) for x in j['latched'][:-1])}; "
                    f"{len(j['wrong_all'])} wrong of {len(j['counts_all'])} periods in the whole run; "
-                   f"FB edges a REF period {' '.join(str(x) for x in j['per_ref'])}; FB less REF "
+                   f"FB edges a REF period {' '.join(str(x) for x in j['per_ref'])}; REF less FB "
                    f"{' '.join(f'{x * 1e12:+.0f}' for x in j['offsets'])} ps")
         spice.note(f"transistor cycles, REF {label}: UP less DN {j['balance'] * 1e12:+.0f} ps over ten "
                    f"cycles ({j['balance'] * (ICP + 1) * 10e-6 * 1e15:+.1f} fC at the nominal Icp), "
-                   f"VCTRL step {j['dv'] * 1e3:+.2f} mV, VZ step {j['dz'] * 1e3:+.3f} mV; VDD "
+                   f"VCTRL step {j['dv'] * 1e3:+.2f} mV (last REF period's mean against its value "
+                   f"before the first pair), VZ step {j['dz'] * 1e3:+.3f} mV; VDD "
                    f"{j['i_loop'] * 1e3:.3f} mA, the drivers and reference buffer (VDL) "
                    f"{j['i_drv'] * 1e3:.3f} mA; reference buffer delay {j['delay'] * 1e12:.0f} ps")
     problems = []

@@ -1,4 +1,4 @@
-"""Lock transient plot of the loop bench.
+"""Lock transient plot of the loop bench's settling run.
 
     python3 benches/loop_plot.py RUN_FOLDER/lock.csv [doc/img/lock_tt.png]
 """
@@ -19,6 +19,8 @@ def read_head(src):
         head = [f.readline() for _ in range(4)]
     if not all(h.startswith("#") for h in head) or "run:" not in head[1] or "events (us):" not in head[2]:
         sys.exit(f"{src}: no run line or timeline in its head (written by an older loop bench?)")
+    if "settling run" not in head[0]:
+        sys.exit(f"{src}: not the settling run's record")
     m = re.search(r"\bN ([0-9.]+)", head[0])
     if not m:
         sys.exit(f"{src}: no ratio N in its head")
@@ -34,7 +36,7 @@ def read_head(src):
             sys.exit(f"{src}: timeline item {item.strip()!r} unreadable")
     if "window" not in spans or not events:
         sys.exit(f"{src}: no window or events in the timeline")
-    return dict(title="\n".join(h.lstrip("#").strip() for h in head[:2]), n=float(m.group(1)),
+    return dict(title="\n".join(textwrap.fill(h.lstrip("#").strip(), 110) for h in head[:2]), n=float(m.group(1)),
                 events=events, spans=spans, figures=head[3].lstrip("#").strip())
 
 
@@ -47,12 +49,12 @@ def main():
     a = np.loadtxt(src, delimiter=",", skiprows=5)
     t, v, f = a[:, 0], a[:, 1], a[:, 2]
 
-    fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.0))
+    fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.4))
     ax1.plot(t, v, lw=0.9)
     ax1.set_ylabel("VCTRL (V, 10 ns mean)")
     ax2.plot(t, f, lw=0.9)
     ax2.axhline(ftarget, color="k", lw=0.6, ls="--")
-    ax2.set_ylabel("CKV (MHz, 10 ns mean)")
+    ax2.set_ylabel("behavioural ring (MHz, 10 ns mean)")
     ax2.set_xlabel("time (us)")
 
     # timeline: events, the locked row's window, the power span
