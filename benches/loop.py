@@ -67,6 +67,7 @@ T_PAIR = 0.5e-9                 # the pairing REF edge after FB edge A - 1
 T_P_AFTER = 4e-9                # P moves this long after each FB edge (mid-period)
 STEP = 0.5e-9                   # the reference's phase step, early and late
 T_RSTREF = 3e-9                 # the mux's REF side held clear: CLK_OUT goes to the ring at once
+C1_OVER_C2 = 20.0               # the filter as drawn (blocks/lf.spice)
 
 
 def logic_params(band):
@@ -586,18 +587,18 @@ def judge_cycles(label, t, v, rises, pred, moduli, vdd):
         i_drv = phase.mean_between(t, -v["i(vdl)"], a, b)
     except phase.PhaseError as err:
         raise spice.BenchError(f"{label}: {err}") from err
-    # VCTRL: at rest before the first pair, against its mean over the last REF period
+    # VCTRL's step: the level it settles to once a pulse's charge on C2 has spread into C1,
+    # (C1 VZ + C2 VCTRL) / (C1 + C2), before the first pair and 1 ns before the eleventh. VCTRL
+    # itself there still carries the last pulse, which follows the MASH's pattern.
     va = float(np.interp(grid[0] - 1e-9, t, v["vctrl"]))
-    try:
-        vb = phase.mean_between(t, v["vctrl"], grid[CYCLES - 1] - TREF / 2, grid[CYCLES] - TREF / 2)
-    except phase.PhaseError as err:
-        raise spice.BenchError(f"{label}: {err}") from err
+    vb = float(np.interp(grid[CYCLES] - 1e-9, t, v["vctrl"]))
     za = float(np.interp(grid[0] - 1e-9, t, v["vz"]))
     zb = float(np.interp(grid[CYCLES] - 1e-9, t, v["vz"]))
+    rest = (C1_OVER_C2 * (zb - za) + (vb - va)) / (C1_OVER_C2 + 1)
     ack_low = np.min(v["ack"][(t >= a) & (t <= b)]) < half
     offsets = [r - efb[np.argmin(np.abs(efb - r))] for r in grid[:CYCLES]]
     return dict(counts=counts, wrong=wrong, latched=latched, per_ref=per_ref, balance=balance,
-                dv=vb - va, dz=zb - za, i_loop=i_loop, i_drv=i_drv, span=(a, b), ack_low=ack_low,
+                dv=rest, dvctrl=vb - va, dz=zb - za, i_loop=i_loop, i_drv=i_drv, span=(a, b), ack_low=ack_low,
                 delay=delay, offsets=offsets, counts_all=counts_all, wrong_all=wrong_all)
 
 
@@ -636,8 +637,9 @@ def main():
                    f"{' '.join(f'{x * 1e12:+.0f}' for x in j['offsets'])} ps")
         spice.note(f"transistor cycles, REF {label}: UP less DN {j['balance'] * 1e12:+.0f} ps over ten "
                    f"cycles ({j['balance'] * (ICP + 1) * 10e-6 * 1e15:+.1f} fC at the nominal Icp), "
-                   f"VCTRL step {j['dv'] * 1e3:+.2f} mV (last REF period's mean against its value "
-                   f"before the first pair), VZ step {j['dz'] * 1e3:+.3f} mV; VDD "
+                   f"VCTRL step {j['dv'] * 1e3:+.3f} mV at rest ((C1 VZ + C2 VCTRL) / (C1 + C2)), "
+                   f"VZ {j['dz'] * 1e3:+.3f} mV, VCTRL itself {j['dvctrl'] * 1e3:+.2f} mV with the last "
+                   f"pulse on C2; VDD "
                    f"{j['i_loop'] * 1e3:.3f} mA, the drivers and reference buffer (VDL) "
                    f"{j['i_drv'] * 1e3:.3f} mA; reference buffer delay {j['delay'] * 1e12:.0f} ps")
     problems = []

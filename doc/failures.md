@@ -271,6 +271,34 @@ Each design failure met while building the IP: what failed, its cause, and the f
   "Timestep too small", at REF's first edge through its buffer; so did runs with the detector, the
   ring or the divider alone behavioural, while the behavioural mux alone ran. Not found yet; the
   stand-ins stand in for no row.
+- The cause of that "Timestep too small" is not in the stand-ins. The logic's outputs are unknown
+  until its first REF edge, and their bridges then leave their unknown level (mid-supply) for a
+  rail; at a maximum step of 40 or 50 ps the whole transistor deck stopped there too (at 20 ps and
+  100 ps it ran), and the settling run stopped with the ring's model, the ACK model and FB all
+  removed. Fix: an unknown logic output drives its control low (the bridges' unknown level is the
+  low control's). The whole transistor deck then passes that edge at 20, 30, 40, 60 and 100 ps
+  (3 ns runs). The older stand-ins are not used by any bench.
+- The settling run's behavioural FB first landed up to 130 ps after its phase crossing, scattered
+  by 54 ps: a B source holds no charge and the inverter's gate charge is below chgtol, so the step
+  control let 100 to 200 ps steps straddle the 40 ps edge. Fix: a 1 pF capacitor behind 20 Ohm on
+  the edge gives the control a charge to watch, and the settling run's step is bounded at 50 ps;
+  the FB edge then sits a fixed 135 ps after the crossing, within 8 ps peak to peak (15 ps at a
+  100 ps bound).
+- The two-run form fits the bench's time once the ring's model toggles nothing at 1 GHz: with the
+  ring and divider as one model that integrates the fitted frequency and emits FB alone, the
+  settling run costs 154 CPU-s a simulated microsecond (508 CPU-s for 3.3 us), against about
+  540 estimated for stand-ins that still clock CKV, and the ten cycles on transistors about
+  90 CPU-s a run.
+- A first trial of the ten cycles on transistors (the settling run's VCTRL, VZ and REF offset, the
+  moduli from a Python model of the MASH) gave a correction of the wrong sign with REF early: UP
+  outweighed DN by 0.95 ns over ten cycles, yet VCTRL fell by 5.8 mV. Two causes. VCTRL was
+  started at its value 1 ns before an FB edge, 8 mV above VZ with the last pulse's charge still on
+  C2, and relaxed into C1 while the pump was frozen. And the lock point (the first FB edge of the
+  last 0.3 us) sat at the top of the MASH's pattern of REF's offset (+332 ps, against -899 to
+  +332 ps in that span), so the ten cycles carried a net DN of their own, and REF late gave five
+  times the charge of REF early. Fix: VCTRL starts at rest on VZ and its step is taken as the last
+  REF period's mean; the lock point is the FB edge from which REF's offset over ten cycles averages
+  to its mean over the window.
 
 ## divider at ss
 - divider_margin missed at ss in the whole run: fmax 2.19 GHz against the ring's top 2.04 GHz
