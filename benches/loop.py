@@ -194,7 +194,7 @@ SETTLE_WAVES = ["v(vctrl)", "v(vz)", "v(ph)", "v(fb)", "v(ref_in)", "v(ref_src)"
                 "v(band3)", "v(band2)", "v(band1)", "v(band0)", "i(vdd)"]
 
 
-def settle_deck(band, fit, vdd, tstop, models, path):
+def settle_deck(fit, vdd, tstop, models, path):
     observed = [p for p in LOGIC_OUT if p not in SETTLE_CONTROLS]
     dig_in = ["d_" + p.lower() for p in LOGIC_IN]
     dig_out = ["q_" + p.lower() for p in LOGIC_OUT]
@@ -284,7 +284,7 @@ def settle(band, fit, vdd):
              f"window {t0 * 1e6:.2f} to {tstop * 1e6:.2f} us")
     raw = os.path.join(spice.run_dir(), "settle.txt")
     cpu0 = CPU[0]
-    log = run_timed(settle_deck(band, fit, vdd, tstop, models, raw), "settle", timeout=1500)
+    log = run_timed(settle_deck(fit, vdd, tstop, models, raw), "settle", timeout=1500)
     cosim.check_log(log)
     cpu = CPU[0] - cpu0
     spice.note(f"settling run: {cpu / (tstop * 1e6):.0f} CPU-s a simulated microsecond")
@@ -546,12 +546,12 @@ def transistor_cycles(band, vdd, start):
         progress(f"transistor cycles: REF {label} by {STEP * 1e12:.0f} ps, {tstop * 1e9:.0f} ns")
         t, v = cycles_run(band, vdd, start, rises, p_changes, t_free, tstop, f"cycles_{label}",
                           f"every block in transistors, ten cycles from lock, REF {label}")
-        results[label] = (t, v, rises, pred)
+        results[label] = (t, v, pred)
     return results, dict(a=a, before=before, tck=tck, t_ack=t_ack, t_free=t_free)
 
 
 
-def judge_cycles(label, t, v, rises, pred, moduli, vdd):
+def judge_cycles(label, t, v, pred, vdd):
     """Counts, correction and power of one transistor run."""
     half = vdd / 2
     src = spice.crossings(t, v["ref_src"], half, rising=True)
@@ -627,8 +627,8 @@ def main():
     # ten cycles on transistors from the lock point
     runs, found = transistor_cycles(band, vdd, s["start"])
     judged = {}
-    for label, (t, v, rises, pred) in runs.items():
-        j = judge_cycles(label, t, v, rises, pred, s["start"]["moduli"], vdd)
+    for label, (t, v, pred) in runs.items():
+        j = judge_cycles(label, t, v, pred, vdd)
         judged[label] = j
         spice.note(f"transistor cycles, REF {label}: CKV edges a FB period {' '.join(str(x) for x in j['counts'])} "
                    f"against latched moduli {' '.join(str(x) for x in j['latched'][:-1])}; "
