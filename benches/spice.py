@@ -1,20 +1,14 @@
-"""Small helpers shared by the plumsa command benches.
-
-A bench writes plain ngspice decks into its own run folder ($SIGNOFF_DIR), each
-including signoff's corner header ($SIGNOFF_HEADER) and the listed cells
-($SIGNOFF_NETLIST), runs them one at a time on one thread, and prints its
-figures as `name = number`. Nothing here is a check: these are the deck runner,
-the measure parser and edge arithmetic that every bench needs.
-
-Any failure (missing environment, ngspice error, a measure that failed, no
-edges) raises, so the bench exits non-zero and signoff fails the row.
-"""
+"""plumsa bench decks: runner, measure parser, figures"""
 import os
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -56,11 +50,12 @@ def deck_head(title, temp=None):
     return "\n".join(lines) + "\n"
 
 
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dlclkp_1",
+             "sky130_fd_sc_hd__clkinv_2"]
 
 
 def drivers():
-    """Deck lines for the bench drivers of benches/drive.spice (ctl_drv, ref_drv) and the kit's
+    """Deck lines for the bench drivers of benches/drive.spice and the kit's
     standard cells under them, copied from the PDK's netlist at run time."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -84,8 +79,9 @@ def drivers():
 def run(deck, name, timeout=3600):
     """Write deck to <run folder>/<name>.sp, run ngspice in batch, return the log.
 
-    The deck's .control block must end in quit. Raises on a non-zero exit, on an
-    ngspice error line, or on a time-out (a check that can't run fails)."""
+    The deck's .control block must end in quit. A line the deck echoes as `progress TEXT` is
+    printed as TEXT while the run goes on. Raises on a non-zero exit, on an ngspice error line,
+    or on a time-out (a check that can't run fails)."""
     d = run_dir()
     sp = os.path.join(d, name + ".sp")
     log = os.path.join(d, name + ".log")
@@ -96,22 +92,45 @@ def run(deck, name, timeout=3600):
         with open(init, "w") as f:
             f.write("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
     try:
-        p = subprocess.run(["ngspice", "-b", sp], cwd=d, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise BenchError(f"ngspice {name} timed out after {timeout} s") from e
-    text = (p.stdout or "") + (p.stderr or "")
+        p = subprocess.Popen(["ngspice", "-b", sp], cwd=d, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
+    except OSError as e:
+        raise BenchError(f"ngspice {name} could not start: {e}") from e
+
+    # stream the log, echo progress, stop the run at the time-out
+    timer = threading.Timer(timeout, p.kill)
+    timer.start()
+    lines = []
+    try:
+        for line in p.stdout:
+            lines.append(line)
+            if line.startswith("progress "):
+                print(line[len("progress "):].rstrip().replace("=", ":"))
+                sys.stdout.flush()
+        code = p.wait()
+    finally:
+        expired = not timer.is_alive()
+        timer.cancel()
+        p.stdout.close()
+    text = "".join(lines)
     with open(log, "w") as f:
         f.write(text)
-    bad = [l for l in text.splitlines()
-           if re.match(r"^\s*(Error|error:|ERROR)", l)
-           or "simulation(s) aborted" in l or "Timestep too small" in l
-           or "doAnalyses: TRAN:" in l
-           or "d_cosim failed to load" in l]
-    if p.returncode != 0 or bad:
-        tail = "\n".join(bad[:5]) or text[-800:]
-        raise BenchError(f"ngspice {name} failed (exit {p.returncode}); see {log}:\n{tail}")
+    if expired:
+        raise BenchError(f"ngspice {name} timed out after {timeout} s; see {log}")
+    check_log(text, code, name, log)
     return text
+
+
+_FAILED = re.compile(r"^\s*(Error|error:|ERROR)|simulation\(s\) aborted|Timestep too small"
+                     r"|doAnalyses: TRAN:|d_cosim failed to load")
+
+
+def check_log(text, returncode, name, log="the log"):
+    """Raise on a non-zero exit or on any ngspice failure line in a run's log."""
+    bad = [line for line in text.splitlines() if _FAILED.search(line)]
+    if returncode != 0 or bad:
+        tail = "\n".join(bad[:5]) or text[-800:]
+        raise BenchError(f"ngspice {name} failed (exit {returncode}); see {log}:\n{tail}")
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
@@ -146,15 +165,8 @@ def wrdata(path):
     return t, ys
 
 
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (linear interpolation)."""
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
-    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+# Older benches read edges here; measure.edges is the one definition.
+crossings = measure.edges
 
 
 def figure(name, value):
@@ -175,6 +187,6 @@ def main(fn):
     """Run a bench's main, turning any failure into a message and exit 1."""
     try:
         fn()
-    except BenchError as e:
+    except (BenchError, measure.MeasureError) as e:
         print(f"bench failed: {e}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)
