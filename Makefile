@@ -1,12 +1,12 @@
 # plumsa PLL: the two commands of the README, and a few conveniences.
 #   make sim   the whole transistor loop at the typical corner, its figures and the lock-transient plot
 #   make test  what CI runs: the logic lint, the project's check that blocks are transistors, the
-#              pending list, then the whole sign-off (its last line is the verdict)
+#              measurement tests, the pending list, then the whole sign-off (its last line is the verdict)
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke cells blocks signoff osc results clean
+.PHONY: sim test lint smoke cells blocks unit signoff osc results clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -50,10 +50,13 @@ cells:
 blocks:
 	$(PY) tests/blocks_are_transistors.py
 
+unit:
+	$(PY) -m unittest discover -s tests -p 'test_*.py' -v
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: lint smoke blocks
+test: lint smoke blocks unit
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run $(CONFIG)
