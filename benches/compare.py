@@ -1,0 +1,274 @@
+"""plumsa compare bench: the transistor loop against the model"""
+import importlib.util
+import os
+import resource
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import cosim  # noqa: E402
+import loopdeck  # noqa: E402
+import loopmeasure  # noqa: E402
+import measure  # noqa: E402
+import pll_model  # noqa: E402
+import spice  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(HERE, "model.py"))
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
+
+FREF = loopdeck.FREF
+PERIOD = 1 / FREF
+N = 6
+TARGET = N * FREF
+SEQUENCE = pll_model.Sequence()
+
+FIRST_RISE = 12e-9
+RELEASE_AFTER = 17.5e-9
+CLOSE_CYCLES = 26           # REF cycles from release to closing at most
+PHASE_ERROR = 2e-9          # FB behind REF at the closing when the ring starts slow, ahead when fast
+LEAST_STEP = 0.005          # a closing step below this fraction of N fref is too small to time
+SETTLE_MARGIN = 1.3         # settled window opens this many predicted settling times after a step
+SETTLE_LEAST = 0.8e-6
+WINDOW = 0.5e-6             # settled window for the mean frequency
+REF_STEP = 0.005            # reference frequency step when the closing cannot serve (DR13)
+MODEL_STEPS = 100           # model time steps a REF cycle
+
+SAVES = ["REF_IN", "FB", "FRZ", "VCTRL", "VZ", "CLK_OUT", "ACK", "L_LOCK", "UP", "DN"]
+
+
+def cpu_seconds():
+    own, child = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + child.ru_utime + child.ru_stime
+
+
+class Bench:
+    def __init__(self):
+        self.corner_env = spice.corner()
+        self.vdd = self.corner_env["vdd"]
+        self.name = self.corner_env["name"]
+        self.runner = loopdeck.Runner(f"compare {self.name}")
+
+    def say(self, text):
+        loopdeck.progress(f"compare {self.name}: {text}")
+
+    def edges(self, t, wave, rising=True):
+        return measure.edges(t, wave, self.vdd / 2, rising)
+
+    # ------------------------------------------------------------ the transistor loop
+
+    def run(self, shift, tail, name, ref_step_at=None):
+        first = FIRST_RISE + shift
+        release = first + RELEASE_AFTER
+        ref = loopdeck.ref_edges(first, tail, step_at=ref_step_at,
+                                 step_period=PERIOD / (1 + REF_STEP) if ref_step_at else None)
+        saves = [s if s != "VZ" else self.vz_node for s in SAVES]
+        text = loopdeck.deck(f"plumsa compare, N {N}, {name}", self.vdd, self.logic, ref, release,
+                             tail, 1 / (TARGET * loopdeck.STEPS), self.preset, self.preset, saves)
+        self.say(f"{name}: {tail * 1e6:.2f} us of loop")
+        log = self.runner.run(text, name, timeout=4 * 3600)
+        cosim.check_log(log)
+        path = os.path.join(spice.run_dir(), "loop.txt")
+        t, columns = spice.wrdata(path)
+        os.remove(path)
+        return t, dict(zip(SAVES, columns))
+
+    def closing(self, t, w):
+        """Start of the closed loop for the step: half a REF period before REF's first rising edge
+        after FRZ at the pump falls, where the detector is idle, so the model starts with its
+        detector idle too. Returns (time, FB edges, REF edges)."""
+        falls = self.edges(t, w["FRZ"], rising=False)
+        if falls.size == 0:
+            raise spice.BenchError("the logic never closed the loop (FRZ at the pump stayed high)")
+        fb, ref = self.edges(t, w["FB"]), self.edges(t, w["REF_IN"])
+        start = loopmeasure.first_after(ref, falls[0], "REF") - PERIOD / 2
+        if np.interp(start, t, w["UP"]) > self.vdd / 2 or np.interp(start, t, w["DN"]) > self.vdd / 2:
+            raise spice.BenchError(f"UP or DN high at {start * 1e9:.1f} ns, half a period from REF's edge")
+        return start, fb, ref
+
+    def start_state(self, t, w, start, fb, ref):
+        """The loop's state at the start: filter nodes, ring frequency under the preset, divider
+        and reference phases."""
+        before = fb[fb <= start]
+        if before.size < 6:
+            raise spice.BenchError("too few FB edges before the closing")
+        periods = np.diff(before[-6:])
+        f_start = N / float(np.mean(periods))
+        ref_before = ref[ref <= start]
+        return dict(vctrl=float(np.interp(start, t, w["VCTRL"])), vz=float(np.interp(start, t, w["VZ"])),
+                    f=f_start, divider=(start - before[-1]) / periods[-1] * N,
+                    ref_phase=(start - ref_before[-1]) / PERIOD)
+
+    # ------------------------------------------------------------ the model
+
+    def model_run(self, state, duration, vlock, step_at=None):
+        """The model's loop from the transistor loop's state at its closing: fitted pump current
+        at the code, fitted filter and reset pulse, the ring a line of the measured gain through
+        N fref at vlock."""
+        c = self.fit
+        batch = pll_model.Batch(icp_up=c.up[self.code], icp_dn=c.dn[self.code], r=c.r, c1=c.c1, c2=c.c2,
+                                reset=c.reset, ring=np.array([[self.kvco, TARGET - self.kvco * vlock]]),
+                                window=(-1e3, 1e3), vctrl=state["vctrl"], vz=state["vz"],
+                                divider=state["divider"], nint=N, ref_phase=state["ref_phase"], fref=FREF)
+        run = pll_model.run_loop(batch, duration, steps=MODEL_STEPS, record=True, step_at=step_at,
+                                 freq_step=REF_STEP if step_at is not None else 0.0)
+        return run["ref"][0], run["fb"][0], batch
+
+    # ------------------------------------------------------------ the bench
+
+    def main(self):
+        begin = cpu_seconds()
+        self.say(f"vdd {self.vdd} V, {self.corner_env['temp']} C")
+
+        # model fitted to this corner's block runs
+        self.fit = model_bench.fit()
+        c = self.fit
+        mid, high = c.level("mid"), c.level("high")
+        self.say(f"fit: R {c.r / 1e3:.3f} kOhm, C1 {c.c1 * 1e12:.2f} pF, C2 {c.c2 * 1e12:.3f} pF, reset pulse "
+                 f"{c.reset * 1e12:.0f} ps, preset mid {mid:.4f} V, high {high:.4f} V")
+
+        # band nearest 600 MHz at mid-supply, gain at its lock point and pump code, from the fit
+        half = round(self.vdd / 2, 4)
+        band = min(range(32), key=lambda b: abs(c.points[(b, half)] - TARGET))
+        vlock_fit = c.lock_vctrl(band, TARGET)
+        if not np.isfinite(vlock_fit):
+            raise spice.BenchError(f"band {band} has no VCTRL for {TARGET / 1e6:.0f} MHz in the fit")
+        self.kvco = c.kvco(band, vlock_fit)
+        difference = int(round((c.freq(band, high) - c.freq(band, mid)) * 128 * PERIOD / N))
+        self.code = SEQUENCE.icp_code(difference, N, 0)
+        self.say(f"band {band} nearest {TARGET / 1e6:.0f} MHz at mid-supply ({c.points[(band, half)] / 1e6:.1f} MHz); "
+                 f"lock point {vlock_fit:.3f} V, Kvco {self.kvco / 1e6:.0f} MHz/V there; gain count "
+                 f"{difference}, Icp code {self.code} ({c.icp(self.code) * 1e6:.1f} uA)")
+        self.logic = cosim.logic_model(nint=N, frac=0, force_band=1, band=band, icp_auto=0, icp=self.code,
+                                       bias_wait=0)
+        self.vz_node = loopdeck.filter_zero_node()
+        self.preset = mid
+
+        # phase run: the loop up to its closing, under the preset
+        tail = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + 2) * PERIOD
+        t, w = self.run(0.0, tail, "phase")
+        start, fb, ref = self.closing(t, w)
+        state = self.start_state(t, w, start, fb, ref)
+        slow = state["f"] < TARGET
+        r = loopmeasure.first_after(ref, start, "REF")
+        error = PHASE_ERROR if slow else -PHASE_ERROR
+        behind = fb[fb <= r + error]
+        if behind.size == 0:
+            raise spice.BenchError("no FB edge near the closing")
+        shift = float(behind[-1]) - r - error
+        if not -PERIOD < shift <= 0 or FIRST_RISE + shift < 1e-9:
+            raise spice.BenchError(f"REF shift {shift:.3g} s out of range")
+        step = (TARGET - state["f"]) / TARGET
+        self.say(f"phase run: closing near {start * 1e9:.1f} ns, ring at {state['f'] / 1e6:.2f} MHz under "
+                 f"the preset ({step * 100:+.2f}% to go); REF moved by {shift * 1e9:.2f} ns for FB "
+                 f"{PHASE_ERROR * 1e9:.0f} ns {'behind' if slow else 'ahead'}")
+
+        # the model's forecast of the closing decides the step and the run's length
+        guess = self.start_state(t, w, start + shift, fb, ref + shift)
+        horizon = 4e-6
+        ref_m, fb_m, _ = self.model_run(guess, horizon, vlock_fit)
+        slips = loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD)
+        use_closing = abs(step) >= LEAST_STEP and not slips
+        tm, xm = loopmeasure.period_frequency(fb_m, N)
+        settle_guess, _ = loopmeasure.step_figures(tm, xm, state["f"], TARGET)
+        settle_guess = max(settle_guess, SETTLE_LEAST / SETTLE_MARGIN)
+        close_at = start + shift
+        window_at = close_at + SETTLE_MARGIN * settle_guess
+        if use_closing:
+            self.say(f"model forecast: no cycle slip, settled {settle_guess * 1e6:.2f} us after the closing; "
+                     "the closing is the step")
+            step_at, tail = None, window_at + WINDOW + 20e-9
+        else:
+            why = "a cycle slip" if slips else f"a step of {step * 100:+.2f}%, too small to time"
+            step_at = window_at + WINDOW
+            tail = step_at + SETTLE_MARGIN * max(settle_guess, SETTLE_LEAST) + 20e-9
+            self.say(f"model forecast: the closing gives {why}; REF steps by {REF_STEP * 100:.1f}% at "
+                     f"{step_at * 1e6:.2f} us instead (DR13)")
+
+        # the run
+        t, w = self.run(shift, tail, "loop", ref_step_at=step_at)
+        start, fb, ref = self.closing(t, w)
+        state = self.start_state(t, w, start, fb, ref)
+        lead = loopmeasure.phase_track(ref, fb, start, PERIOD)[1][0]
+        self.say(f"closing at {start * 1e9:.1f} ns: VCTRL {state['vctrl']:.4f} V, VZ {state['vz']:.4f} V, "
+                 f"ring {state['f'] / 1e6:.2f} MHz, FB {abs(lead) * 1e9:.2f} ns "
+                 f"{'behind' if lead > 0 else 'ahead of'} REF")
+
+        # settled window and the mean output frequency
+        if use_closing:
+            if loopmeasure.cycle_slip(ref, fb, start, PERIOD):
+                raise spice.BenchError("the closing slipped a cycle, though the model forecast none")
+            tl, xl = loopmeasure.period_frequency(fb, N, start)
+            settle_loop, over_loop = loopmeasure.step_figures(tl, xl, state["f"], TARGET)
+            window = (start + settle_loop, t[-1] - 10e-9)
+        else:
+            tl0, xl0 = loopmeasure.period_frequency(fb[fb < step_at], N, start)
+            settle_close, _ = loopmeasure.step_figures(tl0, xl0, state["f"], TARGET)
+            window = (start + settle_close, step_at)
+        if window[1] - window[0] < WINDOW * 0.6:
+            raise spice.BenchError(f"settled window only {(window[1] - window[0]) * 1e9:.0f} ns long")
+        lock = self.edges(t, w["L_LOCK"])
+        if lock.size == 0:
+            raise spice.BenchError("the logic raised no lock flag")
+        ack = self.edges(t, w["ACK"])
+        out = self.edges(t, w["CLK_OUT"])
+        on_ring = (t >= window[0]) & (t <= window[1])
+        if ack.size == 0 or np.min(w["ACK"][on_ring]) < self.vdd / 2:
+            raise spice.BenchError("CLK_OUT is not on the loop through the settled window (no hand-over)")
+        f_mean = loopmeasure.mean_frequency(out, *window)
+        ppm = abs(f_mean - TARGET) / TARGET * 1e6
+        vlock = float(np.mean(w["VCTRL"][on_ring]))
+        self.say(f"lock flag {(lock[0] - start) * 1e9:.0f} ns after the closing; settled window "
+                 f"{window[0] * 1e6:.2f} to {window[1] * 1e6:.2f} us: CLK_OUT {f_mean / 1e6:.5f} MHz, "
+                 f"{ppm:.1f} ppm from N fref; VCTRL {vlock:.4f} V")
+
+        # step responses, the loop's and the model's from the same state
+        if use_closing:
+            how = ("the closing: a frequency step from the preset at mid-supply to lock with the measured "
+                   "phase error")
+            duration = t[-1] - start
+            ref_m, fb_m, batch = self.model_run(state, duration, vlock)
+            f_model_start = float(np.polyval(batch.ring[0], state["vctrl"]))
+            tm, xm = loopmeasure.period_frequency(fb_m, N)
+            settle_model, over_model = loopmeasure.step_figures(tm, xm, f_model_start, TARGET)
+        else:
+            how = f"a {REF_STEP * 100:.1f}% step of the reference frequency once settled (DR13)"
+            ref_after = ref[ref >= step_at]
+            t_step = float(ref_after[0])
+            final = TARGET * (1 + REF_STEP)
+            tl, xl = loopmeasure.period_frequency(fb, N, t_step)
+            settle_loop, over_loop = loopmeasure.step_figures(tl, xl, TARGET, final)
+            duration = t[-1] - start
+            ref_m, fb_m, batch = self.model_run(state, duration, vlock, step_at=t_step - start)
+            if loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD):
+                raise spice.BenchError("the model slipped a cycle at the closing")
+            tm, xm = loopmeasure.period_frequency(fb_m, N, t_step - start)
+            settle_model, over_model = loopmeasure.step_figures(tm, xm, TARGET, final)
+        settle_error = loopmeasure.relative_error_pct(settle_model, settle_loop)
+        over_error = loopmeasure.relative_error_pct(over_model, over_loop) if max(over_loop, over_model) > 0 \
+            else 0.0
+        self.say(f"step: {how}; response: CKV frequency over each FB period, settled within 5% of the step")
+        self.say(f"settling: transistors {settle_loop * 1e6:.3f} us, model {settle_model * 1e6:.3f} us; "
+                 f"overshoot: transistors {over_loop * 100:.1f}%, model {over_model * 100:.1f}%")
+        self.say(f"CPU {cpu_seconds() - begin:.0f} s in all, {self.runner.cpu:.0f} s of it in the loop runs")
+
+        spice.note(f"lock_error_ppm from the schematic (every block in transistors, the logic co-simulated) at "
+                   f"{self.name}: N {N} from a forced band and the preset with a phase error, mean CLK_OUT "
+                   "frequency over the settled window")
+        spice.note("settle_error_pct and overshoot_error_pct: the model (fitted in this run) against the "
+                   "schematic's loop on the same step from the same state")
+        spice.figure("lock_error_ppm", ppm)
+        spice.figure("settle_error_pct", settle_error)
+        spice.figure("overshoot_error_pct", over_error)
+        spice.figure("cpu_s", cpu_seconds() - begin)
+
+
+def main():
+    Bench().main()
+
+
+if __name__ == "__main__":
+    spice.main(main)

@@ -1,0 +1,225 @@
+"""plumsa lost-reference bench"""
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import cosim  # noqa: E402
+import loopdeck  # noqa: E402
+import loopmeasure  # noqa: E402
+import measure  # noqa: E402
+import pll_model  # noqa: E402
+import spice  # noqa: E402
+
+FREF = loopdeck.FREF
+PERIOD = 1 / FREF
+RATIOS = {"6.01": (6, 655), "9.99": (9, 0xFD71)}
+
+# Runs a corner: the quiet run at 6.01 (a closing with FB about 5 ns ahead, 2 us locked with the
+# modulator running, then REF stops high), and a short run for each other ratio and level.
+QUIET = ("6.01", "high")
+SHORT = [("6.01", "low"), ("9.99", "high"), ("9.99", "low")]
+
+FIRST_RISE = 12e-9          # first REF rising edge before any shift
+RELEASE_AFTER = 17.5e-9     # reset release after it, mid-way through a low phase
+FB_LEAD = 5e-9              # quiet run: FB's rising edge ahead of REF's at the closing
+CLOSE_CYCLES = 26           # REF cycles from release to closing at most (3 + 20 and bridges)
+LOCK_ALLOW = 96             # REF cycles from closing allowed for the lock flag (two windows and one spare)
+QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
+SHORT_CLOSED = 10           # short runs: REF cycles from closing to the stop
+AFTER_STOP = 8              # REF periods simulated after the stop
+LIMIT = 4                   # the specification's periods, for the progress lines only
+SEQUENCE = pll_model.Sequence()
+
+SAVES = ["REF_IN", "FB", "FRZ", "L_IRQ", "L_LOCK", "RLOST", "VCTRL", "UP", "DN"] + \
+    [f"L_BAND{k}" for k in (4, 3, 2, 1, 0)]
+
+
+class Bench:
+    def __init__(self):
+        self.corner = spice.corner()
+        self.vdd = self.corner["vdd"]
+        self.name = self.corner["name"]
+        self.runner = loopdeck.Runner(f"lostref {self.name}")
+
+    def say(self, text):
+        loopdeck.progress(f"lostref {self.name}: {text}")
+
+    # ------------------------------------------------------------ ring and codes
+
+    def setup(self, ring, ratio):
+        """Band nearest N x fref at mid-supply and the pump code the logic's formula gives for its
+        gain, both from short ring runs at this corner."""
+        nint, frac = RATIOS[ratio]
+        n = nint + frac / 65536
+        target = n * FREF
+        band = ring.band_nearest(target)
+        gain = ring.gain(band)
+        # gain count: FB edges gained over 128 cycles by 0.4 V, as the logic counts it
+        difference = int(round(gain * 0.4 * 128 * PERIOD / nint))
+        code = SEQUENCE.icp_code(difference, nint, frac)
+        self.say(f"N {n:.5f}: band {band} ({ring.freq(band, self.vdd / 2) / 1e6:.1f} MHz at mid-supply), "
+                 f"gain {gain / 1e6:.0f} MHz/V, gain count {difference}, Icp code {code}")
+        return dict(ratio=ratio, nint=nint, frac=frac, n=n, band=band, code=code)
+
+    # ------------------------------------------------------------ one run
+
+    def run(self, setup, shift, stop, level, tail, name):
+        """The whole loop with REF (and the reset release) shifted by shift, REF stopping at level
+        with its last edge before stop (None: no stop), simulated until tail."""
+        model = cosim.logic_model(nint=setup["nint"], frac=setup["frac"], force_band=1,
+                                  band=setup["band"], icp_auto=0, icp=setup["code"], bias_wait=0)
+        first = FIRST_RISE + shift
+        release = first + RELEASE_AFTER
+        ref = loopdeck.ref_edges(first, stop if stop else tail, stop_high=None if stop is None else level == "high")
+        tstep = 1 / (setup["n"] * FREF * loopdeck.STEPS)
+        text = loopdeck.deck(f"plumsa lost reference, N {setup['n']:.5f}, {name}", self.vdd, model, ref,
+                             release, tail, tstep, self.vdd / 2, self.vdd / 2, SAVES)
+        self.say(f"{name}: {tail * 1e6:.2f} us of loop at N {setup['n']:.5f}")
+        log = self.runner.run(text, name, timeout=4 * 3600)
+        cosim.check_log(log)
+        path = os.path.join(spice.run_dir(), "loop.txt")
+        t, columns = spice.wrdata(path)
+        os.remove(path)
+        return release, t, dict(zip(SAVES, columns))
+
+    def edges(self, t, wave, rising=True, level=0.5):
+        return measure.edges(t, wave, level * self.vdd, rising)
+
+    # ------------------------------------------------------------ phase at the closing
+
+    def closing(self, t, w):
+        falls = self.edges(t, w["FRZ"], rising=False)
+        if falls.size == 0:
+            raise spice.BenchError("the logic never closed the loop (FRZ at the pump stayed high)")
+        return float(falls[0])
+
+    def fb_lead(self, t, w, t_close):
+        """FB's rising edge ahead of REF's first rising edge after the closing (s)."""
+        ref = self.edges(t, w["REF_IN"])
+        fb = self.edges(t, w["FB"])
+        r = loopmeasure.first_after(ref, t_close, "REF")
+        before = fb[fb <= r]
+        if before.size == 0:
+            raise spice.BenchError("no FB edge before the closing")
+        return r - float(before[-1])
+
+    def shift_for_lead(self, setup):
+        """A run of the loop up to its closing; REF and the release are then moved earlier so FB's
+        edge leads REF's first edge after the closing by FB_LEAD. The ring runs under the preset
+        with the pump frozen until then, so its edges do not move with REF."""
+        tail = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + 2) * PERIOD
+        _, t, w = self.run(setup, 0.0, None, None, tail, "phase")
+        t_close = self.closing(t, w)
+        ref = self.edges(t, w["REF_IN"])
+        fb = self.edges(t, w["FB"])
+        r = loopmeasure.first_after(ref, t_close, "REF")
+        wanted = fb[fb <= r - FB_LEAD]
+        if wanted.size == 0:
+            raise spice.BenchError("no FB edge far enough before the closing")
+        shift = float(wanted[-1]) + FB_LEAD - r
+        self.say(f"phase run: closing at {t_close * 1e9:.1f} ns, REF moved by {shift * 1e9:.2f} ns "
+                 f"for FB {FB_LEAD * 1e9:.0f} ns ahead")
+        if not -PERIOD < shift <= 0 or FIRST_RISE + shift < 1e-9:
+            raise spice.BenchError(f"REF shift {shift:.3g} s out of range")
+        return shift
+
+    # ------------------------------------------------------------ figures of one run
+
+    def judge(self, name, level, release, t, w):
+        ref_r = self.edges(t, w["REF_IN"])
+        ref_f = self.edges(t, w["REF_IN"], rising=False)
+        flag = self.edges(t, w["L_IRQ"], level=0.75)
+        freeze = self.edges(t, w["FRZ"], level=0.5)
+        periods, d = loopmeasure.detect_periods(ref_r, ref_f, flag, freeze)
+        if d["level"] != level:
+            raise spice.BenchError(f"{name}: REF stopped {d['level']}, planned {level}")
+        last = d["missing"] - d["period"] / 2
+        false = int(np.count_nonzero((flag > release) & (flag < last)))
+        band_zero = all(np.max(w[f"L_BAND{k}"][t > d["flag"]]) < self.vdd / 2 for k in range(5))
+        rlost = self.edges(t, w["RLOST"])
+        rlost_after = rlost[rlost > last]
+        self.say(f"{name}: REF stopped {level} at {last * 1e9:.1f} ns, first missing edge "
+                 f"{d['missing'] * 1e9:.1f} ns; flag (IRQ) {(d['flag'] - d['missing']) * 1e9:.1f} ns and "
+                 f"freeze (FRZ at the pump) {(d['freeze'] - d['missing']) * 1e9:.1f} ns after it: "
+                 f"{periods:.2f} periods (limit {LIMIT}); RLOST "
+                 + (f"{(rlost_after[0] - last) * 1e9:.1f} ns after the last edge" if rlost_after.size
+                    else "did not rise")
+                 + ("; band forced to 0" if band_zero else "; band not forced to 0"))
+        self.say(f"{name}: {false} flags with REF present")
+        return periods, false, last, d
+
+    def check_closed(self, name, t, w, t_stop, cycles):
+        t_close = self.closing(t, w)
+        if t_close > t_stop - cycles * PERIOD:
+            raise spice.BenchError(f"{name}: closing at {t_close * 1e9:.1f} ns is too near the stop")
+        return t_close
+
+    # ------------------------------------------------------------ the bench
+
+    def main(self):
+        self.say(f"vdd {self.vdd} V, {self.corner['temp']} C; every block in transistors, the logic "
+                 "co-simulated")
+        # the divider's load on CKV does not depend on its modulus
+        ring = loopdeck.Ring(self.runner, self.vdd, 6)
+        setups = {r: self.setup(ring, r) for r in RATIOS}
+        results = []
+
+        # quiet run: a closing with FB ahead, 2 us locked with the modulator running, then REF stops
+        ratio, level = QUIET
+        s = setups[ratio]
+        shift = self.shift_for_lead(s)
+        release = FIRST_RISE + shift + RELEASE_AFTER
+        close_by = release + CLOSE_CYCLES * PERIOD
+        stop = close_by + LOCK_ALLOW * PERIOD + QUIET_LOCKED
+        tail = stop + AFTER_STOP * PERIOD
+        name = f"quiet_{ratio}_{level}"
+        release, t, w = self.run(s, shift, stop, level, tail, name)
+        t_close = self.check_closed(name, t, w, stop, LOCK_ALLOW)
+        lead = self.fb_lead(t, w, t_close)
+        self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF")
+        if not 3.5e-9 <= lead <= 6.5e-9:
+            raise spice.BenchError(f"{name}: FB ahead by {lead * 1e9:.2f} ns at the closing, not about 5 ns")
+        periods, false, last, _ = self.judge(name, level, release, t, w)
+        locks = self.edges(t, w["L_LOCK"])
+        if locks.size == 0 or last - locks[0] < QUIET_LOCKED:
+            raise spice.BenchError(f"{name}: not 2 us locked before REF stopped (lock flag at "
+                                   f"{locks[0] * 1e9 if locks.size else float('nan'):.0f} ns)")
+        self.say(f"{name}: lock flag {(locks[0] - t_close) * 1e9:.0f} ns after the closing, "
+                 f"{(last - locks[0]) * 1e6:.2f} us locked before the stop")
+        results.append((name, periods, false))
+
+        # short runs: closed for a few cycles, then REF stops
+        for ratio, level in SHORT:
+            s = setups[ratio]
+            stop = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + SHORT_CLOSED) * PERIOD
+            tail = stop + AFTER_STOP * PERIOD
+            name = f"short_{ratio}_{level}"
+            release, t, w = self.run(s, 0.0, stop, level, tail, name)
+            self.check_closed(name, t, w, stop, SHORT_CLOSED - 4)
+            periods, false, _, _ = self.judge(name, level, release, t, w)
+            results.append((name, periods, false))
+
+        worst, where = measure.worst([(r[0], r[1]) for r in results], "max")
+        flags = sum(r[2] for r in results)
+        self.say(f"worst: {worst:.2f} periods ({where}); {flags} flags with REF present over "
+                 f"{len(results)} runs")
+        self.say(f"ngspice CPU {self.runner.cpu:.0f} s")
+        spice.note(f"figures from the schematic (every block in transistors, the logic co-simulated) at "
+                   f"{self.name}: detect_periods is the worst of "
+                   + ", ".join(r[0] for r in results)
+                   + "; false_flags counts IRQ rises after reset release while REF ran, in every run")
+        spice.figure("detect_periods", worst)
+        spice.figure("false_flags", flags)
+        spice.figure("cpu_s", self.runner.cpu)
+
+
+def main():
+    Bench().main()
+
+
+if __name__ == "__main__":
+    spice.main(main)
