@@ -1,52 +1,5 @@
-* plumsa cp: cascoded current-steered charge pump with replica (dump) amplifier, preset and flags.
-*
-* Ports: UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF VCTRL VHI VLO VDD VSS (doc/interfaces.md).
-* Icp = (code + 1) x 10 uA nominal, code = ICP3..ICP0: one always-on unit plus groups of 1, 2, 4, 8 units,
-* each group one instance with m = 2^i (m multiplies one evaluation; separate instances would cost one each).
-* The down sinks are IREF units (nfet_01v8 w=4 l=2 on VSS) under nfet cascodes; the up sources are pfet
-* units under pfet cascodes, mirrored from a wide-swing reference leg that two IREF units pull through
-* the same nfet cascode, so every source and sink unit sits at the same Vds (about 0.28 V) as its
-* reference: up and down match over the control window. An up group is switched on its cascode gate
-* (VBPC or VDD), a down group by a series nfet under its cascode (gate = the code bit, no inverter);
-* neither changes the IREF line's load.
-* Both currents stay on. UP/UPB (DN/DNB) drive the switches directly and steer the currents to a common
-* node SX or to DUMP; SX reaches VCTRL through one transmission gate that FRZ = 1 opens, while two more
-* switches then send both currents to DUMP. Frozen, SX is cut off from VCTRL, so the switching pulses
-* move nothing on VCTRL.
-* DUMP is held at VCTRL by a unity-gain follower (an nfet-input and a pfet-input five-transistor stage
-* with a shared output, so one of them works at either end of 0.4 V to VDD - 0.4 V) and a 4 pF MIM
-* reservoir for the few-ns error pulses the follower's 40 uA tails cannot follow.
-* PRE0 = 1 switches on a 3.6 kOhm res_high_po string and ties VCTRL to its VDD/2 tap through a
-* transmission gate; PRE1 = 1 also shorts the string's top part, which lifts the same tap to 0.722 VDD
-* (mid + 0.4 V at 1.8 V); about 0.5 mA only while PRE0 = 1, and the string floats while PRE0 = 0.
-* VHI/VLO: a 180 kOhm string sets 0.694 and 0.306 VDD (mid +- 0.35 V at 1.8 V); an nfet-input and a
-* pfet-input five-transistor comparator, each with a common-source stage on a unit current load, give the
-* flags directly (slow flags: the logic wants them held 1 us).
-* Cut from 136 to 85 transistors for the loop's simulation time (DR9): one bias leg fewer, code switches
-* of 3 devices a bit instead of 8, steering of 10 devices instead of 22, preset of 9 instead of 22, flags
-* of 14 instead of 18.
-*
-* First-cut figures (benches/pump.py, IREF from the bias block):
-* Icp at VCTRL = VDD/2: 9.53 uA (code 0) to 152.4 uA (code 15) at tt, bias block giving 10.0 uA
-*   (each unit runs at Vds 0.28 V, 5% below the IREF diode's 10 uA); ss 10.10 to 161.4 uA, ff 9.54 to 152.5
-* up/down mismatch, largest over 0.4 V to VDD - 0.4 V and every code: 0.27% tt, 0.90% ss (code 15 at
-*   VCTRL = 0.4 V, where the down cascodes run short of Vds), 0.21% ff
-* supply power, code 9, detector running in phase: 0.366 mW tt (0.372 ss, 0.389 ff)
-* FRZ: VCTRL moves 0.004 mV in 500 ns of 2 ns UP pulses at code 15 (214 mV in 200 ns unfrozen) at tt;
-*   ss 0.084 mV (245 mV free: the open freeze gate's leakage at 125 C), ff 0.003 mV (200 mV)
-* PRE: 0.904 V (mid + 4 mV) and 1.299 V (mid + 0.4 V - 1 mV) at tt; ss 0.865 V (+10 mV) and 1.242 V (-14 mV),
-*   ff 0.942 V (-3 mV) and 1.355 V (+10 mV);
-*   the filter's C1 node settles within 10 mV 1925 ns after PRE0 from 0 V at tt (2371 ss, 1432 ff):
-*   bounded by the filter's own R x C1 = 360 ns, not by this driver (about 1 kOhm)
-* VHI at 1.255 V, VLO at 0.553 V at tt (targets 1.25, 0.55); ss 1.192/0.526 (targets 1.205/0.505),
-*   ff 1.317/0.580 (targets 1.295/0.595)
-* 85 transistors (136 before); 40 ns of bias + pfd + cp + lf (the pfd's header has the test):
-*   1.9 to 2.1 s of transient analysis against 3.6 to 3.8 s before, three runs each on the same machine
-* Known limit: with UP (or DN) held on for long (acquisition), DUMP runs near a rail: the follower gives
-*   40 uA against Icp up to 160 uA; the 4 pF reservoir covers pulses of a few ns only. The charge error
-*   on returning from a long pulse is not measured yet.
-*   signoff sim signoff/pll.toml pump --corner tt   (ss and ff: the same with --corner ss / ff)
-.subckt cp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF VCTRL VHI VLO VDD VSS
+* plumsa charge pump
+.subckt cp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF VCTRL VZ VHI VLO VDD VSS
 * --- bias: VBPC (pbs_d) from one IREF unit through a pfet cascode replica over a triode pfet; a copy of
 *     that triode pfet, saturated, feeds the VBNC leg (nfet cascode replica over a triode nfet) ---
 XMNC pbs_d IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,13 +15,13 @@ XMNBC vbnc vbnc nbs VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 XMNBS nbs vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 + $ triode device: adds the source-unit Vds (0.28 V at tt) to the cascode gate
 * --- reference leg (wide-swing cascode): two nfet units set 20 uA; PB is the up sources' gate line ---
-XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 + $ two IREF units, same Vds as the down units (same cascode): 20 uA
-XMNRC PB vbnc nr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XMNRC PB vbnc nr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 + $ two nfet cascode units: their source sets the units' Vds
-XMPRC PB pbs_d pr VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
+XMPRC PB pbs_d pr VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 + $ two pfet cascode units, gate VBPC
-XMPR pr PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XMPR pr PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 + $ two pfet units; gate on the cascode's drain (wide-swing), so its Vsd equals the up units'
 * --- up sources: 1 unit always on plus 1, 2, 4, 8 switched on their cascode gates: (code + 1) x 10 uA into PU ---
 XMPOA psA PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -79,31 +32,31 @@ XMPO0 ps0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 + $ 1 pfet unit(s), mirror of MPR (m=1: one evaluation)
 XMPOC0 PU pcg0 ps0 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ 1 pfet cascode unit(s); gate pcg0 = VBPC when ICP0 = 1, VDD (off) when 0
-XTP0 pbs_d ICP0 pcg0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP0 pcg0 ICP0 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ passes VBPC (about 0.8 V) to the group's cascode gates; an nfet passes it, no inverter needed
 XMPOFF0 pcg0 ICP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
-XMPO1 ps1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XMPO1 ps1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 + $ 2 pfet unit(s), mirror of MPR (m=2: one evaluation)
-XMPOC1 PU pcg1 ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2
+XMPOC1 PU pcg1 ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 + $ 2 pfet cascode unit(s); gate pcg1 = VBPC when ICP1 = 1, VDD (off) when 0
-XTP1 pbs_d ICP1 pcg1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP1 pcg1 ICP1 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ passes VBPC (about 0.8 V) to the group's cascode gates; an nfet passes it, no inverter needed
 XMPOFF1 pcg1 ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
-XMPO2 ps2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XMPO2 ps2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 + $ 4 pfet unit(s), mirror of MPR (m=4: one evaluation)
-XMPOC2 PU pcg2 ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
+XMPOC2 PU pcg2 ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 + $ 4 pfet cascode unit(s); gate pcg2 = VBPC when ICP2 = 1, VDD (off) when 0
-XTP2 pbs_d ICP2 pcg2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP2 pcg2 ICP2 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ passes VBPC (about 0.8 V) to the group's cascode gates; an nfet passes it, no inverter needed
 XMPOFF2 pcg2 ICP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
-XMPO3 ps3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XMPO3 ps3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
 + $ 8 pfet unit(s), mirror of MPR (m=8: one evaluation)
-XMPOC3 PU pcg3 ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+XMPOC3 PU pcg3 ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
 + $ 8 pfet cascode unit(s); gate pcg3 = VBPC when ICP3 = 1, VDD (off) when 0
-XTP3 pbs_d ICP3 pcg3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP3 pcg3 ICP3 pbs_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ passes VBPC (about 0.8 V) to the group's cascode gates; an nfet passes it, no inverter needed
 XMPOFF3 pcg3 ICP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ holds the group's pfet cascodes off while ICP = 0
@@ -118,23 +71,23 @@ XMNS0 nc0 ICP0 ns0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
 XMNOC0 ND vbnc nc0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ 1 nfet cascode unit(s)
-XMNO1 ns1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XMNO1 ns1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 + $ 2 IREF unit(s) (contract: w=4 l=2 on VSS is 10 uA)
-XMNS1 nc1 ICP1 ns1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XMNS1 nc1 ICP1 ns1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
-XMNOC1 ND vbnc nc1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XMNOC1 ND vbnc nc1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 + $ 2 nfet cascode unit(s)
-XMNO2 ns2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XMNO2 ns2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 + $ 4 IREF unit(s) (contract: w=4 l=2 on VSS is 10 uA)
-XMNS2 nc2 ICP2 ns2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XMNS2 nc2 ICP2 ns2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
-XMNOC2 ND vbnc nc2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XMNOC2 ND vbnc nc2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 + $ 4 nfet cascode unit(s)
-XMNO3 ns3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XMNO3 ns3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 + $ 8 IREF unit(s) (contract: w=4 l=2 on VSS is 10 uA)
-XMNS3 nc3 ICP3 ns3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+XMNS3 nc3 ICP3 ns3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 + $ series code switch, gate ICP: about 3 mV at 10 uA a unit, so the unit's Vds moves 1%
-XMNOC3 ND vbnc nc3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XMNOC3 ND vbnc nc3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
 + $ 8 nfet cascode unit(s)
 * --- steering: UP/UPB and DN/DNB switch PU and ND between SX and DUMP; FRZ opens SX from VCTRL ---
 XIFZN frzb FRZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,53 +112,57 @@ XMFDD DUMP FRZ ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 + $ sends the down current to DUMP while frozen
 * --- replica amplifier: unity-gain follower DUMP = VCTRL over 0.4 V to VDD - 0.4 V; an nfet-input and a pfet-input
 *     five-transistor stage share the output, so one of them works at either end of the window ---
-XMAT at IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XMAT at IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 + $ tail: 4 IREF units
 XMA1 aa VCTRL at VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ nfet pair, + input on VCTRL
 XMA2 DUMP DUMP at VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ nfet pair, - input on the output (follower)
-XMA3 aa aa VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XMA3 aa aa VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 + $ pfet mirror load, diode side
-XMA4 DUMP aa VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XMA4 DUMP aa VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 + $ pfet mirror load, output side
-XMAT2 bt PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XMAT2 bt PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 + $ tail: 4 pfet units off PB
 XMA5 ba VCTRL bt VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ pfet pair, + input on VCTRL
 XMA6 DUMP DUMP bt VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ pfet pair, - input on the output
-XMA7 ba ba VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XMA7 ba ba VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 + $ nfet mirror load, diode side
-XMA8 DUMP ba VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XMA8 DUMP ba VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 + $ nfet mirror load, output side
 XCDMP DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 + $ dump reservoir, 4 pF: a 2 ns, 100 uA pulse moves DUMP 50 mV; the amplifier restores it
 * --- preset: string VDD - MPRT - RP1 - RP2 - tap - RP3 - MPRB - VSS; the tap is VDD/2, or 0.722 VDD with RP1 shorted ---
-XIP0N pre0b PRE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ PRE0 inverter, static
-XIP0P pre0b PRE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-+ $ pull-up of the same inverter, 2x
+* the string is enabled after the gates close and disabled after they open, so a change of PRE0 never glitches C1
+XIP0N pre0b PRE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0P pre0b PRE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP2N pre0d pre0b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP2P pre0d pre0b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP3N pre0e pre0d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP3P pre0e pre0d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIP1N pre1b PRE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ PRE1 inverter, static
 XIP1P pre1b PRE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-+ $ pull-up of the same inverter, 2x
-XMPRT rt pre0b VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
-+ $ string enable at the top (gate pre0b): the string floats while PRE0 = 0, no leakage path into VCTRL
-XRP1 rt tapj VSS sky130_fd_pr__res_high_po w=1.41 l=3.99
-+ $ top part, shorted by MPRS for the high tap (1.2 kOhm); w=1.41 for low resistance
-XRP2 tapj tapx VSS sky130_fd_pr__res_high_po w=1.41 l=1.295
-+ $ middle part (0.58 kOhm): with the switches, RP2 : RP3 sets 0.722 VDD when RP1 is shorted
-XRP3 tapx rb VSS sky130_fd_pr__res_high_po w=1.41 l=6.48
-+ $ lower part (1.77 kOhm, less the bottom switch): equal to the upper parts for VDD/2
-XMPRB rb PRE0 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-+ $ string enable at the bottom: about 30 Ohm
-XMPRS tapj pre1b rt VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-+ $ shorts RP1 while PRE1 = 1 (pfet: its source is near VDD); PRE1 alone does nothing with the string off
+XMPRT rt pre0e VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
++ $ string enable at the top, about 10 Ohm; the string floats while PRE0 = 0
+XRP1 rt tapj VSS sky130_fd_pr__res_high_po w=2.85 l=2.23
++ $ top part, shorted by MPRS for the high tap
+XRP2 tapj tapx VSS sky130_fd_pr__res_high_po w=5.73 l=1.35
++ $ RP2 : RP3 with the switches sets 0.722 VDD while RP1 is shorted
+XRP3 tapx rb VSS sky130_fd_pr__res_high_po w=2.85 l=3.53
++ $ 0.56 kOhm with MPRB: tap source resistance 280 Ohm, so C1 settles in about 100 ns
+XMPRB rb pre0d VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
++ $ string enable at the bottom, about 15 Ohm
+XMPRS tapj pre1b rt VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
++ $ shorts RP1 while PRE1 = 1; PRE1 alone does nothing with the string off
+* preset gates to VCTRL and to C1 (VZ)
 XMPRP VCTRL pre0b tapx VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-+ $ ties VCTRL to the tap: pfet half of the gate (0.9 to 1.3 V tap, both halves needed at mid)
-XMPRN VCTRL PRE0 tapx VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-+ $ nfet half of the same gate
++ $ both halves needed at mid-supply
+XMPRN tapx PRE0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPZP VZ pre0b tapx VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
++ $ drives C1 directly, so the filter's R x C1 does not set the preset time
+XMPZN tapx PRE0 VZ VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * --- flags: thresholds from a 180 kOhm string 11:14:11 (mid +- 0.35 V at 1.8 V), 10 uA ---
 XRT1 VDD vth VSS sky130_fd_pr__res_high_po w=0.35 l=54.24
 + $ 11/36 of the string
