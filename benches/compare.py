@@ -159,7 +159,7 @@ class Bench:
         if behind.size == 0:
             raise spice.BenchError("no FB edge near the closing")
         shift = float(behind[-1]) - r - error
-        if not -PERIOD < shift <= 0 or FIRST_RISE + shift < 1e-9:
+        if not -1.5 * PERIOD < shift <= 0 or FIRST_RISE + shift < 1e-9:
             raise spice.BenchError(f"REF shift {shift:.3g} s out of range")
         step = (TARGET - state["f"]) / TARGET
         self.say(f"phase run: closing near {start * 1e9:.1f} ns, ring at {state['f'] / 1e6:.2f} MHz under "

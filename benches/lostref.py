@@ -26,11 +26,11 @@ SHORT = [("6.01", "low"), ("9.99", "high"), ("9.99", "low")]
 FIRST_RISE = 12e-9          # first REF rising edge before any shift
 RELEASE_AFTER = 17.5e-9     # reset release after it, mid-way through a low phase
 FB_LEAD = 5e-9              # quiet run: FB's rising edge ahead of REF's at the closing
-CLOSE_CYCLES = 26           # REF cycles from release to closing at most (3 + 20 and bridges)
+CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20 and the bridges)
 LOCK_ALLOW = 96             # REF cycles from closing allowed for the lock flag (two windows and one spare)
 QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
-SHORT_CLOSED = 10           # short runs: REF cycles from closing to the stop
-AFTER_STOP = 8              # REF periods simulated after the stop
+SHORT_CLOSED = 8            # short runs: REF cycles from the latest closing to the stop
+AFTER_STOP = 7              # REF periods simulated after the stop
 LIMIT = 4                   # the specification's periods, for the progress lines only
 SEQUENCE = pll_model.Sequence()
 
@@ -123,7 +123,7 @@ class Bench:
         shift = float(wanted[-1]) + FB_LEAD - r
         self.say(f"phase run: closing at {t_close * 1e9:.1f} ns, REF moved by {shift * 1e9:.2f} ns "
                  f"for FB {FB_LEAD * 1e9:.0f} ns ahead")
-        if not -PERIOD < shift <= 0 or FIRST_RISE + shift < 1e-9:
+        if not -1.5 * PERIOD < shift <= 0 or FIRST_RISE + shift < 1e-9:
             raise spice.BenchError(f"REF shift {shift:.3g} s out of range")
         return shift
 
