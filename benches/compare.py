@@ -31,8 +31,13 @@ RELEASE_AFTER = 17.5e-9
 CLOSE_CYCLES = 26           # REF cycles from release to closing at most
 PHASE_ERROR = 2e-9          # FB behind REF at the closing when the ring starts slow, ahead when fast
 LEAST_STEP = 0.005          # a closing step below this fraction of N fref is too small to time
-SETTLE_MARGIN = 1.3         # settled window opens this many predicted settling times after a step
+SETTLE_MARGIN = 1.3         # a step's record runs this many predicted settling times
 SETTLE_LEAST = 0.8e-6
+# The settled window opens once the phase error stays within 20 ps of its final value, so the
+# filter zero's slow tail moves the mean frequency by well under 100 ppm: 5% of a 1.7% frequency
+# step is 850 ppm, and a window opened there read 169 ppm at tt.
+PHASE_TOLERANCE = 20e-12
+PHASE_TAIL = 0.2e-6         # span at the record's end that gives the final phase error
 WINDOW = 0.5e-6             # settled window for the mean frequency
 REF_STEP = 0.005            # reference frequency step when the closing cannot serve (DR13)
 MODEL_STEPS = 100           # model time steps a REF cycle
@@ -174,17 +179,18 @@ class Bench:
         use_closing = abs(step) >= LEAST_STEP and not slips
         tm, xm = loopmeasure.period_frequency(fb_m, N)
         settle_guess, _ = loopmeasure.step_figures(tm, xm, state["f"], TARGET)
-        settle_guess = max(settle_guess, SETTLE_LEAST / SETTLE_MARGIN)
+        phase_guess, _ = loopmeasure.phase_settled(ref_m, fb_m, 0.0, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
         close_at = start + shift
-        window_at = close_at + SETTLE_MARGIN * settle_guess
+        window_at = close_at + max(1.2 * phase_guess, SETTLE_LEAST)
         if use_closing:
-            self.say(f"model forecast: no cycle slip, settled {settle_guess * 1e6:.2f} us after the closing; "
+            self.say(f"model forecast: no cycle slip, settled {settle_guess * 1e6:.2f} us after the closing, "
+                     f"phase within {PHASE_TOLERANCE * 1e12:.0f} ps after {phase_guess * 1e6:.2f} us; "
                      "the closing is the step")
             step_at, tail = None, window_at + WINDOW + 20e-9
         else:
             why = "a cycle slip" if slips else f"a step of {step * 100:+.2f}%, too small to time"
             step_at = window_at + WINDOW
-            tail = step_at + SETTLE_MARGIN * max(settle_guess, SETTLE_LEAST) + 20e-9
+            tail = step_at + SETTLE_MARGIN * max(settle_guess, SETTLE_LEAST / SETTLE_MARGIN) + 20e-9
             self.say(f"model forecast: the closing gives {why}; REF steps by {REF_STEP * 100:.1f}% at "
                      f"{step_at * 1e6:.2f} us instead (DR13)")
 
@@ -203,11 +209,15 @@ class Bench:
                 raise spice.BenchError("the closing slipped a cycle, though the model forecast none")
             tl, xl = loopmeasure.period_frequency(fb, N, start)
             settle_loop, over_loop = loopmeasure.step_figures(tl, xl, state["f"], TARGET)
-            window = (start + settle_loop, t[-1] - 10e-9)
+            phase_at, offset = loopmeasure.phase_settled(ref, fb, start, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
+            window = (max(phase_at, start + settle_loop), t[-1] - 10e-9)
         else:
-            tl0, xl0 = loopmeasure.period_frequency(fb[fb < step_at], N, start)
+            before = fb < step_at
+            tl0, xl0 = loopmeasure.period_frequency(fb[before], N, start)
             settle_close, _ = loopmeasure.step_figures(tl0, xl0, state["f"], TARGET)
-            window = (start + settle_close, step_at)
+            phase_at, offset = loopmeasure.phase_settled(ref[ref < step_at], fb[before], start, PERIOD,
+                                                         PHASE_TOLERANCE, PHASE_TAIL)
+            window = (max(phase_at, start + settle_close), step_at)
         if window[1] - window[0] < WINDOW * 0.6:
             raise spice.BenchError(f"settled window only {(window[1] - window[0]) * 1e9:.0f} ns long")
         lock = self.edges(t, w["L_LOCK"])
@@ -221,6 +231,8 @@ class Bench:
         f_mean = loopmeasure.mean_frequency(out, *window)
         ppm = abs(f_mean - TARGET) / TARGET * 1e6
         vlock = float(np.mean(w["VCTRL"][on_ring]))
+        self.say(f"phase error within {PHASE_TOLERANCE * 1e12:.0f} ps of its final {offset * 1e12:+.1f} ps "
+                 f"(FB after REF positive) from {(phase_at - start) * 1e6:.2f} us after the closing")
         self.say(f"lock flag {(lock[0] - start) * 1e9:.0f} ns after the closing; settled window "
                  f"{window[0] * 1e6:.2f} to {window[1] * 1e6:.2f} us: CLK_OUT {f_mean / 1e6:.5f} MHz, "
                  f"{ppm:.1f} ppm from N fref; VCTRL {vlock:.4f} V")

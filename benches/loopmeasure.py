@@ -119,6 +119,20 @@ def cycle_slip(ref, fb, t0, period):
     return bool(np.max(np.abs(error)) >= period)
 
 
+def phase_settled(ref, fb, t0, period, tolerance, tail):
+    """Time after which the phase error stays within tolerance of its mean over the last tail
+    seconds of the record, for good. A record still outside it within that tail has not settled."""
+    times, error = phase_track(ref, fb, t0, period)
+    end = times[-1]
+    final = float(np.mean(error[times >= end - tail]))
+    outside = np.nonzero(np.abs(error - final) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0]), final
+    if times[outside[-1]] >= end - tail:
+        raise MeasureError(f"phase error not within {tolerance:.3g} s by {end - tail:.6g} s")
+    return float(times[outside[-1] + 1]), final
+
+
 def step_figures(t, x, start, final):
     """Settling time (to 5% of the step, for good) and overshoot (fraction of the step), by the
     model's own definitions, so the loop and the model are measured alike."""

@@ -199,6 +199,20 @@ class Phase(unittest.TestCase):
         _, error = loopmeasure.phase_track(ref, ref - 3e-9, -1e-9, T)
         self.assertTrue(np.allclose(error, -3e-9))
 
+    def test_phase_settled(self):
+        # 2 ns decaying with 0.3 us, about a 1 ps offset: within 20 ps of it after 0.3 ln(100) us
+        ref = np.arange(400) * T
+        fb = ref + 1e-12 - 2e-9 * np.exp(-ref / 0.3e-6)
+        at, final = loopmeasure.phase_settled(ref, fb, -1e-9, T, 20e-12, 0.3e-6)
+        self.assertAlmostEqual(final, 1e-12, delta=0.2e-12)
+        self.assertAlmostEqual(at, 0.3e-6 * math.log(100), delta=T)
+        # a lag settles the same
+        at_lag, _ = loopmeasure.phase_settled(ref, ref + 2e-9 * np.exp(-ref / 0.3e-6), -1e-9, T, 20e-12,
+                                              0.3e-6)
+        self.assertAlmostEqual(at_lag, at, delta=T)
+        with self.assertRaises(Error):
+            loopmeasure.phase_settled(ref, fb, -1e-9, T, 20e-12, 3.5e-6)
+
     def test_ambiguous_pairing_fails(self):
         ref = np.arange(100) * T
         with self.assertRaises(Error):
