@@ -181,3 +181,25 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the first cell's: fmax 2.59 GHz at ss (1.27), 3.06 at tt (1.46), 3.83 at ff (1.79), still 94
   transistors (signoff sim div at each corner). Widening the boundary NAND instead broke odd
   moduli at ss (a glitch on its output at the start of each cycle).
+
+## closed-loop benches (lostref, compare)
+- The whole loop costs far more than the budgets assumed. A 100 ns run at N = 6.01 (33 ps steps,
+  tt) took 65 CPU-s with device bypass off, 51 s with bypass on, 40 s with bypass and without the
+  twenty control-line buffers, and 36 s with the second-version detector, pump and filter in place
+  of the static detector, timer and preset to C1. That is about 610 CPU-s a simulated microsecond
+  at 600 MHz, against the 204 (0.6 of 340) the budgets took, and each loop run measured in the
+  benches came out at 600 to 800 CPU-s a microsecond on the shared machine. The compare bench
+  took 1621 CPU-s at tt against 12 CPU-minutes a corner. Open: the budget holds only with a
+  cheaper loop (fewer devices in the detector and pump, or the static control buffers shared).
+- Each short ring run (ring, bias, divider and mux at one band and VCTRL) takes 8 to 18 CPU-s,
+  about 4 of them loading the models, so the band bisection for both ratios costs about
+  2 CPU-minutes of the lost-reference bench at each corner.
+- The compare bench's first run at tt opened its settled window at the 5% settling time of the
+  closing (0.68 us) and read 168.6 ppm against 100. Cause: 5% of the 1.7% frequency step is
+  850 ppm, and the phase error was still decaying along the filter zero's tail; the model on the
+  same state reads -209 ppm over that window, -36 ppm from 1.0 us and under 1 ppm from 1.5 us.
+  Fix: the window opens once the phase error stays within 20 ps of its final value, and the run
+  is planned from the model's forecast of that time.
+- The whole-loop deck's operating point goes through dynamic gmin stepping. The bias line came
+  out at 0.755 V (its right state) at tt, but the gmin path is the one that left the bias in its
+  wrong state before.
