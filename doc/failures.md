@@ -189,8 +189,12 @@ Each design failure met while building the IP: what failed, its cause, and the f
   of the static detector, timer and preset to C1. That is about 610 CPU-s a simulated microsecond
   at 600 MHz, against the 204 (0.6 of 340) the budgets took, and each loop run measured in the
   benches came out at 600 to 800 CPU-s a microsecond on the shared machine. The compare bench
-  took 1621 CPU-s at tt against 12 CPU-minutes a corner. Open: the budget holds only with a
-  cheaper loop (fewer devices in the detector and pump, or the static control buffers shared).
+  took 1621 CPU-s at tt against 12 CPU-minutes a corner, the lost-reference bench 4137 CPU-s
+  (its quiet run of 3.29 us alone 2815 s) against 10. Open: the budget holds only with a cheaper
+  loop (fewer devices in the detector and pump, or the static control buffers shared).
+- The lost-reference bench's first run at tt stopped at signoff's 45-minute time-out inside its
+  quiet run, which the shared machine stretched to more than 45 minutes of wall time; the time-out
+  is now 120 minutes a corner (90 for the compare bench).
 - Each short ring run (ring, bias, divider and mux at one band and VCTRL) takes 8 to 18 CPU-s,
   about 4 of them loading the models, so the band bisection for both ratios costs about
   2 CPU-minutes of the lost-reference bench at each corner.
