@@ -208,3 +208,14 @@ def jitter_rms(f_offset, l_dbc_hz, f_carrier, f_lo, f_hi):
     points = [f_lo] + list(inner) + [f_hi]
     phase_var = 2 * sum(_power_law(a, density(a), b, density(b)) for a, b in zip(points[:-1], points[1:]))
     return math.sqrt(phase_var) / (2 * math.pi * f_carrier)
+
+
+def next_after(times, t):
+    """The first of a rising train of edge times that comes strictly after t."""
+    times = _series("edges", times, 0)
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("edges: edge times do not rise strictly")
+    later = times[times > t]
+    if not later.size:
+        raise MeasureError(f"no edge after {t:.4g} s")
+    return float(later[0])

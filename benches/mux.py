@@ -1,5 +1,6 @@
 """Output mux bench: hand-over between REF and the ring, shortest CLK_OUT pulse"""
 import os
+import resource
 import sys
 
 import numpy as np
@@ -20,13 +21,20 @@ T_TUNE = 30e-9        # tuning runs: 8 periods from the ring's 4th rise (12 rise
                       # 0.4 GHz, below any band the search visits); shorter where a lower band or an
                       # earlier run bounds the frequency
 
+# The hand-over decks stand the divider's CKV input in by a capacitor of its input charge over a swing,
+# measured at the corner (the divider's 94 devices cost as much as the rest of the deck); the tuning
+# runs measure how far the stand-in moves the ring against the real divider (load_shift_pct)
+STAND_IN = {"farad": None}
+SHIFT_MAX_PCT = 0.3   # the tuning's own tolerance
+
 # Control sources move this much later than their nominal times, so that at the mux's pins they
 # keep their phase to REF's falling edge through the drivers (set from the first tuning run)
-SHIFT = {"rise": 0.0, "fall": 0.0}
+SHIFT = {"rise": 0.0, "fall": 0.0, "pin": 0.0}
 
 
-def ring_lines(vdd_node, vctl, band, vdd, out="ckv"):
-    """Bias, ring (band bits through the logic's drivers) and the divider on its output."""
+def ring_lines(vdd_node, vctl, band, vdd, out="ckv", divider=False, kick_only=False):
+    """Bias, ring (band bits through the logic's drivers) and the divider on its output, or its
+    stand-in."""
     bits = [f"BB{b} b{b}s 0 V={1 if band >> b & 1 else 0}*v({vdd_node})\n"
             f"xdb{b} b{b}s b{b} vddl 0 ctl_drv" for b in range(5)]
     if BEHAV:
@@ -36,20 +44,44 @@ def ring_lines(vdd_node, vctl, band, vdd, out="ckv"):
     else:
         inc = ""
         vco = f"xvco vctl b4 b3 b2 b1 b0 iref {out} {vdd_node} 0 vco"
-        ic = f".ic v(xvco.n1)=0 v(xvco.n2)={vdd}"   # kick the ring (as the osc bench does)
+        # kick the ring (as the osc bench does). In the tuning decks n3 and CKV are set as the kick
+        # leaves them, so that the operating point is found directly (without them it takes source
+        # stepping, about 5 CPU-s); the hand-over decks' operating point then fails every method
+        # and falls back to a transient operating point that takes minutes, so they kick n1, n2 only.
+        ic = f".ic v(xvco.n1)=0 v(xvco.n2)={vdd}"
+        if not kick_only:
+            ic += f" v(xvco.n3)=0 v({out})={vdd}"
+    if divider or BEHAV:
+        load = f"xdiv {out} {vdd_node} 0 {vdd_node} 0 fb {vdd_node} 0 div"
+    else:
+        load = f"Cdiv {out} 0 {STAND_IN['farad']:.4e}"
     return inc + "\n".join([
         f"xbias ircp iref {vdd_node} 0 bias",
         f"VCT vctl 0 {vctl:.5f}",
         *bits,
         vco,
-        f"xdiv {out} {vdd_node} 0 {vdd_node} 0 fb {vdd_node} 0 div",
+        load,
         ic]) + "\n"
 
 
 def head(title):
-    """The shared deck head, the drivers, and KLU (same solution as the default solver, faster;
-    no .noise here)."""
-    return spice.deck_head(title) + ".option klu\n" + spice.drivers()
+    """The shared deck head, the drivers, KLU (same solution as the default solver, faster; no
+    .noise here) and device bypass off."""
+    return spice.deck_head(title) + ".option klu bypass=0\n" + spice.drivers()
+
+
+def cpu():
+    """CPU seconds of every finished ngspice run so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def run_timed(deck, name, label, timeout=3600):
+    """spice.run, with the run's CPU time in the log."""
+    t0 = cpu()
+    log = spice.run(deck, name, timeout=timeout)
+    spice.note(f"{label}: deck {name} took {cpu() - t0:.1f} CPU-s")
+    return log
 
 
 def check_vco_present():
@@ -68,15 +100,15 @@ def tune_time(f_floor):
     return min(T_TUNE, 12.5 / f_floor) if f_floor else T_TUNE
 
 
-def ring_freq(c, band, vctl, name, tstop=T_TUNE):
-    """The ring's frequency, and the drivers' delays into the mux's REF and SEL pins."""
+def ring_freq(c, band, vctl, name, tstop=T_TUNE, divider=False, label="mux"):
+    """The ring's frequency and high time, and the drivers' delays into the mux's REF and SEL pins."""
     vdd = c["vdd"]
     h = vdd / 2
     deck = head(f"mux: tune the ring, band {band}, VCTRL {vctl:.4f}") + f"""
 VDDR vddr 0 {vdd}
 VDDM vddm 0 {vdd}
 VDDL vddl 0 {vdd}
-{ring_lines('vddr', vctl, band, vdd)}
+{ring_lines('vddr', vctl, band, vdd, divider=divider)}
 * the mux as the ring's load, POR high (CKV side cleared); REF and SEL move once for the delays
 Vrefs refs 0 PULSE(0 {vdd} 2n {REF_EDGE:g} {REF_EDGE:g} 4.9n 10n)
 xdref refs ref vddl 0 ref_drv
@@ -91,14 +123,17 @@ meas tran d_ref_r trig v(refs) val={h} rise=1 targ v(ref) val={h} rise=1
 meas tran d_ref_f trig v(refs) val={h} fall=1 targ v(ref) val={h} fall=1
 meas tran d_ctl_r trig v(sels) val={h} rise=1 targ v(sel) val={h} rise=1
 meas tran d_ctl_f trig v(sels) val={h} fall=1 targ v(sel) val={h} fall=1
+meas tran th trig v(ckv) val={h} rise=8 targ v(ckv) val={h} fall=9
 quit
 .endc
 .end
 """
-    m = spice.measures(spice.run(deck, name), ["tp", "d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f"])
+    m = spice.measures(run_timed(deck, name, label, timeout=300), ["tp", "d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f", "th"])
     tp = m["tp"] / 8
     if not tp > 0 or min(m[k] for k in ("d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f")) <= 0:
         raise spice.BenchError(f"{name}: no ring period or driver delay")
+    if not 0 < m["th"] < tp:
+        raise spice.BenchError(f"{name}: CKV high time {m['th']:.4g} s against a period of {tp:.4g} s")
     return 1.0 / tp, m
 
 
@@ -109,18 +144,20 @@ def tune(c, label):
     mid = round(vdd / 2, 4)
     seen = {}
     delays = None
+    last = {}
 
     def probe(band, vctl, name, f_floor=None):
         nonlocal delays
         print(f"{label}: tune band {band}, VCTRL {vctl:.3f} V")
         try:
-            f, m = ring_freq(c, band, vctl, name, tune_time(f_floor))
+            f, m = ring_freq(c, band, vctl, name, tune_time(f_floor), label=label)
         except spice.BenchError:
             if not f_floor:
                 raise
             # slower than its bound: the whole tuning window
-            f, m = ring_freq(c, band, vctl, name)
+            f, m = ring_freq(c, band, vctl, name, label=label)
         delays = delays or m
+        last["m"] = m
         return f
 
     def at_mid(b):
@@ -167,16 +204,64 @@ def tune(c, label):
         v = min(max(v, 0.4), vdd - 0.4)
         f = probe(band, v, f"tune_v{k + 2}", 0.8 * min(f0, f1, 1e9))
         v0, f0, v1, f1 = v1, f1, v, f
-    spice.note(f"tune: band {band}, VCTRL {v:.4f} V: {f / 1e9:.4f} GHz")
+    spice.note(f"tune: band {band}, VCTRL {v:.4f} V: {f / 1e9:.4f} GHz (divider's stand-in on CKV)")
     if abs(f / 1e9 - 1) > 0.01:
         raise spice.BenchError(f"tune: the ring reaches only {f / 1e9:.4f} GHz near 1.0 GHz")
+
+    # the same point with the real divider: how far the stand-in moves the ring
+    th_stand = last["m"]["th"]
+    if BEHAV:
+        shift = 0.0
+    else:
+        print(f"{label}: tune band {band}, VCTRL {v:.3f} V, the real divider on CKV")
+        f_div, m_div = ring_freq(c, band, v, "tune_divider", tune_time(0.8 * f), divider=True, label=label)
+        shift = 100.0 * (f / f_div - 1)
+        spice.note(f"tune: with the real divider {f_div / 1e9:.4f} GHz, CKV high {m_div['th'] * 1e12:.1f} ps; "
+                   f"with the stand-in {f / 1e9:.4f} GHz, CKV high {th_stand * 1e12:.1f} ps: "
+                   f"the stand-in moves the ring by {shift:+.3f}%")
+        if abs(shift) > SHIFT_MAX_PCT or abs(f_div / 1e9 - 1) > 0.01:
+            raise spice.BenchError(f"tune: the stand-in moves the ring by {shift:+.3f}% "
+                                   f"(at most {SHIFT_MAX_PCT}%), the real divider gives {f_div / 1e9:.4f} GHz")
 
     # keep the controls' phase to REF's falling edge at the pins
     SHIFT["rise"] = delays["d_ref_f"] - delays["d_ctl_r"]
     SHIFT["fall"] = delays["d_ref_f"] - delays["d_ctl_f"]
+    SHIFT["pin"] = delays["d_ref_f"]
     spice.note("drivers: REF {:.0f}/{:.0f} ps, controls {:.0f}/{:.0f} ps (rise/fall)".format(
         *(1e12 * delays[k] for k in ("d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f"))))
-    return band, v, f
+    return band, v, f, abs(shift)
+
+
+def divider_charge(c, label):
+    """The divider's CKV input charge over a rising swing, as a capacitance: two copies of the
+    ring's restorer (ckv_drv) on supplies of their own, one into the divider at modulus 10 (as in
+    the decks) and one into nothing; the difference of their supply charge over whole cycles."""
+    vdd = c["vdd"]
+    cycles = 8
+    deck = head("mux: the divider's CKV input charge") + f"""
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VDDV vddv 0 {vdd}
+Vck cks 0 PULSE(0 {vdd} 0.2n {EDGE:g} {EDGE:g} 0.45n 1n)
+xda cks ckva vdda 0 ckv_drv
+xdb cks ckvb vddb 0 ckv_drv
+xdiv ckva vddv 0 vddv 0 fb vddv 0 div
+.ic v(ckva)=0 v(ckvb)=0
+.control
+tran {TSTEP:g} {4 + cycles}n 0 {TSTEP:g}
+meas tran q_div integ i(vdda) from=4n to={4 + cycles}n
+meas tran q_none integ i(vddb) from=4n to={4 + cycles}n
+quit
+.endc
+.end
+"""
+    m = spice.measures(run_timed(deck, "divider_charge", label, timeout=300), ["q_div", "q_none"])
+    q = (m["q_none"] - m["q_div"]) / cycles      # a source's current is negative while it delivers
+    if not 2e-15 * vdd < q < 100e-15 * vdd:
+        raise spice.BenchError(f"divider_charge: {q:.3g} C a swing is not a clock input's charge")
+    STAND_IN["farad"] = q / vdd
+    spice.note(f"stand-in: the divider's CKV input takes {q * 1e15:.2f} fC a rising swing, "
+               f"{q / vdd * 1e15:.2f} fF at {vdd} V")
 
 
 # ---------------------------------------------------------------- stimulus
@@ -236,8 +321,8 @@ def ref_pwl(tstop, stops=()):
 
 
 def circuit(c, band, vctl, ramp=None, stop_ckv=False):
-    """Supplies, the ring with the divider on its output, the mux into 1 pF and ACK into a kit
-    gate as the logic's input. stop_ckv puts the kit's clock gates between ring and mux, so CKV
+    """Supplies, the ring with the divider's stand-in on its output, the mux into 1 pF and ACK into a
+    kit gate as the logic's input. stop_ckv puts the kit's clock gates between ring and mux, so CKV
     can be stopped high or low without a glitch (lines runh and runl)."""
     vdd = c["vdd"]
     names = ("VDDR vddr", "VDDM vddm", "VDDL vddl")
@@ -246,10 +331,10 @@ def circuit(c, band, vctl, ramp=None, stop_ckv=False):
     else:
         txt = "".join(f"{n} 0 {vdd}\n" for n in names)
     if stop_ckv:
-        txt += ring_lines("vddr", vctl, band, vdd, out="ckvr")
+        txt += ring_lines("vddr", vctl, band, vdd, out="ckvr", kick_only=True)
         txt += "xstop ckvr ckv runl runh vddl 0 ckv_stop\n"
     else:
-        txt += ring_lines("vddr", vctl, band, vdd)
+        txt += ring_lines("vddr", vctl, band, vdd, kick_only=True)
     txt += """xmux ref ckv sel rstref rstckv por ack out vddm 0 mux
 CL out 0 1p
 xack ack ackl vddl 0 ctl_drv
@@ -257,20 +342,20 @@ xack ack ackl vddl 0 ctl_drv
     return txt
 
 
-def run_deck(c, name, body, tstop, title):
+def run_deck(c, name, body, tstop, title, label):
     deck = head(f"mux: {title}") + body + f"""
 .control
 tran {TSTEP:g} {tstop:g} 0 {TSTEP:g}
-wrdata {name}.dat v(out) v(ckv) i(vddm) v(vddm) v(ack)
+wrdata {name}.dat v(out) v(ckv) i(vddm) v(vddm) v(ack) v(ref) v(sel) v(por)
 quit
 .endc
 .end
 """
-    spice.run(deck, name)
+    run_timed(deck, name, label)
     path = os.path.join(spice.run_dir(), name + ".dat")
-    t, (out, ckv, imux, vsup, ack) = spice.wrdata(path)
+    t, (out, ckv, imux, vsup, ack, ref, sel, por) = spice.wrdata(path)
     os.remove(path)   # waveforms are not kept
-    return dict(t=t, out=out, ckv=ckv, i=imux, vdd=vsup, ack=ack)
+    return dict(t=t, out=out, ckv=ckv, i=imux, vdd=vsup, ack=ack, ref=ref, sel=sel, por=por)
 
 
 # ---------------------------------------------------------------- analysis
@@ -285,13 +370,27 @@ def pulses(w, t0, t1, vmin=None):
 
 
 def outcome(w, t_end, vdd):
-    """Who drives CLK_OUT over the 10 ns before t_end: 'ckv', 'ref', or 'none'; and ACK."""
+    """Who drives CLK_OUT at t_end: 'ckv' (two rises in the last 2.5 ns), 'ref' (one or two in the
+    last 10.5 ns and none in the last 2.5 ns) or 'none'; and ACK."""
     t, v = w["t"], w["out"]
     r = measure.edges(t, v, vdd / 2, rising=True)
+    short = int(np.sum((r > t_end - 2.5e-9) & (r <= t_end)))
     n = int(np.sum((r > t_end - 10.5e-9) & (r <= t_end)))
     ack = np.interp(t_end, t, w["ack"]) > vdd / 2
-    who = "ckv" if n >= 8 else ("ref" if 1 <= n <= 2 else "none")
+    who = "ckv" if short >= 2 else ("ref" if 1 <= n <= 2 and short == 0 else "none")
     return who, ack, n
+
+
+def trigger(w, vdd, line, rising, clock, t0):
+    """The trigger's 50% crossing at the mux's pin (within 1 ns of its nominal time t0), and the
+    time from there to the sampling clock's next falling edge at its pin."""
+    t = w["t"]
+    x = measure.edges(t, w[line], vdd / 2, rising)
+    x = x[(x >= t0 - 0.1e-9) & (x < t0 + 1e-9)]
+    if not x.size:
+        raise spice.BenchError(f"{line} does not move at {t0 * 1e9:.3f} ns")
+    falls = measure.edges(t, w[clock], vdd / 2, rising=False)
+    return x[0], measure.next_after(falls, x[0]) - x[0]
 
 
 class Cases:
@@ -299,20 +398,27 @@ class Cases:
         self.vdd = vdd
         self.rows = []
 
-    def add(self, deck, label, w, t0, t1, expect, vmin=None):
+    def add(self, deck, label, w, t0, t1, expect, vmin=None, trig=None, sweep=None):
         p = pulses(w, t0, t1, vmin)
         if not p:
             raise spice.BenchError(f"{deck} {label}: no CLK_OUT pulse in the case")
         width, start = measure.worst([(q[0], q[1]) for q in p], "min")
         kind = next(q[2] for q in p if q[0] == start)
         who, ack, n = outcome(w, t1, self.vdd)
+        # the hand-over from the waveform: trigger to ACK, ACK to the case's end
+        t_trig, phase = (trigger(w, self.vdd, *trig, t0) if trig else (t0, None))
+        acks = measure.edges(w["t"], w["ack"], self.vdd / 2, rising=expect == "ckv")
+        acks = acks[(acks > t_trig) & (acks < t1)]
+        timing = (f"ACK +{(acks[0] - t_trig) * 1e9:5.1f} ns, end +{(t1 - acks[0]) * 1e9:4.1f} ns"
+                  if acks.size else "ACK stays")
+        at = f", {trig[2].upper()} fall +{phase * 1e12:4.0f} ps" if trig else ""
+        spice.note(f"{deck:7s} {label:40s} min {width * 1e12:6.1f} ps ({kind} at {start * 1e9:7.3f} ns)"
+                   f"  ends on {who}, ACK {int(ack)}; {timing}{at}")
         ok = who == expect and ack == (expect == "ckv")
-        spice.note(f"{deck:7s} {label:34s} min {width * 1e12:8.1f} ps ({kind} at {start * 1e9:8.3f} ns)"
-                   f"  ends on {who} ({n} rises), ACK {int(ack)}")
         if not ok:
             raise spice.BenchError(f"{deck} {label}: CLK_OUT ends on {who} with ACK {int(ack)}, "
                                    f"expected {expect}")
-        self.rows.append((f"{deck}: {label}", width))
+        self.rows.append((f"{deck}: {label}", width, phase, sweep))
 
 
 def high_times(t, v, thr, t0, t1):
@@ -324,208 +430,325 @@ def high_times(t, v, thr, t0, t1):
     return measure.high_times(r, f)
 
 
-# ---------------------------------------------------------------- decks
+# ---------------------------------------------------------------- schedule
+# A case runs only as long as the mux's two-flop switch and its pulse check need. Each side takes a
+# request on its own clock's falling edge and acts on the next one.
+SETUP = 0.3e-9         # a request this long ahead of a REF fall is taken on that fall
+LEAD_DOWN = 3.5e-9     # SEL to the ring's release (two CKV falls, a third if the first is missed)
+                       # and the REF side's setup after it
+SHOW_CKV = 5.5e-9      # REF's release to a case's end on the ring: CKV joins within three CKV
+                       # periods, then shows two whole pulses
+SHOW_REF = 2 * TREF + 0.8e-9   # the REF fall that takes the request to a case's end: FR2 takes it
+                               # a period later, and REF's first whole pulse ends a period after that
+T_DUTY = 20e-9         # the last case on the ring runs this much longer: duty, power, frequency
+T_DEAD = 15e-9         # CKV stopped to RSTCKV
+T_RET = 5e-9           # CKV back to SEL -> 1
+
+
 def next_ref_fall(t):
     """The first nominal REF fall (50%) at or after t."""
     return REF_FALL0 + np.ceil((t - REF_FALL0) / TREF - 1e-9) * TREF
 
 
-# A hand-over, either way, is done within two falling edges of the clock that lets go plus two of
-# the one that joins (at most 22.5 ns with REF at 100 MHz); its outcome is then read over 10 ns.
-GAP_UP = 35e-9        # SEL 0 -> 1 to the next case: REF lets go (<= 20 ns), CKV joins, 10 ns of CKV
-GAP_DOWN = 32e-9      # SEL 1 -> 0 to the next case: CKV lets go, REF joins (<= 22.5 ns), a REF rise
-T_DUTY = 20e-9        # the last SEL 0 -> 1 case runs this much longer: duty, power, frequency
+def at_phase(t, phase):
+    """The first time at or after t that lies phase after a nominal REF rise."""
+    return phase + np.ceil((t - phase) / TREF - 1e-9) * TREF
 
 
-def deck_select(c, band, vctl, cases):
-    """SEL 0 -> 1 five times (-20 ps, 0, +20 ps, 2.5 ns and 6.25 ns from a REF fall, where the REF
-    side samples it) and 1 -> 0 five times (3/8 of a CKV cycle apart, where the CKV side samples
-    it); then duty, frequency and power on the ring."""
+def ends_on_ckv(t_req):
+    """End of a case whose request to leave REF reaches the REF side at t_req."""
+    return next_ref_fall(t_req + SETUP) + TREF + SHOW_CKV
+
+
+def ends_on_ref(t_req, lead):
+    """End of a case whose request reaches the REF side lead after t_req."""
+    return next_ref_fall(t_req + lead) + SHOW_REF
+
+
+class Chain:
+    """Control steps and cases of one transient, case after case."""
+
+    def __init__(self, t, **levels):
+        self.t = t
+        self.ev = {k: [(0.0, v)] for k, v in levels.items()}
+        self.stops = []      # REF held: (from, to, level)
+        self.held = []       # CKV held: (from, to, level)
+        self.cases = []
+
+    def set(self, line, t, level):
+        self.ev[line].append((t, level))
+
+    def case(self, group, label, t0, t1, expect, trig=None, sweep=None):
+        self.cases.append((group, label, t0, t1, expect, trig, sweep))
+        self.t = t1
+
+    def check(self):
+        for line, ev in self.ev.items():
+            if any(b[0] <= a[0] for a, b in zip(ev[:-1], ev[1:])):
+                raise spice.BenchError(f"schedule: {line} steps out of order")
+
+
+def sel_up(ch, off, group="select"):
+    """SEL 0 -> 1 off after a REF fall (the REF side takes it)."""
+    ts = next_ref_fall(ch.t - off) + off
+    ch.set("sel", ts, 1)
+    ch.case(group, f"SEL 0->1 at REF fall {off * 1e9:+.3f} ns", ts, ends_on_ckv(ts), "ckv",
+            ("sel", True, "ref"), ("up", off))
+
+
+def sel_down(ch, step, group="select", ckv_falls=None):
+    """SEL 1 -> 0 step earlier than LEAD_DOWN ahead of a REF fall; the steps move it through the CKV
+    period (the CKV side takes it), and the run measures where it landed. With ckv_falls (CKV's
+    falling edges at the mux in an earlier run of the same ring), step is the aim from SEL to CKV's
+    next fall instead."""
+    if ckv_falls is None:
+        f = next_ref_fall(ch.t + LEAD_DOWN + step)
+        ts = f - LEAD_DOWN - step
+        name = f"SEL 1->0, CKV step {step * 1e12:.0f} ps"
+    else:
+        at = ckv_falls - step - SHIFT["pin"]        # SEL's source moves that much ahead of its pin
+        ts = float(at[at > ch.t][0])
+        name = f"SEL 1->0, aimed {step * 1e12:.0f} ps before a CKV fall"
+    ch.set("sel", ts, 0)
+    ch.case(group, name, ts, ends_on_ref(ts, LEAD_DOWN), "ref", ("sel", False, "ckv"), ("down", step))
+
+
+def por_cycle(ch, phase, wait, group="por"):
+    """POR asserted phase after a REF rise while the ring drives, released wait after REF took
+    over. POR clears FC1 at once, so the ring lets go at its next falling edge."""
+    ta = at_phase(ch.t, phase)
+    ch.set("por", ta, 1)
+    t1 = ends_on_ref(ta, 2.5e-9)
+    ch.case(group, f"POR on CKV at REF rise +{phase * 1e9:.2f} ns", ta, t1, "ref", ("por", True, "ckv"),
+            ("por", phase, wait))
+    tr = t1 + wait
+    ch.set("por", tr, 0)
+    ch.case(group, f"POR released at REF rise +{(tr % TREF) * 1e9:.2f} ns", tr, ends_on_ckv(tr), "ckv",
+            ("por", False, "ref"), ("por", phase, wait))
+
+
+def por_on_ref(ch):
+    """A POR pulse while REF drives with SEL = 0: CLK_OUT stays on REF."""
+    tp = ch.t + 1e-9
+    ch.set("por", tp, 1)
+    ch.set("por", tp + 10e-9, 0)
+    ch.case("por", "POR while on REF (SEL 0)", tp, next_ref_fall(tp + 10e-9) + 0.8e-9, "ref")
+
+
+def ref_stop(ch, level, n):
+    """SEL -> 1 in REF's low phase, REF stops at level n falls later, RSTREF two REF periods after
+    its last edge; REF comes back, RSTREF falls, SEL -> 0."""
+    ts = at_phase(ch.t, REF_FALL0 + 2.5e-9)
+    f0 = ts - 2.5e-9                              # REF's last fall before SEL
+    if level == 0:
+        fall_n = f0 + n * TREF - 0.05e-9          # start of the n-th fall after SEL
+        t_stop = fall_n + 1e-9 if n else ts
+        last = fall_n if n else f0
+    else:
+        last = f0 + 5e-9 + n * TREF               # the rise after the n-th fall: REF stays high
+        t_stop = last + 1e-9
+    t_rr = last + 2 * TREF
+    # REF resumes on a nominal edge leaving the stop level, once the ring has taken over and shown it
+    t_back = (next_ref_fall(t_rr + SHOW_CKV) if level
+              else np.ceil((t_rr + SHOW_CKV) / TREF - 1e-9) * TREF)
+    ch.stops.append((t_stop, t_back, float(level)))
+    t_sel0 = t_back + 4e-9
+    ch.set("sel", ts, 1)
+    ch.set("rstref", t_rr, 1)
+    ch.set("rstref", t_back + 2e-9, 0)
+    ch.set("sel", t_sel0, 0)
+    name = f"REF stops {'high' if level else 'low'} {n} falls after SEL"
+    ch.case("rstref", name, ts, t_sel0, "ckv", ("sel", True, "ref"))
+    ch.case("rstref", name + ", back to REF", t_sel0, ends_on_ref(t_sel0, LEAD_DOWN), "ref",
+            ("sel", False, "ckv"))
+
+
+def ckv_stop(ch, level, phase):
+    """On the ring, CKV stops at level (the kit's clock gates); T_DEAD later RSTCKV and SEL -> 0 at
+    phase after a REF rise; CKV comes back, RSTCKV falls, SEL -> 1."""
+    line = "runh" if level else "runl"
+    trc = at_phase(ch.t + T_DEAD, phase)
+    ts = trc - T_DEAD
+    t_sel1 = ends_on_ref(trc, SETUP)
+    ch.set(line, ts, 0)
+    ch.set(line, t_sel1 - T_RET, 1)
+    ch.set("rstckv", trc, 1)
+    ch.set("rstckv", t_sel1 - 2e-9, 0)
+    ch.set("sel", trc, 0)
+    ch.set("sel", t_sel1, 1)
+    ch.held.append((ts, t_sel1 - T_RET, level))
+    name = f"CKV stops {'high' if level else 'low'}, RSTCKV at REF rise +{phase * 1e9:.2f} ns"
+    ch.case("rstckv", name, ts, t_sel1, "ref")
+    ch.case("rstckv", name + ", back to CKV", t_sel1, ends_on_ckv(t_sel1), "ckv", ("sel", True, "ref"))
+
+
+# ---------------------------------------------------------------- decks
+UP_OFFSETS = [-0.02e-9, 3.33e-9, 6.67e-9]    # SEL 0 -> 1 from a REF fall: a third of the period
+                                              # apart, the first inside the fall's setup
+DOWN_STEPS = [0.0, 0.33e-9, 0.67e-9]          # SEL 1 -> 0: a third of a CKV period apart
+REF_STEP = TREF / 3
+CKV_STEP = 1e-9 / 3
+POR_PHASES = [(5.0e-9, 0.0), (8.33e-9, 3.33e-9), (1.67e-9, 6.67e-9)]   # assert after a REF rise,
+                                                                      # release after REF took over
+
+
+def run_chain(c, band, vctl, cases, ch, name, title, label, **kw):
+    ch.check()
+    tstop = ch.t
+    body = circuit(c, band, vctl, **kw) + ref_pwl(tstop, ch.stops)
+    for line, ev in ch.ev.items():
+        body += pwl(ev, line, shift=line not in ("runh", "runl"))
+    w = run_deck(c, name, body, tstop, title, label)
+    for group, lab, t0, t1, expect, trig, sweep in ch.cases:
+        cases.add(group, lab, w, t0, t1, expect, trig=trig, sweep=sweep)
+    return w
+
+
+def deck_handover(c, band, vctl, cases, label):
+    """Select both ways, reset and restart, REF lost: one transient, case after case."""
     vdd = c["vdd"]
-    up = [-0.02e-9, 0.0, 0.02e-9, 2.5e-9, 6.25e-9]          # from a REF fall (the REF side samples)
-    down = [k * 1.375e-9 for k in range(5)]                  # 3/8 of a CKV cycle apart
-    t = 30e-9                                                # POR until 15 ns; REF drives by then
-    times, dirs = [], []
-    for k in range(5):
-        for d, off, gap in ((1, up[k], GAP_UP), (0, down[k], GAP_DOWN)):
-            tj = next_ref_fall(t - off) + off      # the first such phase once the last case is done
-            times.append(tj)
-            dirs.append(d)
-            t = tj + gap
-    # the last case goes 0 -> 1 and stays on the ring for the duty window
-    times.append(next_ref_fall(t - up[3]) + up[3])
-    dirs.append(1)
-    tstop = times[-1] + GAP_UP + T_DUTY
-    sel = [(0.0, 0)] + [(tj, d) for tj, d in zip(times, dirs)]
-    body = circuit(c, band, vctl) + ref_pwl(tstop) + pwl(sel, "sel") + \
-        pwl([(0.0, 1), (15e-9, 0)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
-    w = run_deck(c, "select", body, tstop, "SEL toggled at swept phases")
-    ends = times[1:] + [tstop]
-    for j, tj in enumerate(times):
-        d = "0->1" if dirs[j] else "1->0"
-        rel = (tj - REF_FALL0) % TREF
-        rel = rel - TREF if rel > TREF - 0.1e-9 else rel
-        cases.add("select", f"SEL {d} at REF fall {rel * 1e9:+.3f} ns", w, tj, ends[j],
-                  "ckv" if dirs[j] else "ref")
+    ch = Chain(15e-9, sel=0, por=1, rstref=0, rstckv=0)    # POR until 15 ns: REF drives by then
+    ch.set("por", 15e-9, 0)
+    for off, step in zip(UP_OFFSETS, DOWN_STEPS):
+        sel_up(ch, off)
+        sel_down(ch, step)
+    por_on_ref(ch)
+    sel_up(ch, 5e-9, "por")
+    for phase, wait in POR_PHASES:
+        por_cycle(ch, phase, wait)
+    sel_down(ch, 0.125e-9)
+    for level in (1, 0):
+        for n in (0, 1, 2):
+            ref_stop(ch, level, n)
+    sel_up(ch, 2.5e-9)
+    ch.t += T_DUTY
+    tstop = ch.t
+    w = run_chain(c, band, vctl, cases, ch, "handover", "select, reset and REF lost", label)
+
     # the ring drives CLK_OUT over the last T_DUTY - 1 ns: duty, power and frequency there
     a, b = tstop - T_DUTY, tstop - 1e-9
     if np.min(w["ack"][(w["t"] >= a) & (w["t"] <= b)]) < vdd / 2:
-        raise spice.BenchError("select: ACK is not high over the duty and power window")
+        raise spice.BenchError("handover: ACK is not high over the duty and power window")
     t = w["t"]
     hc = high_times(t, w["ckv"], vdd / 2, a, b)
     ho = high_times(t, w["out"], vdd / 2, a + 0.4e-9, b + 0.4e-9)
     if len(hc) < 15 or len(ho) < 15:
-        raise spice.BenchError("select: too few ring cycles for duty and power")
+        raise spice.BenchError("handover: too few ring cycles for duty and power")
     r = measure.edges(t, w["ckv"], vdd / 2, rising=True)
     r = r[(r >= a) & (r <= b)]
     fck = measure.frequency(r)
     m = (t >= r[0]) & (t <= r[-1])
     p = vdd * np.trapezoid(-w["i"][m], t[m]) / (r[-1] - r[0])
     dist = hc.mean() - ho.mean()
-    spice.note(f"select: ring {fck / 1e9:.4f} GHz, CKV high {hc.mean() * 1e12:.1f} ps, "
+    spice.note(f"handover: ring {fck / 1e9:.4f} GHz, CKV high {hc.mean() * 1e12:.1f} ps, "
                f"CLK_OUT high {ho.mean() * 1e12:.1f} ps (mux narrows it by {dist * 1e12:.1f} ps)")
-    return fck, abs(dist), p
+    falls = measure.edges(t, w["ckv"], vdd / 2, rising=False)
+    return fck, abs(dist), p, falls
 
 
-def deck_por(c, band, vctl, cases):
-    """POR asserted at 4 phases of REF while the ring drives CLK_OUT, released 30 ns later; once
-    more while REF drives."""
-    t0 = 45e-9            # POR until 15 ns with SEL = 1: the ring drives by about 37 ns
-    t_on, t_off = 30e-9, 35e-9    # POR high (REF takes over), then low (the ring takes over)
-    ev_por = [(0.0, 1), (15e-9, 0)]
-    ev_sel = [(0.0, 1)]
-    marks = []
-    for k in range(4):
-        ta = t0 + k * (t_on + t_off + 2.53e-9)     # 2.53 ns further into the REF period each time
-        ev_por += [(ta, 1), (ta + t_on, 0)]
-        marks.append((ta, f"POR on CKV at REF rise +{((ta + 1e-12) % TREF) * 1e9:.3f} ns"))
-    # once while REF drives: SEL -> 0 first, then a POR pulse, then SEL -> 1
-    tq = ta + t_on + t_off
-    ev_sel += [(tq, 0), (tq + 55e-9, 1)]
-    ev_por += [(tq + 30e-9, 1), (tq + 40e-9, 0)]
-    tstop = tq + 55e-9 + GAP_UP
-    body = circuit(c, band, vctl) + ref_pwl(tstop) + pwl(ev_sel, "sel") + pwl(ev_por, "por") + \
-        pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
-    w = run_deck(c, "por", body, tstop, "POR asserted and released")
-    nxt = [m[0] for m in marks[1:]] + [tq]
-    for (ta, lab), te in zip(marks, nxt):
-        cases.add("por", lab + " (assert)", w, ta, ta + t_on, "ref")
-        cases.add("por", lab + " (release)", w, ta + t_on, te, "ckv")
-    cases.add("por", "POR while on REF (SEL 0)", w, tq, tq + 55e-9, "ref")
-    cases.add("por", "SEL -> 1 after it", w, tq + 55e-9, tstop, "ckv")
-
-
-def deck_ramp(c, band, vctl, cases):
+def deck_ramp(c, band, vctl, cases, label):
     """Every supply from 0 V in 100 ns with POR high and SEL = 1; pulses count once the supply is
-    above 95%, at 50% of the supply at that instant. POR falls at 400 ns."""
+    above 95%, at 50% of the supply at that instant. POR falls 40 ns after the ramp, with REF on
+    CLK_OUT and the ring still settling (its pulses are longer than at 1.0 GHz there)."""
     vdd = c["vdd"]
-    # the bias and the ring start as the supply comes up and settle some 300 ns after the ramp
-    # (at ss the ring is still near 0.8 GHz 230 ns after it); POR falls at 400 ns (the logic waits
-    # 64 REF cycles anyway, and a slower ring only lengthens the pulses)
-    tr, trel = 100e-9, 400e-9
-    tstop = trel + GAP_UP
+    tr = 100e-9
+    trel = tr + 40e-9
+    tstop = ends_on_ckv(trel)
     body = circuit(c, band, vctl, ramp=tr) + ref_pwl(tstop) + pwl([(0.0, 1)], "sel") + \
         pwl([(0.0, 1), (trel, 0)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
-    w = run_deck(c, "ramp", body, tstop, "supply ramp with POR high")
+    w = run_deck(c, "ramp", body, tstop, "supply ramp with POR high", label)
+    r = measure.edges(w["t"], w["ckv"], vdd / 2, rising=True)
+    r = r[(r >= trel - 20e-9) & (r <= trel)]
+    if r.size < 3:
+        raise spice.BenchError("ramp: the ring does not run before POR falls")
+    spice.note(f"ramp: the ring runs at {measure.frequency(r) / 1e9:.4f} GHz in the 20 ns before POR falls")
     cases.add("ramp", "supply 0 -> VDD in 100 ns, POR high", w, 0.0, trel, "ref", vmin=0.95 * vdd)
-    cases.add("ramp", "POR released (SEL 1)", w, trel, tstop, "ckv")
+    cases.add("ramp", "POR released (SEL 1)", w, trel, tstop, "ckv", trig=("por", False, "ref"))
 
 
-def deck_rstref(c, band, vctl, cases):
-    """REF stops high or low 0, 1 or 2 falling edges after SEL -> 1; RSTREF two REF periods after
-    REF's last edge; REF comes back, RSTREF falls, SEL -> 0."""
-    ev_sel, ev_rr, stops, marks = [(0.0, 0)], [(0.0, 0)], [], []
-    t = 30e-9
-    for level in (1, 0):
-        for n in (0, 1, 2):
-            kf = np.ceil((t - REF_FALL0) / TREF)
-            ts = REF_FALL0 + kf * TREF + 2.5e-9          # SEL -> 1 in REF's low phase
-            fall_n = REF_FALL0 + (kf + n) * TREF - 0.05e-9   # start of the n-th fall after ts
-            if level == 0:
-                t_stop = fall_n + 1e-9 if n > 0 else ts   # stays low from here
-                last = fall_n if n > 0 else ts - 2.5e-9
-            else:
-                rise = (kf + n + 1) * TREF              # the rise after the n-th fall: stays high
-                t_stop = rise + 1e-9
-                last = rise
-            t_rr = last + 2 * TREF
-            # REF resumes on a nominal edge leaving the stop level (a fall after a high stop, a
-            # rise after a low one), once the ring has had time to take over and show it
-            t_back = np.ceil((t_rr + 8e-9) / TREF) * TREF + (5e-9 if level else 0.0)
-            stops.append((t_stop, t_back, float(level)))
-            ev_sel += [(ts, 1), (t_back + 6e-9, 0)]
-            ev_rr += [(t_rr, 1), (t_back + 3e-9, 0)]
-            marks.append((ts, t_rr, t_back + 6e-9,
-                          f"REF stops {'high' if level else 'low'} {n} falls after SEL"))
-            t = t_back + 6e-9 + GAP_DOWN
-    tstop = t
-    body = circuit(c, band, vctl) + ref_pwl(tstop, stops) + pwl(ev_sel, "sel") + \
-        pwl([(0.0, 1), (15e-9, 0)], "por") + pwl(ev_rr, "rstref") + pwl([(0.0, 0)], "rstckv")
-    w = run_deck(c, "rstref", body, tstop, "RSTREF with REF stopped")
-    ends = [m[0] for m in marks[1:]] + [tstop]
-    for (ts, t_rr, t_sel0, lab), te in zip(marks, ends):
-        cases.add("rstref", lab, w, ts, t_sel0, "ckv")
-        cases.add("rstref", lab + ", back to REF", w, t_sel0, te, "ref")
-
-
-def deck_rstckv(c, band, vctl, cases):
-    """On the ring, CKV stops high or low (the kit's clock gates); 15 ns later RSTCKV and SEL -> 0;
-    CKV comes back, RSTCKV falls, SEL -> 1 (two phases against REF)."""
-    t_dead, t_ref, t_ret = 15e-9, 35e-9, 5e-9   # CKV stopped -> RSTCKV; -> CKV back; -> SEL 1
-    ev_sel, ev_rc, ev_h, ev_l, marks = [(0.0, 1)], [(0.0, 0)], [(0.0, 1)], [(0.0, 1)], []
-    t = 45e-9                                   # POR until 15 ns with SEL = 1: the ring drives
-    for level in (1, 0):
-        for ph in (0.0, 5.3e-9):
-            trc = np.ceil((t + t_dead) / TREF) * TREF + ph   # RSTCKV at REF rise + ph
-            ts = trc - t_dead
-            t_sel1 = trc + t_ref
-            (ev_h if level else ev_l).extend([(ts, 0), (t_sel1 - t_ret, 1)])
-            ev_rc += [(trc, 1), (t_sel1 - 2e-9, 0)]
-            ev_sel += [(trc, 0), (t_sel1, 1)]
-            marks.append((ts, t_sel1, f"CKV stops {'high' if level else 'low'}, "
-                          f"RSTCKV at REF rise +{((trc + 1e-12) % TREF) * 1e9:.2f} ns"))
-            t = t_sel1 + GAP_UP
-    tstop = t
-    body = circuit(c, band, vctl, stop_ckv=True) + ref_pwl(tstop) + \
-        pwl(ev_h, "runh", shift=False) + pwl(ev_l, "runl", shift=False) + pwl(ev_sel, "sel") + pwl([(0.0, 1), (15e-9, 0)], "por") + pwl([(0.0, 0)], "rstref") + \
-        pwl(ev_rc, "rstckv")
-    w = run_deck(c, "rstckv", body, tstop, "RSTCKV with CKV stopped")
+def deck_rstckv(c, band, vctl, cases, label):
+    """CKV stopped high and low on the ring (the kit's clock gates): RSTCKV, REF takes over, CKV
+    back, SEL -> 1."""
     vdd = c["vdd"]
+    # POR until 15 ns with SEL = 1: REF lets go at 35 ns and the ring drives by 38 ns
+    ch = Chain(38e-9, sel=1, por=1, rstref=0, rstckv=0, runh=1, runl=1)
+    ch.set("por", 15e-9, 0)
+    ckv_stop(ch, 1, 0.0)
+    ckv_stop(ch, 0, 5.3e-9)
+    w = run_chain(c, band, vctl, cases, ch, "rstckv", "RSTCKV with CKV stopped", label, stop_ckv=True)
     # check the stop: no CKV edge at the mux, at the stop level
-    for (ts, t_back, lab) in marks:
-        a, b = ts + 2e-9, t_back - t_ret - 1e-9
-        m = (w["t"] >= a) & (w["t"] <= b)
+    for ts, t_back, level in ch.held:
+        m = (w["t"] >= ts + 2e-9) & (w["t"] <= t_back - 1e-9)
         lv = w["ckv"][m]
-        want_high = "high" in lab
-        if (want_high and lv.min() < 0.9 * vdd) or (not want_high and lv.max() > 0.1 * vdd):
-            raise spice.BenchError(f"rstckv {lab}: CKV at the mux did not stop as asked")
-    ends = [m[0] for m in marks[1:]] + [tstop]
-    for (ts, t_back, lab), te in zip(marks, ends):
-        cases.add("rstckv", lab, w, ts, t_back, "ref")
-        cases.add("rstckv", lab + ", back to CKV", w, t_back, te, "ckv")
+        if (level and lv.min() < 0.9 * vdd) or (not level and lv.max() > 0.1 * vdd):
+            raise spice.BenchError(f"rstckv: CKV at the mux did not stop {'high' if level else 'low'} as asked")
+
+
+def deck_refine(c, band, vctl, cases, label, ckv_falls):
+    """The phase sweeps' worst case once more at half their spacing on either side: SEL 0 -> 1 and
+    POR by REF's phase, SEL 1 -> 0 by CKV's (aimed from the CKV edges of the hand-over deck, whose
+    ring runs the same course from the same start)."""
+    swept = [r for r in cases.rows if r[3] is not None]
+    width, where = measure.worst([(k, r[1]) for k, r in enumerate(swept)], "min")
+    kind, *args = swept[where][3]
+    spice.note(f"refine: the sweeps' shortest pulse, {width * 1e12:.1f} ps, in {swept[where][0]}")
+    if kind == "up":
+        ch = Chain(15e-9, sel=0, por=1, rstref=0, rstckv=0)
+        ch.set("por", 15e-9, 0)
+        for k, d in enumerate((-REF_STEP / 2, REF_STEP / 2)):
+            if k:
+                sel_down(ch, 0.0, "refine")
+            sel_up(ch, (args[0] + d) % TREF, "refine")
+    elif kind == "down":
+        # the measured phase of the worst case, half a step either side
+        aim = swept[where][2]
+        ch = Chain(38e-9, sel=1, por=1, rstref=0, rstckv=0)
+        ch.set("por", 15e-9, 0)
+        for k, d in enumerate((-CKV_STEP / 2, CKV_STEP / 2)):
+            if k:
+                sel_up(ch, REF_STEP, "refine")
+            sel_down(ch, (aim + d) % 1e-9, "refine", ckv_falls)
+    else:
+        ch = Chain(38e-9, sel=1, por=1, rstref=0, rstckv=0)
+        ch.set("por", 15e-9, 0)
+        for d in (-REF_STEP / 2, REF_STEP / 2):
+            por_cycle(ch, (args[0] + d) % TREF, args[1], "refine")
+    run_chain(c, band, vctl, cases, ch, "refine", "the worst phase refined", label)
 
 
 def main():
     c = spice.corner()
     label = f"mux {c['name']}"
-    spice.note(f"{label}: figures from the schematic (transistors with wire loads)")
+    spice.note(f"{label}: figures from the schematic (transistors with wire loads); the divider's CKV "
+               f"input stood in by a capacitor of its input charge in the hand-over decks")
     check_vco_present()
-    band, vctl, f = tune(c, label)
+    t_start = cpu()
+    if not BEHAV:
+        print(f"{label}: the divider's CKV input charge")
+        divider_charge(c, label)
+    band, vctl, f, shift = tune(c, label)
+    spice.note(f"{label}: tuning took {cpu() - t_start:.1f} CPU-s")
     cases = Cases(c["vdd"])
     only = sys.argv[sys.argv.index("--only") + 1].split(",") if BEHAV and "--only" in sys.argv else None
     fck = dist = p = float("nan")
-    for name, fn in (("select", deck_select), ("por", deck_por), ("ramp", deck_ramp),
-                     ("rstref", deck_rstref), ("rstckv", deck_rstckv)):
+    falls = None
+    for name, fn in (("handover", deck_handover), ("refine", deck_refine), ("rstckv", deck_rstckv),
+                     ("ramp", deck_ramp)):
         if only is None or name in only:
             print(f"{label}: deck {name}, {len(cases.rows)} cases so far")
             sys.stdout.flush()
-            got = fn(c, band, vctl, cases)
-            if name == "select":
-                fck, dist, p = got
+            if name == "refine":
+                fn(c, band, vctl, cases, label, falls)
+                continue
+            got = fn(c, band, vctl, cases, label)
+            if name == "handover":
+                fck, dist, p, falls = got
     shortest, where = measure.worst([(r[0], r[1]) for r in cases.rows], "min")
     spice.note(f"shortest pulse: {shortest * 1e12:.1f} ps in {where}")
+    spice.note(f"{label}: bench took {cpu() - t_start:.1f} CPU-s in ngspice")
     vals = [("min_pulse_ps", shortest * 1e12), ("duty_dist_ps", dist * 1e12),
-            ("power_mw_1g", p * 1e3), ("cases", len(cases.rows)), ("ckv_ghz", fck / 1e9)]
+            ("power_mw_1g", p * 1e3), ("cases", len(cases.rows)), ("ckv_ghz", fck / 1e9),
+            ("load_shift_pct", shift)]
     for name, v in vals:
         if BEHAV:
             spice.note(f"(behavioural ring, not a figure) {name}: {v:.6g}")
