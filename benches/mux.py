@@ -648,11 +648,13 @@ def deck_handover(c, band, vctl, cases, label):
 
 def deck_ramp(c, band, vctl, cases, label):
     """Every supply from 0 V in 100 ns with POR high and SEL = 1; pulses count once the supply is
-    above 95%, at 50% of the supply at that instant. POR falls 40 ns after the ramp, with REF on
-    CLK_OUT and the ring still settling (its pulses are longer than at 1.0 GHz there)."""
+    above 95%, at 50% of the supply at that instant. POR falls at 400 ns, once the ring has settled
+    (the logic waits 64 REF cycles anyway)."""
     vdd = c["vdd"]
+    # Releasing POR 40 ns after the ramp handed CLK_OUT to a ring still settling from its bias
+    # (0.95 GHz and a 473 ps high pulse at tt), which is not the tuned ring of the row
     tr = 100e-9
-    trel = tr + 40e-9
+    trel = 400e-9
     tstop = ends_on_ckv(trel)
     body = circuit(c, band, vctl, ramp=tr) + ref_pwl(tstop) + pwl([(0.0, 1)], "sel") + \
         pwl([(0.0, 1), (trel, 0)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
