@@ -141,6 +141,30 @@ Each design failure met while building the IP: what failed, its cause, and the f
   long after POR fell; the bench's outcome check caught it. Fix: l = 1.5, about 6 ns.
 - Clearing the ring's output flop from POR races the ring's rising edge: 234 ps pulses at CLK_OUT.
   Fix: POR clears only the first CKV flop; a delayed POR clears both (for a dead or stuck ring).
+- The mux bench cost 1046 to 1235 CPU-s at tt in five decks (select 222 to 256, POR 196 to 217, ramp
+  141 to 151, RSTREF 202 to 258, RSTCKV 253 to 286, tuning 63 to 66). Causes: the divider's 94
+  devices on CKV in every deck (half of each deck's cost), cases of a fixed 32 to 35 ns whatever
+  their hand-over needed, an operating point a deck through source stepping, and every tuning run's
+  operating point through source stepping (about 5 CPU-s each). Fix: the divider's CKV input is
+  stood in by a capacitor of its input charge over a rising swing (18.1 fF at tt, measured at the
+  corner from two copies of the restorer, one driving the divider), and the tuning ends with the
+  real divider at the chosen point (the stand-in moves the ring by -0.007% at tt); select, POR and
+  lost-REF cases run case after case in one transient, each only until its hand-over and two whole
+  pulses of the new clock are seen; the phase sweeps have three points a period, and the worst
+  point is run again at half the spacing on either side; the tuning decks set the ring's third node
+  and CKV as the kick leaves them, so their operating point is found directly. Bench 466 CPU-s at
+  tt (hand-over deck 240, refine 25, RSTCKV 71, ramp 88, tuning and stand-in 46), with 37 cases.
+- The same initial condition on CKV made the hand-over decks' operating point fail every method
+  (SEL low at t = 0), and ngspice's transient operating point then ran for more than 10 minutes.
+  Fix: the hand-over decks kick the ring's first two nodes only.
+- POR released 40 ns after the supply ramp handed CLK_OUT to a ring still settling from its bias
+  (0.95 GHz, duty below its tuned value): 473.1 ps at tt, the shortest pulse of the bench, though
+  the ring was slower. The row's condition is the tuned ring, and the logic holds SEL at REF after
+  reset. Fix: POR falls at 400 ns as before, where the ring runs at its tuned frequency.
+- Open: the bench stays above the 300 CPU-s a corner that the bench budget allows (8 CPU-minutes for
+  three corners). Each hand-over waits for two REF falling edges (10 to 20 ns at 100 MHz), and one
+  towards REF for REF's first whole pulse (10 ns more); with 37 cases that is about 1.5 us of ring,
+  mux and drivers at 0.2 to 0.26 CPU-s a ns and 50 steps a CKV cycle.
 
 ## div, second version (simulation cost)
 - The first divider had 218 transistors and cost 8.4 s of every 40 ns of loop (the ring with its
