@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-# Development only: --behav [--only por,ramp] (SIGNOFF_* set by hand) takes the behavioural ring
+# Development only: --behav [--only handover,ramp] (SIGNOFF_* set by hand) takes the behavioural ring
 # of benches/behav and prints notes, never figures
 BEHAV = "--behav" in sys.argv[1:]
 TREF = 10e-9          # REF period; REF rises (50%) at k*TREF, falls at k*TREF + 5 ns
@@ -520,11 +520,11 @@ def por_cycle(ch, phase, wait, group="por"):
     ch.set("por", ta, 1)
     t1 = ends_on_ref(ta, 2.5e-9)
     ch.case(group, f"POR on CKV at REF rise +{phase * 1e9:.2f} ns", ta, t1, "ref", ("por", True, "ckv"),
-            ("por", phase, wait))
+            ("assert", phase, wait))
     tr = t1 + wait
     ch.set("por", tr, 0)
     ch.case(group, f"POR released at REF rise +{(tr % TREF) * 1e9:.2f} ns", tr, ends_on_ckv(tr), "ckv",
-            ("por", False, "ref"), ("por", phase, wait))
+            ("por", False, "ref"), ("release", phase, wait))
 
 
 def por_on_ref(ch):
@@ -558,7 +558,7 @@ def ref_stop(ch, level, n):
     ch.set("rstref", t_back + 2e-9, 0)
     ch.set("sel", t_sel0, 0)
     name = f"REF stops {'high' if level else 'low'} {n} falls after SEL"
-    ch.case("rstref", name, ts, t_sel0, "ckv", ("sel", True, "ref"))
+    ch.case("rstref", name, ts, t_sel0, "ckv")
     ch.case("rstref", name + ", back to REF", t_sel0, ends_on_ref(t_sel0, LEAD_DOWN), "ref",
             ("sel", False, "ckv"))
 
@@ -711,10 +711,14 @@ def deck_refine(c, band, vctl, cases, label, ckv_falls):
                 sel_up(ch, REF_STEP, "refine")
             sel_down(ch, (aim + d) % 1e-9, "refine", ckv_falls)
     else:
+        # POR asserted at REF's phase, or released that long after REF took over
         ch = Chain(38e-9, sel=1, por=1, rstref=0, rstckv=0)
         ch.set("por", 15e-9, 0)
         for d in (-REF_STEP / 2, REF_STEP / 2):
-            por_cycle(ch, (args[0] + d) % TREF, args[1], "refine")
+            if kind == "assert":
+                por_cycle(ch, (args[0] + d) % TREF, args[1], "refine")
+            else:
+                por_cycle(ch, args[0], (args[1] + d) % TREF, "refine")
     run_chain(c, band, vctl, cases, ch, "refine", "the worst phase refined", label)
 
 
