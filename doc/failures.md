@@ -153,7 +153,9 @@ Each design failure met while building the IP: what failed, its cause, and the f
   pulses of the new clock are seen; the phase sweeps have three points a period, and the worst
   point is run again at half the spacing on either side; the tuning decks set the ring's third node
   and CKV as the kick leaves them, so their operating point is found directly. Bench 466 CPU-s at
-  tt (hand-over deck 240, refine 25, RSTCKV 71, ramp 88, tuning and stand-in 46), with 37 cases.
+  tt (hand-over deck 240, refine 25, RSTCKV 71, ramp 88, tuning and stand-in 43), 415 at ss and 421
+  at ff, with 37 or 38 cases; the same hand-over deck took 190 and 240 CPU-s in two runs at tt on
+  the shared machine.
 - The same initial condition on CKV made the hand-over decks' operating point fail every method
   (SEL low at t = 0), and ngspice's transient operating point then ran for more than 10 minutes.
   Fix: the hand-over decks kick the ring's first two nodes only.
