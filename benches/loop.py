@@ -89,8 +89,11 @@ def run_timed(deck, name, timeout):
     return log
 
 
+BENCH = ["loop"]                # the bench named in progress lines
+
+
 def progress(text):
-    print(f"loop {os.environ.get('SIGNOFF_CORNER', '')}: {text}", flush=True)
+    print(f"{BENCH[0]} {os.environ.get('SIGNOFF_CORNER', '')}: {text}", flush=True)
 
 
 def static_lines(levels, vdd, supply="VDD"):
@@ -105,11 +108,11 @@ def bits(prefix, value, width):
 
 # ---------------------------------------------------------------- ring runs
 
-def ring_deck(band, vdd, points, periods, fmin, title):
-    """Ring with its bias in one band, loaded by the divider and the mux, VCTRL at each point in
-    turn; the band, modulus and POR lines come through the logic's output inverters."""
+def ring_deck(band, vdd, points, periods, fmin, title, nint=NINT):
+    """Ring with its bias in one band, loaded by the divider (modulus nint) and the mux, VCTRL at
+    each point in turn; the band, modulus and POR lines come through the logic's output inverters."""
     levels = bits("B", band, 5)
-    levels.update(bits("P", NINT, 4))
+    levels.update(bits("P", nint, 4))
     levels["POR"] = 1
     d = spice.deck_head(f"plumsa loop: {title}")
     d += OPTIONS + "\n" + spice.drivers()
@@ -136,8 +139,8 @@ Cload CLK_OUT 0 1p
     return d
 
 
-def ring_points(band, vdd, points, name, periods=FIT_PERIODS, fmin=FIT_FMIN):
-    log = run_timed(ring_deck(band, vdd, points, periods, fmin, f"ring, band {band}, VCTRL {points}"),
+def ring_points(band, vdd, points, name, periods=FIT_PERIODS, fmin=FIT_FMIN, nint=NINT):
+    log = run_timed(ring_deck(band, vdd, points, periods, fmin, f"ring, band {band}, VCTRL {points}", nint),
                     name, timeout=900)
     m = spice.measures(log, [f"t{x}{k}" for k in range(len(points)) for x in "ab"])
     out = []
@@ -194,11 +197,16 @@ SETTLE_WAVES = ["v(vctrl)", "v(vz)", "v(ph)", "v(fb)", "v(ref_in)", "v(ref_src)"
                 "v(band3)", "v(band2)", "v(band1)", "v(band0)", "i(vdd)"]
 
 
-def settle_deck(fit, vdd, tstop, models, path):
+REF_PULSE = "PULSE(0 {vdd} 2n 200p 200p 4.8n 10n)"
+
+
+def settle_deck(fit, vdd, tstop, models, path, n=N, ref=None, phase0=0.0):
+    """The settling run's deck at ratio n. ref is REF's source (100 MHz pulses from 2 ns when
+    None); phase0 is the ring's phase at t = 0 in CKV cycles (PH), which moves every FB edge."""
     observed = [p for p in LOGIC_OUT if p not in SETTLE_CONTROLS]
     dig_in = ["d_" + p.lower() for p in LOGIC_IN]
     dig_out = ["q_" + p.lower() for p in LOGIC_OUT]
-    d = spice.deck_head(f"plumsa loop at N = {N:.5f}: settling run, behavioural ring and divider")
+    d = spice.deck_head(f"plumsa loop at N = {n:.5f}: settling run, behavioural ring and divider")
     d += OPTIONS + "\n" + spice.drivers()
     for f in ("ringdiv_behav", "ack_behav"):
         d += f".include {os.path.join(spice.ROOT, 'benches', 'behav', f + '.spice')}\n"
@@ -213,7 +221,7 @@ def settle_deck(fit, vdd, tstop, models, path):
 Vdd VDD 0 {vdd}
 Vdl VDL 0 {vdd}
 * 100 MHz reference through the crystal buffer
-Vref REF_SRC 0 PULSE(0 {vdd} 2n 200p 200p 4.8n 10n)
+Vref REF_SRC 0 {ref or REF_PULSE.format(vdd=vdd)}
 xdref REF_SRC REF_IN VDL 0 ref_drv
 Vrst RSTN 0 PWL(0 0 {T_REL} 0 {T_REL + 200e-12} {vdd})
 {drive}* detector, pump, filter and bias in transistors
@@ -222,7 +230,7 @@ xpfd REF_IN FB UP UPB DN DNB RLOST VDD 0 pfd
 xcp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF_CP VCTRL VZ VHI VLO VDD 0 cp
 xlf VCTRL VZ 0 lf
 * ring and divider, and the mux's ACK, behavioural
-xring VCTRL P3 P2 P1 P0 FB PH VDD 0 ringdiv_behav {params} f0={FTARGET / 1e9:.9g}
+xring VCTRL P3 P2 P1 P0 FB PH VDD 0 ringdiv_behav {params} f0={n * FREF / 1e9:.9g}
 xack SEL REF_IN FB ACK VDD 0 ack_behav
 * logic: one input and one output vector
 alg_in [{' '.join(LOGIC_IN)}] [{' '.join(dig_in)}] lg_in
@@ -241,7 +249,7 @@ alg_obs [{' '.join('q_' + p.lower() for p in observed)}]
 + lg_obs
 .model lg_obs dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 * a transistor latch solves to its metastable mid-point in the operating point: pin UP and DN
-.ic v(VCTRL)={vdd / 2} v(VZ)={vdd / 2} v(PH)=0 v(UP)=0 v(DN)=0
+.ic v(VCTRL)={vdd / 2} v(VZ)={vdd / 2} v(PH)={phase0:.6g} v(UP)=0 v(DN)=0
 .save {' '.join(w for w in SETTLE_WAVES if w.startswith('v('))} vdd#branch
 .control
 tran {TMAX_SETTLE} {tstop} 0 {TMAX_SETTLE}
@@ -273,6 +281,40 @@ def code_at(t, lines, times, vdd):
     for v in lines:
         value = 2 * value + (np.interp(times, t, v) > vdd / 2)
     return value
+
+
+def lock_point(t, v, efb, eref, moduli, t0, vdd):
+    """The transistor cycles' starting point in a settling run's window from t0 on; writes
+    lock_point.json into the run folder and returns it.
+
+    The lock point is an FB edge in the window from which REF's offset over the next ten cycles
+    (the MASH's pattern) averages to its mean over the window, so the transistor cycles start
+    with no net correction of their own; its modulus sequence, REF's offset and VZ (C1's node,
+    where VCTRL rests between pulses)."""
+    half = vdd / 2
+    offsets = np.array([eref[np.argmin(np.abs(eref - e))] - e for e in efb])
+    inwin = [k for k in range(len(efb)) if t0 <= efb[k] and k + CYCLES + 4 < len(efb)]
+    if not inwin:
+        raise spice.BenchError("no FB edge in the window with ten cycles after it")
+    mean_win = float(np.mean(offsets[inwin]))
+    k0 = min(inwin, key=lambda k: abs(np.mean(offsets[k:k + CYCLES]) - mean_win))
+    i0 = int(np.argmin(np.abs(t - (efb[k0] - 1e-9))))
+    src = spice.crossings(t, v["ref_src"], half, rising=True)
+    n_ref = min(len(src), len(eref))
+    start = dict(vctrl=float(v["vz"][i0]), vz=float(v["vz"][i0]), moduli=[int(m) for m in moduli[k0:]],
+                 offset=float(offsets[k0]), fb_index=k0, t_fb=float(efb[k0]),
+                 pattern=[float(x) for x in offsets[k0:k0 + CYCLES]],
+                 ref_delay=float(np.median(eref[:n_ref] - src[:n_ref])))
+    spice.note(f"settling run: lock point at FB edge {k0} ({efb[k0] * 1e6:.4f} us): VZ "
+               f"{start['vz']:.4f} V, REF {start['offset'] * 1e12:+.0f} ps from FB; moduli from there "
+               f"{' '.join(str(m) for m in start['moduli'][:CYCLES + 4])}; REF less FB over the next ten "
+               f"cycles {' '.join(f'{x * 1e12:+.0f}' for x in start['pattern'])} ps (mean "
+               f"{np.mean(start['pattern']) * 1e12:+.0f}), over the window {np.min(offsets[inwin]) * 1e12:+.0f} "
+               f"to {np.max(offsets[inwin]) * 1e12:+.0f} ps (mean {mean_win * 1e12:+.0f}); reference "
+               f"buffer delay {start['ref_delay'] * 1e12:.0f} ps")
+    with open(os.path.join(spice.run_dir(), "lock_point.json"), "w") as fh:
+        json.dump(start, fh, indent=1)
+    return start
 
 
 def settle(band, fit, vdd):
@@ -351,33 +393,9 @@ def settle(band, fit, vdd):
                f"{(np.max(vf[inside]) - np.min(vf[inside])) * 1e3:.1f} mV peak to peak; the ring's "
                f"fit gives {ring_at(fit, final) / 1e6:.3f} MHz there")
 
-    # The lock point: an FB edge in the window from which REF's offset over the next ten cycles
-    # (the MASH's pattern) averages to its mean over the window, so the transistor cycles start
-    # with no net correction of their own; its modulus sequence, REF's offset and VZ (C1's node,
-    # where VCTRL rests between pulses).
+    # the lock point for the transistor cycles
     moduli = code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], efb, vdd)
-    offsets = np.array([eref[np.argmin(np.abs(eref - e))] - e for e in efb])
-    inwin = [k for k in range(len(efb)) if t0 <= efb[k] and k + CYCLES + 4 < len(efb)]
-    if not inwin:
-        raise spice.BenchError("no FB edge in the window with ten cycles after it")
-    mean_win = float(np.mean(offsets[inwin]))
-    k0 = min(inwin, key=lambda k: abs(np.mean(offsets[k:k + CYCLES]) - mean_win))
-    i0 = int(np.argmin(np.abs(t - (efb[k0] - 1e-9))))
-    src = spice.crossings(t, v["ref_src"], half, rising=True)
-    n_ref = min(len(src), len(eref))
-    start = dict(vctrl=float(v["vz"][i0]), vz=float(v["vz"][i0]), moduli=[int(m) for m in moduli[k0:]],
-                 offset=float(offsets[k0]), fb_index=k0, t_fb=float(efb[k0]),
-                 pattern=[float(x) for x in offsets[k0:k0 + CYCLES]],
-                 ref_delay=float(np.median(eref[:n_ref] - src[:n_ref])))
-    spice.note(f"settling run: lock point at FB edge {k0} ({efb[k0] * 1e6:.4f} us): VZ "
-               f"{start['vz']:.4f} V, REF {start['offset'] * 1e12:+.0f} ps from FB; moduli from there "
-               f"{' '.join(str(m) for m in start['moduli'][:CYCLES + 4])}; REF less FB over the next ten "
-               f"cycles {' '.join(f'{x * 1e12:+.0f}' for x in start['pattern'])} ps (mean "
-               f"{np.mean(start['pattern']) * 1e12:+.0f}), over the window {np.min(offsets[inwin]) * 1e12:+.0f} "
-               f"to {np.max(offsets[inwin]) * 1e12:+.0f} ps (mean {mean_win * 1e12:+.0f}); reference "
-               f"buffer delay {start['ref_delay'] * 1e12:.0f} ps")
-    with open(os.path.join(spice.run_dir(), "lock_point.json"), "w") as fh:
-        json.dump(start, fh, indent=1)
+    start = lock_point(t, v, efb, eref, moduli, t0, vdd)
 
     # the MASH's moduli in the window, and their mean against N
     win_mod = moduli[(efb >= t0) & (efb <= tstop)]
@@ -454,14 +472,15 @@ def code_pwl(value_times, bit, vdd, edge=50e-12):
     return pwl(pts)
 
 
-def cycles_deck(band, vdd, start, ref_rises, p_changes, t_free, tstop, path, title):
+def cycles_deck(band, vdd, start, ref_rises, p_changes, t_free, tstop, path, title, icp=ICP, n=N,
+                tstep=TSTEP):
     ports = " ".join("0" if p == "VSS" else p for p in TOP_PORTS)
     static = bits("BAND", band, 5)
-    static.update(bits("ICP", ICP, 4))
+    static.update(bits("ICP", icp, 4))
     static.update(dict(PRE1=0, PRE0=0, SEL=1, RSTCKV=0))
     codes = "".join(f"VP{k}b P{k}B 0 {code_pwl(p_changes, k, vdd)}\nxdP{k} P{k}B P{k} VDL 0 ctl_inv\n"
                     for k in (3, 2, 1, 0))
-    d = spice.deck_head(f"plumsa loop at N = {N:.5f}: {title}")
+    d = spice.deck_head(f"plumsa loop at N = {n:.5f}: {title}")
     d += OPTIONS + "\n" + spice.drivers()
     d += f".include {os.path.join(spice.ROOT, 'blocks', 'pll.spice')}\n"
     d += f"""
@@ -488,7 +507,7 @@ Cload CLK_OUT 0 1p
 + v(ACK)=0 v(CLK_OUT)=0
 .save {' '.join(w for w in CYCLE_WAVES if w.startswith('v('))} vdd#branch vdl#branch
 .control
-tran {TSTEP} {tstop} 0 {TSTEP}
+tran {tstep:.6g} {tstop} 0 {tstep:.6g}
 wrdata {path} {' '.join(CYCLE_WAVES)}
 quit
 .endc
@@ -497,17 +516,18 @@ quit
     return d
 
 
-def cycles_run(band, vdd, start, ref_rises, p_changes, t_free, tstop, name, title):
+def cycles_run(band, vdd, start, ref_rises, p_changes, t_free, tstop, name, title, **setting):
     raw = os.path.join(spice.run_dir(), name + ".txt")
-    run_timed(cycles_deck(band, vdd, start, ref_rises, p_changes, t_free, tstop, raw, title), name,
-              timeout=1200)
+    run_timed(cycles_deck(band, vdd, start, ref_rises, p_changes, t_free, tstop, raw, title, **setting),
+              name, timeout=1200)
     t, w = spice.wrdata(raw)
     os.remove(raw)
     return t, dict(zip([s[2:-1].replace("xpll.", "") if s.startswith("v(") else s for s in CYCLE_WAVES], w))
 
 
-def transistor_cycles(band, vdd, start):
-    """Find FB's edges, then the ten cycles with REF early and late."""
+def transistor_cycles(band, vdd, start, **setting):
+    """Find FB's edges, then the ten cycles with REF early and late. setting may give the pump
+    code (icp), the ratio for the title (n) and the time step (tstep)."""
     half = vdd / 2
     moduli = start["moduli"]
     if len(moduli) < CYCLES + 4:
@@ -517,7 +537,7 @@ def transistor_cycles(band, vdd, start):
     progress("transistor cycles: finding FB's edges with REF low and the pump frozen")
     hold = [(0.0, moduli[0])]
     t, v = cycles_run(band, vdd, start, [], hold, T_FIND + 1e-9, T_FIND, "find",
-                      "every block in transistors, finding FB's edges")
+                      "every block in transistors, finding FB's edges", **setting)
     efb = spice.crossings(t, v["fb"], half, rising=True)
     eck = spice.crossings(t, v["ckv"], half, rising=True)
     after = [k for k in range(len(efb)) if efb[k] > T_EDGE_A]
@@ -545,7 +565,7 @@ def transistor_cycles(band, vdd, start):
         tstop = rises[-1] + 1.5e-9
         progress(f"transistor cycles: REF {label} by {STEP * 1e12:.0f} ps, {tstop * 1e9:.0f} ns")
         t, v = cycles_run(band, vdd, start, rises, p_changes, t_free, tstop, f"cycles_{label}",
-                          f"every block in transistors, ten cycles from lock, REF {label}")
+                          f"every block in transistors, ten cycles from lock, REF {label}", **setting)
         results[label] = (t, v, pred)
     return results, dict(a=a, before=before, tck=tck, t_ack=t_ack, t_free=t_free)
 
@@ -602,6 +622,43 @@ def judge_cycles(label, t, v, pred, vdd):
                 delay=delay, offsets=offsets, counts_all=counts_all, wrong_all=wrong_all)
 
 
+def judge_all(runs, vdd, icp=ICP):
+    """Judge both transistor runs and note what they show; returns them and the problems found."""
+    judged = {}
+    for label, (t, v, pred) in runs.items():
+        j = judge_cycles(label, t, v, pred, vdd)
+        judged[label] = j
+        spice.note(f"transistor cycles, REF {label}: CKV edges a FB period {' '.join(str(x) for x in j['counts'])} "
+                   f"against latched moduli {' '.join(str(x) for x in j['latched'][:-1])}; "
+                   f"{len(j['wrong_all'])} wrong of {len(j['counts_all'])} periods in the whole run; "
+                   f"FB edges a REF period {' '.join(str(x) for x in j['per_ref'])}; REF less FB "
+                   f"{' '.join(f'{x * 1e12:+.0f}' for x in j['offsets'])} ps")
+        spice.note(f"transistor cycles, REF {label}: UP less DN {j['balance'] * 1e12:+.0f} ps over ten "
+                   f"cycles ({j['balance'] * (icp + 1) * 10e-6 * 1e15:+.1f} fC at the nominal Icp), "
+                   f"VCTRL step {j['dv'] * 1e3:+.3f} mV at rest ((C1 VZ + C2 VCTRL) / (C1 + C2)), "
+                   f"VZ {j['dz'] * 1e3:+.3f} mV, VCTRL itself {j['dvctrl'] * 1e3:+.2f} mV with the last "
+                   f"pulse on C2; VDD "
+                   f"{j['i_loop'] * 1e3:.3f} mA, the drivers and reference buffer (VDL) "
+                   f"{j['i_drv'] * 1e3:.3f} mA; reference buffer delay {j['delay'] * 1e12:.0f} ps")
+    problems = []
+    for label, j in judged.items():
+        if j["wrong"] or j["wrong_all"]:
+            problems.append(f"REF {label}: CKV count differs from the latched modulus in FB periods "
+                            f"{j['wrong_all']}")
+        if np.any(j["per_ref"] != 1):
+            problems.append(f"REF {label}: FB edges a REF period {list(j['per_ref'])}")
+        if not phase.correction_right(label == "early", j["balance"], j["dv"]):
+            problems.append(f"REF {label}: correction of the wrong sign (UP less DN "
+                            f"{j['balance'] * 1e12:+.0f} ps, VCTRL step {j['dv'] * 1e3:+.2f} mV)")
+        if j["ack_low"]:
+            problems.append(f"REF {label}: CLK_OUT was not on the ring through the ten cycles")
+    diff_dv = judged["early"]["dv"] - judged["late"]["dv"]
+    diff_q = judged["early"]["balance"] - judged["late"]["balance"]
+    spice.note(f"transistor cycles: early less late, UP less DN {diff_q * 1e12:+.0f} ps, VCTRL step "
+               f"{diff_dv * 1e3:+.2f} mV")
+    return judged, problems
+
+
 # ---------------------------------------------------------------- bench
 
 def main():
@@ -626,38 +683,7 @@ def main():
 
     # ten cycles on transistors from the lock point
     runs, found = transistor_cycles(band, vdd, s["start"])
-    judged = {}
-    for label, (t, v, pred) in runs.items():
-        j = judge_cycles(label, t, v, pred, vdd)
-        judged[label] = j
-        spice.note(f"transistor cycles, REF {label}: CKV edges a FB period {' '.join(str(x) for x in j['counts'])} "
-                   f"against latched moduli {' '.join(str(x) for x in j['latched'][:-1])}; "
-                   f"{len(j['wrong_all'])} wrong of {len(j['counts_all'])} periods in the whole run; "
-                   f"FB edges a REF period {' '.join(str(x) for x in j['per_ref'])}; REF less FB "
-                   f"{' '.join(f'{x * 1e12:+.0f}' for x in j['offsets'])} ps")
-        spice.note(f"transistor cycles, REF {label}: UP less DN {j['balance'] * 1e12:+.0f} ps over ten "
-                   f"cycles ({j['balance'] * (ICP + 1) * 10e-6 * 1e15:+.1f} fC at the nominal Icp), "
-                   f"VCTRL step {j['dv'] * 1e3:+.3f} mV at rest ((C1 VZ + C2 VCTRL) / (C1 + C2)), "
-                   f"VZ {j['dz'] * 1e3:+.3f} mV, VCTRL itself {j['dvctrl'] * 1e3:+.2f} mV with the last "
-                   f"pulse on C2; VDD "
-                   f"{j['i_loop'] * 1e3:.3f} mA, the drivers and reference buffer (VDL) "
-                   f"{j['i_drv'] * 1e3:.3f} mA; reference buffer delay {j['delay'] * 1e12:.0f} ps")
-    problems = []
-    for label, j in judged.items():
-        if j["wrong"] or j["wrong_all"]:
-            problems.append(f"REF {label}: CKV count differs from the latched modulus in FB periods "
-                            f"{j['wrong_all']}")
-        if np.any(j["per_ref"] != 1):
-            problems.append(f"REF {label}: FB edges a REF period {list(j['per_ref'])}")
-        if not phase.correction_right(label == "early", j["balance"], j["dv"]):
-            problems.append(f"REF {label}: correction of the wrong sign (UP less DN "
-                            f"{j['balance'] * 1e12:+.0f} ps, VCTRL step {j['dv'] * 1e3:+.2f} mV)")
-        if j["ack_low"]:
-            problems.append(f"REF {label}: CLK_OUT was not on the ring through the ten cycles")
-    diff_dv = judged["early"]["dv"] - judged["late"]["dv"]
-    diff_q = judged["early"]["balance"] - judged["late"]["balance"]
-    spice.note(f"transistor cycles: early less late, UP less DN {diff_q * 1e12:+.0f} ps, VCTRL step "
-               f"{diff_dv * 1e3:+.2f} mV")
+    judged, problems = judge_all(runs, vdd)
 
     # figures, each naming its run; without the right count and sign the locked row has no figure
     fig = s["fig"]
