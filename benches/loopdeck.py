@@ -4,6 +4,8 @@ import re
 import resource
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
@@ -166,6 +168,132 @@ wrdata {out} {' '.join(f'v({s})' for s in saves)}
 .endc
 .end
 """
+
+
+# Controls that reach a block when the mux is left out; RSTREF, RSTCKV and POR reach only the
+# mux, LOCK and IRQ only the chip's pins, so they are watched as L_<name>.
+SPLIT_CONTROLS = ["BAND4", "BAND3", "BAND2", "BAND1", "BAND0", "ICP3", "ICP2", "ICP1", "ICP0", "FRZ",
+                  "PRE1", "PRE0", "SEL", "P3", "P2", "P1", "P0"]
+
+
+def split_deck(title, vdd, logic_model, ref, t_release, tstop, tstep, vctrl0, vz0, saves, loads):
+    """The whole loop without the mux: bias, detector, pump, filter, ring and divider in
+    transistors as blocks/pll.spice wires them, the logic through d_cosim with every control
+    through its own output inverter (ctl_inv), and the mux's ACK behavioural (ack_behav). loads
+    gives the mux's measured input loads on CKV and REF_IN (F), which stand in for it."""
+    rises, falls = ref
+    watched = [p for p in LOGIC_OUT if p not in SPLIT_CONTROLS]
+    bridge_in = ["d_" + p.lower() for p in LOGIC_IN]
+    drive = "".join(f"xd{p} LB_{p} {p} VDL 0 ctl_inv\n" for p in SPLIT_CONTROLS)
+    ics = " ".join(f"v({n})=0" for n in ["UP", "DN", "FB", "VHI", "VLO", "RLOST", "CKV"])
+    out = os.path.join(spice.run_dir(), "loop.txt")
+    return f"""* {title}
+.include {spice.env('HEADER')}
+.include {spice.env('NETLIST')}
+.option method=trap
+{OPTIONS}
+{spice.drivers()}.include {os.path.join(spice.ROOT, 'benches', 'behav', 'ack_behav.spice')}
+{logic_model}
+
+Vdd VDD 0 {vdd}
+Vdl VDL 0 {vdd}
+
+* reference through the crystal oscillator's buffer
+Vref REF_SRC 0 PWL({square_pwl(rises, falls, vdd, end=tstop)})
+xdref REF_SRC REF_IN VDL 0 ref_drv
+
+* reset pin
+Vrst RSTN 0 PWL(0 0 {t_release:.6e} 0 {t_release + RESET_EDGE:.6e} {vdd})
+
+* logic controls through the logic's output inverters (their own supply, VDL)
+{drive}
+* every block but the mux in transistors
+xbias IREF_CP IREF_VCO VDD 0 bias
+xpfd REF_IN FB UP UPB DN DNB RLOST VDD 0 pfd
+xcp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF_CP VCTRL VZ VHI VLO VDD 0 cp
+xlf VCTRL VZ 0 lf
+xvco VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF_VCO CKV VDD 0 vco
+xdiv CKV P3 P2 P1 P0 FB VDD 0 div
+
+* the mux: its measured input loads, and ACK behavioural
+Cmux_ckv CKV 0 {loads['ckv']:.4g}
+Cmux_ref REF_IN 0 {loads['ref']:.4g}
+xack SEL REF_IN FB ACK VDD 0 ack_behav
+
+* logic: one input and one output vector
+alg_in [{' '.join(LOGIC_IN)}] [{' '.join(bridge_in)}] lg_in
+.model lg_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p
+alogic [{' '.join(bridge_in)}]
++ [{' '.join('q_' + p.lower() for p in LOGIC_OUT)}]
++ pll_logic_sim
+* An output the logic has not set yet (unknown until REF's first edge) is a low control, as in
+* the loop bench's settling run
+alg_inv [{' '.join('q_' + p.lower() for p in SPLIT_CONTROLS)}]
++ [{' '.join('LB_' + p for p in SPLIT_CONTROLS)}]
++ lg_inv
+.model lg_inv dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=50p t_fall=50p
+alg_obs [{' '.join('q_' + p.lower() for p in watched)}]
++ [{' '.join('L_' + p for p in watched)}]
++ lg_obs
+.model lg_obs dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
+
+.ic v(VCTRL)={vctrl0:.4f} v(VZ)={vz0:.4f}
+.ic {ics}
+.save {' '.join(f'v({s})' for s in saves)}
+.control
+tran {tstep:.4e} {tstop:.6e} 0 {tstep:.4e}
+wrdata {out} {' '.join(f'v({s})' for s in saves)}
+quit
+.endc
+.end
+"""
+
+
+def mux_load_deck(title, vdd, fclk, path):
+    """The mux alone as before lock (its controls low), CKV from the ring's restorer stages at
+    fclk and REF_IN from the reference buffer, each through a 0 V source; writes time, the two
+    pin currents and the two pins to path."""
+    period = 1 / fclk
+    statics = "".join(f"V{n}b {n}B 0 {vdd}\nxd{n} {n}B {n} VDD 0 ctl_inv\n"
+                      for n in ("SEL", "RSTREF", "RSTCKV", "POR"))
+    return f"""* {title}
+.include {spice.env('HEADER')}
+.include {spice.env('NETLIST')}
+.option method=trap
+{OPTIONS}
+{spice.drivers()}
+Vdd VDD 0 {vdd}
+Vck CK_SRC 0 PULSE(0 {vdd} 0 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
+xdck CK_SRC CKV_D VDD 0 ckv_drv
+Vsck CKV_D CKV 0
+Vref REF_SRC 0 PULSE(0 {vdd} 2n {REF_EDGE:.4g} {REF_EDGE:.4g} 4.9n 10n)
+xdref REF_SRC REF_D VDD 0 ref_drv
+Vsref REF_D REF_IN 0
+{statics}xmux REF_IN CKV SEL RSTREF RSTCKV POR ACK CLK_OUT VDD 0 mux
+Cload CLK_OUT 0 1p
+.ic v(ACK)=0 v(CLK_OUT)=0
+.control
+tran 5p 16n 0 5p
+wrdata {path} i(Vsck) i(Vsref) v(CKV) v(REF_IN)
+quit
+.endc
+.end
+"""
+
+
+def edge_charge(t, current, wave, level, half_window, skip=2):
+    """Mean charge into a pin over +-half_window about each rising edge of its wave (the first
+    skip edges left out); over a full swing the pin's load is this charge over the supply."""
+    rising = spice.crossings(t, wave, level, rising=True)
+    rising = rising[(rising - half_window > t[0]) & (rising + half_window < t[-1])][skip:]
+    if rising.size == 0:
+        raise spice.BenchError("no whole rising edge to take a pin's charge from")
+    charge = []
+    for e in rising:
+        inside = (t >= e - half_window) & (t <= e + half_window)
+        x, y = t[inside], current[inside]
+        charge.append(float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x))))
+    return float(np.mean(charge))
 
 
 def ring_deck(title, vdd, band, vctrl, modulus, settle=8e-9, span=25e-9):

@@ -221,6 +221,38 @@ class Phase(unittest.TestCase):
             loopmeasure.phase_track(ref, [], -1e-9, T)
 
 
+class PinLoad(unittest.TestCase):
+    """The mux's input load: charge into a pin over each rising edge of its voltage."""
+
+    def pin(self, cap, period=1e-9, vdd=1.8, edge=60e-12, step=2e-12, cycles=8, offset=0.0):
+        t = np.arange(0, cycles * period, step)
+        phase = (t / period) % 1
+        v = vdd * np.clip((phase - 0.25) / (edge / period), 0, 1)
+        v = np.where(phase < 0.75, v, vdd * np.clip(1 - (phase - 0.75) / (edge / period), 0, 1))
+        return t, cap * np.gradient(v, t) + offset, v
+
+    def test_known_capacitance(self):
+        for cap in (3.8e-15, 7.6e-15):
+            t, i, v = self.pin(cap)
+            q = loopdeck.edge_charge(t, i, v, 0.9, 0.25e-9)
+            self.assertAlmostEqual(q / 1.8 / cap, 1, delta=0.02)
+
+    def test_falling_edges_are_not_counted(self):
+        # a pin whose current flows only while it falls has no rising-edge charge
+        t, i, v = self.pin(5e-15)
+        q = loopdeck.edge_charge(t, np.minimum(i, 0), v, 0.9, 0.25e-9)
+        self.assertAlmostEqual(q, 0, delta=1e-18)
+
+    def test_no_edge_or_garbled_fails(self):
+        t = np.arange(0, 8e-9, 2e-12)
+        with self.assertRaises(spice.BenchError):
+            loopdeck.edge_charge(t, np.zeros_like(t), np.zeros_like(t), 0.9, 0.25e-9)
+        t, i, v = self.pin(5e-15)
+        v[100] = np.nan
+        with self.assertRaises(Error):
+            loopdeck.edge_charge(t, i, v, 0.9, 0.25e-9)
+
+
 class Stimulus(unittest.TestCase):
     def test_reference_stops_at_level(self):
         rises, falls = loopdeck.ref_edges(12e-9, 100e-9, stop_high=True)
