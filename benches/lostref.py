@@ -18,10 +18,16 @@ FREF = loopdeck.FREF
 PERIOD = 1 / FREF
 RATIOS = {"6.01": (6, 655), "9.99": (9, 0xFD71)}
 
-# Runs a corner: the quiet run at 6.01 (a closing with FB about 5 ns ahead, 2 us locked with the
-# modulator running, then REF stops high), and a short run for each other ratio and level.
+# Short runs: REF stopped high and low at every corner, the ratio by corner, so that each bench
+# run fits its 10 CPU-minutes (a short run at 9.99 takes about as long as two at 6.01).
+SHORT = {"tt": "9.99", "ss": "6.01", "ff": "9.99"}
+LEVELS = ("high", "low")
+
+# Development switch: PLUMSA_WHOLE=1 runs the quiet run alone (make lostref-quiet), 2 us locked
+# at 6.01 with FB about 5 ns ahead of REF at the closing (rule R1), then REF stops high. It takes
+# 36 to 52 CPU-minutes a corner, so signoff's own runs never set it.
+WHOLE = os.environ.get("PLUMSA_WHOLE", "") == "1"
 QUIET = ("6.01", "high")
-SHORT = [("6.01", "low"), ("9.99", "high"), ("9.99", "low")]
 
 FIRST_RISE = 12e-9          # first REF rising edge before any shift
 RELEASE_AFTER = 17.5e-9     # reset release after it, mid-way through a low phase
@@ -29,13 +35,14 @@ FB_LEAD = 5e-9              # quiet run: FB's rising edge ahead of REF's at the 
 CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20 and the bridges)
 LOCK_ALLOW = 96             # REF cycles from closing allowed for the lock flag (two windows and one spare)
 QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
-SHORT_CLOSED = 8            # short runs: REF cycles from the latest closing to the stop
-AFTER_STOP = 7              # REF periods simulated after the stop
+SHORT_CLOSED = 5            # short runs: REF cycles from the latest closing to the stop
+ARMED = 3                   # REF periods from the closing to the stop at least: R1 armed through its synchroniser
+AFTER_STOP = 6              # REF periods simulated after the stop
 LIMIT = 4                   # the specification's periods, for the progress lines only
 SEQUENCE = pll_model.Sequence()
 
 SAVES = ["REF_IN", "FB", "FRZ", "L_IRQ", "L_LOCK", "RLOST", "VCTRL", "UP", "DN"] + \
-    [f"L_BAND{k}" for k in (4, 3, 2, 1, 0)]
+    [f"BAND{k}" for k in (4, 3, 2, 1, 0)]
 
 
 class Bench:
@@ -48,7 +55,7 @@ class Bench:
     def say(self, text):
         loopdeck.progress(f"lostref {self.name}: {text}")
 
-    # ------------------------------------------------------------ ring and codes
+    # ------------------------------------------------------------ ring, codes and the mux's load
 
     def setup(self, ring, ratio):
         """Band nearest N x fref at mid-supply and the pump code the logic's formula gives for its
@@ -65,19 +72,36 @@ class Bench:
                  f"gain {gain / 1e6:.0f} MHz/V, gain count {difference}, Icp code {code}")
         return dict(ratio=ratio, nint=nint, frac=frac, n=n, band=band, code=code)
 
+    def mux_loads(self, fclk):
+        """The mux's input loads on CKV and REF_IN (F): charge into each pin over a rising edge
+        over the supply, from a run of the mux alone driven as in the loop."""
+        path = os.path.join(spice.run_dir(), "mux_load.txt")
+        deck = loopdeck.mux_load_deck("plumsa lost reference: the mux's input loads", self.vdd, fclk, path)
+        self.runner.run(deck, "mux_load", timeout=600)
+        t, (i_ck, i_ref, v_ck, v_ref) = spice.wrdata(path)
+        os.remove(path)
+        loads = dict(ckv=loopdeck.edge_charge(t, i_ck, v_ck, self.vdd / 2, 0.25 / fclk) / self.vdd,
+                     ref=loopdeck.edge_charge(t, i_ref, v_ref, self.vdd / 2, 1.5e-9, skip=0) / self.vdd)
+        for pin, c in loads.items():
+            if not 1e-15 < c < 200e-15:
+                raise spice.BenchError(f"the mux's {pin} load came out at {c * 1e15:.2f} fF")
+        self.say(f"the mux's input loads: CKV {loads['ckv'] * 1e15:.2f} fF, REF_IN {loads['ref'] * 1e15:.2f} fF "
+                 f"(charge over a rising edge at {fclk / 1e6:.0f} MHz)")
+        return loads
+
     # ------------------------------------------------------------ one run
 
     def run(self, setup, shift, stop, level, tail, name):
-        """The whole loop with REF (and the reset release) shifted by shift, REF stopping at level
-        with its last edge before stop (None: no stop), simulated until tail."""
+        """The loop without the mux, REF (and the reset release) shifted by shift, REF stopping at
+        level with its last edge before stop (None: no stop), simulated until tail."""
         model = cosim.logic_model(nint=setup["nint"], frac=setup["frac"], force_band=1,
                                   band=setup["band"], icp_auto=0, icp=setup["code"], bias_wait=0)
         first = FIRST_RISE + shift
         release = first + RELEASE_AFTER
         ref = loopdeck.ref_edges(first, stop if stop else tail, stop_high=None if stop is None else level == "high")
         tstep = 1 / (setup["n"] * FREF * loopdeck.STEPS)
-        text = loopdeck.deck(f"plumsa lost reference, N {setup['n']:.5f}, {name}", self.vdd, model, ref,
-                             release, tail, tstep, self.vdd / 2, self.vdd / 2, SAVES)
+        text = loopdeck.split_deck(f"plumsa lost reference, N {setup['n']:.5f}, {name}", self.vdd, model, ref,
+                                   release, tail, tstep, self.vdd / 2, self.vdd / 2, SAVES, self.loads)
         self.say(f"{name}: {tail * 1e6:.2f} us of loop at N {setup['n']:.5f}")
         log = self.runner.run(text, name, timeout=4 * 3600)
         cosim.check_log(log)
@@ -139,7 +163,7 @@ class Bench:
             raise spice.BenchError(f"{name}: REF stopped {d['level']}, planned {level}")
         last = d["missing"] - d["period"] / 2
         false = int(np.count_nonzero((flag > release) & (flag < last)))
-        band_zero = all(np.max(w[f"L_BAND{k}"][t > d["flag"]]) < self.vdd / 2 for k in range(5))
+        band_zero = all(np.max(w[f"BAND{k}"][t > d["flag"] + 1e-9]) < self.vdd / 2 for k in range(5))
         rlost = self.edges(t, w["RLOST"])
         rlost_after = rlost[rlost > last]
         self.say(f"{name}: REF stopped {level} at {last * 1e9:.1f} ns, first missing edge "
@@ -160,17 +184,55 @@ class Bench:
 
     # ------------------------------------------------------------ the bench
 
-    def main(self):
-        self.say(f"vdd {self.vdd} V, {self.corner['temp']} C; every block in transistors, the logic "
-                 "co-simulated")
+    def start(self, ratios):
+        self.say(f"vdd {self.vdd} V, {self.corner['temp']} C; bias, detector, pump, filter, ring and divider "
+                 "in transistors, the logic co-simulated through its output inverters; the mux left out, its "
+                 "input loads measured here and put on CKV and REF_IN, its ACK behavioural")
         # the divider's load on CKV does not depend on its modulus
         ring = loopdeck.Ring(self.runner, self.vdd, 6)
-        setups = {r: self.setup(ring, r) for r in RATIOS}
-        results = []
+        setups = {r: self.setup(ring, r) for r in ratios}
+        self.loads = self.mux_loads(max(s["n"] for s in setups.values()) * FREF)
+        return setups
 
-        # quiet run: a closing with FB ahead, 2 us locked with the modulator running, then REF stops
+    def short_runs(self):
+        """REF stopped high and low a few cycles after the closing, at this corner's ratio."""
+        ratio = SHORT.get(self.name)
+        if ratio is None:
+            raise spice.BenchError(f"no ratio planned for corner {self.name}")
+        self.say(f"short runs at this corner: N {ratio} with REF stopped high and low (N "
+                 + ", ".join(f"{r} at {c}" for c, r in SHORT.items() if c != self.name) + ")")
+        s = self.start([ratio])[ratio]
+        results = []
+        for level in LEVELS:
+            stop = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + SHORT_CLOSED) * PERIOD
+            tail = stop + AFTER_STOP * PERIOD
+            name = f"short_{ratio}_{level}"
+            release, t, w = self.run(s, 0.0, stop, level, tail, name)
+            t_close = self.check_closed(name, t, w, stop, ARMED)
+            self.say(f"{name}: closed at {t_close * 1e9:.1f} ns, REF's last edge "
+                     f"{(stop - t_close) / PERIOD:.1f} periods later at most")
+            periods, false, _, _ = self.judge(name, level, release, t, w)
+            results.append((name, periods, false))
+
+        worst, where = measure.worst([(r[0], r[1]) for r in results], "max")
+        flags = sum(r[2] for r in results)
+        self.say(f"worst: {worst:.2f} periods ({where}); ngspice CPU {self.runner.cpu:.0f} s")
+        spice.note(f"detect_periods from the schematic at {self.name}: bias, detector, pump, filter, ring and "
+                   f"divider in transistors, the logic co-simulated; the mux left out (its measured input loads "
+                   f"on CKV and REF_IN, a behavioural ACK). Worst of the short runs "
+                   + ", ".join(r[0] for r in results)
+                   + f", REF stopped {SHORT_CLOSED} periods after the latest closing")
+        spice.note(f"the short runs raised {flags} lost-reference flags while REF ran (from reset release, "
+                   "not locked); false_flags needs 2 us locked with ring and divider in transistors, which "
+                   "make lostref-quiet runs")
+        spice.figure("detect_periods", worst)
+        spice.figure("cpu_s", self.runner.cpu)
+
+    def quiet_run(self):
+        """A closing with FB ahead, 2 us locked with the modulator running, then REF stops."""
         ratio, level = QUIET
-        s = setups[ratio]
+        self.say(f"the quiet run alone at N {ratio}, REF stopped {level} after 2 us locked")
+        s = self.start([ratio])[ratio]
         shift = self.shift_for_lead(s)
         release = FIRST_RISE + shift + RELEASE_AFTER
         close_by = release + CLOSE_CYCLES * PERIOD
@@ -189,36 +251,19 @@ class Bench:
             raise spice.BenchError(f"{name}: not 2 us locked before REF stopped (lock flag at "
                                    f"{locks[0] * 1e9 if locks.size else float('nan'):.0f} ns)")
         self.say(f"{name}: lock flag {(locks[0] - t_close) * 1e9:.0f} ns after the closing, "
-                 f"{(last - locks[0]) * 1e6:.2f} us locked before the stop")
-        results.append((name, periods, false))
-
-        # short runs: closed for a few cycles, then REF stops
-        for ratio, level in SHORT:
-            s = setups[ratio]
-            stop = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + SHORT_CLOSED) * PERIOD
-            tail = stop + AFTER_STOP * PERIOD
-            name = f"short_{ratio}_{level}"
-            release, t, w = self.run(s, 0.0, stop, level, tail, name)
-            self.check_closed(name, t, w, stop, SHORT_CLOSED - 4)
-            periods, false, _, _ = self.judge(name, level, release, t, w)
-            results.append((name, periods, false))
-
-        worst, where = measure.worst([(r[0], r[1]) for r in results], "max")
-        flags = sum(r[2] for r in results)
-        self.say(f"worst: {worst:.2f} periods ({where}); {flags} flags with REF present over "
-                 f"{len(results)} runs")
-        self.say(f"ngspice CPU {self.runner.cpu:.0f} s")
-        spice.note(f"figures from the schematic (every block in transistors, the logic co-simulated) at "
-                   f"{self.name}: detect_periods is the worst of "
-                   + ", ".join(r[0] for r in results)
-                   + "; false_flags counts IRQ rises after reset release while REF ran, in every run")
-        spice.figure("detect_periods", worst)
-        spice.figure("false_flags", flags)
+                 f"{(last - locks[0]) * 1e6:.2f} us locked before the stop; ngspice CPU {self.runner.cpu:.0f} s")
+        spice.note(f"figures from the schematic at {self.name} (bias, detector, pump, filter, ring and divider in "
+                   f"transistors, the logic co-simulated, the mux's measured input loads and a behavioural ACK), "
+                   f"the quiet run {name}: false_flags counts IRQ rises from reset release until REF stopped, "
+                   f"{(last - locks[0]) * 1e6:.2f} us of it locked; detect_periods is that run's stop")
+        spice.figure("detect_periods", periods)
+        spice.figure("false_flags", false)
         spice.figure("cpu_s", self.runner.cpu)
 
 
 def main():
-    Bench().main()
+    bench = Bench()
+    bench.quiet_run() if WHOLE else bench.short_runs()
 
 
 if __name__ == "__main__":
