@@ -1,4 +1,4 @@
-"""plumsa compare bench: the transistor loop against the model"""
+"""plumsa compare bench: the loop against the model"""
 import importlib.util
 import os
 import resource
@@ -11,8 +11,10 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import cosim  # noqa: E402
 import loopdeck  # noqa: E402
+import loop as loopbench  # noqa: E402
 import loopmeasure  # noqa: E402
 import measure  # noqa: E402
+import phase  # noqa: E402
 import pll_model  # noqa: E402
 import spice  # noqa: E402
 
@@ -43,6 +45,23 @@ REF_STEP = 0.005            # reference frequency step when the closing cannot s
 MODEL_STEPS = 100           # model time steps a REF cycle
 
 SAVES = ["REF_IN", "FB", "FRZ", "VCTRL", "VZ", "CLK_OUT", "ACK", "L_LOCK", "UP", "DN"]
+
+# Development switch: PLUMSA_WHOLE=1 runs the whole transistor loop in place of the two runs
+# (make compare-whole), about 30 CPU-minutes a corner; signoff's own runs never set it.
+WHOLE = os.environ.get("PLUMSA_WHOLE", "") == "1"
+
+# Two-run form. The settling run's ring is fitted to short transistor runs in the chosen band
+# (ring, bias, divider at N and mux), 12 periods at each point; the ten cycles on transistors run
+# at 50 steps a CKV period.
+RING_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+RING_PERIODS, RING_FMIN = 12, 0.45e9
+SETTLE_LATE = 0.5e-9        # the settling run's closing may come this much later than its pre-run's
+PHASE_AIM = 0.3e-9          # the settling run's phase error at the closing, within this of its aim
+
+# measured cost of the whole transistor form at tt (make compare-whole), noted in every run
+WHOLE_COST = ("the whole transistor loop run until settled cost 1621 CPU-s at tt (a 0.31 us phase "
+              "pre-run of 228 CPU-s, the fit, then 1.6 to 1.9 us of loop at about 750 CPU-s a "
+              "microsecond), over the 30-minute bound of a bench")
 
 
 def cpu_seconds():
@@ -278,8 +297,251 @@ class Bench:
         spice.figure("cpu_s", cpu_seconds() - begin)
 
 
+class TwoRuns(Bench):
+    """The specification's two runs in place of the whole transistor loop: the settling run with
+    the behavioural ring and divider fitted at the corner, and ten reference cycles on transistors
+    from its lock point (benches/loop.py's functions at N = 6)."""
+
+    # ------------------------------------------------------------ the settling run
+
+    def settle_run(self, tail, name, phase0=0.0, ref_step_at=None):
+        """The settling run until tail; returns time and waves under the names of the whole run."""
+        rises, falls = loopdeck.ref_edges(2.1e-9, tail, step_at=ref_step_at,
+                                          step_period=PERIOD / (1 + REF_STEP) if ref_step_at else None)
+        ref = "PWL(" + loopdeck.square_pwl(rises, falls, self.vdd, edge=200e-12, end=tail) + ")"
+        path = os.path.join(spice.run_dir(), name + ".txt")
+        deck = loopbench.settle_deck(self.ring, self.vdd, tail, self.models, path, n=N, ref=ref,
+                                     phase0=phase0)
+        self.say(f"{name}: {tail * 1e6:.2f} us of the settling run, ring phase at {phase0:+.3f} cycles")
+        log = self.runner.run(deck, name, timeout=1500)
+        cosim.check_log(log)
+        t, columns = spice.wrdata(path)
+        os.remove(path)
+        v = dict(zip([x[2:-1] if x.startswith("v(") else x for x in loopbench.SETTLE_WAVES], columns))
+        w = dict(REF_IN=v["ref_in"], FB=v["fb"], FRZ=v["frz"], VCTRL=v["vctrl"], VZ=v["vz"], ACK=v["ack"],
+                 L_LOCK=v["lock"], UP=v["up"], DN=v["dn"])
+        return t, v, w
+
+    def held_band(self, t, v, band):
+        codes = loopbench.code_at(t, [v[f"band{k}"] for k in (4, 3, 2, 1, 0)], t[t > loopbench.T_REL + 20e-9],
+                                  self.vdd)
+        if np.any(codes != band):
+            raise spice.BenchError(f"the band lines left band {band}: the ring's fit no longer holds")
+
+    def main(self):
+        begin = cpu_seconds()
+        loopbench.BENCH[0] = "compare"
+        self.say(f"vdd {self.vdd} V, {self.corner_env['temp']} C; two runs in place of the whole transistor "
+                 "loop: the settling run (behavioural ring and divider), then ten reference cycles on "
+                 "transistors alone")
+        spice.note(WHOLE_COST)
+
+        # model fitted to this corner's block runs
+        self.fit = model_bench.fit()
+        c = self.fit
+        mid, high = c.level("mid"), c.level("high")
+        fit_cpu = cpu_seconds() - begin
+        self.say(f"fit: R {c.r / 1e3:.3f} kOhm, C1 {c.c1 * 1e12:.2f} pF, C2 {c.c2 * 1e12:.3f} pF, reset pulse "
+                 f"{c.reset * 1e12:.0f} ps, preset mid {mid:.4f} V, high {high:.4f} V; {fit_cpu:.0f} CPU s")
+
+        # band nearest 600 MHz at mid-supply, gain at its lock point and pump code, from the fit
+        half = round(self.vdd / 2, 4)
+        band = min(range(32), key=lambda b: abs(c.points[(b, half)] - TARGET))
+        vlock_fit = c.lock_vctrl(band, TARGET)
+        if not np.isfinite(vlock_fit):
+            raise spice.BenchError(f"band {band} has no VCTRL for {TARGET / 1e6:.0f} MHz in the fit")
+        self.kvco = c.kvco(band, vlock_fit)
+        difference = int(round((c.freq(band, high) - c.freq(band, mid)) * 128 * PERIOD / N))
+        self.code = SEQUENCE.icp_code(difference, N, 0)
+        self.say(f"band {band} nearest {TARGET / 1e6:.0f} MHz at mid-supply ({c.points[(band, half)] / 1e6:.1f} MHz); "
+                 f"lock point {vlock_fit:.3f} V, Kvco {self.kvco / 1e6:.0f} MHz/V there; gain count "
+                 f"{difference}, Icp code {self.code} ({c.icp(self.code) * 1e6:.1f} uA)")
+
+        # the behavioural ring: the transistor ring in that band with its loads
+        volts = [round(self.vdd / 2 + dv, 4) for dv in RING_OFFSETS]
+        freqs = loopbench.ring_points(band, self.vdd, volts, "ring_fit", RING_PERIODS, RING_FMIN, nint=N)
+        self.ring = loopbench.fit_ring(volts, freqs, self.vdd / 2)
+        r = self.ring
+        spice.note(f"ring fit, band {band} (transistor ring with bias, divider at {N} and mux loads): "
+                   + ", ".join(f"{x:.2f} V {f / 1e6:.2f} MHz" for x, f in zip(volts, freqs))
+                   + f"; f = {r['c0']:.5f} + {r['c1']:.5f} x + {r['c2']:.5f} x^2 + {r['c3']:.5f} x^3 GHz, "
+                   f"x = VCTRL - {r['v0']:.2f} V; largest residual {r['resid_ppm']:.0f} ppm")
+        self.models = (cosim.logic_model(nint=N, frac=0, force_band=1, band=band, icp_auto=0, icp=self.code,
+                                         bias_wait=loopbench.BIAS_WAIT) + "\n" + cosim.ringdiv_model() + "\n")
+        self.vz_node = "VZ"
+
+        # pre-run up to the closing: where FB stands against REF there
+        pre_tail = loopbench.T_CLOSE + PERIOD
+        t, v, w = self.settle_run(pre_tail, "settle_pre")
+        self.held_band(t, v, band)
+        start, fb, ref = self.closing(t, w)
+        state = self.start_state(t, w, start, fb, ref)
+        slow = state["f"] < TARGET
+        r_close = loopmeasure.first_after(ref, start, "REF")
+        error = PHASE_ERROR if slow else -PHASE_ERROR
+        before = fb[fb <= r_close + error]
+        if before.size == 0:
+            raise spice.BenchError("no FB edge before the closing")
+        delay = r_close + error - float(before[-1])
+        phase0 = -delay * state["f"]
+        step = (TARGET - state["f"]) / TARGET
+        self.say(f"pre-run: closing near {start * 1e9:.1f} ns, ring at {state['f'] / 1e6:.2f} MHz under the "
+                 f"preset ({step * 100:+.2f}% to go); FB moved {delay * 1e9:.2f} ns later for FB "
+                 f"{PHASE_ERROR * 1e9:.0f} ns {'behind' if slow else 'ahead of'} REF")
+
+        # the model's forecast of the closing decides the step and the run's length
+        guess = self.start_state(t, w, start, fb + delay, ref)
+        ref_m, fb_m, _ = self.model_run(guess, 4e-6, vlock_fit)
+        slips = loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD)
+        use_closing = abs(step) >= LEAST_STEP and not slips
+        tm, xm = loopmeasure.period_frequency(fb_m, N)
+        settle_guess, _ = loopmeasure.step_figures(tm, xm, state["f"], TARGET)
+        phase_guess, _ = loopmeasure.phase_settled(ref_m, fb_m, 0.0, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
+        window_at = start + max(1.2 * phase_guess, SETTLE_LEAST)
+        if use_closing:
+            self.say(f"model forecast: no cycle slip, settled {settle_guess * 1e6:.2f} us after the closing, "
+                     f"phase within {PHASE_TOLERANCE * 1e12:.0f} ps after {phase_guess * 1e6:.2f} us; "
+                     "the closing is the step")
+            step_at, tail = None, window_at + WINDOW + 20e-9
+        else:
+            why = "a cycle slip" if slips else f"a step of {step * 100:+.2f}%, too small to time"
+            step_at = window_at + WINDOW
+            tail = step_at + SETTLE_MARGIN * max(settle_guess, SETTLE_LEAST / SETTLE_MARGIN) + 20e-9
+            self.say(f"model forecast: the closing gives {why}; REF steps by {REF_STEP * 100:.1f}% at "
+                     f"{step_at * 1e6:.2f} us instead (DR13)")
+
+        # the settling run
+        t, v, w = self.settle_run(tail, "settle", phase0=phase0, ref_step_at=step_at)
+        self.held_band(t, v, band)
+        close_pre = start
+        start, fb, ref = self.closing(t, w)
+        if abs(start - close_pre) > SETTLE_LATE:
+            raise spice.BenchError(f"the settling run closed at {start * 1e9:.2f} ns, its pre-run at "
+                                   f"{close_pre * 1e9:.2f} ns")
+        frz = w["FRZ"][t > start + PERIOD]
+        if np.max(frz) > self.vdd / 2:
+            raise spice.BenchError("FRZ rose again after closing: the logic left the closed loop")
+        state = self.start_state(t, w, start, fb, ref)
+        lead = loopmeasure.phase_track(ref, fb, start, PERIOD)[1][0]
+        if abs(lead - error) > PHASE_AIM:
+            raise spice.BenchError(f"FB {lead * 1e9:+.2f} ns from REF at the closing, aimed at {error * 1e9:+.2f} ns")
+        self.say(f"closing at {start * 1e9:.1f} ns: VCTRL {state['vctrl']:.4f} V, VZ {state['vz']:.4f} V, "
+                 f"ring {state['f'] / 1e6:.2f} MHz, FB {abs(lead) * 1e9:.2f} ns "
+                 f"{'behind' if lead > 0 else 'ahead of'} REF")
+
+        # settled window and the ring's mean frequency there
+        if use_closing:
+            if loopmeasure.cycle_slip(ref, fb, start, PERIOD):
+                raise spice.BenchError("the closing slipped a cycle, though the model forecast none")
+            tl, xl = loopmeasure.period_frequency(fb, N, start)
+            settle_loop, over_loop = loopmeasure.step_figures(tl, xl, state["f"], TARGET)
+            phase_at, offset = loopmeasure.phase_settled(ref, fb, start, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
+            window = (max(phase_at, start + settle_loop), t[-1] - 10e-9)
+        else:
+            before = fb < step_at
+            tl0, xl0 = loopmeasure.period_frequency(fb[before], N, start)
+            settle_close, _ = loopmeasure.step_figures(tl0, xl0, state["f"], TARGET)
+            phase_at, offset = loopmeasure.phase_settled(ref[ref < step_at], fb[before], start, PERIOD,
+                                                         PHASE_TOLERANCE, PHASE_TAIL)
+            window = (max(phase_at, start + settle_close), step_at)
+        if window[1] - window[0] < WINDOW * 0.6:
+            raise spice.BenchError(f"settled window only {(window[1] - window[0]) * 1e9:.0f} ns long")
+        lock = self.edges(t, w["L_LOCK"])
+        if lock.size == 0:
+            raise spice.BenchError("the logic raised no lock flag")
+        inside = (t >= window[0]) & (t <= window[1])
+        if np.min(w["ACK"][inside]) < self.vdd / 2:
+            raise spice.BenchError("ACK is not high through the settled window (no hand-over)")
+        try:
+            eck = phase.phase_edges(t, v["ph"] + TARGET * t)
+        except phase.PhaseError as err:
+            raise spice.BenchError(f"ring phase: {err}") from err
+        f_mean = loopmeasure.mean_frequency(eck, *window)
+        ppm = abs(f_mean - TARGET) / TARGET * 1e6
+        vlock = float(np.mean(w["VCTRL"][inside]))
+        self.say(f"phase error within {PHASE_TOLERANCE * 1e12:.0f} ps of its final {offset * 1e12:+.1f} ps "
+                 f"(FB after REF positive) from {(phase_at - start) * 1e6:.2f} us after the closing")
+        self.say(f"lock flag {(lock[0] - start) * 1e9:.0f} ns after the closing; settled window "
+                 f"{window[0] * 1e6:.2f} to {window[1] * 1e6:.2f} us: ring {f_mean / 1e6:.5f} MHz, "
+                 f"{ppm:.1f} ppm from N fref; VCTRL {vlock:.4f} V, where the ring's fit gives "
+                 f"{loopbench.ring_at(self.ring, vlock) / 1e6:.3f} MHz")
+
+        # step responses, the settling run's and the model's from the same state
+        settle_loop, over_loop, settle_model, over_model, how = self.responses(
+            use_closing, t, start, state, fb, ref, vlock, step_at, settle_loop if use_closing else None,
+            over_loop if use_closing else None)
+        settle_error = loopmeasure.relative_error_pct(settle_model, settle_loop)
+        over_error = loopmeasure.relative_error_pct(over_model, over_loop) if max(over_loop, over_model) > 0 \
+            else 0.0
+        self.say(f"step: {how}; response: the ring's frequency over each FB period, settled within 5% of the step")
+        self.say(f"settling: settling run {settle_loop * 1e6:.3f} us, model {settle_model * 1e6:.3f} us; "
+                 f"overshoot: settling run {over_loop * 100:.1f}%, model {over_model * 100:.1f}%; model Kvco "
+                 f"{self.kvco / 1e6:.0f} MHz/V, the behavioural ring's "
+                 f"{self.ring_gain(vlock) / 1e6:.0f} MHz/V at the lock point")
+
+        # ten reference cycles on transistors alone from the lock point, before any REF step
+        efb = fb if step_at is None else fb[fb < step_at]
+        moduli = loopbench.code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], efb, self.vdd)
+        point = loopbench.lock_point(t, v, efb, ref, moduli, window[0], self.vdd)
+        runs, _ = loopbench.transistor_cycles(band, self.vdd, point, icp=self.code, n=N,
+                                              tstep=1 / (TARGET * loopdeck.STEPS))
+        judged, problems = loopbench.judge_all(runs, self.vdd, icp=self.code)
+        for problem in problems:
+            spice.note("ten cycles on transistors: " + problem)
+        cpu = cpu_seconds() - begin
+        self.say(f"CPU {cpu:.0f} s in all: fit {fit_cpu:.0f} s, ring runs, settling runs and transistor "
+                 f"cycles {self.runner.cpu + loopbench.CPU[0]:.0f} s")
+
+        # figures, each naming its run
+        if problems:
+            spice.note("lock_error_ppm is not given: the ten cycles on transistors do not show the right count "
+                       "and a correction of the right sign")
+        else:
+            spice.note(f"lock_error_ppm: settling run at {self.name} (behavioural ring and divider fitted to the "
+                       f"transistor ring in this run; detector, pump, filter, bias and logic as built), N {N} from "
+                       f"band {band} and the preset with FB {abs(lead) * 1e9:.2f} ns "
+                       f"{'behind' if lead > 0 else 'ahead of'} REF at the closing: the ring's mean frequency over "
+                       f"the settled window {window[0] * 1e6:.3f} to {window[1] * 1e6:.3f} us against N x 100 MHz; "
+                       "ten reference cycles on transistors alone from its lock point show the right count and a "
+                       "correction of the right sign")
+            spice.figure("lock_error_ppm", ppm)
+        spice.note(f"settle_error_pct and overshoot_error_pct: the model (fitted in this run) against the settling "
+                   f"run on the same step from the same state ({how})")
+        spice.figure("settle_error_pct", settle_error)
+        spice.figure("overshoot_error_pct", over_error)
+        spice.note("cpu_s: this bench's CPU, the fit included")
+        spice.figure("cpu_s", cpu)
+        if problems:
+            raise spice.BenchError("ten cycles on transistors: " + "; ".join(problems))
+
+    def ring_gain(self, v):
+        return (loopbench.ring_at(self.ring, v + 1e-3) - loopbench.ring_at(self.ring, v - 1e-3)) / 2e-3
+
+    def responses(self, use_closing, t, start, state, fb, ref, vlock, step_at, settle_loop, over_loop):
+        """Settling times and overshoots of the run and of the model on the same step."""
+        if use_closing:
+            how = ("the closing: a frequency step from the preset at mid-supply to lock with the measured "
+                   "phase error")
+            ref_m, fb_m, batch = self.model_run(state, t[-1] - start, vlock)
+            f_model_start = float(np.polyval(batch.ring[0], state["vctrl"]))
+            tm, xm = loopmeasure.period_frequency(fb_m, N)
+            settle_model, over_model = loopmeasure.step_figures(tm, xm, f_model_start, TARGET)
+            return settle_loop, over_loop, settle_model, over_model, how
+        how = f"a {REF_STEP * 100:.1f}% step of the reference frequency once settled (DR13)"
+        t_step = float(ref[ref >= step_at][0])
+        final = TARGET * (1 + REF_STEP)
+        tl, xl = loopmeasure.period_frequency(fb, N, t_step)
+        settle_loop, over_loop = loopmeasure.step_figures(tl, xl, TARGET, final)
+        ref_m, fb_m, batch = self.model_run(state, t[-1] - start, vlock, step_at=t_step - start)
+        if loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD):
+            raise spice.BenchError("the model slipped a cycle at the closing")
+        tm, xm = loopmeasure.period_frequency(fb_m, N, t_step - start)
+        settle_model, over_model = loopmeasure.step_figures(tm, xm, TARGET, final)
+        return settle_loop, over_loop, settle_model, over_model, how
+
+
 def main():
-    Bench().main()
+    (Bench() if WHOLE else TwoRuns()).main()
 
 
 if __name__ == "__main__":
