@@ -506,7 +506,7 @@ Each design failure met while building the IP: what failed, its cause, and the f
   of the static detector, timer and preset to C1. That is about 610 CPU-s a simulated microsecond
   at 600 MHz, against the 204 (0.6 of 340) the budgets took, and each loop run measured in the
   benches came out at 600 to 800 CPU-s a microsecond on the shared machine. The compare bench
-  took 1621 CPU-s at tt against 12 CPU-minutes a corner, the lost-reference bench 4137 CPU-s
+  took 1621 and 1755 CPU-s at tt against 12 CPU-minutes a corner, the lost-reference bench 4137 CPU-s
   (its quiet run of 3.29 us alone 2815 s) against 10. Open: the budget holds only with a cheaper
   loop (fewer devices in the detector and pump, or the static control buffers shared).
 - The lost-reference bench's first run at tt stopped at signoff's 45-minute time-out inside its
@@ -520,7 +520,7 @@ Each design failure met while building the IP: what failed, its cause, and the f
   850 ppm, and the phase error was still decaying along the filter zero's tail; the model on the
   same state reads -209 ppm over that window, -36 ppm from 1.0 us and under 1 ppm from 1.5 us.
   Fix: the window opens once the phase error stays within 20 ps of its final value, and the run
-  is planned from the model's forecast of that time.
+  is planned from the model's forecast of that time: 29.8 ppm at tt over 1.26 to 1.90 us.
 - The whole-loop deck's operating point goes through dynamic gmin stepping. The bias line came
   out at 0.755 V (its right state) at tt, but the gmin path is the one that left the bias in its
   wrong state before.
