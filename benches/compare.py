@@ -57,11 +57,17 @@ RING_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 RING_PERIODS, RING_FMIN = 12, 0.45e9
 SETTLE_LATE = 0.5e-9        # the settling run's closing may come this much later than its pre-run's
 PHASE_AIM = 0.3e-9          # the settling run's phase error at the closing, within this of its aim
+WINDOW_TWO = 0.3e-6         # the settling run's settled window
+# The behavioural divider latches P at each FB edge, and the logic sets P only at its third or
+# fourth REF edge (P reads 0 until then, a modulus of 2). The ring's phase therefore starts 30
+# cycles back in both settling runs, so that FB's first edge comes after P is set and moving the
+# phase moves every FB edge alike.
+PHASE_START = -30.0
 
 # measured cost of the whole transistor form at tt (make compare-whole), noted in every run
-WHOLE_COST = ("the whole transistor loop run until settled cost 1621 CPU-s at tt (a 0.31 us phase "
-              "pre-run of 228 CPU-s, the fit, then 1.6 to 1.9 us of loop at about 750 CPU-s a "
-              "microsecond), over the 30-minute bound of a bench")
+WHOLE_COST = ("the whole transistor loop run until settled cost 1621 and 1755 CPU-s at tt (a 0.31 us "
+              "phase pre-run of 228 CPU-s, the fit, then 1.6 to 1.9 us of loop at about 750 CPU-s a "
+              "microsecond), about 30 CPU-minutes a corner, over the bound of a bench")
 
 
 def cpu_seconds():
@@ -100,15 +106,17 @@ class Bench:
         os.remove(path)
         return t, dict(zip(SAVES, columns))
 
-    def closing(self, t, w):
+    def closing(self, t, w, idle=True):
         """Start of the closed loop for the step: half a REF period before REF's first rising edge
-        after FRZ at the pump falls, where the detector is idle, so the model starts with its
-        detector idle too. Returns (time, FB edges, REF edges)."""
+        after FRZ at the pump falls, where the detector must be idle (unless idle is False), so the
+        model starts with its detector idle too. Returns (time, FB edges, REF edges)."""
         falls = self.edges(t, w["FRZ"], rising=False)
         if falls.size == 0:
             raise spice.BenchError("the logic never closed the loop (FRZ at the pump stayed high)")
         fb, ref = self.edges(t, w["FB"]), self.edges(t, w["REF_IN"])
         start = loopmeasure.first_after(ref, falls[0], "REF") - PERIOD / 2
+        if not idle:
+            return start, fb, ref
         if np.interp(start, t, w["UP"]) > self.vdd / 2 or np.interp(start, t, w["DN"]) > self.vdd / 2:
             raise spice.BenchError(f"UP or DN high at {start * 1e9:.1f} ns, half a period from REF's edge")
         return start, fb, ref
@@ -304,14 +312,10 @@ class TwoRuns(Bench):
 
     # ------------------------------------------------------------ the settling run
 
-    def settle_run(self, tail, name, phase0=0.0, ref_step_at=None):
+    def settle_run(self, tail, name, phase0=0.0):
         """The settling run until tail; returns time and waves under the names of the whole run."""
-        rises, falls = loopdeck.ref_edges(2.1e-9, tail, step_at=ref_step_at,
-                                          step_period=PERIOD / (1 + REF_STEP) if ref_step_at else None)
-        ref = "PWL(" + loopdeck.square_pwl(rises, falls, self.vdd, edge=200e-12, end=tail) + ")"
         path = os.path.join(spice.run_dir(), name + ".txt")
-        deck = loopbench.settle_deck(self.ring, self.vdd, tail, self.models, path, n=N, ref=ref,
-                                     phase0=phase0)
+        deck = loopbench.settle_deck(self.ring, self.vdd, tail, self.models, path, n=N, phase0=phase0)
         self.say(f"{name}: {tail * 1e6:.2f} us of the settling run, ring phase at {phase0:+.3f} cycles")
         log = self.runner.run(deck, name, timeout=1500)
         cosim.check_log(log)
@@ -372,9 +376,13 @@ class TwoRuns(Bench):
 
         # pre-run up to the closing: where FB stands against REF there
         pre_tail = loopbench.T_CLOSE + PERIOD
-        t, v, w = self.settle_run(pre_tail, "settle_pre")
+        t, v, w = self.settle_run(pre_tail, "settle_pre", phase0=PHASE_START)
         self.held_band(t, v, band)
-        start, fb, ref = self.closing(t, w)
+        start, fb, ref = self.closing(t, w, idle=False)
+        periods = np.diff(fb[fb < start])
+        if periods.size < 6 or np.max(periods) > 1.01 * np.min(periods):
+            raise spice.BenchError("FB's periods before the closing differ by more than 1%: "
+                                   + " ".join(f"{x * 1e9:.3f}" for x in periods) + " ns")
         state = self.start_state(t, w, start, fb, ref)
         slow = state["f"] < TARGET
         r_close = loopmeasure.first_after(ref, start, "REF")
@@ -383,35 +391,25 @@ class TwoRuns(Bench):
         if before.size == 0:
             raise spice.BenchError("no FB edge before the closing")
         delay = r_close + error - float(before[-1])
-        phase0 = -delay * state["f"]
+        phase0 = PHASE_START - delay * state["f"]
         step = (TARGET - state["f"]) / TARGET
         self.say(f"pre-run: closing near {start * 1e9:.1f} ns, ring at {state['f'] / 1e6:.2f} MHz under the "
                  f"preset ({step * 100:+.2f}% to go); FB moved {delay * 1e9:.2f} ns later for FB "
                  f"{PHASE_ERROR * 1e9:.0f} ns {'behind' if slow else 'ahead of'} REF")
 
-        # the model's forecast of the closing decides the step and the run's length
+        # the model's forecast of the closing decides the run's length
         guess = self.start_state(t, w, start, fb + delay, ref)
         ref_m, fb_m, _ = self.model_run(guess, 4e-6, vlock_fit)
-        slips = loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD)
-        use_closing = abs(step) >= LEAST_STEP and not slips
-        tm, xm = loopmeasure.period_frequency(fb_m, N)
-        settle_guess, _ = loopmeasure.step_figures(tm, xm, state["f"], TARGET)
+        if loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD):
+            raise spice.BenchError("the model forecasts a cycle slip at the closing: the band's offset from "
+                                   f"{TARGET / 1e6:.0f} MHz ({step * 100:+.2f}%) is too large for this step")
         phase_guess, _ = loopmeasure.phase_settled(ref_m, fb_m, 0.0, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
-        window_at = start + max(1.2 * phase_guess, SETTLE_LEAST)
-        if use_closing:
-            self.say(f"model forecast: no cycle slip, settled {settle_guess * 1e6:.2f} us after the closing, "
-                     f"phase within {PHASE_TOLERANCE * 1e12:.0f} ps after {phase_guess * 1e6:.2f} us; "
-                     "the closing is the step")
-            step_at, tail = None, window_at + WINDOW + 20e-9
-        else:
-            why = "a cycle slip" if slips else f"a step of {step * 100:+.2f}%, too small to time"
-            step_at = window_at + WINDOW
-            tail = step_at + SETTLE_MARGIN * max(settle_guess, SETTLE_LEAST / SETTLE_MARGIN) + 20e-9
-            self.say(f"model forecast: the closing gives {why}; REF steps by {REF_STEP * 100:.1f}% at "
-                     f"{step_at * 1e6:.2f} us instead (DR13)")
+        tail = start + max(1.2 * phase_guess, SETTLE_LEAST) + WINDOW_TWO + 20e-9
+        self.say(f"model forecast: no cycle slip, phase within {PHASE_TOLERANCE * 1e12:.0f} ps of its final "
+                 f"value {phase_guess * 1e6:.2f} us after the closing")
 
         # the settling run
-        t, v, w = self.settle_run(tail, "settle", phase0=phase0, ref_step_at=step_at)
+        t, v, w = self.settle_run(tail, "settle", phase0=phase0)
         self.held_band(t, v, band)
         close_pre = start
         start, fb, ref = self.closing(t, w)
@@ -425,26 +423,20 @@ class TwoRuns(Bench):
         lead = loopmeasure.phase_track(ref, fb, start, PERIOD)[1][0]
         if abs(lead - error) > PHASE_AIM:
             raise spice.BenchError(f"FB {lead * 1e9:+.2f} ns from REF at the closing, aimed at {error * 1e9:+.2f} ns")
+        if loopmeasure.cycle_slip(ref, fb, start, PERIOD):
+            raise spice.BenchError("the closing slipped a cycle, though the model forecast none")
         self.say(f"closing at {start * 1e9:.1f} ns: VCTRL {state['vctrl']:.4f} V, VZ {state['vz']:.4f} V, "
                  f"ring {state['f'] / 1e6:.2f} MHz, FB {abs(lead) * 1e9:.2f} ns "
                  f"{'behind' if lead > 0 else 'ahead of'} REF")
 
+        # the step: the phase error from its value at the closing to its final value
+        tl, xl, e0, final = loopmeasure.phase_response(ref, fb, start, PERIOD, PHASE_TAIL)
+        settle_loop, over_loop = loopmeasure.step_figures(tl, xl, e0, final)
+
         # settled window and the ring's mean frequency there
-        if use_closing:
-            if loopmeasure.cycle_slip(ref, fb, start, PERIOD):
-                raise spice.BenchError("the closing slipped a cycle, though the model forecast none")
-            tl, xl = loopmeasure.period_frequency(fb, N, start)
-            settle_loop, over_loop = loopmeasure.step_figures(tl, xl, state["f"], TARGET)
-            phase_at, offset = loopmeasure.phase_settled(ref, fb, start, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
-            window = (max(phase_at, start + settle_loop), t[-1] - 10e-9)
-        else:
-            before = fb < step_at
-            tl0, xl0 = loopmeasure.period_frequency(fb[before], N, start)
-            settle_close, _ = loopmeasure.step_figures(tl0, xl0, state["f"], TARGET)
-            phase_at, offset = loopmeasure.phase_settled(ref[ref < step_at], fb[before], start, PERIOD,
-                                                         PHASE_TOLERANCE, PHASE_TAIL)
-            window = (max(phase_at, start + settle_close), step_at)
-        if window[1] - window[0] < WINDOW * 0.6:
+        phase_at, offset = loopmeasure.phase_settled(ref, fb, start, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
+        window = (max(phase_at, start + settle_loop), t[-1] - 10e-9)
+        if window[1] - window[0] < WINDOW_TWO * 0.6:
             raise spice.BenchError(f"settled window only {(window[1] - window[0]) * 1e9:.0f} ns long")
         lock = self.edges(t, w["L_LOCK"])
         if lock.size == 0:
@@ -466,23 +458,26 @@ class TwoRuns(Bench):
                  f"{ppm:.1f} ppm from N fref; VCTRL {vlock:.4f} V, where the ring's fit gives "
                  f"{loopbench.ring_at(self.ring, vlock) / 1e6:.3f} MHz")
 
-        # step responses, the settling run's and the model's from the same state
-        settle_loop, over_loop, settle_model, over_model, how = self.responses(
-            use_closing, t, start, state, fb, ref, vlock, step_at, settle_loop if use_closing else None,
-            over_loop if use_closing else None)
+        # the model on the same step from the same state
+        ref_m, fb_m, _ = self.model_run(state, t[-1] - start, vlock)
+        tm, xm, e0_model, final_model = loopmeasure.phase_response(ref_m, fb_m, 0.0, PERIOD, PHASE_TAIL)
+        settle_model, over_model = loopmeasure.step_figures(tm, xm, e0_model, final_model)
         settle_error = loopmeasure.relative_error_pct(settle_model, settle_loop)
         over_error = loopmeasure.relative_error_pct(over_model, over_loop) if max(over_loop, over_model) > 0 \
             else 0.0
-        self.say(f"step: {how}; response: the ring's frequency over each FB period, settled within 5% of the step")
+        how = (f"the closing from the preset at mid-supply, FB {abs(e0) * 1e9:.2f} ns "
+               f"{'behind' if e0 > 0 else 'ahead of'} REF and the ring {step * 100:+.2f}% from N fref; "
+               "response: FB less REF at each REF edge, settled within 5% of its step")
+        self.say(f"step: {how}")
         self.say(f"settling: settling run {settle_loop * 1e6:.3f} us, model {settle_model * 1e6:.3f} us; "
-                 f"overshoot: settling run {over_loop * 100:.1f}%, model {over_model * 100:.1f}%; model Kvco "
-                 f"{self.kvco / 1e6:.0f} MHz/V, the behavioural ring's "
-                 f"{self.ring_gain(vlock) / 1e6:.0f} MHz/V at the lock point")
+                 f"overshoot: settling run {over_loop * 100:.1f}%, model {over_model * 100:.1f}%; phase "
+                 f"error from {e0 * 1e12:+.0f} to {final * 1e12:+.1f} ps (model {e0_model * 1e12:+.0f} to "
+                 f"{final_model * 1e12:+.1f} ps); model Kvco {self.kvco / 1e6:.0f} MHz/V, the behavioural "
+                 f"ring's {self.ring_gain(vlock) / 1e6:.0f} MHz/V at the lock point")
 
-        # ten reference cycles on transistors alone from the lock point, before any REF step
-        efb = fb if step_at is None else fb[fb < step_at]
-        moduli = loopbench.code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], efb, self.vdd)
-        point = loopbench.lock_point(t, v, efb, ref, moduli, window[0], self.vdd)
+        # ten reference cycles on transistors alone from the lock point
+        moduli = loopbench.code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], fb, self.vdd)
+        point = loopbench.lock_point(t, v, fb, ref, moduli, window[0], self.vdd)
         runs, _ = loopbench.transistor_cycles(band, self.vdd, point, icp=self.code, n=N,
                                               tstep=1 / (TARGET * loopdeck.STEPS))
         judged, problems = loopbench.judge_all(runs, self.vdd, icp=self.code)
@@ -516,28 +511,6 @@ class TwoRuns(Bench):
 
     def ring_gain(self, v):
         return (loopbench.ring_at(self.ring, v + 1e-3) - loopbench.ring_at(self.ring, v - 1e-3)) / 2e-3
-
-    def responses(self, use_closing, t, start, state, fb, ref, vlock, step_at, settle_loop, over_loop):
-        """Settling times and overshoots of the run and of the model on the same step."""
-        if use_closing:
-            how = ("the closing: a frequency step from the preset at mid-supply to lock with the measured "
-                   "phase error")
-            ref_m, fb_m, batch = self.model_run(state, t[-1] - start, vlock)
-            f_model_start = float(np.polyval(batch.ring[0], state["vctrl"]))
-            tm, xm = loopmeasure.period_frequency(fb_m, N)
-            settle_model, over_model = loopmeasure.step_figures(tm, xm, f_model_start, TARGET)
-            return settle_loop, over_loop, settle_model, over_model, how
-        how = f"a {REF_STEP * 100:.1f}% step of the reference frequency once settled (DR13)"
-        t_step = float(ref[ref >= step_at][0])
-        final = TARGET * (1 + REF_STEP)
-        tl, xl = loopmeasure.period_frequency(fb, N, t_step)
-        settle_loop, over_loop = loopmeasure.step_figures(tl, xl, TARGET, final)
-        ref_m, fb_m, batch = self.model_run(state, t[-1] - start, vlock, step_at=t_step - start)
-        if loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD):
-            raise spice.BenchError("the model slipped a cycle at the closing")
-        tm, xm = loopmeasure.period_frequency(fb_m, N, t_step - start)
-        settle_model, over_model = loopmeasure.step_figures(tm, xm, TARGET, final)
-        return settle_loop, over_loop, settle_model, over_model, how
 
 
 def main():

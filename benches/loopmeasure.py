@@ -133,6 +133,17 @@ def phase_settled(ref, fb, t0, period, tolerance, tail):
     return float(times[outside[-1] + 1]), final
 
 
+def phase_response(ref, fb, t0, period, tail):
+    """The phase error's response to a closing: FB less REF at each REF rising edge after t0,
+    timed from t0, with its first value (the step's start) and its mean over the last tail
+    seconds (its final value)."""
+    times, error = phase_track(ref, fb, t0, period)
+    if times[-1] - times[0] <= tail:
+        raise MeasureError(f"phase record {times[-1] - times[0]:.3g} s long, not beyond its tail {tail:.3g} s")
+    final = float(np.mean(error[times >= times[-1] - tail]))
+    return times - t0, error, float(error[0]), final
+
+
 def step_figures(t, x, start, final):
     """Settling time (to 5% of the step, for good) and overshoot (fraction of the step), by the
     model's own definitions, so the loop and the model are measured alike."""

@@ -213,6 +213,39 @@ class Phase(unittest.TestCase):
         with self.assertRaises(Error):
             loopmeasure.phase_settled(ref, fb, -1e-9, T, 20e-12, 3.5e-6)
 
+    def test_phase_response(self):
+        # 2 ns decaying with 0.2 us to a 1 ps offset: settled within 5% of the step after 0.2 ln(20) us
+        ref = 5e-9 + np.arange(300) * T
+        for sign in (1, -1):
+            fb = ref + 1e-12 + sign * 2e-9 * np.exp(-(ref - ref[0]) / 0.2e-6)
+            t, error, start, final = loopmeasure.phase_response(ref, fb, 0.0, T, 0.3e-6)
+            self.assertAlmostEqual(start, 1e-12 + sign * 2e-9, delta=1e-15)
+            self.assertAlmostEqual(final, 1e-12, delta=0.5e-12)
+            self.assertAlmostEqual(t[0], ref[0], delta=1e-18)
+            settle, over = loopmeasure.step_figures(t, error, start, final)
+            self.assertAlmostEqual(settle - ref[0], 0.2e-6 * math.log(20), delta=T)
+            self.assertAlmostEqual(over, 0, delta=1e-3)
+
+    def test_phase_response_overshoot(self):
+        # a lag that swings 30% past its final value before settling
+        ref = np.arange(300) * T
+        x = (ref - ref[0]) / 0.1e-6
+        fb = ref + 3e-9 * np.exp(-x) * np.cos(1.2 * x)
+        t, error, start, final = loopmeasure.phase_response(ref, fb, -1e-9, T, 0.3e-6)
+        _, over = loopmeasure.step_figures(t, error, start, final)
+        expected = -np.min(np.exp(-x) * np.cos(1.2 * x))
+        self.assertAlmostEqual(over, expected, delta=0.02)
+
+    def test_phase_response_short_or_garbled_fails(self):
+        ref = np.arange(30) * T
+        with self.assertRaises(Error):
+            loopmeasure.phase_response(ref, ref + 1e-9, -1e-9, T, 0.3e-6)
+        ref = np.arange(300) * T
+        fb = ref + 1e-9
+        fb[40] = np.nan
+        with self.assertRaises(Error):
+            loopmeasure.phase_response(ref, fb, -1e-9, T, 0.3e-6)
+
     def test_ambiguous_pairing_fails(self):
         ref = np.arange(100) * T
         with self.assertRaises(Error):
