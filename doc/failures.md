@@ -524,3 +524,27 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - The whole-loop deck's operating point goes through dynamic gmin stepping. The bias line came
   out at 0.755 V (its right state) at tt, but the gmin path is the one that left the bias in its
   wrong state before.
+- The closed-loop benches did not fit a sign-off run (180 CPU-minutes in all, 30 a bench at a
+  corner). Fix: the compare bench runs the specification's two runs, the lost-reference bench short
+  runs without the mux, and each whole transistor form runs only through a make target for the
+  record (make compare-whole, make lostref-quiet, with CORNER). The lost-reference short runs leave
+  the mux out (its input loads measured in the same bench, 3.78 fF on CKV and 3.19 fF on REF_IN at
+  tt, stand in for it, and ACK is behavioural) and drive every control through the logic's output
+  inverter: a 0.38 us run at N = 9.99 took 239 CPU-s at tt, against 272 to 379 CPU-s for 0.42 us
+  with the mux and the kit's buffers. The bench at tt (N = 9.99, REF stopped high and low) gave
+  2.00 and 1.48 periods in 567 CPU-s, the ring runs for band and gain 74 s of it.
+- The first settling run at N = 6 missed its aimed phase error, and the detector was not idle at
+  the closing. Cause: the behavioural divider latches P at each FB edge, the logic sets P only at
+  its third or fourth REF edge (P reads 0, a modulus of 2, until then), and moving the ring's
+  starting phase moved the first FB edge across that point. Fix: the ring's phase starts 30 cycles
+  back in the pre-run and the run alike, so FB's first edge comes after P is set.
+- At tt the band nearest 600 MHz at mid-supply (band 6, 597.3 MHz) leaves a closing step of only
+  +0.35%, below the 0.5% that the whole form times as a frequency step. Its fall-back, a 0.5% REF
+  step once settled (DR13), made the settling run 2.93 us long (411 CPU-s). Fix: the step is the
+  closing's 2 ns phase error, and its response is FB less REF at each REF edge, settled within 5%
+  of the step, for the settling run and the model alike.
+- The compare bench in the two-run form cost 838 CPU-s at tt on the shared machine (load about 10
+  on 8 cores), over its 10-minute budget: the model's fit 273 s, the ring fit 73 s, the pre-run
+  55 s, the settling run 285 s for 1.73 us, the ten cycles on transistors 130 s. The same fit
+  took 182 and 221 CPU-s in two earlier runs of the day. Open: the fit's ring map (about 100
+  ring points) is a third of the bench.
