@@ -213,12 +213,77 @@ class Phase(unittest.TestCase):
         with self.assertRaises(Error):
             loopmeasure.phase_settled(ref, fb, -1e-9, T, 20e-12, 3.5e-6)
 
+    def test_phase_response(self):
+        # 2 ns decaying with 0.2 us to a 1 ps offset: settled within 5% of the step after 0.2 ln(20) us
+        ref = 5e-9 + np.arange(300) * T
+        for sign in (1, -1):
+            fb = ref + 1e-12 + sign * 2e-9 * np.exp(-(ref - ref[0]) / 0.2e-6)
+            t, error, start, final = loopmeasure.phase_response(ref, fb, 0.0, T, 0.3e-6)
+            self.assertAlmostEqual(start, 1e-12 + sign * 2e-9, delta=1e-15)
+            self.assertAlmostEqual(final, 1e-12, delta=0.5e-12)
+            self.assertAlmostEqual(t[0], ref[0], delta=1e-18)
+            settle, over = loopmeasure.step_figures(t, error, start, final)
+            self.assertAlmostEqual(settle - ref[0], 0.2e-6 * math.log(20), delta=T)
+            self.assertAlmostEqual(over, 0, delta=1e-3)
+
+    def test_phase_response_overshoot(self):
+        # a lag that swings 30% past its final value before settling
+        ref = np.arange(300) * T
+        x = (ref - ref[0]) / 0.1e-6
+        fb = ref + 3e-9 * np.exp(-x) * np.cos(1.2 * x)
+        t, error, start, final = loopmeasure.phase_response(ref, fb, -1e-9, T, 0.3e-6)
+        _, over = loopmeasure.step_figures(t, error, start, final)
+        expected = -np.min(np.exp(-x) * np.cos(1.2 * x))
+        self.assertAlmostEqual(over, expected, delta=0.02)
+
+    def test_phase_response_short_or_garbled_fails(self):
+        ref = np.arange(30) * T
+        with self.assertRaises(Error):
+            loopmeasure.phase_response(ref, ref + 1e-9, -1e-9, T, 0.3e-6)
+        ref = np.arange(300) * T
+        fb = ref + 1e-9
+        fb[40] = np.nan
+        with self.assertRaises(Error):
+            loopmeasure.phase_response(ref, fb, -1e-9, T, 0.3e-6)
+
     def test_ambiguous_pairing_fails(self):
         ref = np.arange(100) * T
         with self.assertRaises(Error):
             loopmeasure.phase_track(ref, ref + 5e-9, -1e-9, T)
         with self.assertRaises(Error):
             loopmeasure.phase_track(ref, [], -1e-9, T)
+
+
+class PinLoad(unittest.TestCase):
+    """The mux's input load: charge into a pin over each rising edge of its voltage."""
+
+    def pin(self, cap, period=1e-9, vdd=1.8, edge=60e-12, step=2e-12, cycles=8, offset=0.0):
+        t = np.arange(0, cycles * period, step)
+        phase = (t / period) % 1
+        v = vdd * np.clip((phase - 0.25) / (edge / period), 0, 1)
+        v = np.where(phase < 0.75, v, vdd * np.clip(1 - (phase - 0.75) / (edge / period), 0, 1))
+        return t, cap * np.gradient(v, t) + offset, v
+
+    def test_known_capacitance(self):
+        for cap in (3.8e-15, 7.6e-15):
+            t, i, v = self.pin(cap)
+            q = loopdeck.edge_charge(t, i, v, 0.9, 0.25e-9)
+            self.assertAlmostEqual(q / 1.8 / cap, 1, delta=0.02)
+
+    def test_falling_edges_are_not_counted(self):
+        # a pin whose current flows only while it falls has no rising-edge charge
+        t, i, v = self.pin(5e-15)
+        q = loopdeck.edge_charge(t, np.minimum(i, 0), v, 0.9, 0.25e-9)
+        self.assertAlmostEqual(q, 0, delta=1e-18)
+
+    def test_no_edge_or_garbled_fails(self):
+        t = np.arange(0, 8e-9, 2e-12)
+        with self.assertRaises(spice.BenchError):
+            loopdeck.edge_charge(t, np.zeros_like(t), np.zeros_like(t), 0.9, 0.25e-9)
+        t, i, v = self.pin(5e-15)
+        v[100] = np.nan
+        with self.assertRaises(Error):
+            loopdeck.edge_charge(t, i, v, 0.9, 0.25e-9)
 
 
 class Stimulus(unittest.TestCase):
