@@ -64,7 +64,7 @@ ALL_LINES = [x for cell in ("bias", "cp", "vco") for x in LINES[cell]]
 TOL = 0.01            # settled within 1% of the final gate drive
 MEAN_WINDOW = 5e-9    # moving mean against the ring's ripple
 FINAL_WINDOW = 100e-9
-FAST_RISE, FAST_HOLD = 1e-9, 400e-9
+FAST_RISE, FAST_HOLD = 1e-9, 500e-9
 SLOW_RISE, SLOW_HOLD, SLOW_FROM = 100e-6, 150e-9, 0.9995
 START_RAMPS = [("1ns", 1e-9, 20e-6), ("1us", 1e-6, 20e-6), ("100us", 100e-6, 50e-6),
                ("1ms", 1e-3, 100e-6)]
@@ -292,7 +292,10 @@ meas tran ivco avg i(vpvco) from={tstop - avg_window:g} to={tstop:g}
     settle = {}
     for (label, _, rail), v in zip(lines, ys[1:]):
         drive = supply_v - v if rail == "vdd" else v
-        settle[label] = settle_time(t, drive, t_ref)
+        try:
+            settle[label] = settle_time(t, drive, t_ref)
+        except spice.BenchError as e:
+            raise spice.BenchError(f"{name} ramp, {label}: {e}") from e
     return m, settle
 
 

@@ -10,10 +10,11 @@ XRS NS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=17.1
 XMP1 NG BP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ w=8 keeps VSG near 1.3 V so MN2 keeps 0.5 V of drain
 XMP2 BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* line legs: 10 uA into each block's own unit diode
-XMP3 IREF_CP BP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ $ copy of MP1 at MP1's drain voltage, so the copy is exact
-XMNO IREF_CP IREF_CP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* line legs: each block's own line diode at 10 uA a unit
+XMP3 IREF_CP BP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
++ $ four copies of MP1 at MP1's drain voltage: 40 uA, so the pump's large units settle in time
+XMNO IREF_CP IREF_CP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
++ $ four unit diodes at 40 uA: a unit's gate voltage with four times its gm
 XMP4 IREF_VCO BP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNV IREF_VCO IREF_VCO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * start-up: SU high pulls BP low until NG runs

@@ -2,27 +2,27 @@
 .subckt cp UP UPB DN DNB ICP3 ICP2 ICP1 ICP0 FRZ PRE1 PRE0 IREF VCTRL VZ VHI VLO VDD VSS
 * --- bias: VBPC (pbs_d) from one IREF unit through a pfet cascode replica over a triode pfet; a copy of
 *     that triode pfet, saturated, feeds the VBNC leg (nfet cascode replica over a triode nfet) ---
-XMNC pbs_d IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ IREF unit: 10 uA out of the pfet cascode-bias leg
-XMPBC pbs_d pbs_d pbs VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNC pbs_d IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
++ $ four IREF units: 40 uA out of the pfet cascode-bias leg, four times the drive of its gate lines
+XMPBC pbs_d pbs_d pbs VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 + $ replica of one pfet cascode unit at its current: gate line VBPC
-XMPBS pbs pbs_d VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMPBS pbs pbs_d VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=4 mult=4
 + $ triode device: source-unit Vsd (0.28 V at tt) under the cascode
-XMPB1 vbnc pbs_d VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-+ $ same device as MPBS, saturated: about 10 uA into the VBNC leg (replaces a separate IREF-fed pfet mirror leg)
-XMNBC vbnc vbnc nbs VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPB1 vbnc pbs_d VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=4 mult=4
++ $ same device as MPBS, saturated: about 40 uA into the VBNC leg (replaces a separate IREF-fed pfet mirror leg)
+XMNBC vbnc vbnc nbs VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 + $ replica of one nfet cascode unit at its current: its Vgs
-XMNBS nbs vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMNBS nbs vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4 mult=4
 + $ triode device: adds the source-unit Vds (0.28 V at tt) to the cascode gate
-* --- reference leg (wide-swing cascode): two down units set 20 uA; PB is the up sources' gate line ---
-XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38 m=2 mult=2
-+ $ two down units, same Vds as the down units (same cascode): 20 uA
-XMNRC PB vbnc nr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
-+ $ two nfet cascode units: their source sets the units' Vds
-XMPRC PB pbs_d pr VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-+ $ two pfet cascode units, gate VBPC
-XMPR pr PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2 mult=2
-+ $ two up units; gate on the cascode's drain (wide-swing), so its Vsd equals the up units'
+* --- reference leg (wide-swing cascode): eight down units set 80 uA; PB is the up sources' gate line ---
+XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2.001 as=2.001 pd=14.38 ps=14.38 m=8 mult=8
++ $ eight down units, same Vds as the down units (same cascode): 80 uA, so PB settles within the bias wait
+XMNRC PB vbnc nr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
++ $ eight nfet cascode units: their source sets the units' Vds
+XMPRC PB pbs_d pr VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
++ $ eight pfet cascode units, gate VBPC
+XMPR pr PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=8 mult=8
++ $ eight up units; gate on the cascode's drain (wide-swing), so its Vsd equals the up units'
 * --- up sources: 1 unit always on plus 1, 2, 4, 8 switched on their cascode gates: (code + 1) x 10 uA into PU ---
 XMPOA psA PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 + $ 1 up unit, mirror of MPR (always on: code 0 gives 10 uA); l=3 at 9 times the old area, for matching

@@ -574,3 +574,13 @@ Each design failure met while building the IP: what failed, its cause, and the f
   55 s, the settling run 285 s for 1.73 us, the ten cycles on transistors 130 s. The same fit
   took 182 and 221 CPU-s in two earlier runs of the day. Open: the fit's ring map (about 100
   ring points) is a third of the bench.
+
+## bias lines with the larger pump units
+- With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
+  the slowest of all: IREF_CP within 1% only 461 ns after a fast supply ramp at tt and VBNC 490 ns,
+  and from a forced wrong state the bias current was still 1.33 of its value after 300 ns (bias
+  bench, `signoff sim signoff/pll.toml bias --corner tt`). Cause: about four times the gate area on
+  a 10 uA line and on the pump's 10 to 20 uA bias legs. Fix: the IREF_CP line diode is four units
+  at 40 uA (the same gate voltage, four times the gm) and the pump's cascode-bias and reference
+  legs carry four times their current at the same density: every line within 1% in 152 ns at tt
+  and 177 ns at ss, state ratio 1.000 (same command at tt and ss). Cost: about 0.3 mW.
