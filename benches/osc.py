@@ -168,11 +168,14 @@ def mismatch_sample():
 
 
 def overlap_only(label, vdd, lo, hi):
-    """A mismatch sample: the window's edges of every band and their overlap, nothing else."""
+    """A mismatch sample: the band map and its overlap, nothing else (no loaded, gain or start
+    runs). The map keeps its mid points, because each point's window is sized from the point
+    before it and a jump from one edge of the window to the other left too few cycles."""
+    mid = round(vdd / 2, 4)
     points = []
     for b in range(NB):
-        points += [(b, v) for v in ((lo, hi) if b % 2 == 0 else (hi, lo))]
-    m = run_points("edges", vdd, points, 10e-9, label)
+        points += [(b, v) for v in ((lo, mid, hi) if b % 2 == 0 else (hi, mid, lo))]
+    m = run_points("map", vdd, points, 10e-9, label)
     f = {k: v[0] for k, v in m.items()}
     span = [f[(b, hi)] - f[(b, lo)] for b in range(NB)]
     if min(span) <= 0:
