@@ -584,6 +584,8 @@ Each design failure met while building the IP: what failed, its cause, and the f
   at 40 uA (the same gate voltage, four times the gm) and the pump's cascode-bias and reference
   legs carry four times their current at the same density: every line within 1% in 152 ns at tt
   and 177 ns at ss, state ratio 1.000 (same command at tt and ss). Cost: about 0.3 mW.
+
+## osc bench
 - The osc bench's mismatch samples first measured only the two edges of the control window in each
   band: one sample in ten failed with 12 CKV edges where 13 were needed (whole run, tt sample 2),
   because each point's window is sized from the point before and a jump across the whole window
