@@ -1,0 +1,30 @@
+# plumsa: long runs
+
+Some runs take longer than a sign-off bench may (30 CPU-minutes a corner), so they are make targets
+and their results are recorded here, failures too. Each entry names the command, the commit it ran
+at and what it showed. Every figure comes from the schematic (transistors with wire loads), with
+the logic co-simulated.
+
+## Whole transistor loop with the lost reference (`make lostref-quiet CORNER=tt`)
+
+This is the only form that judges the lost_ref_quiet row as its words ask: 2 us locked with the
+modulator running, ring and divider in transistors. It costs 36 to 52 CPU-minutes a corner, so the
+sign-off's lostref bench runs short runs for lost_ref only and lost_ref_quiet stays on the pending
+list.
+
+| run | commit | figures |
+|---|---|---|
+| `signoff sim signoff/pll.toml lostref --corner tt` (the bench's whole form, now `make lostref-quiet CORNER=tt`), every block in transistors with the mux | 6884a9b | quiet run at N = 6.01: closing with FB 5.01 ns ahead of REF, lock flag 640 ns later, 2.33 us locked, no lost-reference flag while REF ran; REF then stopped high: flag and freeze 2.01 periods after the first missing edge. Short runs: 6.01 stopped low 1.48 periods, 9.99 stopped high 1.71, 9.99 stopped low 1.48. 4137 CPU-s in all (the quiet run about 2815). |
+| the same, first attempt | before 6884a9b | killed by the sign-off's 45-minute wall-clock time-out during the quiet run; no figure |
+
+The blocks have changed since (pump mirror units and bias legs, the ring's filtered DAC line); the
+quiet run has not been repeated on the present design.
+
+## Whole transistor compare run (`make compare-whole CORNER=tt`)
+
+| run | commit | figures |
+|---|---|---|
+| `signoff sim signoff/pll.toml compare --corner tt` (the bench's whole form, now `make compare-whole CORNER=tt`) | ba6dd86 | N = 6, band 6 (609.8 MHz at mid-supply), Icp code 3; the closing is the step (FB 2.01 ns ahead, -1.7% in frequency, no cycle slip): lock error 29.8 ppm over the settled window; settling 0.675 us (transistors) against 0.655 us (model), 2.97%; overshoot 35.1% against 28.7%, 18.3%. 1755 CPU-s with the fit. |
+| the same, first attempt | before ba6dd86 | lock error 168.6 ppm, a miss: the settled window opened at the 5% settling point while the phase error was still decaying (the model read about -209 ppm over the same window). Fix: the window opens once the phase error stays within 20 ps of its final value. |
+
+As for the quiet run, the blocks have changed since, and the whole form has not been repeated.
