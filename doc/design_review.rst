@@ -9,18 +9,20 @@ existed, from the specification and the plan alone. R1 to R4 came from a second 
 and the specification, with nothing simulated. RC1 to RC8 were found on the first cut of the whole
 loop at tt, by reading its netlists, benches and logic, its lock transient and tuning plots, and one
 divider run at ff, 125 C. AP1 to AP5 were found on the amended plan, its limits and the first cut's
-measured run times. The fixes are written into the architecture, and R1 to R4 into the logic's
-description (doc/logic.md).
+measured run times. The fixes are written into the architecture, and R1 to R4 also into the logic's
+description, under Lost reference.
 
 Severity is *high* where a binding row of the specification or the chip's function fails, *medium*
 where a budget of the plan or a row's margin is lost, and *low* where only the record or the project's
 own form is wrong. Status says how far the fix and its test are built in this repository: *built*,
-*partly built* or *not built yet*. The figures of each run are in the README's results, and what is
-still open stands on the pending list (signoff/pending) with its reason.
+*partly built* or *not built yet*. The test column names the bench and its figure, the test case, the
+fault or the make target. Where it gives a result, that result comes from the last whole sign-off run
+on the schematic (``signoff run signoff/pll.toml``) or from a run recorded in the long runs or the
+design failures, and says which. A test named without a result is not claimed to pass. What is still open stands on the pending list (signoff/pending) with its reason.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 7 30 27 8
+   :widths: 5 21 6 22 30 16
 
    * - case
      - failing case
@@ -33,163 +35,216 @@ still open stands on the pending list (signoff/pending) with its reason.
        31 at ss once the ring is extracted.
      - high
      - At least 6.5:1 over the DAC at tt on the wire-loaded schematic, band step at most 0.3 of a span.
-     - osc bench at every corner and at -40, 27 and 125 C (range_low, range_high, band_overlap), and
-       once with the ring's wire loads scaled to 0.45 of bare speed.
-     - partly built
+     - osc bench at tt, ss and ff, each at -40, 27 and 125 C (range_low, range_high, band_overlap) and
+       over 10 mismatch seeds (overlap_mismatch). All four were met at every corner in the last whole
+       sign-off run. The band step is printed (step_span_max) and judged by no row. The run with the
+       ring's wire loads scaled to 0.45 of bare speed has no bench.
+     - partly built: the 0.45 run (pending dr1_slow_wire_case) and the step budget, which is 0.39 to
+       0.41 of a span at 125 C (pending vco_step_budget)
    * - DR2
      - A change of modulus across 7/8 that lands mid-cycle divides wrongly, and the FB to P path had no
        timing.
      - high
      - P is latched inside the divider at the cycle boundary, and the extension switches only there.
-     - div bench: every ordered pair of moduli and the MASH sequences at N = 6.5, 7.5 and 8.5 at 1.2
-       times the ring's top (divider_margin).
-     - built
+       The flow times the FB to P path.
+     - div bench: a sequence holding every ordered pair of moduli, then one MASH period at N = 6.5, 7.5
+       and 8.5, bisected between 1.2 and 1.8 times the ring's top (divider_margin). Met at every corner in
+       the last whole sign-off run. The FB to P timing belongs to the flow (logic_setup).
+     - partly built: the flow is not built yet
    * - DR3
      - Sampling REF with FB at lock hits the flop's aperture every cycle, so LOST_REF rises falsely and
        freezes the pump.
      - high
-     - DN is sampled on FB's falling edge (FB high for at least 2 CKV periods), and the flag and FRZ
-       come from that flop, armed once the loop is closed.
-     - lostref bench: 2 us locked with the MASH running (lost_ref_quiet), then REF stopped at N = 6.01
-       and 9.99 (lost_ref).
-     - not built yet
+     - FB's falling edges are counted by two chains that REF's levels clear, and the flag rises after
+       three with no REF edge between them (as amended by R1). FRZ comes straight from the flag, which
+       is armed once the loop is closed.
+     - lostref bench: short runs with REF stopped high and low a few periods after the closing, at
+       N = 9.99 (tt, ff) and 6.01 (ss), every block but the mux in transistors (lost_ref). Met at every
+       corner in the last whole sign-off run. The quiet run, 2 us locked with the modulator running
+       (lost_ref_quiet), costs 36 to 52 CPU-minutes a corner and runs only through
+       ``make lostref-quiet``. Its one recorded run, at tt, raised no flag (long runs), on blocks that
+       have changed since.
+     - partly built: lost_ref_quiet is judged only by the long run, recorded at tt alone
    * - DR4
      - One count of error in a 64-cycle gain count moves the Kvco estimate by -50% to +400%, and the
        phase margin falls to 36 deg.
      - high
-     - A 128-cycle count with VCTRL preset to mid + 0.4 V; the model carries the count error into its
-       phase margin.
-     - logic bench over 100 seeds of gate phase, codes fed to the model (phase_margin).
-     - not built yet
+     - A 128-cycle count with VCTRL preset to mid + 0.4 V, against the chosen band's count at mid. The
+       model carries the count error into its phase margin.
+     - logic bench cases gain_tt_9.990, gain_ss_6.010 and gain_ff_8.500 (the Icp code over 100 seeds
+       of gate phase against the band map's gain). model bench: the phase margin with the code of
+       every count within one of its true value (phase_margin), met at every corner in the last whole
+       sign-off run.
+     - built
    * - DR5
      - A reset while on the PLL changes SEL, band and PRE together, and the ring retunes before the mux
        lets go: pulses of 310 to 370 ps. The mux's flops also power up anyhow.
      - high
-     - SEL = REF first, band, PRE, FRZ and MASH reset only once ACK shows REF; a POR in the mux.
-     - mux bench: POR at swept phases, a supply ramp, select both ways (switchover); the sequencer in
-       the logic bench.
-     - partly built
+     - SEL = REF first, and band, PRE, FRZ and MASH reset only once ACK shows REF (or after four REF
+       cycles of reset). A POR in the mux enables the REF side and clears the CKV side.
+     - mux bench: select both ways, POR at swept phases, a supply ramp with POR high (switchover). Met
+       at tt and ss and missed at ff in the last whole sign-off run (425.6 ps, from CKV's duty, see
+       DR14). logic bench cases reset_search, reset_on_pll, restart_search, restart_gain and
+       restart_on_pll.
+     - built (switchover at ff waits on DR14)
    * - DR6
      - Five tests end up to a whole band step below the target, whose top is then out of reach, and
        nothing ends a lock that never comes.
      - high
-     - One more 64-cycle test of the neighbour keeps the nearer band; a 4 us lock time-out, one new
+     - One more 64-cycle test of the neighbour keeps the nearer band. A 4 us lock time-out, one new
        search, then STATUS.error.
-     - model sweep of N from 6.000 to 10.000 at each corner (largest needed VCTRL offset); logic bench
-       for the time-out.
-     - not built yet
+     - logic bench cases search_tt, search_ss and search_ff (N = 6.000 to 10.000 by 0.010: nearer band,
+       reach, lock and hand-over) and nocal_top_low, nocal_bottom_high and nocal_no_reach (the
+       time-out path). model bench: the search at N = 6.000 to 10.000 by 0.001 at each corner prints
+       the largest needed VCTRL offset (vctrl_need_span_max), which no row judges.
+     - built
    * - DR7
      - The ring drifts with IREF by about 0.5%/K, so lock is lost after 10 to 30 K and VCTRL rails.
      - high
-     - VHI and VLO at mid +- 0.35 V; held 1 us while locked, or on loss of lock: freeze, hand CLK_OUT
-       to REF, search, relock, hand back, status and interrupt.
-     - osc bench at -40, 27 and 125 C; pump bench (VHI, VLO); model ramp from -40 to 125 C; tt loop at
-       125 C with the band found at -40 C.
-     - partly built
+     - VHI and VLO at mid +- 0.35 V. Held 1 us while locked, or on loss of lock, they freeze the pump,
+       hand CLK_OUT to REF, search, relock, hand back, and set status and interrupt.
+     - logic bench cases drift_slow_tt, drift_fast_ss, drift_blip_tt and r4_drift_then_lost. pump
+       bench: the comparators' thresholds (vhi_err_mv, vlo_err_mv). osc bench: the band map at -40, 27
+       and 125 C, with no figure of a corner's drift against a band's reach.
+     - partly built: the osc bench's drift figure, the model's ramp from -40 to 125 C and the tt loop
+       at 125 C on the band found at -40 C are not built
    * - DR8
      - A mux cannot leave a dead clock, so a lost REF during the search or a hand-over stops CLK_OUT
        and the bus.
      - high
-     - RSTREF clears the REF side, RSTCKV the CKV side; the ring is parked before lock; registers
-       never wait on REF; on REF's return 64 good cycles, then unfreeze.
-     - mux bench: REF stopped high and low 0, 1 and 2 edges after SEL, CKV stopped (switchover).
-     - partly built
+     - RSTREF clears the REF side and RSTCKV the CKV side. The ring is parked before lock, registers
+       never wait on REF, and on REF's return 64 good cycles pass before the flag clears and the
+       sequence starts again.
+     - mux bench: REF stopped high and low 0, 1 and 2 falls after SEL with RSTREF, CKV stopped high and
+       low with RSTCKV (switchover, missed at ff as under DR5). logic bench: the ref_loss cases, the
+       back_* cases, ring_dead_locked and ring_dead_search.
+     - built (switchover at ff waits on DR14)
    * - DR9
      - Cold starts of the whole transistor loop put CI past 30 minutes on 8 cores and 120 on 2.
      - high
-     - Runs that need lock start near it from the register block's reset values; a CPU budget for
-       each bench (amended by RC6 and AP1).
-     - the whole sign-off run, timed; the README's CPU table.
-     - partly built
+     - Runs that need lock start near it from the register block's reset values, and each bench has a
+       CPU budget (amended by RC6 and AP1).
+     - the whole sign-off run, timed, and the README's CPU table. The loop, lostref and compare benches
+       start from the co-simulation wrapper's reset values (benches/cosim.py).
+     - partly built: the README's table holds only the first cut's six benches, and no run on 2 cores
+       is recorded
    * - DR10
      - MASH quantization alone is 13 to 22 ps over the Kvco range, which leaves the ring about 20 ps
        of the 30 ps row.
      - medium
-     - Budget MASH 17 ps and ring 15 ps (-93 dBc/Hz at 1 MHz); a multi-phase divider for the stretch
+     - Budget MASH 17 ps and ring 15 ps (-93 dBc/Hz at 1 MHz). A multi-phase divider for the stretch
        row is later work.
-     - model bench: jitter by source, MASH alone at 150, 200 and 250 MHz/V.
-     - not built yet
+     - model bench: jitter by source, and jitter at 28.3 ps at tt in the last whole sign-off run (an
+       estimate from simulated sensitivities and device noise, met). Test: tests/test_model.py, MASH
+       alone at 150, 200 and 250 MHz/V against 12.9, 17.3 and 21.7 ps.
+     - partly built: the ring's share is about 24 ps at tt in the design failures, over its 15 ps
+       budget
    * - DR11
      - At ff the search's FB reaches 300 to 400 MHz, so FB-clocked logic timed for 100 MHz miscounts.
      - high
-     - MASH held during the search; the flow times each domain at its fastest clock in any mode.
-     - flow (logic_setup) with FB at its search rate; model cold start at ff.
-     - not built yet
+     - MASH held during the search. The flow times each domain at its fastest clock in any mode.
+     - logic bench cases mash_held_9.990, mash_held_6.500 and lock_flag_ss_7.500 (no modulus but Nint
+       during the search). model bench: the cold start at ff (lock_time), met at every corner in the
+       last whole sign-off run. The flow's setup slack (logic_setup) is not built.
+     - partly built: the flow is not built yet
    * - DR12
      - The logic has no clock to measure a phase window in CKV periods.
      - medium
      - UP and DN sampled at REF's falling edge, and an FB count of 32 +- 1 in two windows.
-     - logic bench; the recorded transistor cold start (RC8).
-     - not built yet
+     - logic bench: every sweep and acquire case checks the lock flag against UP and DN at the REF
+       falling edges and the FB count before it (logic_bench, met). Test: the lock rule's cases in
+       tests/test_model.py. The recorded transistor cold start (RC8) has no make target.
+     - partly built: the transistor cold start is not built yet
    * - DR13
      - At fractional N the MASH ripple swamps a frequency step small enough to stay linear.
      - medium
      - Step the reference frequency at integer N.
-     - compare bench (model_settle, model_overshoot).
-     - not built yet
+     - compare bench at N = 6 (model_settle, model_overshoot). The sign-off form times the closing's
+       2 ns phase step. The whole form (``make compare-whole``) steps the reference by 0.5% once
+       settled where the closing's own step is under 0.5% or slips a cycle. In the last whole
+       sign-off run model_settle was met at every corner and model_overshoot missed at ss, a relative
+       error of two overshoots near zero.
+     - partly built: the sign-off form has no reference step
    * - DR14
      - A ring of 47% duty leaves 20 ps for restorer, mux and buffer against 450 ps at 1.0 GHz.
      - high
-     - CKV duty 48 to 52% at every corner; mux and buffer distortion at most 20 ps.
-     - osc bench (duty_min_pct, duty_max_pct); mux bench (duty_dist_ps, min_pulse_ps); the recorded
-       transistor cold start's shortest CLK_OUT pulse (RC8).
-     - partly built
+     - CKV duty 48 to 52% at every corner. Mux and buffer distortion at most 20 ps.
+     - osc bench (duty_min_pct, duty_max_pct). mux bench (duty_dist_ps, and min_pulse_ps for
+       switchover, missed at ff in the last whole sign-off run at 425.6 ps). The recorded transistor
+       cold start's shortest CLK_OUT pulse (RC8) has no make target.
+     - partly built: CKV's duty is 46.8 to 54.5% over the corners (pending vco_duty_budget), and the
+       cold start is not built yet
    * - R1
      - At first closing FB can lead REF by several ns, so DN is still high at two FB falling edges and
        LOST_REF rises with REF present.
      - high
-     - The detector clears on every REF rising edge and flags after three FB falling edges without one.
-     - lostref bench (lost_ref_quiet) with a closing far from phase.
-     - not built yet
+     - The detector clears on every REF edge and flags after three FB falling edges without one.
+     - logic bench cases r1_lead5_tt, r1_lead5_ss and r1_lead5_ff (FB 5 ns ahead at the first
+       closing). ``make lostref-quiet``: the transistor quiet run closes with FB about 5 ns ahead. Its
+       one recorded run, at tt, raised no flag (long runs).
+     - built
    * - R2
      - When REF returns before lock, a time-out restarts the search at band 16 with CLK_OUT still on
        the ring (near 1.8 GHz at ff).
      - high
      - CLK_OUT goes to REF first, and nothing changes the band or releases PRE until ACK shows REF.
-     - logic bench.
-     - not built yet
+     - logic bench cases back_bias, back_search, back_gain, back_closed and back_locked. The fault
+       tests/faults/override_on_rlost.patch was caught by logic_bench in the last whole sign-off run.
+     - built
    * - R3
      - A reference lost before the loop closes is never flagged, and CLK_OUT stays dead on REF.
      - high
-     - A timer retriggered by every REF edge, expiring after 15 to 35 ns at every corner, active in
-       every state.
-     - logic bench; lostref bench.
-     - not built yet
+     - A timer in the detector (RLOST), retriggered by every REF edge and expiring after 15 to 35 ns at
+       every corner, sets the flag in every state.
+     - pump bench: the timer's expiry with REF stopped high and low (rlost_ns, rlost_min_ns), printed
+       and judged by no row. logic bench cases lost_bias_low, lost_search_low, lost_search_high,
+       lost_neighbour_low, lost_mid_high and lost_gain_low. lostref bench (lost_ref).
+     - built
    * - R4
      - Parking in the last locked band can hand over a clock 7% above 1.0 GHz (447 ps pulses).
      - high
      - Always park in band 0 with PRE at mid-supply, and hand over only once the ring has settled.
-     - logic bench.
-     - not built yet
+     - logic bench: every ref_loss case checks band 0, PRE at mid, the hand-over at least 50 ns after
+       band 0 and the parked ring at most 1.0 GHz, and r4_drift_then_lost parks after a drift.
+     - built
    * - RC1
      - The first-cut detector is two dynamic edge flops with no delay stage, whose nodes leak with REF
        stopped at 125 C.
      - high
      - A static tristate NAND detector with an explicit reset delay.
-     - pump bench: reset pulse 150 to 400 ps at every corner; UP and DN at their rails after 1 us of
-       REF stopped high at ss.
-     - not built yet
+     - pump bench at every corner: the reset pulse (reset_pulse_ps, reset_pulse_max_ps), and UP and
+       DN against their rails after 1 us of REF stopped high at ss (stop_rail_mv). No row judges these
+       figures.
+     - built
    * - RC2
      - The locked row read 82.5 ppm against 100, also at integer N, with 0.25 us means of CKV's
        frequency swinging by about 900 ppm.
      - high
-     - Find and mend the cause (the mux's load at the hand-over, the pump's steering charge, the
-       dump node, the loosened tolerances are suspects).
-     - loop bench: phase error against the ideal grid, a run at default tolerances, a few ppm at
-       integer N over 2 us; pump charge against pulse width.
-     - not built yet
+     - The cause was the simulator's device bypass, which let the ring's bias line drift by up to
+       0.6 mV in the solution. Every loop deck runs with bypass off.
+     - runs at default tolerances and with bypass on and off, recorded in the design failures (loop).
+       loop bench: the phase error against the ideal grid (phase_range_ps, phase_resid_ps). pump
+       bench: charge against pulse width (charge_slope_ua, charge_nonlin_pct). locked had no figure in
+       the last whole sign-off run, from a measurement failure in the loop bench. A few ppm at integer
+       N over 2 us is not shown. The whole compare run at tt read 29.8 ppm over its settled window
+       (long runs).
+     - partly built: the loop bench gives no locked figure
    * - RC3
      - MASH quantization alone is about 24 ps at the built 274 MHz/V and 100 uA.
      - medium
-     - The gain count (DR4) sets Icp from the measured gain; the Kvco budget of 150 to 250 MHz/V stands.
-     - model bench, jitter by source.
-     - not built yet
+     - The gain count (DR4) sets Icp from the measured gain. The Kvco budget of 150 to 250 MHz/V stands.
+     - logic bench gain cases (DR4). model bench: jitter by source, and jitter at 28.3 ps at tt in the
+       last whole sign-off run (an estimate, met).
+     - built (Kvco 263 MHz/V at tt, pending vco_kvco_budget)
    * - RC4
      - About 94 unit gates (about 4 pF) on one 10 uA diode take 0.3 us to rise.
      - medium
-     - A mirror line for each block (IREF_CP, IREF_VCO).
-     - bias bench: every gate line within 1% of final inside the 64-cycle bias wait, at every corner.
-     - partly built
+     - A mirror line for each block (IREF_CP, IREF_VCO). The ring re-mirrors its line into an 8-unit
+       diode, and the pump's line diode is four units.
+     - bias bench at every corner: line_settle_ns, judged by no row (152 ns at tt and 177 ns at ss in
+       the design failures, against the 640 ns bias wait), and bias_start, met at every corner in the
+       last whole sign-off run.
+     - built
    * - RC5
      - The review table's DR14 row repeated DR1's text, so DR14 had no test.
      - low
@@ -200,59 +255,73 @@ still open stands on the pending list (signoff/pending) with its reason.
      - At about 340 CPU-seconds a microsecond of loop, the planned runs put a 2-core CI past 120
        minutes.
      - high
-     - CPU sum under 180 minutes, no bench over 30.
-     - the README's CPU table from the whole run.
-     - partly built
+     - CPU sum under 180 minutes, no bench over 30. The whole transistor forms of the lostref and
+       compare benches run only as make targets.
+     - the README's CPU table from the whole run. The sign-off configuration bounds the loop, lostref
+       and compare benches at 30 minutes. ``make lostref-quiet`` and ``make compare-whole`` carry the
+       whole transistor forms.
+     - partly built: the README's table is the first cut's, and the design failures record benches
+       over their budgets (compare 838 CPU-s at tt)
    * - RC7
      - The first cut missed the specification's check and style: untested measurement code, ideal
        clock and control sources in benches, lock judged at tt only, no Icarus reset test, figures
        that don't name their source.
      - high
      - Each met as the specification words it.
-     - tests/test_measure.py in make test; benches through benches/drive.spice; compare bench
-       (lock_corners); logic bench (logic_reset).
-     - partly built
+     - tests/test_*.py in ``make unit`` (edges, periods, duty, ppm, worst-of picks, loop and phase
+       measures). Benches drive clocks and controls through benches/drive.spice.
+       tests/blocks_are_transistors.py in ``make blocks``. compare bench (lock_corners) and logic bench
+       (logic_reset), both met in the last whole sign-off run.
+     - partly built: the README and the pending list still mention issues, and blocks/div.spice,
+       blocks/mux.spice and blocks/pll.spice open with a summary of ports and figures
    * - RC8
      - A transistor cold start in CI takes 45 to 50 CPU-minutes in one bench, against the
        specification's use of the model for cold start.
      - high
-     - Lock on transistors from preset at tt (locked) and at every corner (lock_corners); cold start
-       in the model (lock_time); the transistor cold start at tt a make target with recorded results.
-     - compare bench; model bench; make target for the cold start.
-     - partly built
+     - Lock on transistors from preset at tt (locked) and at every corner (lock_corners). Cold start
+       in the model (lock_time). The transistor cold start at tt a make target with recorded results.
+     - compare bench (lock_corners) and model bench (lock_time), both met at every corner in the last
+       whole sign-off run. loop bench (locked), with no figure in that run. The transistor cold start
+       has no make target.
+     - partly built: the cold start target and the locked figure
    * - AP1
      - The amended plan came to 285 to 330 CPU-minutes, over 143 minutes on 2 cores.
      - high
-     - A CPU budget for each bench summing under 180; compare at N = 6; one lost-reference run a
-       corner; runs that need lock start near it.
-     - the README's CPU table from the whole run, with the 2-core estimate.
-     - partly built
+     - A CPU budget for each bench summing under 180, compare at N = 6, one lost-reference run a
+       corner, and runs that need lock start near it.
+     - the README's CPU table from the whole run, with the 2-core estimate. The compare bench runs at
+       N = 6 and the lostref bench one ratio a corner.
+     - partly built: the README's table and its 2-core estimate are the first cut's
    * - AP2
      - The MASH clocks at about 400 MHz during the search at ff, and its adders take 4 to 5 ns at the
        slow Liberty corner.
      - high
-     - The MASH's clock is gated off except while the loop is closed.
-     - flow setup slack with each clock at its rate in every mode (logic_setup).
-     - not built yet
+     - The MASH's clock is gated off (the kit's clock gate) except while the loop is closed.
+     - logic bench mash_held cases (no modulus but Nint during the search). The flow's setup slack
+       with each clock at its rate in every mode (logic_setup) is not built.
+     - partly built: the flow is not built yet
    * - AP3
      - After REF stops during the search, band and PRE no longer clock, so CLK_OUT stays on the dead
        REF for good.
      - high
-     - LOST_REF forces band 0 and PRE at the controls' outputs; an FB-clocked settle count asserts
+     - LOST_REF forces band 0 and PRE at the controls' outputs, and an FB-clocked settle count asserts
        RSTREF.
-     - logic bench case in every state; lostref bench at every corner.
-     - not built yet
+     - logic bench: a ref_loss case in every state, from lost_bias_low to lost_locked_high, each
+       bounding how long CLK_OUT stays dead. lostref bench at every corner (lost_ref), met in the last
+       whole sign-off run.
+     - built
    * - AP4
      - The logic, model and corners did not fit one stage of work.
      - low
-     - The reference spur moves to the drawn ring's stage; the transistor cold start, the cross-corner
-       runs and the house style of older files to the last.
+     - The reference spur moves to the drawn ring's stage. The transistor cold start, the cross-corner
+       runs and the house style of older files move to the last.
      - the pending list (ref_spur, vco_layout).
-     - built
+     - partly built: the cold start, the cross-corner runs and the house style stand on no pending row
    * - AP5
      - Met on the wire-loaded ring, the reference spur would leave the pending list with nothing
        recording that the specification takes it on the extracted layout.
      - medium
-     - The pump bench lists vco; the row is judged once the ring is drawn.
-     - pump bench (ref_spur at ss).
-     - not built yet
+     - The pump bench lists vco, and the row is judged once the ring is drawn.
+     - pump bench (ref_spur at ss). The sign-off configuration lists vco for the pump bench. Test: the
+       spur arithmetic in tests/test_measure.py. No bench prints ref_spur_dbc yet.
+     - partly built: the ring is not drawn and the spur is not printed
