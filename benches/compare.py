@@ -63,6 +63,8 @@ WINDOW_TWO = 0.3e-6         # the settling run's settled window
 # cycles back in both settling runs, so that FB's first edge comes after P is set and moving the
 # phase moves every FB edge alike.
 PHASE_START = -30.0
+SETTLE_REF_RISE = 2.1e-9    # the settling run's REF: the loop bench's pulse, 200 ps edges from 2 ns
+SETTLE_REF_EDGE = 200e-12
 
 # measured cost of the whole transistor form at tt (make compare-whole), noted in every run
 WHOLE_COST = ("the whole transistor loop run until settled cost 1621 and 1755 CPU-s at tt (a 0.31 us "
@@ -312,10 +314,15 @@ class TwoRuns(Bench):
 
     # ------------------------------------------------------------ the settling run
 
-    def settle_run(self, tail, name, phase0=0.0):
-        """The settling run until tail; returns time and waves under the names of the whole run."""
+    def settle_run(self, tail, name, phase0=0.0, ref_step_at=None):
+        """The settling run until tail, REF stepping in frequency by REF_STEP from its first rising
+        edge at or after ref_step_at; returns time and waves under the names of the whole run."""
         path = os.path.join(spice.run_dir(), name + ".txt")
-        deck = loopbench.settle_deck(self.ring, self.vdd, tail, self.models, path, n=N, phase0=phase0)
+        rises, falls = loopdeck.ref_edges(SETTLE_REF_RISE, tail, step_at=ref_step_at,
+                                          step_period=PERIOD / (1 + REF_STEP) if ref_step_at else None)
+        source = f"PWL({loopdeck.square_pwl(rises, falls, self.vdd, edge=SETTLE_REF_EDGE, end=tail)})"
+        deck = loopbench.settle_deck(self.ring, self.vdd, tail, self.models, path, n=N, ref=source,
+                                     phase0=phase0)
         self.say(f"{name}: {tail * 1e6:.2f} us of the settling run, ring phase at {phase0:+.3f} cycles")
         log = self.runner.run(deck, name, timeout=1500)
         cosim.check_log(log)
@@ -404,12 +411,17 @@ class TwoRuns(Bench):
             raise spice.BenchError("the model forecasts a cycle slip at the closing: the band's offset from "
                                    f"{TARGET / 1e6:.0f} MHz ({step * 100:+.2f}%) is too large for this step")
         phase_guess, _ = loopmeasure.phase_settled(ref_m, fb_m, 0.0, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
-        tail = start + max(1.2 * phase_guess, SETTLE_LEAST) + WINDOW_TWO + 20e-9
+        step_at = start + max(1.2 * phase_guess, SETTLE_LEAST) + WINDOW_TWO + 20e-9
+        ref_m, fb_m, _ = self.model_run(guess, step_at - start + 4e-6, vlock_fit, step_at=step_at - start)
+        tm, xm = loopmeasure.period_frequency(fb_m, N, step_at - start)
+        step_guess, _ = loopmeasure.step_figures(tm, xm, TARGET, TARGET * (1 + REF_STEP))
+        tail = step_at + SETTLE_MARGIN * max(step_guess, SETTLE_LEAST / SETTLE_MARGIN) + 20e-9
         self.say(f"model forecast: no cycle slip, phase within {PHASE_TOLERANCE * 1e12:.0f} ps of its final "
-                 f"value {phase_guess * 1e6:.2f} us after the closing")
+                 f"value {phase_guess * 1e6:.2f} us after the closing; REF steps by {REF_STEP * 100:.1f}% "
+                 f"at {step_at * 1e6:.2f} us, settled {step_guess * 1e6:.2f} us later")
 
         # the settling run
-        t, v, w = self.settle_run(tail, "settle", phase0=phase0)
+        t, v, w = self.settle_run(tail, "settle", phase0=phase0, ref_step_at=step_at)
         self.held_band(t, v, band)
         close_pre = start
         start, fb, ref = self.closing(t, w)
@@ -429,13 +441,15 @@ class TwoRuns(Bench):
                  f"ring {state['f'] / 1e6:.2f} MHz, FB {abs(lead) * 1e9:.2f} ns "
                  f"{'behind' if lead > 0 else 'ahead of'} REF")
 
-        # the step: the phase error from its value at the closing to its final value
-        tl, xl, e0, final = loopmeasure.phase_response(ref, fb, start, PERIOD, PHASE_TAIL)
-        settle_loop, over_loop = loopmeasure.step_figures(tl, xl, e0, final)
+        # the closing: the phase error from its value there to its value before the step
+        ref_close, fb_close = ref[ref < step_at], fb[fb < step_at]
+        tc, xc, e0, final = loopmeasure.phase_response(ref_close, fb_close, start, PERIOD, PHASE_TAIL)
+        settle_close, _ = loopmeasure.step_figures(tc, xc, e0, final)
 
-        # settled window and the ring's mean frequency there
-        phase_at, offset = loopmeasure.phase_settled(ref, fb, start, PERIOD, PHASE_TOLERANCE, PHASE_TAIL)
-        window = (max(phase_at, start + settle_loop), t[-1] - 10e-9)
+        # settled window before the step and the ring's mean frequency there
+        phase_at, offset = loopmeasure.phase_settled(ref_close, fb_close, start, PERIOD, PHASE_TOLERANCE,
+                                                     PHASE_TAIL)
+        window = (max(phase_at, start + settle_close), step_at)
         if window[1] - window[0] < WINDOW_TWO * 0.6:
             raise spice.BenchError(f"settled window only {(window[1] - window[0]) * 1e9:.0f} ns long")
         lock = self.edges(t, w["L_LOCK"])
@@ -458,22 +472,38 @@ class TwoRuns(Bench):
                  f"{ppm:.1f} ppm from N fref; VCTRL {vlock:.4f} V, where the ring's fit gives "
                  f"{loopbench.ring_at(self.ring, vlock) / 1e6:.3f} MHz")
 
-        # the model on the same step from the same state
-        ref_m, fb_m, _ = self.model_run(state, t[-1] - start, vlock)
-        tm, xm, e0_model, final_model = loopmeasure.phase_response(ref_m, fb_m, 0.0, PERIOD, PHASE_TAIL)
-        settle_model, over_model = loopmeasure.step_figures(tm, xm, e0_model, final_model)
+        # The step is REF's frequency step once settled (DR13): the closing from the preset starts
+        # the ring a few percent off with a 2 ns phase error, a slewing response whose overshoot
+        # is near zero in both, so its relative error says nothing.
+        ref_after = ref[ref >= step_at]
+        if ref_after.size == 0:
+            raise spice.BenchError("no REF edge after the step")
+        t_step = float(ref_after[0])
+        if loopmeasure.cycle_slip(ref, fb, t_step - PERIOD / 2, PERIOD):
+            raise spice.BenchError("the reference step slipped a cycle")
+        f_step = TARGET * (1 + REF_STEP)
+        tl, xl = loopmeasure.period_frequency(fb, N, t_step)
+        settle_loop, over_loop = loopmeasure.step_figures(tl, xl, TARGET, f_step)
+
+        # the model on the same steps from the same state
+        ref_m, fb_m, _ = self.model_run(state, t[-1] - start, vlock, step_at=t_step - start)
+        if loopmeasure.cycle_slip(ref_m, fb_m, 0.0, PERIOD):
+            raise spice.BenchError("the model slipped a cycle")
+        tm, xm = loopmeasure.period_frequency(fb_m, N, t_step - start)
+        settle_model, over_model = loopmeasure.step_figures(tm, xm, TARGET, f_step)
         settle_error = loopmeasure.relative_error_pct(settle_model, settle_loop)
-        over_error = loopmeasure.relative_error_pct(over_model, over_loop) if max(over_loop, over_model) > 0 \
-            else 0.0
-        how = (f"the closing from the preset at mid-supply, FB {abs(e0) * 1e9:.2f} ns "
-               f"{'behind' if e0 > 0 else 'ahead of'} REF and the ring {step * 100:+.2f}% from N fref; "
-               "response: FB less REF at each REF edge, settled within 5% of its step")
+        over_error = loopmeasure.relative_error_pct(over_model, over_loop)
+        how = (f"a {REF_STEP * 100:.1f}% step of REF's frequency at {t_step * 1e6:.3f} us, once settled after "
+               f"the closing (FB {abs(e0) * 1e9:.2f} ns {'behind' if e0 > 0 else 'ahead of'} REF and the ring "
+               f"{step * 100:+.2f}% from N fref there); response: CKV's frequency over each FB period, "
+               "settled within 5% of its step")
         self.say(f"step: {how}")
+        self.say(f"closing: phase error from {e0 * 1e12:+.0f} to {final * 1e12:+.1f} ps, settled "
+                 f"{settle_close * 1e6:.3f} us after it")
         self.say(f"settling: settling run {settle_loop * 1e6:.3f} us, model {settle_model * 1e6:.3f} us; "
-                 f"overshoot: settling run {over_loop * 100:.1f}%, model {over_model * 100:.1f}%; phase "
-                 f"error from {e0 * 1e12:+.0f} to {final * 1e12:+.1f} ps (model {e0_model * 1e12:+.0f} to "
-                 f"{final_model * 1e12:+.1f} ps); model Kvco {self.kvco / 1e6:.0f} MHz/V, the behavioural "
-                 f"ring's {self.ring_gain(vlock) / 1e6:.0f} MHz/V at the lock point")
+                 f"overshoot: settling run {over_loop * 100:.1f}%, model {over_model * 100:.1f}%; model Kvco "
+                 f"{self.kvco / 1e6:.0f} MHz/V, the behavioural ring's {self.ring_gain(vlock) / 1e6:.0f} MHz/V "
+                 "at the lock point")
 
         # ten reference cycles on transistors alone from the lock point
         moduli = loopbench.code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], fb, self.vdd)

@@ -128,8 +128,18 @@ def phase_edges(t, cycles):
         raise PhaseError("phase garbled: time and phase differ in shape or are too short")
     if not np.all(np.isfinite(t)) or not np.all(np.isfinite(p)):
         raise PhaseError("phase or time not finite")
-    if np.any(np.diff(t) <= 0) or np.any(np.diff(p) <= 0):
-        raise PhaseError("time or phase does not rise at every sample")
+    # An event in a co-simulated deck can repeat a time point: keep its last sample
+    if np.any(np.diff(t) < 0):
+        k = int(np.argmax(np.diff(t) < 0))
+        raise PhaseError(f"time falls after sample {k} ({t[k]:.6e} s to {t[k + 1]:.6e} s)")
+    keep = np.append(np.diff(t) > 0, True)
+    t, p = t[keep], p[keep]
+    if len(t) < 2:
+        raise PhaseError("phase garbled: fewer than two distinct time points")
+    if np.any(np.diff(p) <= 0):
+        k = int(np.argmax(np.diff(p) <= 0))
+        raise PhaseError(f"phase does not rise after sample {k} at {t[k]:.6e} s "
+                         f"({p[k]:.9f} to {p[k + 1]:.9f} cycles)")
     whole = np.arange(np.ceil(p[0]), np.floor(p[-1]) + 1)
     if len(whole) < 3:
         raise PhaseError(f"{len(whole)} whole cycles in the phase: too few")

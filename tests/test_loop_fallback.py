@@ -49,6 +49,10 @@ def main():
         check(f"phase ramp {ppm:+.0f} ppm", abs(f["ppm"] - ppm) < 0.05, f"({f['ppm']:+.4f} ppm, {len(e)} edges)")
     t, p = ramp(0.0, offset=0.3)
     e = phase.phase_edges(t, p)
+    td, pd = np.insert(t, 200, t[200]), np.insert(p, 200, p[200])
+    ed = phase.phase_edges(td, pd)
+    check("a repeated time point is read once", len(ed) == len(e) and np.max(np.abs(ed - e)) < 1e-15,
+          f"({len(ed)} edges against {len(e)})")
     check("first edge where the phase reaches one cycle", abs(e[0] - 0.7 / F) < 1e-15,
           f"({e[0] * 1e12:.3f} ps)")
 
@@ -96,6 +100,12 @@ def main():
     q[100] = np.nan
     check("a NaN in the phase fails", raises(lambda: phase.phase_edges(t, q)))
     check("a phase that falls fails", raises(lambda: phase.phase_edges(t, p[::-1])))
+    tb = t.copy()
+    tb[300] = tb[298]
+    check("time that falls back fails", raises(lambda: phase.phase_edges(tb, p)))
+    pf = p.copy()
+    pf[300] = pf[299] - 1e-6
+    check("one falling phase sample fails", raises(lambda: phase.phase_edges(t, pf)))
     check("phase and time of different length fail", raises(lambda: phase.phase_edges(t[:-1], p)))
     check("a phase of under three cycles fails", raises(lambda: phase.phase_edges(t[:50], p[:50])))
     check("moduli one short fail", raises(lambda: phase.period_counts(ckv, fb, moduli[:-1])))

@@ -291,6 +291,12 @@ Each design failure met while building the IP: what failed, its cause, and the f
   The remaining +-100 ppm in 50 ns windows without bypass is edge-time resolution of 50 edges (20 ps
   steps) and averages out over the 2 us fit. The mux's load at the hand-over did not move the ring
   (second row).
+- The whole sign-off run stopped the loop bench with "time or phase does not rise at every
+  sample". Cause: an event of the co-simulated logic repeats a time point in ngspice's output, and
+  the ring's phase then did not rise between the two samples. Fix: a repeated time point is read
+  once (its last sample); time that falls back, or phase that does not rise between distinct
+  times, still fails (tests/test_loop_fallback.py). The same bench then read 16.3 ppm and
+  8.00 mW at tt (`signoff sim signoff/pll.toml loop --corner tt`).
 - Bypass off made the whole loop too slow for its bench: the loop bench at N = 10.0 with bypass off
   and the kit's drivers on REF and the 21 control lines (136 more transistors, all evaluated at
   every step once bypass is off) had run 53 CPU-minutes of its 3.97 us when signoff's 60-minute
@@ -574,6 +580,14 @@ Each design failure met while building the IP: what failed, its cause, and the f
   55 s, the settling run 285 s for 1.73 us, the ten cycles on transistors 130 s. The same fit
   took 182 and 221 CPU-s in two earlier runs of the day. Open: the fit's ring map (about 100
   ring points) is a third of the bench.
+- The whole sign-off run read model_overshoot 91% at ss: the closing from the preset (ring 5% off,
+  FB 2 ns behind REF) slews and settles with almost no overshoot in either the settling run or the
+  model, and a relative error of two overshoots near zero says nothing (the same bench read 0.0%
+  against 0.0% when run again). Fix: the settling run goes on past its settled window, REF steps by
+  0.5% in frequency there (DR13), and settling and overshoot are those of that step, CKV's
+  frequency over each FB period, for the settling run and the model alike. At ss: settling
+  0.647 us against 0.617 us (4.6%), overshoot 14.9% against 12.7% (14.8%), 952 CPU-s
+  (`signoff sim signoff/pll.toml compare --corner ss`).
 
 ## bias lines with the larger pump units
 - With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
