@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot lostref-quiet compare-whole results clean
+.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot lostref-quiet compare-whole results cpu-table clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -96,6 +96,10 @@ results:
 	  echo "(build/signoff/pll/spec/table.md), run on $$(date -u -r build/signoff/pll/spec/table.md '+%Y-%m-%d %H:%M UTC')."; \
 	  echo "Rows not in the table have no figure yet; signoff/pending says why."; echo; \
 	  cat build/signoff/pll/spec/table.md; } > doc/results.md
+
+# CPU of each bench run of the last whole sign-off run, from the note each bench prints at its end
+cpu-table:
+	$(PY) benches/cpu_table.py build/signoff/pll
 
 clean:
 	rm -rf build

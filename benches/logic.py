@@ -16,6 +16,7 @@ missing case file fails the bench.
 """
 import glob
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -126,9 +127,18 @@ def main():
     print(f"reset_unknown = {unknown}")
 
 
+def cpu_note():
+    own, child = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# bench CPU: {own.ru_utime + own.ru_stime + child.ru_utime + child.ru_stime:.1f} s, "
+          "the bench and its builds and simulations")
+    sys.stdout.flush()
+
+
 if __name__ == "__main__":
     try:
         main()
     except BenchError as e:
         print(f"bench failed: {e}".replace("=", ":"), file=sys.stderr)
+        cpu_note()
         sys.exit(1)
+    cpu_note()

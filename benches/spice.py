@@ -1,6 +1,7 @@
 """plumsa bench decks: runner, measure parser, figures"""
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -183,10 +184,20 @@ def note(text):
     sys.stdout.flush()
 
 
+def cpu_note():
+    """Note the CPU seconds of the bench and its simulations so far (the README's CPU table)."""
+    own, child = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + child.ru_utime + child.ru_stime
+    print(f"# bench CPU: {total:.1f} s, the bench and its simulations")
+    sys.stdout.flush()
+
+
 def main(fn):
     """Run a bench's main, turning any failure into a message and exit 1."""
     try:
         fn()
     except (BenchError, measure.MeasureError) as e:
         print(f"bench failed: {e}".replace("=", ":"), file=sys.stderr)
+        cpu_note()
         sys.exit(1)
+    cpu_note()
