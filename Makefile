@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot lostref-quiet compare-whole results cpu-table clean
+.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -71,19 +71,15 @@ noise-plot:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PY) benches/model_plot.py build/signoff/pll.sim.model/spec/model/tt doc/img/phase_noise_tt.png
 
-# The whole transistor runs that a sign-off run can't afford, run for the record at one corner:
-# signoff sim through a configuration in build/ that includes the project's with four times its
-# time-outs, and the benches' development switch PLUMSA_WHOLE (the lost-reference quiet run, 2 us
-# locked; the compare bench's whole transistor loop).
+# The compare bench's whole transistor loop, which a sign-off run can't afford, run for the record
+# at one corner: signoff sim through a configuration in build/ that includes the project's with four
+# times its time-outs, and the bench's development switch PLUMSA_WHOLE.
 CORNER ?= tt
 WHOLE_CONFIG := build/pll-whole.toml
 
 $(WHOLE_CONFIG): $(CONFIG)
 	mkdir -p build
 	printf 'include = "$(CONFIG)"\nname = "pll-whole"\npatience = 4\n' > $@
-
-lostref-quiet: $(WHOLE_CONFIG)
-	PLUMSA_WHOLE=1 $(SIGNOFF) sim $(WHOLE_CONFIG) lostref --corner $(CORNER)
 
 compare-whole: $(WHOLE_CONFIG)
 	PLUMSA_WHOLE=1 $(SIGNOFF) sim $(WHOLE_CONFIG) compare --corner $(CORNER)

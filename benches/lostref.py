@@ -18,16 +18,15 @@ FREF = loopdeck.FREF
 PERIOD = 1 / FREF
 RATIOS = {"6.01": (6, 655), "9.99": (9, 0xFD71)}
 
-# Short runs: REF stopped high and low at every corner, the ratio by corner, so that each bench
-# run fits its 10 CPU-minutes (a short run at 9.99 takes about as long as two at 6.01).
-SHORT = {"tt": "9.99", "ss": "6.01", "ff": "9.99"}
-LEVELS = ("high", "low")
-
-# Development switch: PLUMSA_WHOLE=1 runs the quiet run alone (make lostref-quiet), 2 us locked
-# at 6.01 with FB about 5 ns ahead of REF at the closing (rule R1), then REF stops high. It takes
-# 36 to 52 CPU-minutes a corner, so signoff's own runs never set it.
-WHOLE = os.environ.get("PLUMSA_WHOLE", "") == "1"
-QUIET = ("6.01", "high")
+# Each corner runs the quiet run at 6.01 (a closing with FB about 5 ns ahead of REF, rule R1, then
+# 2 us locked with the modulator running) ending in REF's stop, and one short run at 9.99 that
+# stops REF at the other level, so the three corners stop REF high and low at both ratios.
+QUIET_RATIO = "6.01"
+SHORT_RATIO = "9.99"
+QUIET_LEVEL = {"tt": "high", "ss": "low", "ff": "high"}
+OTHER = {"high": "low", "low": "high"}
+PHASE_RUNS = 3              # phase runs at most to place FB's lead at the closing
+LEAD_AIM = 1e-9             # a phase run within this of FB_LEAD ends the placing
 
 FIRST_RISE = 12e-9          # first REF rising edge before any shift
 RELEASE_AFTER = 17.5e-9     # reset release after it, mid-way through a low phase
@@ -132,24 +131,33 @@ class Bench:
         return r - float(before[-1])
 
     def shift_for_lead(self, setup):
-        """A run of the loop up to its closing; REF and the release are then moved earlier so FB's
-        edge leads REF's first edge after the closing by FB_LEAD. The ring runs under the preset
-        with the pump frozen until then, so its edges do not move with REF."""
+        """REF and the release moved earlier so that FB's edge leads REF's first edge after the
+        closing by FB_LEAD. The ring runs under the preset with the pump frozen until then, but the
+        logic sets the modulus at a REF edge, so a shift can also move FB by whole CKV periods: each
+        shift is checked by a run up to the closing and corrected, PHASE_RUNS runs at most."""
         tail = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + 2) * PERIOD
-        _, t, w = self.run(setup, 0.0, None, None, tail, "phase")
-        t_close = self.closing(t, w)
-        ref = self.edges(t, w["REF_IN"])
-        fb = self.edges(t, w["FB"])
-        r = loopmeasure.first_after(ref, t_close, "REF")
-        wanted = fb[fb <= r - FB_LEAD]
-        if wanted.size == 0:
-            raise spice.BenchError("no FB edge far enough before the closing")
-        shift = float(wanted[-1]) + FB_LEAD - r
-        self.say(f"phase run: closing at {t_close * 1e9:.1f} ns, REF moved by {shift * 1e9:.2f} ns "
-                 f"for FB {FB_LEAD * 1e9:.0f} ns ahead")
-        if not -1.5 * PERIOD < shift <= 0 or FIRST_RISE + shift < 1e-9:
-            raise spice.BenchError(f"REF shift {shift:.3g} s out of range")
-        return shift
+        shift = 0.0
+        for k in range(PHASE_RUNS):
+            _, t, w = self.run(setup, shift, None, None, tail, f"phase{k + 1}")
+            t_close = self.closing(t, w)
+            lead = self.fb_lead(t, w, t_close)
+            self.say(f"phase run {k + 1}: REF moved by {shift * 1e9:.2f} ns, closing at {t_close * 1e9:.1f} ns "
+                     f"with FB {lead * 1e9:.2f} ns ahead of REF")
+            if abs(lead - FB_LEAD) <= LEAD_AIM:
+                return shift
+            ref = self.edges(t, w["REF_IN"])
+            fb = self.edges(t, w["FB"])
+            r = loopmeasure.first_after(ref, t_close, "REF")
+            wanted = fb[fb <= r - FB_LEAD]
+            if wanted.size == 0:
+                raise spice.BenchError("no FB edge far enough before the closing")
+            shift += float(wanted[-1]) + FB_LEAD - r
+            if not -1.5 * PERIOD < shift <= 0:
+                shift -= PERIOD * np.floor(shift / PERIOD + 1)
+            if FIRST_RISE + shift < 1e-9:
+                raise spice.BenchError(f"REF shift {shift:.3g} s out of range")
+        raise spice.BenchError(f"FB's lead at the closing not within {LEAD_AIM * 1e9:.0f} ns of "
+                               f"{FB_LEAD * 1e9:.0f} ns after {PHASE_RUNS} phase runs")
 
     # ------------------------------------------------------------ figures of one run
 
@@ -194,56 +202,32 @@ class Bench:
         self.loads = self.mux_loads(max(s["n"] for s in setups.values()) * FREF)
         return setups
 
-    def short_runs(self):
-        """REF stopped high and low a few cycles after the closing, at this corner's ratio."""
-        ratio = SHORT.get(self.name)
-        if ratio is None:
-            raise spice.BenchError(f"no ratio planned for corner {self.name}")
-        self.say(f"short runs at this corner: N {ratio} with REF stopped high and low (N "
-                 + ", ".join(f"{r} at {c}" for c, r in SHORT.items() if c != self.name) + ")")
-        s = self.start([ratio])[ratio]
-        results = []
-        for level in LEVELS:
-            stop = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + SHORT_CLOSED) * PERIOD
-            tail = stop + AFTER_STOP * PERIOD
-            name = f"short_{ratio}_{level}"
-            release, t, w = self.run(s, 0.0, stop, level, tail, name)
-            t_close = self.check_closed(name, t, w, stop, ARMED)
-            self.say(f"{name}: closed at {t_close * 1e9:.1f} ns, REF's last edge "
-                     f"{(stop - t_close) / PERIOD:.1f} periods later at most")
-            periods, false, _, _ = self.judge(name, level, release, t, w)
-            results.append((name, periods, false))
+    def short_run(self, s, level):
+        """REF stopped a few cycles after the closing; returns (name, periods, flags)."""
+        stop = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + SHORT_CLOSED) * PERIOD
+        tail = stop + AFTER_STOP * PERIOD
+        name = f"short_{s['ratio']}_{level}"
+        release, t, w = self.run(s, 0.0, stop, level, tail, name)
+        t_close = self.check_closed(name, t, w, stop, ARMED)
+        self.say(f"{name}: closed at {t_close * 1e9:.1f} ns, REF's last edge "
+                 f"{(stop - t_close) / PERIOD:.1f} periods later at most")
+        periods, false, _, _ = self.judge(name, level, release, t, w)
+        return name, periods, false
 
-        worst, where = measure.worst([(r[0], r[1]) for r in results], "max")
-        flags = sum(r[2] for r in results)
-        self.say(f"worst: {worst:.2f} periods ({where}); ngspice CPU {self.runner.cpu:.0f} s")
-        spice.note(f"detect_periods from the schematic at {self.name}: bias, detector, pump, filter, ring and "
-                   f"divider in transistors, the logic co-simulated; the mux left out (its measured input loads "
-                   f"on CKV and REF_IN, a behavioural ACK). Worst of the short runs "
-                   + ", ".join(r[0] for r in results)
-                   + f", REF stopped {SHORT_CLOSED} periods after the latest closing")
-        spice.note(f"the short runs raised {flags} lost-reference flags while REF ran (from reset release, "
-                   "not locked); false_flags needs 2 us locked with ring and divider in transistors, which "
-                   "make lostref-quiet runs")
-        spice.figure("detect_periods", worst)
-        spice.figure("cpu_s", self.runner.cpu)
-
-    def quiet_run(self):
-        """A closing with FB ahead, 2 us locked with the modulator running, then REF stops."""
-        ratio, level = QUIET
-        self.say(f"the quiet run alone at N {ratio}, REF stopped {level} after 2 us locked")
-        s = self.start([ratio])[ratio]
+    def quiet_run(self, s, level):
+        """A closing with FB ahead, 2 us locked with the modulator running, then REF stops at level;
+        returns (name, periods, flags, locked seconds)."""
         shift = self.shift_for_lead(s)
         release = FIRST_RISE + shift + RELEASE_AFTER
         close_by = release + CLOSE_CYCLES * PERIOD
         stop = close_by + LOCK_ALLOW * PERIOD + QUIET_LOCKED
         tail = stop + AFTER_STOP * PERIOD
-        name = f"quiet_{ratio}_{level}"
+        name = f"quiet_{s['ratio']}_{level}"
         release, t, w = self.run(s, shift, stop, level, tail, name)
         t_close = self.check_closed(name, t, w, stop, LOCK_ALLOW)
         lead = self.fb_lead(t, w, t_close)
         self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF")
-        if not 3.5e-9 <= lead <= 6.5e-9:
+        if abs(lead - FB_LEAD) > 1.5e-9:
             raise spice.BenchError(f"{name}: FB ahead by {lead * 1e9:.2f} ns at the closing, not about 5 ns")
         periods, false, last, _ = self.judge(name, level, release, t, w)
         locks = self.edges(t, w["L_LOCK"])
@@ -251,19 +235,35 @@ class Bench:
             raise spice.BenchError(f"{name}: not 2 us locked before REF stopped (lock flag at "
                                    f"{locks[0] * 1e9 if locks.size else float('nan'):.0f} ns)")
         self.say(f"{name}: lock flag {(locks[0] - t_close) * 1e9:.0f} ns after the closing, "
-                 f"{(last - locks[0]) * 1e6:.2f} us locked before the stop; ngspice CPU {self.runner.cpu:.0f} s")
-        spice.note(f"figures from the schematic at {self.name} (bias, detector, pump, filter, ring and divider in "
-                   f"transistors, the logic co-simulated, the mux's measured input loads and a behavioural ACK), "
-                   f"the quiet run {name}: false_flags counts IRQ rises from reset release until REF stopped, "
-                   f"{(last - locks[0]) * 1e6:.2f} us of it locked; detect_periods is that run's stop")
-        spice.figure("detect_periods", periods)
-        spice.figure("false_flags", false)
+                 f"{(last - locks[0]) * 1e6:.2f} us locked before the stop")
+        return name, periods, false, last - locks[0]
+
+    def main(self):
+        level = QUIET_LEVEL.get(self.name)
+        if level is None:
+            raise spice.BenchError(f"no stop level planned for corner {self.name}")
+        self.say(f"at this corner: the quiet run at N {QUIET_RATIO} stopping REF {level}, a short run at N "
+                 f"{SHORT_RATIO} stopping it {OTHER[level]}")
+        setups = self.start([QUIET_RATIO, SHORT_RATIO])
+        quiet = self.quiet_run(setups[QUIET_RATIO], level)
+        short = self.short_run(setups[SHORT_RATIO], OTHER[level])
+
+        worst, where = measure.worst([(quiet[0], quiet[1]), (short[0], short[1])], "max")
+        flags = quiet[2] + short[2]
+        self.say(f"worst: {worst:.2f} periods ({where}); {flags} flags with REF present; ngspice CPU "
+                 f"{self.runner.cpu:.0f} s")
+        spice.note(f"figures from the schematic at {self.name}: bias, detector, pump, filter, ring and divider in "
+                   "transistors, the logic co-simulated through its output inverters; the mux left out (its "
+                   "measured input loads on CKV and REF_IN, a behavioural ACK)")
+        spice.note(f"detect_periods: worst of {quiet[0]} and {short[0]}; false_flags: IRQ rises from reset "
+                   f"release until REF stopped in both runs, {quiet[3] * 1e6:.2f} us of {quiet[0]} locked")
+        spice.figure("detect_periods", worst)
+        spice.figure("false_flags", flags)
         spice.figure("cpu_s", self.runner.cpu)
 
 
 def main():
-    bench = Bench()
-    bench.quiet_run() if WHOLE else bench.short_runs()
+    Bench().main()
 
 
 if __name__ == "__main__":
