@@ -27,8 +27,31 @@ QUIET_LEVEL = {"tt": "high", "ss": "low", "ff": "high"}
 OTHER = {"high": "low", "low": "high"}
 PHASE_RUNS = 3              # phase runs at most to place FB's lead at the closing
 LEAD_AIM = 1e-9             # a phase run within this of FB_LEAD ends the placing
+JUMP_CYCLES = 12            # REF cycles from the release to its phase step, after the modulus is set
+JUMP_STEP = 2.5e-9          # the step moves each REF period by at most this, spread over periods
 
-FIRST_RISE = 12e-9          # first REF rising edge before any shift
+
+def jumped(rises, falls, at, jump, period=PERIOD):
+    """Reference edges with a phase step of jump seconds (positive: earlier) from time at on,
+    spread evenly over as many periods as keep each period's change within JUMP_STEP, so no low
+    phase shrinks below 2.5 ns and no gap between rising edges nears the missing-edge timer."""
+    count = max(1, int(np.ceil(abs(jump) / JUMP_STEP - 1e-9)))
+
+    def move(x):
+        if x < at:
+            return x
+        k = int(np.floor((x - at) / period + 1e-6))
+        return x - jump * min(k + 1, count) / count
+
+    rises, falls = [move(x) for x in rises], [move(x) for x in falls]
+    events = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
+    for (a, ka), (b, kb) in zip(events, events[1:]):
+        if ka == kb or b - a < 1e-9:
+            raise spice.BenchError(f"the reference's phase step of {jump * 1e9:.2f} ns leaves edges "
+                                   f"{(b - a) * 1e9:.2f} ns apart at {a * 1e9:.1f} ns")
+    return rises, falls
+
+FIRST_RISE = 12e-9          # first REF rising edge
 RELEASE_AFTER = 17.5e-9     # reset release after it, mid-way through a low phase
 FB_LEAD = 5e-9              # quiet run: FB's rising edge ahead of REF's at the closing
 CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20 and the bridges)
@@ -90,14 +113,16 @@ class Bench:
 
     # ------------------------------------------------------------ one run
 
-    def run(self, setup, shift, stop, level, tail, name):
-        """The loop without the mux, REF (and the reset release) shifted by shift, REF stopping at
-        level with its last edge before stop (None: no stop), simulated until tail."""
+    def run(self, setup, jump, stop, level, tail, name):
+        """The loop without the mux, REF stopping at level with its last edge before stop (None: no
+        stop), simulated until tail. REF's edges from JUMP_CYCLES after the release on come jump
+        seconds earlier (a phase step of the reference while the pump is still frozen)."""
         model = cosim.logic_model(nint=setup["nint"], frac=setup["frac"], force_band=1,
                                   band=setup["band"], icp_auto=0, icp=setup["code"], bias_wait=0)
-        first = FIRST_RISE + shift
-        release = first + RELEASE_AFTER
-        ref = loopdeck.ref_edges(first, stop if stop else tail, stop_high=None if stop is None else level == "high")
+        release = FIRST_RISE + RELEASE_AFTER
+        rises, falls = loopdeck.ref_edges(FIRST_RISE, stop if stop else tail,
+                                          stop_high=None if stop is None else level == "high")
+        ref = jumped(rises, falls, release + JUMP_CYCLES * PERIOD, jump)
         tstep = 1 / (setup["n"] * FREF * loopdeck.STEPS)
         text = loopdeck.split_deck(f"plumsa lost reference, N {setup['n']:.5f}, {name}", self.vdd, model, ref,
                                    release, tail, tstep, self.vdd / 2, self.vdd / 2, SAVES, self.loads)
@@ -130,32 +155,24 @@ class Bench:
             raise spice.BenchError("no FB edge before the closing")
         return r - float(before[-1])
 
-    def shift_for_lead(self, setup):
-        """REF and the release moved earlier so that FB's edge leads REF's first edge after the
-        closing by FB_LEAD. The ring runs under the preset with the pump frozen until then, but the
-        logic sets the modulus at a REF edge, so a shift can also move FB by whole CKV periods: each
-        shift is checked by a run up to the closing and corrected, PHASE_RUNS runs at most."""
+    def jump_for_lead(self, setup):
+        """The reference's phase step that puts FB's edge FB_LEAD ahead of REF's first edge after the
+        closing. The divider starts from the modulus that the logic sets at a REF edge, so moving
+        the whole reference moves FB with it; a step after that edge and before the closing, with
+        the pump frozen, moves REF alone. Each step is checked by a run up to the closing and
+        corrected, PHASE_RUNS runs at most."""
         tail = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + 2) * PERIOD
-        shift = 0.0
+        jump = 0.0
         for k in range(PHASE_RUNS):
-            _, t, w = self.run(setup, shift, None, None, tail, f"phase{k + 1}")
+            _, t, w = self.run(setup, jump, None, None, tail, f"phase{k + 1}")
             t_close = self.closing(t, w)
             lead = self.fb_lead(t, w, t_close)
-            self.say(f"phase run {k + 1}: REF moved by {shift * 1e9:.2f} ns, closing at {t_close * 1e9:.1f} ns "
-                     f"with FB {lead * 1e9:.2f} ns ahead of REF")
+            self.say(f"phase run {k + 1}: REF stepped {jump * 1e9:+.2f} ns earlier, closing at "
+                     f"{t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF")
             if abs(lead - FB_LEAD) <= LEAD_AIM:
-                return shift
-            ref = self.edges(t, w["REF_IN"])
-            fb = self.edges(t, w["FB"])
-            r = loopmeasure.first_after(ref, t_close, "REF")
-            wanted = fb[fb <= r - FB_LEAD]
-            if wanted.size == 0:
-                raise spice.BenchError("no FB edge far enough before the closing")
-            shift += float(wanted[-1]) + FB_LEAD - r
-            if not -1.5 * PERIOD < shift <= 0:
-                shift -= PERIOD * np.floor(shift / PERIOD + 1)
-            if FIRST_RISE + shift < 1e-9:
-                raise spice.BenchError(f"REF shift {shift:.3g} s out of range")
+                return jump
+            jump += lead - FB_LEAD
+            jump -= PERIOD * round(jump / PERIOD)
         raise spice.BenchError(f"FB's lead at the closing not within {LEAD_AIM * 1e9:.0f} ns of "
                                f"{FB_LEAD * 1e9:.0f} ns after {PHASE_RUNS} phase runs")
 
@@ -217,13 +234,13 @@ class Bench:
     def quiet_run(self, s, level):
         """A closing with FB ahead, 2 us locked with the modulator running, then REF stops at level;
         returns (name, periods, flags, locked seconds)."""
-        shift = self.shift_for_lead(s)
-        release = FIRST_RISE + shift + RELEASE_AFTER
+        jump = self.jump_for_lead(s)
+        release = FIRST_RISE + RELEASE_AFTER
         close_by = release + CLOSE_CYCLES * PERIOD
         stop = close_by + LOCK_ALLOW * PERIOD + QUIET_LOCKED
         tail = stop + AFTER_STOP * PERIOD
         name = f"quiet_{s['ratio']}_{level}"
-        release, t, w = self.run(s, shift, stop, level, tail, name)
+        release, t, w = self.run(s, jump, stop, level, tail, name)
         t_close = self.check_closed(name, t, w, stop, LOCK_ALLOW)
         lead = self.fb_lead(t, w, t_close)
         self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF")

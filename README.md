@@ -1,144 +1,102 @@
 # plumsa: a fractional-N ring PLL clock generator for SKY130
 
-plumsa is a clock-generator IP for SoC cores on SkyWater's SKY130 (sky130A, 1.8 V core devices):
-0.6 to 1.0 GHz from a 100 MHz crystal reference, 1.8 V within 5% either way, -40 to 125 C. A type-II
-charge-pump loop around a three-stage current-starved ring with a 5-bit band DAC, a TSPC
-multi-modulus divider (5 to 12) driven by a second-order MASH, and a glitch-free output mux that
-starts on the reference and hands over to the PLL. The analog blocks are hand-written transistor
-subcircuits on the kit's sky130_fd_pr devices; the logic is synthesisable SystemVerilog,
-co-simulated with the transistors through ngspice's d_cosim.
+plumsa is a clock-generator IP for SoC cores on SkyWater's SKY130 (sky130A, 1.8 V core devices). It
+makes 0.6 to 1.0 GHz from a 100 MHz crystal reference at 1.8 V within 5% either way, from -40 to
+125 C. A type-II charge-pump loop runs around a three-stage current-starved ring with a 5-bit band
+DAC. A TSPC multi-modulus divider (5 to 12) is driven by a second-order MASH, and a glitch-free
+output mux starts on the reference and hands over to the PLL once it is locked. The logic searches
+the band, sets the pump current from a measured gain, closes the loop, flags lock, loss of lock and a
+lost reference, and parks the ring when the reference stops.
 
-This is the first cut (issue 2): every analog block exists in transistors and the whole loop
-locks at the typical corner. Band search, lock and lost-reference detection, the loop model, the
-drawn ring, the flow, bring-up code and the datasheet are not built yet; they stand on the pending
-list (signoff/pending) with their reasons.
+The analog blocks are hand-written transistor subcircuits on the kit's sky130_fd_pr devices. The
+logic is synthesisable SystemVerilog, co-simulated with the transistors through ngspice's d_cosim.
+Nothing is drawn yet: every figure below comes from the schematic (transistors with estimated wire
+loads) or from the loop model fitted to it, and says which.
 
 ## Block diagram
 
-    REF_IN --+---------------------------------------------------------------+
-             v                                                               v
+    REF_IN --+-----------------------------------------------------------------+
+             v                                                                 v
           [pfd] --UP/UPB/DN/DNB--> [cp] --> [lf] --VCTRL--> [vco] --CKV--> [mux] --> CLK_OUT (1 pF)
-             ^                   ICP, FRZ, PRE, VHI/VLO      ^ BAND          ^ SEL, ACK, POR
-             | FB                                            |               |
-          [div 5..12] <--------------- CKV ------------------+               |
-             | P3..P0 (latched inside div)                                   |
-          logic (rtl/, SystemVerilog): first-cut sequence, MASH 1-1 ----------+
-                                                    [bias] -> IREF line to cp, vco
+             |  RLOST              ICP, FRZ, PRE, VHI/VLO    ^ BAND           ^ SEL, RSTREF, RSTCKV, POR
+             ^ FB                                            |                | ACK
+          [div 5..12] <--------------- CKV ------------------+                |
+             ^ P3..P0                                                         |
+          logic (rtl/): sequencer, band search, gain count, lock and lost reference,
+          MASH 1-1, APB3 registers -------------------------------------------+
+                                         [bias] -> IREF_CP to cp, IREF_VCO to vco
 
-| block | file | what it is |
-|---|---|---|
-| pfd | blocks/pfd.spice | REF input buffer, tristate NAND phase-frequency detector with reset delay |
-| cp | blocks/cp.spice | cascoded current-steered pump, replica (dump) amplifier, 4-bit current, freeze, preset, VHI/VLO flags |
-| lf | blocks/lf.spice | second-order passive filter, res_high_po and MIM |
-| vco | blocks/vco.spice | three-stage current-starved ring, 5-bit binary band DAC, V-to-I of VCTRL, level restorer |
-| div | blocks/div.spice | TSPC 2/3 cells with extension, moduli 5 to 12, modulus latched at the cycle boundary |
-| bias | blocks/bias.spice | beta multiplier with start-up, 10 uA gate line |
-| mux | blocks/mux.spice | glitch-free two-flop clock mux with POR and per-side resets, tapered buffer into 1 pF |
-| top | blocks/pll.spice | wires the seven blocks (not a listed cell) |
-| logic | rtl/*.sv | MASH 1-1, first-cut sequence, d_cosim wrapper |
+| block | file | contents | transistors |
+|---|---|---|---|
+| pfd | blocks/pfd.spice | REF and FB buffers, static tristate NAND phase-frequency detector with a reset delay, missing-edge timer on REF (RLOST) | 76 |
+| cp | blocks/cp.spice | cascoded current-steered pump with a dump follower, 16 current codes, freeze, preset onto C1, VHI/VLO flags | 97 |
+| lf | blocks/lf.spice | second-order passive filter (res_high_po, MIM) with its zero node brought out | 0 |
+| vco | blocks/vco.spice | three-stage current-starved ring, 5-bit binary band DAC on a filtered line, V-to-I of VCTRL, level restorer | see the file |
+| div | blocks/div.spice | TSPC 2/3 cells with extension, moduli 5 to 12, modulus latched at the cycle boundary | 73 |
+| bias | blocks/bias.spice | beta multiplier with start-up, one mirror line for the pump and one for the ring | 14 |
+| mux | blocks/mux.spice | glitch-free two-flop clock mux with power-on reset and a reset for each side, tapered buffer into 1 pF | 48 |
+| top | blocks/pll.spice | wires the seven blocks (not a listed cell) | |
+| logic | rtl/*.sv | sequencer, band search, gain count, lock and lost-reference detectors, MASH, APB3 registers, d_cosim wrapper | 2,794 cells (yosys, sky130hd) |
 
-Port senses and conventions: doc/interfaces.md. The logic's rules: doc/logic.md.
+Port senses and conventions are in doc/interfaces.md. The logic's sequence and rules R1 to R4 are in
+doc/logic.md.
 
 ## The two commands
 
-    make sim     # the whole transistor loop at tt (N = 9.99), its figures, and doc/img/lock_tt.png
-    make test    # what CI runs (.ci/run): the logic lint, the pending list, then the whole sign-off
+    make sim     # the loop bench at tt (N = 9.99): locked and power figures, and doc/img/lock_tt.png
+    make test    # what CI runs (.ci/run): lint, smoke, unit tests, the pending list, then the whole sign-off
 
-Both need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, Verilator) and the kit
-under $PDK_ROOT; .ci/run installs the Python packages (requirements.txt).
+Both need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, Verilator, yosys) and the
+kit under $PDK_ROOT. .ci/run installs the Python packages of requirements.txt and runs `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command: `signoff run signoff/pll.toml` judges
-every row of the specification's locked limits (signoff/pll.limits.toml, an equal copy of the
-steering side's lock) from the project's benches. Its last line is the verdict, and only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failing item is on signoff/pending with
-its reason; that is where this first cut stands. signoff's kind models does not check that the
-corners are there, that blocks are transistors, or that a figure comes from a simulation: the
-project makes sure of each: tests/blocks_are_transistors.py (in `make test`) fails on any element
-in blocks/ that is not a kit device or a marked wire load, every bench simulates the listed
-transistor blocks at the corner signoff gives it and prints only what it measured in that run, and
-the rows' corners come from the locked limits (tt, ss, ff; the loop at tt only, as its row says).
+This project needs `signoff`, the machine's sign-off command. `signoff run signoff/pll.toml` judges
+every row of the specification's locked limits (signoff/pll.limits.toml, an equal copy of the lock)
+from the project's benches. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that every failing item stands on signoff/pending with its reason, which `make
+test` prints before the sign-off runs.
+
+signoff's kind models does not check that the corners are there, that blocks are transistors, or
+that a figure comes from a simulation, so the project makes sure of each. tests/blocks_are_transistors.py
+(in `make test`) fails on any element in blocks/ that is not a kit device or a marked wire load.
+Every bench simulates the listed transistor blocks at the corner that signoff gives it and prints
+only what it measured in that run. The rows' corners come from the locked limits.
 
 ## Results
 
-Each figure below names the run that made it. "whole run" is `signoff run signoff/pll.toml` through
-`.ci/run` on a clean clone on this machine (8 cores), finished 2026-12-20 18:50 UTC (SIGNOFF OPEN:
-every failing item is on signoff/pending). doc/results.md is signoff's own table of that run
-(generated by `make results`). A row that is not met or not built stands on signoff/pending with its
-reason.
+RESULTS_INTRO
 
-| row (specification) | limit | figure (worst) | where | run | status |
-|---|---|---|---|---|---|
-| Output range, low end (range_low) | <= 0.6 GHz | 0.490 GHz | ff, 125 C | whole run | met (transistors, schematic with wire loads) |
-| Output range, high end (range_high) | >= 1.0 GHz | 1.339 GHz | ss, -40 C | whole run | met (schematic with wire loads; the drawn ring is not built yet) |
-| Band overlap (band_overlap) | >= 30% | 62.7% | ss, 125 C | whole run | met |
-| Lock time (lock_time) | <= 10 us | - | - | - | pending: model and band search not built yet |
-| Phase margin (phase_margin) | >= 50 deg | - | - | - | pending: model not built yet |
-| Integrated jitter (jitter) | <= 30 ps rms | - | - | - | pending: model and noise benches not built yet |
-| Reference spur (ref_spur) | <= -32 dBc | - | - | - | pending: the pump bench does not measure it yet |
-| Power (power) | <= 22 mW | 7.34 mW | tt | whole run | met (all supply current of the transistor loop, 1 pF buffer included) |
-| Switchover (switchover) | >= 450 ps | 482.3 ps | ss | whole run | met (ring tuned to 1.0 GHz in the same run) |
-| Lost reference (lost_ref) | <= 4 periods | - | - | - | pending: detector and lostref bench not built yet |
-| Lost reference, quiet (lost_ref_quiet) | 0 flags | - | - | - | pending: not built yet |
-| Locked (locked) | <= 100 ppm | 82.5 ppm | tt | whole run | met, with thin margin: the fit carries the 1 MHz fractional wander (pending locked_margin_fractional); 63.2 ppm in the loop run of 18:02 with the previous divider |
-| Cold lock (cold_lock) | <= 10 us | - | - | - | pending: band search, lock detector, sequencer not built yet |
-| Start pulse (start_pulse) | >= 450 ps | - | - | - | pending: needs the cold start with the full sequencer |
-| Model against loop (model_settle, model_overshoot) | <= 20% | - | - | - | pending: model and compare bench not built yet |
-| Divider margin (divider_margin) | >= 1.2 | 1.27 | ss | whole run | met (tt 1.46, ff 1.79) |
-| Bias start (bias_start) | 0.95 to 1.05 | 1.000 | every corner | whole run | met |
-| Pump match (pump_match) | <= 5% | 0.90% | ss | whole run | met |
-| Logic bench, flow (logic_bench, logic_setup, logic_hold, logic_drc) | 0 fails, >= 0 ns, 0 | - | - | - | pending: logic bench and flow not built yet |
-| Stretch: overlap with mismatch (overlap_mismatch, 10 samples) | >= 30% | 71.4% | tt sample 6 | whole run | met (stretch) |
-| Stretch: jitter 22 ps, bandwidth 1.5 to 2.5 MHz, ref_spur_all, frac_spur | | - | - | - | not measured (stretch; model not built yet) |
+RESULTS_TABLE
 
-## Block figures at tt (first cut)
+## CPU time
 
-Each block's file records its own first-cut figures in its header, with the command that measured
-them. In short, at tt from the block benches:
+CPU_INTRO
 
-| block | first-cut figures at tt (from its bench; ss and ff in the block's header) | transistors |
-|---|---|---|
-| pfd | reset pulse 269 ps (150 to 400), UP/DN skew 4.2 ps (<= 10), 0.076 mW | 42 |
-| cp | Icp 9.5 to 152 uA over the 16 codes, up/down mismatch 0.27% (<= 5), VHI 1.255 V, VLO 0.553 V, preset 0.904 / 1.299 V, 0.37 mW | 85 |
-| lf | R 6.0 kOhm (res_high_po), C1 60 pF, C2 3 pF (MIM), about 0.034 mm2 (estimate, not drawn) | 0 |
-| vco | 0.197 to 2.102 GHz over the DAC (10.7:1), band overlap 73%, Kvco 274 MHz/V at 999 MHz (band 12, VCTRL 1.00 V), duty 49.1 to 50.7%, 1.84 mW | 37 |
-| div | every modulus 5..12 and every change correct to 3.06 GHz (1.46 x the ring's top), FB high >= 4 CKV periods, 0.16 mW at 1 GHz | 94 |
-| bias | IREF 9.995 uA, back to 1.000 of it after every supply ramp (1 ns to 1 ms), 55 uW | 10 |
-| mux | shortest CLK_OUT pulse 486 ps over 43 hand-over cases with the ring at 1.0 GHz, duty distortion 1.8 ps, 4.8 mW into 1 pF | 78 |
+CPU_TABLE
 
-## CPU time (DR9)
+## Long runs
 
-One ngspice a run, one thread; signoff runs the benches side by side. CPU seconds of each bench's
-simulations, from the whole run:
+Runs that a sign-off bench can't afford are make targets, and doc/long_runs.md records their results,
+failures too: `make compare-whole CORNER=tt` runs the compare bench's whole transistor loop (about 30
+CPU-minutes a corner).
 
-| bench | runs in a whole run | wall time a run (s) | notes |
-|---|---|---|---|
-| osc | 19 (3 corners x 3 temperatures, 10 mismatch samples) | 69 to 95 | one deck of 96 points, one for Kvco |
-| pump | 3 (tt, ss, ff) | 110 to 232 | DC sweeps fall back to gmin stepping (pending) |
-| div | 3 | 244 to 282 | bisection of five probes, each with a screen first |
-| bias | 3 | 30 to 33 | four supply ramps |
-| mux | 3 | 275 to 342 | 43 hand-over cases with the ring tuned in the same run |
-| loop | 1 (tt) | 1438 (ngspice CPU 1424 s: band sweep 43 s, loop 1381 s) | 4.1 us of the whole transistor loop (346 transistors); the critical path |
+## Repository
 
-Wall seconds of each run from its log files in the whole run (each run is one ngspice on one
-thread, so close to its CPU time). The whole run took 25 min 22 s of wall time and 84 min of CPU on
-8 cores, .ci/run included; the loop bench sets the wall time. On 2 cores the sum, about 95
-CPU-minutes, is under the 100 minutes of DR9 only by a little; not yet run on 2 cores.
-
-## Layout of the repository
-
-| path | what |
+| path | contents |
 |---|---|
 | blocks/ | the seven leaf blocks (one subcircuit a file) and the top, pll.spice |
-| rtl/ | the logic: MASH, first-cut sequence, d_cosim wrapper |
-| benches/ | the command benches signoff runs (osc, pump, div, bias, mux, loop), their shared deck runner (spice.py), the co-simulation build (cosim.py), behavioural stand-ins (behav/) and the plot scripts |
-| signoff/ | pll.toml (the configuration), pll.limits.toml (the locked limits, an equal copy), pending (open items) |
-| doc/ | interfaces.md (ports and conventions), logic.md (the logic's rules), review.md (design-review findings and their tests), design_review.rst (cases of the second review), failures.md (design failures, cause and fix), results.md (generated), img/ (plots) |
+| rtl/ | the logic and its d_cosim wrapper |
+| benches/ | the command benches that signoff runs (osc, pump, div, bias, mux, loop, logic, model, lostref, compare), their deck helpers, the co-simulation build (cosim.py), behavioural stand-ins for the settling runs (behav/), the plot scripts and the CPU table |
+| model/ | the loop model (pll_model.py) |
+| signoff/ | pll.toml (the configuration), pll.limits.toml and vco.limits.toml (locked copies), pending (open items) |
+| tests/ | unit tests of every measurement, the logic smoke test, the blocks check, cases/ (logic bench cases) and faults/ (planted faults) |
+| doc/ | interfaces.md, logic.md, design_review.rst (the review table), failures.md (design failures, cause and fix), long_runs.md, results.md (generated by `make results`), img/ (plots) |
 
 ## Plots
 
-- doc/img/lock_tt.png: the whole transistor loop locking at tt (VCTRL and the CKV frequency against
-  time), made by `make sim` from the loop bench's lock.csv; its title names the run.
-- doc/img/tuning_tt.png: the ring's tuning curves at tt, 27 C, made by `make osc`; its title names
-  the run.
+- doc/img/lock_tt.png: the loop bench's settling run at tt (VCTRL and the ring's frequency against
+  time), made by `make sim`; its title names the run.
+- doc/img/tuning_tt.png: the ring's tuning curves at tt, 27 C, made by `make osc`.
+- doc/img/phase_noise_tt.png: phase noise by source at tt from the model bench (an estimate), made
+  by `make noise-plot`.
