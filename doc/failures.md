@@ -580,6 +580,12 @@ Each design failure met while building the IP: what failed, its cause, and the f
   55 s, the settling run 285 s for 1.73 us, the ten cycles on transistors 130 s. The same fit
   took 182 and 221 CPU-s in two earlier runs of the day. Open: the fit's ring map (about 100
   ring points) is a third of the bench.
+- The quiet run at ss closed with FB 8.88 ns ahead of REF instead of about 5 ns, and moving REF and
+  the reset release 3.9 ns earlier moved FB with them (8.88 ns again). Cause: the divider starts
+  dividing by the modulus that the logic sets at a REF edge, so FB's phase follows REF's timing and
+  only the ring's frequency under the preset walks it until the closing. Fix: REF takes a phase
+  step after the modulus is set and before the closing (pump frozen), spread over periods of at
+  most 2.5 ns change each, measured and corrected by up to three runs up to the closing.
 - The whole sign-off run read model_overshoot 91% at ss: the closing from the preset (ring 5% off,
   FB 2 ns behind REF) slews and settles with almost no overshoot in either the settling run or the
   model, and a relative error of two overshoots near zero says nothing (the same bench read 0.0%

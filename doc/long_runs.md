@@ -5,20 +5,19 @@ and their results are recorded here, failures too. Each entry names the command,
 at and what it showed. Every figure comes from the schematic (transistors with wire loads), with
 the logic co-simulated.
 
-## Whole transistor loop with the lost reference (`make lostref-quiet CORNER=tt`)
+## Whole transistor loop with the lost reference
 
-This is the only form that judges the lost_ref_quiet row as its words ask: 2 us locked with the
-modulator running, ring and divider in transistors. It costs 36 to 52 CPU-minutes a corner, so the
-sign-off's lostref bench runs short runs for lost_ref only and lost_ref_quiet stays on the pending
-list.
+The quiet run (2 us locked at N = 6.01 with the modulator running, ring and divider in transistors)
+first ran only as a make target, since it cost 36 to 52 CPU-minutes a corner. With the present blocks
+it costs about 21 CPU-minutes, so the sign-off's lostref bench now runs it at every corner, and the
+make target is gone. The runs that led there:
 
 | run | commit | figures |
 |---|---|---|
-| `signoff sim signoff/pll.toml lostref --corner tt` (the bench's whole form, now `make lostref-quiet CORNER=tt`), every block in transistors with the mux | 6884a9b | quiet run at N = 6.01: closing with FB 5.01 ns ahead of REF, lock flag 640 ns later, 2.33 us locked, no lost-reference flag while REF ran; REF then stopped high: flag and freeze 2.01 periods after the first missing edge. Short runs: 6.01 stopped low 1.48 periods, 9.99 stopped high 1.71, 9.99 stopped low 1.48. 4137 CPU-s in all (the quiet run about 2815). |
+| `make lostref-quiet CORNER=tt` (the bench's quiet run alone, the mux left out with its measured loads) | d1c1425 | closing with FB 6.02 ns ahead of REF, lock flag 640 ns later, 2.01 us locked, no lost-reference flag while REF ran; REF then stopped high: flag and freeze 2.01 periods after the first missing edge. 1451 CPU-s in all, the quiet run 1246 (3.29 us of loop). |
+| the same at ss | d1c1425 | failed before its figures: FB 8.88 ns ahead at the closing, not about 5 ns (doc/failures.md, closed-loop benches); the quiet run itself took 976 CPU-s |
+| the same, earlier form | 6884a9b | 0 flags over 2.33 us locked; 2.01 periods; 4137 CPU-s in all (quiet run about 2815) |
 | the same, first attempt | before 6884a9b | killed by the sign-off's 45-minute wall-clock time-out during the quiet run; no figure |
-
-The blocks have changed since (pump mirror units and bias legs, the ring's filtered DAC line); the
-quiet run has not been repeated on the present design.
 
 ## Whole transistor compare run (`make compare-whole CORNER=tt`)
 
