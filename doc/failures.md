@@ -45,6 +45,30 @@ Each design failure met while building the IP: what failed, its cause, and the f
   a weak keeper latch on each node starts 125 C but stops 27 C and -40 C; wider bottom starvers
   and 100 fF on the starver-to-switch nodes start a 0.5 to 0.9 V mode at 0.7 GHz. Open: a start-up
   kick that acts only while CKV stands still.
+- Duty-correcting restorer, attempt 2 (the restorer of the first cut switched at a fixed level, 57 to
+  60% at ff and -40 C). The ring node's waveform is close to a triangle whose centre moves with the
+  corner: crossing its mean gives 48.6 to 50.6% at every corner, crossing VDD/2 gives 40 to 51%.
+  Tried, in a standalone deck (one band point, 40 ns, ring with bias, divider and mux):
+  - A comparator of n3 against the mean of the three ring nodes (three resistors and a capacitor,
+    no fundamental in the sum, so it settles in a few ns). A complementary self-biased pair stuck
+    with its output high at ff, -40 C. Complementary low-Vt pairs with mirror loads swung only 0.46
+    to 1.31 V at their output and added 5 to 7% duty of their own (CKV 42 to 53%), cost 0.15 mW and
+    slowed the ring by 5% through their gates. Dropped.
+  - A duty loop (CKV's mean against VDD/2, integrated) can't be judged by the osc bench, which runs
+    each point 24 cycles from an operating point where CKV stands still, so a loop state with a time
+    constant above a few ns starts at a rail. A charge pump of IREF copies steered by CKV into the
+    coupling node (the coupling capacitor as the integrator) settles in that time but read 40 to
+    49%: the sources' drain nodes follow the node's 1.6 V swing and the charge they share each cycle
+    is as large as the pump's own. A capacitive divider on the node cut the swing and slowed the
+    ring by 35%. Not finished.
+  - AC coupling biased from a separate self-biased inverter: 44 to 49% after 24 cycles, because
+    its 3.7 ns time constant is not shortened by the stage's gain.
+  Fix: each ring node AC-coupled (50 fF) into an inverter biased by 75 kOhm from its own output,
+  which settles within the bench's 24 cycles; p:n of 2 gave 46.6 to 49.4% (ss, -40 C lowest), p:n
+  of 3.3 at w = 5/1.5 gives 48.4 to 51.5% in the standalone deck at ss, tt and ff over -40 to
+  125 C and keeps the ring within 4% of its old frequency. A slip in the first netlist shorted a
+  dummy stage's output to the second stage's input node (both named r2); its 0.2 mW extra supply
+  power showed it.
 
 ## div (TSPC 2/3 chain)
 - TSPC first stage: with the clocked pfet at the supply end of the stack, stack nodes shared charge
