@@ -69,7 +69,7 @@ CwlST SETL VSS 2f $ wire load
 CwlFS FAST VSS 2f $ wire load
 * --- band DAC: units on IREFN (w=4 l=2 = 10 uA), binary, switched into PB ---
 XU0 PB IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
-+ $ I0, 5 units: band 0 under 0.6 GHz at ff, 125 C, where the restorer's self-bias current speeds the ring's low bands
++ $ I0, 5 units: band 0 under 0.6 GHz at ff, 125 C, where the AC-coupled restorer runs band 0 about 8% faster
 XU1 d0 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 + $ LSB, 2 units (20 uA): one band step is about a quarter of a band's span
 XS0 PB BAND0 d0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -69,6 +69,11 @@ Each design failure met while building the IP: what failed, its cause, and the f
   125 C and keeps the ring within 4% of its old frequency. A slip in the first netlist shorted a
   dummy stage's output to the second stage's input node (both named r2); its 0.2 mW extra supply
   power showed it.
+- The AC-coupled restorer ran band 0 faster at the hot corner: range_low read 0.623 GHz at ff,
+  125 C (osc bench), against 0.574 GHz with the first cut's restorer; the mid bands moved by under
+  4%. Fix: I0 at 5 units instead of 6 (0.580 GHz in the standalone deck). The restorer's three
+  first stages also raise power_mw_1g at ff from 1.82, 2.11 and 2.28 mW to 2.07, 2.29 and 2.73 mW
+  (-40, 27 and 125 C); open.
 
 ## div (TSPC 2/3 chain)
 - TSPC first stage: with the clocked pfet at the supply end of the stack, stack nodes shared charge
