@@ -16,9 +16,8 @@ xi AB VSS VSS VDD VDD X sky130_fd_sc_hd__inv_1
 xb A VSS VSS VDD VDD X sky130_fd_sc_hd__clkbuf_4
 .ends ref_drv
 
-* CKV as the ring's level restorer gives it: an input inverter, then the restorer's second and output
-* stages at their sizes (blocks/vco.spice), so a block on CKV sees the restorer's source impedance
-* and edges at any frequency
+* CKV as the ring's level restorer gives it: the restorer's three inverters, same sizes (blocks/vco.spice),
+* so a block on CKV sees the restorer's source impedance and edges at any frequency
 .subckt ckv_drv A X VDD VSS
 xp1 r1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 r1 A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

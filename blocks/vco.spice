@@ -68,8 +68,8 @@ CwlST SETL VSS 2f $ wire load
 * wire load
 CwlFS FAST VSS 2f $ wire load
 * --- band DAC: units on IREFN (w=4 l=2 = 10 uA), binary, switched into PB ---
-XU0 PB IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
-+ $ I0, 5 units: band 0 under 0.6 GHz at ff, 125 C, where the AC-coupled restorer runs band 0 about 8% faster
+XU0 PB IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
++ $ I0, 6 units: band 0 at the low edge near 0.2 GHz at tt (0.30 GHz is the target, with margin)
 XU1 d0 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 + $ LSB, 2 units (20 uA): one band step is about a quarter of a band's span
 XS0 PB BAND0 d0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,51 +95,25 @@ XV PB VCTRL vs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 + $ low Vt so the slope starts inside the window; l=1 for flicker and matching
 XRV vs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.5
 + $ about 7 kOhm: Iv rises about 100 uA over the window, a band's span near 200 MHz
-* --- level restorer: each ring node AC-coupled into a self-biased inverter; n3's drives CKV ---
-* The node's waveform centre moves with process and temperature (the starvers' top and bottom
-* currents track differently), so a fixed threshold gave 45 to 60% duty. Coupling through a
-* capacitor moves the threshold to the node's mean, where the ring's own duty is near 50%.
-XRC1 n1 x1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-+ $ coupling, about 50 fF: the ring node's swing reaches the inverter nearly whole
-XRB1 r1 x1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-+ $ about 75 kOhm output to input: x sits at the inverter's trip point, so it switches at the node's mean
-XRP1 r1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* --- level restorer: n3 to full-swing CKV; n1, n2 drive dummies of the first inverter ---
+XRP1 dm1 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ dummy of RP3: equal load on every ring node
-XRN1 r1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRN1 dm1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ dummy of RN3
-* wire load
-Cwlx1 x1 VSS 2f $ wire load
-XRC2 n2 x2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-+ $ coupling, as XRC1
-XRB2 r2 x2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-+ $ self-bias, as XRB1
-XRP2 r2 x2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ $ dummy of RP3: equal load on every ring node
-XRN2 r2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRP2 dm2 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ dummy of RP3
+XRN2 dm2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ dummy of RN3
-* wire load
-Cwlx2 x2 VSS 2f $ wire load
-XRC3 n3 x3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-+ $ coupling, as XRC1
-XRB3 r3 x3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-+ $ self-bias, as XRB1
-XRP3 r3 x3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ $ p:n = 3.3 centres CKV's duty over process and temperature; its gate is the load the coupling sees
-XRN3 r3 x3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-+ $ first stage, nfet
-* wire load
-Cwlx3 x3 VSS 2f $ wire load
-* output stages
-XQP q r3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ $ second stage: balanced p:n = 2.5
-XQN q r3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP3 r1 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ first restorer stage: small (a tenth of the node); p:n = 2 puts its threshold where n3's duty is 50%
+XRN3 r1 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ first restorer stage, nfet
+XQP r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ $ second stage: fan-out of about 2.5, balanced p:n = 2.5
+XQN r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ second stage, nfet
-* wire load
-Cwlr3 r3 VSS 2f $ wire load
-XOP CKV q VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOP CKV r2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ output: drives 20 fF to 50 fF of divider and mux input; balanced p:n = 2.5
-XON CKV q VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XON CKV r2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ output, nfet
-* wire load
-Cwlq q VSS 2f $ wire load
 .ends vco

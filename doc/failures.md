@@ -74,6 +74,16 @@ Each design failure met while building the IP: what failed, its cause, and the f
   4%. Fix: I0 at 5 units instead of 6 (0.580 GHz in the standalone deck). The restorer's three
   first stages also raise power_mw_1g at ff from 1.82, 2.11 and 2.28 mW to 2.07, 2.29 and 2.73 mW
   (-40, 27 and 125 C); open.
+- The AC-coupled restorer failed the osc bench below about 0.25 GHz, and it is not in the ring
+  (blocks/vco.spice keeps the first cut's restorer; the attempt stays on its own branch of the
+  project's history). At ss, 27 C band 0 gave fewer than 6 CKV edges in 240 ns, and at tt and ss,
+  -40 C a later point ran out of edges (`signoff sim -j 1 --samples 0 signoff/pll.toml osc --corner
+  ss`, and `--at temp=-40` at tt and ss). Cause: the 75 kOhm self-bias pulls the coupled node
+  back across the trip point within about 3 ns (0.7 R C), so a ring node that stands at a rail for
+  longer than that (half periods of 2 to 10 ns in the low bands) makes CKV toggle early or sit at
+  mid-level. 600 kOhm (0.7 R C about 23 ns) failed the same runs, untried further for time.
+  Open (vco_duty_budget, attempt 2 of 3): a restorer whose bias does not cross the threshold
+  between edges, for example a replica-biased input with hysteresis.
 
 ## div (TSPC 2/3 chain)
 - TSPC first stage: with the clocked pfet at the supply end of the stack, stack nodes shared charge
