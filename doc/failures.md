@@ -78,10 +78,10 @@ Each design failure met while building the IP: what failed, its cause, and the f
   (blocks/vco.spice keeps the first cut's restorer; the attempt stays on its own branch of the
   project's history). At ss, 27 C band 0 gave fewer than 6 CKV edges in 240 ns, and at tt and ss,
   -40 C a later point ran out of edges (`signoff sim -j 1 --samples 0 signoff/pll.toml osc --corner
-  ss`, and `--at temp=-40` at tt and ss). Cause: the 75 kOhm self-bias pulls the coupled node
-  back across the trip point within about 3 ns (0.7 R C), so a ring node that stands at a rail for
-  longer than that (half periods of 2 to 10 ns in the low bands) makes CKV toggle early or sit at
-  mid-level. 600 kOhm (0.7 R C about 23 ns) failed the same runs, untried further for time.
+  ss`, and `--at temp=-40` at tt and ss). Cause not found. Suspected first: the 75 kOhm
+  self-bias pulls the coupled node back across the trip point within about 3 ns (0.7 R C), shorter
+  than the low bands' half periods of 2 to 10 ns; but 600 kOhm (0.7 R C about 23 ns) failed the
+  same runs, and no waveform of a failing point was read before the restorer was taken out.
   Open (vco_duty_budget, attempt 2 of 3): a restorer whose bias does not cross the threshold
   between edges, for example a replica-biased input with hysteresis.
 
