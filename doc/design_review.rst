@@ -58,13 +58,11 @@ design failures, and says which. A test named without a result is not claimed to
      - FB's falling edges are counted by two chains that REF's levels clear, and the flag rises after
        three with no REF edge between them (as amended by R1). FRZ comes straight from the flag, which
        is armed once the loop is closed.
-     - lostref bench: short runs with REF stopped high and low a few periods after the closing, at
-       N = 9.99 (tt, ff) and 6.01 (ss), every block but the mux in transistors (lost_ref). Met at every
-       corner in the last whole sign-off run. The quiet run, 2 us locked with the modulator running
-       (lost_ref_quiet), costs 36 to 52 CPU-minutes a corner and runs only through
-       ``make lostref-quiet``. Its one recorded run, at tt, raised no flag (long runs), on blocks that
-       have changed since.
-     - partly built: lost_ref_quiet is judged only by the long run, recorded at tt alone
+     - lostref bench at every corner, every block but the mux in transistors: the quiet run at
+       N = 6.01 (a closing with FB 5 ns ahead of REF, then 2 us locked with the modulator running,
+       lost_ref_quiet) ends in REF's stop, and a short run at N = 9.99 stops REF at the other level
+       (lost_ref). LOSTREF_FIGURES
+     - built
    * - DR4
      - One count of error in a 64-cycle gain count moves the Kvco estimate by -50% to +400%, and the
        phase margin falls to 36 deg.
@@ -126,8 +124,7 @@ design failures, and says which. A test named without a result is not claimed to
        CPU budget (amended by RC6 and AP1).
      - the whole sign-off run, timed, and the README's CPU table. The loop, lostref and compare benches
        start from the co-simulation wrapper's reset values (benches/cosim.py).
-     - partly built: the README's table holds only the first cut's six benches, and no run on 2 cores
-       is recorded
+     - partly built: CPU_STATUS
    * - DR10
      - MASH quantization alone is 13 to 22 ps over the Kvco range, which leaves the ring about 20 ps
        of the 30 ps row.
@@ -159,20 +156,22 @@ design failures, and says which. A test named without a result is not claimed to
      - At fractional N the MASH ripple swamps a frequency step small enough to stay linear.
      - medium
      - Step the reference frequency at integer N.
-     - compare bench at N = 6 (model_settle, model_overshoot). The sign-off form times the closing's
-       2 ns phase step. The whole form (``make compare-whole``) steps the reference by 0.5% once
-       settled where the closing's own step is under 0.5% or slips a cycle. In the last whole
-       sign-off run model_settle was met at every corner and model_overshoot missed at ss, a relative
-       error of two overshoots near zero.
-     - partly built: the sign-off form has no reference step
+     - compare bench at N = 6 at every corner (model_settle, model_overshoot): once the closing has
+       settled, REF steps by 0.5% in frequency, and the model runs the same closing and step from the
+       same state. In the last whole sign-off run settling differed by 1.3 to 5.7% and overshoot by
+       5.2 to 14.8%. The closing's own response (slewing, overshoot near zero in both) is no longer
+       compared, since a relative error of two overshoots near zero read 91% at ss in an earlier run.
+     - built
    * - DR14
      - A ring of 47% duty leaves 20 ps for restorer, mux and buffer against 450 ps at 1.0 GHz.
      - high
      - CKV duty 48 to 52% at every corner. Mux and buffer distortion at most 20 ps.
-     - osc bench (duty_min_pct, duty_max_pct). mux bench (duty_dist_ps, and min_pulse_ps for
-       switchover, missed at ff in the last whole sign-off run at 425.6 ps). The recorded transistor
+     - osc bench (duty_min_pct, duty_max_pct). mux bench (duty_dist_ps, 1.9 to 5.1 ps, and
+       min_pulse_ps for switchover: 487.3 ps at tt and 477.3 ps at ss, missed at ff at 425.6 ps in the
+       last whole sign-off run, every case a low pulse of CKV). An AC-coupled restorer read 495.6 ps at
+       ff but stopped the low bands and was taken out (design failures, vco). The recorded transistor
        cold start's shortest CLK_OUT pulse (RC8) has no make target.
-     - partly built: CKV's duty is 46.8 to 54.5% over the corners (pending vco_duty_budget), and the
+     - partly built: CKV's duty misses at ss and ff (pending vco_duty_budget, switchover), and the
        cold start is not built yet
    * - R1
      - At first closing FB can lead REF by several ns, so DN is still high at two FB falling edges and
@@ -180,8 +179,8 @@ design failures, and says which. A test named without a result is not claimed to
      - high
      - The detector clears on every REF edge and flags after three FB falling edges without one.
      - logic bench cases r1_lead5_tt, r1_lead5_ss and r1_lead5_ff (FB 5 ns ahead at the first
-       closing). ``make lostref-quiet``: the transistor quiet run closes with FB about 5 ns ahead. Its
-       one recorded run, at tt, raised no flag (long runs).
+       closing). lostref bench at every corner: the transistor quiet run closes with FB 5.0 ns ahead of
+       REF, placed by a phase step of REF before the closing (lost_ref_quiet).
      - built
    * - R2
      - When REF returns before lock, a time-out restarts the search at band 16 with CLK_OUT still on
@@ -224,11 +223,11 @@ design failures, and says which. A test named without a result is not claimed to
        0.6 mV in the solution. Every loop deck runs with bypass off.
      - runs at default tolerances and with bypass on and off, recorded in the design failures (loop).
        loop bench: the phase error against the ideal grid (phase_range_ps, phase_resid_ps). pump
-       bench: charge against pulse width (charge_slope_ua, charge_nonlin_pct). locked had no figure in
-       the last whole sign-off run, from a measurement failure in the loop bench. A few ppm at integer
-       N over 2 us is not shown. The whole compare run at tt read 29.8 ppm over its settled window
-       (long runs).
-     - partly built: the loop bench gives no locked figure
+       bench: charge against pulse width (charge_slope_ua, charge_nonlin_pct). In the last whole
+       sign-off run the loop bench read 16.3 ppm at N = 9.99 over its 2 us window (locked), the phase
+       error's fit residual 21.9 ps; the compare bench read 17.1 to 40.0 ppm at N = 6. A few ppm at
+       integer N over 2 us is not shown.
+     - partly built: a few ppm at integer N is not shown
    * - RC3
      - MASH quantization alone is about 24 ps at the built 274 MHz/V and 100 uA.
      - medium
@@ -255,13 +254,11 @@ design failures, and says which. A test named without a result is not claimed to
      - At about 340 CPU-seconds a microsecond of loop, the planned runs put a 2-core CI past 120
        minutes.
      - high
-     - CPU sum under 180 minutes, no bench over 30. The whole transistor forms of the lostref and
-       compare benches run only as make targets.
-     - the README's CPU table from the whole run. The sign-off configuration bounds the loop, lostref
-       and compare benches at 30 minutes. ``make lostref-quiet`` and ``make compare-whole`` carry the
-       whole transistor forms.
-     - partly built: the README's table is the first cut's, and the design failures record benches
-       over their budgets (compare 838 CPU-s at tt)
+     - CPU sum under 180 minutes, no bench over 30. The compare bench's whole transistor form runs
+       only as a make target.
+     - the README's CPU table from the whole run (each bench notes its own CPU at its end,
+       ``make cpu-table`` sums them). ``make compare-whole`` carries the compare bench's whole form.
+     - partly built: CPU_STATUS
    * - RC7
      - The first cut missed the specification's check and style: untested measurement code, ideal
        clock and control sources in benches, lock judged at tt only, no Icarus reset test, figures
@@ -280,18 +277,18 @@ design failures, and says which. A test named without a result is not claimed to
      - high
      - Lock on transistors from preset at tt (locked) and at every corner (lock_corners). Cold start
        in the model (lock_time). The transistor cold start at tt a make target with recorded results.
-     - compare bench (lock_corners) and model bench (lock_time), both met at every corner in the last
-       whole sign-off run. loop bench (locked), with no figure in that run. The transistor cold start
-       has no make target.
-     - partly built: the cold start target and the locked figure
+     - compare bench (lock_corners, 17.1 to 40.0 ppm) and model bench (lock_time, 7.17 to 7.21 us),
+       both met at every corner in the last whole sign-off run. loop bench (locked, 16.3 ppm at tt).
+       The transistor cold start has no make target.
+     - partly built: the cold start target
    * - AP1
      - The amended plan came to 285 to 330 CPU-minutes, over 143 minutes on 2 cores.
      - high
      - A CPU budget for each bench summing under 180, compare at N = 6, one lost-reference run a
        corner, and runs that need lock start near it.
      - the README's CPU table from the whole run, with the 2-core estimate. The compare bench runs at
-       N = 6 and the lostref bench one ratio a corner.
-     - partly built: the README's table and its 2-core estimate are the first cut's
+       N = 6, and the lostref bench one quiet-then-stop run and one short run a corner.
+     - partly built: CPU_STATUS
    * - AP2
      - The MASH clocks at about 400 MHz during the search at ff, and its adders take 4 to 5 ns at the
        slow Liberty corner.
