@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table clean
+.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table layout clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -96,6 +96,19 @@ results:
 # CPU of each bench run of the last whole sign-off run, from the note each bench prints at its end
 cpu-table:
 	$(PY) benches/cpu_table.py build/signoff/pll
+
+# the drawn ring: the kit's device generators in Magic, written as GDS into build/layout/, and the
+# schematic that LVS compares it with, which is blocks/vco.spice without its wire-load capacitors
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep '^vco layout' build/layout/magic.log
+	@test -s build/layout/vco.gds
+	grep -v -E '^Cwl[^ ]* .*wire load|^\* wire load$$' blocks/vco.spice > build/layout/vco.spice
+	@! grep -q '^Cwl' build/layout/vco.spice
 
 clean:
 	rm -rf build

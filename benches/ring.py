@@ -1,0 +1,72 @@
+"""Ring oscillator bench: the top of the range on the vco alone"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+STEP = 8e-12         # 50 steps a cycle up to 2.5 GHz, trap
+STOP = 30e-9
+MEASURED = 10        # rising CKV edges at the end of the run
+CKV_LOAD = "20f"     # the divider's and mux's clock inputs with their wires
+
+
+def netlist_kind(text):
+    """Whether the vco in a bench netlist is the schematic or Magic's extraction of the layout."""
+    extracted = re.search(r"^\* vco, extracted by Magic", text, re.M)
+    schematic = re.search(r"^\* plumsa ring oscillator\s*$", text, re.M)
+    if bool(extracted) == bool(schematic):
+        raise spice.BenchError("the netlist holds neither exactly one schematic nor one extraction of the vco")
+    if not re.search(r"(?im)^\.subckt\s+vco\s", text):
+        raise spice.BenchError("the netlist has no .subckt vco")
+    if extracted:
+        return "extracted layout"
+    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", text).group(0)
+    return "schematic with wire loads" if re.search(r"(?im)^Cwl\S*\s", body) else "schematic without wire loads"
+
+
+def deck(vdd):
+    """Band 31 through the logic's drivers, VCTRL at VDD - 0.4 V, IREF from an ideal 10 uA source into
+    one unit diode, CKV into its stand-in load; the ring is kicked from two opposite nodes."""
+    bits = "\n".join(f"xdb{b} bits b{b} vdd 0 ctl_drv" for b in range(5))
+    return (spice.deck_head("plumsa ring top") + spice.drivers() + f"""VDD vdd 0 {vdd}
+VBITS bits 0 {vdd}
+{bits}
+VCT vctl 0 {vdd - 0.4:.4f}
+IREF vdd iref 10u
+XDI iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvco vctl b4 b3 b2 b1 b0 iref ckv vdd 0 vco
+CL ckv 0 {CKV_LOAD}
+.ic v(xvco.n1)=0 v(xvco.n2)={vdd}
+.control
+echo progress ring: transient of {STOP * 1e9:.0f} ns
+tran {STEP} {STOP}
+wrdata ring.txt v(ckv)
+quit
+.endc
+.end
+""")
+
+
+def main():
+    c = spice.corner()
+    with open(spice.env("NETLIST")) as f:
+        kind = netlist_kind(f.read())
+    print(f"ring {c['name']}: the vco is the {kind}")
+    spice.run(deck(c["vdd"]), "ring")
+
+    t, (v,) = spice.wrdata(os.path.join(spice.run_dir(), "ring.txt"))
+    rises = measure.edges(t, v, c["vdd"] / 2, rising=True)
+    if len(rises) < MEASURED + 5:
+        raise spice.BenchError(f"only {len(rises)} rising CKV edges in {STOP * 1e9:.0f} ns (ring not running?)")
+    f = measure.frequency(rises[-(MEASURED + 1):])
+    if 1 / f < 50 * STEP:
+        raise spice.BenchError(f"{f / 1e9:.3f} GHz has fewer than 50 time steps a cycle")
+    spice.note(f"f_high_ghz from the {kind}, band 31, VCTRL {c['vdd'] - 0.4:.3f} V, {c['name']}")
+    spice.figure("f_high_ghz", f / 1e9)
+
+
+if __name__ == "__main__":
+    spice.main(main)

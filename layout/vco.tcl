@@ -1,0 +1,402 @@
+# plumsa ring oscillator layout
+
+# Every device comes from the kit's generators (magic::gencell). Each sits in its own guard ring
+# with its terminals brought out on metal2 lines to a channel of metal3 trunks, one trunk a net:
+# the left column (bias, re-mirror, band DAC, filter) reaches the channel from the west, the ring
+# and its restorer from the east. Nets used on both sides have a trunk on each side, joined on
+# metal4 above the channel, so lines from the two columns never share a height.
+
+set grid 0.005
+proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc um {v} { return "[format %.3f [g $v]]um" }
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc square {x y half} {
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+}
+proc mcon {x y} { square $x $y 0.085; sky130::mcon_draw }
+proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
+proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
+proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
+
+cellname rename (UNNAMED) vco
+load vco
+snap internal
+
+# channel tracks: west half for the left column, east half for the ring
+set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD IREFN FAST SETL pd vs d0 d1 d2 d3 d4 VDD VSS PB NB}
+set right_nets {PB NB VDD VSS n1 n2 n3 sp1 sp2 sp3 sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
+set shared {VDD VSS PB NB}
+set pitch 0.7
+set x_first 1.5
+set k 0
+foreach n $left_nets { set track(L:$n) [expr {$x_first + $k * $pitch}]; incr k }
+foreach n $right_nets { set track(R:$n) [expr {$x_first + $k * $pitch}]; incr k }
+set right_edge [g [expr {$x_first + ($k - 1) * $pitch + 1.5}]]
+set gap 1.5
+
+# record a point on a trunk
+proc touch {key y} {
+    global reach
+    lappend reach($key) $y
+}
+
+# metal2 line from a device to its net's trunk (side L or R)
+proc line {side net y x} {
+    global track
+    set key $side:$net
+    if {![info exists track($key)]} { error "no trunk for $key" }
+    set tx $track($key)
+    rect metal2 $x [expr {$y - 0.13}] $tx [expr {$y + 0.13}]
+    via2 $tx $y
+    touch $key $y
+}
+
+# metal4 line to a trunk (capacitor plates)
+proc line4 {side net y x} {
+    global track
+    set tx $track($side:$net)
+    rect metal4 $x [expr {$y - 0.15}] $tx [expr {$y + 0.15}]
+    via3 $tx $y
+    touch $side:$net $y
+}
+
+# place a generated cell against the channel with its top at top; returns its box in um
+proc place {name side top} {
+    global right_edge
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    set x1 [expr {$x1 * 0.005}]; set x2 [expr {$x2 * 0.005}]
+    set y1 [expr {$y1 * 0.005}]; set y2 [expr {$y2 * 0.005}]
+    set dx [expr {$side eq "L" ? -$x2 : $right_edge - $x1}]
+    set dy [expr {$top - $y2}]
+    if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] }
+    if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] }
+    return [list [g [expr {$x1 + $dx}]] [g [expr {$y1 + $dy}]] [g [expr {$x2 + $dx}]] [g [expr {$y2 + $dy}]]]
+}
+
+# guard ring tie at the ring's lower corner on the channel side
+proc tie {side box net} {
+    lassign $box x1 y1 x2 y2
+    set x [expr {$side eq "L" ? $x2 - 0.265 : $x1 + 0.265}]
+    set y [expr {$y1 + 0.265}]
+    mcon $x $y
+    via1 $x $y
+    line $side $net $y $x
+}
+
+# the channel-side end of a list of x positions, and the far end
+proc near {side xs} { return [expr {$side eq "L" ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}] }
+proc far {side xs} { return [expr {$side eq "L" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}] }
+
+# MOSFET: even and odd diffusion contacts, gate, all brought to the channel
+proc mos {name model w l nf side top even odd gate} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name w $w l $l nf $nf m 1 guard 1
+    set b [place $name $side $top]
+    lassign $b x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set pmos [string match *pfet* $model]
+    set gpc [expr {$pmos ? 0.32 : 0.275}]
+    set supply [expr {$pmos ? "VDD" : "VSS"}]
+
+    # contact and finger positions, as the generator spaces them
+    set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
+    set p [expr {2 * [g [expr {$he + 0.145}]]}]
+    set xs {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend xs [expr {$cx + ($j - $nf / 2.0) * $p}] }
+    set top_pads {}; set bottom_pads {}
+    for {set f 0} {$f < $nf} {incr f} {
+        set xf [expr {$cx + ($f - ($nf - 1) / 2.0) * $p}]
+        if {$nf > 1 && $l < 0.26} {
+            if {$f % 2} { lappend top_pads $xf } else { lappend bottom_pads $xf }
+        } else {
+            lappend top_pads $xf
+        }
+    }
+    set half [expr {$l >= 0.33 ? $l / 2.0 - 0.02 : 0.145}]
+    set yg [expr {$cy + $w / 2.0 + $gpc}]
+    set ygb [expr {$cy - $w / 2.0 - $gpc}]
+
+    # gate straps: top row through a stub, bottom row at its own height
+    rect metal1 [expr {[lindex $top_pads 0] - $half}] [expr {$yg - 0.115}] \
+        [expr {[lindex $top_pads end] + $half}] [expr {$yg + 0.115}]
+    set xv [near $side $top_pads]
+    set ygv [expr {$yg + 0.3}]
+    rect metal1 [expr {$xv - 0.18}] [expr {$yg - 0.115}] [expr {$xv + 0.18}] [expr {$ygv + 0.13}]
+    via1 $xv $ygv
+    line $side $gate $ygv $xv
+    if {[llength $bottom_pads]} {
+        rect metal1 [expr {[lindex $bottom_pads 0] - $half}] [expr {$ygb - 0.115}] \
+            [expr {[lindex $bottom_pads end] + $half}] [expr {$ygb + 0.115}]
+        set xb [near $side $bottom_pads]
+        via1 $xb $ygb
+        line $side $gate $ygb $xb
+    } elseif {$l < 0.33} {
+        # join the unused lower pads, each too small alone for metal1's least area
+        rect metal1 [expr {[lindex $top_pads 0] - 0.2}] [expr {$ygb - 0.115}] \
+            [expr {[lindex $top_pads end] + 0.2}] [expr {$ygb + 0.115}]
+    }
+
+    # diffusion lines
+    if {$w >= 1.04} {
+        set ye [expr {$cy + $w / 4.0}]; set yo [expr {$cy - $w / 4.0}]
+    } elseif {$w >= 0.9} {
+        set ye [expr {$cy + $w / 2.0 - 0.18}]; set yo [expr {$cy - $w / 2.0 + 0.18}]
+    } else {
+        set ye $cy; set yo $cy
+    }
+    foreach parity {0 1} net [list $even $odd] y [list $ye $yo] {
+        set cs {}
+        for {set j $parity} {$j <= $nf} {incr j 2} { lappend cs [lindex $xs $j] }
+        if {$net eq "ring"} {
+            # tie the one contact to the guard ring beside it (source at the supply)
+            set xc [lindex $cs 0]
+            set xr [expr {$xc < $cx ? $x1 + 0.265 : $x2 - 0.265}]
+            rect metal1 $xc [expr {$y - 0.115}] $xr [expr {$y + 0.115}]
+            mcon $xr $y
+            continue
+        }
+        foreach xc $cs { via1 $xc $y }
+        line $side $net $y [far $side $cs]
+    }
+    tie $side $b $supply
+    return $y1
+}
+
+# high-resistance poly: nx segments in series, end a at the first segment's foot
+proc res {name model w l nx side top enda endb} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name w $w l $l nx $nx m 1 guard 1
+    set b [place $name $side $top]
+    lassign $b x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set p [expr {$w + 0.48}]
+    set yh [expr {$cy + $l / 2.0 + 1.0}]
+    set yf [expr {$cy - $l / 2.0 - 1.0}]
+    set xs {}
+    for {set k 0} {$k < $nx} {incr k} { lappend xs [expr {$cx + ($k - ($nx - 1) / 2.0) * $p}] }
+    if {$side eq "R"} { set xs [lreverse $xs] }
+
+    # join the heads alternately at the top and the foot
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set y [expr {$k % 2 ? $yf : $yh}]
+        rect metal1 [lindex $xs $k] [expr {$y - 0.15}] [lindex $xs [expr {$k + 1}]] [expr {$y + 0.15}]
+    }
+    set xa [lindex $xs 0]
+    set xb [lindex $xs end]
+    set yb [expr {$nx % 2 ? $yh : $yf}]
+    via1 $xa $yf
+    line $side $enda $yf $xa
+    via1 $xb $yb
+    line $side $endb $yb $xb
+    tie $side $b VSS
+    return $y1
+}
+
+# MIM capacitor: top plate out on metal4 above the cell, bottom plate from its metal4 strip
+proc mim {name w l side top topnet botnet} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
+    set b [place $name $side [expr {$top - 1.2}]]
+    lassign $b x1 y1 x2 y2
+    set ox [expr {$x1 + $w / 2.0 + 0.93}]
+    set oy [expr {($y1 + $y2) / 2.0}]
+    set xt [expr {$ox - 0.73}]
+    set yt [expr {$top - 0.4}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$oy + $l / 2.0 - 1.0}] [expr {$xt + 0.5}] [expr {$yt + 0.15}]
+    line4 $side $topnet $yt $xt
+    set xs [expr {$ox + $w / 2.0 + 0.67}]
+    line4 $side $botnet $oy $xs
+    return $y1
+}
+
+# band DAC row: nf=20 unit fingers; finger pairs share a drain, the end fingers are dummies
+proc dac_row {name slots top} {
+    set nets {PB d0 d1 d2 d3 d4}
+    set used {}
+    foreach s $slots { if {$s ne "D"} { set n [lindex $nets $s]; if {$n ni $used} { lappend used $n } } }
+    set used [lsort $used]
+    set ntracks [llength $used]
+    set ring_top [expr {$top - 0.5 - ($ntracks - 1) * 0.6 - 0.8}]
+
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 4 l 2 nf 20 m 1 guard 1
+    set b [place $name L [expr {$ring_top + 0.265}]]
+    lassign $b x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set p 2.29
+    set xs {}
+    for {set j 0} {$j <= 20} {incr j} { lappend xs [expr {$cx + ($j - 10) * $p}] }
+    set yg [expr {$cy + 2.275}]
+    set ygb [expr {$cy - 2.275}]
+    set yrail [expr {$y1 + 0.265 - 0.8}]
+
+    # unit gates on IREFN; the dummies' gates to the rail from their lower pads
+    set dummies {0 19}
+    foreach s $slots f {1 3 5 7 9 11 13 15 17} {
+        if {$s eq "D"} { lappend dummies $f [expr {$f + 1}] }
+    }
+    set active {}
+    for {set f 0} {$f < 20} {incr f} { if {$f ni $dummies} { lappend active $f } }
+    set fxa [expr {$cx + ([lindex $active 0] - 9.5) * $p}]
+    set fxb [expr {$cx + ([lindex $active end] - 9.5) * $p}]
+    rect metal1 [expr {$fxa - 0.98}] [expr {$yg - 0.115}] [expr {$fxb + 0.98}] [expr {$yg + 0.115}]
+    rect metal1 [expr {$fxb - 0.18}] [expr {$yg - 0.115}] [expr {$fxb + 0.18}] [expr {$yg + 0.43}]
+    via1 $fxb [expr {$yg + 0.3}]
+    line L IREFN [expr {$yg + 0.3}] $fxb
+    set rail_x {}
+    foreach f $dummies {
+        set xf [expr {$cx + ($f - 9.5) * $p}]
+        via1 $xf $ygb
+        rect metal2 [expr {$xf - 0.13}] $yrail [expr {$xf + 0.13}] $ygb
+        lappend rail_x $xf
+    }
+
+    # sources and dummy drains down to the rail
+    set drains {}
+    for {set s 0} {$s < 9} {incr s} { lappend drains [expr {2 * $s + 2}] }
+    for {set j 0} {$j <= 20} {incr j} {
+        set xc [lindex $xs $j]
+        set k [lsearch $drains $j]
+        if {$k >= 0 && [lindex $slots $k] ne "D"} { continue }
+        via1 $xc $cy
+        rect metal2 [expr {$xc - 0.13}] $yrail [expr {$xc + 0.13}] $cy
+        lappend rail_x $xc
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$rail_x] - 0.13}] [expr {$yrail - 0.13}] \
+        [expr {[tcl::mathfunc::min {*}$rail_x]}] [expr {$yrail + 0.13}]
+    line L VSS $yrail [expr {[tcl::mathfunc::min {*}$rail_x] - 0.13}]
+
+    # drains up on metal3 to their tracks above the ring
+    foreach s $slots j $drains {
+        if {$s eq "D"} { continue }
+        set net [lindex $nets $s]
+        set yt [expr {$ring_top + 0.8 + [lsearch $used $net] * 0.6}]
+        set xc [lindex $xs $j]
+        via1 $xc $cy
+        via2 $xc $cy
+        rect metal3 [expr {$xc - 0.15}] $cy [expr {$xc + 0.15}] $yt
+        via2 $xc $yt
+        lappend first($net) $xc
+    }
+    foreach net $used {
+        set yt [expr {$ring_top + 0.8 + [lsearch $used $net] * 0.6}]
+        line L $net $yt [tcl::mathfunc::min {*}$first($net)]
+    }
+    tie L $b VSS
+    return [expr {$yrail - 0.5}]
+}
+
+# left column: bias, V-to-I, re-mirror, timer, switches, DAC, filter
+set y 0.0
+set y [expr {[mos XPD sky130_fd_pr__pfet_01v8 6 0.15 12 L $y pd PB PB] - $gap}]
+set y [expr {[res XRD sky130_fd_pr__res_high_po_5p73 5.73 3.25 1 L $y pd VDD] - $gap}]
+set y [expr {[mos XPM sky130_fd_pr__pfet_01v8 5 0.15 4 L $y VDD NB PB] - $gap}]
+set y [expr {[mos XND sky130_fd_pr__nfet_01v8 4 0.3 4 L $y VSS NB NB] - $gap}]
+set y [expr {[mos XV sky130_fd_pr__nfet_01v8_lvt 4 1 2 L $y vs PB VCTRL] - $gap}]
+set y [expr {[res XRV sky130_fd_pr__res_high_po_0p35 0.35 6.5 1 L $y vs VSS] - $gap}]
+set y [expr {[mos XMI sky130_fd_pr__nfet_01v8 4 2 2 L $y VSS IREFP IREF] - $gap}]
+set y [expr {[mos XPI sky130_fd_pr__pfet_01v8 8 2 2 L $y VDD IREFP IREFP] - $gap}]
+set y [expr {[mos XPO sky130_fd_pr__pfet_01v8 8 2 8 L $y VDD IREFD IREFP] - $gap}]
+set y [expr {[mos XNO sky130_fd_pr__nfet_01v8 4 2 8 L $y VSS IREFD IREFD] - $gap}]
+set y [expr {[mos XSW sky130_fd_pr__nfet_01v8 4 0.15 1 L $y IREFD IREFN FAST] - $gap}]
+set y [expr {[mos XTP sky130_fd_pr__pfet_01v8 0.5 8 1 L $y ring SETL IREFP] - $gap}]
+set y [expr {[mos XFP sky130_fd_pr__pfet_01v8 1 0.15 1 L $y FAST VDD SETL] - $gap}]
+set y [expr {[mos XFN sky130_fd_pr__nfet_01v8 1 0.15 1 L $y FAST VSS SETL] - $gap}]
+set y [expr {[mim XCT 6 6 L $y SETL VSS] - $gap}]
+set y [expr {[mos XS0 sky130_fd_pr__nfet_01v8 2 0.15 1 L $y PB d0 BAND0] - $gap}]
+set y [expr {[mos XS1 sky130_fd_pr__nfet_01v8 2 0.15 1 L $y PB d1 BAND1] - $gap}]
+set y [expr {[mos XS2 sky130_fd_pr__nfet_01v8 4 0.15 2 L $y d2 PB BAND2] - $gap}]
+set y [expr {[mos XS3 sky130_fd_pr__nfet_01v8 4 0.15 4 L $y d3 PB BAND3] - $gap}]
+set y [expr {[mos XS4 sky130_fd_pr__nfet_01v8 4 0.15 8 L $y d4 PB BAND4] - $gap}]
+
+# DAC array, 36 finger pairs in four rows: 5 is the MSB (d4), 0 the I0 group (PB), D a dummy pair.
+# Each row is the point image of the row it pairs with, so every bit has its centroid in the middle.
+set slot_rows {
+    {D 5 4 5 3 5 4 5 0}
+    {4 5 3 5 1 5 2 5 4}
+    {4 5 2 5 0 5 3 5 4}
+    {0 5 4 5 3 5 4 5 D}
+}
+set k 0
+foreach r $slot_rows {
+    set y [expr {[dac_row XU_row$k $r $y] - $gap}]
+    incr k
+}
+set y [expr {[res XRF sky130_fd_pr__res_high_po_0p35 0.35 16 25 L $y IREFD IREFN] - $gap}]
+set y [expr {[mim XCF 60 60 L $y IREFN VSS] - $gap}]
+set left_bottom $y
+
+# right column: three identical ring stages, each with its restorer input, then the restorer
+set y 0.0
+foreach s {1 2 3} prev {3 1 2} out {dm1 dm2 r1} {
+    set y [expr {[mos XPS$s sky130_fd_pr__pfet_01v8 5 0.15 8 R $y VDD sp$s PB] - $gap}]
+    set y [expr {[mos XPI$s sky130_fd_pr__pfet_01v8 5 0.15 3 R $y sp$s n$s n$prev] - $gap}]
+    set y [expr {[mos XNI$s sky130_fd_pr__nfet_01v8 3 0.15 2 R $y sn$s n$s n$prev] - $gap}]
+    set y [expr {[mos XNS$s sky130_fd_pr__nfet_01v8 4 0.15 4 R $y VSS sn$s NB] - $gap}]
+    set y [expr {[mos XRP$s sky130_fd_pr__pfet_01v8 2 0.15 1 R $y $out VDD n$s] - $gap}]
+    set y [expr {[mos XRN$s sky130_fd_pr__nfet_01v8 1 0.15 1 R $y $out VSS n$s] - $gap}]
+}
+set y [expr {[mos XQP sky130_fd_pr__pfet_01v8 5 0.15 1 R $y r2 VDD r1] - $gap}]
+set y [expr {[mos XQN sky130_fd_pr__nfet_01v8 2 0.15 1 R $y r2 VSS r1] - $gap}]
+set y [expr {[mos XOP sky130_fd_pr__pfet_01v8 5 0.15 2 R $y VDD CKV r2] - $gap}]
+set y [expr {[mos XON sky130_fd_pr__nfet_01v8 2 0.15 2 R $y VSS CKV r2] - $gap}]
+
+# ring nodes: the three trunks span the same height
+set lo {}; set hi {}
+foreach n {n1 n2 n3} {
+    lappend lo [tcl::mathfunc::min {*}$reach(R:$n)]
+    lappend hi [tcl::mathfunc::max {*}$reach(R:$n)]
+}
+foreach n {n1 n2 n3} {
+    touch R:$n [tcl::mathfunc::min {*}$lo]
+    touch R:$n [tcl::mathfunc::max {*}$hi]
+}
+
+# shared nets: west and east trunks joined on metal4 above the columns
+set yj 2.0
+foreach n $shared {
+    set xa $track(L:$n); set xb $track(R:$n)
+    via3 $xa $yj
+    via3 $xb $yj
+    rect metal4 $xa [expr {$yj - 0.15}] $xb [expr {$yj + 0.15}]
+    touch L:$n $yj
+    touch R:$n $yj
+    set yj [expr {$yj + 0.8}]
+}
+
+# ports on the trunks, above everything else, in the schematic's order
+set port_top [expr {$yj + 0.5}]
+set k 1
+foreach n {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF CKV VDD VSS} {
+    set key [expr {[info exists track(L:$n)] ? "L:$n" : "R:$n"}]
+    touch $key $port_top
+    square $track($key) $port_top 0.15
+    label $n c metal3
+    port make $k
+    incr k
+}
+foreach n {n1 n2 n3} {
+    set yl [tcl::mathfunc::max {*}$reach(R:$n)]
+    square $track(R:$n) $yl 0.15
+    label $n c metal3
+}
+
+# trunks
+foreach key [array names reach] {
+    set ys $reach($key)
+    rect metal3 [expr {$track($key) - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$track($key) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+select top cell
+puts "vco layout: left column down to [format %.1f $left_bottom] um, ring column to [format %.1f $y] um"
+gds write vco.gds
+quit -noprompt
