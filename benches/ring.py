@@ -7,24 +7,25 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-STEP = 8e-12         # 50 steps a cycle up to 2.5 GHz, trap
-STOP = 30e-9
+STEP = 4e-12         # 50 steps a cycle up to 5 GHz, trap
+STOP = 20e-9
 MEASURED = 10        # rising CKV edges at the end of the run
 CKV_LOAD = "20f"     # the divider's and mux's clock inputs with their wires
 
 
 def netlist_kind(text):
-    """Whether the vco in a bench netlist is the schematic or Magic's extraction of the layout."""
-    extracted = re.search(r"^\* vco, extracted by Magic", text, re.M)
-    schematic = re.search(r"^\* plumsa ring oscillator\s*$", text, re.M)
-    if bool(extracted) == bool(schematic):
-        raise spice.BenchError("the netlist holds neither exactly one schematic nor one extraction of the vco")
-    if not re.search(r"(?im)^\.subckt\s+vco\s", text):
+    """Whether the vco in a bench netlist is Magic's extraction of the layout or the schematic, and
+    whether that schematic carries its wire loads."""
+    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", text)
+    if not body:
         raise spice.BenchError("the netlist has no .subckt vco")
-    if extracted:
+    if re.search(r"(?m)^\* vco, extracted by Magic", text):
         return "extracted layout"
-    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", text).group(0)
-    return "schematic with wire loads" if re.search(r"(?im)^Cwl\S*\s", body) else "schematic without wire loads"
+    if not re.search(r"(?im)^XPS1\s", body.group(0)):
+        raise spice.BenchError("the vco in the netlist is neither Magic's extraction nor the schematic")
+    if re.search(r"(?im)^Cwl\S*\s", body.group(0)):
+        return "schematic with wire loads"
+    return "schematic without wire loads"
 
 
 def deck(vdd):

@@ -28,13 +28,17 @@ snap internal
 
 # channel tracks: west half for the left column, east half for the ring
 set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD IREFN FAST SETL pd vs d0 d1 d2 d3 d4 VDD VSS PB NB}
-set right_nets {PB NB VDD VSS n1 n2 n3 sp1 sp2 sp3 sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
+set right_nets {PB NB VDD VSS sp1 sp2 sp3 - - n1 - - n2 - - n3 - - sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
 set shared {VDD VSS PB NB}
 set pitch 0.7
 set x_first 1.5
 set k 0
 foreach n $left_nets { set track(L:$n) [expr {$x_first + $k * $pitch}]; incr k }
-foreach n $right_nets { set track(R:$n) [expr {$x_first + $k * $pitch}]; incr k }
+# the ring nodes keep two empty tracks either side, so each couples alike and little to its neighbours
+foreach n $right_nets {
+    if {$n ne "-"} { set track(R:$n) [expr {$x_first + $k * $pitch}] }
+    incr k
+}
 set right_edge [g [expr {$x_first + ($k - 1) * $pitch + 1.5}]]
 set gap 1.5
 
@@ -50,7 +54,12 @@ proc line {side net y x} {
     set key $side:$net
     if {![info exists track($key)]} { error "no trunk for $key" }
     set tx $track($key)
-    rect metal2 $x [expr {$y - 0.13}] $tx [expr {$y + 0.13}]
+    set end $tx
+    if {$side eq "R" && [regexp {^(n|sp|sn)[123]$} $net -> kind]} {
+        # every line of a stage node runs on to the farthest trunk of its kind, so the three stages carry the same metal
+        set end [expr {min($track(R:${kind}1), $track(R:${kind}2), $track(R:${kind}3)) - 0.13}]
+    }
+    rect metal2 $x [expr {$y - 0.13}] $end [expr {$y + 0.13}]
     via2 $tx $y
     touch $key $y
 }
@@ -334,15 +343,25 @@ set y [expr {[res XRF sky130_fd_pr__res_high_po_0p35 0.35 16 25 L $y IREFD IREFN
 set y [expr {[mim XCF 60 60 L $y IREFN VSS] - $gap}]
 set left_bottom $y
 
-# right column: three identical ring stages, each with its restorer input, then the restorer
+# right column: the ring's devices grouped by kind, stages alike within each group, then the restorer
 set y 0.0
-foreach s {1 2 3} prev {3 1 2} out {dm1 dm2 r1} {
+foreach s {1 2 3} {
     set y [expr {[mos XPS$s sky130_fd_pr__pfet_01v8 5 0.15 8 R $y VDD sp$s PB] - $gap}]
+}
+foreach s {1 2 3} prev {3 1 2} {
     set y [expr {[mos XPI$s sky130_fd_pr__pfet_01v8 5 0.15 3 R $y sp$s n$s n$prev] - $gap}]
-    set y [expr {[mos XNI$s sky130_fd_pr__nfet_01v8 3 0.15 2 R $y sn$s n$s n$prev] - $gap}]
-    set y [expr {[mos XNS$s sky130_fd_pr__nfet_01v8 4 0.15 4 R $y VSS sn$s NB] - $gap}]
+}
+foreach s {1 2 3} out {dm1 dm2 r1} {
     set y [expr {[mos XRP$s sky130_fd_pr__pfet_01v8 2 0.15 1 R $y $out VDD n$s] - $gap}]
+}
+foreach s {1 2 3} out {dm1 dm2 r1} {
     set y [expr {[mos XRN$s sky130_fd_pr__nfet_01v8 1 0.15 1 R $y $out VSS n$s] - $gap}]
+}
+foreach s {1 2 3} prev {3 1 2} {
+    set y [expr {[mos XNI$s sky130_fd_pr__nfet_01v8 3 0.15 2 R $y sn$s n$s n$prev] - $gap}]
+}
+foreach s {1 2 3} {
+    set y [expr {[mos XNS$s sky130_fd_pr__nfet_01v8 4 0.15 4 R $y VSS sn$s NB] - $gap}]
 }
 set y [expr {[mos XQP sky130_fd_pr__pfet_01v8 5 0.15 1 R $y r2 VDD r1] - $gap}]
 set y [expr {[mos XQN sky130_fd_pr__nfet_01v8 2 0.15 1 R $y r2 VSS r1] - $gap}]
