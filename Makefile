@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table layout clean
+.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table layout layout-png clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
@@ -109,6 +109,12 @@ layout:
 	@test -s build/layout/vco.gds
 	grep -v -E '^Cwl[^ ]* .*wire load|^\* wire load$$' blocks/vco.spice > build/layout/vco.spice
 	@! grep -q '^Cwl' build/layout/vco.spice
+
+# doc/img/vco_layout.png is generated: the drawing above, pictured by KLayout
+layout-png: layout
+	klayout -zz -rd gds=build/layout/vco.gds -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -rd png=doc/img/vco_layout.png -rd "title=make layout-png (layout/vco.tcl in Magic, layout/vco_png.py in KLayout)" \
+	  -r layout/vco_png.py
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -26,6 +28,19 @@ def netlist_kind(text):
     if re.search(r"(?im)^Cwl\S*\s", body.group(0)):
         return "schematic with wire loads"
     return "schematic without wire loads"
+
+
+def top_frequency(t, v, vdd):
+    """CKV's frequency over its last MEASURED cycles, at VDD/2; the run must hold enough edges and
+    enough time steps a cycle."""
+    rises = measure.edges(t, v, vdd / 2, rising=True)
+    if len(rises) < MEASURED + 5:
+        raise spice.BenchError(f"only {len(rises)} rising CKV edges in {t[-1] * 1e9:.0f} ns (ring not running?)")
+    f = measure.frequency(rises[-(MEASURED + 1):])
+    steps = np.median(np.diff(t))
+    if 1 / f < 50 * steps:
+        raise spice.BenchError(f"{f / 1e9:.3f} GHz has fewer than 50 time steps a cycle")
+    return f
 
 
 def deck(vdd):
@@ -59,12 +74,7 @@ def main():
     spice.run(deck(c["vdd"]), "ring")
 
     t, (v,) = spice.wrdata(os.path.join(spice.run_dir(), "ring.txt"))
-    rises = measure.edges(t, v, c["vdd"] / 2, rising=True)
-    if len(rises) < MEASURED + 5:
-        raise spice.BenchError(f"only {len(rises)} rising CKV edges in {STOP * 1e9:.0f} ns (ring not running?)")
-    f = measure.frequency(rises[-(MEASURED + 1):])
-    if 1 / f < 50 * STEP:
-        raise spice.BenchError(f"{f / 1e9:.3f} GHz has fewer than 50 time steps a cycle")
+    f = top_frequency(t, v, c["vdd"])
     spice.note(f"f_high_ghz from the {kind}, band 31, VCTRL {c['vdd'] - 0.4:.3f} V, {c['name']}")
     spice.figure("f_high_ghz", f / 1e9)
 
