@@ -650,3 +650,35 @@ Each design failure met while building the IP: what failed, its cause, and the f
   because each point's window is sized from the point before and a jump across the whole window
   left too few cycles. Fix: the samples keep the mid points of the map and drop only the loaded,
   gain and start runs.
+
+## vco layout
+- The first extraction did not match: one nfet group more in the layout than in the schematic, and
+  seven gates on IREFN instead of six. Cause: the DAC rows' unit gate strap also covered the two
+  dummy finger pairs, so those pairs had their sources and drains on VSS but their gates on IREFN
+  and were not dropped as shorted dummies. Fix: the strap covers the active fingers only, and the
+  dummy pairs' gates go to the row's VSS rail with the end dummies'.
+- Metal1 spacing failed in both decks (86 in KLayout's, 395 in Magic's): a via1 landing pad
+  (0.36 um wide) on a 0.26 um gate stub left a 0.055 um notch against the gate strap. Fix: the
+  stub is as wide as the via's metal1 pad.
+- Metal1 least area failed (17 in KLayout's deck, 51 in Magic's): the generator draws a lower gate
+  pad on every finger of a single-finger l = 0.15 device and of XND, 0.067 um2 alone, and the
+  layout used only the upper row. Fix: a metal1 strap joins the unused lower pads.
+- LVS refused the schematic: its wire-load capacitors (Cwl1 to Cwl3, CwlST, CwlFS) are ideal
+  elements that no layout can match. Fix while the loop still simulates the schematic: make layout
+  writes blocks/vco.spice without them, and LVS compares the layout with that copy.
+- The ring nodes of the first drawing carried 42.2, 41.6 and 34.9 fF of wiring (against the
+  schematic's 22 fF wire load), and band 31 ran at 1.548 GHz at tt against 2.127 GHz for the
+  schematic with its wire loads (`signoff sim signoff/vco.toml ring --corner tt`). Cause: the
+  three node trunks ran side by side at the least spacing along the whole ring column, 12 fF from
+  n1 to n2, and n3 had a quieter neighbour than the others. Fix: the ring's devices are grouped by
+  kind (the three top starvers, then the switches, the restorer inputs and the bottom starvers), so
+  the node trunks span only the switch groups; each node trunk has two empty tracks either side;
+  and every line of a stage node runs on to the farthest trunk of its kind. The nodes now carry
+  29.0 to 29.7 fF, and band 31 runs at 1.890 GHz at tt.
+- The ring bench's time step of 8 ps, then 5 ps, gave fewer than 50 steps a cycle on the schematic
+  at ff (2.55 GHz with wire loads, 4.17 GHz without), and the bench stopped as it should. Fix:
+  4 ps, 50 steps a cycle up to 5 GHz.
+- The ring bench could not tell the schematic from the extraction: signoff rewrites a schematic's
+  title line to the cell's name, so the bench's check on the title found neither and the run
+  failed. Fix: the extraction is known by Magic's heading line, and the schematic by its device
+  names and its wire loads.
