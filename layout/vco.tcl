@@ -1,12 +1,5 @@
 # plumsa ring oscillator layout
 
-# Every device comes from the kit's generators (magic::gencell). Each sits in its own guard ring
-# with its terminals brought out on metal2 lines to a channel of metal3 trunks, one trunk a net:
-# the left column (bias, re-mirror, band DAC, filter) reaches the channel from the west, the ring
-# and its restorer from the east. Nets used on both sides have a trunk on each side, joined on
-# metal4 above the channel, so lines from the two columns never share a height.
-
-set grid 0.005
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 proc um {v} { return "[format %.3f [g $v]]um" }
 proc rect {layer x1 y1 x2 y2} {
@@ -26,7 +19,9 @@ cellname rename (UNNAMED) vco
 load vco
 snap internal
 
-# channel tracks: west half for the left column, east half for the ring
+# channel tracks: one metal3 trunk a net, west half for the left column, east half for the ring.
+# A net of both columns has a trunk in each half, joined on metal4 above, so that no metal2 line
+# from one column meets one from the other.
 set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD IREFN FAST SETL pd vs d0 d1 d2 d3 d4 VDD VSS PB NB}
 set right_nets {PB NB VDD VSS sp1 sp2 sp3 - - n1 - - n2 - - n3 - - sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
 set shared {VDD VSS PB NB}
@@ -42,13 +37,13 @@ foreach n $right_nets {
 set right_edge [g [expr {$x_first + ($k - 1) * $pitch + 1.5}]]
 set gap 1.5
 
-# record a point on a trunk
+# record a point that a trunk must reach
 proc touch {key y} {
     global reach
     lappend reach($key) $y
 }
 
-# metal2 line from a device to its net's trunk (side L or R)
+# draw a metal2 line from a device to its net's trunk (side L or R)
 proc line {side net y x} {
     global track
     set key $side:$net
@@ -64,7 +59,7 @@ proc line {side net y x} {
     touch $key $y
 }
 
-# metal4 line to a trunk (capacitor plates)
+# draw a metal4 line to a trunk (capacitor plates)
 proc line4 {side net y x} {
     global track
     set tx $track($side:$net)
@@ -87,7 +82,7 @@ proc place {name side top} {
     return [list [g [expr {$x1 + $dx}]] [g [expr {$y1 + $dy}]] [g [expr {$x2 + $dx}]] [g [expr {$y2 + $dy}]]]
 }
 
-# guard ring tie at the ring's lower corner on the channel side
+# tie a guard ring to its supply at its lower corner on the channel side
 proc tie {side box net} {
     lassign $box x1 y1 x2 y2
     set x [expr {$side eq "L" ? $x2 - 0.265 : $x1 + 0.265}]
@@ -97,11 +92,11 @@ proc tie {side box net} {
     line $side $net $y $x
 }
 
-# the channel-side end of a list of x positions, and the far end
+# pick the channel-side end of a list of x positions, or the far end
 proc near {side xs} { return [expr {$side eq "L" ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}] }
 proc far {side xs} { return [expr {$side eq "L" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}] }
 
-# MOSFET: even and odd diffusion contacts, gate, all brought to the channel
+# draw a MOSFET and bring its even and odd diffusion contacts and its gate to the channel
 proc mos {name model w l nf side top even odd gate} {
     box 0 0 0 0
     magic::gencell sky130::$model $name w $w l $l nf $nf m 1 guard 1
@@ -177,7 +172,7 @@ proc mos {name model w l nf side top even odd gate} {
     return $y1
 }
 
-# high-resistance poly: nx segments in series, end a at the first segment's foot
+# draw a high-resistance poly resistor of nx segments in series, end a at the first segment's foot
 proc res {name model w l nx side top enda endb} {
     box 0 0 0 0
     magic::gencell sky130::$model $name w $w l $l nx $nx m 1 guard 1
@@ -208,7 +203,7 @@ proc res {name model w l nx side top enda endb} {
     return $y1
 }
 
-# MIM capacitor: top plate out on metal4 above the cell, bottom plate from its metal4 strip
+# draw a MIM capacitor, its top plate out on metal4 above the cell and its bottom plate from its metal4 strip
 proc mim {name w l side top topnet botnet} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
@@ -225,7 +220,7 @@ proc mim {name w l side top topnet botnet} {
     return $y1
 }
 
-# band DAC row: nf=20 unit fingers; finger pairs share a drain, the end fingers are dummies
+# draw a band DAC row of 20 unit fingers, pairs sharing a drain and the end fingers dummies
 proc dac_row {name slots top} {
     set nets {PB d0 d1 d2 d3 d4}
     set used {}
@@ -326,8 +321,9 @@ set y [expr {[mos XS2 sky130_fd_pr__nfet_01v8 4 0.15 2 L $y d2 PB BAND2] - $gap}
 set y [expr {[mos XS3 sky130_fd_pr__nfet_01v8 4 0.15 4 L $y d3 PB BAND3] - $gap}]
 set y [expr {[mos XS4 sky130_fd_pr__nfet_01v8 4 0.15 8 L $y d4 PB BAND4] - $gap}]
 
-# DAC array, 36 finger pairs in four rows: 5 is the MSB (d4), 0 the I0 group (PB), D a dummy pair.
-# Each row is the point image of the row it pairs with, so every bit has its centroid in the middle.
+# DAC array, 36 finger pairs in four rows: a digit k marks a pair of XUk (5 on d4, 0 on PB), D a
+# dummy pair. Rows 0 and 3, and rows 1 and 2, are point images of each other, so every group has its
+# centroid in the middle, except the one pair of XU1, whose image is a pair of XU0.
 set slot_rows {
     {D 5 4 5 3 5 4 5 0}
     {4 5 3 5 1 5 2 5 4}
