@@ -1,7 +1,8 @@
 # plumsa PLL: the two commands of the README, and a few conveniences.
-#   make sim   the whole transistor loop at the typical corner, its figures and the lock-transient plot
+#   make sim   the loop bench at the typical corner, its figures and the lock-transient plot
 #   make test  what CI runs: the logic lint, the project's check that blocks are transistors, the
-#              model and measurement tests, the pending list, then the whole sign-off (its last line is the verdict)
+#              model and measurement tests, the drawn ring, the pending list, then the drawn ring's
+#              sign-off and the whole loop's (the last line is the loop's verdict)
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 PY      ?= python3
@@ -57,9 +58,10 @@ unit:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: lint smoke blocks unit
+test: lint smoke blocks unit layout
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	$(SIGNOFF) run signoff/vco.toml
 	$(SIGNOFF) run $(CONFIG)
 
 osc:
