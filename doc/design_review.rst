@@ -61,7 +61,8 @@ design failures, and says which. A test named without a result is not claimed to
      - lostref bench at every corner, every block but the mux in transistors: the quiet run at
        N = 6.01 (a closing with FB 5 ns ahead of REF, then 2 us locked with the modulator running,
        lost_ref_quiet) ends in REF's stop, and a short run at N = 9.99 stops REF at the other level
-       (lost_ref). LOSTREF_FIGURES
+       (lost_ref). In the last whole sign-off run: 0 flags over 2.05 us locked at every corner, and
+       the flag and freeze 1.33 to 2.05 periods after the first missing edge.
      - built
    * - DR4
      - One count of error in a 64-cycle gain count moves the Kvco estimate by -50% to +400%, and the
@@ -124,7 +125,8 @@ design failures, and says which. A test named without a result is not claimed to
        CPU budget (amended by RC6 and AP1).
      - the whole sign-off run, timed, and the README's CPU table. The loop, lostref and compare benches
        start from the co-simulation wrapper's reset values (benches/cosim.py).
-     - partly built: CPU_STATUS
+     - partly built: the whole run took 338.6 CPU-minutes (README's CPU table), over the 180 of a
+       2-core CI, and the lostref runs 31 to 34 CPU-minutes at tt and ff (pending ci_cpu_budget)
    * - DR10
      - MASH quantization alone is 13 to 22 ps over the Kvco range, which leaves the ring about 20 ps
        of the 30 ps row.
@@ -258,7 +260,8 @@ design failures, and says which. A test named without a result is not claimed to
        only as a make target.
      - the README's CPU table from the whole run (each bench notes its own CPU at its end,
        ``make cpu-table`` sums them). ``make compare-whole`` carries the compare bench's whole form.
-     - partly built: CPU_STATUS
+     - partly built: the whole run took 338.6 CPU-minutes (README's CPU table), over the 180 of a
+       2-core CI, and the lostref runs 31 to 34 CPU-minutes at tt and ff (pending ci_cpu_budget)
    * - RC7
      - The first cut missed the specification's check and style: untested measurement code, ideal
        clock and control sources in benches, lock judged at tt only, no Icarus reset test, figures
@@ -269,8 +272,8 @@ design failures, and says which. A test named without a result is not claimed to
        measures). Benches drive clocks and controls through benches/drive.spice.
        tests/blocks_are_transistors.py in ``make blocks``. compare bench (lock_corners) and logic bench
        (logic_reset), both met in the last whole sign-off run.
-     - partly built: the README and the pending list still mention issues, and blocks/div.spice,
-       blocks/mux.spice and blocks/pll.spice open with a summary of ports and figures
+     - partly built: blocks/div.spice, blocks/mux.spice and blocks/pll.spice open with a summary of
+       ports and figures (pending block_headers)
    * - RC8
      - A transistor cold start in CI takes 45 to 50 CPU-minutes in one bench, against the
        specification's use of the model for cold start.
@@ -288,7 +291,8 @@ design failures, and says which. A test named without a result is not claimed to
        corner, and runs that need lock start near it.
      - the README's CPU table from the whole run, with the 2-core estimate. The compare bench runs at
        N = 6, and the lostref bench one quiet-then-stop run and one short run a corner.
-     - partly built: CPU_STATUS
+     - partly built: the whole run took 338.6 CPU-minutes (README's CPU table), over the 180 of a
+       2-core CI, and the lostref runs 31 to 34 CPU-minutes at tt and ff (pending ci_cpu_budget)
    * - AP2
      - The MASH clocks at about 400 MHz during the search at ff, and its adders take 4 to 5 ns at the
        slow Liberty corner.
