@@ -4,6 +4,7 @@
 #              model and measurement tests, the drawn ring, the pending list, then the drawn ring's
 #              sign-off and the whole loop's (the last line is the loop's verdict)
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
