@@ -5,6 +5,7 @@
 #              sign-off and the whole loop's (the last line is the loop's verdict)
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
