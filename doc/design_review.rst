@@ -316,8 +316,9 @@ design failures, and says which. A test named without a result is not claimed to
      - low
      - The reference spur moves to the drawn ring's stage. The transistor cold start, the cross-corner
        runs and the house style of older files move to the last.
-     - the pending list (ref_spur, vco_layout).
-     - partly built: the cold start, the cross-corner runs and the house style stand on no pending row
+     - the pending list (ref_spur, vco_extracted_in_loop, coldstart_record, cross_corner_runs,
+       block_headers).
+     - partly built: each moved part stands on the pending list
    * - AP5
      - Met on the wire-loaded ring, the reference spur would leave the pending list with nothing
        recording that the specification takes it on the extracted layout.
@@ -325,4 +326,5 @@ design failures, and says which. A test named without a result is not claimed to
      - The pump bench lists vco, and the row is judged once the ring is drawn.
      - pump bench (ref_spur at ss). The sign-off configuration lists vco for the pump bench. Test: the
        spur arithmetic in tests/test_measure.py. No bench prints ref_spur_dbc yet.
-     - partly built: the ring is not drawn and the spur is not printed
+     - partly built: the ring is drawn and signed off alone (signoff/vco.toml), but the loop's benches
+       do not simulate its extraction yet and the spur is not printed

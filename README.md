@@ -166,6 +166,9 @@ run took 56 minutes of wall time on 8 cores.
 The sum, 338.6 CPU-minutes, is well over the 180 that a 2-core CI allows: on 2 cores the run would
 take at least 169 minutes, past CI's 120. The lostref runs (31 to 34 CPU-minutes at tt and ff) are
 also over the 30 of a bench. Both stand on signoff/pending (ci_cpu_budget) with what is planned.
+`signoff run signoff/vco.toml`, which `make test` runs before the loop's sign-off, adds about two
+CPU-minutes (drc 25 s, lvs 6 s, pex 5 s, the ring bench at three corners 54 s, its fault 11 s, on a
+clean clone).
 
 ## Long runs
 
