@@ -5,15 +5,12 @@ import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+sys.path.insert(0, HERE)
 import cpu_table  # noqa: E402
+from checks import Checks  # noqa: E402
 
-FAILED = []
-
-
-def check(name, ok, detail=""):
-    print(f"cpu table test {name}: {'pass' if ok else 'FAIL'} {detail}")
-    if not ok:
-        FAILED.append(name)
+T = Checks("cpu table")
+check = T.check
 
 
 def write(root, rel, text):
@@ -38,21 +35,10 @@ def main():
         check("the sum is in seconds of every run", abs(total - 960.0) < 1e-9, f"({total})")
         check("the sum shows in minutes", "| 16.0 |" in text)
         write(root, "spec/mux/ff", "mux ff: deck rstckv\nbench failed: time-out\n")
-        try:
-            cpu_table.collect(root)
-            check("a run without its note fails", False)
-        except cpu_table.TableError:
-            check("a run without its note fails", True)
+        T.raises("a run without its note fails", lambda: cpu_table.collect(root), cpu_table.TableError)
     with tempfile.TemporaryDirectory() as root:
-        try:
-            cpu_table.collect(root)
-            check("no logs fail", False)
-        except cpu_table.TableError:
-            check("no logs fail", True)
-    if FAILED:
-        print(f"cpu table tests: {len(FAILED)} failed: {', '.join(FAILED)}")
-        sys.exit(1)
-    print("cpu table tests: all passed")
+        T.raises("no logs fail", lambda: cpu_table.collect(root), cpu_table.TableError)
+    T.finish()
 
 
 if __name__ == "__main__":

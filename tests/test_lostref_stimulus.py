@@ -5,16 +5,13 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+sys.path.insert(0, HERE)
 import lostref  # noqa: E402
 import spice  # noqa: E402
+from checks import Checks  # noqa: E402
 
-FAILED = []
-
-
-def check(name, ok, detail=""):
-    print(f"lostref stimulus test {name}: {'pass' if ok else 'FAIL'} {detail}")
-    if not ok:
-        FAILED.append(name)
+T = Checks("lostref stimulus")
+check = T.check
 
 
 def main():
@@ -31,15 +28,9 @@ def main():
           and abs(r4[6] - 57.2e-9) < 1e-15, f"({[round(x * 1e9, 3) for x in r4[4:7]]})")
     check("high phases keep 5 ns", all(abs(f - r - 5e-9) < 1e-15 for r, f in zip(r4, f4)))
     short_high = [r + 1.2e-9 for r in rises]
-    try:
-        lostref.jumped(rises, short_high, 42.5e-9, 2e-9)
-        check("a step that crowds the edges fails", False)
-    except spice.BenchError:
-        check("a step that crowds the edges fails", True)
-    if FAILED:
-        print(f"lostref stimulus tests: {len(FAILED)} failed: {', '.join(FAILED)}")
-        sys.exit(1)
-    print("lostref stimulus tests: all passed")
+    T.raises("a step that crowds the edges fails", lambda: lostref.jumped(rises, short_high, 42.5e-9, 2e-9),
+             spice.BenchError)
+    T.finish()
 
 
 if __name__ == "__main__":
