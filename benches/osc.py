@@ -11,11 +11,21 @@ import noise  # noqa: E402
 import spice  # noqa: E402
 
 NB = 32
-CYCLES = 24          # a point; the first ones are start-up, the last MEASURED are measured
-MEASURED = 10
 STEPS = 50           # a cycle, trap
+MAP_CYCLES = 6       # a map point: one cycle off the initial condition, MAP_MEASURED, margin
+MAP_MEASURED = 3
 DIV_MODULUS = 10     # the divider's static modulus while it loads CKV
+LOADED_MEASURED = DIV_MODULUS  # one whole divider cycle, whose load changes from cycle to cycle
+LOADED_CYCLES = 12.5
 CKV_STAND_IN = "20f" # the divider's and mux's clock inputs with their wires, in the map only
+RING_NODE = "xvco.n1"
+
+# period estimates of the map; a point that gets too few cycles or steps runs again
+STEP_MARGIN = 0.98   # steps a little under a fiftieth of the estimate
+GUESS = 1e-9         # band 31 at 0.4 V runs between 1.0 and 3.0 GHz at every corner
+GUESS_RUN = 8e-9
+ESTIMATE_SPREAD = 1.15  # an estimate run holds 50 steps and four cycles within this of its basis
+ESTIMATE_CYCLES = 4
 
 # start from the balance point: (band, VCTRL as lo, mid or hi)
 START_POINTS = [(0, "lo"), (0, "mid"), (16, "lo"), (31, "lo"), (31, "hi")]
@@ -23,11 +33,16 @@ START_KICK = 0.5e-15     # C into the first ring node, about 8 mV: far below any
 START_AT = 2e-9
 START_TIME = 300e-9
 START_WINDOW = 100e-9    # CKV is judged over the last part of the run
-START_EDGES = 5          # rising edges needed there (band 0 runs above 100 MHz at every corner)
+START_EDGES = 5          # rising edges needed there (band 0 runs above 50 MHz at every corner)
+START_CYCLES = 20        # a short start run: the kick, then this many mapped periods
+START_JUDGED = 10
 
 # The map stands CKV's next stages in by a capacitor, because the divider and the mux in every one
 # of its 96 points cost five times the ring's own CPU time. The range, gain and power points run
 # with the real next stages, and load_shift_pct says how far the stand-in moves the ring there.
+
+# Frequencies come from the first ring node, whose edges 50 steps a cycle resolve several times
+# better than CKV's restored ones, and whose period is CKV's. Duty and power come from CKV.
 
 
 def circuit(vdd, loaded):
@@ -51,69 +66,187 @@ CL out 0 1p
 """ if loaded else f"Cstand ckv 0 {CKV_STAND_IN}\n")
 
 
-def point_cmds(vdd, band, vctl, fname):
-    """Set the band and VCTRL, run one transient sized from the last period, write CKV and I(VDDR)."""
+def point_cmds(vdd, band, vctl, fname, est, short=1.0, cycles=MAP_CYCLES):
+    """Set the band and VCTRL and run one transient from the period estimate est (a number, or
+    an expression of deck variables): steps from est shortened by short, length cycles of est."""
     c = [f"alter VB{b} dc={vdd if band >> b & 1 else 0}" for b in range(5)]
     c += [f"alter VCT dc={vctl:.4f}",
-          f"let ts = $tp/{STEPS}",
-          f"let tstop = $tp*{CYCLES}",
-          "tran $&ts $&tstop",
-          f"wrdata {fname} v(ckv) i(vddr)"]
+          f"let est = {est}",
+          f"let ts = est*{STEP_MARGIN / short:.6g}/{STEPS}",
+          f"let tstop = est*{cycles}",
+          "tran $&ts $&tstop"]
+    if fname:
+        c.append(f"wrdata {fname} v(ckv) i(vddr) v({RING_NODE})")
     return c
 
 
-def next_estimate(vdd):
-    """Take the next point's period from cycles 4 to 6 of this run, once start-up is over."""
-    return [f"meas tran tpn trig v(ckv) val={vdd / 2} rise=4 targ v(ckv) val={vdd / 2} rise=6",
-            "let tpx = tpn/2",
-            'set tp = "$&tpx"']
+def measure_cmds(vdd, rises, into):
+    """Period over ring rises 2 to 2 + rises into the deck variable into. A failed meas leaves
+    it at 0, so the next transient stops the deck."""
+    level = vdd / 2
+    return ["let tpn = 0",
+            f"meas tran tpn trig v({RING_NODE}) val={level} rise=2 "
+            f"targ v({RING_NODE}) val={level} rise={2 + rises}",
+            f"let tpx = tpn/{rises}",
+            f'set {into} = "$&tpx"']
 
 
-def analyse(path, vdd):
-    """Frequency, duty at VDD/2 and ring supply power over the last whole cycles."""
-    t, (v, i) = spice.wrdata(path)
-    rises = measure.edges(t, v, vdd / 2, rising=True)
-    falls = measure.edges(t, v, vdd / 2, rising=False)
-    if len(rises) < MEASURED + 3:
-        raise spice.BenchError(f"{path}: only {len(rises)} rising CKV edges (ring not running?)")
-    rises = rises[-(MEASURED + 1):]
-    f = measure.frequency(rises)
+def estimate_cmds(vdd, band, vctl, basis):
+    """A short run that measures the point's period into tpe from a basis within ESTIMATE_SPREAD
+    of it."""
+    return (point_cmds(vdd, band, vctl, None, basis, short=ESTIMATE_SPREAD * STEP_MARGIN,
+                       cycles=ESTIMATE_SPREAD * (ESTIMATE_CYCLES + 0.5))
+            + measure_cmds(vdd, ESTIMATE_CYCLES - 2, "tpe") + ["destroy all"])
+
+
+def map_order(levels):
+    """Map points [(band, vctl, basis)], each VCTRL level from band 31 down. Bands 31 and 30 have
+    an estimate run first, from the basis (deck variables: band 31 of the level before, or the
+    point before); the others extrapolate the periods of the two points before."""
+    out = []
+    for k, v in enumerate(levels):
+        for b in range(NB - 1, -1, -1):
+            if b == NB - 1:
+                basis = "$tp1" if k == 0 else "$tlevel"
+            else:
+                basis = "$tp1" if b == NB - 2 else None
+            out.append((b, v, basis))
+    return out
+
+
+class ShortRun(spice.BenchError):
+    """A point's run held too few cycles or too few steps a cycle; period is its estimate."""
+
+    def __init__(self, text, period=None):
+        super().__init__(text)
+        self.period = period
+
+
+def point_figures(t, ckv, ring, supply, vdd, measured):
+    """Frequency (ring node rises), duty and supply power (CKV) over the last measured whole
+    cycles of a run, and the steps a cycle there. Raises ShortRun if either wave has fewer than
+    measured + 2 rises or the window had fewer than STEPS steps a cycle."""
+    t = np.asarray(t, float)
+    ring_rises = measure.edges(t, ring, vdd / 2, rising=True)
+    rises = measure.edges(t, ckv, vdd / 2, rising=True)
+    falls = measure.edges(t, ckv, vdd / 2, rising=False)
+    period = measure.period(ring_rises[-3:]) if len(ring_rises) >= 3 else None
+    if len(ring_rises) < measured + 2 or len(rises) < measured + 2:
+        raise ShortRun(f"{len(ring_rises)} ring and {len(rises)} CKV rises, "
+                       f"{measured + 2} needed (ring not running?)", period)
+    ring_rises = ring_rises[-(measured + 1):]
+    steps = np.count_nonzero((t > ring_rises[0]) & (t < ring_rises[-1])) + 1
+    if steps < STEPS * measured:
+        raise ShortRun(f"{steps} steps over {measured} cycles, {STEPS} a cycle needed", period)
+    f = measure.frequency(ring_rises)
+    rises = rises[-(measured + 1):]
     duty = measure.duty(rises, falls)
-    window = (t >= rises[0]) & (t <= rises[-1])
-    power = vdd * np.trapezoid(-i[window], t[window]) / (rises[-1] - rises[0])
+    power = -vdd * window_mean(t, supply, rises[0], rises[-1])
     if not power > 0:
-        raise spice.BenchError(f"{path}: no supply power")
-    return f, duty, power
+        raise spice.BenchError("no supply power")
+    return f, duty, power, steps / measured
 
 
-def run_points(name, vdd, points, tp0, label, loaded=False, periods=None):
-    """One deck over the points [(band, vctl)]; returns {(band, vctl): (f, duty, p)}. Each point's
-    window comes from the last point's period, or from periods {(band, vctl): period} if given."""
+def window_mean(t, y, start, stop):
+    """Mean of y over start to stop, the two ends interpolated: the supply current peaks at the
+    CKV edges that bound the window, so dropping the part steps there would bias it."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise spice.BenchError("window mean: no usable record")
+    if not t[0] <= start < stop <= t[-1]:
+        raise spice.BenchError(f"window mean: {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
+    return np.trapezoid(values, times) / (stop - start)
+
+
+def analyse(path, vdd, measured):
+    t, (v, i, ring) = spice.wrdata(path)
+    try:
+        return point_figures(t, v, ring, i, vdd, measured)
+    except ShortRun as e:
+        raise ShortRun(f"{path}: {e}", e.period) from None
+    except spice.BenchError as e:
+        raise spice.BenchError(f"{path}: {e}") from None
+
+
+def deck(name, vdd, loaded, cmds):
+    return "\n".join([spice.deck_head(f"osc {name}: ring band map"), spice.drivers(), circuit(vdd, loaded),
+                      ".control", "set num_threads=1"] + cmds + ["quit", ".endc", ".end", ""])
+
+
+def collect(name, points, files, vdd, measured):
+    """Figures of each point's file; points whose run came out short are returned apart with
+    their period."""
     d = spice.run_dir()
-    lines = [spice.deck_head(f"osc {name}: ring band map"), spice.drivers(), circuit(vdd, loaded),
-             ".control", "set num_threads=1", f"set tp = {tp0 or 1e-9:.4e}"]
+    out, short = {}, {}
+    for key, fn in zip(points, files):
+        path = os.path.join(d, fn)
+        try:
+            out[key] = analyse(path, vdd, measured)
+        except ShortRun as e:
+            if e.period is None:
+                raise
+            spice.note(f"{name}: band {key[0]} at {key[1]} V again ({e})")
+            short[key] = e.period
+        os.remove(path)
+    if out:
+        steps = [v[3] for v in out.values()]
+        spice.note(f"{name}: {min(steps):.1f} to {max(steps):.1f} steps a cycle")
+    return out, short
 
-    # start-up run at the first point for the first period estimate
-    if periods is None:
-        lines += point_cmds(vdd, points[0][0], points[0][1], "none")[:-1]
-        lines += next_estimate(vdd) + ["destroy all"]
 
-    files = []
-    for k, (b, vc) in enumerate(points):
-        if k == 0 or b != points[k - 1][0]:
-            lines.append(f"echo progress {label}: band {b} of {NB}")
-        if periods is not None:
-            lines.append(f"set tp = {periods[(b, vc)]:.4e}")
+def run_map(vdd, levels, label):
+    """The band map over levels of VCTRL, one deck; returns {(band, vctl): (f, duty, p, steps)}.
+    Each point's steps and length come from a period estimate (map_order)."""
+    order = map_order(levels)
+
+    # coarse run at the first point, from a guess
+    band, vctl, _ = order[0]
+    cmds = [f"echo progress {label}: period estimate at band {band}"]
+    cmds += point_cmds(vdd, band, vctl, None, f"{GUESS:.4e}", cycles=GUESS_RUN / GUESS)
+    cmds += measure_cmds(vdd, 2, "tp1") + ["destroy all"]
+
+    points, files = [], []
+    for k, (band, vctl, basis) in enumerate(order):
+        cmds.append(f"echo progress {label}: band {band} of {NB} at {vctl:g} V")
+        if basis:
+            cmds += estimate_cmds(vdd, band, vctl, basis)
+        fn = f"map_{k:03d}.dat"
+        cmds += point_cmds(vdd, band, vctl, fn, "$tpe" if basis else "$tp1*$tp1/$tp2")
+        cmds += ['set tp2 = "$tp1"'] + measure_cmds(vdd, 3, "tp1")
+        if band == NB - 1:
+            cmds.append('set tlevel = "$tp1"')
+        cmds.append("destroy all")
+        points.append((band, vctl))
+        files.append(fn)
+    spice.run(deck("map", vdd, False, cmds), "map", timeout=60 * len(points) + 300)
+    out, short = collect("map", points, files, vdd, MAP_MEASURED)
+    if short:
+        out.update(run_points("map_again", vdd, short, label, again=False))
+    return out
+
+
+def run_points(name, vdd, periods, label, loaded=False, cycles=MAP_CYCLES, measured=MAP_MEASURED,
+               again=True):
+    """One deck over the points of periods {(band, vctl): period estimate}; returns
+    {(band, vctl): (f, duty, p, steps)}. A point that comes out short runs once more from its
+    own period."""
+    points = list(periods)
+    cmds, files = [], []
+    for k, (band, vctl) in enumerate(points):
+        cmds.append(f"echo progress {label}: band {band} of {NB} at {vctl:g} V")
         fn = f"{name}_{k:03d}.dat"
         files.append(fn)
-        lines += point_cmds(vdd, b, vc, fn) + next_estimate(vdd) + ["destroy all"]
-    lines += ["quit", ".endc", ".end", ""]
-    spice.run("\n".join(lines), name, timeout=60 * len(points) + 300)
-
-    out = {}
-    for (b, vc), fn in zip(points, files):
-        out[(b, vc)] = analyse(os.path.join(d, fn), vdd)
-        os.remove(os.path.join(d, fn))
+        cmds += point_cmds(vdd, band, vctl, fn, f"{periods[(band, vctl)]:.6e}", cycles=cycles)
+        cmds.append("destroy all")
+    spice.run(deck(name, vdd, loaded, cmds), name, timeout=60 * len(points) + 300)
+    out, short = collect(name, points, files, vdd, measured)
+    if short and not again:
+        raise spice.BenchError(f"{name}: too short again at {sorted(short)}")
+    if short:
+        out.update(run_points(name + "_again", vdd, short, label, loaded, cycles, measured, False))
     return out
 
 
@@ -130,28 +263,53 @@ def running(t, v, vdd, window=START_WINDOW, edges=START_EDGES):
     return bool(len(rises) >= edges and v[m].min() < 0.1 * vdd and v[m].max() > 0.9 * vdd)
 
 
-def start_checks(label, vdd, points):
-    """Run the ring from its balance point at each (band, vctrl, frequency from the map), 50 steps
-    of the mapped period; returns [(band, vctrl, ok)]."""
-    text = noise.netlist_text()
+def start_length(freq):
+    """Run length and judged window of a start run at the mapped frequency: START_CYCLES and
+    START_JUDGED periods after the kick, at most the whole run's START_TIME and START_WINDOW."""
+    if not freq > 0:
+        raise spice.BenchError(f"start check: no mapped frequency ({freq})")
+    return min(START_TIME, START_AT + START_CYCLES / freq), min(START_WINDOW, START_JUDGED / freq)
+
+
+def start_runs(text, vdd, points, label, name, whole=False):
+    """Start runs at points [(band, vctrl, frequency from the map)], 50 steps of the mapped period,
+    a deck each so that each balance point is found afresh; returns whether each runs."""
     out = []
     for k, (band, vctl, freq) in enumerate(points):
         print(f"{label}: start from the balance point {k + 1} of {len(points)}, band {band}, "
               f"VCTRL {vctl:.3f} V", flush=True)
+        length, window = (START_TIME, START_WINDOW) if whole else start_length(freq)
         kick = noise.kick_source(noise.RING_NODES[0], [START_AT], [START_KICK])
         body, _ = noise.ring_circuit(text, vdd, band, vctl, kick)
-        name = f"start{k}"
-        step = 1.0 / freq / STEPS
         deck = (spice.deck_head(f"osc: ring start from its balance point, band {band}") + body +
-                f".control\nset num_threads=1\ntran {step:.4e} {START_TIME:g}\n"
-                f"wrdata {name}.dat v(ckv)\nquit\n.endc\n.end\n")
-        spice.run(deck, name)
-        path = os.path.join(spice.run_dir(), name + ".dat")
+                f".control\nset num_threads=1\ntran {1.0 / freq / STEPS:.4e} {length:.4e}\n"
+                f"wrdata {name}{k}.dat v(ckv)\nquit\n.endc\n.end\n")
+        spice.run(deck, f"{name}{k}")
+        path = os.path.join(spice.run_dir(), f"{name}{k}.dat")
         t, (v,) = spice.wrdata(path)
         os.remove(path)
-        ok = running(t, v, vdd)
-        spice.note(f"start band {band} VCTRL {vctl:.3f} V: {'runs' if ok else 'STOPPED'}")
-        out.append((band, vctl, ok))
+        out.append(running(t, v, vdd, window))
+    return out
+
+
+def start_checks(label, vdd, points):
+    """Run the ring from its balance point at each (band, vctrl, frequency from the map); returns
+    [(band, vctrl, ok)]. A ring that has not started in its short run gets the whole run before
+    it counts as stopped."""
+    text = noise.netlist_text()
+    ok = start_runs(text, vdd, points, label, "start")
+    again = [k for k, (run, (_, _, freq)) in enumerate(zip(ok, points))
+             if not run and start_length(freq)[0] < START_TIME]
+    if again:
+        print(f"{label}: {len(again)} not running after the short run, the whole "
+              f"{START_TIME * 1e9:.0f} ns decides", flush=True)
+        for k, run in zip(again, start_runs(text, vdd, [points[k] for k in again], label,
+                                            "start_whole", whole=True)):
+            ok[k] = run
+    out = []
+    for (band, vctl, _), run in zip(points, ok):
+        spice.note(f"start band {band} VCTRL {vctl:.3f} V: {'runs' if run else 'STOPPED'}")
+        out.append((band, vctl, run))
     return out
 
 
@@ -167,21 +325,21 @@ def mismatch_sample():
     return on
 
 
-def overlap_only(label, vdd, lo, hi):
-    """A mismatch sample: the band map and its overlap, nothing else (no loaded, gain or start
-    runs). The map keeps its mid points, because each point's window is sized from the point
-    before it and a jump from one edge of the window to the other left too few cycles."""
-    mid = round(vdd / 2, 4)
-    points = []
-    for b in range(NB):
-        points += [(b, v) for v in ((lo, mid, hi) if b % 2 == 0 else (hi, mid, lo))]
-    m = run_points("map", vdd, points, 10e-9, label)
-    f = {k: v[0] for k, v in m.items()}
+def band_overlap(f, lo, hi):
+    """Smallest overlap of adjacent bands over the smaller of their two spans, and the lower band
+    where it lies."""
     span = [f[(b, hi)] - f[(b, lo)] for b in range(NB)]
     if min(span) <= 0:
         raise spice.BenchError("a band's frequency does not rise with VCTRL")
     overlap = [(b, (f[(b, hi)] - f[(b + 1, lo)]) / min(span[b], span[b + 1])) for b in range(NB - 1)]
-    overlap_min, overlap_at = measure.worst(overlap, "min")
+    return measure.worst(overlap, "min"), span
+
+
+def overlap_only(label, vdd, lo, hi):
+    """A mismatch sample: the band map at the window's edges and its overlap, nothing else (no
+    mid, loaded, gain or start runs)."""
+    m = run_map(vdd, [lo, hi], label)
+    (overlap_min, overlap_at), _ = band_overlap({k: v[0] for k, v in m.items()}, lo, hi)
     spice.note(f"overlap smallest between bands {overlap_at} and {overlap_at + 1}")
     spice.figure("overlap_min_pct", 100.0 * overlap_min)
 
@@ -192,25 +350,18 @@ def main():
     label = f"osc {c['name']} {c['temp']:g} C"
     spice.note(f"{label}: vdd {vdd} V; figures from the schematic (transistors with wire loads)")
 
-    # map every band at the window's edges and at mid, in a serpentine so each estimate is close
+    # map every band at the window's edges and at mid
     lo, mid, hi = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
     if mismatch_sample():
         spice.note(f"{label}: mismatch sample (seed {os.environ.get('SIGNOFF_SEED')}): band overlap only")
         overlap_only(label, vdd, lo, hi)
         return
-    points = []
-    for b in range(NB):
-        points += [(b, v) for v in ((lo, mid, hi) if b % 2 == 0 else (hi, mid, lo))]
-    m = run_points("map", vdd, points, 10e-9, label)
+    m = run_map(vdd, [lo, mid, hi], label)
     f = {k: v[0] for k, v in m.items()}
 
     # range, overlap and step against the smaller span of two neighbours
-    span = [f[(b, hi)] - f[(b, lo)] for b in range(NB)]
-    if min(span) <= 0:
-        raise spice.BenchError("a band's frequency does not rise with VCTRL")
-    overlap = [(b, (f[(b, hi)] - f[(b + 1, lo)]) / min(span[b], span[b + 1])) for b in range(NB - 1)]
+    (overlap_min, overlap_at), span = band_overlap(f, lo, hi)
     step = [(b, (f[(b + 1, mid)] - f[(b, mid)]) / min(span[b], span[b + 1])) for b in range(NB - 1)]
-    overlap_min, overlap_at = measure.worst(overlap, "min")
     step_max, step_at = measure.worst(step, "max")
 
     # range ends, gain and power with the real next stages; gain in the band nearest 1.0 GHz at mid
@@ -219,8 +370,12 @@ def main():
     ends = [(0, lo), (NB - 1, hi), (b1, mid)]
     gain = [(b1, round(mid - 0.1, 4)), (b1, round(mid + 0.1, 4))]
     periods = {key: 1.0 / f[key] for key in ends}
-    periods.update({key: 1.0 / f[(b1, mid)] for key in gain})
-    k = run_points("loaded", vdd, ends + gain, None, label, loaded=True, periods=periods)
+
+    # the gain points' periods from a parabola through the band's three mapped points
+    curve = np.polyfit([lo, mid, hi], [f[(b1, v)] for v in (lo, mid, hi)], 2)
+    periods.update({key: 1.0 / np.polyval(curve, key[1]) for key in gain})
+    k = run_points("loaded", vdd, periods, label, loaded=True, cycles=LOADED_CYCLES,
+                   measured=LOADED_MEASURED)
     kvco = (k[gain[1]][0] - k[gain[0]][0]) / (gain[1][1] - gain[0][1])
     shift = [(key, 100.0 * abs(k[key][0] / f[key] - 1)) for key in ends]
     shift_max, shift_at = measure.worst(shift, "max")
@@ -239,7 +394,7 @@ def main():
         w.writerow(["band", "vctrl_v", "f_ghz", "duty_pct", "p_mw"])
         for b in range(NB):
             for v in (lo, mid, hi):
-                fr, du, p = m[(b, v)]
+                fr, du, p = m[(b, v)][:3]
                 w.writerow([b, v, f"{fr / 1e9:.5f}", f"{100 * du:.2f}", f"{p * 1e3:.4f}"])
 
     spice.note(f"band {b1} is nearest 1.0 GHz at mid ({f[(b1, mid)] / 1e9:.4f} GHz)")

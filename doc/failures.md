@@ -650,6 +650,22 @@ Each design failure met while building the IP: what failed, its cause, and the f
   because each point's window is sized from the point before and a jump across the whole window
   left too few cycles. Fix: the samples keep the mid points of the map and drop only the loaded,
   gain and start runs.
+- The map sized each point's steps from the period of the point before it, so points after a rise
+  in frequency ran under 50 steps a cycle (42.6 at ss, -40 C, band 18 at 1.31 V; 44 at tt sample 1,
+  band 12 at 1.4 V) and points after a fall ran over it. Near 50 steps a cycle trap's frequency
+  rises by about 45 ppm a step, so the step, duty and overlap figures carried the order of the
+  points: at tt, 27 C the uneven steps alone made step_span_max 0.86% higher than at 51 steps a
+  cycle for both bands. Fix: every point's steps come from an estimate of its own period.
+- The supply power left out the part of a step at each end of its window, where CKV's edge draws
+  the peak current: 2.16479 mW against 2.16663 mW with the ends interpolated, on the same loaded run
+  at ss, -40 C. Fix: the window's ends are interpolated.
+- The first cut of the cheaper map started each VCTRL level from band 31 of the level before with
+  its steps shortened by 1.2 for safety. That point then ran at about 61 steps a cycle, which put
+  band 31 at 0.4 V 420 ppm high at tt and moved overlap_min_pct by 0.2 points. Fix: bands 31 and 30
+  of each level get a short run that measures their period first; the lower bands extrapolate
+  from the two bands above, which fell 0.03 to 6.3% short of the period on every corner's band map
+  (more steps, never fewer), and a point that still gets too few steps or cycles runs again from
+  its own period. The mismatch samples map the edges of the window only.
 
 ## vco layout
 - The first extraction did not match: one nfet group more in the layout than in the schematic, and
