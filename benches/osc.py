@@ -14,6 +14,7 @@ NB = 32
 STEPS = 50           # a cycle, trap
 MAP_CYCLES = 6       # a map point: one cycle off the initial condition, MAP_MEASURED, margin
 MAP_MEASURED = 3
+OVERLAP_CYCLES = 5   # a mismatch sample's point: ring edges only, no CKV cycles to wait for
 DIV_MODULUS = 10     # the divider's static modulus while it loads CKV
 LOADED_MEASURED = DIV_MODULUS  # one whole divider cycle, whose load changes from cycle to cycle
 LOADED_CYCLES = 12.5
@@ -34,8 +35,8 @@ START_AT = 2e-9
 START_TIME = 300e-9
 START_WINDOW = 100e-9    # CKV is judged over the last part of the run
 START_EDGES = 5          # rising edges needed there (band 0 runs above 50 MHz at every corner)
-START_CYCLES = 20        # a short start run: the kick, then this many mapped periods
-START_JUDGED = 10
+START_CYCLES = 14        # a short start run: the kick, then this many mapped periods
+START_JUDGED = 7
 
 # The map stands CKV's next stages in by a capacitor, because the divider and the mux in every one
 # of its 96 points cost five times the ring's own CPU time. The range, gain and power points run
@@ -124,23 +125,26 @@ class ShortRun(spice.BenchError):
 
 def point_figures(t, ckv, ring, supply, vdd, measured):
     """Frequency (ring node rises), duty and supply power (CKV) over the last measured whole
-    cycles of a run, and the steps a cycle there. Raises ShortRun if either wave has fewer than
-    measured + 2 rises or the window had fewer than STEPS steps a cycle."""
+    cycles of a run, and the steps a cycle there; with ckv None, duty and power are None. Raises
+    ShortRun if either wave has fewer than measured + 2 rises or the window had fewer than STEPS
+    steps a cycle."""
     t = np.asarray(t, float)
     ring_rises = measure.edges(t, ring, vdd / 2, rising=True)
-    rises = measure.edges(t, ckv, vdd / 2, rising=True)
-    falls = measure.edges(t, ckv, vdd / 2, rising=False)
+    rises = measure.edges(t, ckv, vdd / 2, rising=True) if ckv is not None else None
     period = measure.period(ring_rises[-3:]) if len(ring_rises) >= 3 else None
-    if len(ring_rises) < measured + 2 or len(rises) < measured + 2:
-        raise ShortRun(f"{len(ring_rises)} ring and {len(rises)} CKV rises, "
-                       f"{measured + 2} needed (ring not running?)", period)
+    if len(ring_rises) < measured + 2:
+        raise ShortRun(f"{len(ring_rises)} ring rises, {measured + 2} needed (ring not running?)", period)
+    if rises is not None and len(rises) < measured + 2:
+        raise ShortRun(f"{len(rises)} CKV rises, {measured + 2} needed", period)
     ring_rises = ring_rises[-(measured + 1):]
     steps = np.count_nonzero((t > ring_rises[0]) & (t < ring_rises[-1])) + 1
     if steps < STEPS * measured:
         raise ShortRun(f"{steps} steps over {measured} cycles, {STEPS} a cycle needed", period)
     f = measure.frequency(ring_rises)
+    if ckv is None:
+        return f, None, None, steps / measured
     rises = rises[-(measured + 1):]
-    duty = measure.duty(rises, falls)
+    duty = measure.duty(rises, measure.edges(t, ckv, vdd / 2, rising=False))
     power = -vdd * window_mean(t, supply, rises[0], rises[-1])
     if not power > 0:
         raise spice.BenchError("no supply power")
@@ -161,10 +165,10 @@ def window_mean(t, y, start, stop):
     return np.trapezoid(values, times) / (stop - start)
 
 
-def analyse(path, vdd, measured):
+def analyse(path, vdd, measured, ckv=True):
     t, (v, i, ring) = spice.wrdata(path)
     try:
-        return point_figures(t, v, ring, i, vdd, measured)
+        return point_figures(t, v if ckv else None, ring, i, vdd, measured)
     except ShortRun as e:
         raise ShortRun(f"{path}: {e}", e.period) from None
     except spice.BenchError as e:
@@ -176,7 +180,7 @@ def deck(name, vdd, loaded, cmds):
                       ".control", "set num_threads=1"] + cmds + ["quit", ".endc", ".end", ""])
 
 
-def collect(name, points, files, vdd, measured):
+def collect(name, points, files, vdd, measured, ckv=True):
     """Figures of each point's file; points whose run came out short are returned apart with
     their period."""
     d = spice.run_dir()
@@ -184,7 +188,7 @@ def collect(name, points, files, vdd, measured):
     for key, fn in zip(points, files):
         path = os.path.join(d, fn)
         try:
-            out[key] = analyse(path, vdd, measured)
+            out[key] = analyse(path, vdd, measured, ckv)
         except ShortRun as e:
             if e.period is None:
                 raise
@@ -197,9 +201,10 @@ def collect(name, points, files, vdd, measured):
     return out, short
 
 
-def run_map(vdd, levels, label):
-    """The band map over levels of VCTRL, one deck; returns {(band, vctl): (f, duty, p, steps)}.
-    Each point's steps and length come from a period estimate (map_order)."""
+def run_map(vdd, levels, label, cycles=MAP_CYCLES, ckv=True):
+    """The band map over levels of VCTRL, one deck; returns {(band, vctl): (f, duty, p, steps)},
+    duty and p None without ckv. Each point's steps and length come from a period estimate
+    (map_order)."""
     order = map_order(levels)
 
     # coarse run at the first point, from a guess
@@ -214,7 +219,7 @@ def run_map(vdd, levels, label):
         if basis:
             cmds += estimate_cmds(vdd, band, vctl, basis)
         fn = f"map_{k:03d}.dat"
-        cmds += point_cmds(vdd, band, vctl, fn, "$tpe" if basis else "$tp1*$tp1/$tp2")
+        cmds += point_cmds(vdd, band, vctl, fn, "$tpe" if basis else "$tp1*$tp1/$tp2", cycles=cycles)
         cmds += ['set tp2 = "$tp1"'] + measure_cmds(vdd, 3, "tp1")
         if band == NB - 1:
             cmds.append('set tlevel = "$tp1"')
@@ -222,14 +227,14 @@ def run_map(vdd, levels, label):
         points.append((band, vctl))
         files.append(fn)
     spice.run(deck("map", vdd, False, cmds), "map", timeout=60 * len(points) + 300)
-    out, short = collect("map", points, files, vdd, MAP_MEASURED)
+    out, short = collect("map", points, files, vdd, MAP_MEASURED, ckv)
     if short:
-        out.update(run_points("map_again", vdd, short, label, again=False))
+        out.update(run_points("map_again", vdd, short, label, cycles=cycles, ckv=ckv, again=False))
     return out
 
 
 def run_points(name, vdd, periods, label, loaded=False, cycles=MAP_CYCLES, measured=MAP_MEASURED,
-               again=True):
+               ckv=True, again=True):
     """One deck over the points of periods {(band, vctl): period estimate}; returns
     {(band, vctl): (f, duty, p, steps)}. A point that comes out short runs once more from its
     own period."""
@@ -242,11 +247,11 @@ def run_points(name, vdd, periods, label, loaded=False, cycles=MAP_CYCLES, measu
         cmds += point_cmds(vdd, band, vctl, fn, f"{periods[(band, vctl)]:.6e}", cycles=cycles)
         cmds.append("destroy all")
     spice.run(deck(name, vdd, loaded, cmds), name, timeout=60 * len(points) + 300)
-    out, short = collect(name, points, files, vdd, measured)
+    out, short = collect(name, points, files, vdd, measured, ckv)
     if short and not again:
         raise spice.BenchError(f"{name}: too short again at {sorted(short)}")
     if short:
-        out.update(run_points(name + "_again", vdd, short, label, loaded, cycles, measured, False))
+        out.update(run_points(name + "_again", vdd, short, label, loaded, cycles, measured, ckv, False))
     return out
 
 
@@ -338,7 +343,7 @@ def band_overlap(f, lo, hi):
 def overlap_only(label, vdd, lo, hi):
     """A mismatch sample: the band map at the window's edges and its overlap, nothing else (no
     mid, loaded, gain or start runs)."""
-    m = run_map(vdd, [lo, hi], label)
+    m = run_map(vdd, [lo, hi], label, cycles=OVERLAP_CYCLES, ckv=False)
     (overlap_min, overlap_at), _ = band_overlap({k: v[0] for k, v in m.items()}, lo, hi)
     spice.note(f"overlap smallest between bands {overlap_at} and {overlap_at + 1}")
     spice.figure("overlap_min_pct", 100.0 * overlap_min)

@@ -56,11 +56,22 @@ def main():
     f, _, _, _ = osc.point_figures(t, ckv, ring, np.full_like(t, -1e-3), VDD, 3)
     c.check("only the last cycles count (half rate first)", abs(f / 1e9 - 1) < 1e-6, f"{f:.6g}")
     period = short_period(lambda: figures(cycles=3.5))
-    c.check("too few cycles is a short run with its period", period is not None and abs(period * 1e9 - 1) < 1e-6)
+    c.check("too few cycles is a short run with its period",
+            period is not None and abs(period * 1e9 - 1) < 1e-6)
     c.check("45 steps a cycle is a short run", short_period(lambda: figures(steps=45)) is not None)
-    c.check("a flat ring is a short run without a period",
-            short_period(lambda: osc.point_figures(*wave(1e9, 8, 60), np.zeros(481), -np.ones(481), VDD, 3)) is None)
     t, ckv = wave(1e9, 8, 60)
+    flat = short_period(lambda: osc.point_figures(t, ckv, np.zeros_like(t), -np.ones_like(t), VDD, 3))
+    c.check("a flat ring is a short run without a period", flat is None)
+    t, ckv = wave(1e9, 8, 60)
+    f, duty, power, _ = osc.point_figures(t, None, ckv, -np.ones_like(t), VDD, 3)
+    c.check("ring alone: frequency, no duty or power",
+            abs(f / 1e9 - 1) < 1e-6 and duty is None and power is None)
+    t4, ckv4 = wave(1e9, 4.5, 60)
+    c.check("ring alone needs no CKV cycles after the ring's",
+            abs(osc.point_figures(t4, None, ckv4, -np.ones_like(t4), VDD, 3)[0] / 1e9 - 1) < 1e-6)
+    late = np.where(t4 > 2e-9, ckv4, 0)
+    c.check("CKV short of cycles is a short run",
+            short_period(lambda: osc.point_figures(t4, late, ckv4, -np.ones_like(t4), VDD, 3)) is not None)
     bad = ckv.copy()
     bad[100] = np.nan
     c.raises("NaN in CKV fails", lambda: osc.point_figures(t, bad, ckv, -np.ones_like(t), VDD, 3), ERRORS)
@@ -102,10 +113,10 @@ def main():
 
     # start lengths
     length, window = osc.start_length(2e9)
-    c.check("2 GHz: 20 cycles after the kick, last 10 judged",
-            abs(length - 12e-9) < 1e-15 and abs(window - 5e-9) < 1e-15, f"{length:.3g} {window:.3g}")
-    length, window = osc.start_length(50e6)
-    c.check("50 MHz: the whole 300 ns run", length == osc.START_TIME and window == osc.START_WINDOW)
+    c.check("2 GHz: 14 cycles after the kick, last 7 judged",
+            abs(length - 9e-9) < 1e-15 and abs(window - 3.5e-9) < 1e-15, f"{length:.3g} {window:.3g}")
+    length, window = osc.start_length(40e6)
+    c.check("40 MHz: the whole 300 ns run", length == osc.START_TIME and window == osc.START_WINDOW)
     c.raises("no frequency fails", lambda: osc.start_length(0.0), ERRORS)
 
     # band overlap
