@@ -655,10 +655,13 @@ Each design failure met while building the IP: what failed, its cause, and the f
   band 12 at 1.4 V) and points after a fall ran over it. Near 50 steps a cycle trap's frequency
   rises by about 45 ppm a step, so the step, duty and overlap figures carried the order of the
   points: at tt, 27 C the uneven steps alone made step_span_max 0.86% higher than at 51 steps a
-  cycle for both bands. Fix: every point's steps come from an estimate of its own period.
+  cycle for both bands, and at ss, -40 C the duty's extremes were its two most under-stepped points
+  (band 18 at 1.31 V read 45.43% at 42.6 steps a cycle and 45.12% at 51). Fix: every point's steps
+  come from an estimate of its own period.
 - The supply power left out the part of a step at each end of its window, where CKV's edge draws
-  the peak current: 2.16479 mW against 2.16663 mW with the ends interpolated, on the same loaded run
-  at ss, -40 C. Fix: the window's ends are interpolated.
+  the peak current, so it read low by up to half a percent: 2.10632 mW against 2.11638 mW with the
+  ends interpolated on the same loaded run at tt, 27 C (2.16479 against 2.16663 mW at ss, -40 C).
+  Fix: the window's ends are interpolated.
 - The first cut of the cheaper map started each VCTRL level from band 31 of the level before with
   its steps shortened by 1.2 for safety. That point then ran at about 61 steps a cycle, which put
   band 31 at 0.4 V 420 ppm high at tt and moved overlap_min_pct by 0.2 points. Fix: bands 31 and 30
