@@ -651,8 +651,8 @@ Each design failure met while building the IP: what failed, its cause, and the f
   left too few cycles. Fix: the samples keep the mid points of the map and drop only the loaded,
   gain and start runs.
 - The map sized each point's steps from the period of the point before it, so points after a rise
-  in frequency ran under 50 steps a cycle (42.6 at ss, -40 C, band 18 at 1.31 V; about 44 at tt sample 1,
-  band 12 at 1.4 V) and points after a fall ran over it. Near 50 steps a cycle trap's frequency
+  in frequency ran under 50 steps a cycle (42.6 at ss, -40 C, band 18 at 1.31 V; about 44 at tt
+  sample 1, band 12 at 1.4 V) and points after a fall ran over it. Near 50 steps a cycle trap's frequency
   rises by about 45 ppm a step, so the step, duty and overlap figures carried the order of the
   points: at tt, 27 C the uneven steps alone made step_span_max 0.86% higher than at 51 steps a
   cycle for both bands, and at ss, -40 C the duty's extremes were its two most under-stepped points
