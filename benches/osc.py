@@ -155,7 +155,7 @@ def window_mean(t, y, start, stop):
     """Mean of y over start to stop, the two ends interpolated: the supply current peaks at the
     CKV edges that bound the window, so dropping the part steps there would bias it."""
     t, y = np.asarray(t, float), np.asarray(y, float)
-    if t.ndim != 1 or t.shape != y.shape or len(t) < 2 or np.any(np.diff(t) <= 0):
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2 or np.any(np.diff(t) < 0):
         raise spice.BenchError("window mean: no usable record")
     if not t[0] <= start < stop <= t[-1]:
         raise spice.BenchError(f"window mean: {start:.4g} to {stop:.4g} s lies outside the record")
