@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import noise  # noqa: E402
+import phase  # noqa: E402
 import spice  # noqa: E402
 
 NB = 32
@@ -145,24 +146,15 @@ def point_figures(t, ckv, ring, supply, vdd, measured):
         return f, None, None, steps / measured
     rises = rises[-(measured + 1):]
     duty = measure.duty(rises, measure.edges(t, ckv, vdd / 2, rising=False))
-    power = -vdd * window_mean(t, supply, rises[0], rises[-1])
+
+    # power with the window's ends interpolated: the supply current peaks at the CKV edges there
+    try:
+        power = -vdd * phase.mean_between(t, supply, rises[0], rises[-1])
+    except phase.PhaseError as e:
+        raise spice.BenchError(f"supply power: {e}") from None
     if not power > 0:
         raise spice.BenchError("no supply power")
     return f, duty, power, steps / measured
-
-
-def window_mean(t, y, start, stop):
-    """Mean of y over start to stop, the two ends interpolated: the supply current peaks at the
-    CKV edges that bound the window, so dropping the part steps there would bias it."""
-    t, y = np.asarray(t, float), np.asarray(y, float)
-    if t.ndim != 1 or t.shape != y.shape or len(t) < 2 or np.any(np.diff(t) < 0):
-        raise spice.BenchError("window mean: no usable record")
-    if not t[0] <= start < stop <= t[-1]:
-        raise spice.BenchError(f"window mean: {start:.4g} to {stop:.4g} s lies outside the record")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate([[start], t[inside], [stop]])
-    values = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
-    return np.trapezoid(values, times) / (stop - start)
 
 
 def analyse(path, vdd, measured, ckv=True):

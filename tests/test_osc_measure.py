@@ -78,15 +78,17 @@ def main():
     c.raises("supply sourcing current fails",
              lambda: osc.point_figures(t, ckv, ckv, np.ones_like(t), VDD, 3), ERRORS)
 
-    # window mean
-    t = np.linspace(0, 1, 11)
-    c.check("ramp mean between two off-grid times", abs(osc.window_mean(t, t, 0.25, 0.65) - 0.45) < 1e-12)
-    spike = np.where(np.isclose(t, 0.3), 10.0, 0.0)
-    peak = osc.window_mean(t, spike, 0.25, 0.35)
-    c.check("a peak between the window's last steps counts", abs(peak - 7.5) < 1e-9, f"{peak:.4f}")
-    c.raises("window past the record fails", lambda: osc.window_mean(t, t, 0.5, 1.5), ERRORS)
-    c.raises("empty window fails", lambda: osc.window_mean(t, t, 0.5, 0.5), ERRORS)
-    c.raises("times out of order fail", lambda: osc.window_mean(t[::-1], t, 0.2, 0.4), ERRORS)
+    # supply power with the window's ends between steps
+    t, ckv = wave(1e9, 8, 60, delay=0.3)
+    _, ring = wave(1e9, 8, 60, delay=0.1)
+    ramp = -(1e-3 + 1e-3 * t / t[-1])
+    rises = measure.edges(t, ckv, VDD / 2)[-4:]
+    _, _, power, _ = osc.point_figures(t, ckv, ring, ramp, VDD, 3)
+    exact = VDD * (1e-3 + 1e-3 * (rises[0] + rises[-1]) / 2 / t[-1])
+    c.check("power over a ramp exact with the ends off the grid", abs(power / exact - 1) < 1e-9,
+            f"{power / exact - 1:+.2e}")
+    ramp[5] = np.nan
+    c.raises("NaN in the supply fails", lambda: osc.point_figures(t, ckv, ring, ramp, VDD, 3), ERRORS)
 
     # map order
     levels = [0.4, 0.9, 1.4]
