@@ -1,5 +1,6 @@
 """plumsa lost-reference bench"""
 import os
+import re
 import sys
 
 import numpy as np
@@ -25,17 +26,21 @@ QUIET_RATIO = "6.01"
 SHORT_RATIO = "9.99"
 QUIET_LEVEL = {"tt": "high", "ss": "low", "ff": "high"}
 OTHER = {"high": "low", "low": "high"}
-PHASE_RUNS = 3              # phase runs at most to place FB's lead at the closing
-LEAD_AIM = 1e-9             # a phase run within this of FB_LEAD ends the placing
-JUMP_CYCLES = 12            # REF cycles from the release to its phase step, after the modulus is set
+LEAD_AIM = 1e-9             # the quiet run's FB lead within this of FB_LEAD
+JUMP_CYCLES = 18            # REF cycles from the release to its phase step, after the modulus is set
 JUMP_STEP = 2.5e-9          # the step moves each REF period by at most this, spread over periods
+
+
+def spread(jump):
+    """REF periods over which a phase step of jump seconds is spread."""
+    return max(1, int(np.ceil(abs(jump) / JUMP_STEP - 1e-9)))
 
 
 def jumped(rises, falls, at, jump, period=PERIOD):
     """Reference edges with a phase step of jump seconds (positive: earlier) from time at on,
     spread evenly over as many periods as keep each period's change within JUMP_STEP, so no low
     phase shrinks below 2.5 ns and no gap between rising edges nears the missing-edge timer."""
-    count = max(1, int(np.ceil(abs(jump) / JUMP_STEP - 1e-9)))
+    count = spread(jump)
 
     def move(x):
         if x < at:
@@ -54,17 +59,179 @@ def jumped(rises, falls, at, jump, period=PERIOD):
 FIRST_RISE = 12e-9          # first REF rising edge
 RELEASE_AFTER = 17.5e-9     # reset release after it, mid-way through a low phase
 FB_LEAD = 5e-9              # quiet run: FB's rising edge ahead of REF's at the closing
+CLOSE_EDGE = 24             # REF's rising edge, from the first (0), at which the logic closes the loop
+PROBE_BEFORE = 4e-9         # the quiet run pauses this long before the step to place it
+FB_FIT = 5                  # FB rising edges before the pause that give FB's period
+STEP_BASE = 5e-9            # delay of the stepped sources with no step; the step takes up to this off
 CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20 and the bridges)
-LOCK_ALLOW = 100            # REF cycles from closing for the lock flag (96 at every corner)
+LOCK_CYCLES = 96            # REF cycles from the closing to the lock flag (every corner; it comes at a 32-cycle window)
 QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
 SHORT_CLOSED = 5            # short runs: REF cycles from the latest closing to the stop
 ARMED = 3                   # REF periods from the closing to the stop at least: R1 armed through its synchroniser
-AFTER_STOP = 6              # REF periods simulated after the stop
+AFTER_STOP = 5              # REF periods simulated after the stop: the limit and half a period
 LIMIT = 4                   # the specification's periods, for the progress lines only
 SEQUENCE = pll_model.Sequence()
 
+RING_SETTLE = 8e-9          # ring runs: CKV's period from its 1st to 5th rising edge after this
+RING_SPAN = 25e-9           # span after the settling with no slower point known
+RING_MARGIN = 0.9           # a ring run lasts five periods at this share of the slower point's frequency
+RING_SLOPE = 60e6           # first guesses of the band search: about 60 MHz a band,
+RING_OFFSET = 4.5           # f near RING_SLOPE x (band + RING_OFFSET) at mid-supply
+
 SAVES = ["REF_IN", "FB", "FRZ", "L_IRQ", "L_LOCK", "RLOST", "VCTRL", "UP", "DN"] + \
     [f"BAND{k}" for k in (4, 3, 2, 1, 0)]
+
+
+def next_band(known, target, low, high):
+    """The band to run next in the search for the pair about target: known maps bands to their
+    frequencies at mid-supply, and low and high bracket target (f(low) < target <= f(high); -1
+    and 32 while no band on that side is known). Interpolates between low and high when both
+    are known, else steps from the nearest known band by the slope of its nearest neighbour."""
+    if low >= 0 and high <= 31:
+        guess = low + (target - known[low]) / (known[high] - known[low]) * (high - low)
+    elif known:
+        near = low if low >= 0 else high
+        others = sorted((b for b in known if b != near), key=lambda b: abs(b - near))
+        slope = (known[near] - known[others[0]]) / (near - others[0]) if others else RING_SLOPE
+        guess = near + (target - known[near]) / (slope if slope > 0 else RING_SLOPE)
+    else:
+        guess = target / RING_SLOPE - RING_OFFSET
+    return int(min(max(round(guess), low + 1), high - 1))
+
+
+def bracket(known, target):
+    """The highest known band below target and the lowest at or above it (-1, 32 if none)."""
+    low = max((b for b, f in known.items() if f < target), default=-1)
+    high = min((b for b, f in known.items() if f >= target), default=32)
+    if low > high:
+        raise spice.BenchError(f"the band map is not monotonic about {target / 1e6:.1f} MHz: band {low} "
+                               f"at {known[low] / 1e6:.1f} MHz, band {high} at {known[high] / 1e6:.1f} MHz")
+    return low, high
+
+
+def ring_floor(known, band, vctrl):
+    """The highest known frequency at a band and VCTRL at or below these (None if none): a
+    lower bound of the ring's frequency at band and vctrl, the map rising with both."""
+    below = [f for (b, v), f in known.items() if b <= band and v <= round(vctrl, 4) and (b, v) != (band, round(vctrl, 4))]
+    return max(below, default=None)
+
+
+def ring_span(floor):
+    """Span after the settling that holds five CKV periods, given a lower bound of the frequency."""
+    return RING_SPAN if floor is None else 5 / (RING_MARGIN * floor) + 1e-9
+
+
+def step_for_lead(lead):
+    """The phase step of REF (s, positive: earlier) that turns FB's lead at the closing into
+    FB_LEAD, within half a period either way."""
+    jump = lead - FB_LEAD
+    return jump - PERIOD * round(jump / PERIOD)
+
+
+def quiet_stop():
+    """The quiet run's stop: REF's last edge at either level comes QUIET_LOCKED or a little more
+    after a lock flag LOCK_CYCLES after the closing, even with the closing one REF edge late.
+    REF's edges are laid out before the phase step moves the closing and every later edge alike."""
+    return FIRST_RISE + (CLOSE_EDGE + LOCK_CYCLES + 2) * PERIOD + QUIET_LOCKED
+
+
+def predict_lead(fb_rises, probe):
+    """FB's lead at the closing with no phase step, and FB's period, from FB's rising edges
+    before probe: the ring runs at the preset's VCTRL until the closing and the modulator is
+    off, so FB keeps its period."""
+    e = np.asarray(fb_rises, dtype=float)
+    e = e[e < probe][-FB_FIT:]
+    if e.size < FB_FIT or not np.all(np.isfinite(e)):
+        raise spice.BenchError(f"{e.size} FB edges before {probe * 1e9:.1f} ns, {FB_FIT} needed to place the step")
+    periods = np.diff(e)
+    fb_period = float(np.mean(periods))
+    if np.ptp(periods) > 0.01 * fb_period:
+        raise spice.BenchError(f"FB's period not steady before the step: {np.min(periods) * 1e9:.3f} to "
+                               f"{np.max(periods) * 1e9:.3f} ns")
+    ref = FIRST_RISE + (CLOSE_EDGE + 1) * PERIOD
+    fb = e[-1] + np.floor((ref - e[-1]) / fb_period) * fb_period
+    return float(ref - fb), fb_period
+
+
+def stepped_groups(rises, falls, at):
+    """REF's edges split for three sources in series: those before at, those of the period from
+    at, and the later ones; the last two groups STEP_BASE early, for a source delay that the step
+    then shortens."""
+    groups = [([], []), ([], []), ([], [])]
+    for side, edges in enumerate((rises, falls)):
+        for x in edges:
+            k = 0 if x < at else 1 if x < at + PERIOD - 1e-15 else 2
+            groups[k][side].append(x if k == 0 else x - STEP_BASE)
+    return groups
+
+
+def step_delays(jump):
+    """The delays of the second and third stepped sources for a phase step of jump seconds,
+    spread as jumped() spreads it (two periods at most, the step being half a period at most)."""
+    if abs(jump) > PERIOD / 2 + 1e-15:
+        raise spice.BenchError(f"a phase step of {jump * 1e9:.2f} ns, over half a period")
+    return STEP_BASE - jump / spread(jump), STEP_BASE - jump
+
+
+def stepped_sources(rises, falls, at, vdd, end):
+    """Deck lines of REF's source as the three stepped sources, with no step yet."""
+    names = [("Vref", "REF_SRC", "REF_S1"), ("Vrefs1", "REF_S1", "REF_S2"), ("Vrefs2", "REF_S2", "0")]
+    lines = []
+    for k, ((r, f), (name, plus, minus)) in enumerate(zip(stepped_groups(rises, falls, at), names)):
+        delay = f" td={STEP_BASE:.6e}" if k else ""
+        lines.append(f"{name} {plus} {minus} PWL({loopdeck.square_pwl(r, f, vdd, end=end)}){delay}")
+    return "\n".join(lines)
+
+
+def place(argv):
+    """Run from the quiet run's deck while it pauses: reads REF_IN and FB so far, writes the
+    ngspice lines that set the phase step and a record of it."""
+    probe, script, record, vdd, corner = argv[0], argv[1], argv[2], float(argv[3]), argv[4]
+    t, (_, fb) = spice.wrdata(probe)
+    lead, fb_period = predict_lead(measure.edges(t, fb, vdd / 2, True), t[-1])
+    jump = step_for_lead(lead)
+    first, later = step_delays(jump)
+    with open(script, "w") as f:
+        f.write(f"*ng_script\nalter @vrefs1[td] = {first:.6e}\nalter @vrefs2[td] = {later:.6e}\n")
+    with open(record, "w") as f:
+        f.write(f"{jump:.6e} {lead:.6e} {fb_period:.6e}\n")
+    print(f"progress lostref {corner}: FB's period {fb_period * 1e9:.4f} ns before the step, FB {lead * 1e9:.2f} ns "
+          f"ahead of REF at the closing with no step: REF steps {jump * 1e9:+.2f} ns earlier", flush=True)
+
+
+class Ring(loopdeck.Ring):
+    """loopdeck's short ring runs, each only as long as its five periods need, and a band search
+    that guesses each band from those known, for the same band as loopdeck's bisection."""
+
+    def freq(self, band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in self.known:
+            name = f"ring_b{band}_{int(round(vctrl * 1e4))}"
+            span = ring_span(ring_floor(self.known, band, vctrl))
+            deck = loopdeck.ring_deck(f"plumsa ring, band {band}, VCTRL {vctrl:.4f} V", self.vdd, band, vctrl,
+                                      self.modulus, settle=RING_SETTLE, span=span)
+            log = self.runner.run(deck, name, timeout=900)
+            m = spice.measures(log, ["ta", "tb"])
+            if not m["tb"] > m["ta"] > 0:
+                raise spice.BenchError(f"ring band {band}: no edges")
+            self.known[key] = 4.0 / (m["tb"] - m["ta"])
+            loopdeck.progress(f"{self.runner.prefix}: band {band} of 32 at {vctrl:.3f} V: "
+                              f"{self.known[key] / 1e6:.1f} MHz ({span * 1e9:.1f} ns run)")
+        return self.known[key]
+
+    def band_nearest(self, target):
+        """Band nearest target at mid-supply: the nearer of the pair that brackets it."""
+        mid = self.vdd / 2
+        for _ in range(32):
+            known = {b: f for (b, v), f in self.known.items() if v == round(mid, 4)}
+            low, high = bracket(known, target)
+            if high - low <= 1:
+                break
+            self.freq(next_band(known, target, low, high), mid)
+        else:
+            raise spice.BenchError(f"no band pair about {target / 1e6:.1f} MHz after 32 ring runs")
+        pair = [b for b in (low, high) if 0 <= b <= 31]
+        return min(pair, key=lambda b: abs(self.freq(b, mid) - target))
 
 
 class Bench:
@@ -113,26 +280,61 @@ class Bench:
 
     # ------------------------------------------------------------ one run
 
-    def run(self, setup, jump, stop, level, tail, name):
+    def run(self, setup, jump, stop, level, tail, name, placed=False):
         """The loop without the mux, REF stopping at level with its last edge before stop (None: no
         stop), simulated until tail. REF's edges from JUMP_CYCLES after the release on come jump
-        seconds earlier (a phase step of the reference while the pump is still frozen)."""
+        seconds earlier (a phase step of the reference while the pump is still frozen). placed:
+        the run pauses before the step and sets it from FB's phase so far (place()); returns the
+        step and the predicted lead as well."""
         model = cosim.logic_model(nint=setup["nint"], frac=setup["frac"], force_band=1,
                                   band=setup["band"], icp_auto=0, icp=setup["code"], bias_wait=0)
         release = FIRST_RISE + RELEASE_AFTER
+        at = release + JUMP_CYCLES * PERIOD
         rises, falls = loopdeck.ref_edges(FIRST_RISE, stop if stop else tail,
                                           stop_high=None if stop is None else level == "high")
-        ref = jumped(rises, falls, release + JUMP_CYCLES * PERIOD, jump)
+        ref = jumped(rises, falls, at, jump)
         tstep = 1 / (setup["n"] * FREF * loopdeck.STEPS)
         text = loopdeck.split_deck(f"plumsa lost reference, N {setup['n']:.5f}, {name}", self.vdd, model, ref,
                                    release, tail, tstep, self.vdd / 2, self.vdd / 2, SAVES, self.loads)
+        if placed:
+            text, files = self.placing(text, rises, falls, at, tail)
         self.say(f"{name}: {tail * 1e6:.2f} us of loop at N {setup['n']:.5f}")
         log = self.runner.run(text, name, timeout=4 * 3600)
         cosim.check_log(log)
         path = os.path.join(spice.run_dir(), "loop.txt")
         t, columns = spice.wrdata(path)
         os.remove(path)
-        return release, t, dict(zip(SAVES, columns))
+        waves = dict(zip(SAVES, columns))
+        if not placed:
+            return release, t, waves
+        try:
+            with open(files["record"]) as f:
+                jump, lead, _ = (float(x) for x in f.read().split())
+        except (OSError, ValueError) as e:
+            raise spice.BenchError(f"{name}: the phase step was not placed ({e})") from e
+        return release, t, waves, jump, lead
+
+    def placing(self, text, rises, falls, at, tail):
+        """The deck with REF as the three stepped sources and a pause before the step, in which
+        this file's place() reads FB and sets the step."""
+        d = spice.run_dir()
+        files = {k: os.path.join(d, f"place_{k}.txt") for k in ("probe", "script", "record")}
+        for path in files.values():
+            if os.path.exists(path):
+                os.remove(path)
+        sources = stepped_sources(rises, falls, at, self.vdd, tail)
+        text, n = re.subn(r"^Vref REF_SRC 0 PWL\(.*\)$", lambda m: sources, text, flags=re.M)
+        command = " ".join([sys.executable, os.path.abspath(__file__), "place", files["probe"], files["script"],
+                            files["record"], f"{self.vdd}", self.name])
+
+        def pause(m):
+            return (f"stop when time > {at - PROBE_BEFORE:.6e}\n{m.group(0)}\nwrdata {files['probe']} v(REF_IN) v(FB)\n"
+                    f"shell {command}\nsource {files['script']}\ndelete all\nresume")
+
+        text, m = re.subn(r"^tran .*$", pause, text, flags=re.M)
+        if n != 1 or m != 1:
+            raise spice.BenchError("the loop deck's REF source or transient line is not where the placing expects it")
+        return text, files
 
     def edges(self, t, wave, rising=True, level=0.5):
         return measure.edges(t, wave, level * self.vdd, rising)
@@ -154,27 +356,6 @@ class Bench:
         if before.size == 0:
             raise spice.BenchError("no FB edge before the closing")
         return r - float(before[-1])
-
-    def jump_for_lead(self, setup):
-        """The reference's phase step that puts FB's edge FB_LEAD ahead of REF's first edge after the
-        closing. The divider starts from the modulus that the logic sets at a REF edge, so moving
-        the whole reference moves FB with it; a step after that edge and before the closing, with
-        the pump frozen, moves REF alone. Each step is checked by a run up to the closing and
-        corrected, PHASE_RUNS runs at most."""
-        tail = FIRST_RISE + RELEASE_AFTER + (CLOSE_CYCLES + 2) * PERIOD
-        jump = 0.0
-        for k in range(PHASE_RUNS):
-            _, t, w = self.run(setup, jump, None, None, tail, f"phase{k + 1}")
-            t_close = self.closing(t, w)
-            lead = self.fb_lead(t, w, t_close)
-            self.say(f"phase run {k + 1}: REF stepped {jump * 1e9:+.2f} ns earlier, closing at "
-                     f"{t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF")
-            if abs(lead - FB_LEAD) <= LEAD_AIM:
-                return jump
-            jump += lead - FB_LEAD
-            jump -= PERIOD * round(jump / PERIOD)
-        raise spice.BenchError(f"FB's lead at the closing not within {LEAD_AIM * 1e9:.0f} ns of "
-                               f"{FB_LEAD * 1e9:.0f} ns after {PHASE_RUNS} phase runs")
 
     # ------------------------------------------------------------ figures of one run
 
@@ -214,7 +395,7 @@ class Bench:
                  "in transistors, the logic co-simulated through its output inverters; the mux left out, its "
                  "input loads measured here and put on CKV and REF_IN, its ACK behavioural")
         # the divider's load on CKV does not depend on its modulus
-        ring = loopdeck.Ring(self.runner, self.vdd, 6)
+        ring = Ring(self.runner, self.vdd, 6)
         setups = {r: self.setup(ring, r) for r in ratios}
         self.loads = self.mux_loads(max(s["n"] for s in setups.values()) * FREF)
         return setups
@@ -234,23 +415,23 @@ class Bench:
     def quiet_run(self, s, level):
         """A closing with FB ahead, 2 us locked with the modulator running, then REF stops at level;
         returns (name, periods, flags, locked seconds)."""
-        jump = self.jump_for_lead(s)
-        release = FIRST_RISE + RELEASE_AFTER
-        close_by = release + CLOSE_CYCLES * PERIOD
-        stop = close_by + LOCK_ALLOW * PERIOD + QUIET_LOCKED
+        stop = quiet_stop()
         tail = stop + AFTER_STOP * PERIOD
         name = f"quiet_{s['ratio']}_{level}"
-        release, t, w = self.run(s, jump, stop, level, tail, name)
-        t_close = self.check_closed(name, t, w, stop, LOCK_ALLOW)
+        release, t, w, jump, predicted = self.run(s, 0.0, stop, level, tail, name, placed=True)
+        t_close = self.check_closed(name, t, w, stop, LOCK_CYCLES)
         lead = self.fb_lead(t, w, t_close)
-        self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF")
-        if abs(lead - FB_LEAD) > 1.5e-9:
-            raise spice.BenchError(f"{name}: FB ahead by {lead * 1e9:.2f} ns at the closing, not about 5 ns")
+        self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF "
+                 f"(REF stepped {jump * 1e9:+.2f} ns earlier, {(lead + jump - predicted) * 1e12:+.0f} ps from the prediction)")
+        if abs(lead - FB_LEAD) > LEAD_AIM:
+            raise spice.BenchError(f"{name}: FB ahead by {lead * 1e9:.2f} ns at the closing, not within "
+                                   f"{LEAD_AIM * 1e9:.0f} ns of {FB_LEAD * 1e9:.0f} ns")
         periods, false, last, _ = self.judge(name, level, release, t, w)
         locks = self.edges(t, w["L_LOCK"])
         if locks.size == 0 or last - locks[0] < QUIET_LOCKED:
             raise spice.BenchError(f"{name}: not 2 us locked before REF stopped (lock flag at "
-                                   f"{locks[0] * 1e9 if locks.size else float('nan'):.0f} ns)")
+                                   f"{locks[0] * 1e9 if locks.size else float('nan'):.0f} ns, "
+                                   f"{LOCK_CYCLES} REF cycles after the closing planned)")
         self.say(f"{name}: lock flag {(locks[0] - t_close) * 1e9:.0f} ns after the closing, "
                  f"{(last - locks[0]) * 1e6:.2f} us locked before the stop")
         return name, periods, false, last - locks[0]
@@ -280,7 +461,10 @@ class Bench:
 
 
 def main():
-    Bench().main()
+    if sys.argv[1:2] == ["place"]:
+        place(sys.argv[2:])
+    else:
+        Bench().main()
 
 
 if __name__ == "__main__":
