@@ -64,7 +64,7 @@ PROBE_BEFORE = 4e-9         # the quiet run pauses this long before the step to 
 FB_FIT = 5                  # FB rising edges before the pause that give FB's period
 STEP_BASE = 5e-9            # delay of the stepped sources with no step; the step takes up to this off
 CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20 and the bridges)
-LOCK_CYCLES = 96            # REF cycles from the closing to the lock flag (every corner; it comes at a 32-cycle window)
+LOCK_CYCLES = 96            # REF cycles from the closing to the lock flag (every corner, at a window end)
 QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
 SHORT_CLOSED = 5            # short runs: REF cycles from the latest closing to the stop
 ARMED = 3                   # REF periods from the closing to the stop at least: R1 armed through its synchroniser
@@ -112,7 +112,8 @@ def bracket(known, target):
 def ring_floor(known, band, vctrl):
     """The highest known frequency at a band and VCTRL at or below these (None if none): a
     lower bound of the ring's frequency at band and vctrl, the map rising with both."""
-    below = [f for (b, v), f in known.items() if b <= band and v <= round(vctrl, 4) and (b, v) != (band, round(vctrl, 4))]
+    key = (band, round(vctrl, 4))
+    below = [f for (b, v), f in known.items() if b <= key[0] and v <= key[1] and (b, v) != key]
     return max(below, default=None)
 
 
@@ -156,7 +157,8 @@ def predict_lead(fb_rises, probe):
 def stepped_groups(rises, falls, at):
     """REF's edges split for three sources in series: those before at, those of the period from
     at, and the later ones; the last two groups STEP_BASE early, for a source delay that the step
-    then shortens."""
+    then shortens. ngspice's alter takes only a short list, so the step moves two source delays
+    and not the PWL points themselves."""
     groups = [([], []), ([], []), ([], [])]
     for side, edges in enumerate((rises, falls)):
         for x in edges:
@@ -312,6 +314,7 @@ class Bench:
                 jump, lead, _ = (float(x) for x in f.read().split())
         except (OSError, ValueError) as e:
             raise spice.BenchError(f"{name}: the phase step was not placed ({e})") from e
+        os.remove(files["probe"])
         return release, t, waves, jump, lead
 
     def placing(self, text, rises, falls, at, tail):
@@ -328,12 +331,13 @@ class Bench:
                             files["record"], f"{self.vdd}", self.name])
 
         def pause(m):
-            return (f"stop when time > {at - PROBE_BEFORE:.6e}\n{m.group(0)}\nwrdata {files['probe']} v(REF_IN) v(FB)\n"
-                    f"shell {command}\nsource {files['script']}\ndelete all\nresume")
+            return (f"stop when time > {at - PROBE_BEFORE:.6e}\n{m.group(0)}\n"
+                    f"wrdata {files['probe']} v(REF_IN) v(FB)\nshell {command}\nsource {files['script']}\n"
+                    "delete all\nresume")
 
         text, m = re.subn(r"^tran .*$", pause, text, flags=re.M)
         if n != 1 or m != 1:
-            raise spice.BenchError("the loop deck's REF source or transient line is not where the placing expects it")
+            raise spice.BenchError("the loop deck's REF source or transient line is not where placing() expects it")
         return text, files
 
     def edges(self, t, wave, rising=True, level=0.5):
@@ -421,8 +425,8 @@ class Bench:
         release, t, w, jump, predicted = self.run(s, 0.0, stop, level, tail, name, placed=True)
         t_close = self.check_closed(name, t, w, stop, LOCK_CYCLES)
         lead = self.fb_lead(t, w, t_close)
-        self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF "
-                 f"(REF stepped {jump * 1e9:+.2f} ns earlier, {(lead + jump - predicted) * 1e12:+.0f} ps from the prediction)")
+        self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF (REF stepped "
+                 f"{jump * 1e9:+.2f} ns earlier, {(lead + jump - predicted) * 1e12:+.0f} ps from the prediction)")
         if abs(lead - FB_LEAD) > LEAD_AIM:
             raise spice.BenchError(f"{name}: FB ahead by {lead * 1e9:.2f} ns at the closing, not within "
                                    f"{LEAD_AIM * 1e9:.0f} ns of {FB_LEAD * 1e9:.0f} ns")

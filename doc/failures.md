@@ -633,6 +633,14 @@ Each design failure met while building the IP: what failed, its cause, and the f
   frequency over each FB period, for the settling run and the model alike. At ss: settling
   0.647 us against 0.617 us (4.6%), overshoot 14.9% against 12.7% (14.8%), 952 CPU-s
   (`signoff sim signoff/pll.toml compare --corner ss`).
+- The quiet run's phase step first came from two runs up to the closing (268 CPU-s at tt) before
+  the quiet run repeated the same start. The step is now set inside the quiet run: it pauses before
+  the step (`stop when`, then `resume`), and a short script reads FB so far and sets the step. Two
+  ngspice traps came up in small decks. A `stop when` condition stays armed, so `resume` stopped
+  again at once until `delete all` cleared it. `alter` of the whole PWL (about 2600 numbers) failed
+  with "too many args", and the run went on with the old edges and no error line. Fix: REF is three
+  PWL sources in series (edges before the step, the step's first period, the rest), and the step
+  moves the delays of the last two.
 
 ## bias lines with the larger pump units
 - With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
