@@ -18,14 +18,16 @@ F_PHASE = 1.0e9          # CKV in the phase run
 RATIO = 1.2              # the search starts at this multiple of the ring's top (divider_margin)
 RATIO_TOP = 1.8          # and ends at this one
 N_BISECT = 3
-SCREEN = 20              # a probe divides this many values; the whole sequence runs only at the
-                         # highest probe that divides them right (and lower ones if it fails there)
+SCREEN = 20              # a probe divides this many values; the rest of the sequence runs only at
+                         # the highest probe that divides them right (and lower ones if it fails there)
 WARM = 4                 # FB periods at the first modulus before the first change
+CHECK_EVERY = 2          # FB periods between a sequence run's checks of FB's place
 MASH_VALUES = 13         # one period of the MASH at F = 1/2 (12 values) and its wrap
 M_POWER = 10             # the phase run's second modulus, for the supply power at 1.0 GHz
 TIME_TOL = 10e-12        # a change at the pins against its schedule
 RING_STEP = 8e-12        # 50 steps a cycle at 2.5 GHz, above the ring's top at every corner
-RING_CYCLES = 24         # the ring's run; the last 10 periods are measured
+RING_CYCLES = 16         # the ring's run; the last 10 periods are measured (it runs steady from
+                         # its second period)
 
 # FB's rising edge k0 = WARM follows the CKV edge that the phase run finds, at every frequency at
 # which the divider works (its start from the operating point counts CKV edges only). Its delay
@@ -33,6 +35,8 @@ RING_CYCLES = 24         # the ring's run; the last 10 periods are measured
 # interpolated between runs, measured by a short run where a probe leaves their range, and a run
 # whose FB lands off its schedule runs once more with the delay it found.
 LAG_RANGE = 1.05         # a probe this far beyond the measured frequencies gets a short run first
+LAG_OFF = 0.4            # that run's rise WARM this many CKV periods off its place is on another edge
+LAG_WAIT = 1.0           # and the run ends this many CKV periods after the place
 
 
 def debruijn_pairs(symbols):
@@ -120,30 +124,63 @@ def fb_load(netlist, vdd):
     return f"VDDP vddp 0 {vdd}\nxpfd {' '.join(nodes)} pfd\n"
 
 
-def div_deck(title, f, vdd, tstop, p_points, out):
+def ckv_source(f, vdd, pulse=False):
+    """CKV's source ahead of the restorer: low for one period, then a clock rising (mid-level) at
+    (k + 1) t + T_EDGE / 2 and falling half a period later, with edges of slope VDD / T_EDGE.
+
+    The source is smooth except in the phase run: a PULSE's four corners a cycle are simulator
+    breakpoints, which add about 40% to a run's time points. The restorer gives CKV its edges either
+    way, but the phase run's supply power needs the short steps that the corners bring (1% low
+    without them at 1.0 GHz, tt, against a run at a quarter of the step)."""
+    t = 1.0 / f
+    if pulse:
+        return (f"VCK ckvs 0 PULSE(0 {vdd} {t:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
+                f"{t / 2 - T_EDGE:.6e} {t:.6e})")
+    sharp = 1.0 / (np.pi * f * T_EDGE)
+    start = f"(1+tanh((time-{0.75 * t:.6e})/{0.05 * t:.6e}))/2"
+    clock = f"(1+tanh({sharp:.5g}*sin({2 * np.pi * f:.8e}*(time-{t + T_EDGE / 2:.6e}))))/2"
+    return f"BCK ckvs 0 V={vdd}*{start}*{clock}"
+
+
+def div_deck(title, f, vdd, tstop, p_points, out, pulse=False, checks=None, label="div"):
     """CKV at f through the restorer's stages, P3..P0 from PWL points through the logic's
-    drivers, FB loaded by the detector."""
+    drivers, FB loaded by the detector; checks as in checkpoints()."""
     t = 1.0 / f
     lines = [spice.deck_head(title), ".option klu", spice.drivers(),
              f"VDDD vddd 0 {vdd}",
              f"VDDC vddc 0 {vdd}",
-             f"VCK ckvs 0 PULSE(0 {vdd} {t:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
-             f"{t / 2 - T_EDGE:.6e} {t:.6e})",
+             ckv_source(f, vdd, pulse),
              "xck ckvs ckv vddc 0 ckv_drv"]
     for name, pts in zip(("p3", "p2", "p1", "p0"), p_points):
         lines.append(f"V{name} {name}s 0 {pwl(pts)}")
         lines.append(f"xd{name} {name}s {name} vddc 0 ctl_drv")
     lines += ["XD ckv p3 p2 p1 p0 fb vddd 0 div",
               fb_load(spice.env("NETLIST"), vdd)]
-    lines += [f".tran {t / 20:.4e} {tstop:.6e} 0 {t / 25:.4e}",
-              ".control",
-              "run",
-              "set wr_singlescale",
-              f"wrdata {out} v(ckv) v(fb) i(VDDD) v(p3) v(p2) v(p1) v(p0)",
-              "quit",
-              ".endc",
-              ".end"]
+    write = ["set wr_singlescale", f"wrdata {out} v(ckv) v(fb) i(VDDD) v(p3) v(p2) v(p1) v(p0)", "quit"]
+    lines += [f".tran {t / 20:.4e} {tstop:.6e} 0 {t / 25:.4e}", ".control"]
+    lines += checkpoints(checks, vdd, write, label) + write + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def checkpoints(checks, vdd, write, label="div"):
+    """Control lines that run the transient and stop it at the first of the times in checks at
+    which FB is high; what ran so far is written, so a run that divides wrong ends early."""
+    if not checks:
+        return ["run"]
+    if any(b <= a for a, b in zip(checks, checks[1:])):
+        raise spice.BenchError("checkpoints out of order")
+    out = [f"stop when time > {checks[0]:.6e}", "run"]
+    for k, tc in enumerate(checks):
+        out += ["let fbnow = v(fb)[length(v(fb)) - 1]",
+                f"if fbnow > {vdd / 2:.4g}",
+                f"echo progress {label}: FB high at {tc * 1e9:.3f} ns, where it should be low: stopped",
+                *write,
+                "end",
+                "delete all"]
+        if k + 1 < len(checks):
+            out.append(f"stop when time > {checks[k + 1]:.6e}")
+        out.append("resume")
+    return out
 
 
 def waves(path):
@@ -179,7 +216,7 @@ def phase_run(vdd, m0, label):
     tstop = t_back + 3e-9
     out = os.path.join(run, "phase.dat")
     print(f"{label}: phase run, {f / 1e9:.3f} GHz, modulus {m0} then {M_POWER}")
-    spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out), "phase")
+    spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out, pulse=True), "phase")
     tt, ck, fb, idd, pins = waves(out)
     os.remove(out)
     rises = measure.edges(tt, fb, vdd / 2)
@@ -252,9 +289,13 @@ def run_at(f, seq, vdd, tag, label, ph):
                 moves.append((i, late, tc, b, new[b]))
         cur = new
 
+    # FB is low for the last CKV period of each of its periods: low half a period ahead of each
+    # second predicted rise, or some period divided wrong and the run stops there
+    checks = [p - 0.5 * t for p in pred[2::CHECK_EVERY]]
     tstop = pred[-1] + 2.5 * t
     out = os.path.join(run, f"{tag}.dat")
-    spice.run(div_deck(f"div sequence {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out), tag)
+    spice.run(div_deck(f"div sequence {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out, checks=checks,
+                       label=label), tag)
     tt, ck, fb, idd, pins = waves(out)
     os.remove(out)
     rises = measure.edges(tt, fb, vdd / 2)
@@ -325,7 +366,9 @@ def lag_run(f, m0, vdd, tag, label, ph):
     t = 1.0 / f
     out = os.path.join(spice.run_dir(), f"{tag}.dat")
     print(f"{label}: {f / 1e9:.3f} GHz, FB's delay at modulus {m0}")
-    tstop = (1.5 + ph["j0"]) * t + 2 * m0 * t + lag_at(ph, f)
+
+    # end a period after rise WARM's expected place: a later rise fails the check below anyway
+    tstop = (1.5 + ph["j0"]) * t + lag_at(ph, f) + LAG_WAIT * t
     spice.run(div_deck(f"div delay run {f / 1e9:.4f} GHz", f, vdd, tstop, const_points(m0, vdd), out), tag)
     tt, _, fb, _, _ = waves(out)
     os.remove(out)
@@ -338,7 +381,7 @@ def lag_run(f, m0, vdd, tag, label, ph):
         return False
 
     # FB's rise WARM on another CKV edge: the divider miscounted as it started
-    if abs(lag - lag_at(ph, f)) > 0.4 * t:
+    if abs(lag - lag_at(ph, f)) > LAG_OFF * t:
         return False
     ph["lags"][f] = lag
     return True
@@ -359,6 +402,44 @@ def divide(f, seq, vdd, tag, label, ph):
         if "retry" in r:
             raise spice.BenchError(f"{tag}: FB {r['retry'] * 1e12:.0f} ps off its schedule twice")
     return r
+
+
+def rest_of(seq):
+    """The sequence after a screen: its first value (FB's first rises are known for it alone),
+    then the screen's last value, so that the change out of it is divided too. Each change keeps
+    its place in the whole sequence's early and late turns."""
+    if SCREEN % 2:
+        raise spice.BenchError("an odd SCREEN moves every change of the rest to the other turn")
+    return seq[:1] + seq[SCREEN - 1:]
+
+
+def joined(first, rest):
+    """One result from a screen and the run of rest_of(sequence) at the same frequency."""
+    if first["f"] != rest["f"]:
+        raise spice.BenchError("a screen and a rest run at different frequencies")
+    if not first["ok"]:
+        raise spice.BenchError("the rest of the sequence after a wrong screen")
+    out = dict(rest)
+    if "wrong" in rest:
+        out["wrong"] = [(i + SCREEN - 2, m, n) for i, m, n in rest["wrong"]]
+    if not rest["ok"]:
+        return out
+    out["periods"] = first["periods"] + rest["periods"]
+    out["fb_high_min"] = min(first["fb_high_min"], rest["fb_high_min"])
+    if "early_ps" in first and "early_ps" in rest:
+        out["early_ps"] = (min(first["early_ps"][0], rest["early_ps"][0]),
+                           max(first["early_ps"][1], rest["early_ps"][1]))
+        out["lead_ckv"] = (min(first["lead_ckv"][0], rest["lead_ckv"][0]),
+                           max(first["lead_ckv"][1], rest["lead_ckv"][1]))
+    return out
+
+
+def whole(f, seq, vdd, tag, label, ph, screens):
+    """The whole sequence at f: after a right screen there, only the rest of it."""
+    first = screens.get(f)
+    if first is None or not first["ok"]:
+        return divide(f, seq, vdd, tag, label, ph)
+    return joined(first, divide(f, rest_of(seq), vdd, tag, label, ph))
 
 
 def const_points(m, vdd):
@@ -434,10 +515,10 @@ def main():
     # probes above the bar, each on the first SCREEN values
     f_req = RATIO * fr
     lo, hi = f_req, RATIO_TOP * fr
-    right = []
+    right, screens = [], {}
     for n in range(N_BISECT):
         f = np.sqrt(lo * hi)
-        r = divide(f, seq[:SCREEN], vdd, f"probe{n}", label, ph)
+        r = screens[f] = divide(f, seq[:SCREEN], vdd, f"probe{n}", label, ph)
         spice.note(describe(r))
         if r["ok"]:
             lo = f
@@ -448,7 +529,7 @@ def main():
     # the whole sequence at the highest probe that was right, then lower ones, then the bar
     best = None
     for k, f in enumerate(sorted(right, reverse=True) + [f_req]):
-        r = divide(f, seq, vdd, f"whole{k}", label, ph)
+        r = whole(f, seq, vdd, f"whole{k}", label, ph, screens)
         spice.note(describe(r))
         if r["ok"]:
             best = r
@@ -463,9 +544,9 @@ def main():
             raise spice.BenchError("the divider fails at 1.0 GHz: no fmax to bisect")
         for n in range(N_BISECT):
             f = np.sqrt(lo * hi)
-            r = divide(f, seq[:SCREEN], vdd, f"below{n}", label, ph)
+            r = screens[f] = divide(f, seq[:SCREEN], vdd, f"below{n}", label, ph)
             if r["ok"]:
-                r = divide(f, seq, vdd, f"below{n}w", label, ph)
+                r = whole(f, seq, vdd, f"below{n}w", label, ph, screens)
             spice.note(describe(r))
             if r["ok"]:
                 lo, best = f, r
