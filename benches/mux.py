@@ -33,10 +33,12 @@ SHIFT = {"rise": 0.0, "fall": 0.0, "pin": 0.0}
 
 
 def ring_lines(vdd_node, vctl, band, vdd, out="ckv", divider=False, kick_only=False):
-    """Bias, ring (band bits through the logic's drivers) and the divider on its output, or its
-    stand-in."""
-    bits = [f"BB{b} b{b}s 0 V={1 if band >> b & 1 else 0}*v({vdd_node})\n"
-            f"xdb{b} b{b}s b{b} vddl 0 ctl_drv" for b in range(5)]
+    """Bias, ring (band bits through the logic's output inverters) and the divider on its output,
+    or its stand-in."""
+    # Static lines take the logic's own output inverter (ctl_inv, two devices against the buffer's
+    # six), since every device is evaluated at every step with bypass off
+    bits = [f"BB{b} b{b}s 0 V={0 if band >> b & 1 else 1}*v({vdd_node})\n"
+            f"xdb{b} b{b}s b{b} vddl 0 ctl_inv" for b in range(5)]
     if BEHAV:
         inc = f".include {os.path.join(spice.ROOT, 'benches', 'behav', 'vco_behav.spice')}\n"
         vco = f"xvco vctl b4 b3 b2 b1 b0 iref {out} {vdd_node} 0 vco_behav"
@@ -286,7 +288,11 @@ def shifted(events):
 
 
 def pwl(events, name, shift=True):
-    """A control line from the logic: a step list at the supply's level, through ctl_drv."""
+    """A control line from the logic: a step list at the supply's level, through ctl_drv; a line
+    that never steps through ctl_inv, from its complement."""
+    if len(events) == 1:
+        return (f"B{name} {name}s 0 V={1 - events[0][1]:g}*v(vddl)\n"
+                f"xd{name} {name}s {name} vddl 0 ctl_inv\n")
     events = shifted(events) if shift else events
     return (f"V{name}n {name}n 0 pwl({pwl_text(events, 1)})\n"
             f"B{name} {name}s 0 V=v({name}n)*v(vddl)\n"
@@ -441,7 +447,10 @@ SHOW_CKV = 5.5e-9      # REF's release to a case's end on the ring: CKV joins wi
 SHOW_REF = 2 * TREF + 0.8e-9   # the REF fall that takes the request to a case's end: FR2 takes it
                                # a period later, and REF's first whole pulse ends a period after that
 T_DUTY = 20e-9         # the last case on the ring runs this much longer: duty, power, frequency
-T_DEAD = 15e-9         # CKV stopped to RSTCKV
+T_DEAD = 5e-9          # CKV stopped to RSTCKV
+T_LOST = TREF          # REF's last edge to RSTREF: nothing in the mux moves while REF is stopped,
+                       # so a longer wait shows nothing more
+T_POR = 20e-9          # POR's release in its own deck, at a REF rise
 T_RET = 5e-9           # CKV back to SEL -> 1
 
 
@@ -536,8 +545,8 @@ def por_on_ref(ch):
 
 
 def ref_stop(ch, level, n):
-    """SEL -> 1 in REF's low phase, REF stops at level n falls later, RSTREF two REF periods after
-    its last edge; REF comes back, RSTREF falls, SEL -> 0."""
+    """SEL -> 1 in REF's low phase, REF stops at level n falls later, RSTREF T_LOST after its last
+    edge; REF comes back, RSTREF falls, SEL -> 0."""
     ts = at_phase(ch.t, REF_FALL0 + 2.5e-9)
     f0 = ts - 2.5e-9                              # REF's last fall before SEL
     if level == 0:
@@ -547,7 +556,7 @@ def ref_stop(ch, level, n):
     else:
         last = f0 + 5e-9 + n * TREF               # the rise after the n-th fall: REF stays high
         t_stop = last + 1e-9
-    t_rr = last + 2 * TREF
+    t_rr = last + T_LOST
     # REF resumes on a nominal edge leaving the stop level, once the ring has taken over and shown it
     t_back = (next_ref_fall(t_rr + SHOW_CKV) if level
               else np.ceil((t_rr + SHOW_CKV) / TREF - 1e-9) * TREF)
@@ -648,24 +657,36 @@ def deck_handover(c, band, vctl, cases, label):
 
 def deck_ramp(c, band, vctl, cases, label):
     """Every supply from 0 V in 100 ns with POR high and SEL = 1; pulses count once the supply is
-    above 95%, at 50% of the supply at that instant. POR falls at 400 ns, once the ring has settled
-    (the logic waits 64 REF cycles anyway)."""
+    above 95%, at 50% of the supply at that instant, until REF has shown two whole periods at the
+    full supply."""
     vdd = c["vdd"]
-    # Releasing POR 40 ns after the ramp handed CLK_OUT to a ring still settling from its bias
-    # (0.95 GHz and a 473 ps high pulse at tt), which is not the tuned ring of the row
+    # POR's release with SEL = 1 has a deck of its own, whose ring starts from its operating point:
+    # after the ramp the ring's bias takes about 300 ns to settle (0.95 GHz and a 473 ps high pulse
+    # at tt 40 ns after the ramp), which is not the tuned ring of the row
     tr = 100e-9
-    trel = 400e-9
-    tstop = ends_on_ckv(trel)
+    tstop = next_ref_fall(tr + 2 * TREF) + 0.8e-9
     body = circuit(c, band, vctl, ramp=tr) + ref_pwl(tstop) + pwl([(0.0, 1)], "sel") + \
-        pwl([(0.0, 1), (trel, 0)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
+        pwl([(0.0, 1)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
     w = run_deck(c, "ramp", body, tstop, "supply ramp with POR high", label)
+    cases.add("ramp", "supply 0 -> VDD in 100 ns, POR high", w, 0.0, tstop, "ref", vmin=0.95 * vdd)
+
+
+def deck_release(c, band, vctl, cases, label):
+    """POR released with SEL = 1, the ring running from its operating point (the start-up case of
+    the row: POR high over two REF falls, so that REF drives by then, since the flops come up
+    anyhow in the operating point; REF lets go two falls after the release)."""
+    vdd = c["vdd"]
+    ch = Chain(0.0, sel=1, por=1, rstref=0, rstckv=0)
+    ch.set("por", T_POR, 0)
+    ch.case("start", "POR released (SEL 1)", T_POR, ends_on_ckv(T_POR), "ckv", ("por", False, "ref"))
+    w = run_chain(c, band, vctl, cases, ch, "release", "POR released with SEL 1", label)
     r = measure.edges(w["t"], w["ckv"], vdd / 2, rising=True)
-    r = r[(r >= trel - 20e-9) & (r <= trel)]
-    if r.size < 3:
-        raise spice.BenchError("ramp: the ring does not run before POR falls")
-    spice.note(f"ramp: the ring runs at {measure.frequency(r) / 1e9:.4f} GHz in the 20 ns before POR falls")
-    cases.add("ramp", "supply 0 -> VDD in 100 ns, POR high", w, 0.0, trel, "ref", vmin=0.95 * vdd)
-    cases.add("ramp", "POR released (SEL 1)", w, trel, tstop, "ckv", trig=("por", False, "ref"))
+    r = r[(r >= T_POR / 2) & (r <= T_POR)]
+    hc = high_times(w["t"], w["ckv"], vdd / 2, T_POR / 2, T_POR)
+    if r.size < 3 or hc.size < 2:
+        raise spice.BenchError("release: the ring does not run before POR falls")
+    spice.note(f"release: the ring runs at {measure.frequency(r) / 1e9:.4f} GHz, CKV high "
+               f"{hc.mean() * 1e12:.1f} ps, in the {T_POR / 2 * 1e9:.0f} ns before POR falls")
 
 
 def deck_rstckv(c, band, vctl, cases, label):
@@ -739,7 +760,7 @@ def main():
     fck = dist = p = float("nan")
     falls = None
     for name, fn in (("handover", deck_handover), ("refine", deck_refine), ("rstckv", deck_rstckv),
-                     ("ramp", deck_ramp)):
+                     ("ramp", deck_ramp), ("release", deck_release)):
         if only is None or name in only:
             print(f"{label}: deck {name}, {len(cases.rows)} cases so far")
             sys.stdout.flush()

@@ -70,6 +70,33 @@ def main():
     ch.set("sel", 1 * ns, 1)
     results.append(expect("a step out of order fails", raises(ch.check)))
 
+    # static lines through the logic's output inverter, from the complement; moving ones through ctl_drv
+    txt = mux.pwl([(0.0, 1)], "sel")
+    results.append(expect("a line held high: its inverter's input low",
+                          "Bsel sels 0 V=0*v(vddl)" in txt and "ctl_inv" in txt and "pwl" not in txt))
+    txt = mux.pwl([(0.0, 0)], "rstckv")
+    results.append(expect("a line held low: its inverter's input high", "Brstckv rstckvs 0 V=1*v(vddl)" in txt))
+    txt = mux.pwl([(0.0, 0), (20 * ns, 1)], "por", shift=False)
+    results.append(expect("a line that steps: buffer and PWL", "ctl_drv" in txt and "ctl_inv" not in txt
+                          and "Vporn porn 0 pwl(" in txt))
+    mux.STAND_IN["farad"] = 20e-15
+    txt = mux.ring_lines("vddr", 0.9, 11, 1.8)
+    results.append(expect("band 11 (01011): inverter inputs 0, 0, 1, 0, 1 from bit 0",
+                          all(f"BB{b} b{b}s 0 V={v}*v(vddr)" in txt for b, v in enumerate((0, 0, 1, 0, 1)))
+                          and txt.count("ctl_inv") == 5))
+
+    # RSTREF a period after REF's last edge; REF stopped high after one fall: its last edge a rise
+    ch = mux.Chain(15 * ns, sel=0, por=0, rstref=0, rstckv=0)
+    mux.ref_stop(ch, 1, 1)
+    ts = ch.ev["sel"][1][0]
+    last = ts - 2.5 * ns + 5 * ns + mux.TREF
+    rr = ch.ev["rstref"][1][0]
+    results.append(expect(f"RSTREF {mux.T_LOST / ns:.0f} ns after REF's last rise ({(rr - last) / ns:.2f})",
+                          abs(rr - last - mux.T_LOST) < 1e-15 and ch.stops[0][0] > last))
+    results.append(expect("REF back on a fall after RSTREF and the ring's show",
+                          ch.stops[0][1] >= rr + mux.SHOW_CKV
+                          and abs(mux.next_ref_fall(ch.stops[0][1]) - ch.stops[0][1]) < 1e-15))
+
     # who drives: the ring (1 GHz) after 100 ns, REF (100 MHz) before
     t = np.arange(0, 200 * ns, 5e-12)
     ckv = square(t, 1 * ns, 0.49 * ns, 0.3 * ns)
