@@ -22,6 +22,7 @@ SCREEN = 20              # a probe divides this many values; the rest of the seq
                          # the highest probe that divides them right (and lower ones if it fails there)
 WARM = 4                 # FB periods at the first modulus before the first change
 CHECK_EVERY = 2          # FB periods between a sequence run's checks of FB's place
+OP_FILE = "phase_op.ic"  # the phase run's operating point (lower case: ngspice lowers its control lines)
 MASH_VALUES = 13         # one period of the MASH at F = 1/2 (12 values) and its wrap
 M_POWER = 10             # the phase run's second modulus, for the supply power at 1.0 GHz
 TIME_TOL = 10e-12        # a change at the pins against its schedule
@@ -124,7 +125,7 @@ def fb_load(netlist, vdd):
     return f"VDDP vddp 0 {vdd}\nxpfd {' '.join(nodes)} pfd\n"
 
 
-def ckv_source(f, vdd, pulse=False):
+def ckv_source(f, vdd, phase=False):
     """CKV's source ahead of the restorer: low for one period, then a clock rising (mid-level) at
     (k + 1) t + T_EDGE / 2 and falling half a period later, with edges of slope VDD / T_EDGE.
 
@@ -133,7 +134,7 @@ def ckv_source(f, vdd, pulse=False):
     way, but the phase run's supply power needs the short steps that the corners bring (1% low
     without them at 1.0 GHz, tt, against a run at a quarter of the step)."""
     t = 1.0 / f
-    if pulse:
+    if phase:
         return (f"VCK ckvs 0 PULSE(0 {vdd} {t:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
                 f"{t / 2 - T_EDGE:.6e} {t:.6e})")
     sharp = 1.0 / (np.pi * f * T_EDGE)
@@ -142,14 +143,15 @@ def ckv_source(f, vdd, pulse=False):
     return f"BCK ckvs 0 V={vdd}*{start}*{clock}"
 
 
-def div_deck(title, f, vdd, tstop, p_points, out, pulse=False, checks=None, label="div"):
+def div_deck(title, f, vdd, tstop, p_points, out, phase=False, checks=None, label="div"):
     """CKV at f through the restorer's stages, P3..P0 from PWL points through the logic's
-    drivers, FB loaded by the detector; checks as in checkpoints()."""
+    drivers, FB loaded by the detector; checks as in checkpoints(). The phase run writes its
+    operating point (OP_FILE), which every later deck takes as its node set."""
     t = 1.0 / f
-    lines = [spice.deck_head(title), ".option klu", spice.drivers(),
+    lines = [spice.deck_head(title), ".option klu", spice.drivers(), *op_lines(phase),
              f"VDDD vddd 0 {vdd}",
              f"VDDC vddc 0 {vdd}",
-             ckv_source(f, vdd, pulse),
+             ckv_source(f, vdd, phase),
              "xck ckvs ckv vddc 0 ckv_drv"]
     for name, pts in zip(("p3", "p2", "p1", "p0"), p_points):
         lines.append(f"V{name} {name}s 0 {pwl(pts)}")
@@ -158,8 +160,33 @@ def div_deck(title, f, vdd, tstop, p_points, out, pulse=False, checks=None, labe
               fb_load(spice.env("NETLIST"), vdd)]
     write = ["set wr_singlescale", f"wrdata {out} v(ckv) v(fb) i(VDDD) v(p3) v(p2) v(p1) v(p0)", "quit"]
     lines += [f".tran {t / 20:.4e} {tstop:.6e} 0 {t / 25:.4e}", ".control"]
-    lines += checkpoints(checks, vdd, write, label) + write + [".endc", ".end"]
+    if phase:
+        # stop at the operating point (time 0) to write it, then run on
+        lines += ["stop after 1", "run", f"wrnodev {OP_FILE}", "delete all", "resume"] + write
+    else:
+        lines += checkpoints(checks, vdd, write, label) + write
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def op_lines(phase_run):
+    """The phase run's operating point as a node set for the later decks, which share it (same
+    circuit, CKV's source and every P line at the same levels at t = 0).
+
+    The divider's dynamic nodes float in an operating point, so each deck's went through gmin
+    stepping (about 2 CPU-s); from the node set it is found at once, the same to a few uV."""
+    if phase_run:
+        return []
+    path = os.path.join(spice.run_dir(), OP_FILE)
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as e:
+        raise spice.BenchError(f"no operating point from the phase run ({path})") from e
+    sets = [".nodeset " + ln[4:] for ln in text.splitlines() if ln.startswith(".ic v(")]
+    if len(sets) < 20 or not any("v(fb)" in ln for ln in sets):
+        raise spice.BenchError(f"{path}: not an operating point of the divider deck")
+    return sets
 
 
 def checkpoints(checks, vdd, write, label="div"):
@@ -216,7 +243,7 @@ def phase_run(vdd, m0, label):
     tstop = t_back + 3e-9
     out = os.path.join(run, "phase.dat")
     print(f"{label}: phase run, {f / 1e9:.3f} GHz, modulus {m0} then {M_POWER}")
-    spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out, pulse=True), "phase")
+    spice.run(div_deck(f"div phase run {f / 1e9:.4f} GHz", f, vdd, tstop, pts, out, phase=True), "phase")
     tt, ck, fb, idd, pins = waves(out)
     os.remove(out)
     rises = measure.edges(tt, fb, vdd / 2)

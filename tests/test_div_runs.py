@@ -1,6 +1,7 @@
 """Divider bench runs: CKV's smooth source, the rest after a screen, a screen and its rest joined"""
 import os
 import sys
+import tempfile
 
 import numpy as np
 
@@ -55,7 +56,7 @@ def main():
         c.check(f"{f / 1e9:.0f} GHz: slope VDD / T_EDGE at mid-level", abs(slope * div.T_EDGE / 1.8 - 1) < 0.02,
                 f"({slope * 1e-9:.1f} V/ns)")
         c.check(f"{f / 1e9:.0f} GHz: swings rail to rail", v.min() > -1e-6 and abs(v.max() - 1.8) < 0.01)
-    c.check("the phase run keeps the PULSE", div.ckv_source(1e9, 1.8, pulse=True).startswith("VCK ckvs 0 PULSE("))
+    c.check("the phase run keeps the PULSE", div.ckv_source(1e9, 1.8, phase=True).startswith("VCK ckvs 0 PULSE("))
 
     # checkpoints: a stop at each time in order, FB tested against half the supply, then run on
     print("div runs: checkpoints of a sequence run")
@@ -70,6 +71,23 @@ def main():
     c.check("the last resume runs with no stop left", lines[-2:] == ["delete all", "resume"])
     c.check("no checks: one plain run", div.checkpoints([], 1.8, write) == ["run"])
     c.raises("checks out of order fail", lambda: div.checkpoints([20e-9, 10e-9], 1.8, write), spice.BenchError)
+
+    # the phase run's operating point as the later decks' node set; none or a garbled one fails
+    print("div runs: the operating point as a node set")
+    with tempfile.TemporaryDirectory() as d:
+        os.environ["SIGNOFF_DIR"] = d
+        path = os.path.join(d, div.OP_FILE)
+        c.raises("no operating point fails", lambda: div.op_lines(False), spice.BenchError)
+        nodes = ["vddd", "ckv", "fb"] + [f"xd.n{k}" for k in range(30)]
+        with open(path, "w") as fh:
+            fh.write("* Intermediate Transient Solution\n")
+            fh.writelines(f".ic v({n}) = {0.9 + k * 1e-3:g}\n" for k, n in enumerate(nodes))
+        got = div.op_lines(False)
+        c.check("every node a .nodeset of its value", len(got) == len(nodes) and got[2] == ".nodeset v(fb) = 0.902")
+        c.check("the phase run takes none", div.op_lines(True) == [])
+        with open(path, "w") as fh:
+            fh.writelines(f".ic v({n}) = 0.9\n" for n in nodes if n != "fb")
+        c.raises("an operating point without FB fails", lambda: div.op_lines(False), spice.BenchError)
 
     # the rest of the sequence: every change of the whole sequence, each in its own turn
     print("div runs: the rest after a screen")
