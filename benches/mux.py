@@ -337,6 +337,9 @@ def circuit(c, band, vctl, ramp=None, stop_ckv=False):
     else:
         txt = "".join(f"{n} 0 {vdd}\n" for n in names)
     if stop_ckv:
+        # Go to source stepping at once: the clock gates' latches float in the operating point,
+        # and gmin stepping failed there at tt and ff (about 5 CPU-s) before source stepping found it
+        txt += ".option gminsteps=0\n"
         txt += ring_lines("vddr", vctl, band, vdd, out="ckvr", kick_only=True)
         txt += "xstop ckvr ckv runl runh vddl 0 ckv_stop\n"
     else:

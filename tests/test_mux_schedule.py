@@ -85,6 +85,11 @@ def main():
                           all(f"BB{b} b{b}s 0 V={v}*v(vddr)" in txt for b, v in enumerate((0, 0, 1, 0, 1)))
                           and txt.count("ctl_inv") == 5))
 
+    c = {"vdd": 1.8}
+    results.append(expect("source stepping at once with the clock gates only",
+                          ".option gminsteps=0" in mux.circuit(c, 11, 0.9, stop_ckv=True)
+                          and "gminsteps" not in mux.circuit(c, 11, 0.9)))
+
     # RSTREF a period after REF's last edge; REF stopped high after one fall: its last edge a rise
     ch = mux.Chain(15 * ns, sel=0, por=0, rstref=0, rstckv=0)
     mux.ref_stop(ch, 1, 1)

@@ -233,6 +233,22 @@ Each design failure met while building the IP: what failed, its cause, and the f
   three corners). Each hand-over waits for two REF falling edges (10 to 20 ns at 100 MHz), and one
   towards REF for REF's first whole pulse (10 ns more); with 37 cases that is about 1.5 us of ring,
   mux and drivers at 0.2 to 0.26 CPU-s a ns and 50 steps a CKV cycle.
+- The bench still cost 437 to 520 CPU-s a corner (24 CPU-minutes a run, budget 8). The ramp deck
+  waited 300 ns after the supply ramp for the ring's bias, so that POR was released on the tuned
+  ring. Every static line (band bits, a clear that does not move in its deck) had a six-device
+  buffer, evaluated at every step with bypass off. RSTREF came two REF periods after REF's last edge
+  and RSTCKV 15 ns after CKV stopped, though nothing in the mux moves in between. The RSTCKV deck's
+  operating point went through gmin stepping that failed twice (about 5 CPU-s) before source
+  stepping found it. Fix: the ramp deck ends two REF periods after the ramp (126 ns instead of 421),
+  and POR's release with SEL 1 runs in a 40 ns deck of its own, whose ring starts from its operating
+  point. Static lines go through the logic's output inverter (ctl_inv). RSTREF comes one REF period
+  after REF's last edge (hand-over deck 881 ns instead of 941) and RSTCKV 5 ns after CKV stops
+  (RSTCKV deck 171 ns instead of 191). The RSTCKV deck goes to source stepping at once, which gave
+  the same operating point at ss and ff. Every figure moved by less than the pulse measurement's own
+  resolution on the 20 ps step.
+- Open: the bench still takes about 330 CPU-s at ss. The hand-over deck alone (28 cases, 881 ns at
+  about 0.2 CPU-s a ns) takes 176 to 222 CPU-s. Of each step's cost the mux itself is about half
+  and the ring with its bias a fifth.
 
 ## div, second version (simulation cost)
 - The first divider had 218 transistors and cost 8.4 s of every 40 ns of loop (the ring with its
@@ -250,6 +266,17 @@ Each design failure met while building the IP: what failed, its cause, and the f
   stepping and left the bias in a wrong state (IREF line 0.93 V instead of 0.755 V) that relaxed for
   tens of ns. Every loop deck sets CKV low for its operating point; the bias's behaviour there is
   open (not seen in the bias bench's ramps).
+- The divider bench cost 264 to 308 CPU-s a corner (14.5 CPU-minutes a run, budget 8). Half of it
+  was the whole sequence, which repeated the screen's 20 values at the same frequency. CKV's PULSE
+  source has four breakpoints a cycle (40% more time points), a wrong probe ran to its end, and
+  every deck's operating point went through gmin stepping (about 2 CPU-s each). Fix: CKV's source is
+  a smooth clock with the PULSE's mid-level crossings and edge slope. The phase run keeps the PULSE,
+  because its supply power needs the short steps at the edges (1% low without them at tt). After a
+  right screen only the rest of the sequence runs, each change in its early or late turn as before.
+  A sequence run stops at the first check that finds FB high half a CKV period ahead of a predicted
+  rise. The later decks start from the phase run's operating point as a node set, the delay runs end
+  a CKV period after FB's expected rise, and the ring runs 16 cycles. Bench 146 CPU-s at tt, 142 at
+  ss and 183 to 191 at ff, with every figure as before.
 
 ## mux, second version (simulation cost)
 - The first mux had 158 transistors and cost 6.8 s of every 40 ns of loop; its bench took 13 to 15
