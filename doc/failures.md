@@ -246,9 +246,10 @@ Each design failure met while building the IP: what failed, its cause, and the f
   (RSTCKV deck 171 ns instead of 191). The RSTCKV deck goes to source stepping at once, which gave
   the same operating point at ss and ff. Every figure moved by less than the pulse measurement's own
   resolution on the 20 ps step.
-- Open: the bench still takes about 330 CPU-s at ss. The hand-over deck alone (28 cases, 881 ns at
-  about 0.2 CPU-s a ns) takes 176 to 222 CPU-s. Of each step's cost the mux itself is about half
-  and the ring with its bias a fifth.
+- Open: the bench still takes 245 to 334 CPU-s at ss in four runs and 332 at ff, on a machine
+  shared with four other simulations (the old bench took 347 at ss in the same hour). The
+  hand-over deck alone (28 cases, 881 ns at about 0.2 CPU-s a ns) takes 132 to 222 CPU-s. Of each
+  step's cost the mux itself is about half and the ring with its bias a fifth.
 
 ## div, second version (simulation cost)
 - The first divider had 218 transistors and cost 8.4 s of every 40 ns of loop (the ring with its
@@ -275,8 +276,9 @@ Each design failure met while building the IP: what failed, its cause, and the f
   right screen only the rest of the sequence runs, each change in its early or late turn as before.
   A sequence run stops at the first check that finds FB high half a CKV period ahead of a predicted
   rise. The later decks start from the phase run's operating point as a node set, the delay runs end
-  a CKV period after FB's expected rise, and the ring runs 16 cycles. Bench 146 CPU-s at tt, 142 at
-  ss and 183 to 191 at ff, with every figure as before.
+  a CKV period after FB's expected rise, and the ring runs 16 cycles. Bench 146 CPU-s at tt, 120
+  to 142 at ss and 183 to 191 at ff, with every figure as before (the old bench took 256 at ff in
+  the same hour).
 
 ## mux, second version (simulation cost)
 - The first mux had 158 transistors and cost 6.8 s of every 40 ns of loop; its bench took 13 to 15
