@@ -30,9 +30,9 @@ NETS = {
 }
 
 CKV_LOAD = "20f"        # divider and mux clock inputs with their wires, as in the osc bench
-RING_CYCLES = 10        # a ring point: this many estimated periods, times 1.4
-RING_FROM, RING_TO = 3, 8       # rising edges measured
-RING_STEPS = 72         # a period estimate, so at least 50 a real period
+RING_FROM, RING_TO = 2, 6       # rising edges measured
+RING_SPAN = 7.5         # a ring point: this many estimated periods
+RING_STEPS = 72         # steps an estimated period
 OUTPUT = (0.6e9, 1.0e9)
 N_JITTER = (9, 0xFD71)  # N = 9.99
 F_JITTER = 999.0e6
@@ -93,58 +93,111 @@ def driven(vdd, nets, levels):
 
 # ---------------------------------------------------------------- ring: f(band, VCTRL)
 
-def ring_points(text, vdd, points, tp0, name):
+def ring_points(text, vdd, points, estimates, name, calibrate=None):
     """CKV frequency at each (band, vctrl) in one deck.
 
-    Each point's run is sized from the period just measured, with room for a point up to 1.4x
-    slower or faster than the one before it; so the points must run in an order where each is
-    near the last. tp0 is a first estimate, checked by a short run before the first point."""
+    estimates[k] is point k's period before it runs, an ngspice expression that may use the
+    periods already measured in this deck ($p0, $p1, ...) and, with calibrate (a first guess),
+    $tp from a short run before the first point. A point lasts RING_SPAN estimated periods at
+    RING_STEPS steps each, so one up to 1.2 times slower than its estimate still shows edge RING_TO
+    and one up to 1.44 times faster still has 50 steps a period; a faster one is run again in a
+    second deck from its measured period."""
+    freq, used = _ring_deck(text, vdd, points, estimates, name, calibrate)
+    fast = too_fast(freq, used)
+    if fast:
+        progress(f"{name}: {len(fast)} points faster than their estimate, run again")
+        again, _ = _ring_deck(text, vdd, [points[k] for k in fast], [f"{1 / freq[k]:.6e}" for k in fast],
+                              name + "_again")
+        for j, k in enumerate(fast):
+            freq[k] = again[j]
+    return {point: freq[k] for k, point in enumerate(points)}
+
+
+def too_fast(freq, used, least=50):
+    """Points that ran with fewer than least steps a period: frequencies (Hz) against the
+    estimated periods (s) their runs were sized from."""
+    freq, used = np.asarray(freq, float), np.asarray(used, float)
+    if freq.shape != used.shape or not (np.all(freq > 0) and np.all(used > 0)):
+        raise spice.BenchError("ring points: frequencies and estimates differ in number or are not positive")
+    return [int(k) for k in np.nonzero(RING_STEPS / (used * freq) < least)[0]]
+
+
+def _ring_deck(text, vdd, points, estimates, name, calibrate=None):
+    """One deck of ring points: frequencies and the estimated periods used, each a list."""
     body = [spice.drivers(), f"Vdd vdd 0 {vdd}", instance(text, "Xbias", "bias"),
             f"Vct vctrl 0 {vdd / 2}", driven(vdd, [f"band{b}" for b in range(5)], [0] * 5),
             instance(text, "Xvco", "vco"), f"Cl ckv 0 {CKV_LOAD}",
             f".ic v(xvco.n1)=0 v(xvco.n2)={vdd}"]
-    band, vctrl = points[0]
-    cmds = [f"alter Vband{b}_s dc={vdd if band >> b & 1 else 0}" for b in range(5)]
-    cmds += [f"alter Vct dc={vctrl:.4f}", f"tran {tp0 / 20:.4e} {tp0 * 8:.4e}",
-             f"meas tran first trig v(ckv) val={vdd / 2} rise=3 targ v(ckv) val={vdd / 2} rise=5",
-             "let tpx = first/2", 'set tp = "$&tpx"', "destroy all"]
+    half = vdd / 2
+    cmds = []
+    if calibrate:
+        band, vctrl = points[0]
+        cmds += [f"alter Vband{b}_s dc={vdd if band >> b & 1 else 0}" for b in range(5)]
+        cmds += [f"alter Vct dc={vctrl:.4f}", f"tran {calibrate / 20:.4e} {calibrate * 8:.4e}",
+                 f"meas tran first trig v(ckv) val={half} rise=3 targ v(ckv) val={half} rise=5",
+                 "let tpx = first/2", 'set tp = "$&tpx"', "destroy all"]
     for k, (band, vctrl) in enumerate(points):
         cmds += [f"alter Vband{b}_s dc={vdd if band >> b & 1 else 0}" for b in range(5)]
-        cmds += [f"alter Vct dc={vctrl:.4f}", f"let ts = $tp/{RING_STEPS}",
-                 f"let tstop = $tp*{RING_CYCLES * 1.4}", "tran $&ts $&tstop",
-                 f"meas tran span{k} trig v(ckv) val={vdd / 2} rise={RING_FROM} "
-                 f"targ v(ckv) val={vdd / 2} rise={RING_TO}",
-                 f"let tpx = span{k}/{RING_TO - RING_FROM}", 'set tp = "$&tpx"', "destroy all"]
+        cmds += [f"alter Vct dc={vctrl:.4f}", f"let tpe = {estimates[k]}", f'echo "used{k} = $&tpe"',
+                 f"let ts = tpe/{RING_STEPS}", f"let tstop = tpe*{RING_SPAN}", "tran $&ts $&tstop",
+                 f"meas tran span{k} trig v(ckv) val={half} rise={RING_FROM} "
+                 f"targ v(ckv) val={half} rise={RING_TO}",
+                 f"let tpx = span{k}/{RING_TO - RING_FROM}", f'set p{k} = "$&tpx"', "destroy all"]
     deck = spice.deck_head(f"model: ring frequency ({name})") + "\n".join(body) + \
         "\n.control\nset num_threads=1\n" + "\n".join(cmds) + "\nquit\n.endc\n.end\n"
     log = spice.run(deck, name)
-    m = spice.measures(log, ["first"] + [f"span{k}" for k in range(len(points))])
-    out = {}
+    m = spice.measures(log, [f"span{k}" for k in range(len(points))] + [f"used{k}" for k in range(len(points))])
+    freq, used = [], []
     for k, point in enumerate(points):
-        if not m[f"span{k}"] > 0:
+        if not (m[f"span{k}"] > 0 and m[f"used{k}"] > 0):
             raise spice.BenchError(f"{name}: point {point} has no valid period")
-        out[point] = (RING_TO - RING_FROM) / m[f"span{k}"]
+        freq.append((RING_TO - RING_FROM) / m[f"span{k}"])
+        used.append(m[f"used{k}"])
+    return freq, used
+
+
+def ratio_estimates(reference, first, offset=0):
+    """Period estimates that carry the ratio to a reference period from one point to the next:
+    point k is expected at reference[k] times the measured over reference period of the point
+    before it, the first at first. offset is the deck's index of the first point."""
+    out = [first]
+    for k in range(1, len(reference)):
+        out.append(f"{reference[k]:.6e}*$p{offset + k - 1}/{reference[k - 1]:.6e}")
     return out
 
 
 def ring_map(text, vdd):
     """Each band's curve in VCTRL: every band at 0.4 V and mid; the bands that can serve 0.6 to
-    1.0 GHz, and their neighbours, also half-way to mid, at mid + 0.4 V and at VDD - 0.4 V."""
+    1.0 GHz, and their neighbours, also half-way to mid, at mid + 0.4 V and at VDD - 0.4 V.
+
+    Each point's run is sized from an estimate of its period: at mid from the two bands below it
+    (the bands rise evenly), elsewhere from the band's period at mid and the ratio that the band
+    below showed at the same VCTRL."""
     low, mid, high = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
     progress("ring map: 32 bands at mid")
-    f = ring_points(text, vdd, [(b, mid) for b in range(32)], 3e-9, "model_ring_mid")
+    guess = ["$tp", "$p0/1.2"] + [f"$p{k - 1}*$p{k - 1}/$p{k - 2}" for k in range(2, 32)]
+    f = ring_points(text, vdd, [(b, mid) for b in range(32)], guess, "model_ring_mid", calibrate=3e-9)
     progress("ring map: 32 bands at 0.4 V")
-    f.update(ring_points(text, vdd, [(b, low) for b in range(32)], 1.5 / f[(0, mid)], "model_ring_low"))
+    f.update(ring_points(text, vdd, [(b, low) for b in range(32)],
+                         ratio_estimates([1 / f[(b, mid)] for b in range(32)], "$tp"), "model_ring_low",
+                         calibrate=1.5 / f[(0, mid)]))
     serve = [b for b in range(32) if f[(b, low)] <= OUTPUT[1] and 2 * f[(b, mid)] - f[(b, low)] >= OUTPUT[0]]
     if not serve:
         raise spice.BenchError("no band reaches 0.6 to 1.0 GHz")
     fine = sorted(set(b + d for b in serve for d in (-1, 0, 1) if 0 <= b + d <= 31))
     extra = [round((low + mid) / 2, 4), round(vdd / 2 + 0.4, 4), high]
-    points = []
-    for k, b in enumerate(fine):
-        points += [(b, v) for v in (extra if k % 2 == 0 else extra[::-1])]
+
+    # one VCTRL at a time across the bands; each level's first point from the line through the
+    # band's two known points, corrected by what the level before it showed
+    points, guess, start = [], [], None
+    for v in extra:
+        line = f[(fine[0], mid)] + (f[(fine[0], mid)] - f[(fine[0], low)]) * (v - mid) / (mid - low)
+        carry = f"{1 / line:.6e}" if start is None else f"{1 / line:.6e}*$p{start[0]}/{start[1]:.6e}"
+        start = (len(points), 1 / line)
+        points += [(b, v) for b in fine]
+        guess += ratio_estimates([1 / f[(b, mid)] for b in fine], carry, offset=len(points) - len(fine))
     progress(f"ring map: bands {fine[0]} to {fine[-1]} at {len(extra)} more points")
-    f.update(ring_points(text, vdd, points, 1 / f[(fine[0], low)], "model_ring_fine"))
+    f.update(ring_points(text, vdd, points, guess, "model_ring_fine"))
     curves = []
     for b in range(32):
         volts = sorted(v for (band, v) in f if band == b)
@@ -170,11 +223,12 @@ def pump_deck(text, vdd, title, control, ports_forced):
         "\n.control\nset num_threads=1\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
 
 
-def pump_currents(text, vdd):
-    """Up and down current of every code at VCTRL = VDD/2, the pump's switches held."""
+def pump_currents(text, vdd, codes=range(16)):
+    """Up and down current of each code at VCTRL = VDD/2, the pump's switches held."""
+    codes = list(codes)
     forced = ["vctrl"] + (["vz"] if has_port(text, "cp", "VZ") else [])
     cmds = []
-    for code in range(16):
+    for code in codes:
         cmds += [f"alter Vicp{i}_s dc={vdd if code >> i & 1 else 0}" for i in range(4)]
         cmds += ["alter Vfrz_s dc=0", f"alter Vup_s dc={vdd}", "alter Vupb_s dc=0",
                  "alter Vdn_s dc=0", f"alter Vdnb_s dc={vdd}", "op", f"let up{code} = i(vvctrl)",
@@ -182,9 +236,9 @@ def pump_currents(text, vdd):
                  "alter Vup_s dc=0", f"alter Vupb_s dc={vdd}", f"alter Vdn_s dc={vdd}", "alter Vdnb_s dc=0",
                  "op", f"let dn{code} = -i(vvctrl)", f'echo "dn{code} = $&dn{code}"']
     log = spice.run(pump_deck(text, vdd, "pump currents", cmds, forced), "model_icp")
-    m = spice.measures(log, [f"up{c}" for c in range(16)] + [f"dn{c}" for c in range(16)])
-    up = np.array([m[f"up{c}"] for c in range(16)])
-    dn = np.array([m[f"dn{c}"] for c in range(16)])
+    m = spice.measures(log, [f"up{c}" for c in codes] + [f"dn{c}" for c in codes])
+    up = np.array([m[f"up{c}"] for c in codes])
+    dn = np.array([m[f"dn{c}"] for c in codes])
     if np.any(up <= 0) or np.any(dn <= 0) or np.any(np.diff(up) <= 0) or np.any(np.diff(dn) <= 0):
         raise spice.BenchError("pump currents are not positive and rising with the code")
     return up, dn
@@ -223,21 +277,47 @@ def preset_network(text, vdd):
     return out
 
 
+FLAG_COARSE, FLAG_FINE = 0.01, 0.002      # threshold sweeps: the whole span, then the step found
+
+
 def comparator_levels(text, vdd):
-    """VLO and VHI thresholds: VCTRL swept through each with VZ at mid, the pump frozen."""
+    """VLO and VHI thresholds: VCTRL swept through each with VZ at mid, the pump frozen; first in
+    10 mV steps over the whole span, where each must switch once with the right sense, then in
+    2 mV steps over the 10 mV step that holds the switch."""
     forced = ["vctrl"] + (["vz"] if has_port(text, "cp", "VZ") else [])
     mid = vdd / 2
-    cmds = [f"dc Vvctrl {mid + 0.2:.3f} {mid + 0.5:.3f} 0.002", "wrdata model_vhi.txt v(vhi)",
-            f"dc Vvctrl {mid - 0.5:.3f} {mid - 0.2:.3f} 0.002", "wrdata model_vlo.txt v(vlo)"]
-    spice.run(pump_deck(text, vdd, "comparator thresholds", cmds, forced), "model_flags")
+    spans = {"vhi": (mid + 0.2, mid + 0.5, True), "vlo": (mid - 0.5, mid - 0.2, False)}
+    cmds = []
+    for name, (start, stop, _) in spans.items():
+        cmds += [f"dc Vvctrl {start:.3f} {stop:.3f} {FLAG_COARSE}", f"wrdata model_{name}_coarse.txt v({name})"]
+    spice.run(pump_deck(text, vdd, "comparator thresholds, coarse", cmds, forced), "model_flags")
+    steps = {}
+    for name, (start, stop, rising) in spans.items():
+        v, out = spice.wrdata(os.path.join(spice.run_dir(), f"model_{name}_coarse.txt"))
+        steps[name] = switch_step(v, out[0], vdd / 2, rising, name.upper())
+    cmds = []
+    for name, (a, b) in steps.items():
+        cmds += [f"dc Vvctrl {a:.3f} {b:.3f} {FLAG_FINE}", f"wrdata model_{name}.txt v({name})"]
+    spice.run(pump_deck(text, vdd, "comparator thresholds, fine", cmds, forced), "model_flags_fine")
     levels = []
-    for name, rising in (("vlo", False), ("vhi", True)):
-        v, (out,) = spice.wrdata(os.path.join(spice.run_dir(), f"model_{name}.txt"))
-        cross = spice.crossings(v, out, vdd / 2, rising)
-        if len(cross) != 1 or (out[0] > vdd / 2) == rising or (out[-1] > vdd / 2) != rising:
-            raise spice.BenchError(f"{name.upper()} does not switch once, with the right sense, over its sweep")
-        levels.append(float(cross[0]))
+    for name in ("vlo", "vhi"):
+        v, out = spice.wrdata(os.path.join(spice.run_dir(), f"model_{name}.txt"))
+        switch_step(v, out[0], vdd / 2, spans[name][2], name.upper())
+        levels.append(float(spice.crossings(v, out[0], vdd / 2, spans[name][2])[0]))
     return tuple(levels)
+
+
+def switch_step(v, out, level, rising, name):
+    """The sweep step (v[k], v[k + 1]) over which out crosses level; out must cross it once, in
+    the sense given, from a start on the other side."""
+    v, out = np.asarray(v, float), np.asarray(out, float)
+    if v.shape != out.shape or len(v) < 2 or np.any(np.diff(v) <= 0) or not np.all(np.isfinite(out)):
+        raise spice.BenchError(f"{name}: the sweep's points are garbled")
+    cross = spice.crossings(v, out, level, rising)
+    if len(cross) != 1 or (out[0] > level) == rising or (out[-1] > level) != rising:
+        raise spice.BenchError(f"{name} does not switch once, with the right sense, over its sweep")
+    k = int(np.nonzero((out[1:] > level) != (out[:-1] > level))[0][0])
+    return float(v[k]), float(v[k + 1])
 
 
 def reset_pulse(text, vdd):
@@ -343,18 +423,112 @@ def fit():
     return corner
 
 
+def nearest_band(at, target, bands=32):
+    """The band whose frequency at(band) is nearest target: a bisection for the lowest band at or
+    above it, then its lower neighbour, so the bands must rise with their code."""
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    pair = (low - 1, low) if low > 0 else (0, 1)
+    if not at(pair[0]) < at(pair[1]):
+        raise spice.BenchError(f"band {pair[1]} runs no faster than band {pair[0]} at mid-supply")
+    return min((low - 1, low) if low > 0 else (0,), key=lambda b: abs(at(b) - target))
+
+
+def band_nearest(text, vdd, target):
+    """The band whose CKV at mid-supply is nearest target, and its frequency there (the bands
+    rise with their code at mid-supply, as the ring map shows at every corner). Each band's run
+    is sized from the bands measured before it."""
+    mid = round(vdd / 2, 4)
+    known = {}
+
+    def at(band):
+        if band not in known:
+            below = [b for b in known if b < band]
+            above = [b for b in known if b > band]
+            if below and above:
+                b0, b1 = max(below), min(above)
+                guess = known[b0] + (known[b1] - known[b0]) * (band - b0) / (b1 - b0)
+            elif known:
+                # a band's frequency at mid-supply runs roughly as its code plus 6
+                b0 = max(below) if below else min(above)
+                guess = known[b0] * (band + 6) / (b0 + 6)
+            else:
+                guess = 1e9
+            progress(f"band {band} at mid-supply")
+            known[band] = ring_points(text, vdd, [(band, mid)], ["$tp"], f"model_band{band}",
+                                      calibrate=1.3 / guess)[(band, mid)]
+        return known[band]
+
+    band = nearest_band(at, target)
+    return band, known[band]
+
+
+def one_band_fit(target):
+    """The model's parts that a step response at target needs, measured as fit() measures them:
+    the band nearest target at mid-supply and its curve from the same five VCTRL points, the
+    preset, the detector's reset pulse and the filter. The pump's currents come once the code is
+    known (pump_at)."""
+    c = spice.corner()
+    vdd = c["vdd"]
+    text = netlist_text()
+    progress(f"corner {c['name']}: vdd {vdd} V, {c['temp']} C")
+    band, f_mid = band_nearest(text, vdd, target)
+    low, mid, high = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
+    halfway, above = round((low + mid) / 2, 4), round(vdd / 2 + 0.4, 4)
+
+    # rising VCTRL, each point from the line through the two before it
+    progress(f"band {band}: four more VCTRL points")
+    volts = [low, halfway, above, high]
+    guess = ["$tp", f"2/(1/$p0+{f_mid:.6e})",
+             f"1/({f_mid:.6e}+({f_mid:.6e}-1/$p1)*{(above - mid) / (mid - halfway):.6f})",
+             f"1/(1/$p2+(1/$p2-{f_mid:.6e})*{(high - above) / (above - mid):.6f})"]
+    f = ring_points(text, vdd, [(band, v) for v in volts], guess, "model_ring_band", calibrate=1.5 / f_mid)
+    f[(band, mid)] = f_mid
+    volts = sorted(v for (_, v) in f)
+    freqs = [f[(band, v)] for v in volts]
+    if np.any(np.diff(freqs) <= 0):
+        raise spice.BenchError(f"band {band}: frequency does not rise with VCTRL")
+    curve = np.polyfit(volts, freqs, 3)
+
+    progress("preset at mid and mid + 0.4 V")
+    preset = preset_network(text, vdd)
+    progress("detector reset pulse")
+    reset = reset_pulse(text, vdd)
+    progress("loop filter admittance")
+    r, c1, c2, error = filter_values(text, vdd)
+    fit = model.OneBand(band=band, curve=curve, window=(low, high), reset=reset, r=r, c1=c1, c2=c2,
+                        preset=preset, vdd=vdd)
+    fit.points, fit.filter_error, fit.text = f, error, text
+    return fit
+
+
+def pump_at(fit, code):
+    """The pump's up and down currents at one code, into fit."""
+    progress(f"pump currents at code {code}")
+    up, dn = pump_currents(fit.text, fit.vdd, codes=[code])
+    fit.up, fit.dn = float(up[0]), float(dn[0])
+
+
 # ---------------------------------------------------------------- noise inputs
 
 def noise_inputs(corner, loop, code, f):
     """Noise sources of the loop at N = 9.99 on the grid f, from benches/noise.py (schematic, this
-    run's header and netlist): ring (rad^2/Hz, free-running at 999 MHz), pump (A^2/Hz averaged over
+    run's header and netlist), the ring's band and a VCTRL near 999 MHz from the ring map: ring (rad^2/Hz, free-running at 999 MHz), pump (A^2/Hz averaged over
     a REF period) and resistor (V^2/Hz). Estimates from simulated sensitivities and device noise.
 
     The pump's average from noise.py counts both currents on for the reset pulse; the MASH keeps
     one current on for the divider's phase error besides, so its mean |error| adds that share of
     the one-current density (white times the share, flicker times its square)."""
     progress("noise: ring (noise.ring_noise)")
-    ring = noise.ring_noise()
+    mid = round(corner.vdd / 2, 4)
+    band = nearest_band(lambda b: corner.points[(b, mid)], F_JITTER)
+    vctrl = corner.lock_vctrl(band, F_JITTER)
+    ring = noise.ring_noise(start=(band, vctrl) if np.isfinite(vctrl) else None)
     progress("noise: pump (noise.pump_noise)")
     pump = noise.pump_noise(code=code)
     progress("noise: filter resistor (noise.resistor_noise)")
@@ -404,10 +578,11 @@ def main():
     ratios = np.round(np.linspace(6, 10, RATIOS_DR6), 3)
     need_max, need_at, unreachable = 0.0, None, []
     span = corner.window[1] - corner.window[0]
+    at_mid = [float(corner.freq(b, mid)) for b in range(32)]
     for n in ratios:
         nint = int(math.floor(n + 1e-9))
         frac = int(round((n - nint) * 65536))
-        divider = model.Divider(lambda b, a, z: corner.freq(b, mid) * (z - a) / corner.fref, nint)
+        divider = model.Divider(lambda b, a, z: at_mid[b] * (z - a) / corner.fref, nint)
         band = model.band_search(divider, nint, frac, seq)["band"]
         vctrl = corner.lock_vctrl(band, n * corner.fref)
         if not np.isfinite(vctrl):

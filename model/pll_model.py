@@ -725,15 +725,7 @@ class Corner:
 
     def lock_vctrl(self, band, fout):
         """VCTRL at which the band runs at fout, on the curve extended past the window (nan if none)."""
-        roots = np.roots(self.ring[band] - np.r_[np.zeros(self.ring.shape[1] - 1), fout])
-        real = roots[np.abs(roots.imag) < 1e-9].real
-        low, high = self.window
-        slope_up = [v for v in real if np.polyval(np.polyder(self.ring[band]), v) > 0
-                    and low - 0.4 <= v <= high + 0.4]
-        if not slope_up:
-            return float("nan")
-        mid = 0.5 * (low + high)
-        return float(min(slope_up, key=lambda v: abs(v - mid)))
+        return curve_lock_vctrl(self.ring[band], self.window, fout)
 
     def kvco(self, band, vctrl):
         return float(np.polyval(np.polyder(self.ring[band]), np.clip(vctrl, *self.window)))
@@ -745,6 +737,56 @@ class Corner:
         icp = self.icp(code)
         return Loop(icp=icp, r=self.r, c1=self.c1, c2=self.c2, kvco=self.kvco(band, vctrl), n=n,
                     fref=self.fref, reset=self.reset, mismatch=(self.up[code] - self.dn[code]) / icp)
+
+
+def curve_lock_vctrl(curve, window, fout):
+    """VCTRL at which a band's curve reaches fout, extended 0.4 V past the window: the rising root
+    nearest the window's middle (nan if none)."""
+    curve = np.asarray(curve, float)
+    roots = np.roots(curve - np.r_[np.zeros(len(curve) - 1), fout])
+    real = roots[np.abs(roots.imag) < 1e-9].real
+    low, high = window
+    slope_up = [v for v in real if np.polyval(np.polyder(curve), v) > 0 and low - 0.4 <= v <= high + 0.4]
+    if not slope_up:
+        return float("nan")
+    mid = 0.5 * (low + high)
+    return float(min(slope_up, key=lambda v: abs(v - mid)))
+
+
+@dataclass
+class OneBand:
+    """What a step response at one ratio needs of a corner: one band's curve (np.polyval, Hz in
+    V) over its window, the filter, the reset pulse, the preset and the pump's up and down
+    currents at one code (set once the code is known), each as in Corner."""
+    band: int
+    curve: np.ndarray
+    window: tuple
+    reset: float
+    r: float
+    c1: float
+    c2: float
+    preset: dict
+    vdd: float
+    up: float = math.nan
+    dn: float = math.nan
+
+    def level(self, key):
+        """VCTRL the preset key settles to."""
+        return float(preset_response(self, key, np.zeros(2), [1.0])[0, 1])
+
+    def freq(self, vctrl):
+        return float(np.polyval(self.curve, np.clip(vctrl, *self.window)))
+
+    def lock_vctrl(self, fout):
+        return curve_lock_vctrl(self.curve, self.window, fout)
+
+    def kvco(self, vctrl):
+        return float(np.polyval(np.polyder(self.curve), np.clip(vctrl, *self.window)))
+
+    def icp(self):
+        if not (self.up > 0 and self.dn > 0):
+            raise ModelError("the pump's currents at the code are not set")
+        return 0.5 * (self.up + self.dn)
 
 
 def preset_response(corner, key, state, times):

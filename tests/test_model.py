@@ -302,6 +302,71 @@ class Bench(unittest.TestCase):
             bench.instance(".subckt lf VCTRL VNEW VSS\n.ends\n", "Xlf", "lf")
 
 
+    def test_ring_estimates(self):
+        # each period the reference's times the point before's measured over its reference
+        self.assertEqual(bench.ratio_estimates([2e-9, 1e-9, 0.5e-9], "$tp", offset=4),
+                         ["$tp", "1.000000e-09*$p4/2.000000e-09", "5.000000e-10*$p5/1.000000e-09"])
+        # 72 steps an estimate: a point 1.5 times faster than its estimate had 48 a period
+        self.assertEqual(bench.too_fast([1.5e9, 1.0e9, 0.6e9], [1e-9, 1e-9, 1e-9]), [0])
+        self.assertEqual(bench.too_fast([1.0e9, 1.5e9], [1e-9, 1e-9]), [1])
+        self.assertEqual(bench.too_fast([1.4e9], [1e-9]), [])
+        with self.assertRaises(spice.BenchError):
+            bench.too_fast([1e9, 2e9], [1e-9])
+        with self.assertRaises(spice.BenchError):
+            bench.too_fast([1e9, float("nan")], [1e-9, 1e-9])
+
+    def test_nearest_band(self):
+        freq = 400e6 + 60e6 * np.arange(32)
+        asked = []
+
+        def at(band):
+            asked.append(band)
+            return freq[band]
+
+        # 600 MHz lies between bands 3 (580) and 4 (640): 3 is nearer; 625 MHz: 4 is nearer
+        self.assertEqual(bench.nearest_band(at, 600e6), 3)
+        self.assertLessEqual(len(set(asked)), 7)
+        self.assertEqual(bench.nearest_band(at, 625e6), 4)
+        self.assertEqual(bench.nearest_band(at, 100e6), 0)
+        self.assertEqual(bench.nearest_band(at, 9e9), 31)
+        self.assertEqual(bench.nearest_band(lambda b: freq[b], 580e6), 3)
+        with self.assertRaises(spice.BenchError):
+            bench.nearest_band(lambda b: freq[31 - b], 600e6)
+
+    def test_switch_step(self):
+        v = np.round(np.arange(1.1, 1.4001, 0.01), 3)
+        out = np.where(v > 1.234, 1.8, 0.0)
+        self.assertEqual(bench.switch_step(v, out, 0.9, True, "VHI"), (1.23, 1.24))
+        # falling flag, the other sense
+        self.assertEqual(bench.switch_step(v, 1.8 - out, 0.9, False, "VLO"), (1.23, 1.24))
+        with self.assertRaises(spice.BenchError):
+            bench.switch_step(v, 1.8 - out, 0.9, True, "VHI")
+        with self.assertRaises(spice.BenchError):
+            bench.switch_step(v, np.where(np.abs(v - 1.25) < 0.03, 1.8, 0.0), 0.9, True, "VHI")
+        with self.assertRaises(spice.BenchError):
+            bench.switch_step(v[::-1], out, 0.9, True, "VHI")
+        with self.assertRaises(spice.BenchError):
+            bench.switch_step(v, out[:-1], 0.9, True, "VHI")
+
+
+class OneBand(unittest.TestCase):
+    def test_one_band(self):
+        slope = -np.array([[0, 0], [0, 1e-3]])
+        fit = model.OneBand(band=9, curve=np.array([0, 200e6, 0.606e9]), window=(0.4, 1.4), reset=0.27e-9,
+                            r=6e3, c1=60e-12, c2=3e-12, vdd=1.8,
+                            preset={"mid": (np.array([0, 0.9e-3]), slope), "high": (np.array([0, 1.3e-3]), slope)})
+        self.assertAlmostEqual(fit.level("mid"), 0.9, delta=1e-9)
+        self.assertAlmostEqual(fit.level("high"), 1.3, delta=1e-9)
+        self.assertAlmostEqual(fit.lock_vctrl(0.8e9), 0.97, delta=1e-9)
+        self.assertAlmostEqual(fit.kvco(0.97), 200e6, delta=1)
+        self.assertAlmostEqual(fit.freq(2.0), 0.886e9, delta=1)
+        self.assertTrue(math.isnan(fit.lock_vctrl(2e9)))
+        with self.assertRaises(model.ModelError):
+            fit.icp()
+        fit.up, fit.dn = 40e-6, 42e-6
+        self.assertAlmostEqual(fit.icp(), 41e-6)
+
+
 class Corner(unittest.TestCase):
     def corner(self, **change):
         ring = np.array([[0, 200e6, 0.3e9 + b * 54e6 - 180e6] for b in range(32)])
