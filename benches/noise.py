@@ -219,12 +219,14 @@ def ring_frequencies(text, vdd, points, period, name):
     return out
 
 
-def ring_operating_point(text, vdd, target=F_TARGET):
+def ring_operating_point(text, vdd, target=F_TARGET, start=None):
     """Band, VCTRL and frequency (Hz) that give target at the corner.
 
     Bisection over the band code with VCTRL at mid-supply (frequency rises with the code), the
     nearer of the two bands that bracket the target, then a secant trim of VCTRL within the
-    control window to FREQ_TOL. Returns a dict (band, vctrl_v, f_hz, runs)."""
+    control window to FREQ_TOL. start (band, VCTRL), when the caller already knows the band and
+    a VCTRL near the target, replaces the bisection and starts the trim there. Returns a dict
+    (band, vctrl_v, f_hz, runs)."""
     mid = vdd / 2
     lo_b, hi_b = 0, 31
     f = {}
@@ -237,6 +239,14 @@ def ring_operating_point(text, vdd, target=F_TARGET):
                                       f"freq{len(f):02d}")[0]
             print(f"noise: ring run {tag}: {f[key] / 1e6:.2f} MHz", flush=True)
         return f[key]
+
+    if start is not None:
+        period = 1.0 / target
+        band, guess = start[0], min(max(round(start[1], 4), 0.4), vdd - 0.4)
+        if abs(at(band, guess, "trim") / target - 1) < FREQ_TOL:
+            return dict(band=band, vctrl_v=guess, f_hz=f[(band, round(guess, 5))], runs=len(f))
+        v0, v1 = guess, guess + (0.01 if f[(band, round(guess, 5))] < target else -0.01)
+        return _trim(at, band, v0, v1, target, vdd, f)
 
     # band bisection at mid-supply; the ends are not run (the trim fails if the target is outside)
     period = None
@@ -252,9 +262,12 @@ def ring_operating_point(text, vdd, target=F_TARGET):
         raise spice.BenchError("band bisection did not converge in 6 runs")
     band = min((lo_b, hi_b), key=lambda b: abs(at(b, mid, "band") - target))
     period = 1.0 / target
-
-    # VCTRL trim by secant
     v0, v1 = mid, mid + (0.05 if at(band, mid, "trim") < target else -0.05)
+    return _trim(at, band, v0, v1, target, vdd, f)
+
+
+def _trim(at, band, v0, v1, target, vdd, f):
+    """Secant trim of VCTRL from v0 and v1 to FREQ_TOL of target, six runs at most."""
     for _ in range(6):
         f0, f1 = at(band, v0, "trim"), at(band, v1, "trim")
         if abs(f1 / target - 1) < FREQ_TOL:
@@ -264,8 +277,6 @@ def ring_operating_point(text, vdd, target=F_TARGET):
         v0, v1 = v1, min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.4), vdd - 0.4)
     else:
         raise spice.BenchError(f"VCTRL trim did not reach {target / 1e6:.1f} MHz in 6 runs")
-    vctrl, f_hz = v1, f[(band, round(v1, 5))]
-
     return dict(band=band, vctrl_v=v1, f_hz=f[(band, round(v1, 5))], runs=len(f))
 
 
@@ -674,7 +685,7 @@ def group_of(inst):
     return "other"
 
 
-def ring_noise(corner=None, target=F_TARGET):
+def ring_noise(corner=None, target=F_TARGET, start=None):
     """Phase noise of the ring at the frequency of the jitter row, from its schematic, after "A
     General Theory of Phase Noise in Electrical Oscillators" (IEEE Journal of Solid-State
     Circuits, 1998).
@@ -684,8 +695,9 @@ def ring_noise(corner=None, target=F_TARGET):
     VCTRL for the target (ring_operating_point), Kvco and the gate lines' frequency sensitivity
     (ring_sensitivities), the impulse sensitivity of each ring node from charge kicks (ring_isf),
     the device noise at bias points held from the waveform (held_noise), then L(f)
-    (ring_contributions). ngspice has no periodic noise analysis and its devices are silent in
-    transient, so this is an estimate from simulated sensitivities and device noise.
+    (ring_contributions); start (band, VCTRL) skips the band search (ring_operating_point).
+    ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
+    estimate from simulated sensitivities and device noise.
     Returns a dict:
       f_hz, band, vctrl_v, kvco_hz_v, gate_hz_a {PB, NB}   operating point and sensitivities
       freq_hz; own, bias_line, other, total: {white_l, flicker_l (1/Hz, linear, on freq_hz),
@@ -699,7 +711,7 @@ def ring_noise(corner=None, target=F_TARGET):
     vdd = c["vdd"]
     text = netlist_text()
     cpu0 = cpu_seconds()
-    op = ring_operating_point(text, vdd, target)
+    op = ring_operating_point(text, vdd, target, start)
     print(f"noise: ring at band {op['band']}, VCTRL {op['vctrl_v']:.4f} V, "
           f"{op['f_hz'] / 1e6:.2f} MHz", flush=True)
     kvco, gate = ring_sensitivities(text, vdd, op["band"], op["vctrl_v"], op["f_hz"])
