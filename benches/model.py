@@ -486,7 +486,7 @@ def one_band_fit(target):
     volts = [low, halfway, above, high]
     guess = ["$tp", f"2/(1/$p0+{f_mid:.6e})",
              f"1/({f_mid:.6e}+({f_mid:.6e}-1/$p1)*{(above - mid) / (mid - halfway):.6f})",
-             f"1/(1/$p2+(1/$p2-{f_mid:.6e})*{(high - above) / (above - mid):.6f})"]
+             f"1/(1/$p2+(1/$p2 - {f_mid:.6e})*{(high - above) / (above - mid):.6f})"]
     f = ring_points(text, vdd, [(band, v) for v in volts], guess, "model_ring_band", calibrate=1.5 / f_mid)
     f[(band, mid)] = f_mid
     volts = sorted(v for (_, v) in f)
