@@ -51,10 +51,10 @@ SAVES = ["REF_IN", "FB", "FRZ", "VCTRL", "VZ", "CLK_OUT", "ACK", "L_LOCK", "UP",
 WHOLE = os.environ.get("PLUMSA_WHOLE", "") == "1"
 
 # Two-run form. The settling run's ring is fitted to short transistor runs in the chosen band
-# (ring, bias, divider at N and mux), 12 periods at each point; the ten cycles on transistors run
+# (ring, bias, divider at N and mux), 6 periods at each point; the ten cycles on transistors run
 # at 50 steps a CKV period.
 RING_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
-RING_PERIODS, RING_FMIN = 12, 0.45e9
+RING_PERIODS, RING_FMIN = 6, 0.45e9
 SETTLE_LATE = 0.5e-9        # the settling run's closing may come this much later than its pre-run's
 PHASE_AIM = 0.3e-9          # the settling run's phase error at the closing, within this of its aim
 WINDOW_TWO = 0.3e-6         # the settling run's settled window
@@ -86,6 +86,26 @@ class Bench:
 
     def say(self, text):
         loopdeck.progress(f"compare {self.name}: {text}")
+
+    def fit_model(self):
+        """The model's parts for the step at N fref: the band nearest it at mid-supply, the gain at
+        its lock point and the pump code that the gain count sets, from the fit."""
+        self.fit = c = model_bench.one_band_fit(TARGET)
+        mid, high = c.level("mid"), c.level("high")
+        vlock_fit = c.lock_vctrl(TARGET)
+        if not np.isfinite(vlock_fit):
+            raise spice.BenchError(f"band {c.band} has no VCTRL for {TARGET / 1e6:.0f} MHz in the fit")
+        self.kvco = c.kvco(vlock_fit)
+        difference = int(round((c.freq(high) - c.freq(mid)) * 128 * PERIOD / N))
+        self.code = SEQUENCE.icp_code(difference, N, 0)
+        model_bench.pump_at(c, self.code)
+        return c.band, vlock_fit, difference, mid, high
+
+    def say_band(self, band, vlock_fit, difference):
+        half = round(self.vdd / 2, 4)
+        self.say(f"band {band} nearest {TARGET / 1e6:.0f} MHz at mid-supply ({self.fit.points[(band, half)] / 1e6:.1f} "
+                 f"MHz); lock point {vlock_fit:.3f} V, Kvco {self.kvco / 1e6:.0f} MHz/V there; gain count "
+                 f"{difference}, Icp code {self.code} ({self.fit.icp() * 1e6:.1f} uA)")
 
     def edges(self, t, wave, rising=True):
         return measure.edges(t, wave, self.vdd / 2, rising)
@@ -143,7 +163,7 @@ class Bench:
         at the code, fitted filter and reset pulse, the ring a line of the measured gain through
         N fref at vlock."""
         c = self.fit
-        batch = pll_model.Batch(icp_up=c.up[self.code], icp_dn=c.dn[self.code], r=c.r, c1=c.c1, c2=c.c2,
+        batch = pll_model.Batch(icp_up=c.up, icp_dn=c.dn, r=c.r, c1=c.c1, c2=c.c2,
                                 reset=c.reset, ring=np.array([[self.kvco, TARGET - self.kvco * vlock]]),
                                 window=(-1e3, 1e3), vctrl=state["vctrl"], vz=state["vz"],
                                 divider=state["divider"], nint=N, ref_phase=state["ref_phase"], fref=FREF)
@@ -158,24 +178,11 @@ class Bench:
         self.say(f"vdd {self.vdd} V, {self.corner_env['temp']} C")
 
         # model fitted to this corner's block runs
-        self.fit = model_bench.fit()
+        band, vlock_fit, difference, mid, high = self.fit_model()
         c = self.fit
-        mid, high = c.level("mid"), c.level("high")
         self.say(f"fit: R {c.r / 1e3:.3f} kOhm, C1 {c.c1 * 1e12:.2f} pF, C2 {c.c2 * 1e12:.3f} pF, reset pulse "
                  f"{c.reset * 1e12:.0f} ps, preset mid {mid:.4f} V, high {high:.4f} V")
-
-        # band nearest 600 MHz at mid-supply, gain at its lock point and pump code, from the fit
-        half = round(self.vdd / 2, 4)
-        band = min(range(32), key=lambda b: abs(c.points[(b, half)] - TARGET))
-        vlock_fit = c.lock_vctrl(band, TARGET)
-        if not np.isfinite(vlock_fit):
-            raise spice.BenchError(f"band {band} has no VCTRL for {TARGET / 1e6:.0f} MHz in the fit")
-        self.kvco = c.kvco(band, vlock_fit)
-        difference = int(round((c.freq(band, high) - c.freq(band, mid)) * 128 * PERIOD / N))
-        self.code = SEQUENCE.icp_code(difference, N, 0)
-        self.say(f"band {band} nearest {TARGET / 1e6:.0f} MHz at mid-supply ({c.points[(band, half)] / 1e6:.1f} MHz); "
-                 f"lock point {vlock_fit:.3f} V, Kvco {self.kvco / 1e6:.0f} MHz/V there; gain count "
-                 f"{difference}, Icp code {self.code} ({c.icp(self.code) * 1e6:.1f} uA)")
+        self.say_band(band, vlock_fit, difference)
         self.logic = cosim.logic_model(nint=N, frac=0, force_band=1, band=band, icp_auto=0, icp=self.code,
                                        bias_wait=0)
         self.vz_node = loopdeck.filter_zero_node()
@@ -348,25 +355,12 @@ class TwoRuns(Bench):
         spice.note(WHOLE_COST)
 
         # model fitted to this corner's block runs
-        self.fit = model_bench.fit()
+        band, vlock_fit, difference, mid, high = self.fit_model()
         c = self.fit
-        mid, high = c.level("mid"), c.level("high")
         fit_cpu = cpu_seconds() - begin
         self.say(f"fit: R {c.r / 1e3:.3f} kOhm, C1 {c.c1 * 1e12:.2f} pF, C2 {c.c2 * 1e12:.3f} pF, reset pulse "
                  f"{c.reset * 1e12:.0f} ps, preset mid {mid:.4f} V, high {high:.4f} V; {fit_cpu:.0f} CPU s")
-
-        # band nearest 600 MHz at mid-supply, gain at its lock point and pump code, from the fit
-        half = round(self.vdd / 2, 4)
-        band = min(range(32), key=lambda b: abs(c.points[(b, half)] - TARGET))
-        vlock_fit = c.lock_vctrl(band, TARGET)
-        if not np.isfinite(vlock_fit):
-            raise spice.BenchError(f"band {band} has no VCTRL for {TARGET / 1e6:.0f} MHz in the fit")
-        self.kvco = c.kvco(band, vlock_fit)
-        difference = int(round((c.freq(band, high) - c.freq(band, mid)) * 128 * PERIOD / N))
-        self.code = SEQUENCE.icp_code(difference, N, 0)
-        self.say(f"band {band} nearest {TARGET / 1e6:.0f} MHz at mid-supply ({c.points[(band, half)] / 1e6:.1f} MHz); "
-                 f"lock point {vlock_fit:.3f} V, Kvco {self.kvco / 1e6:.0f} MHz/V there; gain count "
-                 f"{difference}, Icp code {self.code} ({c.icp(self.code) * 1e6:.1f} uA)")
+        self.say_band(band, vlock_fit, difference)
 
         # the behavioural ring: the transistor ring in that band with its loads
         volts = [round(self.vdd / 2 + dv, 4) for dv in RING_OFFSETS]
