@@ -51,10 +51,10 @@ SAVES = ["REF_IN", "FB", "FRZ", "VCTRL", "VZ", "CLK_OUT", "ACK", "L_LOCK", "UP",
 WHOLE = os.environ.get("PLUMSA_WHOLE", "") == "1"
 
 # Two-run form. The settling run's ring is fitted to short transistor runs in the chosen band
-# (ring, bias, divider at N and mux), 6 periods at each point; the ten cycles on transistors run
+# (ring, bias, divider at N and mux), 12 periods at each point; the ten cycles on transistors run
 # at 50 steps a CKV period.
 RING_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
-RING_PERIODS, RING_FMIN = 6, 0.45e9
+RING_PERIODS, RING_FMIN = 12, 0.45e9
 SETTLE_LATE = 0.5e-9        # the settling run's closing may come this much later than its pre-run's
 PHASE_AIM = 0.3e-9          # the settling run's phase error at the closing, within this of its aim
 WINDOW_TWO = 0.3e-6         # the settling run's settled window
