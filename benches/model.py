@@ -321,8 +321,9 @@ def switch_step(v, out, level, rising, name):
 
 
 def reset_pulse(text, vdd):
-    """UP and DN both high when REF and FB rise together (the pump and filter loading them)."""
-    t0, period, cycles = 2e-9, 10e-9, 3
+    """UP and DN both high when REF and FB rise together (the pump and filter loading them): one
+    cycle to settle, then one measured (a third agreed within 0.2 ps at every corner)."""
+    t0, period, cycles = 2e-9, 10e-9, 2
     src = []
     for net in ("ref", "fb"):
         src += [f"V{net}_s {net}_s 0 pulse(0 {vdd} {t0:g} 100p 100p {period / 2 - 100e-12:g} {period:g})",

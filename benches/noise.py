@@ -788,8 +788,8 @@ def reset_pulse(text, vdd, code):
     """Time (s) UP and DN are both high when REF and FB rise together at 100 MHz.
 
     pfd into cp (code) into lf, REF and FB through the bench's reference drivers, one cycle to
-    settle and two measured; the mean of the two."""
-    t0, cycles = 2e-9, 3
+    settle and one measured (a third agreed within 0.2 ps)."""
+    t0, cycles = 2e-9, 2
     edge = (f"pulse(0 {vdd} {t0:g} {REF_EDGE:g} {REF_EDGE:g} {REF_PERIOD / 2 - REF_EDGE:g} "
             f"{REF_PERIOD:g})")
     states = pump_states(code)["both_on"]
