@@ -459,6 +459,21 @@ Each design failure met while building the IP: what failed, its cause, and the f
   flop) and sees VHI and VLO two cycles late. The MASH gives its first modulus at the third FB edge
   after closing. The reset synchroniser and the start state take 2 or 3 cycles by REF's phase at
   release, and the model keeps 3.
+- The ring map's fine points ran in a serpentine in which a point could run up to 1.7 times faster
+  than the one before it at ff, so some had about 42 steps a period against 50, and the map took
+  191 CPU-s at ff. Fix: each point's run is sized from an estimate of its own period (at mid from
+  the two bands below it, elsewhere from the band's period at mid and the ratio that the band below
+  showed at the same VCTRL), 7.5 estimated periods at 72 steps, and a point that comes out faster
+  than 72/50 of its estimate is run again. The map took 119 CPU-s at ff, its frequencies within
+  about 300 ppm of the old map's.
+- The one-band fit's ring deck failed at its first estimate: ngspice read `$p2-5.67e+08` as a
+  variable named `p2-5.67e`, since a variable's name runs on through a minus sign. Fix: a space
+  before the minus.
+- The VLO and VHI sweeps took 77 CPU-s at ff: 302 DC points at 2 mV, most through gmin stepping.
+  Fix: 10 mV steps over the whole span, where each flag must switch once with the right sense, then
+  2 mV steps over the 10 mV step that switches (points of the same 2 mV grid); 22 CPU-s at ff with
+  the same thresholds (0.5800 and 1.3167 V).
+
 ## pfd and cp, third version (static detector, timer, preset to C1)
 - The static NAND detector's first sizing gave a 527 ps reset pulse at tt. Cause: seven gates in the
   reset loop (the reset NAND fed from the output inverters) and weak pull-ups on the u gates. Fix: a
@@ -633,6 +648,20 @@ Each design failure met while building the IP: what failed, its cause, and the f
   frequency over each FB period, for the settling run and the model alike. At ss: settling
   0.647 us against 0.617 us (4.6%), overshoot 14.9% against 12.7% (14.8%), 952 CPU-s
   (`signoff sim signoff/pll.toml compare --corner ss`).
+
+- The compare bench cost 961 to 1146 CPU-s a corner in the whole run, against 720 (its 36
+  CPU-minutes over three corners). The model's whole fit took 230 to 324 CPU-s of it, though the
+  step response needs one band's curve, the pump at one code, the preset, the reset pulse and the
+  filter. Fix: a fit of those parts alone, the band nearest 600 MHz found by a bisection at
+  mid-supply (five ring runs); 34 CPU-s at ss, with the same band, gain count, code and Kvco. Open:
+  the settling run (4.05 us, 570 to 620 CPU-s at ss) and the ten cycles on transistors (about
+  150 CPU-s) keep the bench near 880 CPU-s at ss.
+- The ring fit's points measured over 6 periods instead of 12 (23 CPU-s less a corner) moved the
+  settling run's step at ss from 0.647 to 0.667 us and from 14.9 to 15.5% overshoot, and the
+  model's overshoot error from 14.8 to 18.2%. Cause: the step's settling time comes in whole FB
+  periods and its overshoot moves by about 0.6% of the step whenever the settling run changes at
+  all, here through a fit that moved by under 0.05%. Fix: back at 12 periods, so the settling run
+  is the one the figures were taken on.
 
 ## bias lines with the larger pump units
 - With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
