@@ -499,9 +499,11 @@ class TwoRuns(Bench):
                  f"{self.kvco / 1e6:.0f} MHz/V, the behavioural ring's {self.ring_gain(vlock) / 1e6:.0f} MHz/V "
                  "at the lock point")
 
-        # ten reference cycles on transistors alone from the lock point
-        moduli = loopbench.code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], fb, self.vdd)
-        point = loopbench.lock_point(t, v, fb, ref, moduli, window[0], self.vdd)
+        # ten reference cycles on transistors alone from a lock point in the settled window; the
+        # record past REF's step is left out, or the point's search would take the step's response
+        # into the window's mean and could start the cycles in it
+        moduli = loopbench.code_at(t, [v[f"p{k}"] for k in (3, 2, 1, 0)], fb_close, self.vdd)
+        point = loopbench.lock_point(t, v, fb_close, ref_close, moduli, window[0], self.vdd)
         runs, _ = loopbench.transistor_cycles(band, self.vdd, point, icp=self.code, n=N,
                                               tstep=1 / (TARGET * loopdeck.STEPS))
         judged, problems = loopbench.judge_all(runs, self.vdd, icp=self.code)
