@@ -219,6 +219,11 @@ def pump_deck(text, vdd, title, control, ports_forced):
                    [0, 1, 0, 1, 0, 0, 0, 0, 1, 0, 0]),
             instance(text, "Xcp", "cp")]
     body += [f"V{p} {p} 0 {vdd / 2}" for p in ports_forced]
+
+    # Most of these operating points fail plain Newton (the off pump half leaves its mirror diode in
+    # subthreshold) and fall back to gmin stepping, so they go there at once: the same solutions
+    # in about three quarters of the time.
+    body += [".option noopiter"]
     return spice.deck_head(f"model: {title}") + "\n".join(body) + \
         "\n.control\nset num_threads=1\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
 
