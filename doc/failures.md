@@ -662,6 +662,10 @@ Each design failure met while building the IP: what failed, its cause, and the f
   periods and its overshoot moves by about 0.6% of the step whenever the settling run changes at
   all, here through a fit that moved by under 0.05%. Fix: back at 12 periods, so the settling run
   is the one the figures were taken on.
+- The lock point of the ten cycles on transistors was searched over the settling run from the
+  settled window to its end, REF's step included, so the window's mean offset took in the step's
+  response and the point fell in it at every corner of the whole run (0.47 to 0.6 us after the
+  step). Fix: the search sees the record up to the step only.
 
 ## bias lines with the larger pump units
 - With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
