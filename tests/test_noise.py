@@ -134,6 +134,46 @@ class KickShifts(unittest.TestCase):
         np.testing.assert_allclose(got, delays, atol=1e-17)
 
 
+class OperatingPoint(unittest.TestCase):
+    """The ring's band and VCTRL for the target, on a stand-in ring: band b runs at 500 MHz +
+    40 MHz b at mid-supply, 250 MHz/V about it."""
+
+    def setUp(self):
+        self.runs = []
+        self.saved = noise.ring_frequencies
+
+        def ring(text, vdd, points, period, name):
+            band, vctrl = points[0][0], points[0][1]
+            self.runs.append((band, round(vctrl, 4)))
+            return [500e6 + 40e6 * band + 250e6 * (vctrl - vdd / 2)]
+        noise.ring_frequencies = ring
+
+    def tearDown(self):
+        noise.ring_frequencies = self.saved
+
+    def test_start_near_the_target(self):
+        # band 12 runs at 980 MHz at mid: 999 MHz needs 0.976 V; a start within 0.5e-3 is kept
+        op = noise.ring_operating_point("", 1.8, 999e6, start=(12, 0.9758))
+        self.assertEqual((op["band"], op["runs"]), (12, 1))
+        self.assertAlmostEqual(op["vctrl_v"], 0.9758)
+
+    def test_start_off_the_target(self):
+        # 20 mV low: the secant from the start reaches it in two more runs, on either side
+        for guess in (0.956, 0.996):
+            self.runs.clear()
+            op = noise.ring_operating_point("", 1.8, 999e6, start=(12, guess))
+            self.assertEqual(op["band"], 12)
+            self.assertAlmostEqual(op["vctrl_v"], 0.976, delta=0.002)
+            self.assertLessEqual(op["runs"], 3)
+            self.assertEqual(self.runs[0], (12, guess))
+
+    def test_search_without_start(self):
+        # 999 MHz lies between band 12 (980) and 13 (1020) at mid: 12 is nearer
+        op = noise.ring_operating_point("", 1.8, 999e6)
+        self.assertEqual(op["band"], 12)
+        self.assertGreater(op["runs"], 3)
+
+
 class GarbledInput(unittest.TestCase):
 
     def test_missing_edge(self):
