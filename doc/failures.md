@@ -653,9 +653,9 @@ Each design failure met while building the IP: what failed, its cause, and the f
   CPU-minutes over three corners). The model's whole fit took 230 to 324 CPU-s of it, though the
   step response needs one band's curve, the pump at one code, the preset, the reset pulse and the
   filter. Fix: a fit of those parts alone, the band nearest 600 MHz found by a bisection at
-  mid-supply (five ring runs); 34 CPU-s at ss, with the same band, gain count, code and Kvco. Open:
-  the settling run (4.05 us, 570 to 620 CPU-s at ss) and the ten cycles on transistors (about
-  150 CPU-s) keep the bench near 880 CPU-s at ss.
+  mid-supply (five ring runs); 23 to 40 CPU-s, with the same band, gain count, code and Kvco.
+  Open: the settling run (4.05 us at ss, 450 and 617 CPU-s in two runs on the shared machine) and
+  the ten cycles on transistors (110 to 170 CPU-s) keep the bench at 685 to 963 CPU-s a corner.
 - The ring fit's points measured over 6 periods instead of 12 (23 CPU-s less a corner) moved the
   settling run's step at ss from 0.647 to 0.667 us and from 14.9 to 15.5% overshoot, and the
   model's overshoot error from 14.8 to 18.2%. Cause: the step's settling time comes in whole FB
