@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 PERIOD = 10e-9          # 100 MHz reference
@@ -16,6 +17,11 @@ LONG_CYCLES = 5         # a long UP (or DN) pulse: FB (or REF) skips this many e
 AFTER_CYCLES = 6        # in-phase cycles judged after it
 MATCH_STEP = 0.1        # VCTRL step of the up/down match sweeps (V)
 ITL1 = 100
+RING_CYCLES = 30        # ring gain runs: periods a run, the last RING_MEASURED judged
+RING_MEASURED = 12
+LOCK_LEVELS = [-0.3, 0.3]  # VCTRL at lock, from mid-supply (V)
+LOCK_SETTLE = 2         # cycles before the judged ones: the charge a cycle is then within 3%
+LOCK_JUDGED = 2
 CONTROLS = ["icp0", "icp1", "icp2", "icp3", "frz", "pre0", "pre1"]
 
 
@@ -70,6 +76,33 @@ def settle_time(t, v, t0, t1, tol):
         raise spice.BenchError("settle_time: still moving at the end of the window")
     out = np.nonzero(err > tol)[0]
     return tt[out[-1] + 1] - t0 if len(out) else 0.0
+
+
+def ripple_phasor(t, v, freq, t0, cycles):
+    """Complex tone of v at freq (peak volts, phase from t0) over whole periods from t0, and the
+    slope of its ramp. The ramp is taken between the window's two ends, a whole number of periods
+    apart, so a periodic ripple on a drifting line gives its own tone."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    period = 1.0 / freq
+    t1 = t0 + cycles * period
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.diff(t) > 0):
+        raise spice.BenchError("ripple_phasor: times do not rise or the record is garbled")
+    if cycles < 1 or t[0] > t0 or t[-1] < t1 or not np.all(np.isfinite(v)):
+        raise spice.BenchError(f"ripple_phasor: window {t0:g}..{t1:g} outside the data")
+    grid = t0 + np.arange(cycles * 512) * (period / 512)
+    vg = np.interp(grid, t, v)
+    slope = (np.interp(t1, t, v) - vg[0]) / (t1 - t0)
+    flat = vg - slope * (grid - t0)
+    return complex(2 * np.mean(flat * np.exp(-2j * np.pi * freq * (grid - t0)))), float(slope)
+
+
+def lock_phasor(points):
+    """Tone at zero net charge, from two runs [(net charge a cycle, phasor)] at two FB offsets:
+    the phasor moves linearly with the small offset, as the charge does."""
+    (qa, pa), (qb, pb) = points
+    if qa == qb:
+        raise spice.BenchError("lock_phasor: both runs delivered the same charge")
+    return pa + (pb - pa) * (0 - qa) / (qb - qa)
 
 
 def first_after(times, t0, what):
@@ -304,6 +337,141 @@ quit
                    f"swept slope, dump node {swing:.2f} V from VCTRL at most")
         spice.figure(f"dump_after_{name}_fc", after * 1e15)
         spice.figure(f"dump_after_{name}_ps", after / slope * 1e12)
+    return slope
+
+
+def ring_deck(vdd, band, vctrl, tstop, step, name):
+    """The ring with its bias at one band and VCTRL, CKV loaded by the divider and the mux."""
+    bits = "".join(f"Vb{b} b{b}_in 0 {vdd * (band >> b & 1)}\nXdb{b} b{b}_in b{b} vdd 0 ctl_drv\n"
+                   for b in range(5))
+    return spice.deck_head(f"pump: ring gain, band {band}") + spice.drivers() + f"""Vdd vdd 0 {vdd}
+XBIAS iref irvco vdd 0 bias
+{bits}Vvc vc 0 {vctrl:.4f}
+XVCO vc b4 b3 b2 b1 b0 irvco ckv vdd 0 vco
+* next stages: divider at modulus 10, the mux's clock pin held clear by POR
+XDIV ckv vdd 0 vdd 0 fb vdd 0 div
+XMUX 0 ckv 0 0 0 vdd ack out vdd 0 mux
+CL out 0 1p
+.ic v(xvco.n1)=0 v(xvco.n2)={vdd}
+.control
+tran {step:.4e} {tstop:.4e}
+wrdata {name}.txt v(ckv)
+quit
+.endc
+.end
+"""
+
+
+def ring_frequency(c, band, vctrl, period, name):
+    """CKV's frequency over its last RING_MEASURED periods, the run sized from a period estimate."""
+    vdd = c["vdd"]
+    spice.run(ring_deck(vdd, band, vctrl, RING_CYCLES * period, period / 50, name), name)
+    path = os.path.join(spice.run_dir(), name + ".txt")
+    t, (v,) = spice.wrdata(path)
+    os.remove(path)
+    rises = spice.crossings(t, v, vdd / 2, True)
+    if len(rises) < RING_MEASURED + 4:
+        raise spice.BenchError(f"{name}: {len(rises)} rising CKV edges, the ring is not running")
+    return measure.frequency(rises[-(RING_MEASURED + 1):])
+
+
+def ring_gain(c):
+    """Gain of the band nearest 1.0 GHz at mid-supply, from VCTRL mid -+ 0.1 V."""
+    mid = round(c["vdd"] / 2, 4)
+    seen = {}
+
+    def f_mid(band):
+        if band not in seen:
+            seen[band] = ring_frequency(c, band, mid, 1.2e-9, f"ring_b{band}")
+            spice.note(f"ring band {band} at {mid} V: {seen[band] / 1e9:.4f} GHz")
+        return seen[band]
+
+    # walk from band 12 toward 1.0 GHz, the first step sized by the DAC's units (6 + 2 a band)
+    band = 12
+    guess = round((1e9 / f_mid(band) * (6 + 2 * band) - 6) / 2)
+    band = min(max(guess, 0), 31)
+    while band < 31 and f_mid(band) < 1e9:
+        band += 1
+    while band > 0 and f_mid(band - 1) >= 1e9:
+        band -= 1
+    band = min({band, max(band - 1, 0)}, key=lambda b: abs(f_mid(b) - 1e9))
+    period = 1 / f_mid(band)
+    f1 = ring_frequency(c, band, mid - 0.1, period, "ring_gain_lo")
+    f2 = ring_frequency(c, band, mid + 0.1, period, "ring_gain_hi")
+    kvco = (f2 - f1) / 0.2
+    if not kvco > 0:
+        raise spice.BenchError(f"ring gain {kvco / 1e6:.1f} MHz/V at band {band} does not rise with VCTRL")
+    spice.note(f"ring gain at band {band}: {f1 / 1e9:.4f} to {f2 / 1e9:.4f} GHz over {mid - 0.1:.2f} to "
+               f"{mid + 0.1:.2f} V, {kvco / 1e6:.1f} MHz/V")
+    return kvco
+
+
+def lock_deck(vdd, vctrl, offset, cycles, name):
+    """Detector, pump and filter free at VCTRL, REF and FB at 100 MHz with FB offset later."""
+    t0 = 3e-9
+    ref = [t0 + k * PERIOD for k in range(cycles)]
+    fb = [r + offset for r in ref]
+    tstop = t0 + cycles * PERIOD
+    body = core(vdd).replace("XLF vc vz 0 lf", "Vsense vc vf 0\nXLF vf vz 0 lf")
+    return t0, spice.deck_head(f"pump: ripple at lock, VCTRL {vctrl:.2f} V") + body + \
+        controls(vdd, CODE) + pwl("ref", "ref_in", clock_edges(vdd, ref, PERIOD / 2)) + \
+        pwl("fb", "fb_in", clock_edges(vdd, fb, PERIOD / 2)) + f"""
+.ic v(vc)={vctrl:.4f} v(vf)={vctrl:.4f} v(vz)={vctrl:.4f}
+* steps of 20 ps at most: at 100 ps the charge a cycle was 0.56 fC off a 10 ps run, at 20 ps
+* 0.13 fC (about 1.3 ps of phase) with the tone within 3%
+.control
+tran 5p {tstop:g} 0 20p
+wrdata {name}.txt i(vsense) v(vf)
+quit
+.endc
+.end
+"""
+
+
+def lock_ripple(c, vctrl, slope, label):
+    """The locked state at vctrl: a run with FB in phase gives the net charge a cycle, a second
+    with FB at the offset that cancels it, and VCTRL's tone at zero net charge interpolated
+    between them. Returns (tone in V, static phase error in s)."""
+    vdd = c["vdd"]
+    d = spice.run_dir()
+    offsets, points = [0.0], []
+    for k in range(2):
+        name = f"lock_{label}_{k}"
+        t0, deck = lock_deck(vdd, vctrl, offsets[k], LOCK_SETTLE + LOCK_JUDGED, name)
+        spice.run(deck, name)
+        t, (i, v) = spice.wrdata(os.path.join(d, name + ".txt"))
+        start = t0 + LOCK_SETTLE * PERIOD - 3e-9
+        q = np.mean([window_charge(t, i, start + j * PERIOD, start + (j + 1) * PERIOD)
+                     for j in range(LOCK_JUDGED)])
+        phasor, drift = ripple_phasor(t, v, 1 / PERIOD, start, LOCK_JUDGED)
+        spice.note(f"lock at {vctrl:.2f} V, run {k + 1}: FB {offsets[k] * 1e12:+.2f} ps, {q * 1e18:+.1f} aC a cycle, "
+                   f"drift {drift * PERIOD * 1e6:+.2f} uV a cycle, tone {abs(phasor) * 1e6:.3f} uV")
+        points.append((q, phasor))
+        offsets.append(offsets[k] - q / slope)
+    (qa, _), (qb, _) = points
+    gain = (qb - qa) / (offsets[1] - offsets[0])
+    if not 0.5 < gain / slope < 2:
+        raise spice.BenchError(f"lock at {vctrl:.2f} V: the offset moved {gain * 1e6:.1f} uA of charge a "
+                               f"second against the charge run's {slope * 1e6:.1f}")
+    return abs(lock_phasor(points)), offsets[0] - qa / gain
+
+
+def spur_run(c, slope):
+    """Reference spur: VCTRL's tone at the reference rate at lock, through the ring's gain."""
+    vdd = c["vdd"]
+    kvco = ring_gain(c)
+    rows = []
+    for k, dv in enumerate(LOCK_LEVELS):
+        vctrl = vdd / 2 + dv
+        spice.note(f"pump {c['name']}: lock at VCTRL {vctrl:.2f} V ({k + 1} of {len(LOCK_LEVELS)})")
+        tone, offset = lock_ripple(c, vctrl, slope, f"{k}")
+        spur = measure.spur_dbc_ripple(tone, kvco, 1 / PERIOD)
+        spice.note(f"lock at {vctrl:.2f} V: static phase error {offset * 1e12:+.2f} ps, tone {tone * 1e6:.3f} uV, "
+                   f"spur {spur:.1f} dBc at {kvco / 1e6:.1f} MHz/V")
+        rows.append((vctrl, spur))
+    spur, at = measure.worst(rows, "max")
+    spice.note(f"reference spur largest at VCTRL {at:.2f} V (schematic ring's gain, detector, pump and filter)")
+    spice.figure("ref_spur_dbc", spur)
 
 
 def worst_mismatch(v, diff, iup, idn):
@@ -490,7 +658,9 @@ def main():
         spice.note(f"pump {c['name']}: mismatch sample, up/down match only (1 of 1)")
         dc_run(c, sample=True)
         return
-    parts = [("dc", dc_run), ("pfd", pfd_run), ("timer", timer_figures), ("charge", charge_run),
+    slope = []
+    parts = [("dc", dc_run), ("pfd", pfd_run), ("timer", timer_figures),
+             ("charge", lambda c: slope.append(charge_run(c))), ("spur", lambda c: spur_run(c, slope[0])),
              ("pre", pre_run), ("frz", frz_run)]
     for k, (name, fn) in enumerate(parts):
         spice.note(f"pump {c['name']}: {name} ({k + 1} of {len(parts)})")

@@ -108,6 +108,41 @@ def test_worst_mismatch():
     assert raises(lambda: pump.worst_mismatch(v[:-1], iup - idn, iup, idn))
 
 
+def test_ripple_phasor():
+    f = 100e6
+    t = np.linspace(0, 80e-9, 8001)
+    # a tone of 1 mV on a 5 kV/s ramp, with a second harmonic and an offset
+    v = 0.9 + 5e3 * t + 1e-3 * np.sin(2 * np.pi * f * t + 0.3) + 0.4e-3 * np.sin(4 * np.pi * f * t)
+    tone, slope = pump.ripple_phasor(t, v, f, 10e-9, 6)
+    assert abs(abs(tone) - 1e-3) < 2e-6, tone
+    assert abs(np.angle(tone) - (0.3 - np.pi / 2)) < 1e-3, np.angle(tone)
+    assert abs(slope - 5e3) < 5, slope
+    # half the tone reads half, a falling ramp its own sign
+    tone2, slope2 = pump.ripple_phasor(t, 0.9 - 5e3 * t + 0.5e-3 * np.cos(2 * np.pi * f * t), f, 10e-9, 6)
+    assert abs(abs(tone2) - 0.5e-3) < 2e-6 and abs(slope2 + 5e3) < 5, (tone2, slope2)
+    # a sawtooth from -A to +A: fundamental 2A/pi
+    saw = 2e-3 * ((t * f) % 1.0) - 1e-3
+    tone3, _ = pump.ripple_phasor(t, saw, f, 5e-9, 5)
+    assert abs(abs(tone3) - 2e-3 / np.pi) < 1e-5, tone3
+    # garbled or short records fail
+    assert raises(lambda: pump.ripple_phasor(t, v, f, 10e-9, 8))
+    assert raises(lambda: pump.ripple_phasor(t[::-1], v, f, 10e-9, 6))
+    assert raises(lambda: pump.ripple_phasor(t, np.where(t > 40e-9, np.nan, v), f, 10e-9, 6))
+    assert raises(lambda: pump.ripple_phasor(t, v[:-1], f, 10e-9, 6))
+
+
+def test_lock_phasor():
+    # charge -200 aC at phasor 1+1j, +300 aC at 2+0j: zero charge two fifths of the way
+    p = pump.lock_phasor([(-200e-18, 1 + 1j), (300e-18, 2 + 0j)])
+    assert abs(p - (1.4 + 0.6j)) < 1e-12, p
+    p2 = pump.lock_phasor([(300e-18, 2 + 0j), (-200e-18, 1 + 1j)])
+    assert abs(p2 - p) < 1e-12, p2
+    # the zero outside both runs: extrapolated on the same line
+    p3 = pump.lock_phasor([(100e-18, 1 + 0j), (200e-18, 2 + 0j)])
+    assert abs(p3 - 0j) < 1e-12, p3
+    assert raises(lambda: pump.lock_phasor([(1e-16, 1j), (1e-16, 2j)]))
+
+
 def main():
     failed = 0
     for name, fn in sorted(globals().items()):
