@@ -95,22 +95,54 @@ XV PB VCTRL vs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 + $ low Vt so the slope starts inside the window; l=1 for flicker and matching
 XRV vs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.5
 + $ about 7 kOhm: Iv rises about 100 uA over the window, a band's span near 200 MHz
-* --- level restorer: n3 to full-swing CKV; n1, n2 drive dummies of the first inverter ---
-XRP1 dm1 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ dummy of RP3: equal load on every ring node
-XRN1 dm1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ dummy of RN3
-XRP2 dm2 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ dummy of RP3
-XRN2 dm2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ dummy of RN3
-XRP3 r1 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ $ first restorer stage: small (a tenth of the node); p:n = 2 puts its threshold where n3's duty is 50%
-XRN3 r1 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ first restorer stage, nfet
-XQP r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ $ second stage: fan-out of about 2.5, balanced p:n = 2.5
-XQN r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- level restorer: n3 to full-swing CKV; n1, n2 drive dummies of its first stage ---
+* dummy first stage on n1
+XRSP1 rsp1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ $ as RSP3
+XRP1 dm1 n1 rsp1 VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
++ $ as RP3
+XRN1 dm1 n1 rsn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
++ $ as RN3
+XRSN1 rsn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
++ $ as RSN3
+* wire load
+CwlR1 dm1 VSS 2f $ wire load
+* dummy first stage on n2
+XRSP2 rsp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ $ as RSP3
+XRP2 dm2 n2 rsp2 VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
++ $ as RP3
+XRN2 dm2 n2 rsn2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
++ $ as RN3
+XRSN2 rsn2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
++ $ as RSN3
+* wire load
+CwlR2 dm2 VSS 2f $ wire load
+* first stage, a starved copy of a ring stage
+XRSP3 rsp3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ $ top starver at 0.4 of the ring's: a full quarter copy tracks the ring's trip point too far (CKV 56% at ss)
+XRP3 r1 n3 rsp3 VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
++ $ switch: a quarter of the ring's, so the stage trips near the ring's own threshold
+XRN3 r1 n3 rsn3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
++ $ switch: a quarter of the ring's
+XRSN3 rsn3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
++ $ bottom starver at 0.4 of the ring's, as RSP3
+* wire load
+CwlR3 r1 VSS 2f $ wire load
+* dummy second stage on dm1
+XDP1 dq1 dm1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
++ $ as QP
+XDN1 dq1 dm1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ as QN
+* dummy second stage on dm2
+XDP2 dq2 dm2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
++ $ as QP
+XDN2 dq2 dm2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ as QN
+* second stage and output
+XQP r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
++ $ p:n 2.7 centres CKV's duty at 50% over the corners
+XQN r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ second stage, nfet
 XOP CKV r2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ output: drives 20 fF to 50 fF of divider and mux input; balanced p:n = 2.5
