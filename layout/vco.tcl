@@ -23,7 +23,7 @@ snap internal
 # A net of both columns has a trunk in each half, joined on metal4 above, so that no metal2 line
 # from one column meets one from the other.
 set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD IREFN FAST SETL pd vs d0 d1 d2 d3 d4 VDD VSS PB NB}
-set right_nets {PB NB VDD VSS sp1 sp2 sp3 - - n1 - - n2 - - n3 - - sn1 sn2 sn3 rsp1 rsp2 rsp3 rsn1 rsn2 rsn3 dm1 dm2 r1 dq1 dq2 r2 CKV}
+set right_nets {PB NB VDD VSS sp1 sp2 sp3 rsp1 rsp2 rsp3 rsn1 rsn2 rsn3 dq1 dq2 - - n1 - - n2 - - n3 - - sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
 set shared {VDD VSS PB NB}
 set pitch 0.7
 set x_first 1.5
@@ -339,25 +339,26 @@ set y [expr {[res XRF sky130_fd_pr__res_high_po_0p35 0.35 16 25 L $y IREFD IREFN
 set y [expr {[mim XCF 60 60 L $y IREFN VSS] - $gap}]
 set left_bottom $y
 
-# right column: the ring's devices grouped by kind, stages alike within each group, then the restorer
+# right column: the ring's devices grouped by kind, stages alike within each group, then the restorer.
+# The restorer's starvers lie outside the span of the ring-node trunks, and each first stage has
+# its second stage beside it, so that its output stays short.
 set y 0.0
+foreach s {1 2 3} {
+    set y [expr {[mos XRSP$s sky130_fd_pr__pfet_01v8 4 0.15 4 R $y VDD rsp$s PB] - $gap}]
+}
 foreach s {1 2 3} {
     set y [expr {[mos XPS$s sky130_fd_pr__pfet_01v8 5 0.15 8 R $y VDD sp$s PB] - $gap}]
 }
 foreach s {1 2 3} prev {3 1 2} {
     set y [expr {[mos XPI$s sky130_fd_pr__pfet_01v8 5 0.15 3 R $y sp$s n$s n$prev] - $gap}]
 }
-foreach s {1 2 3} {
-    set y [expr {[mos XRSP$s sky130_fd_pr__pfet_01v8 4 0.15 4 R $y VDD rsp$s PB] - $gap}]
-}
-foreach s {1 2 3} out {dm1 dm2 r1} {
+foreach s {1 2 3} out {dm1 dm2 r1} next {dq1 dq2 r2} {
     set y [expr {[mos XRP$s sky130_fd_pr__pfet_01v8 3.75 0.15 1 R $y rsp$s $out n$s] - $gap}]
-}
-foreach s {1 2 3} out {dm1 dm2 r1} {
     set y [expr {[mos XRN$s sky130_fd_pr__nfet_01v8 1.5 0.15 1 R $y rsn$s $out n$s] - $gap}]
-}
-foreach s {1 2 3} {
-    set y [expr {[mos XRSN$s sky130_fd_pr__nfet_01v8 3.2 0.15 2 R $y VSS rsn$s NB] - $gap}]
+    set name [expr {$s == 3 ? "XQ" : "XD"}]
+    set tag [expr {$s == 3 ? "" : $s}]
+    set y [expr {[mos ${name}P$tag sky130_fd_pr__pfet_01v8 2.7 0.15 1 R $y $next VDD $out] - $gap}]
+    set y [expr {[mos ${name}N$tag sky130_fd_pr__nfet_01v8 1 0.15 1 R $y $next VSS $out] - $gap}]
 }
 foreach s {1 2 3} prev {3 1 2} {
     set y [expr {[mos XNI$s sky130_fd_pr__nfet_01v8 3 0.15 2 R $y sn$s n$s n$prev] - $gap}]
@@ -365,14 +366,9 @@ foreach s {1 2 3} prev {3 1 2} {
 foreach s {1 2 3} {
     set y [expr {[mos XNS$s sky130_fd_pr__nfet_01v8 4 0.15 4 R $y VSS sn$s NB] - $gap}]
 }
-foreach s {1 2} {
-    set y [expr {[mos XDP$s sky130_fd_pr__pfet_01v8 2.7 0.15 1 R $y dq$s VDD dm$s] - $gap}]
+foreach s {1 2 3} {
+    set y [expr {[mos XRSN$s sky130_fd_pr__nfet_01v8 3.2 0.15 2 R $y VSS rsn$s NB] - $gap}]
 }
-foreach s {1 2} {
-    set y [expr {[mos XDN$s sky130_fd_pr__nfet_01v8 1 0.15 1 R $y dq$s VSS dm$s] - $gap}]
-}
-set y [expr {[mos XQP sky130_fd_pr__pfet_01v8 2.7 0.15 1 R $y r2 VDD r1] - $gap}]
-set y [expr {[mos XQN sky130_fd_pr__nfet_01v8 1 0.15 1 R $y r2 VSS r1] - $gap}]
 set y [expr {[mos XOP sky130_fd_pr__pfet_01v8 5 0.15 2 R $y VDD CKV r2] - $gap}]
 set y [expr {[mos XON sky130_fd_pr__nfet_01v8 2 0.15 2 R $y VSS CKV r2] - $gap}]
 
