@@ -84,6 +84,30 @@ Each design failure met while building the IP: what failed, its cause, and the f
   same runs, and no waveform of a failing point was read before the restorer was taken out.
   Open (vco_duty_budget, attempt 2 of 3): a restorer whose bias does not cross the threshold
   between edges, for example a replica-biased input with hysteresis.
+- Duty-correcting restorer, attempt 3. A standalone deck (ring with bias, divider and mux, one band
+  point a run) showed that the ring's DC balance point follows the centre of n3's triangle within
+  35 mV at every corner (0.73 V at ff, -40 C, where n3 swings 0 to 1.41 V), while the first cut's
+  restorer switched near 0.9 V. Its first stage is now a starved copy of a ring stage on PB and NB,
+  with switches a quarter of the ring's, so it trips near the ring's own switching point; n1 and n2
+  carry equal copies of it, each loaded by a copy of the second stage. A full quarter copy,
+  starvers included, over-corrected (CKV 48.2% at ff, -40 C and 56.5% at ss, 125 C, band 6 at mid),
+  because its output is again a slow ramp read by a second stage of fixed threshold. With its
+  starvers at 0.4 of the ring's the stage sits between the ring's trip point and a plain
+  inverter's, and a second stage of p:n 2.7 centres CKV: 49.1 to 51.5% at the standalone deck's
+  points at ss, tt and ff from -40 to 125 C, band 0 included, and the same starts stop as before
+  (band 0 at ss, 27 and 125 C).
+  The osc bench then read CKV's duty 48.5 to 51.8% at ss, tt and ff at -40, 27 and 125 C (lowest
+  at ss, -40 C, highest at ff, 125 C), inside the budget. The larger gates on the ring nodes slow a
+  band by 1 to 3% (range_high 1.132 GHz at ss, -40 C against 1.170) and the copies' crossing current
+  adds about 4% at a band, so power_mw_1g at ff reads 2.01, 2.20 and 2.59 mW at -40, 27 and 125 C
+  against 1.82 to 2.28 mW (open).
+- The drawn restorer's outputs carry more wiring than the schematic's estimate: 6.8 to 7.1 fF on
+  r1, dm1 and dm2 (2 fF in the schematic) and 19.9 fF on r2 (none), once the first stages sit
+  beside their second stages (21 to 24 fF before, with the second stages at the column's foot).
+  Loaded so in the standalone deck, the first stage's output is slower and CKV falls to 43.8% at
+  ff, -40 C (band 6 at mid), 48.5 to 48.7% at the other corners. Open: starvers at 0.67 of the
+  ring's with a second stage of p:n 2.5 gave 48.4 to 51.5% with those loads at five points of the
+  same deck (ff at -40 and 125 C, ss at -40 and 125 C, tt at -40 C), not yet run in the benches.
 
 ## div (TSPC 2/3 chain)
 - TSPC first stage: with the clocked pfet at the supply end of the stack, stack nodes shared charge
