@@ -29,8 +29,9 @@ DRIVEN = [p for p in LOGIC_OUT if p in TOP_PORTS and p != "POR"]
 
 # Loop tolerances: KLU, reltol 3e-3 and trtol 10 halve the run against the defaults; device bypass
 # stays off because it let the ring's bias line drift by a millivolt, which moved the ring by up
-# to 0.5% in the loop investigation.
-OPTIONS = ".option klu reltol=3e-3 trtol=10 bypass=0"
+# to 0.5% in the loop investigation. With any XSPICE device in a deck ngspice lowers trtol to 1
+# unless xtrtol is set, so xtrtol carries the same 10 into the co-simulated decks.
+OPTIONS = ".option klu reltol=3e-3 trtol=10 xtrtol=10 bypass=0"
 
 STEPS = 50                  # time steps a CKV cycle
 REF_EDGE = 100e-12          # source edge into the reference buffer

@@ -727,6 +727,19 @@ Each design failure met while building the IP: what failed, its cause, and the f
   settled window to its end, REF's step included, so the window's mean offset took in the step's
   response and the point fell in it at every corner of the whole run (0.47 to 0.6 us after the
   step). Fix: the search sees the record up to the step only.
+- The loop decks' trtol of 10 held only in decks without XSPICE devices: with the logic
+  co-simulated, ngspice prints "Reducing trtol to 1 for xspice 'A' devices" and runs at 1. On the
+  lostref bench's quiet deck (tt, the first 0.4 us) that gave 18699 time points, 3362 of them
+  rejected, against 12546 and 16 with xtrtol = 10, and 169 against 121 CPU-s. Against the same deck
+  at 100 steps a CKV cycle, FB's period under the preset drifts by 2282 ppm at trtol 1 and 3473 ppm
+  at trtol 10, both within the error of 50 steps a cycle (at 100 steps the two agree within 20 ppm);
+  closed, the loop takes either offset out. Fix: xtrtol = 10 in the transistor loop decks
+  (benches/loopdeck.py), so the quiet run took 862 CPU-s at tt instead of 1343 with 2.01 periods
+  and no flag as before. The same option in the settling runs (benches/loop.py) moved the compare
+  bench at ss: the phase settled 2.24 us after the closing instead of 1.48, the window shrank and
+  the step's response had not settled by the end of the record, so the bench failed; the
+  behavioural ring's phase node is integrated on the step's error control, and those runs keep
+  trtol 1.
 
 ## bias lines with the larger pump units
 - With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
