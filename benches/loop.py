@@ -34,7 +34,8 @@ N = NINT + FRAC / 65536.0
 FTARGET = N * FREF
 
 # Device bypass lets the ring's bias line drift by a millivolt in the solution (design failures,
-# loop): every run here has it off.
+# loop): every run here has it off. With the logic co-simulated ngspice lowers trtol to 1, and the
+# settling runs keep that, since 10 let the behavioural ring's phase wander (design failures).
 OPTIONS = ".option klu reltol=3e-3 trtol=10 bypass=0"
 TSTEP = 20e-12                  # ring runs: 50 steps a 1 GHz cycle
 
