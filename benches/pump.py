@@ -22,6 +22,9 @@ RING_MEASURED = 12
 LOCK_LEVELS = [-0.3, 0.3]  # VCTRL at lock, from mid-supply (V)
 LOCK_SETTLE = 2         # cycles before the judged ones: the charge a cycle is then within 3%
 LOCK_JUDGED = 2
+LOCK_RUNS = 4           # runs at most toward zero net charge a cycle
+LOCK_CLOSE = 0.1        # net charge a cycle left, against the in-phase run's
+LOCK_OFFSET_MAX = 200e-12
 CONTROLS = ["icp0", "icp1", "icp2", "icp3", "frz", "pre0", "pre1"]
 
 
@@ -428,14 +431,27 @@ quit
 """
 
 
+def next_offset(offsets, charges, slope):
+    """FB's next offset toward zero net charge a cycle: from the charge run's slope after the
+    first run, then the secant through the last two. The charge must rise with FB's delay."""
+    if len(offsets) != len(charges) or not offsets:
+        raise spice.BenchError("next_offset: offsets and charges differ in number")
+    if len(offsets) == 1:
+        return offsets[0] - charges[0] / slope
+    gain = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    if not gain > 0:
+        raise spice.BenchError(f"the charge a cycle does not rise with FB's delay ({gain * 1e6:.1f} uA)")
+    return offsets[-1] - charges[-1] / gain
+
+
 def lock_ripple(c, vctrl, slope, label):
-    """The locked state at vctrl: a run with FB in phase gives the net charge a cycle, a second
-    with FB at the offset that cancels it, and VCTRL's tone at zero net charge interpolated
-    between them. Returns (tone in V, static phase error in s)."""
+    """The locked state at vctrl: FB moved run by run toward the offset that cancels the net
+    charge a cycle, until it is within LOCK_CLOSE of the in-phase run's, and VCTRL's tone at zero
+    net charge interpolated between the last two runs. Returns (tone in V, static phase error)."""
     vdd = c["vdd"]
     d = spice.run_dir()
-    offsets, points = [0.0], []
-    for k in range(2):
+    offsets, charges, points = [0.0], [], []
+    for k in range(LOCK_RUNS):
         name = f"lock_{label}_{k}"
         t0, deck = lock_deck(vdd, vctrl, offsets[k], LOCK_SETTLE + LOCK_JUDGED, name)
         spice.run(deck, name)
@@ -446,14 +462,18 @@ def lock_ripple(c, vctrl, slope, label):
         phasor, drift = ripple_phasor(t, v, 1 / PERIOD, start, LOCK_JUDGED)
         spice.note(f"lock at {vctrl:.2f} V, run {k + 1}: FB {offsets[k] * 1e12:+.2f} ps, {q * 1e18:+.1f} aC a cycle, "
                    f"drift {drift * PERIOD * 1e6:+.2f} uV a cycle, tone {abs(phasor) * 1e6:.3f} uV")
+        charges.append(q)
         points.append((q, phasor))
-        offsets.append(offsets[k] - q / slope)
-    (qa, _), (qb, _) = points
-    gain = (qb - qa) / (offsets[1] - offsets[0])
-    if not 0.5 < gain / slope < 2:
-        raise spice.BenchError(f"lock at {vctrl:.2f} V: the offset moved {gain * 1e6:.1f} uA of charge a "
-                               f"second against the charge run's {slope * 1e6:.1f}")
-    return abs(lock_phasor(points)), offsets[0] - qa / gain
+        if k > 0 and abs(q) <= LOCK_CLOSE * abs(charges[0]):
+            break
+        offsets.append(next_offset(offsets, charges, slope))
+        if abs(offsets[-1]) > LOCK_OFFSET_MAX:
+            raise spice.BenchError(f"lock at {vctrl:.2f} V: FB would move {offsets[-1] * 1e12:.0f} ps")
+    else:
+        raise spice.BenchError(f"lock at {vctrl:.2f} V: {charges[-1] * 1e18:+.1f} aC a cycle left after "
+                               f"{LOCK_RUNS} runs")
+    error = offsets[-1] - charges[-1] * (offsets[-1] - offsets[-2]) / (charges[-1] - charges[-2])
+    return abs(lock_phasor(points[-2:])), error
 
 
 def spur_run(c, slope):

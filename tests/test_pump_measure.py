@@ -143,6 +143,22 @@ def test_lock_phasor():
     assert raises(lambda: pump.lock_phasor([(1e-16, 1j), (1e-16, 2j)]))
 
 
+def test_next_offset():
+    # first step from the charge run's slope: -985 aC at 0 with 104.6 uA gives +9.42 ps
+    o = pump.next_offset([0.0], [-985e-18], 104.6e-6)
+    assert abs(o - 9.417e-12) < 1e-15, o
+    # then the secant: -985 aC at 0, -511 aC at 9.42 ps gives zero near 19.6 ps
+    o2 = pump.next_offset([0.0, 9.42e-12], [-985e-18, -511e-18], 104.6e-6)
+    assert abs(o2 - 19.575e-12) < 0.01e-12, o2
+    # the same two runs in the other order give the same zero
+    o3 = pump.next_offset([9.42e-12, 0.0], [-511e-18, -985e-18], 104.6e-6)
+    assert abs(o3 - o2) < 1e-16, o3
+    # a charge that falls with FB's delay, or unequal lists, fail
+    assert raises(lambda: pump.next_offset([0.0, 1e-11], [-985e-18, -1200e-18], 1e-4))
+    assert raises(lambda: pump.next_offset([0.0, 1e-11], [-985e-18], 1e-4))
+    assert raises(lambda: pump.next_offset([], [], 1e-4))
+
+
 def main():
     failed = 0
     for name, fn in sorted(globals().items()):
