@@ -808,3 +808,14 @@ Each design failure met while building the IP: what failed, its cause, and the f
   title line to the cell's name, so the bench's check on the title found neither and the run
   failed. Fix: the extraction is known by Magic's heading line, and the schematic by its device
   names and its wire loads.
+
+## reference spur (pump bench)
+- With 100 ps steps at most, the net charge a cycle at lock read 0.49 fC where a 10 ps run gave
+  -0.07 fC (ss, VCTRL 0.55 V), and FB's offset then moved the wrong way. Cause: the detector's
+  pulses are resolved only by the error control. Fix: 20 ps steps at most (0.13 fC from the 10 ps
+  run, about 1.3 ps of phase, the tone within 3%).
+- The first whole run stopped the pump bench at ff: the second lock run moved the charge a cycle
+  by only 50 uA a second of FB's offset against the charge run's 104.6, and the bench took that as
+  a failed run. Cause: near zero offset the charge is not linear in it (from 0 to 9.4 ps 50 uA,
+  from 9.4 to 19.6 ps 96 uA). Fix: the offset is moved by a secant on the last two runs until the
+  charge a cycle is within a tenth of the in-phase run's (three or four runs at ff).
