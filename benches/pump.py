@@ -24,6 +24,7 @@ LOCK_SETTLE = 2         # cycles before the judged ones: the charge a cycle is t
 LOCK_JUDGED = 2
 LOCK_RUNS = 4           # runs at most toward zero net charge a cycle
 LOCK_CLOSE = 0.1        # net charge a cycle left, against the in-phase run's
+LOCK_FLOOR = 150e-18    # or at most the charge's resolution at 20 ps steps (C)
 LOCK_OFFSET_MAX = 200e-12
 CONTROLS = ["icp0", "icp1", "icp2", "icp3", "frz", "pre0", "pre1"]
 
@@ -446,8 +447,8 @@ def next_offset(offsets, charges, slope):
 
 def lock_ripple(c, vctrl, slope, label):
     """The locked state at vctrl: FB moved run by run toward the offset that cancels the net
-    charge a cycle, until it is within LOCK_CLOSE of the in-phase run's, and VCTRL's tone at zero
-    net charge interpolated between the last two runs. Returns (tone in V, static phase error)."""
+    charge a cycle, until it is within LOCK_CLOSE of the in-phase run's or within LOCK_FLOOR, and
+    VCTRL's tone at zero net charge interpolated between the last two runs. Returns (tone in V, static phase error)."""
     vdd = c["vdd"]
     d = spice.run_dir()
     offsets, charges, points = [0.0], [], []
@@ -464,7 +465,7 @@ def lock_ripple(c, vctrl, slope, label):
                    f"drift {drift * PERIOD * 1e6:+.2f} uV a cycle, tone {abs(phasor) * 1e6:.3f} uV")
         charges.append(q)
         points.append((q, phasor))
-        if k > 0 and abs(q) <= LOCK_CLOSE * abs(charges[0]):
+        if k > 0 and abs(q) <= max(LOCK_CLOSE * abs(charges[0]), LOCK_FLOOR):
             break
         offsets.append(next_offset(offsets, charges, slope))
         if abs(offsets[-1]) > LOCK_OFFSET_MAX:

@@ -819,3 +819,8 @@ Each design failure met while building the IP: what failed, its cause, and the f
   a failed run. Cause: near zero offset the charge is not linear in it (from 0 to 9.4 ps 50 uA,
   from 9.4 to 19.6 ps 96 uA). Fix: the offset is moved by a secant on the last two runs until the
   charge a cycle is within a tenth of the in-phase run's (three or four runs at ff).
+- The second whole run stopped the pump bench at ss: the in-phase charge was only -215 aC, and
+  the secant's runs at 1.40, 1.71 and 2.16 ps read -81, +66 and +117 aC, never within a tenth of
+  it. Cause: the charge a cycle is resolved to about 0.1 fC at 20 ps steps, so a tenth of a small
+  in-phase charge lies below the measurement. Fix: a run within 150 aC of zero also ends the
+  search (the tone moves by about 1% over those 2 ps).
