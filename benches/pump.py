@@ -467,14 +467,28 @@ def lock_ripple(c, vctrl, slope, label):
         points.append((q, phasor))
         if k > 0 and abs(q) <= max(LOCK_CLOSE * abs(charges[0]), LOCK_FLOOR):
             break
-        offsets.append(next_offset(offsets, charges, slope))
-        if abs(offsets[-1]) > LOCK_OFFSET_MAX:
-            raise spice.BenchError(f"lock at {vctrl:.2f} V: FB would move {offsets[-1] * 1e12:.0f} ps")
-    else:
-        raise spice.BenchError(f"lock at {vctrl:.2f} V: {charges[-1] * 1e18:+.1f} aC a cycle left after "
-                               f"{LOCK_RUNS} runs")
-    error = offsets[-1] - charges[-1] * (offsets[-1] - offsets[-2]) / (charges[-1] - charges[-2])
-    return abs(lock_phasor(points[-2:])), error
+        if k < LOCK_RUNS - 1:
+            offsets.append(next_offset(offsets, charges, slope))
+            if abs(offsets[-1]) > LOCK_OFFSET_MAX:
+                raise spice.BenchError(f"lock at {vctrl:.2f} V: FB would move {offsets[-1] * 1e12:.0f} ps")
+    a, b = lock_pair(charges)
+    if a != len(charges) - 2 or b != len(charges) - 1:
+        spice.note(f"lock at {vctrl:.2f} V: zero charge taken between runs {a + 1} and {b + 1}, which bracket it")
+    error = offsets[a] - charges[a] * (offsets[b] - offsets[a]) / (charges[b] - charges[a])
+    return abs(lock_phasor([points[a], points[b]])), error
+
+
+def lock_pair(charges):
+    """The two runs to interpolate zero net charge between: of the pairs whose charges have
+    opposite signs, the one whose larger charge is smallest; with no such pair, the last two."""
+    if len(charges) < 2:
+        raise spice.BenchError("lock_pair: fewer than two runs")
+    pairs = [(max(abs(charges[i]), abs(charges[j])), i, j) for i in range(len(charges))
+             for j in range(i + 1, len(charges)) if charges[i] * charges[j] < 0]
+    if not pairs:
+        return len(charges) - 2, len(charges) - 1
+    _, i, j = min(pairs)
+    return i, j
 
 
 def spur_run(c, slope):

@@ -81,11 +81,10 @@ design failures, and says which. A test named without a result is not claimed to
      - high
      - SEL = REF first, and band, PRE, FRZ and MASH reset only once ACK shows REF (or after four REF
        cycles of reset). A POR in the mux enables the REF side and clears the CKV side.
-     - mux bench: select both ways, POR at swept phases, a supply ramp with POR high (switchover). Met
-       at tt and ss and missed at ff in the last whole sign-off run (425.6 ps, from CKV's duty, see
-       DR14). logic bench cases reset_search, reset_on_pll, restart_search, restart_gain and
-       restart_on_pll.
-     - built (switchover at ff waits on DR14)
+     - mux bench: select both ways, POR at swept phases, a supply ramp with POR high (switchover), met
+       at every corner in the last whole sign-off run (484.1 ps at ss to 497.1 ps at ff). logic bench cases reset_search,
+       reset_on_pll, restart_search, restart_gain and restart_on_pll.
+     - built
    * - DR6
      - Five tests end up to a whole band step below the target, whose top is then out of reach, and
        nothing ends a lock that never comes.
@@ -115,9 +114,9 @@ design failures, and says which. A test named without a result is not claimed to
        never wait on REF, and on REF's return 64 good cycles pass before the flag clears and the
        sequence starts again.
      - mux bench: REF stopped high and low 0, 1 and 2 falls after SEL with RSTREF, CKV stopped high and
-       low with RSTCKV (switchover, missed at ff as under DR5). logic bench: the ref_loss cases, the
-       back_* cases, ring_dead_locked and ring_dead_search.
-     - built (switchover at ff waits on DR14)
+       low with RSTCKV (switchover, met as under DR5). logic bench: the ref_loss cases, the back_*
+       cases, ring_dead_locked and ring_dead_search.
+     - built
    * - DR9
      - Cold starts of the whole transistor loop put CI past 30 minutes on 8 cores and 120 on 2.
      - high
@@ -125,19 +124,18 @@ design failures, and says which. A test named without a result is not claimed to
        CPU budget (amended by RC6 and AP1).
      - the whole sign-off run, timed, and the README's CPU table. The loop, lostref and compare benches
        start from the co-simulation wrapper's reset values (benches/cosim.py).
-     - partly built: the whole run took 338.6 CPU-minutes (README's CPU table), over the 180 of a
-       2-core CI, and the lostref runs 31 to 34 CPU-minutes at tt and ff (pending ci_cpu_budget)
+     - partly built: the whole run took 236.6 CPU-minutes (README's CPU table), over the 180 of a
+       2-core CI, with every bench run under 30 (pending ci_cpu_budget)
    * - DR10
      - MASH quantization alone is 13 to 22 ps over the Kvco range, which leaves the ring about 20 ps
        of the 30 ps row.
      - medium
      - Budget MASH 17 ps and ring 15 ps (-93 dBc/Hz at 1 MHz). A multi-phase divider for the stretch
        row is later work.
-     - model bench: jitter by source, and jitter at 28.3 ps at tt in the last whole sign-off run (an
-       estimate from simulated sensitivities and device noise, met). Test: tests/test_model.py, MASH
+     - model bench: jitter by source, and jitter at 27.5 ps at tt in the last whole sign-off run
+       (an estimate from simulated sensitivities and device noise, met). Test: tests/test_model.py, MASH
        alone at 150, 200 and 250 MHz/V against 12.9, 17.3 and 21.7 ps.
-     - partly built: the ring's share is about 24 ps at tt in the design failures, over its 15 ps
-       budget
+     - partly built: the ring's share is 21.8 ps at tt (model bench), over its 15 ps budget
    * - DR11
      - At ff the search's FB reaches 300 to 400 MHz, so FB-clocked logic timed for 100 MHz miscounts.
      - high
@@ -168,13 +166,13 @@ design failures, and says which. A test named without a result is not claimed to
      - A ring of 47% duty leaves 20 ps for restorer, mux and buffer against 450 ps at 1.0 GHz.
      - high
      - CKV duty 48 to 52% at every corner. Mux and buffer distortion at most 20 ps.
-     - osc bench (duty_min_pct, duty_max_pct). mux bench (duty_dist_ps, 1.9 to 5.1 ps, and
-       min_pulse_ps for switchover: 487.3 ps at tt and 477.3 ps at ss, missed at ff at 425.6 ps in the
-       last whole sign-off run, every case a low pulse of CKV). An AC-coupled restorer read 495.6 ps at
-       ff but stopped the low bands and was taken out (design failures, vco). The recorded transistor
-       cold start's shortest CLK_OUT pulse (RC8) has no make target.
-     - partly built: CKV's duty misses at ss and ff (pending vco_duty_budget, switchover), and the
-       cold start is not built yet
+     - osc bench (duty_min_pct, duty_max_pct: 48.5 to 51.8% over every corner and temperature in the last
+       whole sign-off run, with the restorer's first stage a starved copy of a ring stage). mux bench
+       (duty_dist_ps and min_pulse_ps for switchover, 484.1 ps at ss to 497.1 ps at ff). The recorded transistor cold
+       start's shortest CLK_OUT pulse (RC8) has no make target.
+     - partly built: met on the schematic; the drawn restorer's output wiring (7 and 20 fF against
+       the schematic's 2 fF and none) moves CKV to 43.8% at ff, -40 C in a standalone deck (pending
+       vco_duty_budget), and the cold start is not built yet
    * - R1
      - At first closing FB can lead REF by several ns, so DN is still high at two FB falling edges and
        LOST_REF rises with REF present.
@@ -260,8 +258,8 @@ design failures, and says which. A test named without a result is not claimed to
        only as a make target.
      - the README's CPU table from the whole run (each bench notes its own CPU at its end,
        ``make cpu-table`` sums them). ``make compare-whole`` carries the compare bench's whole form.
-     - partly built: the whole run took 338.6 CPU-minutes (README's CPU table), over the 180 of a
-       2-core CI, and the lostref runs 31 to 34 CPU-minutes at tt and ff (pending ci_cpu_budget)
+     - partly built: the whole run took 236.6 CPU-minutes (README's CPU table), over the 180 of a
+       2-core CI, with every bench run under 30 (pending ci_cpu_budget)
    * - RC7
      - The first cut missed the specification's check and style: untested measurement code, ideal
        clock and control sources in benches, lock judged at tt only, no Icarus reset test, figures
@@ -291,8 +289,8 @@ design failures, and says which. A test named without a result is not claimed to
        corner, and runs that need lock start near it.
      - the README's CPU table from the whole run, with the 2-core estimate. The compare bench runs at
        N = 6, and the lostref bench one quiet-then-stop run and one short run a corner.
-     - partly built: the whole run took 338.6 CPU-minutes (README's CPU table), over the 180 of a
-       2-core CI, and the lostref runs 31 to 34 CPU-minutes at tt and ff (pending ci_cpu_budget)
+     - partly built: the whole run took 236.6 CPU-minutes (README's CPU table), over the 180 of a
+       2-core CI, with every bench run under 30 (pending ci_cpu_budget)
    * - AP2
      - The MASH clocks at about 400 MHz during the search at ff, and its adders take 4 to 5 ns at the
        slow Liberty corner.

@@ -159,6 +159,17 @@ def test_next_offset():
     assert raises(lambda: pump.next_offset([], [], 1e-4))
 
 
+def test_lock_pair():
+    # the tt run that bounced: +913, +223, -220, +152 aC; the bracket -220/+152 is the closest
+    assert pump.lock_pair([913e-18, 223e-18, -220e-18, 152e-18]) == (2, 3)
+    # the closest bracket may be an earlier pair
+    assert pump.lock_pair([-985e-18, -511e-18, 466e-18, -600e-18]) == (1, 2)
+    # no bracket: the last two
+    assert pump.lock_pair([-985e-18, -511e-18, -79e-18]) == (1, 2)
+    assert pump.lock_pair([100e-18, -50e-18]) == (0, 1)
+    assert raises(lambda: pump.lock_pair([1e-16]))
+
+
 def main():
     failed = 0
     for name, fn in sorted(globals().items()):

@@ -33,7 +33,7 @@ fitted to it, and says which.
 | pfd | blocks/pfd.spice | REF and FB buffers, static tristate NAND phase-frequency detector with a reset delay, missing-edge timer on REF (RLOST) | 76 |
 | cp | blocks/cp.spice | cascoded current-steered pump with a dump follower, 16 current codes, freeze, preset onto C1, VHI/VLO flags | 97 |
 | lf | blocks/lf.spice | second-order passive filter (res_high_po, MIM) with its zero node brought out | 0 |
-| vco | blocks/vco.spice | three-stage current-starved ring, 5-bit binary band DAC on a filtered line, V-to-I of VCTRL, level restorer | 45 |
+| vco | blocks/vco.spice | three-stage current-starved ring, 5-bit binary band DAC on a filtered line, V-to-I of VCTRL, level restorer whose first stage is a starved copy of a ring stage | 55 |
 | div | blocks/div.spice | TSPC 2/3 cells with extension, moduli 5 to 12, modulus latched at the cycle boundary | 73 |
 | bias | blocks/bias.spice | beta multiplier with start-up, one mirror line for the pump and one for the ring | 14 |
 | mux | blocks/mux.spice | glitch-free two-flop clock mux with power-on reset and a reset for each side, tapered buffer into 1 pF | 48 |
@@ -69,73 +69,79 @@ only what it measured in that run. The rows' corners come from the locked limits
 ## Results
 
 Each figure below names the run that made it. "Whole run" is `signoff run signoff/pll.toml` through
-`.ci/run` on a clean clone of commit 7c8b576 on this machine (8 cores), started 2026-12-21 06:03 UTC and finished 06:59 UTC
-(SIGNOFF OPEN: every failing item is on signoff/pending). doc/results.md is signoff's own table of
-that run (`make results`). "Schematic" means every listed block in transistors with estimated wire
-loads; "settling run" means the detector, pump, filter, bias and logic as built with a behavioural
-ring and divider fitted to the transistor ring in the same bench, followed by ten reference cycles
-on transistors alone; "model" means the loop model fitted at the corner to block runs of that bench.
-Nothing is extracted yet.
+`.ci/run` on a clean clone of commit 1fbe5b1 on this machine (8 cores), started 2026-12-21 12:38 UTC
+and finished 13:17 UTC. It ended SIGNOFF FAIL for one reason: the pump bench stopped at tt in its
+reference-spur search (the lock runs bounced about zero net charge within the charge's resolution),
+so pump_match gave no figure at tt. The next commit interpolates between the bracketing runs, and
+the pump bench was then run alone at each corner (`signoff sim -j 1 --samples 0 signoff/pll.toml
+pump --corner tt`, ss, ff, 13:18 UTC); its figures below come from those runs. Every other figure
+comes from the whole run, and doc/results.md is signoff's own table of it (`make results`).
+"Schematic" means every listed block in transistors with estimated wire loads; "settling run" means
+the detector, pump, filter, bias and logic as built with a behavioural ring and divider fitted to
+the transistor ring in the same bench, followed by ten reference cycles on transistors alone;
+"model" means the loop model fitted at the corner to block runs of that bench. The loop's benches
+do not use the extracted ring yet.
 
 | row (specification) | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| range_low | <= 0.6 GHz | 0.574 GHz | ff, 125 C | schematic, osc bench | met |
-| range_high | >= 1.0 GHz | 1.170 GHz | ss, -40 C | schematic, osc bench | met |
+| range_low | <= 0.6 GHz | 0.580 GHz | ff, 125 C | schematic, osc bench | met |
+| range_high | >= 1.0 GHz | 1.132 GHz | ss, -40 C | schematic, osc bench | met |
 | band_overlap | >= 30% | 63.7% | ss, 125 C | schematic, osc bench | met |
-| overlap_mismatch (10 samples) | >= 30% | 70.8% | tt, sample 4 | schematic, osc bench | met |
-| lock_time | <= 10 us | 7.21 us | tt, ss | model | met (cold start: bias wait, search, gain count, closing, lock flag) |
-| phase_margin | >= 50 deg | 56.3 deg | ff | model | met |
-| jitter | <= 30 ps rms | 28.3 ps | tt | model (an estimate from device noise) | met, thin margin |
-| ref_spur | <= -32 dBc | - | - | - | not built: judged on the drawn ring |
-| power | <= 22 mW | 8.00 mW | tt | schematic, loop bench (ten cycles on transistors) | met |
-| switchover | >= 450 ps | 425.6 ps | ff | schematic, mux bench | missed at ff (CKV's duty), attempt 2 of 3; 487.3 ps at tt, 477.3 ps at ss |
-| lost_ref | <= 4 periods | 2.05 periods | ss (REF stopped high at 9.99) | schematic, lostref bench | met |
+| overlap_mismatch (10 samples) | >= 30% | 70.7% | tt | schematic, osc bench | met |
+| lock_time | <= 10 us | 7.21 us | tt | model | met (cold start: bias wait, search, gain count, closing, lock flag) |
+| phase_margin | >= 50 deg | 56.1 deg | ff | model | met |
+| jitter | <= 30 ps rms | 27.5 ps | tt | model (an estimate from device noise) | met |
+| ref_spur | <= -32 dBc | -76.1 dBc | ss | schematic ring's gain, pump bench (single run) | met on the schematic; the extracted ring is still to come |
+| power | <= 22 mW | 8.06 mW | tt | schematic, loop bench (ten cycles on transistors) | met |
+| switchover | >= 450 ps | 484.1 ps | ss | schematic, mux bench | met (491.8 ps at tt, 497.1 ps at ff) |
+| lost_ref | <= 4 periods | 2.01 periods | tt | schematic, lostref bench | met |
 | lost_ref_quiet | 0 flags | 0 | every corner | schematic, lostref bench (2 us locked at 6.01) | met |
-| locked | <= 100 ppm | 16.3 ppm | tt | settling run at N = 9.99, loop bench | met |
-| lock_corners | <= 100 ppm | 40.0 ppm | ff | settling run at N = 6, compare bench | met |
-| model_settle | <= 20% | 5.7% | ff | compare bench (settling run against model) | met |
-| model_overshoot | <= 20% | 14.8% | ss | compare bench (settling run against model) | met |
+| locked | <= 100 ppm | 47.5 ppm | tt | settling run at N = 9.99, loop bench | met |
+| lock_corners | <= 100 ppm | 38.3 ppm | ff | settling run at N = 6, compare bench | met |
+| model_settle | <= 20% | 4.5% | ss | compare bench (settling run against model) | met |
+| model_overshoot | <= 20% | 18.6% | ss | compare bench (settling run against model) | met, thin margin |
 | divider_margin | >= 1.2 | 1.262 | ss | schematic, div bench | met |
 | bias_start | 0.95 to 1.05 | 1.000 | every corner | schematic, bias bench | met |
-| pump_match | <= 5% | 0.75% | ss | schematic, pump bench | met |
-| pump_match_mismatch (5 seeds) | <= 5% | 2.15% | tt, sample 4 | schematic, pump bench | met |
+| pump_match | <= 5% | 0.75% | ss | schematic, pump bench (single runs) | met |
+| pump_match_mismatch (5 seeds) | <= 5% | 2.15% | tt | schematic, pump bench | met |
 | logic_bench, logic_reset | 0 | 0, 0 | - | RTL (Verilator, Icarus) | met |
 | logic_setup, logic_hold, logic_drc | | - | - | - | not built: the logic's flow |
-| stretch: jitter_stretch | <= 22 ps | 28.3 ps | tt | model | missed |
-| stretch: bandwidth_low, bandwidth_high | 1.5 to 2.5 MHz | 1.86 to 4.36 MHz | ff, ss | model | low end met, high end missed |
-| stretch: frac_spur | <= -40 dBc | -51.7 dBc | ss | model | met |
-| stretch: ref_spur_all | <= -32 dBc | - | - | - | not built |
+| stretch: jitter_stretch | <= 22 ps | 27.5 ps | tt | model | missed |
+| stretch: bandwidth_low, bandwidth_high | 1.5 to 2.5 MHz | 1.84 to 4.43 MHz | ff, ss | model | low end met, high end missed |
+| stretch: frac_spur | <= -40 dBc | -53.1 dBc | ss | model | met |
+| stretch: ref_spur_all | <= -32 dBc | -73.2 dBc | ff | schematic ring's gain, pump bench (single runs) | met on the schematic |
 
 ### The drawn ring
 
-`signoff run signoff/vco.toml` on a clean clone of the drawing's commit (SIGNOFF PASS): drc (the
-kit's KLayout deck and Magic's full rules), lvs and pex pass, and the planted layout fault is caught.
-The ring bench (benches/ring.py: band 31 at VCTRL = VDD - 0.4 V, an ideal 10 uA into one unit diode,
-CKV into 20 fF) reads on the extracted layout:
+`signoff run signoff/vco.toml` in the whole run (SIGNOFF PASS): drc (the kit's KLayout deck and
+Magic's full rules), lvs and pex pass, and the planted layout fault is caught. The ring bench
+(benches/ring.py: band 31 at VCTRL = VDD - 0.4 V, an ideal 10 uA into one unit diode, CKV into
+20 fF) reads on the extracted layout:
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| ring_top | >= 1.0 GHz | 1.890 GHz | 1.733 GHz | 2.110 GHz | extracted (capacitance) |
-| the same bench, schematic with wire loads | | 2.127 GHz | 2.000 GHz | 2.552 GHz | schematic |
+| ring_top | >= 1.0 GHz | 1.715 GHz | 1.580 GHz | 1.905 GHz | extracted (capacitance), whole run |
+| the same bench, schematic without wire loads | | 3.164 GHz | 2.908 GHz | 3.967 GHz | schematic, `signoff sim -j 1 --schematic signoff/vco.toml ring --corner tt,ss,ff` after `make layout`, 2026-12-21 12:25 UTC |
 
-The extracted ring runs at 0.83 to 0.89 of the wire-loaded schematic at band 31. The block is
-31,049 um2 (vco.area_um2), and the extraction holds 1,276 fF of wiring (vco.wiring_fF), about 29 fF
-on each ring node against the schematic's 22 fF estimate. LVS compares the layout with
-blocks/vco.spice less its wire-load capacitors (written by `make layout`), since the loop still
-simulates the schematic with them.
+At band 31 the extracted ring runs at 0.54 (tt and ss) and 0.48 (ff) of its bare schematic, at the
+low end of the 0.45 to 0.8 that the plan allows. The block is 32,721 um2 (vco.area_um2), and the
+extraction holds 1,489 fF of wiring (vco.wiring_fF), 33 to 34 fF on each ring node against the
+schematic's 22 fF estimate, and 7 fF and 20 fF on the restorer's inner nodes against 2 fF and none.
+LVS compares the layout with blocks/vco.spice less its wire-load capacitors (written by
+`make layout`), since the loop still simulates the schematic with them.
 
 ### Block figures
 
-From the same whole run (schematic), at tt unless a range over the corners is given.
+From the same whole run (schematic), at tt unless a range over the corners is given; the pfd, cp and loop rows are from the run before (commit 7c8b576), since those blocks have not changed.
 
 | block | figures |
 |---|---|
 | pfd | reset pulse 228 to 383 ps (ff to ss), UP/DN skew 1.2 to 3.2 ps, RLOST after 18.2 to 33.1 ns without REF, 0.13 mW |
 | cp | Icp 10.0 to 159.8 uA over the 16 codes, up/down mismatch 0.16 to 0.75% (2.15% worst over 5 mismatch seeds), charge slope 99.3 uA against pulse width, 0.66 mW |
-| vco | 0.20 to 2.11 GHz over the DAC at tt, 27 C (0.054 GHz at ss, -40 C to 3.06 GHz at ff, 125 C), Kvco 267 MHz/V (224 to 356 over the corners), CKV duty 49.1 to 50.6% (44.8% at ss, -40 C to 60.0% at ff, -40 C), 2.1 mW at 1 GHz |
+| vco | 0.20 to 2.04 GHz over the DAC at tt, 27 C (0.053 GHz at ss, -40 C to 2.96 GHz at ff, 125 C), Kvco 259 MHz/V (216 to 340 over the corners), CKV duty 49.4 to 50.1% (48.5 to 51.8% over every corner and temperature), 2.2 mW at 1 GHz |
 | div | every modulus and change correct to 3.11 GHz (1.47 times the ring's top; 1.26 at ss), FB high at least 4.0 CKV periods, 0.16 mW at 1 GHz |
 | bias | IREF 9.995 uA, back to 1.000 of it after every supply ramp, every line within 1% in 134 to 177 ns, 0.14 mW |
-| mux | shortest CLK_OUT pulse 487.3 ps over 37 hand-over cases with the ring at 1.0 GHz, duty distortion 2.0 ps |
+| mux | shortest CLK_OUT pulse 491.8 ps over 37 hand-over cases with the ring at 1.0 GHz (484.1 ps at ss, 497.1 ps at ff), duty distortion 0.1 to 6.3 ps |
 | loop | 8.00 mW in all at 1.0 GHz (N = 9.99), phase error against the ideal grid 135 ps in range, 21.9 ps fit residual |
 | model | lock 7.17 to 7.21 us, phase margin 56.3 to 61.0 deg, bandwidth 1.86 to 4.36 MHz, fractional spur -51.7 to -57.3 dBc |
 
@@ -144,28 +150,30 @@ From the same whole run (schematic), at tt unless a range over the corners is gi
 One ngspice a run, one thread, and signoff runs the benches side by side on every core. Each bench
 notes its own CPU (the bench and its simulations) at its end, and `make cpu-table` sums them; the
 table below is that sum for the whole run above, faults included, with every core busy. The whole
-run took 56 minutes of wall time on 8 cores.
+run took 39 minutes of wall time on 8 cores, from the start of .ci/run.
 
 | part | bench or fault | runs | CPU a run (s) | CPU in all (min) | budget (min) |
 |---|---|---|---|---|---|
-| spec | osc | 19 (3 corners x 3 temperatures, 10 mismatch samples) | 138 to 446 | 81.3 | 20 |
-| spec | lostref | 3 | 1718 to 2034 | 93.6 | 30 |
-| spec | compare | 3 | 961 to 1146 | 53.0 | 36 |
-| spec | mux | 3 | 437 to 520 | 24.1 | 8 |
-| spec | model | 3 | 221 to 438 | 16.2 | 15 |
-| spec | loop | 1 | 896 | 14.9 | 25 |
-| spec | div | 3 | 264 to 308 | 14.5 | 8 |
-| spec | pump | 8 (3 corners, 5 mismatch seeds) | 32 to 283 | 14.1 | 14 |
-| spec | bias | 3 | 65 to 128 | 4.5 | 2 |
-| spec | logic | 1 | 37 | 0.6 | 3 |
-| faults | cp_down_group_short (pump) | 3 | 147 to 214 | 8.5 | 20 in all |
-| faults | lf_c2_large (model) | 3 | 166 to 340 | 12.7 | |
-| faults | override_on_rlost (logic) | 1 | 34 | 0.6 | |
-| | all | 54 | | 338.6 | 180 |
+| spec | lostref | 3 | 1377 to 1502 | 71.4 | 30 |
+| spec | compare | 3 | 730 to 872 | 39.8 | 36 |
+| spec | osc | 19 (3 corners x 3 temperatures, 10 mismatch samples) | 41 to 182 | 27.7 | 20 |
+| spec | pump | 8 (3 corners, 5 mismatch seeds) | 36 to 508 | 23.8 | 14 |
+| spec | mux | 3 | 378 to 426 | 20.1 | 8 |
+| spec | loop | 1 | 911 | 15.2 | 25 |
+| spec | model | 3 | 151 to 342 | 11.6 | 15 |
+| spec | div | 3 | 114 to 228 | 8.4 | 8 |
+| spec | bias | 3 | 58 to 145 | 4.5 | 2 |
+| spec | logic | 1 | 46 | 0.8 | 3 |
+| faults | lf_c2_large (model) | 3 | 122 to 288 | 9.8 | 20 in all |
+| faults | cp_down_group_short (pump, 5 seeds) | 5 | 30 to 34 | 2.7 | |
+| faults | override_on_rlost (logic) | 1 | 43 | 0.7 | |
+| | all | 56 | | 236.6 | 180 |
 
-The sum, 338.6 CPU-minutes, is well over the 180 that a 2-core CI allows: on 2 cores the run would
-take at least 169 minutes, past CI's 120. The lostref runs (31 to 34 CPU-minutes at tt and ff) are
-also over the 30 of a bench. Both stand on signoff/pending (ci_cpu_budget) with what is planned.
+The sum, 236.6 CPU-minutes (338.6 in the run before), is still over the 180 that a 2-core CI
+allows: on 2 cores the run would take at least 118 minutes, against CI's 120. Every bench run is now
+under 30 CPU-minutes. The CPU of a run is measured with every core busy, and the same quiet run of
+the lostref bench took 862 CPU-s alone against 1242 in the whole run. The cuts and what is left
+stand on signoff/pending (ci_cpu_budget, attempt 2 of 3).
 `signoff run signoff/vco.toml`, which `make test` runs before the loop's sign-off, adds about two
 CPU-minutes (drc 25 s, lvs 6 s, pex 5 s, the ring bench at three corners 54 s, its fault 11 s, on a
 clean clone).

@@ -824,3 +824,6 @@ Each design failure met while building the IP: what failed, its cause, and the f
   it. Cause: the charge a cycle is resolved to about 0.1 fC at 20 ps steps, so a tenth of a small
   in-phase charge lies below the measurement. Fix: a run within 150 aC of zero also ends the
   search (the tone moves by about 1% over those 2 ps).
+- The third whole run stopped it at tt: at 1.20 V the runs read +913, +223, -220 and +152 aC, the
+  last just over the 150 aC that ends the search. Fix: the zero is interpolated between the pair of
+  runs that bracket it most closely (here -220 and +152 aC), and the runs stop after four.
