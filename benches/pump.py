@@ -16,8 +16,11 @@ SWEEP_CYCLES = 3        # cycles at each step; the first is not judged
 LONG_CYCLES = 5         # a long UP (or DN) pulse: FB (or REF) skips this many edges
 AFTER_CYCLES = 6        # in-phase cycles judged after it
 MATCH_STEP = 0.1        # VCTRL step of the up/down match sweeps (V)
-ITL1 = 100
-RING_CYCLES = 30        # ring gain runs: periods a run, the last RING_MEASURED judged
+FLAG_COARSE = 0.025     # flag sweeps: a coarse pass over the range, then 5 mV steps over the
+FLAG_FINE = 0.005       # coarse step that holds the crossing
+RING_CYCLES = 19        # ring gain runs: periods of the estimate a run, the last RING_MEASURED judged
+                        # (the loaded ring runs steady from its third period; the low gain point
+                        # runs up to 7% slower than its estimate)
 RING_MEASURED = 12
 LOCK_LEVELS = [-0.3, 0.3]  # VCTRL at lock, from mid-supply (V)
 LOCK_SETTLE = 2         # cycles before the judged ones: the charge a cycle is then within 3%
@@ -530,6 +533,38 @@ def worst_mismatch(v, diff, iup, idn):
     return float(mis[k]), float(v[k]), float(diff[k]), float(mean[k]), float(check)
 
 
+def flag_sweep(name, node, lo, hi, level, edge):
+    """Control lines of a flag's threshold sweep: FLAG_COARSE steps over lo..hi, then FLAG_FINE steps
+    over the coarse step that holds the crossing, on the same grid from lo. A sweep with no crossing
+    fails its meas, and the fine sweep's bounds then stop the deck."""
+    return [f"dc vvc {lo:.3f} {hi:.3f} {FLAG_COARSE}", f"wrdata {name}_coarse.txt v({node})",
+            f"meas dc {name}_x when v({node})={level:.4g} {edge}=1",
+            f"let {name}_a = {lo:.3f} + floor(({name}_x - {lo:.3f}) / {FLAG_COARSE}) * {FLAG_COARSE}",
+            f"let {name}_b = {name}_a + {FLAG_COARSE}",
+            f"dc vvc $&{name}_a $&{name}_b {FLAG_FINE}", f"wrdata {name}.txt v({node})"]
+
+
+def flag_threshold(coarse, fine, level, rising):
+    """A flag's threshold: the one crossing of level in the fine sweep, which must lie inside it and
+    agree with the coarse sweep's one crossing to a coarse step. Each sweep is (input, (output,))
+    from wrdata; the flag must switch exactly once, the right way, over the coarse range."""
+    crossings = []
+    for what, (x, (y,)) in (("coarse", coarse), ("fine", fine)):
+        x, y = np.asarray(x, float), np.asarray(y, float)
+        if len(x) < 3 or x.shape != y.shape or not np.all(np.isfinite(y)) or np.any(np.diff(x) <= 0):
+            raise spice.BenchError(f"flags: the {what} sweep is garbled")
+        found = spice.crossings(x, y, level, rising)
+        if len(found) != 1:
+            raise spice.BenchError(f"flags: the output crosses {len(found)} times over the {what} sweep")
+        if (y[0] > level) == rising or (y[-1] > level) != rising:
+            raise spice.BenchError(f"flags: the output has the wrong sense at the ends of the {what} sweep")
+        crossings.append(found[0])
+    step = coarse[0][1] - coarse[0][0]
+    if abs(crossings[1] - crossings[0]) > step:
+        raise spice.BenchError("flags: the fine and coarse sweeps cross apart")
+    return float(crossings[1])
+
+
 def dc_run(c, sample=False):
     """VCTRL swept over the control window with UP and DN both on, at every code: Iup - Idn into
     VCTRL and each switch's current. Outside a mismatch sample also the flags' thresholds and the
@@ -547,14 +582,14 @@ def dc_run(c, sample=False):
                   f"wrdata both{code}.txt i(vvc) {up_id} {dn_id}"]
     if not sample:
         lines += ["alter vup_in dc=0", f"alter vupb_in dc={vdd}", "alter vdn_in dc=0", f"alter vdnb_in dc={vdd}",
-                  f"dc vvc {vdd / 2 + 0.2:.3f} {vdd / 2 + 0.5:.3f} 0.005", "wrdata flagh.txt v(vhi)",
-                  f"dc vvc {vdd / 2 - 0.5:.3f} {vdd / 2 - 0.2:.3f} 0.005", "wrdata flagl.txt v(vlo)",
+                  *flag_sweep("flagh", "vhi", vdd / 2 + 0.2, vdd / 2 + 0.5, vdd / 2, "rise"),
+                  *flag_sweep("flagl", "vlo", vdd / 2 - 0.5, vdd / 2 - 0.2, vdd / 2, "fall"),
                   f"alter vvc dc={vdd / 2}", f"dc vvz {lo} {hi} 0.05", "wrdata leak.txt i(vvz)"]
     ctl = "\n".join(lines)
     deck = spice.deck_head("pump: DC currents, mismatch, flags and preset leakage") + spice.drivers() + \
-        f"""* the sweeps take each point from the last in up to itl1 iterations: the dump follower's weakly
-* biased mirror nodes need more than the default 100, else each point falls back to gmin stepping
-.option itl1={ITL1}
+        f"""* Go to gmin stepping at once where a sweep point's own Newton fails. Nearly every point fails
+* there, and the operating point's first Newton attempt then only costs 100 more iterations.
+.option noopiter
 Vdd vdd 0 {vdd}
 XBIAS iref irvco vdd 0 bias
 """ + "".join(f"Xd{n} {n}_in {n} vdd 0 ctl_drv\n" for n in CONTROLS + ["up", "upb", "dn", "dnb"]) + f"""Vvc vc 0 {vdd / 2}
@@ -594,16 +629,10 @@ quit
     spice.figure("iref_ua", m["iprobe"] * 1e6)
     spice.figure("icp_ua_min", icp[0])
     spice.figure("icp_ua_max", icp[15])
-    vs, (vh,) = spice.wrdata(os.path.join(d, "flagh.txt"))
-    vs2, (vl,) = spice.wrdata(os.path.join(d, "flagl.txt"))
-    th = spice.crossings(vs, vh, vdd / 2, True)
-    tl = spice.crossings(vs2, vl, vdd / 2, False)
-    if len(th) != 1 or len(tl) != 1:
-        raise spice.BenchError(f"flags: VHI switched {len(th)} times, VLO {len(tl)} times over the sweep")
-    if vh[0] > vdd / 2 or vh[-1] < vdd / 2 or vl[0] < vdd / 2 or vl[-1] > vdd / 2:
-        raise spice.BenchError("flags: VHI or VLO has the wrong sense at the ends of the sweep")
-    spice.figure("vhi_err_mv", (th[0] - (vdd / 2 + 0.35)) * 1e3)
-    spice.figure("vlo_err_mv", (tl[0] - (vdd / 2 - 0.35)) * 1e3)
+    th = flag_threshold(*(spice.wrdata(os.path.join(d, f"flagh{k}.txt")) for k in ("_coarse", "")), vdd / 2, True)
+    tl = flag_threshold(*(spice.wrdata(os.path.join(d, f"flagl{k}.txt")) for k in ("_coarse", "")), vdd / 2, False)
+    spice.figure("vhi_err_mv", (th - (vdd / 2 + 0.35)) * 1e3)
+    spice.figure("vlo_err_mv", (tl - (vdd / 2 - 0.35)) * 1e3)
     vz, (iz,) = spice.wrdata(os.path.join(d, "leak.txt"))
     spice.figure("vz_leak_pa", np.max(np.abs(iz)) * 1e12)
 

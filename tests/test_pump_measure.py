@@ -170,6 +170,49 @@ def test_lock_pair():
     assert raises(lambda: pump.lock_pair([1e-16]))
 
 
+def flag_wave(lo, hi, step, threshold, rising=True, width=0.02):
+    """A comparator's output over a sweep lo..hi: VDD/2 at threshold, rail to rail over width."""
+    x = np.arange(lo, hi + step / 2, step)
+    y = 1.8 / (1 + np.exp(-(x - threshold) / (width / 8)))
+    return x, ((y if rising else 1.8 - y),)
+
+
+def test_flag_threshold():
+    # VHI rises at 1.2537 V, VLO falls at 0.5462 V: each read within 0.2 mV from the fine sweep
+    for rising, at in ((True, 1.2537), (False, 0.5462)):
+        coarse = flag_wave(at - 0.15, at + 0.15, 0.025, at, rising)
+        fine = flag_wave(at - 0.0037, at + 0.0213, 0.005, at, rising)
+        got = pump.flag_threshold(coarse, fine, 0.9, rising)
+        assert abs(got - at) < 2e-4, f"{got} against {at}"
+    # the fine sweep decides: a 10 mV offset between the two is read from the fine one
+    coarse = flag_wave(1.1, 1.4, 0.025, 1.2537)
+    fine = flag_wave(1.250, 1.275, 0.005, 1.2637)
+    assert abs(pump.flag_threshold(coarse, fine, 0.9, True) - 1.2637) < 2e-4
+    # wrong sense, two crossings, sweeps apart, garbled input
+    assert raises(lambda: pump.flag_threshold(coarse, flag_wave(1.250, 1.275, 0.005, 1.2637, False),
+                                              0.9, True))
+    assert raises(lambda: pump.flag_threshold(coarse, fine, 0.9, False))
+    x, (y,) = coarse
+    twice = (x, (np.where(x > 1.35, 1.8 - y, y),))
+    assert raises(lambda: pump.flag_threshold(twice, fine, 0.9, True))
+    assert raises(lambda: pump.flag_threshold(coarse, flag_wave(1.30, 1.35, 0.005, 1.32), 0.9, True))
+    assert raises(lambda: pump.flag_threshold(coarse, (fine[0], (np.full(fine[0].shape, np.nan),)), 0.9, True))
+    assert raises(lambda: pump.flag_threshold(coarse, (fine[0][:2], (fine[1][0][:2],)), 0.9, True))
+
+
+def test_flag_sweep():
+    # coarse sweep over the range, then 5 mV steps over the coarse step that holds the crossing
+    lines = pump.flag_sweep("flagh", "vhi", 1.1, 1.4, 0.9, "rise")
+    assert lines[0] == "dc vvc 1.100 1.400 0.025"
+    assert "meas dc flagh_x when v(vhi)=0.9 rise=1" in lines
+    floor = [ln for ln in lines if ln.startswith("let flagh_a = ")]
+    assert floor == ["let flagh_a = 1.100 + floor((flagh_x - 1.100) / 0.025) * 0.025"], floor
+    expr = floor[0].split(" = ", 1)[1].replace("flagh_x", "1.2537")
+    assert abs(eval(expr, {"floor": np.floor}) - 1.25) < 1e-12
+    assert "let flagh_b = flagh_a + 0.025" in lines
+    assert lines[-2] == "dc vvc $&flagh_a $&flagh_b 0.005" and lines[-1] == "wrdata flagh.txt v(vhi)"
+
+
 def main():
     failed = 0
     for name, fn in sorted(globals().items()):
