@@ -17,7 +17,7 @@ REF_FALL0 = 5e-9
 REF_EDGE = 100e-12
 TSTEP = 20e-12        # 50 steps a CKV cycle at 1.0 GHz (trap)
 EDGE = 50e-12         # edges of the ideal sources ahead of the drivers
-T_TUNE = 30e-9        # tuning runs: 8 periods from the ring's 4th rise (12 rises fit in 30 ns down to
+T_TUNE = 24e-9        # tuning runs: 6 periods from the ring's 3rd rise (9 rises fit in 24 ns down to
                       # 0.4 GHz, below any band the search visits); shorter where a lower band or an
                       # earlier run bounds the frequency
 
@@ -98,8 +98,8 @@ def check_vco_present():
 
 # ---------------------------------------------------------------- tuning
 def tune_time(f_floor):
-    """A tuning run that holds 12 rises of a ring at f_floor or faster."""
-    return min(T_TUNE, 12.5 / f_floor) if f_floor else T_TUNE
+    """A tuning run that holds 9 rises of a ring at f_floor or faster."""
+    return min(T_TUNE, 9.5 / f_floor) if f_floor else T_TUNE
 
 
 def ring_freq(c, band, vctl, name, tstop=T_TUNE, divider=False, label="mux"):
@@ -120,18 +120,18 @@ xmux ref ckv sel 0 0 vddm ack out vddm 0 mux
 CL out 0 1p
 .control
 tran {TSTEP:g} {tstop:g} 0 {TSTEP:g}
-meas tran tp trig v(ckv) val={h} rise=4 targ v(ckv) val={h} rise=12
+meas tran tp trig v(ckv) val={h} rise=3 targ v(ckv) val={h} rise=9
 meas tran d_ref_r trig v(refs) val={h} rise=1 targ v(ref) val={h} rise=1
 meas tran d_ref_f trig v(refs) val={h} fall=1 targ v(ref) val={h} fall=1
 meas tran d_ctl_r trig v(sels) val={h} rise=1 targ v(sel) val={h} rise=1
 meas tran d_ctl_f trig v(sels) val={h} fall=1 targ v(sel) val={h} fall=1
-meas tran th trig v(ckv) val={h} rise=8 targ v(ckv) val={h} fall=9
+meas tran th trig v(ckv) val={h} rise=6 targ v(ckv) val={h} fall=7
 quit
 .endc
 .end
 """
     m = spice.measures(run_timed(deck, name, label, timeout=300), ["tp", "d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f", "th"])
-    tp = m["tp"] / 8
+    tp = m["tp"] / 6
     if not tp > 0 or min(m[k] for k in ("d_ref_r", "d_ref_f", "d_ctl_r", "d_ctl_f")) <= 0:
         raise spice.BenchError(f"{name}: no ring period or driver delay")
     if not 0 < m["th"] < tp:
@@ -170,8 +170,10 @@ def tune(c, label):
         return seen[b]
 
     # the highest band whose mid-VCTRL frequency is at most 1.0 GHz, and the one above it
-    at_mid(8)
-    at_mid(16)
+    # band 12, then the band nearest 1.0 GHz by the DAC's units (6 + 2 a band)
+    first = at_mid(12)
+    guess = min(max(round((1e9 / first * (6 + 2 * 12) - 6) / 2), 0), 31)
+    at_mid(guess if guess != 12 else (13 if first < 1e9 else 11))
     for _ in range(10):
         below = [b for b in seen if seen[b] <= 1e9]
         above = [b for b in seen if seen[b] > 1e9]
