@@ -10,11 +10,12 @@ held at VDD/2, is the consumer probe.
 Decks:
   op      operating point, supply at its value
   gmin    the same deck's operating point forced through gmin stepping, then 150 ns of transient
-  fast    supply ramp 0 V to VDD in 1 ns, then 400 ns (the lines settle within 190 ns at tt)
+  fast    supply ramp 0 V to VDD in 1 ns, then 350 ns (the lines settle within 134 to 177 ns over the
+          corners, and the last 100 ns give each line's final value)
   slow    supply ramp 0 V to VDD in 100 us: the bench starts 50 ns before its end, from the
           operating point there (the ramp moves the supply 0.02% in 100 ns, far slower than any
           line; from its 99% point every line stood within 1% throughout), runs those 50 ns and
-          150 ns more
+          100 ns more
   start   bias and cp only (the ring would cost hours at these lengths): ramps of 1 ns, 1 us,
           100 us and 1 ms from 0 V
   state   bias and cp only, transients of 300 ns from forced initial states of the core and the
@@ -64,8 +65,8 @@ ALL_LINES = [x for cell in ("bias", "cp", "vco") for x in LINES[cell]]
 TOL = 0.01            # settled within 1% of the final gate drive
 MEAN_WINDOW = 5e-9    # moving mean against the ring's ripple
 FINAL_WINDOW = 100e-9
-FAST_RISE, FAST_HOLD = 1e-9, 500e-9
-SLOW_RISE, SLOW_HOLD, SLOW_FROM = 100e-6, 150e-9, 0.9995
+FAST_RISE, FAST_HOLD = 1e-9, 350e-9
+SLOW_RISE, SLOW_HOLD, SLOW_FROM = 100e-6, 100e-9, 0.9995
 START_RAMPS = [("1ns", 1e-9, 20e-6), ("1us", 1e-6, 20e-6), ("100us", 100e-6, 50e-6),
                ("1ms", 1e-3, 100e-6)]
 STATE_TIME = 300e-9
