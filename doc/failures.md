@@ -274,6 +274,15 @@ Each design failure met while building the IP: what failed, its cause, and the f
   shared with four other simulations (the old bench took 347 at ss in the same hour). The
   hand-over deck alone (28 cases, 881 ns at about 0.2 CPU-s a ns) takes 132 to 222 CPU-s. Of each
   step's cost the mux itself is about half and the ring with its bias a fifth.
+- The hand-over deck is near the floor that its cases set. Profiled on its first 100 ns at tt, each
+  time point takes 4.1 Newton iterations, and each matrix load (1109 equations, the mux about half
+  of the devices' cost) takes 0.7 ms, so the deck costs about 0.23 CPU-s a ns (206 CPU-s for its
+  881 ns). Each case already ends once its hand-over and two whole pulses of the new clock are seen,
+  and the waits are the REF falls that the mux's two-flop switch needs. The tuning was cut to three
+  probes of the band and six periods a run (about 8 CPU-s), which leaves the bench at 386 CPU-s at
+  tt on a machine with three other simulations (361 before, with two) against the 160 a corner
+  that its budget allows. Open: the 37 cases at 20 ps steps can't reach the
+  budget without fewer devices evaluated at every step.
 
 ## div, second version (simulation cost)
 - The first divider had 218 transistors and cost 8.4 s of every 40 ns of loop (the ring with its
@@ -776,6 +785,12 @@ Each design failure met while building the IP: what failed, its cause, and the f
   from the two bands above, which fell 0.03 to 6.3% short of the period on every corner's band map
   (more steps, never fewer), and a point that still gets too few steps or cycles runs again from
   its own period. The mismatch samples map the edges of the window only.
+- KLU in the map deck took the same 133944 Newton iterations and 58.2 s of analysis against 56.3 s
+  with the default solver (tt, 27 C), since the matrix load takes 41 s of it at four iterations a
+  time point. Setting the ring's third node and CKV in the loaded deck's initial condition cut its
+  operating point from 1006 to 713 iterations, still through gmin stepping, about 0.2 s a point.
+  Neither was kept. Open: at tt, 27 C the map is about 57% of the bench (92 CPU-s), the loaded
+  points (divider and mux on CKV) 29% and the start runs 14%.
 
 ## vco layout
 - The first extraction did not match: one nfet group more in the layout than in the schematic, and
@@ -827,3 +842,13 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - The third whole run stopped it at tt: at 1.20 V the runs read +913, +223, -220 and +152 aC, the
   last just over the 150 aC that ends the search. Fix: the zero is interpolated between the pair of
   runs that bracket it most closely (here -220 and +152 aC), and the runs stop after four.
+- Every point of the DC deck's sweeps fell back to gmin stepping (276 of 320 points at tt), and the
+  deck cost 76 CPU-s. The deck set itl1 = 100, which is the default and governs only an operating
+  point's first attempt; a sweep point's own Newton is limited by itl2. Raising itl2 to 400 left the
+  276 fallbacks and took the deck's analysis from 82 to 126 s, so the Newton from the last point
+  oscillates rather than converges slowly. Fix: noopiter sends a failed point to gmin stepping
+  at once (63 s, every current the same to 1e-15 A), and each flag's threshold sweep runs 25 mV
+  steps over its range, then the original 5 mV steps over the coarse step that holds the crossing
+  (19 points instead of 61 for each flag). A first cut of the fine sweep centred on the coarse
+  crossing, off the 5 mV grid, moved vhi_err_mv from 5.78 to 6.19 mV, because the comparator
+  switches within one 5 mV step.
