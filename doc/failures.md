@@ -851,4 +851,5 @@ Each design failure met while building the IP: what failed, its cause, and the f
   steps over its range, then the original 5 mV steps over the coarse step that holds the crossing
   (19 points instead of 61 for each flag). A first cut of the fine sweep centred on the coarse
   crossing, off the 5 mV grid, moved vhi_err_mv from 5.78 to 6.19 mV, because the comparator
-  switches within one 5 mV step.
+  switches within one 5 mV step. On the grid, the DC part took 41 CPU-s at tt with every figure as
+  before (236 fallbacks).
