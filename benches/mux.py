@@ -9,9 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-# Development only: --behav [--only handover,ramp] (SIGNOFF_* set by hand) takes the behavioural ring
-# of benches/behav and prints notes, never figures
-BEHAV = "--behav" in sys.argv[1:]
+# Development only: --compare (SIGNOFF_* set by hand) runs a few hand-over cases with the real ring
+# and with the replay, and prints notes, never figures
+COMPARE = "--compare" in sys.argv[1:]
 TREF = 10e-9          # REF period; REF rises (50%) at k*TREF, falls at k*TREF + 5 ns
 REF_FALL0 = 5e-9
 REF_EDGE = 100e-12
@@ -32,6 +32,15 @@ SHIFT_MAX_PCT = 0.3   # the tuning's own tolerance
 SHIFT = {"rise": 0.0, "fall": 0.0, "pin": 0.0}
 
 
+# The hand-over decks replace the ring by its own output stage, whose input is replayed from the
+# last tuning run (see replay_lines); the record's last whole periods must repeat within these
+REPLAY_PERIODS = 4
+PERIOD_TOL = 1e-12     # each period within this of their mean
+SHAPE_TOL = 0.03       # each period's waveform within this fraction of the supply of the last one's
+FREQ_TOL = 1e-3        # their frequency against the tuning run's own
+REPLAY = {}
+
+
 def ring_lines(vdd_node, vctl, band, vdd, out="ckv", divider=False, kick_only=False):
     """Bias, ring (band bits through the logic's output inverters) and the divider on its output,
     or its stand-in."""
@@ -39,37 +48,32 @@ def ring_lines(vdd_node, vctl, band, vdd, out="ckv", divider=False, kick_only=Fa
     # six), since every device is evaluated at every step with bypass off
     bits = [f"BB{b} b{b}s 0 V={0 if band >> b & 1 else 1}*v({vdd_node})\n"
             f"xdb{b} b{b}s b{b} vddl 0 ctl_inv" for b in range(5)]
-    if BEHAV:
-        inc = f".include {os.path.join(spice.ROOT, 'benches', 'behav', 'vco_behav.spice')}\n"
-        vco = f"xvco vctl b4 b3 b2 b1 b0 iref {out} {vdd_node} 0 vco_behav"
-        ic = ""
-    else:
-        inc = ""
-        vco = f"xvco vctl b4 b3 b2 b1 b0 iref {out} {vdd_node} 0 vco"
-        # kick the ring (as the osc bench does). In the tuning decks n3 and CKV are set as the kick
-        # leaves them, so that the operating point is found directly (without them it takes source
-        # stepping, about 5 CPU-s); the hand-over decks' operating point then fails every method
-        # and falls back to a transient operating point that takes minutes, so they kick n1, n2 only.
-        ic = f".ic v(xvco.n1)=0 v(xvco.n2)={vdd}"
-        if not kick_only:
-            ic += f" v(xvco.n3)=0 v({out})={vdd}"
-    if divider or BEHAV:
+    # kick the ring (as the osc bench does). In the tuning decks n3 and CKV are set as the kick
+    # leaves them, so that the operating point is found directly (without them it takes source
+    # stepping, about 5 CPU-s); a hand-over deck's operating point then fails every method and
+    # falls back to a transient operating point that takes minutes, so it kicks n1, n2 only.
+    ic = f".ic v(xvco.n1)=0 v(xvco.n2)={vdd}"
+    if not kick_only:
+        ic += f" v(xvco.n3)=0 v({out})={vdd}"
+    if divider:
         load = f"xdiv {out} {vdd_node} 0 {vdd_node} 0 fb {vdd_node} 0 div"
     else:
         load = f"Cdiv {out} 0 {STAND_IN['farad']:.4e}"
-    return inc + "\n".join([
+    return "\n".join([
         f"xbias ircp iref {vdd_node} 0 bias",
         f"VCT vctl 0 {vctl:.5f}",
         *bits,
-        vco,
+        f"xvco vctl b4 b3 b2 b1 b0 iref {out} {vdd_node} 0 vco",
         load,
         ic]) + "\n"
 
 
-def head(title):
+def head(title, bypass=False):
     """The shared deck head, the drivers, KLU (same solution as the default solver, faster; no
-    .noise here) and device bypass off."""
-    return spice.deck_head(title) + ".option klu bypass=0\n" + spice.drivers()
+    .noise here) and device bypass off unless asked for."""
+    # Bypass stays off wherever the ring runs: it let the ring's bias line drift by a millivolt
+    # in the loop's decks. The replay decks have no bias line, and bypass takes about a third off.
+    return spice.deck_head(title) + f".option klu bypass={int(bypass)}\n" + spice.drivers()
 
 
 def cpu():
@@ -86,14 +90,180 @@ def run_timed(deck, name, label, timeout=3600):
     return log
 
 
+def netlist_text():
+    try:
+        with open(spice.env("NETLIST")) as f:
+            return f.read()
+    except OSError as e:
+        raise spice.BenchError(f"the netlist can't be read: {e}") from e
+
+
 def check_vco_present():
-    if BEHAV:
-        return
-    with open(spice.env("NETLIST")) as f:
-        txt = f.read().lower()
-    if ".subckt vco " not in txt:
+    if ".subckt vco " not in netlist_text().lower():
         raise spice.BenchError("the netlist has no .subckt vco (blocks/vco.spice missing?): "
                                "the ring can't be tuned, the switchover row can't run")
+
+
+# ---------------------------------------------------------------- replay
+def subckt_lines(text, name):
+    """The element lines of .subckt name (continuations joined, comments dropped) and its ports."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    body, ports = None, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            body, ports = [], [w for w in words[2:] if "=" not in w]
+        elif body is not None and words[0].lower() == ".ends":
+            return body, ports
+        elif body is not None:
+            body.append(line)
+    raise spice.BenchError(f"the netlist has no whole .subckt {name}")
+
+
+def output_stage(text, out="CKV"):
+    """The ring's output stage from the netlist's .subckt vco: every element on its output port,
+    as .subckt vco_out A CKV VDD VSS, and the ring's node that drives it (A). Every element on the
+    output must be a transistor with its gate on that one node and its other terminals on the
+    output and the supplies, or a capacitor from the output to a supply or that node; anything
+    else can't be stood in by a replay of that node."""
+    body, ports = subckt_lines(text, "vco")
+    upper = [p.upper() for p in ports]
+    for p in (out, "VDD", "VSS"):
+        if p not in upper:
+            raise spice.BenchError(f"vco has no port {p}")
+    ckv, vdd, vss = (ports[upper.index(p)] for p in (out, "VDD", "VSS"))
+    rails = {vdd.upper(), vss.upper()}
+    stage, gates = [], set()
+    for line in body:
+        words = line.split()
+        kind = words[0][0].upper()
+        nodes = [w.upper() for w in words[1:5]]
+        if kind in "XM" and len(words) > 5 and "fet" in words[5].lower():
+            d, g, src, b = nodes
+            if ckv.upper() not in (d, src, g):
+                continue
+            if g == ckv.upper() or {d, src} - {ckv.upper()} - rails or b not in rails:
+                raise spice.BenchError(f"vco: {words[0]} on {ckv} is not an output transistor")
+            gates.add(words[2])
+            stage.append(line)
+        elif ckv.upper() in [w.upper() for w in words[1:3]]:
+            if kind != "C":
+                raise spice.BenchError(f"vco: {words[0]} on {ckv} can't be stood in by the replay")
+            stage.append(line)
+    if len(gates) != 1 or not stage:
+        raise spice.BenchError(f"vco: the output {ckv} is driven from {len(gates)} nodes, not one")
+    gate = gates.pop()
+    for line in stage:
+        words = line.split()
+        if words[0][0].upper() == "C":
+            other = [w for w in words[1:3] if w.upper() != ckv.upper()]
+            if other and other[0].upper() not in rails | {gate.upper()}:
+                raise spice.BenchError(f"vco: {words[0]} couples {ckv} to {other[0]}, not replayed")
+    rename = {gate.upper(): "A", ckv.upper(): "CKV", vdd.upper(): "VDD", vss.upper(): "VSS"}
+    lines = []
+    for line in stage:
+        words = line.split()
+        n = 5 if words[0][0].upper() in "XM" else 3
+        words[1:n] = [rename.get(w.upper(), w) for w in words[1:n]]
+        lines.append(" ".join(words))
+    return gate, ".subckt vco_out A CKV VDD VSS\n" + "\n".join(lines) + "\n.ends vco_out\n"
+
+
+def replay_record(t, v, ckv, vdd, f_tuned):
+    """One period of the output stage's input from the last tuning run, from a rising crossing at
+    half the supply: times, values, period, the input's falling crossing and CKV's falling edge
+    after the rising crossing (s). The record's last REPLAY_PERIODS whole periods must repeat
+    within PERIOD_TOL and SHAPE_TOL, at the tuning run's frequency within FREQ_TOL."""
+    try:
+        rises = measure.edges(t, v, vdd / 2, rising=True)
+        falls = measure.edges(t, v, vdd / 2, rising=False)
+        ckv_falls = measure.edges(t, ckv, vdd / 2, rising=False)
+    except measure.MeasureError as e:
+        raise spice.BenchError(f"replay: the record is garbled ({e})") from e
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if rises.size < REPLAY_PERIODS + 1:
+        raise spice.BenchError(f"replay: the record holds {max(rises.size - 1, 0)} whole periods, "
+                               f"needs {REPLAY_PERIODS}")
+    r = rises[-REPLAY_PERIODS - 1:]
+    periods = np.diff(r)
+    spread = np.max(np.abs(periods - periods.mean()))
+    if spread > PERIOD_TOL:
+        raise spice.BenchError(f"replay: the record's periods spread by {spread * 1e12:.2f} ps "
+                               f"(at most {PERIOD_TOL * 1e12:.1f} ps): the ring is not periodic")
+    f = 1 / periods.mean()
+    if abs(f / f_tuned - 1) > FREQ_TOL:
+        raise spice.BenchError(f"replay: the record runs at {f / 1e9:.4f} GHz, the tuning run at "
+                               f"{f_tuned / 1e9:.4f} GHz")
+
+    # every period against the last one, on a common grid of phase
+    grid = np.linspace(0, 1, 400, endpoint=False)
+    shapes = [np.interp(a + grid * p, t, v) for a, p in zip(r[:-1], periods)]
+    worst = max(np.max(np.abs(w - shapes[-1])) for w in shapes[:-1])
+    if worst > SHAPE_TOL * vdd:
+        raise spice.BenchError(f"replay: the record's periods differ by up to {worst * 1e3:.0f} mV "
+                               f"(at most {SHAPE_TOL * vdd * 1e3:.0f} mV): the ring is not periodic")
+    if shapes[-1].min() > 0.1 * vdd or shapes[-1].max() < 0.9 * vdd:
+        raise spice.BenchError("replay: the recorded input does not swing from rail to rail")
+
+    a, b = r[-2], r[-1]
+    fall = falls[(falls > a) & (falls < b)]
+    out_fall = ckv_falls[ckv_falls > a]
+    if fall.size != 1 or not out_fall.size:
+        raise spice.BenchError("replay: the recorded period has no single falling edge, or CKV none")
+    inside = (t > a + 1e-16) & (t < b - 1e-16)
+    return dict(t=np.concatenate([[0.0], t[inside] - a, [b - a]]),
+                v=np.concatenate([[vdd / 2], v[inside], [vdd / 2]]),
+                period=b - a, fall=fall[0] - a, delay=out_fall[0] - a)
+
+
+def phase_points(rep, tstop, start, holds=()):
+    """The replay's clock as (time, replay time) points: it runs with time from start (its value at
+    t = 0, within the period) and stands still over each hold (t_from, t_to, level), from the first
+    instant after t_from at which CKV is in the middle of its half period at level (the input in
+    the middle of its opposite half) until t_to."""
+    period, fall = rep["period"], rep["fall"]
+    pts = [(0.0, start)]
+    for a, b, level in sorted(holds):
+        t0, s0 = pts[-1]
+        if a < t0:
+            raise spice.BenchError(f"replay: a hold from {a * 1e9:.2f} ns overlaps the one before")
+        mid = (fall + period) / 2 if level else fall / 2
+        ta = a + (mid - (s0 + a - t0)) % period
+        if ta >= b:
+            raise spice.BenchError(f"replay: the hold from {a * 1e9:.2f} ns ends before CKV stops")
+        pts += [(ta, s0 + ta - t0), (b, s0 + ta - t0)]
+    t0, s0 = pts[-1]
+    if tstop <= t0:
+        raise spice.BenchError("replay: the run ends inside a hold")
+    pts.append((tstop, s0 + tstop - t0))
+    return pts
+
+
+def replay_lines(rep, tstop, vdd, start=None, holds=(), follow_supply=False):
+    """The ring's output stage on CKV, with the divider's stand-in, its input replayed: a PWL of
+    the recorded period, read by a B source at a replay time that a PWL line holds in ns."""
+    # A PWL source's own corners are breakpoints, each of which cuts the next step to a tenth:
+    # a repeating PWL with the record's points took four times the time points. The B source
+    # reads the same points with no breakpoints.
+    if start is None:
+        start = rep["fall"] / 2                # CKV low at t = 0
+    ns = rep["period"] * 1e9
+    phase = " ".join(f"{t:.6e} {s * 1e9:.7f}" for t, s in phase_points(rep, tstop + 1e-9, start, holds))
+    points = ", ".join(f"{t * 1e9:.7f}, {v:.5f}" for t, v in zip(rep["t"], rep["v"]))
+    scale = f"*v(vddr)/{vdd:g}" if follow_supply else ""
+    return (rep["stage"] +
+            f"Vphase phase 0 pwl({phase})\n"
+            f"Breplay rin 0 V=pwl(v(phase)-{ns:.7f}*floor(v(phase)/{ns:.7f}), {points}){scale}\n"
+            f"xout rin ckv vddr 0 vco_out\n"
+            f"Cdiv ckv 0 {STAND_IN['farad']:.4e}\n")
 
 
 # ---------------------------------------------------------------- tuning
@@ -102,10 +272,12 @@ def tune_time(f_floor):
     return min(T_TUNE, 9.5 / f_floor) if f_floor else T_TUNE
 
 
-def ring_freq(c, band, vctl, name, tstop=T_TUNE, divider=False, label="mux"):
-    """The ring's frequency and high time, and the drivers' delays into the mux's REF and SEL pins."""
+def ring_freq(c, band, vctl, name, tstop=T_TUNE, divider=False, label="mux", record=None):
+    """The ring's frequency and high time, and the drivers' delays into the mux's REF and SEL pins;
+    with record (a node of the ring), that node and CKV over the run as well."""
     vdd = c["vdd"]
     h = vdd / 2
+    keep = f"wrdata {name}.dat v(xvco.{record.lower()}) v(ckv)\n" if record else ""
     deck = head(f"mux: tune the ring, band {band}, VCTRL {vctl:.4f}") + f"""
 VDDR vddr 0 {vdd}
 VDDM vddm 0 {vdd}
@@ -120,7 +292,7 @@ xmux ref ckv sel 0 0 vddm ack out vddm 0 mux
 CL out 0 1p
 .control
 tran {TSTEP:g} {tstop:g} 0 {TSTEP:g}
-meas tran tp trig v(ckv) val={h} rise=3 targ v(ckv) val={h} rise=9
+{keep}meas tran tp trig v(ckv) val={h} rise=3 targ v(ckv) val={h} rise=9
 meas tran d_ref_r trig v(refs) val={h} rise=1 targ v(ref) val={h} rise=1
 meas tran d_ref_f trig v(refs) val={h} fall=1 targ v(ref) val={h} fall=1
 meas tran d_ctl_r trig v(sels) val={h} rise=1 targ v(sel) val={h} rise=1
@@ -136,6 +308,11 @@ quit
         raise spice.BenchError(f"{name}: no ring period or driver delay")
     if not 0 < m["th"] < tp:
         raise spice.BenchError(f"{name}: CKV high time {m['th']:.4g} s against a period of {tp:.4g} s")
+    if record:
+        path = os.path.join(spice.run_dir(), name + ".dat")
+        t, (node, ckv) = spice.wrdata(path)
+        os.remove(path)   # waveforms are not kept
+        m["record"] = (t, node, ckv)
     return 1.0 / tp, m
 
 
@@ -213,19 +390,25 @@ def tune(c, label):
         raise spice.BenchError(f"tune: the ring reaches only {f / 1e9:.4f} GHz near 1.0 GHz")
 
     # the same point with the real divider: how far the stand-in moves the ring
+    # the same point with the real divider: how far the stand-in moves the ring; the run also
+    # records the ring's output stage input for the replay
     th_stand = last["m"]["th"]
-    if BEHAV:
-        shift = 0.0
-    else:
-        print(f"{label}: tune band {band}, VCTRL {v:.3f} V, the real divider on CKV")
-        f_div, m_div = ring_freq(c, band, v, "tune_divider", tune_time(0.8 * f), divider=True, label=label)
-        shift = 100.0 * (f / f_div - 1)
-        spice.note(f"tune: with the real divider {f_div / 1e9:.4f} GHz, CKV high {m_div['th'] * 1e12:.1f} ps; "
-                   f"with the stand-in {f / 1e9:.4f} GHz, CKV high {th_stand * 1e12:.1f} ps: "
-                   f"the stand-in moves the ring by {shift:+.3f}%")
-        if abs(shift) > SHIFT_MAX_PCT or abs(f_div / 1e9 - 1) > 0.01:
-            raise spice.BenchError(f"tune: the stand-in moves the ring by {shift:+.3f}% "
-                                   f"(at most {SHIFT_MAX_PCT}%), the real divider gives {f_div / 1e9:.4f} GHz")
+    gate, stage = output_stage(netlist_text())
+    print(f"{label}: tune band {band}, VCTRL {v:.3f} V, the real divider on CKV, recording {gate}")
+    f_div, m_div = ring_freq(c, band, v, "tune_divider", tune_time(0.8 * f), divider=True, label=label,
+                             record=gate)
+    shift = 100.0 * (f / f_div - 1)
+    spice.note(f"tune: with the real divider {f_div / 1e9:.4f} GHz, CKV high {m_div['th'] * 1e12:.1f} ps; "
+               f"with the stand-in {f / 1e9:.4f} GHz, CKV high {th_stand * 1e12:.1f} ps: "
+               f"the stand-in moves the ring by {shift:+.3f}%")
+    if abs(shift) > SHIFT_MAX_PCT or abs(f_div / 1e9 - 1) > 0.01:
+        raise spice.BenchError(f"tune: the stand-in moves the ring by {shift:+.3f}% "
+                               f"(at most {SHIFT_MAX_PCT}%), the real divider gives {f_div / 1e9:.4f} GHz")
+    REPLAY.clear()
+    REPLAY.update(replay_record(*m_div["record"], vdd, f_div), stage=stage, node=gate)
+    spice.note(f"replay: {gate} over the last of {REPLAY_PERIODS} whole periods, "
+               f"{REPLAY['period'] * 1e12:.2f} ps ({REPLAY['t'].size} points), CKV falls "
+               f"{REPLAY['delay'] * 1e12:.1f} ps after its rise")
 
     # keep the controls' phase to REF's falling edge at the pins
     SHIFT["rise"] = delays["d_ref_f"] - delays["d_ctl_r"]
@@ -328,24 +511,23 @@ def ref_pwl(tstop, stops=()):
             f"xdref refs ref vddl 0 ref_drv\n")
 
 
-def circuit(c, band, vctl, ramp=None, stop_ckv=False):
-    """Supplies, the ring with the divider's stand-in on its output, the mux into 1 pF and ACK into a
-    kit gate as the logic's input. stop_ckv puts the kit's clock gates between ring and mux, so CKV
-    can be stopped high or low without a glitch (lines runh and runl)."""
+def circuit(c, band, vctl, tstop, ramp=None, holds=(), real=False, start=None):
+    """Supplies, CKV from the ring's output stage with its input replayed (or the whole ring with
+    real) and the divider's stand-in, the mux into 1 pF and ACK into a kit gate as the logic's
+    input. holds = [(from, to, level)]: CKV stopped at level from its first whole half period at
+    level after from until to."""
     vdd = c["vdd"]
     names = ("VDDR vddr", "VDDM vddm", "VDDL vddl")
     if ramp:
         txt = "".join(f"{n} 0 pwl(0 0 {ramp:g} {vdd})\n" for n in names)
     else:
         txt = "".join(f"{n} 0 {vdd}\n" for n in names)
-    if stop_ckv:
-        # Go to source stepping at once: the clock gates' latches float in the operating point,
-        # and gmin stepping failed there at tt and ff (about 5 CPU-s) before source stepping found it
-        txt += ".option gminsteps=0\n"
-        txt += ring_lines("vddr", vctl, band, vdd, out="ckvr", kick_only=True)
-        txt += "xstop ckvr ckv runl runh vddl 0 ckv_stop\n"
-    else:
+    if real:
+        if holds:
+            raise spice.BenchError("the real ring can't be stopped in these decks")
         txt += ring_lines("vddr", vctl, band, vdd, kick_only=True)
+    else:
+        txt += replay_lines(REPLAY, tstop, vdd, start, holds, follow_supply=bool(ramp))
     txt += """xmux ref ckv sel rstref rstckv por ack out vddm 0 mux
 CL out 0 1p
 xack ack ackl vddl 0 ctl_drv
@@ -353,8 +535,8 @@ xack ack ackl vddl 0 ctl_drv
     return txt
 
 
-def run_deck(c, name, body, tstop, title, label):
-    deck = head(f"mux: {title}") + body + f"""
+def run_deck(c, name, body, tstop, title, label, bypass=True):
+    deck = head(f"mux: {title}", bypass) + body + f"""
 .control
 tran {TSTEP:g} {tstop:g} 0 {TSTEP:g}
 wrdata {name}.dat v(out) v(ckv) i(vddm) v(vddm) v(ack) v(ref) v(sel) v(por)
@@ -578,14 +760,11 @@ def ref_stop(ch, level, n):
 
 
 def ckv_stop(ch, level, phase):
-    """On the ring, CKV stops at level (the kit's clock gates); T_DEAD later RSTCKV and SEL -> 0 at
+    """On the ring, CKV stops at level (the replay holds); T_DEAD later RSTCKV and SEL -> 0 at
     phase after a REF rise; CKV comes back, RSTCKV falls, SEL -> 1."""
-    line = "runh" if level else "runl"
     trc = at_phase(ch.t + T_DEAD, phase)
     ts = trc - T_DEAD
     t_sel1 = ends_on_ref(trc, SETUP)
-    ch.set(line, ts, 0)
-    ch.set(line, t_sel1 - T_RET, 1)
     ch.set("rstckv", trc, 1)
     ch.set("rstckv", t_sel1 - 2e-9, 0)
     ch.set("sel", trc, 0)
@@ -606,13 +785,13 @@ POR_PHASES = [(5.0e-9, 0.0), (8.33e-9, 3.33e-9), (1.67e-9, 6.67e-9)]   # assert 
                                                                       # release after REF took over
 
 
-def run_chain(c, band, vctl, cases, ch, name, title, label, **kw):
+def run_chain(c, band, vctl, cases, ch, name, title, label, bypass=True, **kw):
     ch.check()
     tstop = ch.t
-    body = circuit(c, band, vctl, **kw) + ref_pwl(tstop, ch.stops)
+    body = circuit(c, band, vctl, tstop, holds=ch.held, **kw) + ref_pwl(tstop, ch.stops)
     for line, ev in ch.ev.items():
-        body += pwl(ev, line, shift=line not in ("runh", "runl"))
-    w = run_deck(c, name, body, tstop, title, label)
+        body += pwl(ev, line)
+    w = run_deck(c, name, body, tstop, title, label, bypass and not kw.get("real"))
     for group, lab, t0, t1, expect, trig, sweep in ch.cases:
         cases.add(group, lab, w, t0, t1, expect, trig=trig, sweep=sweep)
     return w
@@ -665,19 +844,20 @@ def deck_ramp(c, band, vctl, cases, label):
     above 95%, at 50% of the supply at that instant, until REF has shown two whole periods at the
     full supply."""
     vdd = c["vdd"]
-    # POR's release with SEL = 1 has a deck of its own, whose ring starts from its operating point:
-    # after the ramp the ring's bias takes about 300 ns to settle (0.95 GHz and a 473 ps high pulse
-    # at tt 40 ns after the ramp), which is not the tuned ring of the row
+    # The replay follows the supply (its frequency stays the tuned one), so CKV runs into the mux
+    # from the start of the ramp while POR holds the CKV side cleared. POR's release with SEL = 1
+    # has a deck of its own: the real ring's bias takes about 300 ns to settle after the ramp
+    # (0.95 GHz and a 473 ps high pulse at tt 40 ns after it), which is not the tuned ring of the row.
     tr = 100e-9
     tstop = next_ref_fall(tr + 2 * TREF) + 0.8e-9
-    body = circuit(c, band, vctl, ramp=tr) + ref_pwl(tstop) + pwl([(0.0, 1)], "sel") + \
+    body = circuit(c, band, vctl, tstop, ramp=tr) + ref_pwl(tstop) + pwl([(0.0, 1)], "sel") + \
         pwl([(0.0, 1)], "por") + pwl([(0.0, 0)], "rstref") + pwl([(0.0, 0)], "rstckv")
     w = run_deck(c, "ramp", body, tstop, "supply ramp with POR high", label)
     cases.add("ramp", "supply 0 -> VDD in 100 ns, POR high", w, 0.0, tstop, "ref", vmin=0.95 * vdd)
 
 
 def deck_release(c, band, vctl, cases, label):
-    """POR released with SEL = 1, the ring running from its operating point (the start-up case of
+    """POR released with SEL = 1, the replayed ring running from t = 0 (the start-up case of
     the row: POR high over two REF falls, so that REF drives by then, since the flops come up
     anyhow in the operating point; REF lets go two falls after the release)."""
     vdd = c["vdd"]
@@ -695,15 +875,15 @@ def deck_release(c, band, vctl, cases, label):
 
 
 def deck_rstckv(c, band, vctl, cases, label):
-    """CKV stopped high and low on the ring (the kit's clock gates): RSTCKV, REF takes over, CKV
-    back, SEL -> 1."""
+    """CKV stopped high and low on the ring (the replay held): RSTCKV, REF takes over, CKV back,
+    SEL -> 1."""
     vdd = c["vdd"]
     # POR until 15 ns with SEL = 1: REF lets go at 35 ns and the ring drives by 38 ns
-    ch = Chain(38e-9, sel=1, por=1, rstref=0, rstckv=0, runh=1, runl=1)
+    ch = Chain(38e-9, sel=1, por=1, rstref=0, rstckv=0)
     ch.set("por", 15e-9, 0)
     ckv_stop(ch, 1, 0.0)
     ckv_stop(ch, 0, 5.3e-9)
-    w = run_chain(c, band, vctl, cases, ch, "rstckv", "RSTCKV with CKV stopped", label, stop_ckv=True)
+    w = run_chain(c, band, vctl, cases, ch, "rstckv", "RSTCKV with CKV stopped", label)
     # check the stop: no CKV edge at the mux, at the stop level
     for ts, t_back, level in ch.held:
         m = (w["t"] >= ts + 2e-9) & (w["t"] <= t_back - 1e-9)
@@ -715,7 +895,7 @@ def deck_rstckv(c, band, vctl, cases, label):
 def deck_refine(c, band, vctl, cases, label, ckv_falls):
     """The phase sweeps' worst case once more at half their spacing on either side: SEL 0 -> 1 and
     POR by REF's phase, SEL 1 -> 0 by CKV's (aimed from the CKV edges of the hand-over deck, whose
-    ring runs the same course from the same start)."""
+    replay runs the same course from the same start)."""
     swept = [r for r in cases.rows if r[3] is not None]
     width, where = measure.worst([(k, r[1]) for k, r in enumerate(swept)], "min")
     kind, *args = swept[where][3]
@@ -748,33 +928,92 @@ def deck_refine(c, band, vctl, cases, label, ckv_falls):
     run_chain(c, band, vctl, cases, ch, "refine", "the worst phase refined", label)
 
 
+def edge_shift(ta, tb):
+    """Each edge of ta against the nearest of tb: the differences tb - ta."""
+    tb = np.asarray(tb)
+    k = np.clip(np.searchsorted(tb, ta), 1, tb.size - 1)
+    near = np.where(np.abs(tb[k] - ta) < np.abs(tb[k - 1] - ta), tb[k], tb[k - 1])
+    return near - np.asarray(ta)
+
+
+def deck_compare(c, band, vctl, label):
+    """A few hand-over cases with the real ring and with the replay (bypass off and on), its phase
+    set so that CKV falls with the real ring's at 10 ns: each case's shortest pulse, and CLK_OUT's
+    edges against CKV's (notes only)."""
+    vdd = c["vdd"]
+    runs = {}
+    start = None
+    for kind, bypass in (("ring", False), ("replay", False), ("replay_bypass", True)):
+        ch = Chain(15e-9, sel=0, por=1, rstref=0, rstckv=0)
+        ch.set("por", 15e-9, 0)
+        sel_up(ch, UP_OFFSETS[1])
+        sel_down(ch, DOWN_STEPS[1])
+        sel_up(ch, 5e-9, "por")
+        por_cycle(ch, *POR_PHASES[1])
+        cases = Cases(vdd)
+        print(f"{label}: compare, {kind}")
+        w = run_chain(c, band, vctl, cases, ch, f"compare_{kind}", f"compare, {kind}", label,
+                      bypass=bypass, real=kind == "ring", start=start)
+        runs[kind] = (w, cases)
+        if kind == "ring":
+            f0 = measure.next_after(measure.edges(w["t"], w["ckv"], vdd / 2, rising=False), 10e-9)
+            start = (REPLAY["delay"] - f0) % REPLAY["period"]
+    for a, b in (("ring", "replay"), ("ring", "replay_bypass"), ("replay", "replay_bypass")):
+        compare_runs(f"{b} - {a}", *runs[a], *runs[b], vdd)
+
+
+def compare_runs(title, wa, ca, wb, cb, vdd):
+    """Notes on two runs of the same cases: shortest pulses, CKV's edges, CLK_OUT's edges against
+    CKV's shift where the ring drives and alone where REF drives."""
+    for (name, x, _, _), (_, y, _, _) in zip(ca.rows, cb.rows):
+        spice.note(f"compare {title}: {name:44s} {x * 1e12:6.1f} and {y * 1e12:6.1f} ps, "
+                   f"{(y - x) * 1e12:+5.2f} ps")
+    for rising in (True, False):
+        ck = [measure.edges(w["t"], w["ckv"], vdd / 2, rising) for w in (wa, wb)]
+        out = [measure.edges(w["t"], w["out"], vdd / 2, rising) for w in (wa, wb)]
+        ck = [x[x > 12e-9] for x in ck]
+        out = [x[x > 12e-9] for x in out]
+        d_ck = edge_shift(ck[0], ck[1])
+        d_out = edge_shift(out[0], out[1])
+        ref = measure.edges(wa["t"], wa["ref"], vdd / 2, rising)
+        on_ring = ~((edge_shift(out[0], ref) < 0) & (edge_shift(out[0], ref) > -1e-9))
+        rel = d_out - np.interp(out[0], ck[0], d_ck)
+        edge = "rising" if rising else "falling"
+        spice.note(f"compare {title}: CKV {edge} edges {d_ck[0] * 1e12:+.2f} ps at first, "
+                   f"{d_ck[-1] * 1e12:+.2f} ps at {ck[0][-1] * 1e9:.0f} ns")
+        spice.note(f"compare {title}: CLK_OUT {edge} edges on the ring ({on_ring.sum()}) against CKV's "
+                   f"shift, mean {rel[on_ring].mean() * 1e12:+.2f} ps, worst {np.max(np.abs(rel[on_ring])) * 1e12:.2f} ps; "
+                   f"on REF ({(~on_ring).sum()}), worst {np.max(np.abs(d_out[~on_ring])) * 1e12:.2f} ps")
+
+
 def main():
     c = spice.corner()
     label = f"mux {c['name']}"
-    spice.note(f"{label}: figures from the schematic (transistors with wire loads); the divider's CKV "
-               f"input stood in by a capacitor of its input charge in the hand-over decks")
+    spice.note(f"{label}: figures from the schematic (transistors with wire loads); in the hand-over "
+               f"decks the ring is its own output stage, its input replayed from the last tuning run, "
+               f"and the divider's CKV input a capacitor of its input charge")
     check_vco_present()
     t_start = cpu()
-    if not BEHAV:
-        print(f"{label}: the divider's CKV input charge")
-        divider_charge(c, label)
+    print(f"{label}: the divider's CKV input charge")
+    divider_charge(c, label)
     band, vctl, f, shift = tune(c, label)
     spice.note(f"{label}: tuning took {cpu() - t_start:.1f} CPU-s")
+    if COMPARE:
+        deck_compare(c, band, vctl, label)
+        return
     cases = Cases(c["vdd"])
-    only = sys.argv[sys.argv.index("--only") + 1].split(",") if BEHAV and "--only" in sys.argv else None
     fck = dist = p = float("nan")
     falls = None
     for name, fn in (("handover", deck_handover), ("refine", deck_refine), ("rstckv", deck_rstckv),
                      ("ramp", deck_ramp), ("release", deck_release)):
-        if only is None or name in only:
-            print(f"{label}: deck {name}, {len(cases.rows)} cases so far")
-            sys.stdout.flush()
-            if name == "refine":
-                fn(c, band, vctl, cases, label, falls)
-                continue
-            got = fn(c, band, vctl, cases, label)
-            if name == "handover":
-                fck, dist, p, falls = got
+        print(f"{label}: deck {name}, {len(cases.rows)} cases so far")
+        sys.stdout.flush()
+        if name == "refine":
+            fn(c, band, vctl, cases, label, falls)
+            continue
+        got = fn(c, band, vctl, cases, label)
+        if name == "handover":
+            fck, dist, p, falls = got
     shortest, where = measure.worst([(r[0], r[1]) for r in cases.rows], "min")
     spice.note(f"shortest pulse: {shortest * 1e12:.1f} ps in {where}")
     spice.note(f"{label}: bench took {cpu() - t_start:.1f} CPU-s in ngspice")
@@ -782,10 +1021,7 @@ def main():
             ("power_mw_1g", p * 1e3), ("cases", len(cases.rows)), ("ckv_ghz", fck / 1e9),
             ("load_shift_pct", shift)]
     for name, v in vals:
-        if BEHAV:
-            spice.note(f"(behavioural ring, not a figure) {name}: {v:.6g}")
-        else:
-            spice.figure(name, v)
+        spice.figure(name, v)
 
 
 if __name__ == "__main__":

@@ -85,10 +85,13 @@ def main():
                           all(f"BB{b} b{b}s 0 V={v}*v(vddr)" in txt for b, v in enumerate((0, 0, 1, 0, 1)))
                           and txt.count("ctl_inv") == 5))
 
-    c = {"vdd": 1.8}
-    results.append(expect("source stepping at once with the clock gates only",
-                          ".option gminsteps=0" in mux.circuit(c, 11, 0.9, stop_ckv=True)
-                          and "gminsteps" not in mux.circuit(c, 11, 0.9)))
+    # CKV stopped high: held from T_DEAD ahead of RSTCKV until T_RET ahead of SEL -> 1
+    ch = mux.Chain(38 * ns, sel=1, por=0, rstref=0, rstckv=0)
+    mux.ckv_stop(ch, 1, 0.0)
+    t_rc, t_sel1 = ch.ev["rstckv"][1][0], ch.ev["sel"][2][0]
+    results.append(expect("CKV held high from T_DEAD before RSTCKV to T_RET before SEL -> 1",
+                          ch.held == [(t_rc - mux.T_DEAD, t_sel1 - mux.T_RET, 1)]
+                          and min(t_rc % mux.TREF, mux.TREF - t_rc % mux.TREF) < 1e-15 and set(ch.ev) == {"sel", "por", "rstref", "rstckv"}))
 
     # RSTREF a period after REF's last edge; REF stopped high after one fall: its last edge a rise
     ch = mux.Chain(15 * ns, sel=0, por=0, rstref=0, rstckv=0)
