@@ -31,13 +31,13 @@ SHIFT_MAX_PCT = 0.3   # the tuning's own tolerance
 # keep their phase to REF's falling edge through the drivers (set from the first tuning run)
 SHIFT = {"rise": 0.0, "fall": 0.0, "pin": 0.0}
 
-# The hand-over decks replace the ring (vco and bias), which cost most of each step, by its own
+# The hand-over decks replace the ring (vco and bias), about half of each step's cost, by its own
 # output stage, whose input node is replayed period after period from the last tuning run (real
 # ring, divider and mux at the tuned point). CKV keeps the ring's output impedance and edges and
-# carries the mux's real load. This is safe because the ring's loads hardly move it (load_shift_pct),
-# so its internal waveform does not depend on what the mux does; run with --compare to see a few
-# cases both ways. The record's last whole periods must repeat within
-# these tolerances
+# carries the mux's real load. This is safe because the ring's loads hardly move it
+# (load_shift_pct), so its internal waveform does not depend on what the mux does; run with
+# --compare to see a few cases both ways. The record's last whole periods must repeat within these
+# tolerances
 REPLAY_PERIODS = 4
 PERIOD_TOL = 1e-12     # each period within this of their mean
 SHAPE_TOL = 0.03       # each period's waveform within this fraction of the supply of the last one's
