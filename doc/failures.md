@@ -283,6 +283,53 @@ Each design failure met while building the IP: what failed, its cause, and the f
   tt on a machine with three other simulations (361 before, with two) against the 160 a corner
   that its budget allows. Open: the 37 cases at 20 ps steps can't reach the
   budget without fewer devices evaluated at every step.
+- The bench then took 378 to 426 CPU-s a corner in the last whole run (337.6 at tt on its own)
+  against the 160 that its budget allows, since the transistor ring with its bias ran beside the mux in
+  every hand-over deck at about half of each step's cost. Fix: the hand-over decks keep only the
+  ring's output stage on CKV (its elements on CKV, taken from the netlist's vco) and drive its input
+  (r2) from a replay. The tuning run with the real divider records r2 at the tuned point, and its
+  last whole period, checked against the three before it (periods within 1 ps, waveforms within 3%
+  of the supply, frequency within 0.1% of the run's), is read by a B source at a replay time that a
+  PWL line holds. A repeating PWL source of the same points took four times the time points, since
+  each of its corners is a breakpoint. The dead-CKV cases hold the replay time with CKV in the middle
+  of its half period at the stated level, in place of the kit's clock gates. Device bypass is on in
+  these decks only, since they hold no bias line to drift. The replay was checked with
+  `python3 benches/mux.py --compare` (five hand-over cases from the hand-over deck run with the real
+  ring, with the replay and with the replay and bypass, the replay's phase set to the ring's at
+  10 ns), at tt and ff on 2026-12-21, schematic:
+
+  | | tt | ff |
+  |---|---|---|
+  | shortest pulse of each case, replay against ring | -0.68 to -0.15 ps | -0.58 to +0.33 ps |
+  | the same, bypass on against off | -0.03 to +0.01 ps | -0.22 to +0.01 ps |
+  | CLK_OUT edges on the ring, against CKV's own shift | mean +0.1 ps, at most 1.3 ps | mean +0.1 ps, at most 0.9 ps |
+  | CLK_OUT edges on REF | at most 2.9 ps | at most 3.9 ps |
+  | CKV edges, replay against ring, from 12 to 150 ns | -0.1 to +5.2 ps | +1.0 to +5.8 ps |
+  | the 150.5 ns deck, ring / replay / replay with bypass | 32.8 / 17.5 / 13.8 CPU-s | 35.0 / 21.0 / 17.8 CPU-s |
+
+  At tt the replay deck took 7903 time points like the ring's, 3.8 Newton iterations a point against
+  4.2, and 0.31 ms a matrix load against 0.58 (642 equations against 1086). The replayed CKV runs at
+  the recorded frequency, 0.003% off the ring's with the stand-in, hence the drift of its edges. Its
+  high time is 0.3 ps shorter at tt (494.6 against 494.9 ps in the hand-over deck), since the record
+  comes from the run with the real divider, in which CKV's high time is 0.3 ps shorter than with the
+  stand-in. The REF edges that differ by more than 0.1 ps are those where the two runs' 20 ps time
+  points fell about 1 ps apart. At 70.555 ns the time points are 0.1 ps apart and the edges agree
+  to 0.1 ps, and at 90.553 ns they are 1.1 ps apart and the edge moves by 2.9 ps. With the replay
+  (`signoff sim -j 1 --samples 0 signoff/pll.toml mux --corner C`, 2026-12-21, schematic):
+
+  | corner | bench CPU | min_pulse_ps | duty_dist_ps | power_mw_1g | ckv_ghz | load_shift_pct | cases |
+  |---|---|---|---|---|---|---|---|
+  | tt, ring in every deck | 337.6 s | 491.79 | 2.28 | 4.787 | 0.99979 | 0.0084 | 37 |
+  | tt, replay, bypass off | 172.9 s | 491.44 | 2.23 | 4.787 | 0.99989 | 0.0084 | 37 |
+  | tt | 155.0 s | 491.45 | 2.21 | 4.787 | 0.99989 | 0.0084 | 37 |
+  | ss | 137.4 s | 484.44 | 6.51 | 4.378 | 0.99985 | 0.0011 | 37 |
+  | ff | 181.8 s | 495.59 | 0.11 | 5.230 | 0.99988 | 0.0048 | 38 |
+
+  The last whole run read 484.06 ps at ss and 497.09 ps at ff with the ring in every deck; the
+  shortest pulse falls on whichever case catches a CKV pulse at the low end of the 20 ps steps'
+  scatter (about 1 ps). Open: ff took 181.8 CPU-s, over the 160 a corner, though the three corners
+  together (474 CPU-s) are inside the mux's 8 CPU-minutes; its tuning alone took 39 CPU-s (three
+  band probes).
 
 ## div, second version (simulation cost)
 - The first divider had 218 transistors and cost 8.4 s of every 40 ns of loop (the ring with its
