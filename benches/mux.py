@@ -984,9 +984,11 @@ def compare_runs(title, wa, ca, wb, cb, vdd):
         edge = "rising" if rising else "falling"
         spice.note(f"compare {title}: CKV {edge} edges {d_ck[0] * 1e12:+.2f} ps at first, "
                    f"{d_ck[-1] * 1e12:+.2f} ps at {ck[0][-1] * 1e9:.0f} ns")
+        worst_ring = np.max(np.abs(rel[on_ring]))
+        worst_ref = np.max(np.abs(d_out[~on_ring]))
         spice.note(f"compare {title}: CLK_OUT {edge} edges on the ring ({on_ring.sum()}) against CKV's "
-                   f"shift, mean {rel[on_ring].mean() * 1e12:+.2f} ps, worst {np.max(np.abs(rel[on_ring])) * 1e12:.2f} ps; "
-                   f"on REF ({(~on_ring).sum()}), worst {np.max(np.abs(d_out[~on_ring])) * 1e12:.2f} ps")
+                   f"shift, mean {rel[on_ring].mean() * 1e12:+.2f} ps, worst {worst_ring * 1e12:.2f} ps; "
+                   f"on REF ({(~on_ring).sum()}), worst {worst_ref * 1e12:.2f} ps")
 
 
 def main():

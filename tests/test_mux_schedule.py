@@ -91,7 +91,8 @@ def main():
     t_rc, t_sel1 = ch.ev["rstckv"][1][0], ch.ev["sel"][2][0]
     results.append(expect("CKV held high from T_DEAD before RSTCKV to T_RET before SEL -> 1",
                           ch.held == [(t_rc - mux.T_DEAD, t_sel1 - mux.T_RET, 1)]
-                          and min(t_rc % mux.TREF, mux.TREF - t_rc % mux.TREF) < 1e-15 and set(ch.ev) == {"sel", "por", "rstref", "rstckv"}))
+                          and min(t_rc % mux.TREF, mux.TREF - t_rc % mux.TREF) < 1e-15
+                          and set(ch.ev) == {"sel", "por", "rstref", "rstckv"}))
 
     # RSTREF a period after REF's last edge; REF stopped high after one fall: its last edge a rise
     ch = mux.Chain(15 * ns, sel=0, por=0, rstref=0, rstckv=0)
