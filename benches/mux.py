@@ -314,7 +314,10 @@ quit
         raise spice.BenchError(f"{name}: CKV high time {m['th']:.4g} s against a period of {tp:.4g} s")
     if record:
         path = os.path.join(spice.run_dir(), name + ".dat")
-        t, (node, ckv) = spice.wrdata(path)
+        try:
+            t, (node, ckv) = spice.wrdata(path)
+        except (OSError, ValueError) as e:
+            raise spice.BenchError(f"{name}: no record of {record} for the replay ({e})") from e
         os.remove(path)   # waveforms are not kept
         m["record"] = (t, node, ckv)
     return 1.0 / tp, m
