@@ -26,12 +26,3 @@ xn2 r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xp3 X r2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn3 X r2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ckv_drv
-
-* CKV that can be stopped without a glitch: low from a falling edge of A once RUNL falls, high from a
-* rising edge once RUNH falls (the kit's clock gates); A passes through while both are high
-.subckt ckv_stop A X RUNL RUNH VDD VSS
-xgl A RUNL VSS VSS VDD VDD gl sky130_fd_sc_hd__dlclkp_1
-xil gl VSS VSS VDD VDD glb sky130_fd_sc_hd__clkinv_2
-xgh glb RUNH VSS VSS VDD VDD gh sky130_fd_sc_hd__dlclkp_1
-xih gh VSS VSS VDD VDD X sky130_fd_sc_hd__clkinv_2
-.ends ckv_stop

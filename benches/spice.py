@@ -51,8 +51,7 @@ def deck_head(title, temp=None):
     return "\n".join(lines) + "\n"
 
 
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_4",
-             "sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__clkinv_2"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_4"]
 
 
 def drivers():
