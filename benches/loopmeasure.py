@@ -133,6 +133,27 @@ def phase_settled(ref, fb, t0, period, tolerance, tail):
     return float(times[outside[-1] + 1]), final
 
 
+def phase_locked(ref, fb, t0, stop, tolerance):
+    """Time of the first REF rising edge after t0 from which FB's nearest rising edge lies within
+    tolerance of every REF rising edge up to stop. A slip or a missing FB edge shows as an edge
+    outside it; a record outside it at its last REF edge is not locked."""
+    ref = _times("REF edges", ref, 3)
+    fb = _times("FB edges", fb, 3)
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError(f"phase tolerance {tolerance}")
+    ref = ref[(ref > t0) & (ref <= stop)]
+    if ref.size < 3:
+        raise MeasureError(f"fewer than 3 REF edges from {t0:.6g} to {stop:.6g} s")
+    nearest = np.abs(fb[np.argmin(np.abs(fb[None, :] - ref[:, None]), axis=1)] - ref)
+    outside = np.nonzero(nearest > tolerance)[0]
+    if outside.size == 0:
+        return float(ref[0])
+    if outside[-1] == ref.size - 1:
+        raise MeasureError(f"phase error {nearest[-1]:.3g} s at the last REF edge {ref[-1]:.6g} s, "
+                           f"not within {tolerance:.3g} s")
+    return float(ref[outside[-1] + 1])
+
+
 def phase_response(ref, fb, t0, period, tail):
     """The phase error's response to a closing: FB less REF at each REF rising edge after t0,
     timed from t0, with its first value (the step's start) and its mean over the last tail

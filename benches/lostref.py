@@ -64,7 +64,12 @@ PROBE_BEFORE = 4e-9         # the quiet run pauses this long before the step to 
 FB_FIT = 5                  # FB rising edges before the pause that give FB's period
 STEP_BASE = 5e-9            # delay of the stepped sources with no step; the step takes up to this off
 CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20 and the bridges)
-LOCK_CYCLES = 96            # REF cycles from the closing to the lock flag (every corner, at a window end)
+# The quiet run counts as locked from the first REF rising edge after which FB's nearest rising
+# edge stays within LOCK_PHASE of every REF rising edge until REF stops. That holds the logic's own
+# lock conditions (UP and DN low at each REF falling edge, 32 +- 1 FB edges a window) from then on,
+# without the lock flag's 64 to 96 cycles of latency; the lock flag must still rise before the stop.
+LOCK_PHASE = 2e-9           # above the MASH's dither of about one CKV period (1.66 ns at 601 MHz)
+LOCK_CYCLES = 30            # REF cycles from the closing to that lock planned (7 measured at tt)
 QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
 SHORT_CLOSED = 5            # short runs: REF cycles from the latest closing to the stop
 ARMED = 3                   # REF periods from the closing to the stop at least: R1 armed through its synchroniser
@@ -131,7 +136,7 @@ def step_for_lead(lead):
 
 def quiet_stop():
     """The quiet run's stop: REF's last edge at either level comes QUIET_LOCKED or a little more
-    after a lock flag LOCK_CYCLES after the closing, even with the closing one REF edge late.
+    after a lock LOCK_CYCLES after the closing, even with the closing one REF edge late.
     REF's edges are laid out before the phase step moves the closing and every later edge alike."""
     return FIRST_RISE + (CLOSE_EDGE + LOCK_CYCLES + 2) * PERIOD + QUIET_LOCKED
 
@@ -431,14 +436,23 @@ class Bench:
             raise spice.BenchError(f"{name}: FB ahead by {lead * 1e9:.2f} ns at the closing, not within "
                                    f"{LEAD_AIM * 1e9:.0f} ns of {FB_LEAD * 1e9:.0f} ns")
         periods, false, last, _ = self.judge(name, level, release, t, w)
-        locks = self.edges(t, w["L_LOCK"])
-        if locks.size == 0 or last - locks[0] < QUIET_LOCKED:
-            raise spice.BenchError(f"{name}: not 2 us locked before REF stopped (lock flag at "
-                                   f"{locks[0] * 1e9 if locks.size else float('nan'):.0f} ns, "
-                                   f"{LOCK_CYCLES} REF cycles after the closing planned)")
-        self.say(f"{name}: lock flag {(locks[0] - t_close) * 1e9:.0f} ns after the closing, "
-                 f"{(last - locks[0]) * 1e6:.2f} us locked before the stop")
-        return name, periods, false, last - locks[0]
+        try:
+            locked = loopmeasure.phase_locked(self.edges(t, w["REF_IN"]), self.edges(t, w["FB"]), t_close, last,
+                                              LOCK_PHASE)
+        except loopmeasure.MeasureError as e:
+            raise spice.BenchError(f"{name}: the loop is not locked before REF stopped ({e})") from e
+        if last - locked < QUIET_LOCKED:
+            raise spice.BenchError(f"{name}: only {(last - locked) * 1e6:.2f} us locked before REF stopped (phase "
+                                   f"within {LOCK_PHASE * 1e9:.0f} ns from {(locked - t_close) * 1e9:.0f} ns after "
+                                   f"the closing, {LOCK_CYCLES} REF cycles planned)")
+        flags = self.edges(t, w["L_LOCK"])
+        flags = flags[flags > t_close]
+        if flags.size == 0 or flags[0] > last:
+            raise spice.BenchError(f"{name}: the logic raised no lock flag before REF stopped")
+        self.say(f"{name}: phase within {LOCK_PHASE * 1e9:.0f} ns of REF from {(locked - t_close) * 1e9:.0f} ns after "
+                 f"the closing, lock flag {(flags[0] - t_close) * 1e9:.0f} ns after it; {(last - locked) * 1e6:.2f} us "
+                 f"locked before the stop, {(last - flags[0]) * 1e6:.2f} us of them with the lock flag up")
+        return name, periods, false, last - locked
 
     def main(self):
         level = QUIET_LEVEL.get(self.name)
@@ -458,7 +472,8 @@ class Bench:
                    "transistors, the logic co-simulated through its output inverters; the mux left out (its "
                    "measured input loads on CKV and REF_IN, a behavioural ACK)")
         spice.note(f"detect_periods: worst of {quiet[0]} and {short[0]}; false_flags: IRQ rises from reset "
-                   f"release until REF stopped in both runs, {quiet[3] * 1e6:.2f} us of {quiet[0]} locked")
+                   f"release until REF stopped in both runs, {quiet[3] * 1e6:.2f} us of {quiet[0]} locked (FB's "
+                   f"edges within {LOCK_PHASE * 1e9:.0f} ns of REF's at every REF rising edge)")
         spice.figure("detect_periods", worst)
         spice.figure("false_flags", flags)
         spice.figure("cpu_s", self.runner.cpu)

@@ -213,6 +213,45 @@ class Phase(unittest.TestCase):
         with self.assertRaises(Error):
             loopmeasure.phase_settled(ref, fb, -1e-9, T, 20e-12, 3.5e-6)
 
+    def test_phase_locked(self):
+        # FB 4.8 ns behind REF at the first edge, decaying by 0.8 a period, and a dither of +-1.2 ns
+        # on edges 30 to 59: within 2 ns from edge 4 (4.8 x 0.8^4 = 1.97 ns), within 1 ns only
+        # from edge 60
+        ref = np.arange(200) * T
+        k = np.arange(200)
+        fb = ref + 4.8e-9 * 0.8 ** k + np.where((k >= 30) & (k < 60), 1.2e-9 * np.where(k % 2, 1, -1), 0.0)
+        self.assertAlmostEqual(loopmeasure.phase_locked(ref, fb, -1e-9, ref[-1], 2e-9), ref[4], delta=1e-15)
+        self.assertAlmostEqual(loopmeasure.phase_locked(ref, fb, -1e-9, ref[-1], 1e-9), ref[60], delta=1e-15)
+        # FB ahead locks the same
+        ahead = ref - 4.8e-9 * 0.8 ** k
+        self.assertAlmostEqual(loopmeasure.phase_locked(ref, ahead, -1e-9, ref[-1], 2e-9), ref[4], delta=1e-15)
+        # a later excursion, either sign, moves the lock after it; the first edge counts from t0
+        for sign in (1, -1):
+            late = fb.copy()
+            late[120] += sign * 2.5e-9
+            self.assertAlmostEqual(loopmeasure.phase_locked(ref, late, -1e-9, ref[-1], 2e-9), ref[121],
+                                   delta=1e-15)
+        self.assertAlmostEqual(loopmeasure.phase_locked(ref, fb, ref[50] - 1e-9, ref[-1], 2e-9), ref[50],
+                               delta=1e-15)
+
+    def test_phase_locked_fails(self):
+        ref = np.arange(200) * T
+        fb = ref + 0.5e-9
+        # a missing FB edge puts the nearest one a period away; the last REF edge outside fails
+        missing = np.delete(fb, 150)
+        self.assertAlmostEqual(loopmeasure.phase_locked(ref, missing, -1e-9, ref[-1], 2e-9), ref[151],
+                               delta=1e-15)
+        drifting = ref + 0.02e-9 * np.arange(200)
+        with self.assertRaises(Error):
+            loopmeasure.phase_locked(ref, drifting, -1e-9, ref[-1], 2e-9)
+        bad = fb.copy()
+        bad[10] = np.nan
+        for args in ((ref, bad, -1e-9, ref[-1], 2e-9), (ref[::-1], fb, -1e-9, ref[-1], 2e-9),
+                     (ref, fb, ref[-2], ref[-1], 2e-9), (ref, fb, -1e-9, ref[-1], 0.0),
+                     (ref, fb[:2], -1e-9, ref[-1], 2e-9)):
+            with self.assertRaises(Error):
+                loopmeasure.phase_locked(*args)
+
     def test_phase_response(self):
         # 2 ns decaying with 0.2 us to a 1 ps offset: settled within 5% of the step after 0.2 ln(20) us
         ref = 5e-9 + np.arange(300) * T
