@@ -740,6 +740,28 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the step's response had not settled by the end of the record, so the bench failed; the
   behavioural ring's phase node is integrated on the step's error control, and those runs keep
   trtol 1.
+- Simulator settings did not cut the transistor loop's step. The comparisons ran on the quiet deck
+  of the lost-reference bench at tt, cut to 0.15 us. They used the short run's logic build (band 13,
+  N = 9.99), because a run folder's logic model is rebuilt for each run, so their iteration counts
+  compare like with like and their absolute figures are not the quiet run's. A time point takes 4.4
+  to 4.8 Newton iterations, and the device load is 76% of the transient's CPU (the KLU factor 10%,
+  the solve 3%). SPARSE in place of KLU took 95 CPU-s against 66 with the same 22484 iterations.
+  Gear of order 2 took 22911 iterations, abstol = 1e-10 took 22416 and vntol = 1e-5 took 22153, so
+  none was kept. With the logic and ACK replaced by fixed sources (for the measurement only) the
+  deck took 20695 iterations and 60.5 CPU-s, so the co-simulation costs about 10%. Removing the
+  detector or the divider (also for the measurement only) moved the CPU by less than the machine's
+  own spread, because the same deck took 66 and 105 CPU-s in two runs under other helpers' load. The
+  ring alone (its band 6 ring run, 20 ps steps) takes 3.7 iterations a point as well. With the quiet
+  run's own logic build, 1.3 us of the quiet deck took 183297 iterations over 41243 points and
+  619 CPU-s on the loaded machine.
+- The quiet run's lock flag came 96 REF cycles after the closing at every corner. Cause: with FB
+  about 5 ns ahead at the closing (rule R1's case), UP or DN is high at the first two REF falling
+  edges, so the logic's 64-cycle quiet run cannot end at the 64-cycle window, and the flag waits for
+  the next window end. The preset's frequency is not the cause, since the ring ran 0.86% fast there
+  at tt (FB's period 9.9145 ns). The phase error was within 2 ns of REF at every REF edge from 70 ns
+  after the closing, with the MASH's dither at about +-1.4 ns. Fix: the quiet run counts its 2 us
+  from that measured lock (benches/lostref.py, LOCK_PHASE), and the lock flag must still rise
+  before REF stops.
 
 ## bias lines with the larger pump units
 - With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
