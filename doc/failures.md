@@ -762,6 +762,13 @@ Each design failure met while building the IP: what failed, its cause, and the f
   after the closing, with the MASH's dither at about +-1.4 ns. Fix: the quiet run counts its 2 us
   from that measured lock (benches/lostref.py, LOCK_PHASE), and the lock flag must still rise
   before REF stops.
+- With that lock planned 30 REF cycles after the closing, the quiet run took 795 CPU-s at tt for
+  2.62 us (1099 for 3.28 us the same day), but the bench failed at ss and ff. Cause: under the
+  preset the ring ran 7.9% fast at ss (FB's period 9.2708 ns) and 5.8% at ff (9.4553 ns), against
+  0.86% at tt, so the closing slewed and the phase came within 2 ns only 750 ns (ss) and 390 ns (ff)
+  after it, leaving 1.57 and 1.93 us locked. Fix: 80 cycles planned, 16 fewer than the lock flag's
+  96. Once the preset puts the ring near lock at every corner (as at tt), about 30 cycles will do,
+  0.66 us less of the quiet run at each corner.
 
 ## bias lines with the larger pump units
 - With the pump's larger mirror units (w=6.9 l=4 and w=30 l=3, for matching) the pump's lines were
