@@ -11,7 +11,7 @@ PY      ?= python3
 
 .PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table layout layout-png clean
 
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PY) benches/loop_plot.py build/signoff/pll.sim.loop/spec/loop/tt/lock.csv doc/img/lock_tt.png
 
@@ -57,7 +57,7 @@ blocks:
 unit:
 	@set -e; for t in tests/test_*.py; do echo "== $$t"; $(PY) $$t; done
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
 test: lint smoke blocks unit layout
@@ -66,12 +66,12 @@ test: lint smoke blocks unit layout
 	$(SIGNOFF) run signoff/vco.toml
 	$(SIGNOFF) run $(CONFIG)
 
-osc:
+osc: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(PY) benches/osc_plot.py build/signoff/pll.sim.osc/spec/osc/tt_temp_27
 
 # doc/img/phase_noise_tt.png is generated: the model bench at tt, then its plot
-noise-plot:
+noise-plot: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PY) benches/model_plot.py build/signoff/pll.sim.model/spec/model/tt doc/img/phase_noise_tt.png
 
@@ -85,7 +85,7 @@ $(WHOLE_CONFIG): $(CONFIG)
 	mkdir -p build
 	printf 'include = "$(CONFIG)"\nname = "pll-whole"\npatience = 4\n' > $@
 
-compare-whole: $(WHOLE_CONFIG)
+compare-whole: $(WHOLE_CONFIG) layout
 	PLUMSA_WHOLE=1 $(SIGNOFF) sim $(WHOLE_CONFIG) compare --corner $(CORNER)
 
 # doc/results.md is generated: signoff's own table of the last whole run, with the run named.
@@ -101,8 +101,8 @@ results:
 cpu-table:
 	$(PY) benches/cpu_table.py build/signoff/pll
 
-# the drawn ring: the kit's device generators in Magic, written as GDS into build/layout/, and the
-# schematic that LVS compares it with, which is blocks/vco.spice without its wire-load capacitors
+# the drawn ring: the kit's device generators in Magic, written as GDS into build/layout/. Every
+# configuration simulates its extraction, so each target that runs signoff on it builds it first.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
@@ -111,8 +111,6 @@ layout:
 	  || { tail -20 magic.log; exit 1; }
 	@grep '^vco layout' build/layout/magic.log
 	@test -s build/layout/vco.gds
-	grep -v -E '^Cwl[^ ]* .*wire load|^\* wire load$$' blocks/vco.spice > build/layout/vco.spice
-	@! grep -q '^Cwl' build/layout/vco.spice
 
 # doc/img/vco_layout.png is generated: the drawing above, pictured by KLayout
 layout-png: layout

@@ -9,8 +9,6 @@ XNI1 n1 n3 sn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 + $ switch: sets the node capacitance (41 fF with its pfet) and so the power, about 2 mW at 1 GHz
 XNS1 sn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ bottom starver: l=0.15 keeps the starver-to-switch node small; at l=0.3 band 0 stopped at 125 C
-* wire load
-Cwl1 n1 VSS 22f $ wire load: half of the node's 41 fF of devices
 XPS2 sp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 + $ top starver, as PS1
 XPI2 n2 n1 sp2 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -19,8 +17,6 @@ XNI2 n2 n1 sn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 + $ switch, as NI1
 XNS2 sn2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ bottom starver, as NS1
-* wire load
-Cwl2 n2 VSS 22f $ wire load: half of the node's 41 fF of devices
 XPS3 sp3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 + $ top starver, as PS1
 XPI3 n3 n2 sp3 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -29,8 +25,6 @@ XNI3 n3 n2 sn3 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 + $ switch, as NI1
 XNS3 sn3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ bottom starver, as NS1
-* wire load
-Cwl3 n3 VSS 22f $ wire load: half of the node's 41 fF of devices
 * --- starver bias: the sum current I flows in PD; PB and NB are the starvers' gate lines ---
 XPD PB PB pd VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6
 + $ diode of the top mirror: 1.8x a starver, so a starver carries about 0.55 I before expansion
@@ -63,10 +57,6 @@ XCT SETL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 + $ 72 fF: FAST falls 180 to 320 ns after the supply (ff to ss), before the 640 ns bias wait ends
 XFP FAST SETL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN FAST SETL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load
-CwlST SETL VSS 2f $ wire load
-* wire load
-CwlFS FAST VSS 2f $ wire load
 * --- band DAC: units on IREFN (w=4 l=2 = 10 uA), binary, switched into PB ---
 XU0 PB IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
 + $ I0, 6 units: band 0 at the low edge near 0.2 GHz at tt (0.30 GHz is the target, with margin)
@@ -105,8 +95,6 @@ XRN1 dm1 n1 rsn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 + $ as RN3
 XRSN1 rsn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
 + $ as RSN3
-* wire load
-CwlR1 dm1 VSS 2f $ wire load
 * dummy first stage on n2
 XRSP2 rsp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ as RSP3
@@ -116,8 +104,6 @@ XRN2 dm2 n2 rsn2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 + $ as RN3
 XRSN2 rsn2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
 + $ as RSN3
-* wire load
-CwlR2 dm2 VSS 2f $ wire load
 * first stage, a starved copy of a ring stage
 XRSP3 rsp3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ top starver at 0.4 of the ring's: a full quarter copy tracks the ring's trip point too far (CKV 56% at ss)
@@ -127,8 +113,6 @@ XRN3 r1 n3 rsn3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 + $ switch: a quarter of the ring's
 XRSN3 rsn3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
 + $ bottom starver at 0.4 of the ring's, as RSP3
-* wire load
-CwlR3 r1 VSS 2f $ wire load
 * dummy second stage on dm1
 XDP1 dq1 dm1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 + $ as QP
