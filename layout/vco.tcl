@@ -300,16 +300,16 @@ proc dac_row {name slots top} {
 
 # left column: bias, V-to-I, re-mirror, timer, switches, DAC, filter
 set y 0.0
-set y [expr {[mos XPD sky130_fd_pr__pfet_01v8 6 0.15 12 L $y pd PB PB] - $gap}]
+set y [expr {[mos XPD sky130_fd_pr__pfet_01v8 12 0.15 6 L $y pd PB PB] - $gap}]
 set y [expr {[res XRD sky130_fd_pr__res_high_po_5p73 5.73 3.25 1 L $y pd VDD] - $gap}]
 set y [expr {[mos XPM sky130_fd_pr__pfet_01v8 5 0.15 4 L $y VDD NB PB] - $gap}]
 set y [expr {[mos XND sky130_fd_pr__nfet_01v8 4 0.3 4 L $y VSS NB NB] - $gap}]
 set y [expr {[mos XV sky130_fd_pr__nfet_01v8_lvt 4 1 2 L $y vs PB VCTRL] - $gap}]
 set y [expr {[res XRV sky130_fd_pr__res_high_po_0p35 0.35 6.5 1 L $y vs VSS] - $gap}]
-set y [expr {[mos XMI sky130_fd_pr__nfet_01v8 4 2 2 L $y VSS IREFP IREF] - $gap}]
-set y [expr {[mos XPI sky130_fd_pr__pfet_01v8 8 2 2 L $y VDD IREFP IREFP] - $gap}]
-set y [expr {[mos XPO sky130_fd_pr__pfet_01v8 8 2 8 L $y VDD IREFD IREFP] - $gap}]
-set y [expr {[mos XNO sky130_fd_pr__nfet_01v8 4 2 8 L $y VSS IREFD IREFD] - $gap}]
+set y [expr {[mos XMI sky130_fd_pr__nfet_01v8 8 2 1 L $y VSS IREFP IREF] - $gap}]
+set y [expr {[mos XPI sky130_fd_pr__pfet_01v8 16 2 1 L $y VDD IREFP IREFP] - $gap}]
+set y [expr {[mos XPO sky130_fd_pr__pfet_01v8 16 2 4 L $y VDD IREFD IREFP] - $gap}]
+set y [expr {[mos XNO sky130_fd_pr__nfet_01v8 8 2 4 L $y VSS IREFD IREFD] - $gap}]
 set y [expr {[mos XSW sky130_fd_pr__nfet_01v8 4 0.15 1 L $y IREFD IREFN FAST] - $gap}]
 set y [expr {[mos XTP sky130_fd_pr__pfet_01v8 0.5 8 1 L $y ring SETL IREFP] - $gap}]
 set y [expr {[mos XFP sky130_fd_pr__pfet_01v8 1 0.15 1 L $y FAST VDD SETL] - $gap}]
@@ -317,9 +317,9 @@ set y [expr {[mos XFN sky130_fd_pr__nfet_01v8 1 0.15 1 L $y FAST VSS SETL] - $ga
 set y [expr {[mim XCT 6 6 L $y SETL VSS] - $gap}]
 set y [expr {[mos XS0 sky130_fd_pr__nfet_01v8 2 0.15 1 L $y PB d0 BAND0] - $gap}]
 set y [expr {[mos XS1 sky130_fd_pr__nfet_01v8 2 0.15 1 L $y PB d1 BAND1] - $gap}]
-set y [expr {[mos XS2 sky130_fd_pr__nfet_01v8 4 0.15 2 L $y d2 PB BAND2] - $gap}]
-set y [expr {[mos XS3 sky130_fd_pr__nfet_01v8 4 0.15 4 L $y d3 PB BAND3] - $gap}]
-set y [expr {[mos XS4 sky130_fd_pr__nfet_01v8 4 0.15 8 L $y d4 PB BAND4] - $gap}]
+set y [expr {[mos XS2 sky130_fd_pr__nfet_01v8 8 0.15 1 L $y d2 PB BAND2] - $gap}]
+set y [expr {[mos XS3 sky130_fd_pr__nfet_01v8 8 0.15 2 L $y d3 PB BAND3] - $gap}]
+set y [expr {[mos XS4 sky130_fd_pr__nfet_01v8 8 0.15 4 L $y d4 PB BAND4] - $gap}]
 
 # DAC array, 36 finger pairs in four rows: a digit k marks a pair of XUk (5 on d4, 0 on PB), D a
 # dummy pair. Rows 0 and 3, and rows 1 and 2, are point images of each other, so every group has its
@@ -344,10 +344,10 @@ set left_bottom $y
 # its second stage beside it, so that its output stays short.
 set y 0.0
 foreach s {1 2 3} {
-    set y [expr {[mos XRSP$s sky130_fd_pr__pfet_01v8 4 0.15 4 R $y VDD rsp$s PB] - $gap}]
+    set y [expr {[mos XRSP$s sky130_fd_pr__pfet_01v8 5.5 0.15 4 R $y VDD rsp$s PB] - $gap}]
 }
 foreach s {1 2 3} {
-    set y [expr {[mos XPS$s sky130_fd_pr__pfet_01v8 5 0.15 8 R $y VDD sp$s PB] - $gap}]
+    set y [expr {[mos XPS$s sky130_fd_pr__pfet_01v8 5.5 0.15 8 R $y VDD sp$s PB] - $gap}]
 }
 foreach s {1 2 3} prev {3 1 2} {
     set y [expr {[mos XPI$s sky130_fd_pr__pfet_01v8 5 0.15 3 R $y sp$s n$s n$prev] - $gap}]
@@ -364,10 +364,10 @@ foreach s {1 2 3} prev {3 1 2} {
     set y [expr {[mos XNI$s sky130_fd_pr__nfet_01v8 3 0.15 2 R $y sn$s n$s n$prev] - $gap}]
 }
 foreach s {1 2 3} {
-    set y [expr {[mos XNS$s sky130_fd_pr__nfet_01v8 4 0.15 4 R $y VSS sn$s NB] - $gap}]
+    set y [expr {[mos XNS$s sky130_fd_pr__nfet_01v8 5 0.15 4 R $y VSS sn$s NB] - $gap}]
 }
 foreach s {1 2 3} {
-    set y [expr {[mos XRSN$s sky130_fd_pr__nfet_01v8 3.2 0.15 2 R $y VSS rsn$s NB] - $gap}]
+    set y [expr {[mos XRSN$s sky130_fd_pr__nfet_01v8 5 0.15 2 R $y VSS rsn$s NB] - $gap}]
 }
 set y [expr {[mos XOP sky130_fd_pr__pfet_01v8 5 0.15 2 R $y VDD CKV r2] - $gap}]
 set y [expr {[mos XON sky130_fd_pr__nfet_01v8 2 0.15 2 R $y VSS CKV r2] - $gap}]
