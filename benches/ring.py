@@ -11,6 +11,7 @@ import spice  # noqa: E402
 
 STEP = 4e-12         # 50 steps a cycle up to 5 GHz, trap
 STOP = 20e-9
+STOP_BAND0 = 80e-9   # band 0 runs above 0.2 GHz at every corner
 MEASURED = 10        # rising CKV edges at the end of the run
 CKV_LOAD = "20f"     # the divider's and mux's clock inputs with their wires
 
@@ -43,12 +44,12 @@ def top_frequency(t, v, vdd):
     return f
 
 
-def deck(vdd):
-    """Band 31 through the logic's drivers, VCTRL at VDD - 0.4 V, IREF from an ideal 10 uA source into
+def deck(vdd, band=31, stop=STOP):
+    """A band through the logic's drivers, VCTRL at VDD - 0.4 V, IREF from an ideal 10 uA source into
     one unit diode, CKV into its stand-in load; the ring is kicked from two opposite nodes."""
-    bits = "\n".join(f"xdb{b} bits b{b} vdd 0 ctl_drv" for b in range(5))
-    return (spice.deck_head("plumsa ring top") + spice.drivers() + f"""VDD vdd 0 {vdd}
-VBITS bits 0 {vdd}
+    bits = "\n".join(f"VB{b} bits{b} 0 {vdd if band >> b & 1 else 0}\nxdb{b} bits{b} b{b} vdd 0 ctl_drv"
+                      for b in range(5))
+    return (spice.deck_head(f"plumsa ring band {band}") + spice.drivers() + f"""VDD vdd 0 {vdd}
 {bits}
 VCT vctl 0 {vdd - 0.4:.4f}
 IREF vdd iref 10u
@@ -57,9 +58,9 @@ xvco vctl b4 b3 b2 b1 b0 iref ckv vdd 0 vco
 CL ckv 0 {CKV_LOAD}
 .ic v(xvco.n1)=0 v(xvco.n2)={vdd}
 .control
-echo progress ring: transient of {STOP * 1e9:.0f} ns
-tran {STEP} {STOP}
-wrdata ring.txt v(ckv)
+echo progress ring: band {band}, transient of {stop * 1e9:.0f} ns
+tran {STEP} {stop}
+wrdata ring{band}.txt v(ckv)
 quit
 .endc
 .end
@@ -72,11 +73,17 @@ def main():
         kind = netlist_kind(f.read())
     print(f"ring {c['name']}: the vco is the {kind}")
     spice.run(deck(c["vdd"]), "ring")
-
-    t, (v,) = spice.wrdata(os.path.join(spice.run_dir(), "ring.txt"))
+    t, (v,) = spice.wrdata(os.path.join(spice.run_dir(), "ring31.txt"))
     f = top_frequency(t, v, c["vdd"])
-    spice.note(f"f_high_ghz from the {kind}, band 31, VCTRL {c['vdd'] - 0.4:.3f} V, {c['name']}")
+
+    # band 0 at the same VCTRL, for the extraction's slow-down at both ends of the DAC
+    spice.run(deck(c["vdd"], 0, STOP_BAND0), "ring_band0")
+    t, (v,) = spice.wrdata(os.path.join(spice.run_dir(), "ring0.txt"))
+    f0 = top_frequency(t, v, c["vdd"])
+
+    spice.note(f"from the {kind}, VCTRL {c['vdd'] - 0.4:.3f} V, {c['name']}: f_high_ghz band 31, f_band0_ghz band 0")
     spice.figure("f_high_ghz", f / 1e9)
+    spice.figure("f_band0_ghz", f0 / 1e9)
 
 
 if __name__ == "__main__":
