@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import noise  # noqa: E402
 import phase  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 NB = 32
@@ -345,7 +346,9 @@ def main():
     c = spice.corner()
     vdd = c["vdd"]
     label = f"osc {c['name']} {c['temp']:g} C"
-    spice.note(f"{label}: vdd {vdd} V; figures from the schematic (transistors with wire loads)")
+    with open(spice.env("NETLIST")) as f:
+        kind = ring.netlist_kind(f.read())
+    spice.note(f"{label}: vdd {vdd} V; figures from the {kind} of the vco, the schematic of the others")
 
     # map every band at the window's edges and at mid
     lo, mid, hi = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
