@@ -809,6 +809,49 @@ Each design failure met while building the IP: what failed, its cause, and the f
   failed. Fix: the extraction is known by Magic's heading line, and the schematic by its device
   names and its wire loads.
 
+## vco, drawn for the extraction
+- Once the loop simulated the extracted ring, range_high read 0.940 GHz at ss, -40 C (`signoff sim -j 1
+  --samples 0 signoff/pll.toml osc --corner ss --at temp=-40`, first drawing), against 1.132 GHz on the
+  schematic with its 22 fF wire loads. The ring nodes carry 33 to 34 fF of wiring, of which 6.3 fF lies
+  between neighbouring nodes, and each starver-to-switch node of the top starvers 20 fF.
+- Switches and starvers at l = 0.3 (the noise budget's request), tried on the schematic with the wire
+  loads of the extraction added by hand (a standalone deck of the osc bench's points, band 31 at
+  VDD - 0.4 V with the divider and mux, ss, -40 C). With every starver and mirror diode at l = 0.3 and
+  twice its width, and the switches at their widths, band 31 ran at 0.845 GHz, against 0.988 GHz for
+  the l = 0.15 ring in the same deck. Twice the starver current gave 1.031 GHz, and that current with
+  switches of twice the width 1.076 GHz, while wider switches at the old current gave only 0.736 GHz.
+  The extraction runs about 5% below that deck (0.940 against 0.988 GHz), so l = 0.3 switches stay
+  short of 1.06 GHz at any current the starvers can carry. Cause: twice the channel length in each
+  switch gives four times its gate-delay product. Fix: switches at l = 0.15.
+- Starvers at l = 0.3 with l = 0.15 switches (mirror diodes at l = 0.3 as well, the same ratios) ran
+  band 31 at 1.665 GHz at ss, -40 C in the same deck, but the low bands stopped. With the starvers at
+  twice their widths, band 0 at mid VCTRL settled to its balance point at tt, and bands 1 and 2 fell
+  into a mode of 1.0 to 1.4 GHz swinging only 0.59 to 1.17 V, which the restorer never crosses. With the
+  starvers at their old widths, ff at -40 and 125 C stopped in bands 0 to 4 at VCTRL 0.4 V. Cause: the
+  one of the start failure above, since a long starver is a stiffer current source with more charge on
+  its starver-to-switch node. Fix: starvers at l = 0.15, only the bottom diode XND at l = 0.3.
+- With XND at l = 0.3 and the bottom starvers at l = 0.15, the bottom starvers carried less than the
+  top ones (the shorter channel has the higher threshold), and that limited the top of the range. Bottom
+  starvers of w = 24 instead of 16 ran band 31 at 1.214 GHz at ss, -40 C on the extraction, but band 0
+  at VCTRL 0.4 V at 0.643 GHz at ff, 125 C (range_low fails) and CKV at 54 to 56% duty at tt (65% in band
+  0). Fix: bottom starvers of w = 20 and top starvers of w = 44, the restorer's starvers at 0.5 of the
+  ring's. On the extraction (standalone deck, loaded range points) band 31 at VDD - 0.4 V runs at
+  1.114 GHz at ss, -40 C and band 0 at 0.4 V near 0.52 GHz at ff, 125 C, and band 31 over band 0 at mid
+  VCTRL is 7.4:1 at tt (1.831 against 0.249 GHz).
+- CKV's duty on the extraction follows the corner: with the restorer's starvers at 0.68 of the ring's,
+  52.0 to 53.0% at ff, -40 C (bands 2 and 8 at mid) and 46.5 to 47.2% at ss, 125 C (bands 14 and 28 at
+  mid and band 31 at 0.4 V); at 0.5, 51.2 to 51.7% and 46.9%; at 0.36, 51.8% and 46.7 to 47.5%
+  (standalone deck). The restorer's share moves ff, -40 C but hardly ss, 125 C, so the spread comes from
+  the ring's own top-to-bottom balance, which moves with the corner through XND's longer channel.
+  Open (vco_duty_budget): CKV below 48% at ss, 125 C.
+- The static devices of the left column (XPD, XMI, XPI, XPO, XNO and the DAC switches XS2 to XS4) are
+  drawn in fewer, wider fingers, so the extraction holds 233 device instances instead of 256; the DAC
+  units stay one finger each for the common centroid.
+- The extraction slows the ring far more at the low bands than at the top: at tt with VCTRL at
+  VDD - 0.4 V, band 31 runs at 1.920 GHz extracted against 3.534 GHz on the bare schematic (0.54) and
+  band 0 at 0.364 against 1.257 GHz (0.29) (`signoff run signoff/vco.toml`, ring bench, and `signoff sim
+  signoff/vco.toml ring --corner tt --schematic`).
+
 ## reference spur (pump bench)
 - With 100 ps steps at most, the net charge a cycle at lock read 0.49 fC where a 10 ps run gave
   -0.07 fC (ss, VCTRL 0.55 V), and FB's offset then moved the wrong way. Cause: the detector's
