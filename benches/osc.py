@@ -19,7 +19,7 @@ MAP_MEASURED = 3
 OVERLAP_CYCLES = 5   # a mismatch sample's point: ring edges only, no CKV cycles to wait for
 DIV_MODULUS = 10     # the divider's static modulus while it loads CKV
 LOADED_MEASURED = DIV_MODULUS  # one whole divider cycle, whose load changes from cycle to cycle
-LOADED_CYCLES = 12.5
+LOADED_CYCLES = 13.5  # CKV follows from the second ring cycle after the kick
 CKV_STAND_IN = "20f" # the divider's and mux's clock inputs with their wires, in the map only
 RING_NODE = "xvco.n1"
 
