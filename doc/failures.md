@@ -844,6 +844,11 @@ Each design failure met while building the IP: what failed, its cause, and the f
   (standalone deck). The restorer's share moves ff, -40 C but hardly ss, 125 C, so the spread comes from
   the ring's own top-to-bottom balance, which moves with the corner through XND's longer channel.
   Open (vco_duty_budget): CKV below 48% at ss, 125 C.
+- The osc bench stopped at ff, 125 C on the extraction: band 0 at VCTRL 0.4 V with the divider and
+  mux gave 11 CKV rises where 12 were needed, in the run and in its repeat. Cause: there the ring swings
+  only 0.19 to 1.45 V and CKV starts one ring cycle after the initial condition's kick, while a loaded
+  run of 12.5 cycles left half a cycle to spare; every later cycle reached CKV (standalone deck, 40 ns).
+  Fix: the loaded runs last 13.5 cycles.
 - The static devices of the left column (XPD, XMI, XPI, XPO, XNO and the DAC switches XS2 to XS4) are
   drawn in fewer, wider fingers, so the extraction holds 233 device instances instead of 256; the DAC
   units stay one finger each for the common centroid.
