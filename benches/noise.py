@@ -508,8 +508,11 @@ def held_noise(text, vdd, band, vctrl, wave):
     bias point (NOISE_FSTART to NOISE_FSTOP, NOISE_PER_DECADE a decade), in one deck, on the
     default sparse solver. Returns (freq, {node: [per bias point {instance: (white, flicker)}]})
     in A^2/Hz."""
-    nodes = wave["nodes"]
     sensed = RING_NODES + GATE_LINES
+
+    # take the sensed nodes' own spelling: Magic's extraction writes pb and nb in lower case
+    spelling = {n.lower(): n for n in sensed}
+    nodes = {spelling.get(n.lower(), n): v for n, v in wave["nodes"].items()}
     src = ["Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k"]
     for n, v in nodes.items():
         if n in sensed:

@@ -849,6 +849,12 @@ Each design failure met while building the IP: what failed, its cause, and the f
   only 0.19 to 1.45 V and CKV starts one ring cycle after the initial condition's kick, while a loaded
   run of 12.5 cycles left half a cycle to spare; every later cycle reached CKV (standalone deck, 40 ns).
   Fix: the loaded runs last 13.5 cycles.
+- The model bench stopped on the extraction ("held noise: no waveform for PB, NB"). Cause: Magic writes
+  the inner nets in lower case (pb, nb), and the noise bench matched the gate lines' names exactly.
+  Fix: the held-noise step matches the sensed nodes without regard to case.
+- From its balance point, with no initial condition, the extracted ring does not start in band 0 at
+  tt, 125 C (VCTRL 0.4 and 0.9 V) and at ss, -40 C (0.4 V) (osc bench start checks); every other start
+  point runs. Open (vco_start_balance).
 - The static devices of the left column (XPD, XMI, XPI, XPO, XNO and the DAC switches XS2 to XS4) are
   drawn in fewer, wider fingers, so the extraction holds 233 device instances instead of 256; the DAC
   units stay one finger each for the common centroid.
