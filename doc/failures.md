@@ -843,7 +843,8 @@ Each design failure met while building the IP: what failed, its cause, and the f
   mid and band 31 at 0.4 V); at 0.5, 51.2 to 51.7% and 46.9%; at 0.36, 51.8% and 46.7 to 47.5%
   (standalone deck). The restorer's share moves ff, -40 C but hardly ss, 125 C, so the spread comes from
   the ring's own top-to-bottom balance, which moves with the corner through XND's longer channel.
-  Open (vco_duty_budget): CKV below 48% at ss, 125 C.
+  Open (vco_duty_budget): the osc bench on the extraction reads 47.0 to 48.1% at ss, 125 C, 47.6 to
+  48.1% at ss, 27 C and 51.7 to 53.2% at ff, 125 C, inside 48 to 52% at tt and at ss, -40 C.
 - The osc bench stopped at ff, 125 C on the extraction: band 0 at VCTRL 0.4 V with the divider and
   mux gave 11 CKV rises where 12 were needed, in the run and in its repeat. Cause: there the ring swings
   only 0.19 to 1.45 V and CKV starts one ring cycle after the initial condition's kick, while a loaded
@@ -853,8 +854,9 @@ Each design failure met while building the IP: what failed, its cause, and the f
   the inner nets in lower case (pb, nb), and the noise bench matched the gate lines' names exactly.
   Fix: the held-noise step matches the sensed nodes without regard to case.
 - From its balance point, with no initial condition, the extracted ring does not start in band 0 at
-  tt, 125 C (VCTRL 0.4 and 0.9 V) and at ss, -40 C (0.4 V) (osc bench start checks); every other start
-  point runs. Open (vco_start_balance).
+  tt, 125 C (VCTRL 0.4 and 0.9 V) and at ss (0.4 V at -40, 27 and 125 C, and 0.855 V at 125 C) (osc
+  bench start checks); at tt, -40 and 27 C and at ff, 125 C every start point runs. Open
+  (vco_start_balance).
 - The static devices of the left column (XPD, XMI, XPI, XPO, XNO and the DAC switches XS2 to XS4) are
   drawn in fewer, wider fingers, so the extraction holds 233 device instances instead of 256; the DAC
   units stay one finger each for the common centroid.
