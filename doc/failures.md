@@ -844,7 +844,8 @@ Each design failure met while building the IP: what failed, its cause, and the f
   (standalone deck). The restorer's share moves ff, -40 C but hardly ss, 125 C, so the spread comes from
   the ring's own top-to-bottom balance, which moves with the corner through XND's longer channel.
   Open (vco_duty_budget): the osc bench on the extraction reads 47.0 to 48.1% at ss, 125 C, 47.6 to
-  48.1% at ss, 27 C and 51.7 to 53.2% at ff, 125 C, inside 48 to 52% at tt and at ss, -40 C.
+  48.1% at ss, 27 C, 51.4 to 52.2% at ff, 27 C and 51.7 to 53.2% at ff, 125 C, inside 48 to 52% at tt,
+  at ss, -40 C and at ff, -40 C.
 - The osc bench stopped at ff, 125 C on the extraction: band 0 at VCTRL 0.4 V with the divider and
   mux gave 11 CKV rises where 12 were needed, in the run and in its repeat. Cause: there the ring swings
   only 0.19 to 1.45 V and CKV starts one ring cycle after the initial condition's kick, while a loaded
