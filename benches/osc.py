@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import noise  # noqa: E402
 import phase  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 NB = 32
@@ -18,7 +19,7 @@ MAP_MEASURED = 3
 OVERLAP_CYCLES = 5   # a mismatch sample's point: ring edges only, no CKV cycles to wait for
 DIV_MODULUS = 10     # the divider's static modulus while it loads CKV
 LOADED_MEASURED = DIV_MODULUS  # one whole divider cycle, whose load changes from cycle to cycle
-LOADED_CYCLES = 12.5
+LOADED_CYCLES = 13.5  # CKV follows from the second ring cycle after the kick
 CKV_STAND_IN = "20f" # the divider's and mux's clock inputs with their wires, in the map only
 RING_NODE = "xvco.n1"
 
@@ -345,7 +346,9 @@ def main():
     c = spice.corner()
     vdd = c["vdd"]
     label = f"osc {c['name']} {c['temp']:g} C"
-    spice.note(f"{label}: vdd {vdd} V; figures from the schematic (transistors with wire loads)")
+    with open(spice.env("NETLIST")) as f:
+        kind = ring.netlist_kind(f.read())
+    spice.note(f"{label}: vdd {vdd} V; figures from the {kind} of the vco, the schematic of the others")
 
     # map every band at the window's edges and at mid
     lo, mid, hi = 0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)
