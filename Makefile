@@ -9,9 +9,9 @@ export PDK_ROOT
 CONFIG  := signoff/pll.toml
 PY      ?= python3
 
-.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table layout layout-png clean
+.PHONY: sim test lint smoke cells blocks unit signoff osc noise-plot compare-whole results cpu-table layout extraction layout-png clean
 
-sim: layout
+sim: extraction
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PY) benches/loop_plot.py build/signoff/pll.sim.loop/spec/loop/tt/lock.csv doc/img/lock_tt.png
 
@@ -57,21 +57,22 @@ blocks:
 unit:
 	@set -e; for t in tests/test_*.py; do echo "== $$t"; $(PY) $$t; done
 
-signoff: layout
+signoff: extraction
 	$(SIGNOFF) run $(CONFIG)
 
 test: lint smoke blocks unit layout
 	@echo "== signoff/pending (open items, each with its reason)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	$(SIGNOFF) run signoff/vco.toml
+	$(MAKE) extraction
 	$(SIGNOFF) run $(CONFIG)
 
-osc: layout
+osc: extraction
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(PY) benches/osc_plot.py build/signoff/pll.sim.osc/spec/osc/tt_temp_27
 
 # doc/img/phase_noise_tt.png is generated: the model bench at tt, then its plot
-noise-plot: layout
+noise-plot: extraction
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PY) benches/model_plot.py build/signoff/pll.sim.model/spec/model/tt doc/img/phase_noise_tt.png
 
@@ -85,7 +86,7 @@ $(WHOLE_CONFIG): $(CONFIG)
 	mkdir -p build
 	printf 'include = "$(CONFIG)"\nname = "pll-whole"\npatience = 4\n' > $@
 
-compare-whole: $(WHOLE_CONFIG) layout
+compare-whole: $(WHOLE_CONFIG) extraction
 	PLUMSA_WHOLE=1 $(SIGNOFF) sim $(WHOLE_CONFIG) compare --corner $(CORNER)
 
 # doc/results.md is generated: signoff's own table of the last whole run, with the run named.
@@ -111,6 +112,12 @@ layout:
 	  || { tail -20 magic.log; exit 1; }
 	@grep '^vco layout' build/layout/magic.log
 	@test -s build/layout/vco.gds
+
+# the loop's benches simulate Magic's extraction of the drawing with its parallel fingers merged
+# (the same nets, junctions and wiring, a third of the device instances to evaluate a time step)
+extraction: layout
+	$(SIGNOFF) extract signoff/vco.toml vco
+	$(PY) layout/merge_fingers.py build/extracted/vco.spice build/extracted/vco.merged.spice
 
 # doc/img/vco_layout.png is generated: the drawing above, pictured by KLayout
 layout-png: layout

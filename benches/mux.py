@@ -1,5 +1,6 @@
 """Output mux bench: hand-over between REF and the ring, shortest CLK_OUT pulse"""
 import os
+import re
 import resource
 import sys
 
@@ -42,6 +43,7 @@ REPLAY_PERIODS = 4
 PERIOD_TOL = 1e-12     # each period within this of their mean
 SHAPE_TOL = 0.03       # each period's waveform within this fraction of the supply of the last one's
 FREQ_TOL = 1e-3        # their frequency against the tuning run's own
+COUPLED_MAX = 0.25     # share of CKV's wiring capacitance that may couple to nets the replay lacks
 REPLAY = {}
 
 
@@ -132,12 +134,22 @@ def subckt_lines(text, name):
     raise spice.BenchError(f"the netlist has no whole .subckt {name}")
 
 
+def capacitance(text):
+    """A SPICE capacitance value (3f, 4.3681e-15) in farads."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnu]?)", text.strip().lower())
+    if not m:
+        raise spice.BenchError(f"vco: unparsed capacitance {text!r}")
+    return float(m.group(1)) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m.group(2)]
+
+
 def output_stage(text, out="CKV"):
     """The ring's output stage from the netlist's .subckt vco: every element on its output port,
     as .subckt vco_out A CKV VDD VSS, and the ring's node that drives it (A). Every element on the
     output must be a transistor with its gate on that one node and its other terminals on the
-    output and the supplies, or a capacitor from the output to a supply or that node; anything
-    else can't be stood in by a replay of that node."""
+    output and the supplies, or a capacitor from the output. A capacitor from the output to a net
+    that the replay lacks (an extraction's coupling to the ring's inner nodes) goes to VSS instead,
+    as long as such capacitors hold at most COUPLED_MAX of the output's capacitance; anything else
+    can't be stood in by a replay of that node."""
     body, ports = subckt_lines(text, "vco")
     upper = [p.upper() for p in ports]
     for p in (out, "VDD", "VSS"):
@@ -165,19 +177,33 @@ def output_stage(text, out="CKV"):
     if len(gates) != 1 or not stage:
         raise spice.BenchError(f"vco: the output {ckv} is driven from {len(gates)} nodes, not one")
     gate = gates.pop()
+    total, coupled, moved = 0.0, 0.0, []
     for line in stage:
         words = line.split()
         if words[0][0].upper() == "C":
+            if len(words) < 4:
+                raise spice.BenchError(f"vco: capacitor line {line!r} has no value")
+            value = capacitance(words[3])
+            total += value
             other = [w for w in words[1:3] if w.upper() != ckv.upper()]
             if other and other[0].upper() not in rails | {gate.upper()}:
-                raise spice.BenchError(f"vco: {words[0]} couples {ckv} to {other[0]}, not replayed")
+                coupled += value
+                moved.append(words[0])
+    if coupled > COUPLED_MAX * total:
+        raise spice.BenchError(f"vco: {coupled * 1e15:.1f} fF of {total * 1e15:.1f} fF on {ckv} couple it to "
+                               f"nets the replay lacks, more than {COUPLED_MAX:.0%}")
     rename = {gate.upper(): "A", ckv.upper(): "CKV", vdd.upper(): "VDD", vss.upper(): "VSS"}
     lines = []
     for line in stage:
         words = line.split()
         n = 5 if words[0][0].upper() in "XM" else 3
+        if words[0] in moved:
+            words[1:3] = [w if w.upper() == ckv.upper() else vss for w in words[1:3]]
         words[1:n] = [rename.get(w.upper(), w) for w in words[1:n]]
         lines.append(" ".join(words))
+    if moved:
+        spice.note(f"replay: {len(moved)} capacitors, {coupled * 1e15:.2f} fF of {total * 1e15:.2f} fF on {ckv}, "
+                   f"coupled it to the ring's inner nets and go to VSS")
     return gate, ".subckt vco_out A CKV VDD VSS\n" + "\n".join(lines) + "\n.ends vco_out\n"
 
 

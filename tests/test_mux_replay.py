@@ -51,8 +51,17 @@ def main():
             "pd=20.58 ps=20.58" in lines[1] and "$" not in stage and "output" not in stage)
     c.raises("a second driving node fails",
              lambda: mux.output_stage(text.replace("XON VSS r2 CKV", "XON VSS r1 CKV")), ERRORS)
-    c.raises("CKV coupled to another ring node fails",
+    c.raises("CKV coupled to another ring node with most of its load fails",
              lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV n3 3f")), ERRORS)
+    small = text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS 3f\nCw1 n3 CKV 0.9f")
+    _, moved = mux.output_stage(small)
+    c.check("a small coupling to a ring node goes to VSS", "Cw1 VSS CKV 0.9f" in moved.splitlines(), moved)
+    c.raises("a coupling just over a quarter fails",
+             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS 3f\nCw1 n3 CKV 1.01f")), ERRORS)
+    c.raises("a capacitor without a value fails",
+             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS")), ERRORS)
+    c.raises("a garbled capacitance fails",
+             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS 3x")), ERRORS)
     c.raises("a resistor on CKV fails",
              lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Rwl CKV VSS 30")), ERRORS)
     c.raises("a gate on CKV fails",

@@ -54,6 +54,9 @@ def main():
     c.raises("fewer than 50 steps a cycle fails",
              lambda: ring.top_frequency(coarse, VDD * ((coarse * 1.5e9) % 1 < 0.5), VDD), ERRORS)
     c.check("extraction is named", ring.netlist_kind(EXTRACTED) == "extracted layout")
+    merged = EXTRACTED.replace("extracted by Magic", "extracted by the project")
+    c.check("merged extraction is named",
+            ring.netlist_kind(merged) == "extracted layout, parallel fingers merged")
     c.check("schematic with wire loads is named", ring.netlist_kind(SCHEMATIC) == "schematic with wire loads")
     bare = SCHEMATIC.replace("Cwl1 n1 VSS 22f\n", "")
     c.check("schematic without wire loads is named", ring.netlist_kind(bare) == "schematic without wire loads")
