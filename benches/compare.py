@@ -303,11 +303,12 @@ class Bench:
                  f"overshoot: transistors {over_loop * 100:.1f}%, model {over_model * 100:.1f}%")
         self.say(f"CPU {cpu_seconds() - begin:.0f} s in all, {self.runner.cpu:.0f} s of it in the loop runs")
 
-        spice.note(f"lock_error_ppm from the schematic (every block in transistors, the logic co-simulated) at "
+        spice.note(f"{spice.netlists()}")
+        spice.note(f"lock_error_ppm from the transistor loop (the logic co-simulated) at "
                    f"{self.name}: N {N} from a forced band and the preset with a phase error, mean CLK_OUT "
                    "frequency over the settled window")
         spice.note("settle_error_pct and overshoot_error_pct: the model (fitted in this run) against the "
-                   "schematic's loop on the same step from the same state")
+                   "transistor loop on the same step from the same state")
         spice.figure("lock_error_ppm", ppm)
         spice.figure("settle_error_pct", settle_error)
         spice.figure("overshoot_error_pct", over_error)

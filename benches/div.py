@@ -528,7 +528,7 @@ def main():
     label = f"div {c['name']}"
     spice.note(f"{label}: {len(seq)} moduli, {len(seq) - 1} changes, latency {LATENCY}, changes "
                f"{T_EARLY * 1e12:.0f} ps after FB's rising edge or {LEAD} CKV periods before the next; "
-               "figures from the schematic (transistors with wire loads)")
+               f"figures from {spice.netlists()}")
 
     print(f"{label}: ring top")
     fr = ring_top(vdd)

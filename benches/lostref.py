@@ -468,8 +468,8 @@ class Bench:
         flags = quiet[2] + short[2]
         self.say(f"worst: {worst:.2f} periods ({where}); {flags} flags with REF present; ngspice CPU "
                  f"{self.runner.cpu:.0f} s")
-        spice.note(f"figures from the schematic at {self.name}: bias, detector, pump, filter, ring and divider in "
-                   "transistors, the logic co-simulated through its output inverters; the mux left out (its "
+        spice.note(f"figures at {self.name} from {spice.netlists()}: bias, detector, pump, filter, ring and "
+                   "divider in transistors, the logic co-simulated through its output inverters; the mux left out (its "
                    "measured input loads on CKV and REF_IN, a behavioural ACK)")
         spice.note(f"detect_periods: worst of {quiet[0]} and {short[0]}; false_flags: IRQ rises from reset "
                    f"release until REF stopped in both runs, {quiet[3] * 1e6:.2f} us of {quiet[0]} locked (FB's "

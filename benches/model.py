@@ -648,7 +648,7 @@ def main():
                "ps rms 10 kHz to 50 MHz: " + ", ".join(f"{k} {v * 1e12:.2f}" for k, v in parts.items()))
     write_noise(f, psd, loop, at)
 
-    spice.note(f"figures from the model fitted to the schematic's block runs at {corner.name}")
+    spice.note(f"figures from the model fitted at {corner.name} to block runs of {spice.netlists()}")
     if not failed:
         spice.figure("lock_time_us", worst_lock[0] * 1e6)
     spice.figure("pm_min_deg", worst_pm[0])

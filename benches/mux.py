@@ -1023,7 +1023,7 @@ def compare_runs(title, wa, ca, wb, cb, vdd):
 def main():
     c = spice.corner()
     label = f"mux {c['name']}"
-    spice.note(f"{label}: figures from the schematic (transistors with wire loads); in the hand-over "
+    spice.note(f"{label}: figures from {spice.netlists()}; in the hand-over "
                f"decks the ring is its own output stage, its input replayed from the last tuning run, "
                f"and the divider's CKV input a capacitor of its input charge")
     check_vco_present()

@@ -959,7 +959,7 @@ def main():
     c = spice.corner()
     name = c["name"]
     spice.note(f"corner {name}: vdd {c['vdd']} V, {c['temp']} C")
-    spice.note("every figure below is from the schematic: an estimate from simulated sensitivities "
+    spice.note(f"every figure below is from {spice.netlists()}: an estimate from simulated sensitivities "
                "(charge kicks) and device noise (.noise at held bias points), not a noise simulation")
 
     ring = ring_noise(c)

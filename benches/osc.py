@@ -390,7 +390,7 @@ def main():
     # band map for the tuning plot
     with open(os.path.join(spice.run_dir(), "band_map.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["# osc band map (schematic)", c["name"], f"vdd {vdd} V", f"temp {c['temp']} C"])
+        w.writerow([f"# osc band map (vco: {kind})", c["name"], f"vdd {vdd} V", f"temp {c['temp']} C"])
         w.writerow(["band", "vctrl_v", "f_ghz", "duty_pct", "p_mw"])
         for b in range(NB):
             for v in (lo, mid, hi):

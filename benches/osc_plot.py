@@ -63,7 +63,8 @@ def main():
     ax.legend(loc="upper left", fontsize=8)
     sm = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, 31))
     fig.colorbar(sm, ax=ax, label="band code")
-    ax.set_title(f"vco tuning curves (schematic), {head[1]} {head[2]} {head[3]}\n"
+    source = head[0].partition("(")[2].rstrip(")") or "source not recorded"
+    ax.set_title(f"vco tuning curves ({source}), {head[1]} {head[2]} {head[3]}\n"
                  f"{command}, {made:%Y-%m-%d %H:%M} UTC", fontsize=9)
     fig.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)

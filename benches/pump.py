@@ -508,7 +508,7 @@ def spur_run(c, slope):
                    f"spur {spur:.1f} dBc at {kvco / 1e6:.1f} MHz/V")
         rows.append((vctrl, spur))
     spur, at = measure.worst(rows, "max")
-    spice.note(f"reference spur largest at VCTRL {at:.2f} V (schematic ring's gain, detector, pump and filter)")
+    spice.note(f"reference spur largest at VCTRL {at:.2f} V (the ring's gain, detector, pump and filter)")
     spice.figure("ref_spur_dbc", spur)
 
 
@@ -717,7 +717,7 @@ def mismatch_sample():
 
 def main():
     c = spice.corner()
-    spice.note(f"pump {c['name']}: {c['process']}, {c['vdd']} V, {c['temp']} C; schematic, IREF from the bias block")
+    spice.note(f"pump {c['name']}: {c['process']}, {c['vdd']} V, {c['temp']} C; IREF from the bias block; {spice.netlists()}")
     if mismatch_sample():
         spice.note(f"pump {c['name']}: mismatch sample, up/down match only (1 of 1)")
         dc_run(c, sample=True)

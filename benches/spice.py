@@ -32,6 +32,15 @@ def corner():
                 vdd=float(env("VDD")), temp=float(env("TEMP")))
 
 
+def netlists():
+    """How this run's netlist holds the blocks: the vco as Magic's extraction, the project's merged
+    extraction or the schematic (with or without wire loads), every other block as its schematic."""
+    import ring
+    with open(env("NETLIST")) as f:
+        kind = ring.netlist_kind(f.read())
+    return f"the vco from its {kind}, the other blocks from their schematics (transistors with wire loads)"
+
+
 def run_dir():
     d = env("DIR")
     os.makedirs(d, exist_ok=True)

@@ -331,6 +331,13 @@ Each design failure met while building the IP: what failed, its cause, and the f
   together (474 CPU-s) are inside the mux's 8 CPU-minutes; its tuning alone took 39 CPU-s (three
   band probes).
 
+- On the extracted ring the replay's output stage met 22 wiring capacitors that couple CKV to the
+  ring's inner nets (7.6 of 36.1 fF on CKV), which the replay does not hold, and the bench stopped.
+  Fix: such capacitors go to VSS as long as they hold at most a quarter of CKV's capacitance. With
+  `python3 benches/mux.py --compare` at tt on the extraction (2026-12-21), the five cases' shortest
+  pulses agreed with the real ring's within 0.15 ps, and CLK_OUT's edges on the ring followed CKV's
+  own shift within 0.41 ps.
+
 ## div, second version (simulation cost)
 - The first divider had 218 transistors and cost 8.4 s of every 40 ns of loop (the ring with its
   bias 1.3 s). Fix: a chain of three TSPC 2/3 cells with two flops each, FB decoded from the
@@ -956,6 +963,17 @@ Each design failure met while building the IP: what failed, its cause, and the f
   VDD - 0.4 V, band 31 runs at 1.920 GHz extracted against 3.534 GHz on the bare schematic (0.54) and
   band 0 at 0.364 against 1.257 GHz (0.29) (`signoff run signoff/vco.toml`, ring bench, and `signoff sim
   signoff/vco.toml ring --corner tt --schematic`).
+
+- The extracted ring made every bench that holds it about three times dearer: the osc bench at tt
+  took 957 CPU-s for its three temperatures on Magic's netlist against about 275 on the schematic.
+  Cause: Magic writes every finger as its own transistor (204 fingers, most of them DAC units and
+  dummies), and device evaluation is about three quarters of a loop deck's time step (lostref bench).
+  Fix: the loop's configuration simulates Magic's netlist with each group of parallel fingers (same
+  model, w, l and nets) written as one instance of m fingers, junction areas and perimeters summed on
+  their own nets (layout/merge_fingers.py, make extraction); every wiring capacitor is kept, and
+  signoff matches the netlist against the schematic. 56 instances instead of 204; the osc bench at
+  tt took 307 CPU-s with the same figures to five digits, and the band map's 103 periods agreed
+  within 18 ppm (standalone, the osc map deck at tt, -40 C, both netlists).
 
 ## reference spur (pump bench)
 - With 100 ps steps at most, the net charge a cycle at lock read 0.49 fC where a 10 ps run gave
