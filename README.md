@@ -11,9 +11,9 @@ lost reference, and parks the ring when the reference stops.
 The analog blocks are hand-written transistor subcircuits on the kit's sky130_fd_pr devices. The
 logic is synthesisable SystemVerilog, co-simulated with the transistors through ngspice's d_cosim.
 The ring oscillator is drawn (layout/vco.tcl, the kit's device generators in Magic) and signed off
-alone (signoff/vco.toml). The loop's benches still simulate every block's schematic (transistors with
-estimated wire loads), so every loop figure below comes from the schematic or from the loop model
-fitted to it, and says which.
+alone (signoff/vco.toml). The loop's benches simulate the ring's extraction (capacitance only) and
+every other block's schematic (transistors with estimated wire loads), so every loop figure below
+comes from that netlist or from the loop model fitted to it, and says which.
 
 ## Block diagram
 
