@@ -49,25 +49,19 @@ def main():
             and lines[3] == "Cwl CKV VSS 3f", f"{len(lines)} lines")
     c.check("continuations joined, comments dropped",
             "pd=20.58 ps=20.58" in lines[1] and "$" not in stage and "output" not in stage)
-    c.raises("a second driving node fails",
-             lambda: mux.output_stage(text.replace("XON VSS r2 CKV", "XON VSS r1 CKV")), ERRORS)
-    c.raises("CKV coupled to another ring node with most of its load fails",
-             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV n3 3f")), ERRORS)
     small = text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS 3f\nCw1 n3 CKV 0.9f")
     _, moved = mux.output_stage(small)
     c.check("a small coupling to a ring node goes to VSS", "Cw1 VSS CKV 0.9f" in moved.splitlines(), moved)
-    c.raises("a coupling just over a quarter fails",
-             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS 3f\nCw1 n3 CKV 1.01f")), ERRORS)
-    c.raises("a capacitor without a value fails",
-             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS")), ERRORS)
-    c.raises("a garbled capacitance fails",
-             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Cwl CKV VSS 3x")), ERRORS)
-    c.raises("a resistor on CKV fails",
-             lambda: mux.output_stage(text.replace("Cwl CKV VSS 3f", "Rwl CKV VSS 30")), ERRORS)
-    c.raises("a gate on CKV fails",
-             lambda: mux.output_stage(text.replace("XI3 n3 n2", "XI3 n3 CKV")), ERRORS)
-    c.raises("a netlist without the ring fails",
-             lambda: mux.output_stage(text.replace(".subckt vco ", ".subckt ring ")), ERRORS)
+    for name, old, new in [
+            ("a second driving node fails", "XON VSS r2 CKV", "XON VSS r1 CKV"),
+            ("CKV coupled to another ring node with most of its load fails", "Cwl CKV VSS 3f", "Cwl CKV n3 3f"),
+            ("a coupling just over a quarter fails", "Cwl CKV VSS 3f", "Cwl CKV VSS 3f\nCw1 n3 CKV 1.01f"),
+            ("a capacitor without a value fails", "Cwl CKV VSS 3f", "Cwl CKV VSS"),
+            ("a garbled capacitance fails", "Cwl CKV VSS 3f", "Cwl CKV VSS 3x"),
+            ("a resistor on CKV fails", "Cwl CKV VSS 3f", "Rwl CKV VSS 30"),
+            ("a gate on CKV fails", "XI3 n3 n2", "XI3 n3 CKV"),
+            ("a netlist without the ring fails", ".subckt vco ", ".subckt ring ")]:
+        c.raises(name, lambda: mux.output_stage(text.replace(old, new)), ERRORS)
     c.raises("a ring without its .ends fails", lambda: mux.output_stage(text.replace(".ends vco", "")), ERRORS)
 
     # record: one period from a rising crossing, its falling crossing, CKV's fall after it
