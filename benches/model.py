@@ -33,6 +33,7 @@ CKV_LOAD = "20f"        # divider and mux clock inputs with their wires, as in t
 RING_FROM, RING_TO = 2, 6       # rising edges measured
 RING_SPAN = 7.5         # a ring point: this many estimated periods
 RING_STEPS = 72         # steps an estimated period
+CALIBRATE_SPAN = 24     # the first guess's run: this many guessed periods, for a slow band 0
 OUTPUT = (0.6e9, 1.0e9)
 N_JITTER = (9, 0xFD71)  # N = 9.99
 F_JITTER = 999.0e6
@@ -133,7 +134,7 @@ def _ring_deck(text, vdd, points, estimates, name, calibrate=None):
     if calibrate:
         band, vctrl = points[0]
         cmds += [f"alter Vband{b}_s dc={vdd if band >> b & 1 else 0}" for b in range(5)]
-        cmds += [f"alter Vct dc={vctrl:.4f}", f"tran {calibrate / 20:.4e} {calibrate * 8:.4e}",
+        cmds += [f"alter Vct dc={vctrl:.4f}", f"tran {calibrate / 20:.4e} {calibrate * CALIBRATE_SPAN:.4e}",
                  f"meas tran first trig v(ckv) val={half} rise=3 targ v(ckv) val={half} rise=5",
                  "let tpx = first/2", 'set tp = "$&tpx"', "destroy all"]
     for k, (band, vctrl) in enumerate(points):

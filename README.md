@@ -114,21 +114,26 @@ do not use the extracted ring yet.
 ### The drawn ring
 
 `signoff run signoff/vco.toml` in the whole run (SIGNOFF PASS): drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex pass, and the planted layout fault is caught. The ring bench
-(benches/ring.py: band 31 at VCTRL = VDD - 0.4 V, an ideal 10 uA into one unit diode, CKV into
-20 fF) reads on the extracted layout:
+Magic's full rules), lvs and pex pass, and the planted layout fault (the DAC's dummy fingers left on
+the unit gate strap) is caught by lvs. The ring bench (benches/ring.py: VCTRL = VDD - 0.4 V, an
+ideal 10 uA into one unit diode, CKV into 20 fF) reads on Magic's extraction:
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| ring_top | >= 1.0 GHz | 1.715 GHz | 1.580 GHz | 1.905 GHz | extracted (capacitance), whole run |
-| the same bench, schematic without wire loads | | 3.164 GHz | 2.908 GHz | 3.967 GHz | schematic, `signoff sim -j 1 --schematic signoff/vco.toml ring --corner tt,ss,ff` after `make layout`, 2026-12-21 12:25 UTC |
+| ring_top (band 31) | >= 1.0 GHz | 1.920 GHz | 1.717 GHz | 2.138 GHz | extracted (capacitance), whole run |
+| band 0, the same bench | | 0.364 GHz | 0.302 GHz | 0.610 GHz | extracted (capacitance), whole run |
 
-At band 31 the extracted ring runs at 0.54 (tt and ss) and 0.48 (ff) of its bare schematic, at the
-low end of the 0.45 to 0.8 that the plan allows. The block is 32,721 um2 (vco.area_um2), and the
-extraction holds 1,489 fF of wiring (vco.wiring_fF), 33 to 34 fF on each ring node against the
-schematic's 22 fF estimate, and 7 fF and 20 fF on the restorer's inner nodes against 2 fF and none.
-LVS compares the layout with blocks/vco.spice less its wire-load capacitors (written by
-`make layout`), since the loop still simulates the schematic with them.
+On the bare schematic the same bench at tt reads 3.534 GHz at band 31 and 1.257 GHz at band 0
+(`signoff sim signoff/vco.toml ring --corner tt --schematic`, 2026-12-21), so the extracted ring
+runs at 0.54 of it at band 31 and 0.29 at band 0. The block is 37,323 um2 (vco.area_um2), and the
+extraction holds 1,538 fF of wiring (vco.wiring_fF). doc/img/vco_layout.png shows the drawing.
+
+The loop's configuration simulates the same extraction with its parallel fingers merged: `make
+extraction` runs `signoff extract` and layout/merge_fingers.py, which writes each group of fingers
+with the same model, size and nets as one instance of m fingers, with their junctions on their own
+nets and every wiring capacitor kept (56 instances instead of 204). signoff matches that netlist
+against the schematic before any bench runs. The osc bench at tt gave the same figures to five
+digits on both netlists at a third of the CPU (doc/failures.md, vco drawn for the extraction).
 
 ### Block figures
 

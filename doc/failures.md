@@ -975,6 +975,19 @@ Each design failure met while building the IP: what failed, its cause, and the f
   tt took 307 CPU-s with the same figures to five digits, and the band map's 103 periods agreed
   within 18 ppm (standalone, the osc map deck at tt, -40 C, both netlists).
 
+- The model bench stopped at ss in the whole run on the extraction (`.ci/run` on a clean clone of
+  72f726a, 2026-12-21): its first ring run, band 0 at mid VCTRL for 24 ns, held fewer than five CKV
+  rises, since the extracted band 0 runs near 0.2 GHz at ss, 125 C (0.29 of its bare schematic).
+  Fix: that run lasts 24 guessed periods instead of 8. `signoff sim -j 1 --samples 0 signoff/pll.toml
+  model --corner ss` then gave lock_time 7.53 us and phase margin 57.4 deg.
+- The lostref bench stopped at ss in the same whole run: under the preset the extracted ring ran 5.9%
+  above the band fit at mid-supply (FB's period 9.01 ns at N = 6 before the closing, band 7 fitted at
+  628.9 MHz), the closing slewed, and the phase stayed within 2 ns of REF only from 2090 ns after
+  it, so the quiet run held 0.73 us locked before REF's stop against 2 us (80 REF cycles planned;
+  tt and ff locked 490 and 230 ns after the closing). Cause of the ring's offset under the preset not
+  found (pending loop_preset_frequency). Open: a short pre-run to the closing that measures the
+  ring under the preset and picks the band from it, as the compare bench does.
+
 ## reference spur (pump bench)
 - With 100 ps steps at most, the net charge a cycle at lock read 0.49 fC where a 10 ps run gave
   -0.07 fC (ss, VCTRL 0.55 V), and FB's offset then moved the wrong way. Cause: the detector's
