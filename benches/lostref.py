@@ -253,13 +253,14 @@ class Bench:
 
     # ------------------------------------------------------------ ring, codes and the mux's load
 
-    def setup(self, ring, ratio):
-        """Band nearest N x fref at mid-supply and the pump code the logic's formula gives for its
-        gain, both from short ring runs at this corner."""
+    def setup(self, ring, ratio, band=None):
+        """Band nearest N x fref at mid-supply (or the band given) and the pump code the logic's
+        formula gives for its gain, both from short ring runs at this corner."""
         nint, frac = RATIOS[ratio]
         n = nint + frac / 65536
         target = n * FREF
-        band = ring.band_nearest(target)
+        if band is None:
+            band = ring.band_nearest(target)
         gain = ring.gain(band)
         # gain count: FB edges gained over 128 cycles by 0.4 V, as the logic counts it
         difference = int(round(gain * 0.4 * 128 * PERIOD / nint))
@@ -407,7 +408,24 @@ class Bench:
         ring = Ring(self.runner, self.vdd, 6)
         setups = {r: self.setup(ring, r) for r in ratios}
         self.loads = self.mux_loads(max(s["n"] for s in setups.values()) * FREF)
+        setups[QUIET_RATIO] = self.preset_band(ring, setups[QUIET_RATIO])
         return setups
+
+    def preset_band(self, ring, setup):
+        """The quiet run's band from the ring as the loop holds it under the preset, as the logic's
+        own search counts FB there: a run up to the closing gives FB's period, and the band nearest
+        N x fref is picked from the band fit scaled by the loop's frequency over the fit's."""
+        tail = FIRST_RISE + (CLOSE_EDGE - 1) * PERIOD
+        _, t, w = self.run(setup, 0.0, None, "high", tail, f"preset_{setup['ratio']}")
+        _, fb_period = predict_lead(measure.edges(t, w["FB"], self.vdd / 2, True), t[-1])
+        mid = self.vdd / 2
+        scale = setup["nint"] / fb_period / ring.freq(setup["band"], mid)
+        target = setup["n"] * FREF
+        near = [b for b in (setup["band"] - 1, setup["band"], setup["band"] + 1) if 0 <= b <= 31]
+        band = min(near, key=lambda b: abs(ring.freq(b, mid) * scale - target))
+        self.say(f"preset run: band {setup['band']} runs {(scale - 1) * 100:+.2f}% from its fit under the preset "
+                 f"(FB's period {fb_period * 1e9:.4f} ns); band {band} is nearest {target / 1e6:.1f} MHz there")
+        return setup if band == setup["band"] else self.setup(ring, setup["ratio"], band)
 
     def short_run(self, s, level):
         """REF stopped a few cycles after the closing; returns (name, periods, flags)."""

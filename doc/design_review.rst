@@ -35,12 +35,14 @@ design failures, and says which. A test named without a result is not claimed to
        31 at ss once the ring is extracted.
      - high
      - At least 6.5:1 over the DAC at tt on the wire-loaded schematic, band step at most 0.3 of a span.
-     - osc bench at tt, ss and ff, each at -40, 27 and 125 C (range_low, range_high, band_overlap) and
-       over 10 mismatch seeds (overlap_mismatch). All four were met at every corner in the last whole
-       sign-off run. The band step is printed (step_span_max) and judged by no row. The run with the
-       ring's wire loads scaled to 0.45 of bare speed has no bench.
-     - partly built: the 0.45 run (pending dr1_slow_wire_case) and the step budget, which is 0.39 to
-       0.41 of a span at 125 C (pending vco_step_budget)
+     - osc bench on the extracted ring at tt, ss and ff, each at -40, 27 and 125 C (range_low,
+       range_high, band_overlap) and over 10 mismatch seeds (overlap_mismatch). All four were met at
+       every point in the whole run of 72f726a (1.114 GHz at ss, -40 C; 0.531 GHz at ff, 125 C). The
+       slow-wire case is answered by the extraction itself, which runs band 31 at 0.54 and band 0 at
+       0.29 of the bare schematic at tt (ring bench). The band step is printed (step_span_max) and
+       judged by no row.
+     - partly built: the step budget, up to 0.40 of a span at 125 C on the extraction (pending
+       vco_step_budget)
    * - DR2
      - A change of modulus across 7/8 that lands mid-cycle divides wrongly, and the FB to P path had no
        timing.
@@ -124,18 +126,20 @@ design failures, and says which. A test named without a result is not claimed to
        CPU budget (amended by RC6 and AP1).
      - the whole sign-off run, timed, and the README's CPU table. The loop, lostref and compare benches
        start from the co-simulation wrapper's reset values (benches/cosim.py).
-     - partly built: the whole run took 236.6 CPU-minutes (README's CPU table), over the 180 of a
-       2-core CI, with every bench run under 30 (pending ci_cpu_budget)
+     - partly built: the whole run of 72f726a took 200.3 CPU-minutes (README's CPU table), over the
+       180 of a 2-core CI after three attempts, with every bench run under 30 (pending ci_cpu_budget)
    * - DR10
      - MASH quantization alone is 13 to 22 ps over the Kvco range, which leaves the ring about 20 ps
        of the 30 ps row.
      - medium
      - Budget MASH 17 ps and ring 15 ps (-93 dBc/Hz at 1 MHz). A multi-phase divider for the stretch
        row is later work.
-     - model bench: jitter by source, and jitter at 27.5 ps at tt in the last whole sign-off run
-       (an estimate from simulated sensitivities and device noise, met). Test: tests/test_model.py, MASH
+     - model bench: jitter by source, and jitter at 26.5 ps at tt in the whole run of 72f726a on the
+       extracted ring (an estimate from simulated sensitivities and device noise, met). Test: tests/test_model.py, MASH
        alone at 150, 200 and 250 MHz/V against 12.9, 17.3 and 21.7 ps.
-     - partly built: the ring's share is 21.8 ps at tt (model bench), over its 15 ps budget
+     - partly built: the ring's share is 20.1 ps at tt on the extraction (model bench), over its
+       15 ps budget; switches or starvers at twice the minimum length lost range_high or band 0's
+       start (doc/failures.md, vco drawn for the extraction; pending vco_noise_budget)
    * - DR11
      - At ff the search's FB reaches 300 to 400 MHz, so FB-clocked logic timed for 100 MHz miscounts.
      - high
@@ -166,13 +170,14 @@ design failures, and says which. A test named without a result is not claimed to
      - A ring of 47% duty leaves 20 ps for restorer, mux and buffer against 450 ps at 1.0 GHz.
      - high
      - CKV duty 48 to 52% at every corner. Mux and buffer distortion at most 20 ps.
-     - osc bench (duty_min_pct, duty_max_pct: 48.5 to 51.8% over every corner and temperature in the last
-       whole sign-off run, with the restorer's first stage a starved copy of a ring stage). mux bench
-       (duty_dist_ps and min_pulse_ps for switchover, 484.1 ps at ss to 497.1 ps at ff). The recorded transistor cold
-       start's shortest CLK_OUT pulse (RC8) has no make target.
-     - partly built: met on the schematic; the drawn restorer's output wiring (7 and 20 fF against
-       the schematic's 2 fF and none) moves CKV to 43.8% at ff, -40 C in a standalone deck (pending
-       vco_duty_budget), and the cold start is not built yet
+     - osc bench (duty_min_pct, duty_max_pct over every corner and temperature, with the restorer's
+       first stage a starved copy of a ring stage: 48.5 to 51.8% on the schematic in the whole run of
+       1fbe5b1). mux bench (duty_dist_ps and min_pulse_ps for switchover, 457.0 ps at ss to 487.6 ps
+       at ff on the extraction). The recorded transistor cold start's shortest CLK_OUT pulse (RC8) has
+       no make target.
+     - partly built: on the extracted ring CKV's duty is 47.0% at ss, 125 C to 53.2% at ff, 125 C
+       (osc bench, whole run of 72f726a), and switchover 457.0 ps at ss with thin margin (pending
+       vco_duty_budget); the cold start is not built yet
    * - R1
      - At first closing FB can lead REF by several ns, so DN is still high at two FB falling edges and
        LOST_REF rises with REF present.
@@ -314,15 +319,15 @@ design failures, and says which. A test named without a result is not claimed to
      - low
      - The reference spur moves to the drawn ring's stage. The transistor cold start, the cross-corner
        runs and the house style of older files move to the last.
-     - the pending list (ref_spur, vco_extracted_in_loop, coldstart_record, cross_corner_runs,
-       block_headers).
+     - the pending list (coldstart_record, cross_corner_runs, block_headers). The reference spur
+       and the extraction in the loop are built.
      - partly built: each moved part stands on the pending list
    * - AP5
      - Met on the wire-loaded ring, the reference spur would leave the pending list with nothing
        recording that the specification takes it on the extracted layout.
      - medium
      - The pump bench lists vco, and the row is judged once the ring is drawn.
-     - pump bench (ref_spur at ss). The sign-off configuration lists vco for the pump bench. Test: the
-       spur arithmetic in tests/test_measure.py. No bench prints ref_spur_dbc yet.
-     - partly built: the ring is drawn and signed off alone (signoff/vco.toml), but the loop's benches
-       do not simulate its extraction yet and the spur is not printed
+     - pump bench (ref_spur at ss) on the extracted ring's measured gain: -77.1 dBc at ss and -74.7
+       dBc at worst over the corners (ref_spur_all) in the whole run of 72f726a. Test: the spur
+       arithmetic in tests/test_measure.py and tests/test_pump_measure.py.
+     - built

@@ -68,48 +68,57 @@ only what it measured in that run. The rows' corners come from the locked limits
 
 ## Results
 
-Each figure below names the run that made it. "Whole run" is `signoff run signoff/pll.toml` through
-`.ci/run` on a clean clone of commit 1fbe5b1 on this machine (8 cores), started 2026-12-21 12:38 UTC
-and finished 13:17 UTC. It ended SIGNOFF FAIL for one reason: the pump bench stopped at tt in its
-reference-spur search (the lock runs bounced about zero net charge within the charge's resolution),
-so pump_match gave no figure at tt. The next commit interpolates between the bracketing runs, and
-the pump bench was then run alone at each corner (`signoff sim -j 1 --samples 0 signoff/pll.toml
-pump --corner tt`, ss, ff, 13:18 UTC); its figures below come from those runs. Every other figure
-comes from the whole run, and doc/results.md is signoff's own table of it (`make results`).
-"Schematic" means every listed block in transistors with estimated wire loads; "settling run" means
-the detector, pump, filter, bias and logic as built with a behavioural ring and divider fitted to
-the transistor ring in the same bench, followed by ten reference cycles on transistors alone;
-"model" means the loop model fitted at the corner to block runs of that bench. The loop's benches
-do not use the extracted ring yet.
+Each figure below names the run that made it. "Whole run" is `.ci/run` on a clean clone of commit
+72f726a on this machine (8 cores), started 2026-12-21 17:52 UTC and finished 18:27 UTC, the first
+with the loop's benches on the extracted ring. `signoff run signoff/vco.toml` ended SIGNOFF PASS.
+`signoff run signoff/pll.toml` ended **SIGNOFF FAIL**, because three bench runs stopped on the
+extraction and gave no figure: the model bench at ss (its first ring run was too short for the
+extraction's slow band 0; fixed in the next commit, and the bench then run alone at ss), the lostref
+bench at ss (the closing slewed for 2.1 us, see below) and the compare bench at ff (UP or DN high
+half a period before the closing). The planted fault lf_c2_large could then catch nothing, since
+phase_margin had no figure at ss. The last two are open, and doc/failures.md has what was measured.
+
+"Extracted" means the ring from Magic's extraction of its drawing (capacitance only, parallel
+fingers merged) and every other block from its schematic (transistors with estimated wire loads);
+"settling run" means the detector, pump, filter, bias and logic as built with a behavioural ring and
+divider fitted to the extracted ring in the same bench, followed by ten reference cycles on
+transistors alone; "model" means the loop model fitted at the corner to block runs of that bench.
+signoff's own table of a whole run is written by `make results` (doc/results.md holds the table of
+the earlier whole run of 1fbe5b1, on the schematic).
 
 | row (specification) | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| range_low | <= 0.6 GHz | 0.580 GHz | ff, 125 C | schematic, osc bench | met |
-| range_high | >= 1.0 GHz | 1.132 GHz | ss, -40 C | schematic, osc bench | met |
-| band_overlap | >= 30% | 63.7% | ss, 125 C | schematic, osc bench | met |
-| overlap_mismatch (10 samples) | >= 30% | 70.7% | tt | schematic, osc bench | met |
-| lock_time | <= 10 us | 7.21 us | tt | model | met (cold start: bias wait, search, gain count, closing, lock flag) |
-| phase_margin | >= 50 deg | 56.1 deg | ff | model | met |
-| jitter | <= 30 ps rms | 27.5 ps | tt | model (an estimate from device noise) | met |
-| ref_spur | <= -32 dBc | -76.1 dBc | ss | schematic ring's gain, pump bench (single run) | met on the schematic; the extracted ring is still to come |
-| power | <= 22 mW | 8.06 mW | tt | schematic, loop bench (ten cycles on transistors) | met |
-| switchover | >= 450 ps | 484.1 ps | ss | schematic, mux bench | met (491.8 ps at tt, 497.1 ps at ff) |
-| lost_ref | <= 4 periods | 2.01 periods | tt | schematic, lostref bench | met |
-| lost_ref_quiet | 0 flags | 0 | every corner | schematic, lostref bench (2 us locked at 6.01) | met |
-| locked | <= 100 ppm | 47.5 ppm | tt | settling run at N = 9.99, loop bench | met |
-| lock_corners | <= 100 ppm | 38.3 ppm | ff | settling run at N = 6, compare bench | met |
-| model_settle | <= 20% | 4.5% | ss | compare bench (settling run against model) | met |
-| model_overshoot | <= 20% | 18.6% | ss | compare bench (settling run against model) | met, thin margin |
-| divider_margin | >= 1.2 | 1.262 | ss | schematic, div bench | met |
+| range_low | <= 0.6 GHz | 0.531 GHz | ff, 125 C | extracted, osc bench | met |
+| range_high | >= 1.0 GHz | 1.114 GHz | ss, -40 C | extracted, osc bench | met |
+| band_overlap | >= 30% | 62.9% | ff, 125 C | extracted, osc bench | met |
+| overlap_mismatch (10 samples) | >= 30% | 72.3% | tt | extracted, osc bench | met |
+| lock_time | <= 10 us | 7.53 us | tt, ff; ss 7.53 us (single run) | model | met (cold start: bias wait, search, gain count, closing, lock flag) |
+| phase_margin | >= 50 deg | 56.6 deg | ff; ss 57.4 deg (single run) | model | met |
+| jitter | <= 30 ps rms | 26.5 ps | tt | model (an estimate from device noise; ring 20.1, MASH 17.2 ps) | met |
+| ref_spur | <= -32 dBc | -77.1 dBc | ss | extracted ring's gain, pump bench | met |
+| power | <= 22 mW | 8.53 mW | tt | extracted, loop bench (ten cycles on transistors) | met |
+| switchover | >= 450 ps | 457.0 ps | ss | extracted, mux bench | met, thin margin (485.9 ps at tt, 487.6 ps at ff) |
+| lost_ref | <= 4 periods | 2.00 periods | tt | extracted, lostref bench | met at tt and ff; no figure at ss |
+| lost_ref_quiet | 0 flags | 0 | tt, ff | extracted, lostref bench (2 us locked at 6.01) | met at tt and ff; no figure at ss |
+| locked | <= 100 ppm | 17.3 ppm | tt | settling run at N = 9.99, loop bench | met |
+| lock_corners | <= 100 ppm | 43.0 ppm | tt | settling run at N = 6, compare bench | met at tt and ss; no figure at ff |
+| model_settle | <= 20% | 2.7% | ss | compare bench (settling run against model) | met at tt and ss; no figure at ff |
+| model_overshoot | <= 20% | 13.9% | ss | compare bench (settling run against model) | met at tt and ss; no figure at ff |
+| divider_margin | >= 1.2 | 1.328 | ss | extracted, div bench | met |
 | bias_start | 0.95 to 1.05 | 1.000 | every corner | schematic, bias bench | met |
-| pump_match | <= 5% | 0.75% | ss | schematic, pump bench (single runs) | met |
+| pump_match | <= 5% | 0.75% | ss | schematic, pump bench | met |
 | pump_match_mismatch (5 seeds) | <= 5% | 2.15% | tt | schematic, pump bench | met |
 | logic_bench, logic_reset | 0 | 0, 0 | - | RTL (Verilator, Icarus) | met |
 | logic_setup, logic_hold, logic_drc | | - | - | - | not built: the logic's flow |
-| stretch: jitter_stretch | <= 22 ps | 27.5 ps | tt | model | missed |
-| stretch: bandwidth_low, bandwidth_high | 1.5 to 2.5 MHz | 1.84 to 4.43 MHz | ff, ss | model | low end met, high end missed |
-| stretch: frac_spur | <= -40 dBc | -53.1 dBc | ss | model | met |
-| stretch: ref_spur_all | <= -32 dBc | -73.2 dBc | ff | schematic ring's gain, pump bench (single runs) | met on the schematic |
+| stretch: jitter_stretch | <= 22 ps | 26.5 ps | tt | model | missed |
+| stretch: bandwidth_low, bandwidth_high | 1.5 to 2.5 MHz | 1.91 to 3.38 MHz (4.53 at ss, single run) | ff, tt | model | low end met, high end missed |
+| stretch: frac_spur | <= -40 dBc | -52.3 dBc | ss (single run) | model | met |
+| stretch: ref_spur_all | <= -32 dBc | -74.7 dBc | ff | extracted ring's gain, pump bench | met |
+
+The single runs at ss are `signoff sim -j 1 --samples 0 signoff/pll.toml model --corner ss` on the
+commit after the whole run (2026-12-21 18:25 UTC). The loop needed no new filter or pump codes on the
+extracted ring: its measured Kvco is 196 to 287 MHz/V (osc bench), the gain count sets the pump
+current from it, and the model's phase margin and lock time are met at every corner.
 
 ### The drawn ring
 
@@ -154,34 +163,35 @@ From the same whole run (schematic), at tt unless a range over the corners is gi
 
 One ngspice a run, one thread, and signoff runs the benches side by side on every core. Each bench
 notes its own CPU (the bench and its simulations) at its end, and `make cpu-table` sums them; the
-table below is that sum for the whole run above, faults included, with every core busy. The whole
-run took 39 minutes of wall time on 8 cores, from the start of .ci/run.
+table below is that sum for the whole run above (on the extracted ring), faults included, with
+every core busy. The whole run took 35 minutes of wall time on 8 cores, from the start of .ci/run.
 
 | part | bench or fault | runs | CPU a run (s) | CPU in all (min) | budget (min) |
 |---|---|---|---|---|---|
-| spec | lostref | 3 | 1377 to 1502 | 71.4 | 30 |
-| spec | compare | 3 | 730 to 872 | 39.8 | 36 |
-| spec | osc | 19 (3 corners x 3 temperatures, 10 mismatch samples) | 41 to 182 | 27.7 | 20 |
-| spec | pump | 8 (3 corners, 5 mismatch seeds) | 36 to 508 | 23.8 | 14 |
-| spec | mux | 3 | 378 to 426 | 20.1 | 8 |
-| spec | loop | 1 | 911 | 15.2 | 25 |
-| spec | model | 3 | 151 to 342 | 11.6 | 15 |
-| spec | div | 3 | 114 to 228 | 8.4 | 8 |
-| spec | bias | 3 | 58 to 145 | 4.5 | 2 |
-| spec | logic | 1 | 46 | 0.8 | 3 |
-| faults | lf_c2_large (model) | 3 | 122 to 288 | 9.8 | 20 in all |
-| faults | cp_down_group_short (pump, 5 seeds) | 5 | 30 to 34 | 2.7 | |
-| faults | override_on_rlost (logic) | 1 | 43 | 0.7 | |
-| | all | 56 | | 236.6 | 180 |
+| spec | lostref | 3 | 1084 to 1395 | 62.4 | 30 |
+| spec | compare | 3 | 578 to 789 | 33.3 | 36 |
+| spec | osc | 19 (3 corners x 3 temperatures, 10 mismatch samples) | 38 to 195 | 30.7 | 20 |
+| spec | pump | 8 (3 corners, 5 mismatch seeds) | 21 to 344 | 18.3 | 14 |
+| spec | loop | 1 | 854 | 14.2 | 25 |
+| spec | div | 3 | 156 to 272 | 9.9 | 8 |
+| spec | model | 3 | 2 to 350 | 9.4 | 15 |
+| spec | mux | 3 | 160 to 175 | 8.4 | 8 |
+| spec | bias | 3 | 52 to 60 | 2.8 | 2 |
+| spec | logic | 1 | 41 | 0.7 | 3 |
+| faults | lf_c2_large (model) | 3 | 2 to 277 | 7.6 | 20 in all |
+| faults | cp_down_group_short (pump, 5 seeds) | 5 | 18 to 29 | 2.0 | |
+| faults | override_on_rlost (logic) | 1 | 39 | 0.7 | |
+| | all | 56 | | 200.3 | 180 |
 
-The sum, 236.6 CPU-minutes (338.6 in the run before), is still over the 180 that a 2-core CI
-allows: on 2 cores the run would take at least 118 minutes, against CI's 120. Every bench run is now
-under 30 CPU-minutes. The CPU of a run is measured with every core busy, and the same quiet run of
-the lostref bench took 862 CPU-s alone against 1242 in the whole run. The cuts and what is left
-stand on signoff/pending (ci_cpu_budget, attempt 2 of 3).
-`signoff run signoff/vco.toml`, which `make test` runs before the loop's sign-off, adds about two
-CPU-minutes (drc 25 s, lvs 6 s, pex 5 s, the ring bench at three corners 54 s, its fault 11 s, on a
-clean clone).
+The sum, 200.3 CPU-minutes (236.6 in the whole run before, on the schematic), is still over the 180
+that a 2-core CI allows, and the model bench and its fault stopped early at ss (about 4 CPU-minutes
+more had they run). On 2 cores the run would take at least 100 minutes. Every bench run is under 30
+CPU-minutes. The cuts of this attempt: the mux bench replays the tuned ring's output stage in its
+hand-over decks (20.1 to 8.4), the pump's DC sweeps and flag thresholds, the bias bench's ramps, the
+lostref quiet run's measured lock, and the loop's benches simulate the extraction with its parallel
+fingers merged, at a third of the CPU of Magic's own netlist. signoff/pending keeps the row
+(ci_cpu_budget, attempt 3 of 3). `signoff run signoff/vco.toml`, which `make test` runs before the
+loop's sign-off, adds about two CPU-minutes.
 
 ## Long runs
 
