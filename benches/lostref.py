@@ -159,6 +159,17 @@ def predict_lead(fb_rises, probe):
     return float(ref - fb), fb_period
 
 
+def band_under_preset(fit, band, f_loop, target):
+    """The band nearest target as the loop runs it under the preset, and the loop's frequency over
+    the fit's: fit holds each candidate band's fitted frequency (Hz), and band ran at f_loop (Hz)
+    in the loop; every candidate is scaled by that band's ratio."""
+    if band not in fit or not (np.isfinite(f_loop) and f_loop > 0) or \
+            not all(np.isfinite(f) and f > 0 for f in fit.values()):
+        raise spice.BenchError(f"preset run: no valid frequency of band {band} under the preset ({f_loop!r}, {fit!r})")
+    scale = f_loop / fit[band]
+    return min(fit, key=lambda b: abs(fit[b] * scale - target)), scale
+
+
 def stepped_groups(rises, falls, at):
     """REF's edges split for three sources in series: those before at, those of the period from
     at, and the later ones; the last two groups STEP_BASE early, for a source delay that the step
@@ -419,10 +430,10 @@ class Bench:
         _, t, w = self.run(setup, 0.0, None, "high", tail, f"preset_{setup['ratio']}")
         _, fb_period = predict_lead(measure.edges(t, w["FB"], self.vdd / 2, True), t[-1])
         mid = self.vdd / 2
-        scale = setup["nint"] / fb_period / ring.freq(setup["band"], mid)
         target = setup["n"] * FREF
         near = [b for b in (setup["band"] - 1, setup["band"], setup["band"] + 1) if 0 <= b <= 31]
-        band = min(near, key=lambda b: abs(ring.freq(b, mid) * scale - target))
+        band, scale = band_under_preset({b: ring.freq(b, mid) for b in near}, setup["band"],
+                                        setup["nint"] / fb_period, target)
         self.say(f"preset run: band {setup['band']} runs {(scale - 1) * 100:+.2f}% from its fit under the preset "
                  f"(FB's period {fb_period * 1e9:.4f} ns); band {band} is nearest {target / 1e6:.1f} MHz there")
         return setup if band == setup["band"] else self.setup(ring, setup["ratio"], band)

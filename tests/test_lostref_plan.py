@@ -105,6 +105,24 @@ def quiet_stop():
                       f"{locked * 1e6:.4f} us locked", 2e-6 <= locked < 2e-6 + 3 * period)
 
 
+def preset_band():
+    fit = {6: 567.2e6, 7: 628.9e6, 8: 690.0e6}
+    band, scale = lostref.band_under_preset(fit, 7, 665.8e6, 601e6)
+    check("a ring 5.9% fast under the preset takes the band below", band == 6 and abs(scale - 1.0587) < 1e-3,
+          f"(band {band}, scale {scale:.4f})")
+    band, scale = lostref.band_under_preset(fit, 7, 560.0e6, 601e6)
+    check("a ring 11% slow under the preset takes the band above", band == 8 and scale < 1, f"(band {band})")
+    band, _ = lostref.band_under_preset(fit, 7, 630.0e6, 601e6)
+    check("a ring on its fit keeps the fit's nearest band", band == 7, f"(band {band})")
+    band, _ = lostref.band_under_preset({8: 690.0e6, 7: 628.9e6, 6: 567.2e6}, 7, 665.8e6, 601e6)
+    check("the same pick in the other order", band == 6, f"(band {band})")
+    T.raises("no frequency under the preset fails", lambda: lostref.band_under_preset(fit, 7, float("nan"), 601e6),
+             spice.BenchError)
+    T.raises("a band missing from the fit fails", lambda: lostref.band_under_preset(fit, 9, 600e6, 601e6),
+             spice.BenchError)
+    T.raises("a garbled fit fails", lambda: lostref.band_under_preset({7: 0.0}, 7, 600e6, 601e6), spice.BenchError)
+
+
 def prediction():
     period = 10.042e-9
     ref = lostref.FIRST_RISE + (lostref.CLOSE_EDGE + 1) * lostref.PERIOD
@@ -152,6 +170,7 @@ def main():
     steps()
     quiet_stop()
     prediction()
+    preset_band()
     stepped()
     T.finish()
 
