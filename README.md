@@ -146,18 +146,18 @@ digits on both netlists at a third of the CPU (doc/failures.md, vco drawn for th
 
 ### Block figures
 
-From the same whole run (schematic), at tt unless a range over the corners is given; the pfd, cp and loop rows are from the run before (commit 7c8b576), since those blocks have not changed.
+From the whole run of 72f726a (the ring extracted, the other blocks from their schematics), at tt unless a range over the corners is given; the pfd, cp and bias rows are from the earlier whole run of 1fbe5b1, since those blocks have not changed.
 
 | block | figures |
 |---|---|
 | pfd | reset pulse 228 to 383 ps (ff to ss), UP/DN skew 1.2 to 3.2 ps, RLOST after 18.2 to 33.1 ns without REF, 0.13 mW |
 | cp | Icp 10.0 to 159.8 uA over the 16 codes, up/down mismatch 0.16 to 0.75% (2.15% worst over 5 mismatch seeds), charge slope 99.3 uA against pulse width, 0.66 mW |
-| vco | 0.20 to 2.04 GHz over the DAC at tt, 27 C (0.053 GHz at ss, -40 C to 2.96 GHz at ff, 125 C), Kvco 259 MHz/V (216 to 340 over the corners), CKV duty 49.4 to 50.1% (48.5 to 51.8% over every corner and temperature), 2.2 mW at 1 GHz |
-| div | every modulus and change correct to 3.11 GHz (1.47 times the ring's top; 1.26 at ss), FB high at least 4.0 CKV periods, 0.16 mW at 1 GHz |
+| vco | 0.18 to 1.91 GHz over the DAC at tt, 27 C on the extraction (0.045 GHz at ss, -40 C to 2.66 GHz at ff, 125 C), Kvco 248 MHz/V (196 to 287 over the corners), CKV duty 48.9 to 49.7% (47.0 to 53.2% over every corner and temperature), 2.7 mW at 1 GHz |
+| div | every modulus and change correct to 2.81 GHz (1.47 times the extracted ring's top; 1.33 at ss), FB high at least 4.0 CKV periods |
 | bias | IREF 9.995 uA, back to 1.000 of it after every supply ramp, every line within 1% in 134 to 177 ns, 0.14 mW |
-| mux | shortest CLK_OUT pulse 491.8 ps over 37 hand-over cases with the ring at 1.0 GHz (484.1 ps at ss, 497.1 ps at ff), duty distortion 0.1 to 6.3 ps |
-| loop | 8.00 mW in all at 1.0 GHz (N = 9.99), phase error against the ideal grid 135 ps in range, 21.9 ps fit residual |
-| model | lock 7.17 to 7.21 us, phase margin 56.3 to 61.0 deg, bandwidth 1.86 to 4.36 MHz, fractional spur -51.7 to -57.3 dBc |
+| mux | shortest CLK_OUT pulse 485.9 ps over 37 hand-over cases with the extracted ring at 1.0 GHz (457.0 ps at ss, 487.6 ps at ff), duty distortion 0.7 to 9.6 ps |
+| loop | 8.53 mW in all at 1.0 GHz (N = 9.99), phase error against the ideal grid 115 ps in range, 21.8 ps fit residual, lock flag 1.18 us after release |
+| model | lock 7.53 us, phase margin 56.6 to 61.0 deg (57.4 at ss, single run), bandwidth 1.91 to 3.38 MHz (4.53 at ss), fractional spur -52.3 to -57.1 dBc |
 
 ## CPU time
 
