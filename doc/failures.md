@@ -985,8 +985,17 @@ Each design failure met while building the IP: what failed, its cause, and the f
   628.9 MHz), the closing slewed, and the phase stayed within 2 ns of REF only from 2090 ns after
   it, so the quiet run held 0.73 us locked before REF's stop against 2 us (80 REF cycles planned;
   tt and ff locked 490 and 230 ns after the closing). Cause of the ring's offset under the preset not
-  found (pending loop_preset_frequency). Open: a short pre-run to the closing that measures the
-  ring under the preset and picks the band from it, as the compare bench does.
+  found (pending loop_preset_frequency). Fix: a run of the loop up to the closing (0.24 us, about
+  60 CPU-s) measures FB's period under the preset, as the logic's own search counts FB there, and
+  the quiet run takes the band nearest N x fref with the fit scaled by that ratio: band 7 ran 5.84%
+  above its fit at ss, so band 6 was taken, and FB's period before the closing came out 10.076 ns
+  against 10.0 (`signoff sim -j 1 --samples 0 signoff/pll.toml lostref --corner ss`, 2026-12-21).
+- The compare bench stopped at ff in the same whole run: UP was high half a period before the
+  closing. The ring ran 0.73% fast under the preset, so the bench set FB 2 ns ahead of REF, but the
+  run's first REF edge comes about 70 ns before the ring's first FB edge, so the detector had paired
+  every REF edge with the next FB edge and read the phase as REF 8 ns ahead (a rerun of the settling
+  deck to 320 ns showed UP high from each REF edge to the next FB edge). Fix: FB starts 2 ns behind
+  REF at every corner; the rows compare the response to the later step of REF, not the closing.
 
 ## reference spur (pump bench)
 - With 100 ps steps at most, the net charge a cycle at lock read 0.49 fC where a 10 ps run gave
