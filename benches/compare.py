@@ -31,9 +31,7 @@ SEQUENCE = pll_model.Sequence()
 FIRST_RISE = 12e-9
 RELEASE_AFTER = 17.5e-9
 CLOSE_CYCLES = 26           # REF cycles from release to closing at most
-# FB behind REF at the closing, the ring fast or slow: the run's first REF edge comes before any FB edge,
-# so the detector pairs each REF edge with the next FB edge, and FB 2 ns ahead would read as REF 8 ns ahead
-PHASE_ERROR = 2e-9
+PHASE_ERROR = 2e-9          # FB behind REF at the closing when the ring starts slow, ahead when fast
 LEAST_STEP = 0.005          # a closing step below this fraction of N fref is too small to time
 SETTLE_MARGIN = 1.3         # a step's record runs this many predicted settling times
 SETTLE_LEAST = 0.8e-6
@@ -195,8 +193,9 @@ class Bench:
         t, w = self.run(0.0, tail, "phase")
         start, fb, ref = self.closing(t, w)
         state = self.start_state(t, w, start, fb, ref)
+        slow = state["f"] < TARGET
         r = loopmeasure.first_after(ref, start, "REF")
-        error = PHASE_ERROR
+        error = PHASE_ERROR if slow else -PHASE_ERROR
         behind = fb[fb <= r + error]
         if behind.size == 0:
             raise spice.BenchError("no FB edge near the closing")
@@ -206,7 +205,7 @@ class Bench:
         step = (TARGET - state["f"]) / TARGET
         self.say(f"phase run: closing near {start * 1e9:.1f} ns, ring at {state['f'] / 1e6:.2f} MHz under "
                  f"the preset ({step * 100:+.2f}% to go); REF moved by {shift * 1e9:.2f} ns for FB "
-                 f"{PHASE_ERROR * 1e9:.0f} ns behind")
+                 f"{PHASE_ERROR * 1e9:.0f} ns {'behind' if slow else 'ahead'}")
 
         # the model's forecast of the closing decides the step and the run's length
         guess = self.start_state(t, w, start + shift, fb, ref + shift)
@@ -388,16 +387,32 @@ class TwoRuns(Bench):
                                    + " ".join(f"{x * 1e9:.3f}" for x in periods) + " ns")
         state = self.start_state(t, w, start, fb, ref)
         r_close = loopmeasure.first_after(ref, start, "REF")
-        error = PHASE_ERROR
-        before = fb[fb <= r_close + error]
-        if before.size == 0:
-            raise spice.BenchError("no FB edge before the closing")
-        delay = r_close + error - float(before[-1])
-        phase0 = PHASE_START - delay * state["f"]
         step = (TARGET - state["f"]) / TARGET
         self.say(f"pre-run: closing near {start * 1e9:.1f} ns, ring at {state['f'] / 1e6:.2f} MHz under the "
-                 f"preset ({step * 100:+.2f}% to go); FB moved {delay * 1e9:.2f} ns later for FB "
-                 f"{PHASE_ERROR * 1e9:.0f} ns behind REF")
+                 f"preset ({step * 100:+.2f}% to go)")
+
+        # Check each placement with the detector idle at the closing. The detector pairs each REF edge
+        # with the next FB edge until FB's drift carries it past REF, so with a small frequency error
+        # FB ahead of REF reads as REF almost a period ahead; try the other side then.
+        slow = state["f"] < TARGET
+        for error in (PHASE_ERROR, -PHASE_ERROR) if slow else (-PHASE_ERROR, PHASE_ERROR):
+            before = fb[fb <= r_close + error]
+            if before.size == 0:
+                raise spice.BenchError("no FB edge before the closing")
+            delay = r_close + error - float(before[-1])
+            phase0 = PHASE_START - delay * state["f"]
+            side = "behind" if error > 0 else "ahead of"
+            t_c, _, w_c = self.settle_run(pre_tail, f"settle_check_{side.split()[0]}", phase0=phase0)
+            try:
+                self.closing(t_c, w_c)
+            except spice.BenchError as e:
+                self.say(f"FB {PHASE_ERROR * 1e9:.0f} ns {side} REF: {e}")
+                continue
+            self.say(f"FB moved {delay * 1e9:.2f} ns later for FB {PHASE_ERROR * 1e9:.0f} ns {side} REF, the "
+                     "detector idle half a period before the closing")
+            break
+        else:
+            raise spice.BenchError("the detector is busy at the closing with FB on either side of REF")
 
         # the model's forecast of the closing decides the run's length
         guess = self.start_state(t, w, start, fb + delay, ref)

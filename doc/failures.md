@@ -992,10 +992,14 @@ Each design failure met while building the IP: what failed, its cause, and the f
   against 10.0 (`signoff sim -j 1 --samples 0 signoff/pll.toml lostref --corner ss`, 2026-12-21).
 - The compare bench stopped at ff in the same whole run: UP was high half a period before the
   closing. The ring ran 0.73% fast under the preset, so the bench set FB 2 ns ahead of REF, but the
-  run's first REF edge comes about 70 ns before the ring's first FB edge, so the detector had paired
-  every REF edge with the next FB edge and read the phase as REF 8 ns ahead (a rerun of the settling
-  deck to 320 ns showed UP high from each REF edge to the next FB edge). Fix: FB starts 2 ns behind
-  REF at every corner; the rows compare the response to the later step of REF, not the closing.
+  run's first REF edge comes about 70 ns before the ring's first FB edge, and the detector pairs each
+  REF edge with the next FB edge until FB's drift carries it past REF; at 0.73% FB drifted only about
+  1.5 ns before the closing, so the detector read the phase as REF 8 ns ahead (a rerun of the
+  settling deck to 320 ns showed UP high from each REF edge to the next FB edge). FB 2 ns behind REF
+  at every corner then failed at ss in the next whole run (ring 5.1% fast: FB drifted past REF
+  before the closing, so it read FB ahead). Fix: a short check run of the settling deck to the
+  closing for each placement, the usual side first (behind a slow ring, ahead of a fast one) and the
+  other if the detector is busy there; the rows compare the response to the later step of REF.
 
 ## reference spur (pump bench)
 - With 100 ps steps at most, the net charge a cycle at lock read 0.49 fC where a 10 ps run gave
