@@ -76,7 +76,17 @@ extraction and gave no figure: the model bench at ss (its first ring run was too
 extraction's slow band 0; fixed in the next commit, and the bench then run alone at ss), the lostref
 bench at ss (the closing slewed for 2.1 us, see below) and the compare bench at ff (UP or DN high
 half a period before the closing). The planted fault lf_c2_large could then catch nothing, since
-phase_margin had no figure at ss. The last two are open, and doc/failures.md has what was measured.
+phase_margin had no figure at ss. doc/failures.md has what was measured and the fixes.
+
+"Whole run B" is the same on a clean clone of 154ce16 (started 18:45 UTC, finished 19:26 UTC, with
+three single compare runs beside it for part of the time), which holds the model and lostref fixes:
+SIGNOFF PASS for the drawn ring, and for the loop SIGNOFF FAIL with one bench run stopped, the
+compare bench at ss, whose closing check then failed on the other side (FB 2 ns behind a ring 5.1%
+fast); every other row was met or listed pending, and the faults were caught 3 of 3 (210.7
+CPU-minutes). The final head (f852b07) checks each closing placement by a short run and tries the
+other side if the detector is busy; the compare bench alone on it (`signoff sim -j 1 --samples 0
+signoff/pll.toml compare --corner C`, 19:12 to 19:26 UTC) met every row at tt, ss and ff. No whole
+run was made on the final head in this session.
 
 "Extracted" means the ring from Magic's extraction of its drawing (capacitance only, parallel
 fingers merged) and every other block from its schematic (transistors with estimated wire loads);
@@ -98,12 +108,12 @@ the earlier whole run of 1fbe5b1, on the schematic).
 | ref_spur | <= -32 dBc | -77.1 dBc | ss | extracted ring's gain, pump bench | met |
 | power | <= 22 mW | 8.53 mW | tt | extracted, loop bench (ten cycles on transistors) | met |
 | switchover | >= 450 ps | 457.0 ps | ss | extracted, mux bench | met, thin margin (485.9 ps at tt, 487.6 ps at ff) |
-| lost_ref | <= 4 periods | 2.00 periods | tt | extracted, lostref bench | met at tt and ff; no figure at ss |
-| lost_ref_quiet | 0 flags | 0 | tt, ff | extracted, lostref bench (2 us locked at 6.01) | met at tt and ff; no figure at ss |
+| lost_ref | <= 4 periods | 2.21 periods | ss | extracted, lostref bench (whole run B) | met |
+| lost_ref_quiet | 0 flags | 0 | every corner | extracted, lostref bench (2 us locked at 6.01, whole run B) | met |
 | locked | <= 100 ppm | 17.3 ppm | tt | settling run at N = 9.99, loop bench | met |
-| lock_corners | <= 100 ppm | 43.0 ppm | tt | settling run at N = 6, compare bench | met at tt and ss; no figure at ff |
-| model_settle | <= 20% | 2.7% | ss | compare bench (settling run against model) | met at tt and ss; no figure at ff |
-| model_overshoot | <= 20% | 13.9% | ss | compare bench (settling run against model) | met at tt and ss; no figure at ff |
+| lock_corners | <= 100 ppm | 43.0 ppm | tt | settling run at N = 6, compare bench (single runs on the final head) | met (24.3 ppm at ss, 16.1 at ff) |
+| model_settle | <= 20% | 3.8% | ff | compare bench (settling run against model, single runs on the final head) | met |
+| model_overshoot | <= 20% | 13.9% | ss | compare bench (settling run against model, single runs on the final head) | met |
 | divider_margin | >= 1.2 | 1.328 | ss | extracted, div bench | met |
 | bias_start | 0.95 to 1.05 | 1.000 | every corner | schematic, bias bench | met |
 | pump_match | <= 5% | 0.75% | ss | schematic, pump bench | met |
