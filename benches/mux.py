@@ -111,29 +111,6 @@ def check_vco_present():
 
 
 # ---------------------------------------------------------------- replay
-def subckt_lines(text, name):
-    """The element lines of .subckt name (continuations joined, comments dropped) and its ports."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    body, ports = None, None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            body, ports = [], [w for w in words[2:] if "=" not in w]
-        elif body is not None and words[0].lower() == ".ends":
-            return body, ports
-        elif body is not None:
-            body.append(line)
-    raise spice.BenchError(f"the netlist has no whole .subckt {name}")
-
-
 def capacitance(text):
     """A SPICE capacitance value (3f, 4.3681e-15) in farads."""
     m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnu]?)", text.strip().lower())
@@ -150,7 +127,7 @@ def output_stage(text, out="CKV"):
     that the replay lacks (an extraction's coupling to the ring's inner nodes) goes to VSS instead,
     as long as such capacitors hold at most COUPLED_MAX of the output's capacitance; anything else
     can't be stood in by a replay of that node."""
-    body, ports = subckt_lines(text, "vco")
+    ports, body = spice.subckt(text, "vco")
     upper = [p.upper() for p in ports]
     for p in (out, "VDD", "VSS"):
         if p not in upper:

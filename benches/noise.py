@@ -63,38 +63,6 @@ NETS = {
 
 # ---------------------------------------------------------------- netlist
 
-def logical_lines(text):
-    """Lines with '+' continuations joined and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not out:
-                raise spice.BenchError("netlist: continuation before any line")
-            out[-1] += " " + line.lstrip()[1:]
-        else:
-            out.append(line.strip())
-    return out
-
-
-def subckt(text, name):
-    """Ports and element lines of subcircuit name in a netlist's text."""
-    lines = logical_lines(text)
-    for i, line in enumerate(lines):
-        t = line.split()
-        if t[0].lower() == ".subckt" and t[1].lower() == name.lower():
-            ports = [p for p in t[2:] if "=" not in p]
-            body = []
-            for b in lines[i + 1:]:
-                if b.split()[0].lower() == ".ends":
-                    return ports, body
-                body.append(b)
-            raise spice.BenchError(f"netlist: subcircuit {name} has no .ends")
-    raise spice.BenchError(f"netlist: no subcircuit {name}")
-
-
 def element_nodes(line):
     """Nodes of one element line (kit devices as X lines, wire-load C lines)."""
     t = line.split()
@@ -109,7 +77,7 @@ def element_nodes(line):
 
 def internal_nodes(text, name):
     """Nodes of a subcircuit that are not its ports, in order of appearance."""
-    ports, body = subckt(text, name)
+    ports, body = spice.subckt(text, name)
     up = {p.upper() for p in ports}
     seen = []
     for line in body:
@@ -122,7 +90,7 @@ def internal_nodes(text, name):
 def instance(text, inst, name, nets=None, rename=None, extra=()):
     """Instance line of subcircuit name with its ports wired by name from NETS (or nets),
     then the nets in extra (the inner-node ports of a probe copy)."""
-    ports, _ = subckt(text, name)
+    ports, _ = spice.subckt(text, name)
     table = nets if nets is not None else NETS[name]
     missing = [p for p in ports if p not in table]
     if missing:
@@ -135,7 +103,7 @@ def probe_subckt(text, name, nodes):
 
     The device lines are copied unchanged; only the header grows, so a bench can hold or kick
     inner nodes from the top level."""
-    ports, body = subckt(text, name)
+    ports, body = spice.subckt(text, name)
     inner = internal_nodes(text, name)
     lost = [n for n in nodes if n not in inner]
     if lost:
@@ -904,7 +872,7 @@ def resistor_noise(corner=None):
     vdd = c["vdd"]
     text = netlist_text()
     cpu0 = cpu_seconds()
-    ports, body = subckt(text, "lf")
+    ports, body = spice.subckt(text, "lf")
     lines = [l for l in body if "res_high_po" in l.lower()]
     if not lines:
         raise spice.BenchError("lf: no res_high_po in the filter")

@@ -41,6 +41,40 @@ def netlists():
     return f"the vco from its {kind}, the other blocks from their schematics (transistors with wire loads)"
 
 
+# ---------------------------------------------------------------- netlist
+
+def logical_lines(text):
+    """Lines with '+' continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise BenchError("netlist: continuation before any line")
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt(text, name):
+    """Ports and element lines of subcircuit name in a netlist's text."""
+    lines = logical_lines(text)
+    for i, line in enumerate(lines):
+        t = line.split()
+        if t[0].lower() == ".subckt" and t[1].lower() == name.lower():
+            ports = [p for p in t[2:] if "=" not in p]
+            body = []
+            for b in lines[i + 1:]:
+                if b.split()[0].lower() == ".ends":
+                    return ports, body
+                body.append(b)
+            raise BenchError(f"netlist: subcircuit {name} has no .ends")
+    raise BenchError(f"netlist: no subcircuit {name}")
+
+
 def run_dir():
     d = env("DIR")
     os.makedirs(d, exist_ok=True)
