@@ -69,7 +69,7 @@ CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20
 # lock conditions (UP and DN low at each REF falling edge, 32 +- 1 FB edges a window) from then on,
 # without the lock flag's 64 to 96 cycles of latency; the lock flag must still rise before the stop.
 LOCK_PHASE = 2e-9           # above the MASH's dither of about one CKV period (1.66 ns at 601 MHz)
-LOCK_CYCLES = 80            # REF cycles from the closing to that lock planned (7, 75 and 39 at tt, ss, ff)
+LOCK_CYCLES = 80            # REF cycles from the closing to that lock planned (41, 18 and 23 measured at tt, ss, ff)
 QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
 SHORT_CLOSED = 5            # short runs: REF cycles from the latest closing to the stop
 ARMED = 3                   # REF periods from the closing to the stop at least: R1 armed through its synchroniser
