@@ -30,15 +30,21 @@ GUESS_RUN = 8e-9
 ESTIMATE_SPREAD = 1.15  # an estimate run holds 50 steps and four cycles within this of its basis
 ESTIMATE_CYCLES = 4
 
-# start from the balance point: (band, VCTRL as lo, mid or hi)
-START_POINTS = [(0, "lo"), (0, "mid"), (16, "lo"), (31, "lo"), (31, "hi")]
-START_KICK = 0.5e-15     # C into the first ring node, about 8 mV: far below any .ic kick
-START_AT = 2e-9
-START_TIME = 300e-9
-START_WINDOW = 100e-9    # CKV is judged over the last part of the run
-START_EDGES = 5          # rising edges needed there (band 0 runs above 50 MHz at every corner)
-START_CYCLES = 14        # a short start run: the kick, then this many mapped periods
-START_JUDGED = 7
+# start from the balance point, every band at 0.4 V and at mid
+START_KICK = 1e-3        # V on the first ring node; an ac run at the point gives the node's capacitance
+KICK_EDGE = 5e-12        # the kick's triangle rises and falls in this
+CAP_FREQ = 100e9         # the node is a capacitance here (63 fF at 10 and 100 GHz, tt, band 0)
+START_AT = 1e-9
+START_CYCLES = 30        # mapped periods after the kick
+START_JUDGED = 8         # the last of them, where CKV must swing rail to rail
+START_EDGES = 6          # rising edges needed there, so a start at 0.75 of the mapped rate counts
+
+# band steps at mid through the logic's drivers: (from, to)
+BAND_STEPS = [(16, 8), (0, 16), (0, 13), (15, 16)]
+STEP_BEFORE = 5          # mapped periods of the first band before the change
+STEP_DELAY = 40e-9       # the frequency is read this long after the change
+STEP_MEASURED = 3        # whole ring cycles read there
+STEP_EDGE = 100e-12      # the bits' source edges into the drivers
 
 # The map stands CKV's next stages in by a capacitor, because the divider and the mux in every one
 # of its 96 points cost five times the ring's own CPU time. The range, gain and power points run
@@ -48,10 +54,12 @@ START_JUDGED = 7
 # better than CKV's restored ones, and whose period is CKV's. Duty and power come from CKV.
 
 
-def circuit(vdd, loaded):
+def circuit(vdd, loaded, stepped=False):
     """Bias, ring, band bits through the logic's drivers, and CKV loaded by its next stages
-    (or, not loaded, by their stand-in)."""
-    bits = "\n".join(f"VB{b} b{b}s 0 0\nxdb{b} b{b}s b{b} vddl 0 ctl_drv" for b in range(5))
+    (or, not loaded, by their stand-in). stepped makes the bits' sources pulses, so that a run can
+    change the band."""
+    source = "pulse(0 0 1 1p 1p 1 2)" if stepped else "0"
+    bits = "\n".join(f"VB{b} b{b}s 0 {source}\nxdb{b} b{b}s b{b} vddl 0 ctl_drv" for b in range(5))
     p = ["vddl" if DIV_MODULUS >> b & 1 else "0" for b in (3, 2, 1, 0)]
     return f"""VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -248,12 +256,15 @@ def run_points(name, vdd, periods, label, loaded=False, cycles=MAP_CYCLES, measu
     return out
 
 
-def running(t, v, vdd, window=START_WINDOW, edges=START_EDGES):
-    """True if v swings rail to rail over the last window: at least edges rising crossings of
-    VDD/2, and lows under 10% and highs over 90% of VDD."""
+def running(t, v, vdd, period, judged=START_JUDGED, edges=START_EDGES):
+    """True if v swings rail to rail over its last judged periods: at least edges rising
+    crossings of VDD/2 there, lows under 10% and highs over 90% of VDD."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.diff(t) > 0):
         raise spice.BenchError("start check: no usable CKV record")
+    if not period > 0:
+        raise spice.BenchError(f"start check: no mapped period ({period})")
+    window = judged * period
     if t[-1] - t[0] < window:
         raise spice.BenchError("start check: CKV record shorter than the judged window")
     m = t >= t[-1] - window
@@ -261,53 +272,127 @@ def running(t, v, vdd, window=START_WINDOW, edges=START_EDGES):
     return bool(len(rises) >= edges and v[m].min() < 0.1 * vdd and v[m].max() > 0.9 * vdd)
 
 
-def start_length(freq):
-    """Run length and judged window of a start run at the mapped frequency: START_CYCLES and
-    START_JUDGED periods after the kick, at most the whole run's START_TIME and START_WINDOW."""
-    if not freq > 0:
-        raise spice.BenchError(f"start check: no mapped frequency ({freq})")
-    return min(START_TIME, START_AT + START_CYCLES / freq), min(START_WINDOW, START_JUDGED / freq)
-
-
-def start_runs(text, vdd, points, label, name, whole=False):
-    """Start runs at points [(band, vctrl, frequency from the map)], 50 steps of the mapped period,
-    a deck each so that each balance point is found afresh; returns whether each runs."""
-    out = []
-    for k, (band, vctl, freq) in enumerate(points):
-        print(f"{label}: start from the balance point {k + 1} of {len(points)}, band {band}, "
-              f"VCTRL {vctl:.3f} V", flush=True)
-        length, window = (START_TIME, START_WINDOW) if whole else start_length(freq)
-        kick = noise.kick_source(noise.RING_NODES[0], [START_AT], [START_KICK])
-        body, _ = noise.ring_circuit(text, vdd, band, vctl, kick)
-        deck = (spice.deck_head(f"osc: ring start from its balance point, band {band}") + body +
-                f".control\nset num_threads=1\ntran {1.0 / freq / STEPS:.4e} {length:.4e}\n"
-                f"wrdata {name}{k}.dat v(ckv)\nquit\n.endc\n.end\n")
-        spice.run(deck, f"{name}{k}")
-        path = os.path.join(spice.run_dir(), f"{name}{k}.dat")
-        t, (v,) = spice.wrdata(path)
-        os.remove(path)
-        out.append(running(t, v, vdd, window))
-    return out
+def start_cmds(vdd, k, band, vctl, period, fname, label="osc"):
+    """One start point: the first ring node's capacitance from an ac run at CAP_FREQ, a kick of
+    START_KICK on it at START_AT, then START_CYCLES periods."""
+    node = f"i_{noise.RING_NODES[0]}"
+    c = [f"echo progress {label}: start, band {band} of {NB} at {vctl:.3f} V"]
+    c += [f"alter Vbs{b} dc={vdd if band >> b & 1 else 0}" for b in range(5)]
+    c += [f"alter Vct dc={vctl:.5f}",
+          f"ac lin 1 {CAP_FREQ:.4g} {CAP_FREQ:.4g}",
+          f"let cnode = imag(1/v({node}))/(2*pi*{CAP_FREQ:.4g})",
+          f"let peak = cnode*{START_KICK:.4g}/{KICK_EDGE:.4g}",
+          f"echo start_cap {k} $&cnode",
+          'set peak = "$&peak"',
+          "destroy all",
+          f"alter @Ikick[pulse] = [ 0 $peak {START_AT:.4e} {KICK_EDGE:.4g} {KICK_EDGE:.4g} 1f 1 ]",
+          f"tran {period / STEPS:.4e} {START_AT + START_CYCLES * period:.4e}",
+          f"wrdata {fname} v(ckv)",
+          "destroy all"]
+    return c
 
 
 def start_checks(label, vdd, points):
-    """Run the ring from its balance point at each (band, vctrl, frequency from the map); returns
-    [(band, vctrl, ok)]. A ring that has not started in its short run gets the whole run before
-    it counts as stopped."""
+    """Run the ring from its balance point at each (band, vctrl, frequency from the map), one deck;
+    returns [(band, vctrl, ok)].
+
+    Each tran without uic finds its own DC point: in ngspice 45 a tran at band 0 after one at
+    band 31 whose ring ran starts from exactly the operating point that op gives at band 0, so
+    no point inherits the ring's motion of the one before."""
     text = noise.netlist_text()
-    ok = start_runs(text, vdd, points, label, "start")
-    again = [k for k, (run, (_, _, freq)) in enumerate(zip(ok, points))
-             if not run and start_length(freq)[0] < START_TIME]
-    if again:
-        print(f"{label}: {len(again)} not running after the short run, the whole "
-              f"{START_TIME * 1e9:.0f} ns decides", flush=True)
-        for k, run in zip(again, start_runs(text, vdd, [points[k] for k in again], label,
-                                            "start_whole", whole=True)):
-            ok[k] = run
+    edge = f"{KICK_EDGE:.4g}"
+    kick = f"Ikick 0 i_{noise.RING_NODES[0]} dc 0 ac 1 pulse(0 0 {START_AT:.4e} {edge} {edge} 1f 1)\n"
+    body, _ = noise.ring_circuit(text, vdd, points[0][0], points[0][1], kick)
+    cmds, files = [], []
+    for k, (band, vctl, freq) in enumerate(points):
+        if not freq > 0:
+            raise spice.BenchError(f"start check: no mapped frequency at band {band}, {vctl:.3f} V")
+        files.append(f"start_{k:03d}.dat")
+        cmds += start_cmds(vdd, k, band, vctl, 1.0 / freq, files[-1], label)
+    deck = (spice.deck_head("osc: ring start from its balance point") + body +
+            ".control\nset num_threads=1\n" + "\n".join(cmds) + "\nquit\n.endc\n.end\n")
+    log = spice.run(deck, "start", timeout=60 * len(points) + 300)
+
+    caps = {}
+    for line in log.splitlines():
+        w = line.split()
+        if len(w) == 3 and w[0] == "start_cap":
+            caps[int(w[1])] = float(w[2])
+    if sorted(caps) != list(range(len(points))) or not all(c > 0 for c in caps.values()):
+        raise spice.BenchError("start check: a point's node capacitance is missing or not positive")
+    low, high = min(caps.values()), max(caps.values())
+    spice.note(f"{label}: start kick {START_KICK * 1e3:g} mV on {noise.RING_NODES[0]}, node capacitance "
+               f"{low * 1e15:.1f} to {high * 1e15:.1f} fF ({low * START_KICK * 1e18:.0f} to "
+               f"{high * START_KICK * 1e18:.0f} aC)")
+
     out = []
-    for (band, vctl, _), run in zip(points, ok):
-        spice.note(f"start band {band} VCTRL {vctl:.3f} V: {'runs' if run else 'STOPPED'}")
-        out.append((band, vctl, run))
+    for (band, vctl, freq), fn in zip(points, files):
+        path = os.path.join(spice.run_dir(), fn)
+        t, (v,) = spice.wrdata(path)
+        os.remove(path)
+        out.append((band, vctl, running(t, v, vdd, 1.0 / freq)))
+    return out
+
+
+def step_frequency(t, v, vdd, change, delay=STEP_DELAY, cycles=STEP_MEASURED):
+    """Ring frequency over the first cycles whole cycles that start at or after change + delay."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.diff(t) > 0):
+        raise spice.BenchError("band step: no usable ring record")
+    if not t[0] <= change < t[-1]:
+        raise spice.BenchError(f"band step: the change at {change:.4g} s is outside the record")
+    rises = measure.edges(t, v, vdd / 2, rising=True)
+    later = rises[rises >= change + delay]
+    if len(later) < cycles + 1:
+        raise spice.BenchError(f"band step: {len(later)} ring rises from {delay * 1e9:g} ns after "
+                               f"the change, {cycles + 1} needed (record too short)")
+    return cycles / (later[cycles] - later[0])
+
+
+def step_error(measured, settled):
+    """Signed relative error of a frequency against the settled one."""
+    if not (measured > 0 and settled > 0):
+        raise spice.BenchError(f"band step: frequency {measured} against {settled}")
+    return measured / settled - 1
+
+
+def worst_step(errors):
+    """The signed error of largest magnitude of {(from, to): error}, and its step."""
+    _, at = measure.worst([(key, abs(e)) for key, e in dict(errors).items()], "max")
+    return errors[at], at
+
+
+def band_steps(label, vdd, vctl, f):
+    """Ring frequency after each band step at VCTRL vctl, one deck; returns {(from, to): (f, change)}.
+
+    Each run starts in its first band from the DC point with the ring started by the .ic, and
+    the bits change through the drivers after STEP_BEFORE periods."""
+    cmds, files, changes = [], [], []
+    for k, (first, second) in enumerate(BAND_STEPS):
+        p1, p2 = 1.0 / f[(first, vctl)], 1.0 / f[(second, vctl)]
+        change = STEP_BEFORE * p1
+        stop = change + STEP_DELAY + (STEP_MEASURED + 1.5) * p2
+        cmds.append(f"echo progress {label}: band step {first} to {second}")
+        for b in range(5):
+            v0, v1 = (vdd if band >> b & 1 else 0 for band in (first, second))
+            cmds.append(f"alter @VB{b}[pulse] = [ {v0} {v1} {change - STEP_EDGE / 2:.4e} "
+                        f"{STEP_EDGE:.4g} {STEP_EDGE:.4g} 1 2 ]")
+        files.append(f"step_{k}.dat")
+        cmds += [f"alter VCT dc={vctl:.4f}",
+                 f"tran {min(p1, p2) * STEP_MARGIN / STEPS:.4e} {stop:.4e}",
+                 f"wrdata {files[-1]} v({RING_NODE})",
+                 "destroy all"]
+        changes.append(change)
+    deck = "\n".join([spice.deck_head("osc: band steps at mid-supply"), spice.drivers(),
+                      circuit(vdd, False, stepped=True), ".control", "set num_threads=1"] + cmds +
+                     ["quit", ".endc", ".end", ""])
+    spice.run(deck, "steps", timeout=120 * len(BAND_STEPS) + 300)
+    out = {}
+    for step, fn, change in zip(BAND_STEPS, files, changes):
+        path = os.path.join(spice.run_dir(), fn)
+        t, (v,) = spice.wrdata(path)
+        os.remove(path)
+        out[step] = step_frequency(t, v, vdd, change)
     return out
 
 
@@ -418,10 +503,20 @@ def main():
     spice.figure("power_mw_1g", k[(b1, mid)][2] * 1e3)
     spice.figure("load_shift_pct", shift_max)
 
+    # band steps against the map's settled points at mid
+    after = band_steps(label, vdd, mid, f)
+    errors = {key: step_error(after[key], f[(key[1], mid)]) for key in BAND_STEPS}
+    for (first, second), e in errors.items():
+        spice.note(f"{label}: band {first} to {second} at mid reads {after[(first, second)] / 1e9:.4f} GHz "
+                   f"{STEP_DELAY * 1e9:g} ns after the change, settled {f[(second, mid)] / 1e9:.4f} GHz "
+                   f"({100 * e:+.2f}%)")
+    worst, _ = worst_step(errors)
+    spice.figure("band_step_error_pct", 100.0 * abs(worst))
+
     # start from the balance point, no initial condition. A ring that stays put is a design fault
     # listed apart: the figures above come from kicked runs and stand as measured.
-    level = {"lo": lo, "mid": mid, "hi": hi}
-    starts = start_checks(label, vdd, [(b, level[v], f[(b, level[v])]) for b, v in START_POINTS])
+    points = [(b, v, f[(b, v)]) for v in (lo, mid) for b in range(NB)]
+    starts = start_checks(label, vdd, points)
     stopped = [(b, v) for b, v, ok in starts if not ok]
     for b, v in stopped:
         spice.note(f"{label}: the ring does not start from its balance point at band {b}, VCTRL {v:.3f} V")

@@ -1,4 +1,4 @@
-"""plumsa tests of the osc bench's point figures, map order and start lengths"""
+"""plumsa tests of the osc bench's point figures, map order and start runs"""
 import os
 import re
 import sys
@@ -113,13 +113,19 @@ def main():
             f"{length:.3f}")
     c.check("estimate run measures ring rises 2 to 4", "rise=2" in text and "rise=4" in text)
 
-    # start lengths
-    length, window = osc.start_length(2e9)
-    c.check("2 GHz: 14 cycles after the kick, last 7 judged",
-            abs(length - 9e-9) < 1e-15 and abs(window - 3.5e-9) < 1e-15, f"{length:.3g} {window:.3g}")
-    length, window = osc.start_length(40e6)
-    c.check("40 MHz: the whole 300 ns run", length == osc.START_TIME and window == osc.START_WINDOW)
-    c.raises("no frequency fails", lambda: osc.start_length(0.0), ERRORS)
+    # start run: a fixed number of mapped periods after the kick, 50 steps a period
+    text = "\n".join(osc.start_cmds(VDD, 3, 5, 0.4, 1 / 45e6, "start_003.dat"))
+    tran = re.search(r"^tran (\S+) (\S+)$", text, re.M)
+    step, stop = float(tran.group(1)), float(tran.group(2))
+    c.check("45 MHz start run: the kick, then 30 periods",
+            abs(stop / (osc.START_AT + osc.START_CYCLES / 45e6) - 1) < 1e-4, f"{stop:.4g}")
+    c.check("45 MHz start run: 50 steps a period", abs(step * 45e6 * osc.STEPS - 1) < 1e-3, f"{step:.4g}")
+    c.check("start run sets band 5 (bits 0 and 2) and 0.4 V",
+            "alter Vbs0 dc=1.8" in text and "alter Vbs1 dc=0" in text and "alter Vbs2 dc=1.8" in text
+            and "alter Vct dc=0.40000" in text)
+    c.check("start kick sized from the node's capacitance for 1 mV",
+            "let peak = cnode*0.001/5e-12" in text and "[ 0 $peak" in text)
+    c.check("start run has no initial condition", "uic" not in text and ".ic" not in text)
 
     # band overlap
     f = {}
