@@ -504,7 +504,9 @@ def main():
     spice.figure("load_shift_pct", shift_max)
 
     # band steps against the map's settled points at mid
+    cpu = noise.cpu_seconds()
     after = band_steps(label, vdd, mid, f)
+    spice.note(f"{label}: band steps {noise.cpu_seconds() - cpu:.1f} CPU-s")
     errors = {key: step_error(after[key], f[(key[1], mid)]) for key in BAND_STEPS}
     for (first, second), e in errors.items():
         spice.note(f"{label}: band {first} to {second} at mid reads {after[(first, second)] / 1e9:.4f} GHz "
@@ -516,7 +518,9 @@ def main():
     # start from the balance point, no initial condition. A ring that stays put is a design fault
     # listed apart: the figures above come from kicked runs and stand as measured.
     points = [(b, v, f[(b, v)]) for v in (lo, mid) for b in range(NB)]
+    cpu = noise.cpu_seconds()
     starts = start_checks(label, vdd, points)
+    spice.note(f"{label}: start runs {noise.cpu_seconds() - cpu:.1f} CPU-s")
     stopped = [(b, v) for b, v, ok in starts if not ok]
     for b, v in stopped:
         spice.note(f"{label}: the ring does not start from its balance point at band {b}, VCTRL {v:.3f} V")
