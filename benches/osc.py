@@ -300,6 +300,8 @@ def start_checks(label, vdd, points):
     band 31 whose ring ran starts from exactly the operating point that op gives at band 0, so
     no point inherits the ring's motion of the one before."""
     text = noise.netlist_text()
+
+    # give the kick a width of 1 fs, since a pulse of zero width holds its peak to the run's end
     edge = f"{KICK_EDGE:.4g}"
     kick = f"Ikick 0 i_{noise.RING_NODES[0]} dc 0 ac 1 pulse(0 0 {START_AT:.4e} {edge} {edge} 1f 1)\n"
     body, _ = noise.ring_circuit(text, vdd, points[0][0], points[0][1], kick)
@@ -363,7 +365,7 @@ def worst_step(errors):
 
 
 def band_steps(label, vdd, vctl, f):
-    """Ring frequency after each band step at VCTRL vctl, one deck; returns {(from, to): (f, change)}.
+    """Ring frequency after each band step at VCTRL vctl, one deck; returns {(from, to): frequency}.
 
     Each run starts in its first band from the DC point with the ring started by the .ic, and
     the bits change through the drivers after STEP_BEFORE periods."""

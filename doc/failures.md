@@ -1030,3 +1030,20 @@ Each design failure met while building the IP: what failed, its cause, and the f
   crossing, off the 5 mV grid, moved vhi_err_mv from 5.78 to 6.19 mV, because the comparator
   switches within one 5 mV step. On the grid, the DC part took 41 CPU-s at tt with every figure as
   before (236 fallbacks).
+
+## osc bench, start and band-step runs
+- The start check judged CKV over at most the last 100 ns of a run capped at 300 ns and needed 5
+  rising edges there. Band 0 at ss, -40 C runs at 45.1 MHz, so the window held 4 and a ring that
+  ran would have read as stopped. Its 0.5 fC kick also put about 8 mV on a ring node of 63 fF,
+  well above a small-signal start. Fix: every band at 0.4 V and at mid starts from its own DC
+  point with a 1 mV kick (the charge from the node's capacitance in an ac run at 100 GHz at the
+  point), runs 30 mapped periods, and is judged over the last 8. The unit test holds a 45 MHz ring
+  grown from 1 mV. With the extracted ring, bands 0 to 2 at 0.4 V and 0 to 1 at mid stop at tt and
+  ss, 125 C, and bands 0 and 1 at 0.4 V stop at ss, 27 C (`signoff sim -j 1 --samples 0
+  signoff/pll.toml osc --corner tt`, then ss and ff, 2026-12-21).
+- A pulse source of zero width holds its peak to the end of the run in ngspice 45. In the first
+  trial a 1 fC kick had put 19.5 fC on the node 100 ps later. The kick is now 1 fs wide.
+- The band DAC moves its own reference at a band change, so the ring reads off its settled band
+  40 ns after a step at mid. On the extracted ring, 16 to 8 reads -6.56% at tt, 27 C, and 0 to 16
+  reads up to +20.34% at ss, -40 C (same runs). Open: the DAC is being changed so that each unit
+  keeps its operating point whatever its bit.
