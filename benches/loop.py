@@ -201,9 +201,12 @@ SETTLE_WAVES = ["v(vctrl)", "v(vz)", "v(ph)", "v(fb)", "v(ref_in)", "v(ref_src)"
 REF_PULSE = "PULSE(0 {vdd} 2n 200p 200p 4.8n 10n)"
 
 
-def settle_deck(fit, vdd, tstop, models, path, n=N, ref=None, phase0=0.0):
+def settle_deck(fit, vdd, tstop, models, path, n=N, ref=None, phase0=0.0, release=T_REL, tmax=TMAX_SETTLE,
+                waves=SETTLE_WAVES):
     """The settling run's deck at ratio n. ref is REF's source (100 MHz pulses from 2 ns when
-    None); phase0 is the ring's phase at t = 0 in CKV cycles (PH), which moves every FB edge."""
+    None); phase0 is the ring's phase at t = 0 in CKV cycles (PH), which moves every FB edge.
+    release is the reset pin's rise, tmax the largest time step, and waves the vectors written
+    to path."""
     observed = [p for p in LOGIC_OUT if p not in SETTLE_CONTROLS]
     dig_in = ["d_" + p.lower() for p in LOGIC_IN]
     dig_out = ["q_" + p.lower() for p in LOGIC_OUT]
@@ -224,7 +227,7 @@ Vdl VDL 0 {vdd}
 * 100 MHz reference through the crystal buffer
 Vref REF_SRC 0 {ref or REF_PULSE.format(vdd=vdd)}
 xdref REF_SRC REF_IN VDL 0 ref_drv
-Vrst RSTN 0 PWL(0 0 {T_REL} 0 {T_REL + 200e-12} {vdd})
+Vrst RSTN 0 PWL(0 0 {release} 0 {release + 200e-12} {vdd})
 {drive}* detector, pump, filter and bias in transistors
 xbias IREF_CP IREF_VCO VDD 0 bias
 xpfd REF_IN FB UP UPB DN DNB RLOST VDD 0 pfd
@@ -251,10 +254,10 @@ alg_obs [{' '.join('q_' + p.lower() for p in observed)}]
 .model lg_obs dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 * a transistor latch solves to its metastable mid-point in the operating point: pin UP and DN
 .ic v(VCTRL)={vdd / 2} v(VZ)={vdd / 2} v(PH)={phase0:.6g} v(UP)=0 v(DN)=0
-.save {' '.join(w for w in SETTLE_WAVES if w.startswith('v('))} vdd#branch
+.save {' '.join(w for w in waves if w.startswith('v('))} vdd#branch
 .control
-tran {TMAX_SETTLE} {tstop} 0 {TMAX_SETTLE}
-wrdata {path} {' '.join(SETTLE_WAVES)}
+tran {tmax} {tstop} 0 {tmax}
+wrdata {path} {' '.join(waves)}
 quit
 .endc
 .end

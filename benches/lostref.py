@@ -9,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import cosim  # noqa: E402
+import loop as loopbench  # noqa: E402
 import loopdeck  # noqa: E402
 import loopmeasure  # noqa: E402
 import measure  # noqa: E402
@@ -20,8 +21,11 @@ PERIOD = 1 / FREF
 RATIOS = {"6.01": (6, 655), "9.99": (9, 0xFD71)}
 
 # Each corner runs the quiet run at 6.01 (a closing with FB about 5 ns ahead of REF, rule R1, then
-# 2 us locked with the modulator running) ending in REF's stop, and one short run at 9.99 that
-# stops REF at the other level, so the three corners stop REF high and low at both ratios.
+# 1 us locked with the modulator running) ending in REF's stop, and one short run at 9.99 that
+# stops REF at the other level, so the three corners stop REF high and low at both ratios. The
+# quiet run is a settling run (detector, pump, filter and bias in transistors, the logic
+# co-simulated, the ring and divider behavioural and fitted to the transistor ring in this bench);
+# the short run has every block but the mux in transistors.
 QUIET_RATIO = "6.01"
 SHORT_RATIO = "9.99"
 QUIET_LEVEL = {"tt": "high", "ss": "low", "ff": "high"}
@@ -69,8 +73,8 @@ CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20
 # lock conditions (UP and DN low at each REF falling edge, 32 +- 1 FB edges a window) from then on,
 # without the lock flag's 64 to 96 cycles of latency; the lock flag must still rise before the stop.
 LOCK_PHASE = 2e-9           # above the MASH's dither of about one CKV period (1.66 ns at 601 MHz)
-LOCK_CYCLES = 80            # REF cycles from the closing to that lock planned (41, 18 and 23 measured at tt, ss, ff)
-QUIET_LOCKED = 2e-6         # locked with the modulator running before REF stops
+LOCK_CYCLES = 80            # REF cycles from the closing to that lock planned
+QUIET_LOCKED = 1e-6         # locked with the modulator running before REF stops
 SHORT_CLOSED = 5            # short runs: REF cycles from the latest closing to the stop
 ARMED = 3                   # REF periods from the closing to the stop at least: R1 armed through its synchroniser
 AFTER_STOP = 5              # REF periods simulated after the stop: the limit and half a period
@@ -82,6 +86,15 @@ RING_SPAN = 25e-9           # span after the settling with no slower point known
 RING_MARGIN = 0.9           # a ring run lasts five periods at this share of the slower point's frequency
 RING_SLOPE = 60e6           # first guesses of the band search: about 60 MHz a band,
 RING_OFFSET = 4.5           # f near RING_SLOPE x (band + RING_OFFSET) at mid-supply
+
+# The quiet run's behavioural ring: a cubic through short runs of the transistor ring in its band
+# at these offsets of VCTRL from mid-supply (mid and mid + 0.4 V are the gain count's own runs).
+FIT_OFFSETS = (-0.3, -0.15, 0.0, 0.2, 0.4)
+FIT_RESIDUAL = 0.005        # a fit that misses a run by more than this fraction fails
+PHASE_START = -30.0         # the ring's phase at t = 0 (CKV cycles): FB's first edge after P is set
+QUIET_TMAX = 50e-12         # the settling run's time step bound
+QUIET_WAVES = ["v(ref_in)", "v(fb)", "v(frz)", "v(irq)", "v(lock)", "v(rlost)"] + \
+    [f"v(band{k})" for k in (4, 3, 2, 1, 0)]
 
 SAVES = ["REF_IN", "FB", "FRZ", "L_IRQ", "L_LOCK", "RLOST", "VCTRL", "UP", "DN"] + \
     [f"BAND{k}" for k in (4, 3, 2, 1, 0)]
@@ -127,6 +140,34 @@ def ring_span(floor):
     return RING_SPAN if floor is None else 5 / (RING_MARGIN * floor) + 1e-9
 
 
+def ring_fit(volts, freqs, mid):
+    """The behavioural ring's cubic about mid through the ring runs (V, Hz); a ring that does not
+    rise with VCTRL, too few runs or a fit that misses a run by more than FIT_RESIDUAL fails."""
+    if len(volts) != len(freqs) or not all(np.isfinite(f) and f > 0 for f in freqs):
+        raise spice.BenchError(f"ring fit: garbled runs {volts!r} V, {freqs!r} Hz")
+    fit = loopbench.fit_ring(volts, freqs, mid)
+    if not fit["resid_ppm"] <= FIT_RESIDUAL * 1e6:
+        raise spice.BenchError(f"ring fit: misses a run by {fit['resid_ppm']:.0f} ppm "
+                               f"({', '.join(f'{f / 1e6:.2f}' for f in freqs)} MHz)")
+    return fit
+
+
+def held_band(t, lines, t0, t1, vdd):
+    """The code that the band lines (most significant first) hold from t0 to t1; a code that
+    changes there, or a span outside the record, fails."""
+    t = np.asarray(t, dtype=float)
+    if not (t.size > 1 and t[0] <= t0 < t1 <= t[-1]):
+        raise spice.BenchError(f"band lines: {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns is outside the record")
+    inside = (t >= t0) & (t <= t1)
+    codes = np.zeros(np.count_nonzero(inside), dtype=int)
+    for line in lines:
+        codes = 2 * codes + (np.asarray(line, dtype=float)[inside] > vdd / 2)
+    if np.any(codes != codes[0]):
+        raise spice.BenchError(f"band lines: the code moves from {codes[0]} to {codes[codes != codes[0]][0]} "
+                               f"between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    return int(codes[0])
+
+
 def step_for_lead(lead):
     """The phase step of REF (s, positive: earlier) that turns FB's lead at the closing into
     FB_LEAD, within half a period either way."""
@@ -157,17 +198,6 @@ def predict_lead(fb_rises, probe):
     ref = FIRST_RISE + (CLOSE_EDGE + 1) * PERIOD
     fb = e[-1] + np.floor((ref - e[-1]) / fb_period) * fb_period
     return float(ref - fb), fb_period
-
-
-def band_under_preset(fit, band, f_loop, target):
-    """The band nearest target as the loop runs it under the preset, and the loop's frequency over
-    the fit's: fit holds each candidate band's fitted frequency (Hz), and band ran at f_loop (Hz)
-    in the loop; every candidate is scaled by that band's ratio."""
-    if band not in fit or not (np.isfinite(f_loop) and f_loop > 0) or \
-            not all(np.isfinite(f) and f > 0 for f in fit.values()):
-        raise spice.BenchError(f"preset run: no valid frequency of band {band} under the preset ({f_loop!r}, {fit!r})")
-    scale = f_loop / fit[band]
-    return min(fit, key=lambda b: abs(fit[b] * scale - target)), scale
 
 
 def stepped_groups(rises, falls, at):
@@ -299,12 +329,10 @@ class Bench:
 
     # ------------------------------------------------------------ one run
 
-    def run(self, setup, jump, stop, level, tail, name, placed=False):
+    def run(self, setup, jump, stop, level, tail, name):
         """The loop without the mux, REF stopping at level with its last edge before stop (None: no
         stop), simulated until tail. REF's edges from JUMP_CYCLES after the release on come jump
-        seconds earlier (a phase step of the reference while the pump is still frozen). placed:
-        the run pauses before the step and sets it from FB's phase so far (place()); returns the
-        step and the predicted lead as well."""
+        seconds earlier (a phase step of the reference while the pump is still frozen)."""
         model = cosim.logic_model(nint=setup["nint"], frac=setup["frac"], force_band=1,
                                   band=setup["band"], icp_auto=0, icp=setup["code"], bias_wait=0)
         release = FIRST_RISE + RELEASE_AFTER
@@ -315,24 +343,44 @@ class Bench:
         tstep = 1 / (setup["n"] * FREF * loopdeck.STEPS)
         text = loopdeck.split_deck(f"plumsa lost reference, N {setup['n']:.5f}, {name}", self.vdd, model, ref,
                                    release, tail, tstep, self.vdd / 2, self.vdd / 2, SAVES, self.loads)
-        if placed:
-            text, files = self.placing(text, rises, falls, at, tail)
         self.say(f"{name}: {tail * 1e6:.2f} us of loop at N {setup['n']:.5f}")
         log = self.runner.run(text, name, timeout=4 * 3600)
         cosim.check_log(log)
         path = os.path.join(spice.run_dir(), "loop.txt")
         t, columns = spice.wrdata(path)
         os.remove(path)
-        waves = dict(zip(SAVES, columns))
-        if not placed:
-            return release, t, waves
+        return release, t, dict(zip(SAVES, columns))
+
+    def settle(self, setup, fit, stop, level, tail, name):
+        """The settling run: detector, pump, filter and bias in transistors, the logic co-simulated,
+        the ring and divider behavioural on fit. REF stops at level with its last edge before stop,
+        and the run pauses before JUMP_CYCLES after the release to set REF's phase step from FB's
+        phase so far (place()). Returns the release, the record, the step and the predicted lead."""
+        models = (cosim.logic_model(nint=setup["nint"], frac=setup["frac"], force_band=1, band=setup["band"],
+                                    icp_auto=0, icp=setup["code"], bias_wait=0) + "\n" + cosim.ringdiv_model() + "\n")
+        release = FIRST_RISE + RELEASE_AFTER
+        at = release + JUMP_CYCLES * PERIOD
+        rises, falls = loopdeck.ref_edges(FIRST_RISE, stop, stop_high=level == "high")
+        path = os.path.join(spice.run_dir(), name + ".txt")
+        source = f"PWL({loopdeck.square_pwl(rises, falls, self.vdd, end=tail)})"
+        text = loopbench.settle_deck(fit, self.vdd, tail, models, path, n=setup["n"], ref=source,
+                                     phase0=PHASE_START, release=release, tmax=QUIET_TMAX, waves=QUIET_WAVES)
+        text, files = self.placing(text, rises, falls, at, tail)
+        self.say(f"{name}: {tail * 1e6:.2f} us of the settling run at N {setup['n']:.5f}")
+        log = self.runner.run(text, name, timeout=4 * 3600)
+        cosim.check_log(log)
+        t, columns = spice.wrdata(path)
+        os.remove(path)
+        w = dict(zip([x[2:-1].upper() for x in QUIET_WAVES], columns))
+        w["L_IRQ"], w["L_LOCK"] = w.pop("IRQ"), w.pop("LOCK")
         try:
             with open(files["record"]) as f:
                 jump, lead, _ = (float(x) for x in f.read().split())
         except (OSError, ValueError) as e:
             raise spice.BenchError(f"{name}: the phase step was not placed ({e})") from e
         os.remove(files["probe"])
-        return release, t, waves, jump, lead
+        jumped(rises, falls, at, jump)
+        return release, t, w, jump, lead
 
     def placing(self, text, rises, falls, at, tail):
         """The deck with REF as the three stepped sources and a pause before the step, in which
@@ -412,31 +460,29 @@ class Bench:
     # ------------------------------------------------------------ the bench
 
     def start(self, ratios):
-        self.say(f"vdd {self.vdd} V, {self.corner['temp']} C; bias, detector, pump, filter, ring and divider "
-                 "in transistors, the logic co-simulated through its output inverters; the mux left out, its "
-                 "input loads measured here and put on CKV and REF_IN, its ACK behavioural")
+        self.say(f"vdd {self.vdd} V, {self.corner['temp']} C; the quiet run a settling run (bias, detector, pump "
+                 "and filter in transistors, the logic co-simulated, the ring and divider behavioural and fitted "
+                 "to the transistor ring here); the short run with bias, detector, pump, filter, ring and divider "
+                 "in transistors, the logic co-simulated through its output inverters, the mux left out (its input "
+                 "loads measured here and put on CKV and REF_IN) and its ACK behavioural")
         # the divider's load on CKV does not depend on its modulus
         ring = Ring(self.runner, self.vdd, 6)
         setups = {r: self.setup(ring, r) for r in ratios}
-        self.loads = self.mux_loads(max(s["n"] for s in setups.values()) * FREF)
-        setups[QUIET_RATIO] = self.preset_band(ring, setups[QUIET_RATIO])
-        return setups
+        self.loads = self.mux_loads(setups[SHORT_RATIO]["n"] * FREF)
+        return ring, setups
 
-    def preset_band(self, ring, setup):
-        """The quiet run's band from the ring as the loop holds it under the preset, as the logic's
-        own search counts FB there: a run up to the closing gives FB's period, and the band nearest
-        N x fref is picked from the band fit scaled by the loop's frequency over the fit's."""
-        tail = FIRST_RISE + (CLOSE_EDGE - 1) * PERIOD
-        _, t, w = self.run(setup, 0.0, None, "high", tail, f"preset_{setup['ratio']}")
-        _, fb_period = predict_lead(measure.edges(t, w["FB"], self.vdd / 2, True), t[-1])
+    def quiet_fit(self, ring, setup):
+        """The behavioural ring of the quiet run, fitted to short runs of the transistor ring (with
+        its bias, the divider and the mux) in the run's band."""
         mid = self.vdd / 2
-        target = setup["n"] * FREF
-        near = [b for b in (setup["band"] - 1, setup["band"], setup["band"] + 1) if 0 <= b <= 31]
-        band, scale = band_under_preset({b: ring.freq(b, mid) for b in near}, setup["band"],
-                                        setup["nint"] / fb_period, target)
-        self.say(f"preset run: band {setup['band']} runs {(scale - 1) * 100:+.2f}% from its fit under the preset "
-                 f"(FB's period {fb_period * 1e9:.4f} ns); band {band} is nearest {target / 1e6:.1f} MHz there")
-        return setup if band == setup["band"] else self.setup(ring, setup["ratio"], band)
+        volts = [round(mid + dv, 4) for dv in FIT_OFFSETS]
+        freqs = [ring.freq(setup["band"], v) for v in volts]
+        fit = ring_fit(volts, freqs, mid)
+        spice.note(f"ring fit, band {setup['band']} (transistor ring with bias, divider and mux loads): "
+                   + ", ".join(f"{x:.3f} V {f / 1e6:.2f} MHz" for x, f in zip(volts, freqs))
+                   + f"; f = {fit['c0']:.5f} + {fit['c1']:.5f} x + {fit['c2']:.5f} x^2 + {fit['c3']:.5f} x^3 GHz, "
+                   f"x = VCTRL - {fit['v0']:.3f} V; largest residual {fit['resid_ppm']:.0f} ppm")
+        return fit
 
     def short_run(self, s, level):
         """REF stopped a few cycles after the closing; returns (name, periods, flags)."""
@@ -450,13 +496,13 @@ class Bench:
         periods, false, _, _ = self.judge(name, level, release, t, w)
         return name, periods, false
 
-    def quiet_run(self, s, level):
-        """A closing with FB ahead, 2 us locked with the modulator running, then REF stops at level;
-        returns (name, periods, flags, locked seconds)."""
+    def quiet_run(self, s, fit, level):
+        """A closing with FB ahead, QUIET_LOCKED locked with the modulator running, then REF stops at
+        level; returns (name, periods, flags, locked seconds)."""
         stop = quiet_stop()
         tail = stop + AFTER_STOP * PERIOD
         name = f"quiet_{s['ratio']}_{level}"
-        release, t, w, jump, predicted = self.run(s, 0.0, stop, level, tail, name, placed=True)
+        release, t, w, jump, predicted = self.settle(s, fit, stop, level, tail, name)
         t_close = self.check_closed(name, t, w, stop, LOCK_CYCLES)
         lead = self.fb_lead(t, w, t_close)
         self.say(f"{name}: closing at {t_close * 1e9:.1f} ns with FB {lead * 1e9:.2f} ns ahead of REF (REF stepped "
@@ -465,6 +511,10 @@ class Bench:
             raise spice.BenchError(f"{name}: FB ahead by {lead * 1e9:.2f} ns at the closing, not within "
                                    f"{LEAD_AIM * 1e9:.0f} ns of {FB_LEAD * 1e9:.0f} ns")
         periods, false, last, _ = self.judge(name, level, release, t, w)
+        held = held_band(t, [w[f"BAND{k}"] for k in (4, 3, 2, 1, 0)], release + 20e-9, last, self.vdd)
+        if held != s["band"]:
+            raise spice.BenchError(f"{name}: the band lines read {held} between the release and the stop, not the "
+                                   f"fitted band {s['band']}")
         try:
             locked = loopmeasure.phase_locked(self.edges(t, w["REF_IN"]), self.edges(t, w["FB"]), t_close, last,
                                               LOCK_PHASE)
@@ -489,17 +539,20 @@ class Bench:
             raise spice.BenchError(f"no stop level planned for corner {self.name}")
         self.say(f"at this corner: the quiet run at N {QUIET_RATIO} stopping REF {level}, a short run at N "
                  f"{SHORT_RATIO} stopping it {OTHER[level]}")
-        setups = self.start([QUIET_RATIO, SHORT_RATIO])
-        quiet = self.quiet_run(setups[QUIET_RATIO], level)
+        ring, setups = self.start([QUIET_RATIO, SHORT_RATIO])
+        quiet = self.quiet_run(setups[QUIET_RATIO], self.quiet_fit(ring, setups[QUIET_RATIO]), level)
         short = self.short_run(setups[SHORT_RATIO], OTHER[level])
 
         worst, where = measure.worst([(quiet[0], quiet[1]), (short[0], short[1])], "max")
         flags = quiet[2] + short[2]
         self.say(f"worst: {worst:.2f} periods ({where}); {flags} flags with REF present; ngspice CPU "
                  f"{self.runner.cpu:.0f} s")
-        spice.note(f"figures at {self.name} from {spice.netlists()}: bias, detector, pump, filter, ring and "
-                   "divider in transistors, the logic co-simulated through its output inverters; the mux left out (its "
-                   "measured input loads on CKV and REF_IN, a behavioural ACK)")
+        spice.note(f"figures at {self.name} from {spice.netlists()}: {quiet[0]} a settling run (bias, detector, "
+                   "pump and filter in transistors, the logic co-simulated through its output inverters, the ring and "
+                   f"divider behavioural and fitted to the transistor ring in this bench, a behavioural ACK); {short[0]} "
+                   "with bias, detector, pump, filter, ring and divider in transistors, the logic co-simulated through "
+                   "its output inverters, the mux left out (its measured input loads on CKV and REF_IN, a behavioural "
+                   "ACK)")
         spice.note(f"detect_periods: worst of {quiet[0]} and {short[0]}; false_flags: IRQ rises from reset "
                    f"release until REF stopped in both runs, {quiet[3] * 1e6:.2f} us of {quiet[0]} locked (FB's "
                    f"edges within {LOCK_PHASE * 1e9:.0f} ns of REF's at every REF rising edge)")

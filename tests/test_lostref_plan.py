@@ -2,6 +2,8 @@
 import os
 import sys
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
@@ -102,25 +104,41 @@ def quiet_stop():
                 lock = closing - jump + lostref.LOCK_CYCLES * period + 0.2e-9
                 locked = last - lock
                 check(f"closing {late} edge late, REF stopped {level}, step {jump * 1e9:+.2f} ns: "
-                      f"{locked * 1e6:.4f} us locked", 2e-6 <= locked < 2e-6 + 3 * period)
+                      f"{locked * 1e6:.4f} us locked", 1e-6 <= locked < 1e-6 + 3 * period)
 
 
-def preset_band():
-    fit = {6: 567.2e6, 7: 628.9e6, 8: 690.0e6}
-    band, scale = lostref.band_under_preset(fit, 7, 665.8e6, 601e6)
-    check("a ring 5.9% fast under the preset takes the band below", band == 6 and abs(scale - 1.0587) < 1e-3,
-          f"(band {band}, scale {scale:.4f})")
-    band, scale = lostref.band_under_preset(fit, 7, 560.0e6, 601e6)
-    check("a ring 11% slow under the preset takes the band above", band == 8 and scale < 1, f"(band {band})")
-    band, _ = lostref.band_under_preset(fit, 7, 630.0e6, 601e6)
-    check("a ring on its fit keeps the fit's nearest band", band == 7, f"(band {band})")
-    band, _ = lostref.band_under_preset({8: 690.0e6, 7: 628.9e6, 6: 567.2e6}, 7, 665.8e6, 601e6)
-    check("the same pick in the other order", band == 6, f"(band {band})")
-    T.raises("no frequency under the preset fails", lambda: lostref.band_under_preset(fit, 7, float("nan"), 601e6),
+def fit():
+    mid = MID
+    volts = [round(mid + dv, 4) for dv in lostref.FIT_OFFSETS]
+    truth = [0.60e9 + 0.25e9 * (v - mid) + 0.04e9 * (v - mid) ** 2 for v in volts]
+    got = lostref.ring_fit(volts, truth, mid)
+    check("a quadratic ring is fitted exactly", abs(got["c0"] - 0.60) < 1e-9 and abs(got["c1"] - 0.25) < 1e-9
+          and abs(got["c2"] - 0.04) < 1e-9 and got["resid_ppm"] < 1, f"({got['c0']:.4f} + {got['c1']:.4f} x)")
+    check("the fit is about mid-supply", got["v0"] == mid)
+    bumped = list(truth)
+    bumped[2] *= 1.02
+    T.raises("a fit that misses a run by 2% fails", lambda: lostref.ring_fit(volts, bumped, mid), spice.BenchError)
+    T.raises("a ring that falls with VCTRL fails", lambda: lostref.ring_fit(volts, truth[::-1], mid),
              spice.BenchError)
-    T.raises("a band missing from the fit fails", lambda: lostref.band_under_preset(fit, 9, 600e6, 601e6),
+    T.raises("a missing run fails", lambda: lostref.ring_fit(volts, truth[:3], mid), spice.BenchError)
+    garbled = list(truth)
+    garbled[1] = float("nan")
+    T.raises("a garbled run fails", lambda: lostref.ring_fit(volts, garbled, mid), spice.BenchError)
+
+
+def band_lines():
+    t = np.linspace(0, 100e-9, 101)
+    code = 13
+    lines = [np.full(t.size, 1.8 * ((code >> k) & 1)) for k in (4, 3, 2, 1, 0)]
+    check("band 13 read most significant line first", lostref.held_band(t, lines, 10e-9, 90e-9, 1.8) == 13)
+    check("the lines the other way round read band 22", lostref.held_band(t, lines[::-1], 10e-9, 90e-9, 1.8) == 22)
+    moved = [x.copy() for x in lines]
+    moved[4][t > 60e-9] = 0.0
+    check("a code that moves after the span still reads", lostref.held_band(t, moved, 10e-9, 55e-9, 1.8) == 13)
+    T.raises("a code that moves inside the span fails", lambda: lostref.held_band(t, moved, 10e-9, 90e-9, 1.8),
              spice.BenchError)
-    T.raises("a garbled fit fails", lambda: lostref.band_under_preset({7: 0.0}, 7, 600e6, 601e6), spice.BenchError)
+    T.raises("a span outside the record fails", lambda: lostref.held_band(t, lines, 10e-9, 120e-9, 1.8),
+             spice.BenchError)
 
 
 def prediction():
@@ -170,7 +188,8 @@ def main():
     steps()
     quiet_stop()
     prediction()
-    preset_band()
+    fit()
+    band_lines()
     stepped()
     T.finish()
 
