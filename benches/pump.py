@@ -1,5 +1,6 @@
 """Pump bench: phase detector, charge pump and loop filter."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -565,32 +566,44 @@ def flag_threshold(coarse, fine, level, rising):
     return float(crossings[1])
 
 
-def dc_run(c, sample=False):
-    """VCTRL swept over the control window with UP and DN both on, at every code: Iup - Idn into
-    VCTRL and each switch's current. Outside a mismatch sample also the flags' thresholds and the
-    preset gate's leakage into C1 with the preset released."""
-    vdd = c["vdd"]
-    lo, hi = 0.4, round(vdd - 0.4, 3)
-    up_id = "@m.xcp.xmsu.msky130_fd_pr__pfet_01v8[id]"
-    dn_id = "@m.xcp.xmsd.msky130_fd_pr__nfet_01v8[id]"
-    lines = [f"save i(vvc) i(vvz) i(vprobe) v(vhi) v(vlo) {up_id} {dn_id}", "op",
-             "let iprobe = -i(vprobe)", 'echo "iprobe = $&iprobe"',
-             f"alter vup_in dc={vdd}", "alter vupb_in dc=0", f"alter vdn_in dc={vdd}", "alter vdnb_in dc=0"]
-    for code in range(16):
-        lines += [f"alter vicp{i} dc={vdd * ((code >> i) & 1)}" for i in range(4)]
-        lines += [f"echo pump dc: code {code} of 16", f"dc vvc {lo} {hi} {MATCH_STEP}",
-                  f"wrdata both{code}.txt i(vvc) {up_id} {dn_id}"]
-    if not sample:
-        lines += ["alter vup_in dc=0", f"alter vupb_in dc={vdd}", "alter vdn_in dc=0", f"alter vdnb_in dc={vdd}",
-                  *flag_sweep("flagh", "vhi", vdd / 2 + 0.2, vdd / 2 + 0.5, vdd / 2, "rise"),
-                  *flag_sweep("flagl", "vlo", vdd / 2 - 0.5, vdd / 2 - 0.2, vdd / 2, "fall"),
-                  f"alter vvc dc={vdd / 2}", f"dc vvz {lo} {hi} 0.05", "wrdata leak.txt i(vvz)"]
-    ctl = "\n".join(lines)
-    deck = spice.deck_head("pump: DC currents, mismatch, flags and preset leakage") + spice.drivers() + \
-        f"""* Go to gmin stepping at once where a sweep point's own Newton fails. Nearly every point fails
-* there, and the operating point's first Newton attempt then only costs 100 more iterations.
-.option noopiter
-Vdd vdd 0 {vdd}
+def raw_voltages(path):
+    """Node voltages of an operating point from an ngspice ascii raw file, by node name. A
+    device's internal nodes (its name, # and a suffix) are left out, since a nodeset can't hold
+    them; a file with no node voltages, or with fewer values than variables, fails."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+        first, last = lines.index("Variables:"), lines.index("Values:")
+    except (OSError, ValueError) as e:
+        raise spice.BenchError(f"{path}: no operating point ({e})") from e
+    names = [line.split()[1] for line in lines[first + 1:last] if line.strip()]
+    words = " ".join(lines[last + 1:]).split()
+    try:
+        values = [float(x) for x in words[1:len(names) + 1]]
+    except ValueError as e:
+        raise spice.BenchError(f"{path}: a garbled value ({e})") from e
+    if len(values) != len(names):
+        raise spice.BenchError(f"{path}: {len(values)} values for {len(names)} variables")
+    nodes = {n[2:-1]: v for n, v in zip(names, values) if n.startswith("v(") and not re.search(r"#\w", n)}
+    if not nodes or not all(np.isfinite(v) for v in nodes.values()):
+        raise spice.BenchError(f"{path}: no node voltages, or one that is not finite")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    """A .nodeset card for each node voltage."""
+    return "".join(f".nodeset v({n})={v:.9g}\n" for n, v in nodes.items())
+
+
+def pump_lines(vdd, up, down, code):
+    """Control lines that set UP and DN (on or off) and the current code."""
+    lines = [f"alter vup_in dc={vdd * up}", f"alter vupb_in dc={vdd * (1 - up)}",
+             f"alter vdn_in dc={vdd * down}", f"alter vdnb_in dc={vdd * (1 - down)}"]
+    return lines + [f"alter vicp{i} dc={vdd * ((code >> i) & 1)}" for i in range(4)]
+
+
+def dc_deck(vdd, title, head, control):
+    return spice.deck_head(f"pump: {title}") + spice.drivers() + head + f"""Vdd vdd 0 {vdd}
 XBIAS iref irvco vdd 0 bias
 """ + "".join(f"Xd{n} {n}_in {n} vdd 0 ctl_drv\n" for n in CONTROLS + ["up", "upb", "dn", "dnb"]) + f"""Vvc vc 0 {vdd / 2}
 Vvz vz 0 {vdd / 2}
@@ -600,15 +613,50 @@ Vprobe pd 0 {vdd / 2}
 XPROBE pd iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """ + controls(vdd, 0) + f"Vup_in up_in 0 0\nVupb_in upb_in 0 {vdd}\nVdn_in dn_in 0 0\nVdnb_in dnb_in 0 {vdd}\n" + f"""
 .control
-{ctl}
+{chr(10).join(control)}
 quit
 .endc
 .end
 """
-    log = spice.run(deck, "dc")
-    falls = log.count("Starting dynamic gmin stepping")
-    m = spice.measures(log, ["iprobe"])
+
+
+def dc_run(c, sample=False):
+    """VCTRL swept over the control window with UP and DN both on, at every code: Iup - Idn into
+    VCTRL and each switch's current. Outside a mismatch sample also the flags' thresholds and the
+    preset gate's leakage into C1 with the preset released."""
+    vdd = c["vdd"]
+    lo, hi = 0.4, round(vdd - 0.4, 3)
+    up_id = "@m.xcp.xmsu.msky130_fd_pr__pfet_01v8[id]"
+    dn_id = "@m.xcp.xmsd.msky130_fd_pr__nfet_01v8[id]"
     d = spice.run_dir()
+
+    # The operating point, the flags and the leakage, each point through gmin stepping as before (a
+    # seeded sweep moved the flags' thresholds by up to 0.2 uV), then the seed of the code sweeps.
+    # A sweep whose first point fails its own Newton goes through gmin stepping there, and from such
+    # a point the next points fail too (the off units' cascode sources and the dump follower's idle
+    # half sit in subthreshold), so the code sweeps start from a nodeset of this seed: UP and DN on
+    # at the loop's code.
+    lines = ["op", "let iprobe = -i(vprobe)", 'echo "iprobe = $&iprobe"']
+    if not sample:
+        lines += ["save i(vvz) v(vhi) v(vlo)"] + pump_lines(vdd, 0, 0, 15)
+        lines += [*flag_sweep("flagh", "vhi", vdd / 2 + 0.2, vdd / 2 + 0.5, vdd / 2, "rise"),
+                  *flag_sweep("flagl", "vlo", vdd / 2 - 0.5, vdd / 2 - 0.2, vdd / 2, "fall"),
+                  f"alter vvc dc={vdd / 2}", f"dc vvz {lo} {hi} 0.05", "wrdata leak.txt i(vvz)"]
+    lines += ["save all"] + pump_lines(vdd, 1, 1, CODE) + ["op", "set filetype=ascii", "write seed.raw all"]
+    head = "* every point that fails its own Newton goes to gmin stepping at once\n.option noopiter\n"
+    logs = [spice.run(dc_deck(vdd, "operating point, flags, preset leakage and a seed", head, lines), "dc_flags")]
+    m = spice.measures(logs[0], ["iprobe"])
+    seed = nodeset_lines(raw_voltages(os.path.join(d, "seed.raw")))
+
+    # code sweeps from the seed
+    lines = [f"save i(vvc) {up_id} {dn_id}"]
+    for code in range(16):
+        lines += pump_lines(vdd, 1, 1, code)[4 if code else 0:]
+        lines += [f"echo pump dc: code {code} of 16", f"dc vvc {lo} {hi} {MATCH_STEP}",
+                  f"wrdata both{code}.txt i(vvc) {up_id} {dn_id}"]
+    logs.append(spice.run(dc_deck(vdd, "DC currents and mismatch", seed, lines), "dc"))
+    falls = sum(log.count("Starting dynamic gmin stepping") for log in logs)
+
     worst, worst_at, check = 0.0, None, 0.0
     icp = {}
     for code in range(16):
@@ -622,7 +670,7 @@ quit
     code, v, a, b = worst_at
     spice.note(f"worst mismatch at code {code}, VCTRL {v:.2f} V: Iup - Idn {a * 1e9:+.1f} nA of {b * 1e6:.2f} uA; "
                f"switch currents explain the current into VCTRL within {check:.3f}% of Icp; "
-               f"{falls} gmin-stepping fallbacks in the DC deck")
+               f"{falls} gmin-stepping fallbacks in the DC decks")
     spice.figure("mismatch_pct", worst)
     if sample:
         return

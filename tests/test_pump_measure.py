@@ -4,6 +4,7 @@
 """
 import os
 import sys
+import tempfile
 
 import numpy as np
 
@@ -211,6 +212,53 @@ def test_flag_sweep():
     assert abs(eval(expr, {"floor": np.floor}) - 1.25) < 1e-12
     assert "let flagh_b = flagh_a + 0.025" in lines
     assert lines[-2] == "dc vvc $&flagh_a $&flagh_b 0.005" and lines[-1] == "wrdata flagh.txt v(vhi)"
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "pump")
+
+
+def test_raw_voltages():
+    nodes = pump.raw_voltages(os.path.join(CASES, "seed.raw"))
+    assert nodes == {"vdd": 1.8, "xcp.dump": 0.8981052405070027, "xdup.xb.a_27_47#": 1e-9,
+                     "xcp.nc1": 0.7726411}, nodes
+
+
+def test_raw_voltages_garbled():
+    with open(os.path.join(CASES, "seed.raw")) as f:
+        text = f.read()
+    with tempfile.TemporaryDirectory() as d:
+        short = os.path.join(d, "short.raw")
+        with open(short, "w") as f:
+            f.write(text.replace("\t7.726411000000000e-01\n", ""))
+        assert raises(lambda: pump.raw_voltages(short))
+        bad = os.path.join(d, "bad.raw")
+        with open(bad, "w") as f:
+            f.write(text.replace("8.981052405070027e-01", "8.98x"))
+        assert raises(lambda: pump.raw_voltages(bad))
+        nan = os.path.join(d, "nan.raw")
+        with open(nan, "w") as f:
+            f.write(text.replace("8.981052405070027e-01", "nan"))
+        assert raises(lambda: pump.raw_voltages(nan))
+        cut = os.path.join(d, "cut.raw")
+        with open(cut, "w") as f:
+            f.write(text.split("Values:")[0])
+        assert raises(lambda: pump.raw_voltages(cut))
+        assert raises(lambda: pump.raw_voltages(os.path.join(d, "missing.raw")))
+
+
+def test_nodeset_lines():
+    lines = pump.nodeset_lines({"xcp.dump": 0.8981052405070027, "vdd": 1.8}).splitlines()
+    assert lines == [".nodeset v(xcp.dump)=0.898105241", ".nodeset v(vdd)=1.8"], lines
+
+
+def test_pump_lines():
+    lines = pump.pump_lines(1.8, 1, 0, 9)
+    assert lines[:4] == ["alter vup_in dc=1.8", "alter vupb_in dc=0.0", "alter vdn_in dc=0.0",
+                         "alter vdnb_in dc=1.8"], lines
+    assert lines[4:] == ["alter vicp0 dc=1.8", "alter vicp1 dc=0.0", "alter vicp2 dc=0.0",
+                         "alter vicp3 dc=1.8"], lines
+    assert pump.pump_lines(1.8, 0, 1, 6)[4:] == ["alter vicp0 dc=0.0", "alter vicp1 dc=1.8",
+                                                 "alter vicp2 dc=1.8", "alter vicp3 dc=0.0"]
 
 
 def main():
