@@ -60,11 +60,14 @@ design failures, and says which. A test named without a result is not claimed to
      - FB's falling edges are counted by two chains that REF's levels clear, and the flag rises after
        three with no REF edge between them (as amended by R1). FRZ comes straight from the flag, which
        is armed once the loop is closed.
-     - lostref bench at every corner, every block but the mux in transistors: the quiet run at
-       N = 6.01 (a closing with FB 5 ns ahead of REF, then 2 us locked with the modulator running,
-       lost_ref_quiet) ends in REF's stop, and a short run at N = 9.99 stops REF at the other level
-       (lost_ref). In the last whole sign-off run: 0 flags over 2.05 us locked at every corner, and
-       the flag and freeze 1.33 to 2.05 periods after the first missing edge.
+     - lostref bench at every corner, the detector, pump, filter and bias in transistors with the
+       logic co-simulated: the quiet run at N = 6.01, a settling run with the ring and divider fitted
+       to the transistor ring in the bench (a closing with FB 5 ns ahead of REF, then 1 us locked
+       with the modulator running, lost_ref_quiet), ends in REF's stop, and a short run at N = 9.99
+       with the ring and divider in transistors stops REF at the other level (lost_ref). In the last
+       whole sign-off run, with the quiet run still on the transistor ring for 2 us: 0 flags over
+       2.05 us locked at every corner, and the flag and freeze 1.33 to 2.05 periods after the first
+       missing edge.
      - built
    * - DR4
      - One count of error in a 64-cycle gain count moves the Kvco estimate by -50% to +400%, and the

@@ -8,9 +8,11 @@ the logic co-simulated.
 ## Whole transistor loop with the lost reference
 
 The quiet run (2 us locked at N = 6.01 with the modulator running, ring and divider in transistors)
-first ran only as a make target, since it cost 36 to 52 CPU-minutes a corner. With the present blocks
-it costs about 21 CPU-minutes, so the sign-off's lostref bench now runs it at every corner, and the
-make target is gone. The runs that led there:
+first ran only as a make target, since it cost 36 to 52 CPU-minutes a corner. With the blocks of
+that time it cost about 21 CPU-minutes, so the sign-off's lostref bench ran it at every corner and
+the make target was dropped. The bench now runs the quiet run as a settling run (the ring and
+divider behavioural and fitted to the transistor ring) with 1 us locked, and no make target keeps
+the transistor form. The runs that led there:
 
 | run | commit | figures |
 |---|---|---|
