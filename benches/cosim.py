@@ -35,8 +35,8 @@ def _build_dir():
     return d
 
 
-def _run(cmd, cwd, what, timeout=600):
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+def _run(cmd, cwd, what, timeout=600, env=None):
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
     log = os.path.join(cwd, what + ".build.log")
     with open(log, "w") as f:
         f.write(" ".join(cmd) + "\n" + (p.stdout or "") + (p.stderr or ""))
@@ -99,7 +99,10 @@ def ringdiv_model(delay="20p"):
     os.makedirs(d)
     shutil.copy(os.path.join(spice.ROOT, "benches", "behav", "ringdiv_count.sv"),
                 os.path.join(d, "ringdiv_count.v"))
-    out = _run(["ngspice", "-b", VLNGGEN, "ringdiv_count.v"], d, "ringdiv_count")
+    # Build without optimisation: the counter runs once an FB edge, and Verilator's own library
+    # took most of a 28 s build at -Os.
+    env = dict(os.environ, MAKEFLAGS="OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0")
+    out = _run(["ngspice", "-b", VLNGGEN, "ringdiv_count.v"], d, "ringdiv_count", env=env)
     so = os.path.join(d, "ringdiv_count.so")
     if not os.path.exists(so):       # vlnggen quits with status 0 when Verilator fails
         raise spice.BenchError(f"vlnggen built no {so}:\n{out[-800:]}")

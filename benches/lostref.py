@@ -73,7 +73,7 @@ CLOSE_CYCLES = 24           # REF cycles from release to closing at most (3 + 20
 # lock conditions (UP and DN low at each REF falling edge, 32 +- 1 FB edges a window) from then on,
 # without the lock flag's 64 to 96 cycles of latency; the lock flag must still rise before the stop.
 LOCK_PHASE = 2e-9           # above the MASH's dither of about one CKV period (1.66 ns at 601 MHz)
-LOCK_CYCLES = 80            # REF cycles from the closing to that lock planned
+LOCK_CYCLES = 80            # REF cycles from the closing to that lock planned (6, 59 and 8 measured at tt, ss, ff)
 QUIET_LOCKED = 1e-6         # locked with the modulator running before REF stops
 SHORT_CLOSED = 5            # short runs: REF cycles from the latest closing to the stop
 ARMED = 3                   # REF periods from the closing to the stop at least: R1 armed through its synchroniser
@@ -92,7 +92,7 @@ RING_OFFSET = 4.5           # f near RING_SLOPE x (band + RING_OFFSET) at mid-su
 FIT_OFFSETS = (-0.3, -0.15, 0.0, 0.2, 0.4)
 FIT_RESIDUAL = 0.005        # a fit that misses a run by more than this fraction fails
 PHASE_START = -30.0         # the ring's phase at t = 0 (CKV cycles): FB's first edge after P is set
-QUIET_TMAX = 50e-12         # the settling run's time step bound
+QUIET_TMAX = 100e-12        # the settling run's time step bound
 QUIET_WAVES = ["v(ref_in)", "v(fb)", "v(frz)", "v(irq)", "v(lock)", "v(rlost)"] + \
     [f"v(band{k})" for k in (4, 3, 2, 1, 0)]
 
