@@ -1030,3 +1030,32 @@ Each design failure met while building the IP: what failed, its cause, and the f
   crossing, off the 5 mV grid, moved vhi_err_mv from 5.78 to 6.19 mV, because the comparator
   switches within one 5 mV step. On the grid, the DC part took 41 CPU-s at tt with every figure as
   before (236 fallbacks).
+
+## CPU of the sign-off run (lostref quiet run, pump DC sweeps)
+- The lostref bench cost 417.6, 331.8 and 356.9 CPU-s at tt, ss and ff (`signoff sim -j 1 --samples
+  0 signoff/pll.toml lostref --corner C`, 2026-12-21, a872cfe), 313 CPU-s of it in the quiet run at
+  tt (3.12 us of the transistor loop). Fix: the quiet run as a settling run with 1 us locked and the
+  preset run dropped, since the fitted ring runs on its fit under the preset: 257.1, 204.5 and
+  257.2 CPU-s. The quiet run then cost 121, 95 and 134 CPU-s for 2.12 us at a 50 ps step bound, and
+  the behavioural divider's Verilator build 28 s of wall time, most of it Verilator's own library at
+  -Os. With the step bound at 100 ps and the build at -O0 (11 s): 155.1, 150.5 and 218.3 CPU-s, the
+  same figures (2.01, 2.21 and 1.33 periods, 0 flags) and FB within 0.19 ns of its 5 ns lead at the
+  closing. The settling run locks 6, 59 and 8 REF cycles after the closing, so the plan keeps 80.
+- The pump's DC deck went to gmin stepping at every sweep point (236, 218 and 237 fallbacks at tt,
+  ss and ff). Finer steps (10 mV, and 0.1 mV at mid-supply), itl2 up to 2000, KLU, and looser
+  reltol, vntol or abstol each left every point failing; in a copy of the deck without the dump
+  follower and the preset string only one point failed. Cause: the first point of each sweep goes
+  through gmin stepping (noopiter), and from a point reached that way the next point's own Newton
+  fails too, at any step. A sweep that starts from a nodeset of a solution continues by its own
+  Newton, except where it runs into the follower's idle half or an off unit's cascode source in
+  subthreshold. Fix: the code sweeps start from a nodeset of a seed at the loop's code with UP and
+  DN on: 89, 78 and 121 fallbacks in all at tt, ss and ff (28 of them in the code sweeps at tt), and
+  28 and 34 instead of 177 in the two mismatch samples of `--samples 2`, whose DC decks took 5.7 and
+  5.8 CPU-s instead of 11.9.
+- The flags' threshold sweeps seeded the same way (UP and DN off at code 15, 5 fallbacks) moved
+  vhi_err_mv from 5.78188 to 5.78185 mV and vlo_err_mv from 2.61213 to 2.61234 mV at tt, within the
+  solution's tolerance but not the same figures, so the flags and the leakage keep gmin stepping at
+  every point. A first seed left out every node named with #, the kit buffers' internal nodes among
+  them, and the code sweeps fell back 49 times instead of 28. Open: at ff the seeded code sweeps
+  give mismatch_pct 0.1732 against 0.173201 (0.1 pA of the 18.2 nA worst mismatch, under the 1 pA
+  abstol); every other pump figure is the same at tt, ss, ff and in both samples.
