@@ -1044,9 +1044,9 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - The pump's DC deck went to gmin stepping at every sweep point (236, 218 and 237 fallbacks at tt,
   ss and ff). Finer steps (10 mV, and 0.1 mV at mid-supply), itl2 up to 2000, KLU, and looser
   reltol, vntol or abstol each left every point failing; in a copy of the deck without the flags,
-  the dump follower and the preset string only one point failed. Cause: the first point of each sweep goes
-  through gmin stepping (noopiter), and from a point reached that way the next point's own Newton
-  fails too, at any step. A sweep that starts from a nodeset of a solution continues by its own
+  the dump follower and the preset string only one point failed. Cause: the first point of each
+  sweep goes through gmin stepping (noopiter), and from a point reached that way the next point's
+  own Newton fails too, at any step. A sweep that starts from a nodeset of a solution continues by its own
   Newton, except where it runs into the follower's idle half or an off unit's cascode source in
   subthreshold. Fix: the code sweeps start from a nodeset of a seed at the loop's code with UP and
   DN on: 89, 78 and 121 fallbacks in all at tt, ss and ff (28 of them in the code sweeps at tt), and
