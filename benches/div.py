@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Divider bench: every modulus and every change of modulus, highest input frequency"""
 import os
+import resource
 import sys
 
 import numpy as np
@@ -29,6 +30,21 @@ TIME_TOL = 10e-12        # a change at the pins against its schedule
 RING_STEP = 8e-12        # 50 steps a cycle at 2.5 GHz, above the ring's top at every corner
 RING_CYCLES = 16         # the ring's run; the last 10 periods are measured (it runs steady from
                          # its second period)
+
+LOW_TEMPS = (-40.0, 27.0, 125.0)
+LOW_MARGIN = 1.2         # the low-end runs' CKV: the ring's floor divided by this
+LOW_HOLD = 2             # FB periods at each modulus in a low-end run
+LOW_CHANGE = 2.5         # a low-end change: this many CKV periods after FB's rising edge, a CKV
+                         # period inside the window at modulus 5 (after the rise, 1.5 before the next)
+LOW_STEPS = 25           # time steps a CKV period at most in a low-end run, whose source corners
+                         # are breakpoints (the counts at 50 were the same at ff, 125 C, in 1.6 times
+                         # the CPU)
+FLOOR_VCTRL = 0.4        # the ring's floor: band 0 at this control voltage
+FLOOR_STEPS = 50         # time steps a period in the floor run
+FLOOR_CYCLES = 14        # the floor run; its last 10 periods are measured
+FLOOR_FIRST = ((0.1e-9, 16e-9), (0.5e-9, 120e-9), (2e-9, 600e-9))   # first floor runs (step,
+                         # length), each for a slower ring than the one before: they give the period
+                         # that the floor run steps by
 
 # FB's rising edge k0 = WARM follows the CKV edge that the phase run finds, at every frequency at
 # which the divider works (its start from the operating point counts CKV edges only). Its delay
@@ -129,10 +145,12 @@ def ckv_source(f, vdd, phase=False):
     """CKV's source ahead of the restorer: low for one period, then a clock rising (mid-level) at
     (k + 1) t + T_EDGE / 2 and falling half a period later, with edges of slope VDD / T_EDGE.
 
-    The source is smooth except in the phase run: a PULSE's four corners a cycle are simulator
-    breakpoints, which add about 40% to a run's time points. The restorer gives CKV its edges either
-    way, but the phase run's supply power needs the short steps that the corners bring (1% low
-    without them at 1.0 GHz, tt, against a run at a quarter of the step)."""
+    The source is smooth except in the phase run and the low-end runs: a PULSE's four corners a
+    cycle are simulator breakpoints, which add about 40% to a run's time points. The restorer gives
+    CKV its edges either way, but the phase run's supply power needs the short steps that the
+    corners bring (1% low without them at 1.0 GHz, tt, against a run at a quarter of the step), and
+    at the ring's floor a step of a fiftieth of the period stepped over the smooth source's edges
+    (wrong counts at ss, -40 C, 38 MHz that a 50 ps step and the PULSE both divided right)."""
     t = 1.0 / f
     if phase:
         return (f"VCK ckvs 0 PULSE(0 {vdd} {t:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
@@ -149,15 +167,7 @@ def div_deck(title, f, vdd, tstop, p_points, out, phase=False, checks=None, labe
     operating point (OP_FILE), which every later deck takes as its node set."""
     t = 1.0 / f
     lines = [spice.deck_head(title), ".option klu", spice.drivers(), *op_lines(phase),
-             f"VDDD vddd 0 {vdd}",
-             f"VDDC vddc 0 {vdd}",
-             ckv_source(f, vdd, phase),
-             "xck ckvs ckv vddc 0 ckv_drv"]
-    for name, pts in zip(("p3", "p2", "p1", "p0"), p_points):
-        lines.append(f"V{name} {name}s 0 {pwl(pts)}")
-        lines.append(f"xd{name} {name}s {name} vddc 0 ctl_drv")
-    lines += ["XD ckv p3 p2 p1 p0 fb vddd 0 div",
-              fb_load(spice.env("NETLIST"), vdd)]
+             *divider_lines(f, vdd, p_points, phase)]
     write = ["set wr_singlescale", f"wrdata {out} v(ckv) v(fb) i(VDDD) v(p3) v(p2) v(p1) v(p0)", "quit"]
     lines += [f".tran {t / 20:.4e} {tstop:.6e} 0 {t / 25:.4e}", ".control"]
     if phase:
@@ -167,6 +177,49 @@ def div_deck(title, f, vdd, tstop, p_points, out, phase=False, checks=None, labe
         lines += checkpoints(checks, vdd, write, label) + write
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def divider_lines(f, vdd, p_points, pulse):
+    """Supplies, CKV's source and the restorer's stages, the P sources and the logic's drivers,
+    the divider and its load."""
+    lines = [f"VDDD vddd 0 {vdd}",
+             f"VDDC vddc 0 {vdd}",
+             ckv_source(f, vdd, pulse),
+             "xck ckvs ckv vddc 0 ckv_drv"]
+    for name, pts in zip(("p3", "p2", "p1", "p0"), p_points):
+        lines.append(f"V{name} {name}s 0 {pwl(pts)}")
+        lines.append(f"xd{name} {name}s {name} vddc 0 ctl_drv")
+    return lines + ["XD ckv p3 p2 p1 p0 fb vddd 0 div", fb_load(spice.env("NETLIST"), vdd)]
+
+
+def low_deck(title, f, vdd, temp, tstop, p_points, out):
+    """A low-end run: the divider deck at temp, CKV from the PULSE, a step of at most a
+    LOW_STEPS-th of the period, and the deck's temperature read back as deck_temp."""
+    t = 1.0 / f
+    lines = [spice.deck_head(title, temp=temp), ".option klu", spice.drivers(), *op_lines(False),
+             *divider_lines(f, vdd, p_points, True), *temperature_probe(),
+             f".tran {t / LOW_STEPS:.4e} {tstop:.6e} 0 {t / LOW_STEPS:.4e}", ".control", "run",
+             *temperature_read(), "set wr_singlescale", f"wrdata {out} v(ckv) v(fb)", "quit",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def temperature_probe():
+    """A node of its own at the deck's temperature in degrees (read back by temperature_read)."""
+    return ["* temperature read-back", "Btemp deck_temp 0 V=temper"]
+
+
+def temperature_read():
+    return ["meas tran deck_temp find v(deck_temp) at=0"]
+
+
+def deck_temperature(log, temp):
+    """The temperature that a deck ran at, from its log; a deck that ran at another one, or
+    printed none, fails (the corner header sets its own)."""
+    got = spice.measures(log, ["deck_temp"])["deck_temp"]
+    if not np.isfinite(got) or abs(got - temp) > 0.01:
+        raise spice.BenchError(f"a deck meant for {temp:g} C ran at {got:g} C: the temperature did not take")
+    return got
 
 
 def op_lines(phase_run):
@@ -226,14 +279,28 @@ def edge_after(t, v, level, rising, t0, t1):
     return float(e[0])
 
 
-def phase_run(vdd, m0, label):
+def latch_open(t, fb, vdd, times, margin):
+    """True where FB is low (the P latch open) within margin of any of the times."""
+    for x in times:
+        near = (t >= x - margin) & (t <= x + margin)
+        if not np.any(near):
+            raise spice.BenchError(f"no FB sample within {margin * 1e12:.0f} ps of {x:.4g} s")
+        lo, hi = np.interp([x - margin, x + margin], t, fb)
+        if min(lo, hi, np.min(fb[near])) < vdd / 2:
+            return True
+    return False
+
+
+def phase_run(vdd, m0, label, shift=0.0):
     """At F_PHASE: FB's first rising edges at the constant modulus m0 give the CKV edge that rise
     WARM follows and FB's delay behind it; every P bit then moves (m0 to M_POWER and back), which
-    gives each pin's delay behind its source, and the supply power is taken at M_POWER."""
+    gives each pin's delay behind its source, and the supply power is taken at M_POWER. A pin that
+    moves while the latch is open drives the latched node too and reads slow, so the moves are
+    shifted and the run made once more if one lands there."""
     f = F_PHASE
     t = 1.0 / f
     run = spice.run_dir()
-    t_move = 2e-9 + (WARM + 3) * m0 * t
+    t_move = 2e-9 + (WARM + 3) * m0 * t + shift
     t_back = t_move + 4 * M_POWER * t
     old, new = bits(m0), bits(M_POWER)
     if any(a == b for a, b in zip(old, new)):
@@ -261,14 +328,20 @@ def phase_run(vdd, m0, label):
     if not 0.05 * t < lag < 0.95 * t:
         raise spice.BenchError(f"phase run: FB's delay {lag * 1e12:.0f} ps leaves its CKV edge unclear")
 
-    # each pin's delay behind its source's mid-point, both ways
-    delay = {}
+    # each pin's delay behind its source's mid-point, both ways, with the latch closed
+    delay, crossings = {}, []
     for b in range(4):
         for ts, level in ((t_move, new[b]), (t_back, old[b])):
             at = edge_after(tt, pins[b], vdd / 2, bool(level), ts, ts + 2e-9)
             delay[(b, level)] = at - ts - T_EDGE / 2
+            crossings.append(at)
     if min(delay.values()) <= 0:
         raise spice.BenchError("phase run: a pin moved before its source")
+    if latch_open(tt, fb, vdd, crossings, 0.25 * t):
+        if shift:
+            raise spice.BenchError("phase run: P moved while the latch was open, twice")
+        spice.note("phase run: P moved while the latch was open; once more with the moves 2.5 CKV periods later")
+        return phase_run(vdd, m0, label, shift=2.5 * t)
 
     # supply power at M_POWER, from the second FB period after the move on
     r = rises[(rises > t_move) & (rises < t_back)]
@@ -484,30 +557,35 @@ def describe(r):
     return text
 
 
+def ring_deck(title, vdd, vctrl, band, step, tstop, out, temp=None):
+    """The ring with its bias at vctrl, every band pin on the node band, kicked from its DC point,
+    CKV loaded by the divider and the mux; at temp, read back, where one is given."""
+    lines = [spice.deck_head(title, temp=temp),
+             f"VDDR vddr 0 {vdd}",
+             f"VCT vctrl 0 {vctrl}",
+             "XB ircp iref vddr 0 bias",
+             f"XV vctrl {' '.join([band] * 5)} iref ckv vddr 0 vco",
+             f".ic v(xv.n1)=0 v(xv.n2)={vdd}",
+             "XD ckv vddr 0 vddr 0 fb vddr 0 div",
+             "xmux 0 ckv 0 0 0 vddr ack out vddr 0 mux",
+             "CL out 0 1p"]
+    if temp is not None:
+        lines += temperature_probe()
+    lines += [f".tran {step:.3e} {tstop:.4e} 0 {step:.3e}", ".control", "run"]
+    if temp is not None:
+        lines += temperature_read()
+    lines += ["set wr_singlescale", f"wrdata {out} v(ckv)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def ring_top(vdd):
     """The ring's highest frequency: band 31, VCTRL = VDD - 0.4 V, IREF from the bias block, CKV
     loaded by its next stages as in the osc bench, the ring kicked as there."""
     run = spice.run_dir()
     out = os.path.join(run, "ring.dat")
     tstop = RING_CYCLES / 1.9e9
-    deck = "\n".join([
-        spice.deck_head("div bench: ring top (band 31, VCTRL = VDD - 0.4 V)"),
-        f"VDDR vddr 0 {vdd}",
-        f"VCT vctrl 0 {vdd - 0.4}",
-        "XB ircp iref vddr 0 bias",
-        "XV vctrl vddr vddr vddr vddr vddr iref ckv vddr 0 vco",
-        f".ic v(xv.n1)=0 v(xv.n2)={vdd}",
-        "XD ckv vddr 0 vddr 0 fb vddr 0 div",
-        "xmux 0 ckv 0 0 0 vddr ack out vddr 0 mux",
-        "CL out 0 1p",
-        f".tran {RING_STEP:.3e} {tstop:.4e} 0 {RING_STEP:.3e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        f"wrdata {out} v(ckv)",
-        "quit",
-        ".endc",
-        ".end"]) + "\n"
+    deck = ring_deck("div bench: ring top (band 31, VCTRL = VDD - 0.4 V)", vdd, vdd - 0.4, "vddr",
+                     RING_STEP, tstop, out)
     spice.run(deck, "ring")
     t, (v,) = spice.wrdata(out)
     os.remove(out)
@@ -519,6 +597,148 @@ def ring_top(vdd):
     if np.std(per) > 0.02 * np.mean(per):
         raise spice.BenchError("ring run: CKV period not steady over its last 10 periods")
     return measure.frequency(r)
+
+
+def floor_period(rises, count):
+    """The ring's period from the rising edges of a first floor run: the median of the spacings
+    after the first edge, with at least count edges; None with fewer."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise spice.BenchError("floor run: CKV's edges garbled")
+    if rises.size < count:
+        return None
+    return float(np.median(np.diff(rises[1:])))
+
+
+def ring_floor(vdd, temp, label):
+    """The ring's slowest CKV at temp: band 0 at VCTRL = FLOOR_VCTRL, kicked as at the top. A first
+    run gives the period; the measured run then steps at a FLOOR_STEPS-th of it for FLOOR_CYCLES."""
+    out = os.path.join(spice.run_dir(), "floor.dat")
+    title = f"div bench: ring floor (band 0, VCTRL = {FLOOR_VCTRL} V) at {temp:g} C"
+    period = None
+    for k, (step, tstop) in enumerate(FLOOR_FIRST):
+        print(f"{label}: ring floor at {temp:g} C, first run {k + 1}, {tstop * 1e9:.0f} ns")
+        log = spice.run(ring_deck(title, vdd, FLOOR_VCTRL, "0", step, tstop, out, temp), f"floor_first{k}")
+        deck_temperature(log, temp)
+        t, (v,) = spice.wrdata(out)
+        os.remove(out)
+        period = floor_period(measure.edges(t, v, vdd / 2), 4)
+        if period is not None:
+            break
+    if period is None:
+        raise spice.BenchError(f"ring floor at {temp:g} C: fewer than 4 CKV edges in "
+                               f"{FLOOR_FIRST[-1][1] * 1e9:.0f} ns; the ring did not run")
+
+    print(f"{label}: ring floor at {temp:g} C, {FLOOR_CYCLES} periods of about {period * 1e9:.2f} ns")
+    log = spice.run(ring_deck(title, vdd, FLOOR_VCTRL, "0", period / FLOOR_STEPS, FLOOR_CYCLES * period,
+                              out, temp), "floor")
+    deck_temperature(log, temp)
+    t, (v,) = spice.wrdata(out)
+    os.remove(out)
+    r = measure.edges(t, v, vdd / 2)
+    if len(r) < FLOOR_CYCLES - 2:
+        raise spice.BenchError(f"ring floor at {temp:g} C: only {len(r)} CKV edges in {FLOOR_CYCLES} periods")
+    r = r[-11:]
+    per = np.diff(r)
+    if np.std(per) > 0.02 * np.mean(per):
+        raise spice.BenchError(f"ring floor at {temp:g} C: CKV period not steady over its last 10 periods")
+    if np.mean(per) < 0.9 * period:
+        raise spice.BenchError(f"ring floor at {temp:g} C: the period is {np.mean(per) * 1e9:.3f} ns against "
+                               f"{period * 1e9:.3f} from the first run, so the step was too coarse")
+    return measure.frequency(r)
+
+
+def low_sequence():
+    """The low-end run's moduli, one a FB period from the first change on: every modulus 5 to 12
+    for LOW_HOLD periods, up and then back to 5 (7 to 8 and 12 to 5 park and unpark cell 3)."""
+    return [m for m in MODULI + MODULI[:1] for _ in range(LOW_HOLD)]
+
+
+def low_schedule(seq, r0, t, vdd, delay):
+    """P at the pins for the sequence, each change LOW_CHANGE CKV periods after FB's rising edge
+    as it falls if every period divides right from rise r0: PWL points, the predicted rises and
+    the modulus that each period from r0 on must count (latency LATENCY)."""
+    exp = [seq[0]] * LATENCY + list(seq)
+    pred = [r0]
+    for m in exp:
+        pred.append(pred[-1] + m * t)
+    pts = [[(0.0, vdd * b)] for b in bits(seq[0])]
+    cur = bits(seq[0])
+    for i in range(1, len(seq)):
+        new = bits(seq[i])
+        tc = pred[i] + LOW_CHANGE * t
+        for b in range(4):
+            if new[b] != cur[b]:
+                ts = tc - delay[(b, new[b])] - T_EDGE / 2
+                pts[b] += [(ts, vdd * cur[b]), (ts + T_EDGE, vdd * new[b])]
+        cur = new
+    return pts, pred, exp
+
+
+def wrong_periods(ckv_rises, fb_rises, moduli):
+    """The FB periods that do not hold exactly their modulus of CKV rising edges, as (index,
+    modulus, count); count is None where FB did not rise again. Period i runs from fb_rises[i] to
+    fb_rises[i + 1] and must hold moduli[i]. A record with no FB edge, garbled edges, or CKV edges
+    that end before the last period could close fails."""
+    ck = np.asarray(ckv_rises, dtype=float)
+    fb = np.asarray(fb_rises, dtype=float)
+    if len(moduli) == 0 or any(int(m) != m or m < 1 for m in moduli):
+        raise spice.BenchError("low end: no moduli, or one that is not a count")
+    for name, e in (("CKV", ck), ("FB", fb)):
+        if e.ndim != 1 or e.size == 0:
+            raise spice.BenchError(f"low end: no {name} edges in the record")
+        if not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+            raise spice.BenchError(f"low end: {name}'s edges garbled")
+    if np.count_nonzero(ck >= fb[0]) < sum(moduli) + 1:
+        raise spice.BenchError(f"low end: the record ends before the last of {len(moduli)} FB periods")
+    wrong = []
+    for i, m in enumerate(moduli):
+        if i + 1 >= fb.size:
+            wrong.append((i, m, None))
+            continue
+        n = int(np.count_nonzero((ck >= fb[i]) & (ck < fb[i + 1])))
+        if n != m:
+            wrong.append((i, m, n))
+    return wrong
+
+
+def low_end(f, vdd, temp, label, ph):
+    """Every modulus and the changes between them at CKV f and temp: the wrong FB periods (from
+    WARM - 3 at the first modulus on) and how many were counted. The start from the operating
+    point is taken from the phase run; a start that lands FB on another CKV edge at this
+    temperature, with the periods before it right, is run once more from there."""
+    t = 1.0 / f
+    seq = low_sequence()
+    out = os.path.join(spice.run_dir(), "low.dat")
+    j0 = ph["j0"]
+    lag = lag_at(ph, F_PHASE)
+    for attempt in range(2):
+        r0 = (1.5 + j0) * t + lag
+        pts, pred, exp = low_schedule(seq, r0, t, vdd, ph["delay"])
+        print(f"{label}: low end at {temp:g} C, {f / 1e9:.4f} GHz, moduli {seq[0]} to {max(seq)} and back")
+        log = spice.run(low_deck(f"div low end {f / 1e9:.4f} GHz at {temp:g} C", f, vdd, temp,
+                                 pred[-1] + 2.5 * t, pts, out), f"low{temp:+.0f}")
+        deck_temperature(log, temp)
+        a = np.loadtxt(out)
+        os.remove(out)
+        if a.ndim != 2 or a.shape[0] < 10 or a.shape[1] != 3:
+            raise spice.BenchError(f"low end at {temp:g} C: no data")
+        ck_r = measure.edges(a[:, 0], a[:, 1], vdd / 2)
+        rises = measure.edges(a[:, 0], a[:, 2], vdd / 2)
+        if len(rises) <= WARM:
+            break
+        warm = wrong_periods(ck_r, rises[WARM - 3:WARM + 1], [seq[0]] * 3)
+        if warm or abs(rises[WARM] - r0) < 0.25 * t:
+            break
+        j0 = int(np.floor((rises[WARM] - 1.5 * t) / t))
+        spice.note(f"low end at {temp:g} C: FB's rise {WARM} follows CKV edge {j0}, not {ph['j0']}; once more")
+    else:
+        raise spice.BenchError(f"low end at {temp:g} C: FB's rise {WARM} off its CKV edge twice")
+    moduli = [seq[0]] * 3 + exp
+    if len(rises) <= WARM:
+        spice.note(f"low end at {temp:g} C: FB rose {len(rises)} times before the first change")
+        return [(i, m, None) for i, m in enumerate(moduli)], len(moduli)
+    return wrong_periods(ck_r, rises[WARM - 3:], moduli), len(moduli)
 
 
 def main():
@@ -588,6 +808,25 @@ def main():
     spice.figure("power_mw_1g", 1e3 * ph["power"])
     spice.figure("ring_top_ghz", fr / 1e9)
     spice.figure("fmax_ratio", fmax / fr)
+
+    # low end: the ring's floor at each temperature, every modulus at the floor / LOW_MARGIN
+    cpu_top = cpu_seconds()
+    failures = 0
+    for temp in LOW_TEMPS:
+        floor = ring_floor(vdd, temp, label)
+        f = floor / LOW_MARGIN
+        wrong, periods = low_end(f, vdd, temp, label, ph)
+        failures += len(wrong)
+        spice.note(f"low end at {temp:g} C: ring floor (band 0, VCTRL {FLOOR_VCTRL} V) {floor / 1e9:.4f} GHz, "
+                   f"CKV {f / 1e9:.4f} GHz, {len(wrong)} of {periods} FB periods wrong {wrong[:6]}")
+    spice.figure("low_end_failures", failures)
+    spice.note(f"low end CPU: {cpu_seconds() - cpu_top:.1f} s of the bench's {cpu_seconds():.1f} s")
+
+
+def cpu_seconds():
+    """CPU seconds of the bench and its simulations so far."""
+    own, child = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + child.ru_utime + child.ru_stime
 
 
 if __name__ == "__main__":

@@ -107,6 +107,10 @@ XMNb n1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*
 * TSPC flop, Q <- not D on CK rising. Stage 1: clocked-PMOS inverter (transparent while CK = 0);
 * stage 2: precharged NMOS stage, Y = not X while CK = 1; stage 3: Q = not Y while CK = 1, held
 * while CK = 0. In every TSPC cell, wn / wp size the input stage and wn2 / wp2 stages 2 and 3.
+* Used for mo1 only, with no X keeper: X floats low only in a CK-high phase in which D has fallen
+* and rises in the next CK-low phase anyway, so a leak can only bring mo1's rise forward within
+* that phase, while a1 is high and holds cell 1's a-flop X low. A keeper's long device on X slowed
+* the X rise that ends the one-period path.
 .subckt div_tspc_inv CK D Q VDD VSS wn=0.84 wp=1.68 wn2=0.84 wp2=1.68
 XP1a n1 D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XP1c X CK n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -135,6 +139,11 @@ XN1b X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29}
 XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+* X keeper: holds X low while CK = 1 and Y is high, against the clocked PMOS's leakage and
+* charge from the input stack when CKV is slow and hot. It also pulls on a high X until Y has
+* fallen, so its current is set by a long device with its gate on VDD, which loads neither X nor Y
+XNKy k Y n3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKl X VDD k VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
@@ -157,6 +166,9 @@ XN1b X B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29}
 XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+* X keeper (as in div_tspc_nor2)
+XNKy k Y n3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKl X VDD k VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
@@ -180,6 +192,9 @@ XN1b n5 B VSS VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*w
 XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+* X keeper (as in div_tspc_nor2)
+XNKy k Y n3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKl X VDD k VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
@@ -204,6 +219,9 @@ XN1b n5 B VSS VSS sky130_fd_pr__nfet_01v8 w={2*wn} l=0.15 ad={2*wn*0.29} as={2*w
 XP2 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN2x Y X n3 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN2c n3 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+* X keeper (as in div_tspc_nor2)
+XNKy k Y n3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNKl X VDD k VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 Q Y VDD VDD sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={wp2*0.29} as={wp2*0.29} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 XN3y Q Y n4 VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 XN3c n4 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn2} l=0.15 ad={wn2*0.29} as={wn2*0.29} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
@@ -224,6 +242,15 @@ CwlY Y VSS 2f
 * stages at 1.5 / 3.0 for the a1 net (about 20 fF: own stage, cell 2's two clocks, L's NAND), lvt
 * NMOS there: a1's rise (CKV -> Y falls -> a1 rises) opens the one-period path
 XA1 CKV mo1 q0 a1 a1 VDD VSS div_tspc_aoi21_lv wn=0.84 wp=1.68 wn2=1.5 wp2=3.0
+* a1 hold: a1 floats through every CKV-low phase and clocks cell 2, and its lvt NMOS leak a high
+* a1 away when CKV is slow and hot. A minimum inverter and a feedback inverter hold it; the
+* feedback's current is set by long devices with their gates on the rails, so the loop adds about
+* 1 fF to a1
+Xa1i a1 a1h VDD VSS div_inv wn=0.42 wp=0.42
+XK1p a1 a1h kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1pl kp VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1n a1 a1h kn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1nl kn VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mo1 <- L (input Lb): high for the first CKV period of each cycle; drives A1's AOI inputs (about
 * 8 fF). Input stage wp 3.0: X's rise through the two series PMOS (Lb low, CKV low) ends the
 * one-period path and must be done before CKV rises; the cost is about 2.6 um more gate on Lb
@@ -312,4 +339,6 @@ Cwl16 q3 VSS 2f
 Cwl17 q3b VSS 2f
 * wire load
 Cwl19 FB VSS 2f
+* wire load
+Cwl20 a1h VSS 2f
 .ends div
