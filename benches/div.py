@@ -31,7 +31,7 @@ RING_STEP = 8e-12        # 50 steps a cycle at 2.5 GHz, above the ring's top at 
 RING_CYCLES = 16         # the ring's run; the last 10 periods are measured (it runs steady from
                          # its second period)
 
-LOW_TEMPS = (-40.0, 27.0, 125.0)
+LOW_TEMPS = (-40.0, 27.0, 125.0)   # coldest first: each floor run is sized from the one before
 LOW_MARGIN = 1.2         # the low-end runs' CKV: the ring's floor divided by this
 LOW_HOLD = 2             # FB periods at each modulus in a low-end run
 LOW_CHANGE = 2.5         # a low-end change: this many CKV periods after FB's rising edge, a CKV
@@ -41,8 +41,8 @@ LOW_STEPS = 25           # time steps a CKV period at most in a low-end run, who
                          # the CPU)
 FLOOR_VCTRL = 0.4        # the ring's floor: band 0 at this control voltage
 FLOOR_STEPS = 50         # time steps a period in the floor run
-FLOOR_CYCLES = 14        # the floor run; its last 10 periods are measured
-FLOOR_FIRST = ((0.1e-9, 16e-9), (0.5e-9, 120e-9), (2e-9, 600e-9))   # first floor runs (step,
+FLOOR_CYCLES = 12        # the floor run's length in periods of the first run's
+FLOOR_FIRST = ((0.1e-9, 20e-9), (0.5e-9, 120e-9), (2e-9, 600e-9))   # first floor runs (step,
                          # length), each for a slower ring than the one before: they give the period
                          # that the floor run steps by
 
@@ -192,15 +192,16 @@ def divider_lines(f, vdd, p_points, pulse):
     return lines + ["XD ckv p3 p2 p1 p0 fb vddd 0 div", fb_load(spice.env("NETLIST"), vdd)]
 
 
-def low_deck(title, f, vdd, temp, tstop, p_points, out):
+def low_deck(title, f, vdd, temp, tstop, p_points, out, checks):
     """A low-end run: the divider deck at temp, CKV from the PULSE, a step of at most a
-    LOW_STEPS-th of the period, and the deck's temperature read back as deck_temp."""
+    LOW_STEPS-th of the period, the deck's temperature read back as deck_temp, and checks as in
+    checkpoints()."""
     t = 1.0 / f
+    write = [*temperature_read(), "set wr_singlescale", f"wrdata {out} v(ckv) v(fb)", "quit"]
     lines = [spice.deck_head(title, temp=temp), ".option klu", spice.drivers(), *op_lines(False),
              *divider_lines(f, vdd, p_points, True), *temperature_probe(),
-             f".tran {t / LOW_STEPS:.4e} {tstop:.6e} 0 {t / LOW_STEPS:.4e}", ".control", "run",
-             *temperature_read(), "set wr_singlescale", f"wrdata {out} v(ckv) v(fb)", "quit",
-             ".endc", ".end"]
+             f".tran {t / LOW_STEPS:.4e} {tstop:.6e} 0 {t / LOW_STEPS:.4e}", ".control",
+             *checkpoints(checks, vdd, write, "div low end"), *write, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -602,21 +603,44 @@ def ring_top(vdd):
 def floor_period(rises, count):
     """The ring's period from the rising edges of a first floor run: the median of the spacings
     after the first edge, with at least count edges; None with fewer."""
-    rises = np.asarray(rises, dtype=float)
-    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
-        raise spice.BenchError("floor run: CKV's edges garbled")
+    rises = edge_times(rises)
     if rises.size < count:
         return None
     return float(np.median(np.diff(rises[1:])))
 
 
-def ring_floor(vdd, temp, label):
+def floor_frequency(rises, count):
+    """The slowest CKV from the second period on (the first carries the kick), with at least count
+    edges: its frequency, the first and last of those periods and the shortest."""
+    rises = edge_times(rises)
+    if rises.size < count or count < 3:
+        raise spice.BenchError(f"floor run: {rises.size} CKV edges where {count} were needed; the ring did not run")
+    per = np.diff(rises)[1:]
+    return 1.0 / float(np.max(per)), float(per[0]), float(per[-1]), float(np.min(per))
+
+
+def edge_times(rises):
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise spice.BenchError("floor run: CKV's edges garbled")
+    return rises
+
+
+def ring_floor(vdd, temp, label, before=None):
     """The ring's slowest CKV at temp: band 0 at VCTRL = FLOOR_VCTRL, kicked as at the top. A first
-    run gives the period; the measured run then steps at a FLOOR_STEPS-th of it for FLOOR_CYCLES."""
+    run gives the period; the floor run then steps at a FLOOR_STEPS-th of it for FLOOR_CYCLES, and
+    its longest period from the second on is the floor. Hot, in band 0, the ring's period still
+    shortens over the run (tt, 125 C: from 3.85 to 3.26 ns in 14 periods, 2.5 ns after 40), so the
+    floor is the slowest CKV that the run gives rather than a steady one. With the period at a
+    colder temperature before, the first runs start with the first one long enough for five of
+    those periods (the floor rises with temperature at every corner)."""
     out = os.path.join(spice.run_dir(), "floor.dat")
     title = f"div bench: ring floor (band 0, VCTRL = {FLOOR_VCTRL} V) at {temp:g} C"
     period = None
-    for k, (step, tstop) in enumerate(FLOOR_FIRST):
+    skip = 0
+    if before is not None:
+        skip = next((k for k, (_, tstop) in enumerate(FLOOR_FIRST) if tstop >= 5 * before), len(FLOOR_FIRST) - 1)
+    for k, (step, tstop) in list(enumerate(FLOOR_FIRST))[skip:]:
         print(f"{label}: ring floor at {temp:g} C, first run {k + 1}, {tstop * 1e9:.0f} ns")
         log = spice.run(ring_deck(title, vdd, FLOOR_VCTRL, "0", step, tstop, out, temp), f"floor_first{k}")
         deck_temperature(log, temp)
@@ -635,17 +659,11 @@ def ring_floor(vdd, temp, label):
     deck_temperature(log, temp)
     t, (v,) = spice.wrdata(out)
     os.remove(out)
-    r = measure.edges(t, v, vdd / 2)
-    if len(r) < FLOOR_CYCLES - 2:
-        raise spice.BenchError(f"ring floor at {temp:g} C: only {len(r)} CKV edges in {FLOOR_CYCLES} periods")
-    r = r[-11:]
-    per = np.diff(r)
-    if np.std(per) > 0.02 * np.mean(per):
-        raise spice.BenchError(f"ring floor at {temp:g} C: CKV period not steady over its last 10 periods")
-    if np.mean(per) < 0.9 * period:
-        raise spice.BenchError(f"ring floor at {temp:g} C: the period is {np.mean(per) * 1e9:.3f} ns against "
-                               f"{period * 1e9:.3f} from the first run, so the step was too coarse")
-    return measure.frequency(r)
+    floor, first, last, shortest = floor_frequency(measure.edges(t, v, vdd / 2), FLOOR_CYCLES - 2)
+    if shortest < 0.9 * period:
+        raise spice.BenchError(f"ring floor at {temp:g} C: periods down to {shortest * 1e9:.3f} ns "
+                               f"against {period * 1e9:.3f} from the first run, so the step was too coarse")
+    return floor, first, last, period
 
 
 def low_sequence():
@@ -703,21 +721,26 @@ def wrong_periods(ckv_rises, fb_rises, moduli):
 
 
 def low_end(f, vdd, temp, label, ph):
-    """Every modulus and the changes between them at CKV f and temp: the wrong FB periods (from
-    WARM - 3 at the first modulus on) and how many were counted. The start from the operating
-    point is taken from the phase run; a start that lands FB on another CKV edge at this
-    temperature, with the periods before it right, is run once more from there."""
+    """Every modulus and the changes between them at CKV f and temp: the wrong FB periods (up to
+    three at the first modulus, then the sequence's) and how many were counted.
+
+    The start from the operating point is the phase run's, but at another temperature FB may
+    start on another CKV edge. A start a whole number of periods off leaves the schedule's phase
+    right and is counted from the rise at its place. Any other start has FB high half a CKV period
+    before that place, where the run stops, and runs again from the phase of FB's last rise."""
     t = 1.0 / f
     seq = low_sequence()
+    m0 = seq[0]
     out = os.path.join(spice.run_dir(), "low.dat")
     j0 = ph["j0"]
     lag = lag_at(ph, F_PHASE)
-    for attempt in range(2):
+    for attempt in range(3):
         r0 = (1.5 + j0) * t + lag
         pts, pred, exp = low_schedule(seq, r0, t, vdd, ph["delay"])
-        print(f"{label}: low end at {temp:g} C, {f / 1e9:.4f} GHz, moduli {seq[0]} to {max(seq)} and back")
-        log = spice.run(low_deck(f"div low end {f / 1e9:.4f} GHz at {temp:g} C", f, vdd, temp,
-                                 pred[-1] + 2.5 * t, pts, out), f"low{temp:+.0f}")
+        tstop = pred[-1] + 2.5 * t
+        print(f"{label}: low end at {temp:g} C, {f / 1e9:.4f} GHz, moduli {m0} to {max(seq)} and back")
+        log = spice.run(low_deck(f"div low end {f / 1e9:.4f} GHz at {temp:g} C", f, vdd, temp, tstop, pts,
+                                 out, [r0 - 0.5 * t]), f"low{temp:+.0f}")
         deck_temperature(log, temp)
         a = np.loadtxt(out)
         os.remove(out)
@@ -725,20 +748,38 @@ def low_end(f, vdd, temp, label, ph):
             raise spice.BenchError(f"low end at {temp:g} C: no data")
         ck_r = measure.edges(a[:, 0], a[:, 1], vdd / 2)
         rises = measure.edges(a[:, 0], a[:, 2], vdd / 2)
-        if len(rises) <= WARM:
+
+        # whole run: counted from the rise at r0, or wrong from the start
+        if a[-1, 0] > tstop - t:
+            k0 = first_rise(rises, r0, 0.25 * t)
+            if k0 is None or k0 < 1:
+                k0 = None
             break
-        warm = wrong_periods(ck_r, rises[WARM - 3:WARM + 1], [seq[0]] * 3)
-        if warm or abs(rises[WARM] - r0) < 0.25 * t:
+
+        # stopped at the start: on from FB's last rise if it divided by m0 there
+        if len(rises) < 2 or np.count_nonzero((ck_r >= rises[-2]) & (ck_r < rises[-1])) != m0:
+            k0 = None
             break
-        j0 = int(np.floor((rises[WARM] - 1.5 * t) / t))
-        spice.note(f"low end at {temp:g} C: FB's rise {WARM} follows CKV edge {j0}, not {ph['j0']}; once more")
+        last = int(np.floor((rises[-1] - 1.5 * t) / t))
+        j0 = last + m0 * int(np.ceil((j0 - last) / m0))
+        spice.note(f"low end at {temp:g} C: FB on CKV edge {last} before its place; once more with rise "
+                   f"{WARM} on edge {j0}")
     else:
-        raise spice.BenchError(f"low end at {temp:g} C: FB's rise {WARM} off its CKV edge twice")
-    moduli = [seq[0]] * 3 + exp
-    if len(rises) <= WARM:
-        spice.note(f"low end at {temp:g} C: FB rose {len(rises)} times before the first change")
+        raise spice.BenchError(f"low end at {temp:g} C: FB's start not found in three runs")
+
+    if k0 is None:
+        moduli = [m0] * 3 + exp
+        spice.note(f"low end at {temp:g} C: FB did not divide by {m0} from the operating point")
         return [(i, m, None) for i, m in enumerate(moduli)], len(moduli)
-    return wrong_periods(ck_r, rises[WARM - 3:], moduli), len(moduli)
+    warm = min(3, k0)
+    moduli = [m0] * warm + exp
+    return wrong_periods(ck_r, rises[k0 - warm:], moduli), len(moduli)
+
+
+def first_rise(rises, at, within):
+    """The index of the FB rise within of at, or None."""
+    near = np.nonzero(np.abs(np.asarray(rises, dtype=float) - at) < within)[0]
+    return int(near[0]) if near.size else None
 
 
 def main():
@@ -812,12 +853,14 @@ def main():
     # low end: the ring's floor at each temperature, every modulus at the floor / LOW_MARGIN
     cpu_top = cpu_seconds()
     failures = 0
+    before = None
     for temp in LOW_TEMPS:
-        floor = ring_floor(vdd, temp, label)
+        floor, first, last, before = ring_floor(vdd, temp, label, before)
         f = floor / LOW_MARGIN
         wrong, periods = low_end(f, vdd, temp, label, ph)
         failures += len(wrong)
-        spice.note(f"low end at {temp:g} C: ring floor (band 0, VCTRL {FLOOR_VCTRL} V) {floor / 1e9:.4f} GHz, "
+        spice.note(f"low end at {temp:g} C: ring floor (band 0, VCTRL {FLOOR_VCTRL} V) {floor / 1e9:.4f} GHz "
+                   f"(periods {first * 1e9:.3f} ns after the kick, {last * 1e9:.3f} ns at the end), "
                    f"CKV {f / 1e9:.4f} GHz, {len(wrong)} of {periods} FB periods wrong {wrong[:6]}")
     spice.figure("low_end_failures", failures)
     spice.note(f"low end CPU: {cpu_seconds() - cpu_top:.1f} s of the bench's {cpu_seconds():.1f} s")

@@ -9,7 +9,8 @@
 *            2.74 GHz at tt)
 *   FB       CKV / M; its rising edge is the timing edge into the phase detector, a fixed delay (one
 *            TSPC flop output and three gates: 322 ps at tt, 260 ps at ff, 412 ps at ss into 10 fF,
-*            CKV to FB at mid-swing, 1 GHz, M = 7; one-off runs) after a CKV rising edge; FB is
+*            CKV to FB at mid-swing, 1 GHz, M = 7; one-off runs before the keepers, which add 4 to
+*            12 ps in the bench's phase run) after a CKV rising edge; FB is
 *            low for the last CKV period of each cycle (less the chain's ripple) and high for the
 *            other M - 1 (4 to 11 CKV periods)
 *   Latency: a value of P written after FB's rising edge k is divided in the FB period from rising
@@ -43,6 +44,10 @@
 *   with each P bit arriving at any CKV edge of its period, independently, with latency one.
 *   q0..q2 are dynamic (the gate's output node and the gates it drives): each is read within two CKV
 *   periods of the close. q3 is read on every edge of cell 3, so its latch is static (a weak keeper).
+*   The flops' X nodes and a1 are dynamic too. At ff, 1.89 V, 125 C with CKV at 0.45 GHz (the ring's
+*   floor there is 0.53 GHz), cell 1's a-flop X took charge from its pull-down stack and leaked up
+*   through its clocked PMOS, and moduli 6, 8, 10 and 12 divided wrong, so every flop but mo1's keeps
+*   X low with a weak keeper and a1 has a weak hold (see the cells).
 * Timing (what sets fmax): within one CKV period, CKV -> a1 -> mo2 (a1-clocked) -> L's NAND -> mo1's
 * input stage; within two, a1 -> a2 -> mo3b (a2-clocked) -> mo2's stage. The slow corner sets it: at
 * ss (1.71 V, 125 C, 2.6 GHz) CKV -> a1 takes 114 ps, a1 -> mo2 108, mo2 -> Lb 70 and Lb -> mo1's X
@@ -50,7 +55,9 @@
 * 2.19 GHz), so mo1 missed L above 2.19 to 2.30 GHz and odd moduli lost the swallow. The NMOS of the
 * edges on that path (cell 1's a stages 2 and 3, mo2's stages 2 and 3, L's NAND) are lvt; mo2's
 * output stages and mo1's input PMOS are wider. At ss the first 20 values of the bench's sequence
-* divide right at 2.60 GHz, not at 2.66 (which path fails there was not traced).
+* divide right at 2.60 GHz, not at 2.66 (which path fails there was not traced). These delays were
+* taken before the X keepers and the a1 hold, and were not taken again; with them the bench's fmax
+* at ss went from 2.31 to 2.43 GHz at its probes' resolution.
 * Glitch-free clocks: a TSPC output dips when it stays high across its clock edge. a1, a2, mo1 and
 * mo2 are never high on two successive edges of their clocks (a3 parks low): they carry no dip into
 * clocks, L or FB. mo3b dips just after a2 rises; its readers are mo2's stage (a1-clocked, then in its
@@ -62,26 +69,29 @@
 *   8.5, latency one FB period, changes 100 ps after FB's rising edge or 1.5 CKV periods before the
 *   next by turns; ring top: band 31, VCTRL = VDD - 0.4 V (row divider_margin: fmax / ring top at
 *   least 1.2 at every corner).
-*     ss (125 C, 1.71 V): fmax 2.56 GHz (wrong at 2.69, 5 divides by 4), ring top 2.02 GHz, ratio 1.26
-*     tt (27 C, 1.8 V):   fmax 3.05 GHz (wrong at 3.21), ring top 2.08 GHz, ratio 1.47
-*     ff (-40 C, 1.89 V): fmax 3.43 GHz (wrong at 3.61), ring top 2.11 GHz, ratio 1.63
-*   Above fmax at tt and ff, changes of P3 made 1.5 CKV periods before the boundary are misread
-*   first. FB high at least 4.13 (ss), 4.06 (tt), 4.03 (ff) CKV periods at fmax; supply power at
-*   1.0 GHz, modulus 10: 0.152, 0.163, 0.174 mW. CPU 225, 264 and 327 s a run.
+*     ss (125 C, 1.71 V): fmax 2.43 GHz (wrong at 2.56, 5 unsteady), ring top 1.74 GHz, ratio 1.40
+*     tt (27 C, 1.8 V):   fmax 2.95 GHz (wrong at 3.11, 5 divides by 4), ring top 1.91 GHz, ratio 1.55
+*     ff (-40 C, 1.89 V): fmax 3.31 GHz (wrong at 3.48, 8 divides by 4), ring top 2.14 GHz, ratio 1.55
+*   FB high at least 4.14 (ss), 4.09 (tt), 4.05 (ff) CKV periods at fmax; supply power at 1.0 GHz,
+*   modulus 10: 0.175, 0.189, 0.204 mW (0.151, 0.162, 0.174 before the keepers).
+*   Low end (low_end_failures): the ring's floor (band 0, VCTRL 0.4 V) at -40, 27 and 125 C is
+*   0.045, 0.085, 0.156 GHz at ss, 0.110, 0.180, 0.275 at tt and 0.288, 0.410, 0.527 at ff; every
+*   modulus and the changes between them divide right at the floor / 1.2 at each.
 *   Hold against the logic: with P moving (the bench's 30 ps edges) from 50 ps before FB's
 *   mid-crossing, the first 30 values of the bench's sequence still divide right at 1.0 GHz, at ss, tt
-*   and ff (one-off runs of the bench's run_at with T_EARLY = -50 ps, not part of the bench).
-* Simulation cost (DR9), measured on the previous sizing (same 94 transistors, all regular
-* threshold; not re-run for this one): 40 ns of ring + bias + div at VCTRL = 1.0 V, band 12, P = 9
+*   and ff (one-off runs of the bench's run_at with T_EARLY = -50 ps, not part of the bench, before
+*   the keepers; not run again).
+* Simulation cost (DR9), measured on an earlier sizing (94 transistors, all regular threshold; not
+* re-run since): 40 ns of ring + bias + div at VCTRL = 1.0 V, band 12, P = 9
 *   (about 1 GHz), .option method=trap klu reltol=3e-3 trtol=10 bypass=1, .ic v(ckv)=0, .tran 20p
 *   40n, rusage:
 *   transient analysis time 3.6 s median (2.8 s least) of 7 interleaved runs, against 7.5 s (6.2 s)
 *   for the previous 218-transistor cut and 1.3 s (0.8 s) for ring and bias alone, on a shared host.
 *
-* Devices: sky130_fd_pr 1.8 V core devices, L = 0.15 um (the speed path; 1.0 um on q3's keeper),
-* diffusion as doc/interfaces.md; 10 of them are nfet_01v8_lvt (the one-period path above; the kit's
-* pfet_01v8_lvt starts at L = 0.35, so every PMOS is regular). 94 transistors flattened (the
-* previous cut: 218).
+* Devices: sky130_fd_pr 1.8 V core devices, L = 0.15 um (the speed path; 1.0 um on q3's keeper and
+* on the long devices of the X keepers and the a1 hold), diffusion as doc/interfaces.md; 10 of them
+* are nfet_01v8_lvt (the one-period path above; the kit's pfet_01v8_lvt starts at L = 0.35, so every
+* PMOS is regular). 110 transistors flattened (94 before the keepers; the previous cut: 218).
 * Wire loads: 2 fF on every routed net and on each TSPC flop's internal X, Y nodes; stack-internal
 * diffusion nodes carry none.
 

@@ -110,6 +110,23 @@ def main():
     c.check("three edges are too few", div.floor_period(edges[:3], 4) is None)
     c.raises("garbled edges fail", lambda: div.floor_period(edges[::-1], 4), spice.BenchError)
 
+    # the floor: the slowest period from the second on, whichever way the period drifts
+    for name, per in (("shortening", [4.0, 3.8, 3.6, 3.5, 3.4]), ("lengthening", [3.0, 3.2, 3.4, 3.5, 3.6])):
+        edges = 1e-9 + np.concatenate([[0.0], np.cumsum(per)]) * 1e-9
+        f, first, last, shortest = div.floor_frequency(edges, 6)
+        want = 1e9 / max(per[1:])
+        c.check(f"{name} periods: the floor is the slowest after the first ({f / 1e6:.2f} MHz)",
+                abs(f / want - 1) < 1e-12 and abs(first - per[1] * 1e-9) < 1e-18
+                and abs(last - per[-1] * 1e-9) < 1e-18 and abs(shortest - min(per[1:]) * 1e-9) < 1e-18)
+    c.raises("fewer edges than asked fail", lambda: div.floor_frequency(edges, 7), spice.BenchError)
+    c.raises("no edges fail", lambda: div.floor_frequency([], 6), spice.BenchError)
+    c.raises("garbled floor edges fail", lambda: div.floor_frequency(edges[::-1], 6), spice.BenchError)
+
+    # FB's rise near its predicted place
+    rises = [10e-9, 20e-9, 30e-9]
+    c.check("the rise at 20 ns is found 0.4 ns off", div.first_rise(rises, 20.4e-9, 0.5e-9) == 1)
+    c.check("none within 0.5 ns of 25 ns", div.first_rise(rises, 25e-9, 0.5e-9) is None)
+
     # the temperature a deck ran at, read back from its log
     print("div low end: the deck's temperature read back")
     log = "Doing analysis at TEMP = 125.000000\ndeck_temp           =  1.250000e+02\n"
