@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench: every modulus and every change of modulus, highest input frequency"""
+"""Divider bench: every modulus and every change of modulus, at the highest input frequency and at the ring's floor"""
 import os
 import resource
 import sys
@@ -777,7 +777,7 @@ def low_end(f, vdd, temp, label, ph):
 
 
 def first_rise(rises, at, within):
-    """The index of the FB rise within of at, or None."""
+    """The index of the first FB rise closer than within to at, or None."""
     near = np.nonzero(np.abs(np.asarray(rises, dtype=float) - at) < within)[0]
     return int(near[0]) if near.size else None
 

@@ -73,7 +73,8 @@
 *     tt (27 C, 1.8 V):   fmax 2.95 GHz (wrong at 3.11, 5 divides by 4), ring top 1.91 GHz, ratio 1.55
 *     ff (-40 C, 1.89 V): fmax 3.31 GHz (wrong at 3.48, 8 divides by 4), ring top 2.14 GHz, ratio 1.55
 *   FB high at least 4.14 (ss), 4.09 (tt), 4.05 (ff) CKV periods at fmax; supply power at 1.0 GHz,
-*   modulus 10: 0.175, 0.189, 0.204 mW (0.151, 0.162, 0.174 before the keepers).
+*   modulus 10: 0.175, 0.189, 0.204 mW (0.151, 0.162, 0.174 before the keepers). CPU 104, 104 and
+*   107 s a run, 50 to 56 s of it at the low end.
 *   Low end (low_end_failures): the ring's floor (band 0, VCTRL 0.4 V) at -40, 27 and 125 C is
 *   0.045, 0.085, 0.156 GHz at ss, 0.110, 0.180, 0.275 at tt and 0.288, 0.410, 0.527 at ff; every
 *   modulus and the changes between them divide right at the floor / 1.2 at each.

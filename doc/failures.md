@@ -1030,3 +1030,34 @@ Each design failure met while building the IP: what failed, its cause, and the f
   crossing, off the 5 mV grid, moved vhi_err_mv from 5.78 to 6.19 mV, because the comparator
   switches within one 5 mV step. On the grid, the DC part took 41 CPU-s at tt with every figure as
   before (236 fallbacks).
+
+## div at the ring's floor (slow, hot CKV)
+- At ff, 1.89 V, 125 C, with M = 12 from the div bench's CKV source and FB into the detector, FB
+  counted 12, 7, 12, 3 at 0.45 GHz, and moduli 6, 8, 10 and 12 divided wrong there (9 and 11 too at
+  0.3 GHz), against a ring floor of 0.53 GHz. Cause: X of cell 1's a flop, low while CKV is high,
+  rose to 0.3 to 0.5 V when mo1 rose (its gate and the stack node under it, left near 1 V, with
+  q0 = 0), and leaked up through the clocked PMOS; the lvt stage-2 NMOS then pulled Y down through
+  the long CKV-high phase and a1 rose mid-phase. Fix: a keeper on X. One-off runs of a private
+  deck, 2026-12-21.
+- A single keeper NMOS (l = 1.0, gate Y) put about 3.5 fF on every Y, and the div bench's search at
+  ss, with five probes, found fmax at the 1.2 bar (2.09 GHz, against 2.37 GHz before). Fix: a
+  minimum device on Y in series with a long one whose gate is on VDD.
+- The same keeper on mo1's flop slowed the X rise that ends the one-period path (fmax 2.28 GHz at ss
+  with it, 2.43 without, same search). Fix: no keeper there, whose X floats low only where a
+  leak is harmless.
+- X keepers alone still failed at ff, 125 C, 0.15 GHz (moduli 7, 9 and 12): a1, high through the
+  CKV-low phase, sagged through its lvt NMOS into cell 2's clocks. A pull-up-only hold on a1 still
+  failed there (a1 low crept up, a2 sagged and cell 3's Y leaked up). Fix: a hold on both sides.
+- The div bench's smooth CKV source with a step of a fiftieth of the period gave wrong counts at ss,
+  -40 C, 38 MHz that a 50 ps step and the PULSE source both divided right. Fix: the low-end runs
+  use the PULSE, whose corners are breakpoints.
+- With the keepers the divider starts from its operating point two CKV edges earlier, and the phase
+  run's P moves fell in the open latch: the pins read 9 ps slow, and the sequence runs stopped the
+  bench at ss with changes 11 to 13 ps off their schedule. Fix: the phase run checks its moves
+  against FB and moves them 2.5 CKV periods later once if one lands there.
+- The first low-end runs stopped at tt, 125 C: in band 0 the extracted ring's period still shortens
+  after the kick (3.85 to 3.26 ns in 14 periods, 2.5 ns after 40), and the floor run required it
+  steady. Fix: the floor is the slowest period after the first. FB also started 10 CKV edges later
+  at tt, -40 C and 2 later at ss, -40 C than in the phase run, each costing a whole second run
+  (about 12 CPU-s). Fix: a start off by whole periods is counted where it lands; any other stops at
+  a check half a CKV period before the expected rise and runs again from FB's phase.
