@@ -1,15 +1,15 @@
 * plumsa ring oscillator
 .subckt vco VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF CKV VDD VSS
 * --- ring: stage k is PSk (top starver), PIk/NIk (switching inverter), NSk (bottom starver) ---
-XPS1 sp1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-+ $ top starver: 0.61 of PD's width; wide so it stays in saturation up to 2 GHz
+XPS1 sp1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
++ $ top starver: 0.42 of PD's width, weaker than the bottom one so that the bottom starver sits in triode at balance
 XPI1 n1 n3 sp1 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 + $ switch: 2.5x the nfet (mobility); as small as lets the starver, not the switch, set the current
 XNI1 n1 n3 sn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + $ switch: sets the node capacitance (41 fF with its pfet) and so the power, about 2 mW at 1 GHz
 XNS1 sn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ bottom starver: l=0.15 keeps the low bands running; w=20 balances the top against XND's l=0.3
-XPS2 sp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XPS2 sp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 + $ top starver, as PS1
 XPI2 n2 n1 sp2 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 + $ switch, as PI1
@@ -17,7 +17,7 @@ XNI2 n2 n1 sn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 + $ switch, as NI1
 XNS2 sn2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ bottom starver, as NS1
-XPS3 sp3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XPS3 sp3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 + $ top starver, as PS1
 XPI3 n3 n2 sp3 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 + $ switch, as PI1
@@ -30,8 +30,8 @@ XPD PB PB pd VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 
 + $ diode of the top mirror: 1.64x a starver, so a starver carries about 0.61 I before expansion
 XRD VDD pd VDD sky130_fd_pr__res_high_po w=5.73 l=3.25
 + $ about 240 Ohm of degeneration: expands the current at the top bands (I R up to about 0.2 V)
-XPM NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ $ 0.45 of a top starver: feeds the bottom diode below the starver current (saves power)
+XPM NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
++ $ as wide as a top starver: the bottom starvers then carry about twice the top's current
 XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ bottom diode: l=0.3 for the flicker all three starvers copy; w set for 50% duty at mid bands
 * --- IREF re-mirror into the DAC's line ---
@@ -87,7 +87,7 @@ XRV vs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.5
 + $ about 7 kOhm: Iv rises about 100 uA over the window, a band's span near 200 MHz
 * --- level restorer: n3 to full-swing CKV; n1, n2 drive dummies of its first stage ---
 * dummy first stage on n1
-XRSP1 rsp1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XRSP1 rsp1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 + $ as RSP3
 XRP1 dm1 n1 rsp1 VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 + $ as RP3
@@ -96,7 +96,7 @@ XRN1 dm1 n1 rsn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XRSN1 rsn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ as RSN3
 * dummy first stage on n2
-XRSP2 rsp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XRSP2 rsp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 + $ as RSP3
 XRP2 dm2 n2 rsp2 VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 + $ as RP3
@@ -105,7 +105,7 @@ XRN2 dm2 n2 rsn2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XRSN2 rsn2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ as RSN3
 * first stage, a starved copy of a ring stage
-XRSP3 rsp3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XRSP3 rsp3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 + $ top starver at 0.5 of the ring's: a full quarter copy tracks the ring's trip point too far (CKV 56% at ss)
 XRP3 r1 n3 rsp3 VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 + $ switch: a quarter of the ring's, so the stage trips near the ring's own threshold

@@ -302,7 +302,7 @@ proc dac_row {name slots top} {
 set y 0.0
 set y [expr {[mos XPD sky130_fd_pr__pfet_01v8 12 0.15 6 L $y pd PB PB] - $gap}]
 set y [expr {[res XRD sky130_fd_pr__res_high_po_5p73 5.73 3.25 1 L $y pd VDD] - $gap}]
-set y [expr {[mos XPM sky130_fd_pr__pfet_01v8 5 0.15 4 L $y VDD NB PB] - $gap}]
+set y [expr {[mos XPM sky130_fd_pr__pfet_01v8 5 0.15 6 L $y VDD NB PB] - $gap}]
 set y [expr {[mos XND sky130_fd_pr__nfet_01v8 4 0.3 4 L $y VSS NB NB] - $gap}]
 set y [expr {[mos XV sky130_fd_pr__nfet_01v8_lvt 4 1 2 L $y vs PB VCTRL] - $gap}]
 set y [expr {[res XRV sky130_fd_pr__res_high_po_0p35 0.35 6.5 1 L $y vs VSS] - $gap}]
@@ -344,10 +344,10 @@ set left_bottom $y
 # its second stage beside it, so that its output stays short.
 set y 0.0
 foreach s {1 2 3} {
-    set y [expr {[mos XRSP$s sky130_fd_pr__pfet_01v8 5.5 0.15 4 R $y VDD rsp$s PB] - $gap}]
+    set y [expr {[mos XRSP$s sky130_fd_pr__pfet_01v8 5 0.15 3 R $y VDD rsp$s PB] - $gap}]
 }
 foreach s {1 2 3} {
-    set y [expr {[mos XPS$s sky130_fd_pr__pfet_01v8 5.5 0.15 8 R $y VDD sp$s PB] - $gap}]
+    set y [expr {[mos XPS$s sky130_fd_pr__pfet_01v8 5 0.15 6 R $y VDD sp$s PB] - $gap}]
 }
 foreach s {1 2 3} prev {3 1 2} {
     set y [expr {[mos XPI$s sky130_fd_pr__pfet_01v8 5 0.15 3 R $y sp$s n$s n$prev] - $gap}]
