@@ -357,7 +357,7 @@ foreach s {1 2 3} out {dm1 dm2 r1} next {dq1 dq2 r2} {
     set y [expr {[mos XRN$s sky130_fd_pr__nfet_01v8 1.5 0.15 1 R $y rsn$s $out n$s] - $gap}]
     set name [expr {$s == 3 ? "XQ" : "XD"}]
     set tag [expr {$s == 3 ? "" : $s}]
-    set y [expr {[mos ${name}P$tag sky130_fd_pr__pfet_01v8 2.7 0.15 1 R $y $next VDD $out] - $gap}]
+    set y [expr {[mos ${name}P$tag sky130_fd_pr__pfet_01v8 1.5 0.15 2 R $y $next VDD $out] - $gap}]
     set y [expr {[mos ${name}N$tag sky130_fd_pr__nfet_01v8 1 0.15 1 R $y $next VSS $out] - $gap}]
 }
 foreach s {1 2 3} prev {3 1 2} {
