@@ -2,13 +2,14 @@
 .subckt vco VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF CKV VDD VSS
 * --- ring: stage k is PSk (top starver), PIk/NIk (switching inverter), NSk (bottom starver) ---
 XPS1 sp1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-+ $ top starver: 0.42 of PD's width, weaker than the bottom one so that the bottom starver sits in triode at balance
++ $ top starver: 0.42 of PD's width, about half the bottom starver's current
 XPI1 n1 n3 sp1 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 + $ switch: 2.5x the nfet (mobility); as small as lets the starver, not the switch, set the current
 XNI1 n1 n3 sn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + $ switch: sets the node capacitance (41 fF with its pfet) and so the power, about 2 mW at 1 GHz
 XNS1 sn1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ $ bottom starver: l=0.15 keeps the low bands running; w=20 balances the top against XND's l=0.3
++ $ bottom starver: l=0.15 keeps the low bands running; twice the top's current, so it sits in triode
++ $ at the balance point and the ring starts there
 XPS2 sp2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 + $ top starver, as PS1
 XPI2 n2 n1 sp2 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -27,13 +28,13 @@ XNS3 sn3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 p
 + $ bottom starver, as NS1
 * --- starver bias: the sum current I flows in PD; PB and NB are the starvers' gate lines ---
 XPD PB PB pd VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6
-+ $ diode of the top mirror: 1.64x a starver, so a starver carries about 0.61 I before expansion
++ $ diode of the top mirror: 2.4x a starver, so a starver carries about 0.42 I before expansion
 XRD VDD pd VDD sky130_fd_pr__res_high_po w=5.73 l=3.25
 + $ about 240 Ohm of degeneration: expands the current at the top bands (I R up to about 0.2 V)
 XPM NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 + $ as wide as a top starver: the bottom starvers then carry about twice the top's current
 XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-+ $ bottom diode: l=0.3 for the flicker all three starvers copy; w set for 50% duty at mid bands
++ $ bottom diode: l=0.3 for the flicker all three starvers copy
 * --- IREF re-mirror into the DAC's line ---
 XMI IREFP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 + $ two IREF units: 20 uA, and IREF carries 2 gates instead of 68
