@@ -1030,3 +1030,40 @@ Each design failure met while building the IP: what failed, its cause, and the f
   crossing, off the 5 mV grid, moved vhi_err_mv from 5.78 to 6.19 mV, because the comparator
   switches within one 5 mV step. On the grid, the DC part took 41 CPU-s at tt with every figure as
   before (236 fallbacks).
+
+## vco, start from the balance point
+- The extracted ring did not start from its DC balance point in the lowest bands: at ss, 125 C, band
+  0, VCTRL 0.4 V, a 1 mV kick on n1 decayed at 0.48 per ns (a development deck of the ring with its
+  bias, one tran per point without an initial condition, the kick 0.065 fC; the same at ss, 125 C,
+  mid VCTRL, at ss, 27 C and at tt, 125 C). Cause: at the balance point both starvers were
+  saturated (ss, 125 C: top |VDS| 0.133 V against a VDSAT of 0.104 V, bottom 0.160 against 0.076 V,
+  31.5 uA in the stack), so each switch had its source on the high output resistance of its starver
+  (gm of the switch times that resistance 5.2 at the top, 9.3 at the bottom). The stage's
+  transconductance then rises from about the starver's output conductance at low frequency to the
+  switch's gm only above the corner of the starver-to-switch node, a phase lead of about 50 degrees
+  a stage, and the three stages lose the lag that a ring needs where their gain is above one. Where
+  one starver was in triode (ff, 125 C: bottom |VDS| 0.081 V against 0.111 V, gm times resistance
+  1.6) the ring started.
+- Tried in the same deck on edited copies of the extraction (growth of the kick per ns at ss, 125 C
+  band 0 at 0.4 V; tt, 125 C; ff, 125 C): ring-node wiring halved -0.37, -2.15 (worse, less lag);
+  starver-to-switch wiring doubled -0.41, -1.58; switches twice as wide -0.18, -0.20; bottom
+  starvers at 0.3 of their width +0.43, +0.39, -0.14 (ff stops, since the top starver is then the
+  one in triode at ss but not at ff); top starvers at 2.5 times +0.72, -0.69, -1.19; top starvers
+  at 0.4 times +0.30, +0.87, +0.07 but band 31 short of range. Bottom starvers (and the restorer's)
+  at 2 and 3 times started every tested point but ran band 0 at 0.4 V at 0.85 and 0.93 GHz at ff,
+  125 C (range_low). Top starvers at 0.75 with the bottom diode's feed XPM at 1.25 times left ss,
+  125 C decaying (-0.11).
+- Fix: top starvers at w = 30 instead of 44 (the restorer's at 15, half of them) and XPM at w = 30
+  instead of 20, so the bottom starvers carry about twice the top's current and sit in triode at the
+  balance point at every corner (|VDS| 0.033 to 0.041 V against 0.084 to 0.128 V at ss, tt and ff,
+  125 C, band 0; the switch's gm times the starver's resistance 0.5 to 0.8). Every band at 0.4 V and
+  at mid VCTRL starts at ss, tt and ff at -40, 27 and 125 C (576 points, 150 ns a point, CKV rail to
+  rail over the last 75 ns; slowest at ss, -40 C in the top bands, about 0.15 per ns, where the
+  sum of the two thresholds leaves the balance point subthreshold). Band 0 at 0.4 V at ff, 125 C runs
+  at 0.507 GHz against 0.531 before, and band 31 at VDD - 0.4 V at ss, -40 C at 1.170 GHz against
+  1.114 (osc bench, `signoff sim -j 1 --samples 0 signoff/pll.toml osc --corner C`, 2026-12-21).
+- The weaker top raised CKV's duty to 49.9 to 53.8% (osc bench at ss, tt and ff). The restorer's
+  second stage at p:n 3.2 read 46.9 to 51.8%, and at 3 (two fingers of 1.5) 47.9 to 51.9%. Single
+  fingers of w = 2.9, 3.0, 3.1, 3.3, 3.4 and 3.5 in that stage failed LVS with opens in the
+  restorer's lines (two nets more in the layout than in the schematic; 2.7 and 3.2 pass); cause not
+  found.
