@@ -1049,7 +1049,7 @@ Each design failure met while building the IP: what failed, its cause, and the f
   starver-to-switch wiring doubled -0.41, -1.58; switches twice as wide -0.18, -0.20; bottom
   starvers at 0.3 of their width +0.43, +0.39, -0.14 (ff stops, since the top starver is then the
   one in triode at ss but not at ff); top starvers at 2.5 times +0.72, -0.69, -1.19; top starvers
-  at 0.4 times +0.30, +0.87, +0.07 but band 31 short of range. Bottom starvers (and the restorer's)
+  at 0.4 times +0.30, +0.87, +0.07 (range not run). Bottom starvers (and the restorer's)
   at 2 and 3 times started every tested point but ran band 0 at 0.4 V at 0.85 and 0.93 GHz at ff,
   125 C (range_low). Top starvers at 0.75 with the bottom diode's feed XPM at 1.25 times left ss,
   125 C decaying (-0.11).
