@@ -139,13 +139,16 @@ ideal 10 uA into one unit diode, CKV into 20 fF) reads on Magic's extraction:
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| ring_top (band 31) | >= 1.0 GHz | 1.920 GHz | 1.717 GHz | 2.138 GHz | extracted (capacitance), whole run |
-| band 0, the same bench | | 0.364 GHz | 0.302 GHz | 0.610 GHz | extracted (capacitance), whole run |
+| ring_top (band 31) | >= 1.0 GHz | 1.850 GHz | 1.647 GHz | 2.043 GHz | extracted (capacitance) |
+| band 0, the same bench | | 0.435 GHz | 0.337 GHz | 0.558 GHz | extracted (capacitance) |
 
-On the bare schematic the same bench at tt reads 3.534 GHz at band 31 and 1.257 GHz at band 0
-(`signoff sim signoff/vco.toml ring --corner tt --schematic`, 2026-12-21), so the extracted ring
-runs at 0.54 of it at band 31 and 0.29 at band 0. The block is 37,323 um2 (vco.area_um2), and the
-extraction holds 1,538 fF of wiring (vco.wiring_fF). doc/img/vco_layout.png shows the drawing.
+These figures are from `signoff run signoff/vco.toml` alone (SIGNOFF PASS, 2026-12-22 00:24 UTC),
+after the top starvers were narrowed so that the ring starts from its balance point (doc/failures.md,
+vco, start from the balance point). On the bare schematic the same bench at tt reads 3.446 GHz at
+band 31 and 1.151 GHz at band 0 (`signoff sim signoff/vco.toml ring --corner tt --schematic`,
+2026-12-22), so the extracted ring runs at 0.54 of it at band 31 and 0.38 at band 0. The block is
+36,996 um2 (vco.area_um2), and the extraction holds 1,521 fF of wiring (vco.wiring_fF).
+doc/img/vco_layout.png shows the drawing.
 
 The loop's configuration simulates the same extraction with its parallel fingers merged: `make
 extraction` runs `signoff extract` and layout/merge_fingers.py, which writes each group of fingers
@@ -162,7 +165,7 @@ From the whole run of 72f726a (the ring extracted, the other blocks from their s
 |---|---|
 | pfd | reset pulse 228 to 383 ps (ff to ss), UP/DN skew 1.2 to 3.2 ps, RLOST after 18.2 to 33.1 ns without REF, 0.13 mW |
 | cp | Icp 10.0 to 159.8 uA over the 16 codes, up/down mismatch 0.16 to 0.75% (2.15% worst over 5 mismatch seeds), charge slope 99.3 uA against pulse width, 0.66 mW |
-| vco | 0.18 to 1.91 GHz over the DAC at tt, 27 C on the extraction (0.045 GHz at ss, -40 C to 2.66 GHz at ff, 125 C), Kvco 248 MHz/V (196 to 287 over the corners), CKV duty 48.9 to 49.7% (47.0 to 53.2% over every corner and temperature), 2.7 mW at 1 GHz |
+| vco | 0.20 to 1.84 GHz over the DAC at tt, 27 C on the extraction (0.057 GHz at ss, -40 C to 2.54 GHz at ff, 125 C), Kvco 223 MHz/V (171 to 309 over the corners), CKV duty 49.3 to 51.1% (47.9 to 51.9% over every corner and temperature), 2.6 mW at 1 GHz, starts from its balance point in every band at 0.4 V and mid VCTRL at every corner and temperature (osc bench alone at each corner after the starver change, 2026-12-21, and a development sweep of 576 start points) |
 | div | every modulus and change correct to 2.81 GHz (1.47 times the extracted ring's top; 1.33 at ss), FB high at least 4.0 CKV periods |
 | bias | IREF 9.995 uA, back to 1.000 of it after every supply ramp, every line within 1% in 134 to 177 ns, 0.14 mW |
 | mux | shortest CLK_OUT pulse 485.9 ps over 37 hand-over cases with the extracted ring at 1.0 GHz (457.0 ps at ss, 487.6 ps at ff), duty distortion 0.7 to 9.6 ps |
