@@ -57,29 +57,61 @@ XCT SETL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 + $ 72 fF: FAST falls 180 to 320 ns after the supply (ff to ss), before the 640 ns bias wait ends
 XFP FAST SETL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN FAST SETL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- band DAC: units on IREFN (w=4 l=2 = 10 uA), binary, switched into PB ---
-XU0 PB IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
+* cascode bias: one more re-mirror unit into a low-voltage diode stack
+XPC VCAS IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ $ 10 uA, as XPI
+XCT VCAS VCAS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ a cascode's current density, so the units sit where vcf does
+XCB vcf VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ in triode at a quarter of a unit's W/L: vcf a little above a unit's saturation voltage
+XCC VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
++ $ 0.4 pF against the steering edges' kicks through the cascodes
+* --- band DAC: units on IREFN (w=4 l=2 = 10 uA), binary, cascoded, steered into PB or VDD ---
+XU0 di IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
 + $ I0, 6 units: band 0 at the low edge near 0.2 GHz at tt (0.30 GHz is the target, with margin)
+XK0 PB VCAS di VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
++ $ cascode, 6 of the stack's top device
 XU1 d0 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 + $ LSB, 2 units (20 uA): one band step is about a quarter of a band's span
-XS0 PB BAND0 d0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK1 c0 VCAS d0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+XS0 PB BAND0 c0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ switch: drop under 10 mV at 20 uA
+XT0 VDD BAND0B c0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ dump: takes the bit's current while it is off, so its units never leave saturation
+XIP0 BAND0B BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN0 BAND0B BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XU2 d1 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 + $ bit 1, 4 units
-XS1 PB BAND1 d1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK2 c1 VCAS d1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+XS1 PB BAND1 c1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ switch: drop under 20 mV at 40 uA
+XT1 VDD BAND1B c1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP1 BAND1B BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1 BAND1B BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XU3 d2 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 + $ bit 2, 8 units
-XS2 PB BAND2 d2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XK3 c2 VCAS d2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
+XS2 PB BAND2 c2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ switch scaled with its bit
+XT2 VDD BAND2B c2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIP2 BAND2B BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN2 BAND2B BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XU4 d3 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16
 + $ bit 3, 16 units
-XS3 PB BAND3 d3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XK4 c3 VCAS d3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16
+XS3 PB BAND3 c3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ switch scaled with its bit
+XT3 VDD BAND3B c3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XIP3 BAND3B BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN3 BAND3B BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU5 d4 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=32 m=32
 + $ MSB, 32 units
-XS4 PB BAND4 d4 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XK5 c4 VCAS d4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=32 m=32
+XS4 PB BAND4 c4 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 + $ switch scaled with its bit
+XT4 VDD BAND4B c4 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XIP4 BAND4B BAND4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIN4 BAND4B BAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- V-to-I of VCTRL: adds Iv to I, about 0 at 0.4 V, slope set by XRV ---
 XV PB VCTRL vs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ low Vt so the slope starts inside the window; l=1 for flicker and matching
