@@ -58,11 +58,11 @@ XCT SETL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 XFP FAST SETL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN FAST SETL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode bias: one more re-mirror unit into a low-voltage diode stack
-XPC VCAS IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCP VCAS IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ 10 uA, as XPI
-XCT VCAS VCAS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCD VCAS VCAS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ a cascode's current density, so the units sit where vcf does
-XCB vcf VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCL vcf VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ in triode at a quarter of a unit's W/L: vcf a little above a unit's saturation voltage
 XCC VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
 + $ 0.4 pF against the steering edges' kicks through the cascodes
