@@ -22,7 +22,8 @@ snap internal
 # channel tracks: one metal3 trunk a net, west half for the left column, east half for the ring.
 # A net of both columns has a trunk in each half, joined on metal4 above, so that no metal2 line
 # from one column meets one from the other.
-set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD IREFN FAST SETL pd vs d0 d1 d2 d3 d4 VDD VSS PB NB}
+set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD IREFN FAST SETL pd vs di d0 d1 d2 d3 d4 VCAS vcf
+    c0 c1 c2 c3 c4 BAND0B BAND1B BAND2B BAND3B BAND4B VDD VSS PB NB}
 set right_nets {PB NB VDD VSS sp1 sp2 sp3 rsp1 rsp2 rsp3 rsn1 rsn2 rsn3 dq1 dq2 - - n1 - - n2 - - n3 - - sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
 set shared {VDD VSS PB NB}
 set pitch 0.7
@@ -222,7 +223,7 @@ proc mim {name w l side top topnet botnet} {
 
 # draw a band DAC row of 20 unit fingers, pairs sharing a drain and the end fingers dummies
 proc dac_row {name slots top} {
-    set nets {PB d0 d1 d2 d3 d4}
+    set nets {di d0 d1 d2 d3 d4}
     set used {}
     foreach s $slots { if {$s ne "D"} { set n [lindex $nets $s]; if {$n ni $used} { lappend used $n } } }
     set used [lsort $used]
@@ -298,7 +299,7 @@ proc dac_row {name slots top} {
     return [expr {$yrail - 0.5}]
 }
 
-# left column: bias, V-to-I, re-mirror, timer, switches, DAC, filter
+# left column: bias, V-to-I, re-mirror, timer, cascode bias, steering, cascodes, DAC, filter
 set y 0.0
 set y [expr {[mos XPD sky130_fd_pr__pfet_01v8 12 0.15 6 L $y pd PB PB] - $gap}]
 set y [expr {[res XRD sky130_fd_pr__res_high_po_5p73 5.73 3.25 1 L $y pd VDD] - $gap}]
@@ -315,13 +316,35 @@ set y [expr {[mos XTP sky130_fd_pr__pfet_01v8 0.5 8 1 L $y ring SETL IREFP] - $g
 set y [expr {[mos XFP sky130_fd_pr__pfet_01v8 1 0.15 1 L $y FAST VDD SETL] - $gap}]
 set y [expr {[mos XFN sky130_fd_pr__nfet_01v8 1 0.15 1 L $y FAST VSS SETL] - $gap}]
 set y [expr {[mim XCT 6 6 L $y SETL VSS] - $gap}]
-set y [expr {[mos XS0 sky130_fd_pr__nfet_01v8 2 0.15 1 L $y PB d0 BAND0] - $gap}]
-set y [expr {[mos XS1 sky130_fd_pr__nfet_01v8 2 0.15 1 L $y PB d1 BAND1] - $gap}]
-set y [expr {[mos XS2 sky130_fd_pr__nfet_01v8 8 0.15 1 L $y d2 PB BAND2] - $gap}]
-set y [expr {[mos XS3 sky130_fd_pr__nfet_01v8 8 0.15 2 L $y d3 PB BAND3] - $gap}]
-set y [expr {[mos XS4 sky130_fd_pr__nfet_01v8 8 0.15 4 L $y d4 PB BAND4] - $gap}]
 
-# DAC array, 36 finger pairs in four rows: a digit k marks a pair of XUk (5 on d4, 0 on PB), D a
+# cascode bias
+set y [expr {[mos XCP sky130_fd_pr__pfet_01v8 8 2 1 L $y VDD VCAS IREFP] - $gap}]
+set y [expr {[mos XCD sky130_fd_pr__nfet_01v8 4 0.5 1 L $y vcf VCAS VCAS] - $gap}]
+set y [expr {[mos XCL sky130_fd_pr__nfet_01v8 1 2 1 L $y VSS vcf VCAS] - $gap}]
+set y [expr {[mim XCC 14 14 L $y VCAS VSS] - $gap}]
+
+# complements of the band bits
+foreach b {0 1 2 3 4} wp {2 2 2 2 4} wn {1 1 1 1 2} {
+    set y [expr {[mos XIP$b sky130_fd_pr__pfet_01v8 $wp 0.15 1 L $y VDD BAND${b}B BAND$b] - $gap}]
+    set y [expr {[mos XIN$b sky130_fd_pr__nfet_01v8 $wn 0.15 1 L $y VSS BAND${b}B BAND$b] - $gap}]
+}
+
+# steering pairs: the bit into PB, its complement into VDD
+foreach b {0 1 2 3 4} w {2 2 8 8 8} nf {1 1 1 2 4} {
+    if {$nf == 1} { set ends [list PB c$b] } else { set ends [list c$b PB] }
+    set y [expr {[mos XS$b sky130_fd_pr__nfet_01v8 $w 0.15 $nf L $y {*}$ends BAND$b] - $gap}]
+    if {$nf == 1} { set ends [list VDD c$b] } else { set ends [list c$b VDD] }
+    set y [expr {[mos XT$b sky130_fd_pr__nfet_01v8 $w 0.15 $nf L $y {*}$ends BAND${b}B] - $gap}]
+}
+
+# cascodes, four fingers a unit's width, sources on the unit drains
+set y [expr {[mos XK0 sky130_fd_pr__nfet_01v8 4 0.5 6 L $y di PB VCAS] - $gap}]
+foreach k {1 2 3 4 5} nf {2 4 8 16 32} {
+    set b [expr {$k - 1}]
+    set y [expr {[mos XK$k sky130_fd_pr__nfet_01v8 4 0.5 $nf L $y d$b c$b VCAS] - $gap}]
+}
+
+# DAC array, 36 finger pairs in four rows: a digit k marks a pair of XUk (5 on d4, 0 on di), D a
 # dummy pair. Rows 0 and 3, and rows 1 and 2, are point images of each other, so every group has its
 # centroid in the middle, except the one pair of XU1, whose image is a pair of XU0.
 set slot_rows {
