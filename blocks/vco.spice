@@ -57,15 +57,13 @@ XCT SETL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1
 + $ 72 fF: FAST falls 180 to 320 ns after the supply (ff to ss), before the 640 ns bias wait ends
 XFP FAST SETL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN FAST SETL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode bias: one more re-mirror unit into a low-voltage diode stack
-XCP VCAS IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ $ 10 uA, as XPI
-XCD VCAS VCAS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ $ a cascode's current density, so the units sit where vcf does
-XCL vcf VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ $ in triode at a quarter of a unit's W/L: vcf a little above a unit's saturation voltage
-XCC VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
-+ $ 0.4 pF against the steering edges' kicks through the cascodes
+* cascode bias: four more re-mirror units into a low-voltage diode stack
+XCP VCAS IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
++ $ 40 uA: VCAS recovers from a steering edge's kick within 20 ns with no capacitor of its own
+XCD VCAS VCAS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
++ $ a cascode's current density, so the unit drains sit where vcf does
+XCL vcf VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
++ $ in triode at a quarter of a unit's W/L: vcf 70 to 140 mV above a unit's saturation voltage
 * --- band DAC: units on IREFN (w=4 l=2 = 10 uA), binary, cascoded, steered into PB or VDD ---
 XU0 di IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
 + $ I0, 6 units: band 0 at the low edge near 0.2 GHz at tt (0.30 GHz is the target, with margin)

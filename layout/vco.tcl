@@ -21,9 +21,11 @@ snap internal
 
 # channel tracks: one metal3 trunk a net, west half for the left column, east half for the ring.
 # A net of both columns has a trunk in each half, joined on metal4 above, so that no metal2 line
-# from one column meets one from the other.
-set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD IREFN FAST SETL pd vs di d0 d1 d2 d3 d4 VCAS vcf
-    c0 c1 c2 c3 c4 BAND0B BAND1B BAND2B BAND3B BAND4B VDD VSS PB NB}
+# from one column meets one from the other. IREFN's track lies between VDD and VSS near the west
+# half's end, so that no line or trunk of a net that a band change moves passes it: charge coupled
+# there would stay on the filtered line.
+set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD FAST SETL pd vs di d0 d1 d2 d3 d4 VCAS vcf
+    c0 c1 c2 c3 c4 BAND0B BAND1B BAND2B BAND3B BAND4B PB NB VDD IREFN VSS}
 set right_nets {PB NB VDD VSS sp1 sp2 sp3 rsp1 rsp2 rsp3 rsn1 rsn2 rsn3 dq1 dq2 - - n1 - - n2 - - n3 - - sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
 set shared {VDD VSS PB NB}
 set pitch 0.7
@@ -318,10 +320,9 @@ set y [expr {[mos XFN sky130_fd_pr__nfet_01v8 1 0.15 1 L $y FAST VSS SETL] - $ga
 set y [expr {[mim XCT 6 6 L $y SETL VSS] - $gap}]
 
 # cascode bias
-set y [expr {[mos XCP sky130_fd_pr__pfet_01v8 8 2 1 L $y VDD VCAS IREFP] - $gap}]
-set y [expr {[mos XCD sky130_fd_pr__nfet_01v8 4 0.5 1 L $y vcf VCAS VCAS] - $gap}]
-set y [expr {[mos XCL sky130_fd_pr__nfet_01v8 1 2 1 L $y VSS vcf VCAS] - $gap}]
-set y [expr {[mim XCC 14 14 L $y VCAS VSS] - $gap}]
+set y [expr {[mos XCP sky130_fd_pr__pfet_01v8 8 2 4 L $y VDD VCAS IREFP] - $gap}]
+set y [expr {[mos XCD sky130_fd_pr__nfet_01v8 4 0.5 4 L $y vcf VCAS VCAS] - $gap}]
+set y [expr {[mos XCL sky130_fd_pr__nfet_01v8 1 2 4 L $y VSS vcf VCAS] - $gap}]
 
 # complements of the band bits
 foreach b {0 1 2 3 4} wp {2 2 2 2 4} wn {1 1 1 1 2} {
@@ -330,7 +331,7 @@ foreach b {0 1 2 3 4} wp {2 2 2 2 4} wn {1 1 1 1 2} {
 }
 
 # steering pairs: the bit into PB, its complement into VDD
-foreach b {0 1 2 3 4} w {2 2 8 8 8} nf {1 1 1 2 4} {
+foreach b {0 1 2 3 4} w {2 2 4 4 4} nf {1 1 2 4 8} {
     if {$nf == 1} { set ends [list PB c$b] } else { set ends [list c$b PB] }
     set y [expr {[mos XS$b sky130_fd_pr__nfet_01v8 $w 0.15 $nf L $y {*}$ends BAND$b] - $gap}]
     if {$nf == 1} { set ends [list VDD c$b] } else { set ends [list c$b VDD] }
