@@ -1030,3 +1030,21 @@ Each design failure met while building the IP: what failed, its cause, and the f
   crossing, off the 5 mV grid, moved vhi_err_mv from 5.78 to 6.19 mV, because the comparator
   switches within one 5 mV step. On the grid, the DC part took 41 CPU-s at tt with every figure as
   before (236 fallbacks).
+
+## band DAC, held through a band change
+- A unit whose bit was off dropped its drain to VSS and left saturation, and the gate charge that
+  it gave or took came from IREFN behind the line filter: band 16 to 8 at tt, VCTRL at mid, moved
+  IREFN by -7.4 mV and the extracted ring read 6.65% slow 40 ns after the change against band 8
+  started from its own DC point. Fix: every group cascoded on VCAS from a low-voltage diode stack,
+  and each bit steered into PB or, through an nfet whose gate is the bit's complement, into VDD.
+- The first drawing of the steering failed LVS: each bit's complement came out on VSS. Cause: the
+  inverters' nfets at w = 0.5 have both diffusion lines at one height, so each line ran over the
+  other contact's via. Fix: every inverter nfet at least 1 um wide.
+- With one re-mirror unit into the stack and 0.4 pF on VCAS, the extracted ring read -0.163% 40 ns
+  after band 0 to 16 at ss, -40 C. Cause: the MSB's cascode drain fell 0.2 V at the change, its
+  gate-drain capacitance pulled VCAS 9 mV down, and VCAS came back with a time constant near 20 ns,
+  which the unit drains followed; and BAND4B's lines crossed IREFN's trunk (0.2 fF), leaving 0.36 fC
+  on the filtered line. Fix: four units into the stack with no capacitor, and IREFN's track between
+  VDD and VSS, clear of every line that a band change moves (a first move to the west half's end
+  put it beside NB's and PB's trunks, 4.5 and 8.8 fF in the extraction, and was never simulated).
+  The same case then read -0.042%.
