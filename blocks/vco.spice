@@ -41,8 +41,10 @@ XPI IREFP IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 + $ pfet diode, 10 uA a unit as in the bias block
 XPO IREFD IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8 m=8
 + $ 8 pfet units: 80 uA into the DAC's line
-XNO IREFD IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
+XNO dref IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 + $ 8-unit diode: 8 times the drive of a unit diode on the DAC's line, 10 uA a unit
+XKR IREFD VCAS dref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
++ $ cascode as the units': the diode's drain sits where theirs do, so each unit copies 10 uA exactly
 * DAC line filter
 XRF IREFD IREFN VSS sky130_fd_pr__res_high_po w=0.35 l=400
 + $ about 400 kOhm: with XCF and the DAC's gates a pole near 40 kHz, far below the loop's band

@@ -24,7 +24,7 @@ snap internal
 # from one column meets one from the other. IREFN's track lies between VDD and VSS near the west
 # half's end, so that no line or trunk of a net that a band change moves passes it: charge coupled
 # there would stay on the filtered line.
-set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD FAST SETL pd vs di d0 d1 d2 d3 d4 VCAS vcf
+set left_nets {VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 IREF IREFP IREFD dref FAST SETL pd vs di d0 d1 d2 d3 d4 VCAS vcf
     c0 c1 c2 c3 c4 BAND0B BAND1B BAND2B BAND3B BAND4B PB NB VDD IREFN VSS}
 set right_nets {PB NB VDD VSS sp1 sp2 sp3 rsp1 rsp2 rsp3 rsn1 rsn2 rsn3 dq1 dq2 - - n1 - - n2 - - n3 - - sn1 sn2 sn3 dm1 dm2 r1 r2 CKV}
 set shared {VDD VSS PB NB}
@@ -312,7 +312,8 @@ set y [expr {[res XRV sky130_fd_pr__res_high_po_0p35 0.35 6.5 1 L $y vs VSS] - $
 set y [expr {[mos XMI sky130_fd_pr__nfet_01v8 8 2 1 L $y VSS IREFP IREF] - $gap}]
 set y [expr {[mos XPI sky130_fd_pr__pfet_01v8 16 2 1 L $y VDD IREFP IREFP] - $gap}]
 set y [expr {[mos XPO sky130_fd_pr__pfet_01v8 16 2 4 L $y VDD IREFD IREFP] - $gap}]
-set y [expr {[mos XNO sky130_fd_pr__nfet_01v8 8 2 4 L $y VSS IREFD IREFD] - $gap}]
+set y [expr {[mos XNO sky130_fd_pr__nfet_01v8 8 2 4 L $y VSS dref IREFD] - $gap}]
+set y [expr {[mos XKR sky130_fd_pr__nfet_01v8 4 0.5 8 L $y dref IREFD VCAS] - $gap}]
 set y [expr {[mos XSW sky130_fd_pr__nfet_01v8 4 0.15 1 L $y IREFD IREFN FAST] - $gap}]
 set y [expr {[mos XTP sky130_fd_pr__pfet_01v8 0.5 8 1 L $y ring SETL IREFP] - $gap}]
 set y [expr {[mos XFP sky130_fd_pr__pfet_01v8 1 0.15 1 L $y FAST VDD SETL] - $gap}]
