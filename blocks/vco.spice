@@ -44,7 +44,7 @@ XPO IREFD IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XNO dref IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
 + $ 8-unit diode: 8 times the drive of a unit diode on the DAC's line, 10 uA a unit
 XKR IREFD VCAS dref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
-+ $ cascode as the units': the diode's drain sits where theirs do, so each unit copies 10 uA exactly
++ $ cascode as the units': the diode's drain sits where theirs do, so a unit copies its 10 uA
 * DAC line filter
 XRF IREFD IREFN VSS sky130_fd_pr__res_high_po w=0.35 l=400
 + $ about 400 kOhm: with XCF and the DAC's gates a pole near 40 kHz, far below the loop's band
@@ -65,12 +65,12 @@ XCP VCAS IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 XCD VCAS VCAS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 + $ a cascode's current density, so the unit drains sit where vcf does
 XCL vcf VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-+ $ in triode at a quarter of a unit's W/L: vcf 70 to 140 mV above a unit's saturation voltage
++ $ in triode at a quarter of a unit's W/L: vcf 65 to 135 mV above a unit's saturation voltage
 * --- band DAC: units on IREFN (w=4 l=2 = 10 uA), binary, cascoded, steered into PB or VDD ---
 XU0 di IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
 + $ I0, 6 units: band 0 at the low edge near 0.2 GHz at tt (0.30 GHz is the target, with margin)
 XK0 PB VCAS di VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
-+ $ cascode, 6 of the stack's top device
++ $ cascode at the stack's top device's current density, straight into PB
 XU1 d0 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 + $ LSB, 2 units (20 uA): one band step is about a quarter of a band's span
 XK1 c0 VCAS d0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
@@ -79,6 +79,7 @@ XS0 PB BAND0 c0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XT0 VDD BAND0B c0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ dump: takes the bit's current while it is off, so its units never leave saturation
 XIP0 BAND0B BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ $ the bit's complement, which turns its dump on
 XIN0 BAND0B BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU2 d1 IREFN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 + $ bit 1, 4 units
@@ -111,6 +112,7 @@ XS4 PB BAND4 c4 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58
 + $ switch scaled with its bit
 XT4 VDD BAND4B c4 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XIP4 BAND4B BAND4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ $ twice the others: its dump's gate is 32 um wide
 XIN4 BAND4B BAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- V-to-I of VCTRL: adds Iv to I, about 0 at 0.4 V, slope set by XRV ---
 XV PB VCTRL vs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
