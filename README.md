@@ -33,7 +33,7 @@ comes from that netlist or from the loop model fitted to it, and says which.
 | pfd | blocks/pfd.spice | REF and FB buffers, static tristate NAND phase-frequency detector with a reset delay, missing-edge timer on REF (RLOST) | 76 |
 | cp | blocks/cp.spice | cascoded current-steered pump with a dump follower, 16 current codes, freeze, preset onto C1, VHI/VLO flags | 97 |
 | lf | blocks/lf.spice | second-order passive filter (res_high_po, MIM) with its zero node brought out | 0 |
-| vco | blocks/vco.spice | three-stage current-starved ring, 5-bit binary band DAC on a filtered line, V-to-I of VCTRL, level restorer whose first stage is a starved copy of a ring stage | 55 |
+| vco | blocks/vco.spice | three-stage current-starved ring, 5-bit binary band DAC on a filtered line with cascoded units steered into the ring's mirror or VDD, V-to-I of VCTRL, level restorer whose first stage is a starved copy of a ring stage | 80 |
 | div | blocks/div.spice | TSPC 2/3 cells with extension, moduli 5 to 12, modulus latched at the cycle boundary | 73 |
 | bias | blocks/bias.spice | beta multiplier with start-up, one mirror line for the pump and one for the ring | 14 |
 | mux | blocks/mux.spice | glitch-free two-flop clock mux with power-on reset and a reset for each side, tapered buffer into 1 pF | 48 |
@@ -132,25 +132,37 @@ current from it, and the model's phase margin and lock time are met at every cor
 
 ### The drawn ring
 
-`signoff run signoff/vco.toml` in the whole run (SIGNOFF PASS): drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex pass, and the planted layout fault (the DAC's dummy fingers left on
-the unit gate strap) is caught by lvs. The ring bench (benches/ring.py: VCTRL = VDD - 0.4 V, an
-ideal 10 uA into one unit diode, CKV into 20 fF) reads on Magic's extraction:
+`signoff run -j 1 signoff/vco.toml` on the drawing with the steered band DAC (2026-12-21, 23:51 UTC)
+ended SIGNOFF PASS: drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass, and the
+planted layout fault (the DAC's dummy fingers left on the unit gate strap) is caught by lvs. The
+ring bench (benches/ring.py: VCTRL = VDD - 0.4 V, an ideal 10 uA into one unit diode, CKV into
+20 fF) reads on Magic's extraction:
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| ring_top (band 31) | >= 1.0 GHz | 1.920 GHz | 1.717 GHz | 2.138 GHz | extracted (capacitance), whole run |
-| band 0, the same bench | | 0.364 GHz | 0.302 GHz | 0.610 GHz | extracted (capacitance), whole run |
+| ring_top (band 31) | >= 1.0 GHz | 1.932 GHz | 1.725 GHz | 2.145 GHz | extracted (capacitance), that run |
+| band 0, the same bench | | 0.363 GHz | 0.301 GHz | 0.607 GHz | extracted (capacitance), that run |
 
-On the bare schematic the same bench at tt reads 3.534 GHz at band 31 and 1.257 GHz at band 0
-(`signoff sim signoff/vco.toml ring --corner tt --schematic`, 2026-12-21), so the extracted ring
-runs at 0.54 of it at band 31 and 0.29 at band 0. The block is 37,323 um2 (vco.area_um2), and the
-extraction holds 1,538 fF of wiring (vco.wiring_fF). doc/img/vco_layout.png shows the drawing.
+On the bare schematic the same bench at tt reads 3.546 GHz at band 31 and 1.256 GHz at band 0
+(`signoff sim -j 1 signoff/vco.toml ring --corner tt --schematic`, 2026-12-21), so the extracted
+ring runs at 0.54 of it at band 31 and 0.29 at band 0. The block is 58,989 um2 (vco.area_um2), and
+the extraction holds 2,063 fF of wiring (vco.wiring_fF). doc/img/vco_layout.png shows the drawing.
+
+Every DAC unit keeps its operating point whatever its bit. Each group of units has a cascode on
+VCAS, which a low-voltage stack of four re-mirror units holds about 0.1 V above a unit's saturation
+voltage, and each bit's cascode drain is steered into PB or, through an nfet driven by the bit's
+complement, into VDD. The line's 8-unit diode has the same cascode, so each unit copies its 10 uA at
+the units' own drain voltage. A band change then leaves the charge on IREFN as it was: on the
+extraction, the ring's frequency 40 ns after the band steps 16 to 8, 0 to 16, 0 to 13 and 15 to 16
+(VCTRL at mid) lies within 0.095% of the same band started from its DC point, at tt, ss and ff and
+at -40, 27 and 125 C (a development deck of the osc bench's circuit, the bias block and the kit's
+drivers, 2026-12-21), against 6.65% slow for 16 to 8 at tt before the steering. The dumped current
+costs about 0.66 mW at 1 GHz at tt.
 
 The loop's configuration simulates the same extraction with its parallel fingers merged: `make
 extraction` runs `signoff extract` and layout/merge_fingers.py, which writes each group of fingers
 with the same model, size and nets as one instance of m fingers, with their junctions on their own
-nets and every wiring capacitor kept (56 instances instead of 204). signoff matches that netlist
+nets and every wiring capacitor kept (81 instances instead of 325). signoff matches that netlist
 against the schematic before any bench runs. The osc bench at tt gave the same figures to five
 digits on both netlists at a third of the CPU (doc/failures.md, vco drawn for the extraction).
 
