@@ -1048,3 +1048,15 @@ Each design failure met while building the IP: what failed, its cause, and the f
   VDD and VSS, clear of every line that a band change moves (a first move to the west half's end
   put it beside NB's and PB's trunks, 4.5 and 8.8 fF in the extraction, and was never simulated).
   The same case then read -0.042%.
+- With the units cascoded and the line's diode not, every unit copied 4 to 6% less than before
+  (op at tt, ss and ff, band 0 and 31): its drain sat near 0.3 V where the diode's sits at its
+  gate voltage. Fix: the diode cascoded on VCAS as the units are. Band currents then lie within
+  -2.3 to +1.9% of the unswitched DAC's, whose units had copied more at the high PB of the low
+  bands and less at the high bands.
+- The osc bench stopped at tt, 125 C on the extraction (`signoff sim -j 1 --samples 0
+  signoff/pll.toml osc --corner tt`, 2026-12-21): the kicked ring at band 0, VCTRL 0.4 V, sped up
+  over 300 ns and stopped, so its loaded run found too few CKV edges. Band 0 there carries 75.7 uA
+  against 77.3 uA before, and the ring sits at the edge of holding its oscillation: 1.6 uA drawn
+  from PB keeps the new extraction running at 311 MHz, and 1.6 uA fed into PB stops the old one
+  (development deck, the same circuit). Open: the ring's start at low current when hot, not the
+  DAC.
