@@ -1144,3 +1144,33 @@ Each design failure met while building the IP: what failed, its cause, and the f
   fingers of w = 2.9, 3.0, 3.1, 3.3, 3.4 and 3.5 in that stage failed LVS with opens in the
   restorer's lines (two nets more in the layout than in the schematic; 2.7 and 3.2 pass); cause not
   found.
+
+## band DAC, held through a band change
+- A unit whose bit was off dropped its drain to VSS and left saturation, and the gate charge that
+  it gave or took came from IREFN behind the line filter: band 16 to 8 at tt, VCTRL at mid, moved
+  IREFN by -7.4 mV and the extracted ring read 6.65% slow 40 ns after the change against band 8
+  started from its own DC point. Fix: every group cascoded on VCAS from a low-voltage diode stack,
+  and each bit steered into PB or, through an nfet whose gate is the bit's complement, into VDD.
+- The first drawing of the steering failed LVS: each bit's complement came out on VSS. Cause: the
+  inverters' nfets at w = 0.5 have both diffusion lines at one height, so each line ran over the
+  other contact's via. Fix: every inverter nfet at least 1 um wide.
+- With one re-mirror unit into the stack and 0.4 pF on VCAS, the extracted ring read -0.163% 40 ns
+  after band 0 to 16 at ss, -40 C. Cause: the MSB's cascode drain fell 0.2 V at the change, its
+  gate-drain capacitance pulled VCAS 9 mV down, and VCAS came back with a time constant near 20 ns,
+  which the unit drains followed; and BAND4B's lines crossed IREFN's trunk (0.2 fF), leaving 0.36 fC
+  on the filtered line. Fix: four units into the stack with no capacitor, and IREFN's track between
+  VDD and VSS, clear of every line that a band change moves (a first move to the west half's end
+  put it beside NB's and PB's trunks, 4.5 and 8.8 fF in the extraction, and was never simulated).
+  The same case then read -0.042%.
+- With the units cascoded and the line's diode not, every unit copied 4 to 6% less than before
+  (op at tt, ss and ff, band 0 and 31): its drain sat near 0.3 V where the diode's sits at its
+  gate voltage. Fix: the diode cascoded on VCAS as the units are. Band currents then lie within
+  -2.3 to +1.9% of the unswitched DAC's, whose units had copied more at the high PB of the low
+  bands and less at the high bands.
+- The osc bench stopped at tt, 125 C on the extraction (`signoff sim -j 1 --samples 0
+  signoff/pll.toml osc --corner tt`, 2026-12-21): the kicked ring at band 0, VCTRL 0.4 V, sped up
+  over 300 ns and stopped, so its loaded run found too few CKV edges. Band 0 there carries 75.7 uA
+  against 77.3 uA before, and the ring sits at the edge of holding its oscillation: 1.6 uA drawn
+  from PB keeps the new extraction running at 311 MHz, and 1.6 uA fed into PB stops the old one
+  (development deck, the same circuit). Open: the ring's start at low current when hot, not the
+  DAC.
