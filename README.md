@@ -157,7 +157,11 @@ extraction, the ring's frequency 40 ns after the band steps 16 to 8, 0 to 16, 0 
 (VCTRL at mid) lies within 0.095% of the same band started from its DC point, at tt, ss and ff and
 at -40, 27 and 125 C (a development deck of the osc bench's circuit, the bias block and the kit's
 drivers, 2026-12-21), against 6.65% slow for 16 to 8 at tt before the steering. The dumped current
-costs about 0.66 mW at 1 GHz at tt.
+counts in the vco's power at 1 GHz (power_mw_1g, osc bench on the extraction, 2026-12-21): 3.36 mW
+at tt, 27 C against 2.68 mW before, and up to 4.84 mW at ff, 125 C against 3.17 mW, since the
+band for 1 GHz is low there and most bits are dumped. At tt, 125 C the osc bench stops on this
+DAC: band 0 at VCTRL 0.4 V carries 2% less than before and the kicked ring no longer holds its
+oscillation there (doc/failures.md, band DAC held through a band change).
 
 The loop's configuration simulates the same extraction with its parallel fingers merged: `make
 extraction` runs `signoff extract` and layout/merge_fingers.py, which writes each group of fingers
