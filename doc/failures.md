@@ -1035,7 +1035,8 @@ Each design failure met while building the IP: what failed, its cause, and the f
 - A unit whose bit was off dropped its drain to VSS and left saturation, and the gate charge that
   it gave or took came from IREFN behind the line filter: band 16 to 8 at tt, VCTRL at mid, moved
   IREFN by -7.4 mV and the extracted ring read 6.65% slow 40 ns after the change against band 8
-  started from its own DC point. Fix: every group cascoded on VCAS from a low-voltage diode stack,
+  started from its own DC point (a development deck of the osc bench's circuit with the bias block
+  and the kit's drivers, 2026-12-21; the ring's frequency over three cycles from 40 ns). Fix: every group cascoded on VCAS from a low-voltage diode stack,
   and each bit steered into PB or, through an nfet whose gate is the bit's complement, into VDD.
 - The first drawing of the steering failed LVS: each bit's complement came out on VSS. Cause: the
   inverters' nfets at w = 0.5 have both diffusion lines at one height, so each line ran over the
