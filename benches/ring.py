@@ -25,7 +25,7 @@ def netlist_kind(text):
     if re.search(r"(?m)^\* vco, extracted by Magic", text):
         return "extracted layout"
     if re.search(r"(?m)^\* vco, extracted by the project", text):
-        return "extracted layout, parallel fingers merged"
+        return "extracted layout with parallel fingers merged"
     if not re.search(r"(?im)^XPS1\s", body.group(0)):
         raise spice.BenchError("the vco in the netlist is neither Magic's extraction nor the schematic")
     if re.search(r"(?im)^Cwl\S*\s", body.group(0)):

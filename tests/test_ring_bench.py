@@ -56,7 +56,9 @@ def main():
     c.check("extraction is named", ring.netlist_kind(EXTRACTED) == "extracted layout")
     merged = EXTRACTED.replace("extracted by Magic", "extracted by the project")
     c.check("merged extraction is named",
-            ring.netlist_kind(merged) == "extracted layout, parallel fingers merged")
+            ring.netlist_kind(merged) == "extracted layout with parallel fingers merged")
+    c.check("no name holds a comma, since band maps carry it in a one-field comment row",
+            all("," not in ring.netlist_kind(t) for t in (EXTRACTED, merged, SCHEMATIC)))
     c.check("schematic with wire loads is named", ring.netlist_kind(SCHEMATIC) == "schematic with wire loads")
     bare = SCHEMATIC.replace("Cwl1 n1 VSS 22f\n", "")
     c.check("schematic without wire loads is named", ring.netlist_kind(bare) == "schematic without wire loads")
