@@ -132,44 +132,49 @@ current from it, and the model's phase margin and lock time are met at every cor
 
 ### The drawn ring
 
-`signoff run -j 1 signoff/vco.toml` on the drawing with the steered band DAC (2026-12-21, 23:51 UTC)
-ended SIGNOFF PASS: drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass, and the
-planted layout fault (the DAC's dummy fingers left on the unit gate strap) is caught by lvs. The
-ring bench (benches/ring.py: VCTRL = VDD - 0.4 V, an ideal 10 uA into one unit diode, CKV into
-20 fF) reads on Magic's extraction:
+The drawing carries the ring with its new starver ratio, which starts from its balance point in every
+band, and the steered band DAC. `signoff run signoff/vco.toml` on it (2026-12-22 00:36 UTC, main
+after both were merged) ended SIGNOFF PASS: drc (the kit's KLayout deck and Magic's full rules), lvs
+and pex pass, and the planted layout fault (the DAC's dummy fingers left on the unit gate strap) is
+caught by lvs. The ring bench (benches/ring.py: VCTRL = VDD - 0.4 V, an ideal 10 uA into one unit
+diode, CKV into 20 fF) reads on Magic's extraction:
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| ring_top (band 31) | >= 1.0 GHz | 1.850 GHz | 1.647 GHz | 2.043 GHz | extracted (capacitance) |
-| band 0, the same bench | | 0.435 GHz | 0.337 GHz | 0.558 GHz | extracted (capacitance) |
+| ring_top (band 31) | >= 1.0 GHz | 1.860 GHz | 1.655 GHz | 2.049 GHz | extracted (capacitance) |
+| band 0, the same bench | | 0.433 GHz | 0.335 GHz | 0.556 GHz | extracted (capacitance) |
 
-These figures are from `signoff run signoff/vco.toml` alone (SIGNOFF PASS, 2026-12-22 00:24 UTC),
-after the top starvers were narrowed so that the ring starts from its balance point (doc/failures.md,
-vco, start from the balance point). On the bare schematic the same bench at tt reads 3.446 GHz at
-band 31 and 1.151 GHz at band 0 (`signoff sim signoff/vco.toml ring --corner tt --schematic`,
-2026-12-22), so the extracted ring runs at 0.54 of it at band 31 and 0.38 at band 0. The block is
-36,996 um2 (vco.area_um2), and the extraction holds 1,521 fF of wiring (vco.wiring_fF).
-doc/img/vco_layout.png shows the drawing.
+On the bare schematic the same bench at tt reads 3.456 GHz at band 31 and 1.146 GHz at band 0
+(`signoff sim -j 1 signoff/vco.toml ring --corner tt --schematic`, 2026-12-22 00:38 UTC), so the
+extracted ring runs at 0.54 of it at band 31 and 0.38 at band 0 (0.54 and 0.29 before the starver
+change). The block is 58,515 um2 (vco.area_um2, 37,323 before the steered DAC), and the extraction
+holds 2,045 fF of wiring (vco.wiring_fF). doc/img/vco_layout.png shows the drawing.
 
 Every DAC unit keeps its operating point whatever its bit. Each group of units has a cascode on
 VCAS, which a low-voltage stack of four re-mirror units holds about 0.1 V above a unit's saturation
 voltage, and each bit's cascode drain is steered into PB or, through an nfet driven by the bit's
 complement, into VDD. The line's 8-unit diode has the same cascode, so each unit copies its 10 uA at
-the units' own drain voltage. A band change then leaves the charge on IREFN as it was: on the
-extraction, the ring's frequency 40 ns after the band steps 16 to 8, 0 to 16, 0 to 13 and 15 to 16
-(VCTRL at mid) lies within 0.095% of the same band started from its DC point, at tt, ss and ff and
-at -40, 27 and 125 C (a development deck of the osc bench's circuit, the bias block and the kit's
-drivers, 2026-12-21), against 6.65% slow for 16 to 8 at tt before the steering. The dumped current
-counts in the vco's power at 1 GHz (power_mw_1g, osc bench on the extraction, 2026-12-21): 3.36 mW
-at tt, 27 C against 2.68 mW before, and up to 4.84 mW at ff, 125 C against 3.17 mW, since the
-band for 1 GHz is low there and most bits are dumped. At tt, 125 C the osc bench stops on this
-DAC: band 0 at VCTRL 0.4 V carries 2% less than before and the kicked ring no longer holds its
-oscillation there (doc/failures.md, band DAC held through a band change).
+the units' own drain voltage. A band change then leaves the charge on IREFN as it was. The osc
+bench's band-step runs (16 to 8, 0 to 16, 0 to 13 and 15 to 16, VCTRL at mid, the frequency over
+three ring cycles from 40 ns after the change against the same band's map point started from its DC
+point) read at most 0.089% at tt, ss and ff and at -40, 27 and 125 C on the extraction, against
+6.56% (16 to 8) and 14.3% (0 to 16) at tt, 27 C on the DAC before (osc bench on each extraction,
+2026-12-21 and 2026-12-22). The dumped current counts in the vco's power at 1 GHz: 3.37 mW at tt,
+27 C against 2.68 mW before, and up to 4.89 mW at ff, 125 C, where the band for 1 GHz is low and
+most bits are dumped (pending vco_power_budget).
+
+The top starvers are narrower than the bottom ones' feed allows (30 um against 44 before, with PM
+at 30 um), so the bottom starvers sit in triode at the balance point. With both starvers saturated,
+each switch had its source on a starver's high output resistance, the stage gave about 50 degrees of
+phase lead, and the ring's loop had too little lag to start at low current when hot (band 0 to 2 at
+ss and tt, 125 C). The osc bench now starts every band at VCTRL 0.4 V and at mid-supply from its DC
+point with a 1 mV kick, 64 points at each corner and temperature, and all 576 start
+(start_stopped = 0).
 
 The loop's configuration simulates the same extraction with its parallel fingers merged: `make
 extraction` runs `signoff extract` and layout/merge_fingers.py, which writes each group of fingers
 with the same model, size and nets as one instance of m fingers, with their junctions on their own
-nets and every wiring capacitor kept (81 instances instead of 325). signoff matches that netlist
+nets and every wiring capacitor kept (81 instances instead of 321). signoff matches that netlist
 against the schematic before any bench runs. The osc bench at tt gave the same figures to five
 digits on both netlists at a third of the CPU (doc/failures.md, vco drawn for the extraction).
 
