@@ -31,13 +31,17 @@ ESTIMATE_SPREAD = 1.15  # an estimate run holds 50 steps and four cycles within 
 ESTIMATE_CYCLES = 4
 
 # start from the balance point, every band at 0.4 V and at mid
-START_KICK = 1e-3        # V on the first ring node; an ac run at the point gives the node's capacitance
+START_KICK = 1e-3        # V on the first ring node; an ac run at the deck's first point gives its capacitance
 KICK_EDGE = 5e-12        # the kick's triangle rises and falls in this
 CAP_FREQ = 100e9         # the node is a capacitance here (63 fF at 10 and 100 GHz, tt, band 0)
 START_AT = 1e-9
 START_CYCLES = 30        # mapped periods after the kick
 START_JUDGED = 8         # the last of them, where CKV must swing rail to rail
 START_EDGES = 6          # rising edges needed there, so a start at 0.75 of the mapped rate counts
+# A start run gives a verdict, not a frequency, so it steps at half the map's rate. On the extraction
+# 25 steps a cycle gave the same verdicts as 50 at every point of tt and ss at -40, 27 and 125 C
+# (every band started), at a little over half the CPU.
+START_STEPS = 25
 
 # band steps at mid through the logic's drivers: (from, to)
 BAND_STEPS = [(16, 8), (0, 16), (0, 13), (15, 16)]
@@ -273,20 +277,22 @@ def running(t, v, vdd, period, judged=START_JUDGED, edges=START_EDGES):
 
 
 def start_cmds(vdd, k, band, vctl, period, fname, label="osc"):
-    """One start point: the first ring node's capacitance from an ac run at CAP_FREQ, a kick of
-    START_KICK on it at START_AT, then START_CYCLES periods."""
+    """One start point: a kick of START_KICK on the first ring node at START_AT, then START_CYCLES
+    periods. The deck's first point also measures the node's capacitance by an ac run at CAP_FREQ
+    and sizes the kick's charge from it; the node moves by only a few fF from band to band."""
     node = f"i_{noise.RING_NODES[0]}"
     c = [f"echo progress {label}: start, band {band} of {NB} at {vctl:.3f} V"]
     c += [f"alter Vbs{b} dc={vdd if band >> b & 1 else 0}" for b in range(5)]
-    c += [f"alter Vct dc={vctl:.5f}",
-          f"ac lin 1 {CAP_FREQ:.4g} {CAP_FREQ:.4g}",
-          f"let cnode = imag(1/v({node}))/(2*pi*{CAP_FREQ:.4g})",
-          f"let peak = cnode*{START_KICK:.4g}/{KICK_EDGE:.4g}",
-          f"echo start_cap {k} $&cnode",
-          'set peak = "$&peak"',
-          "destroy all",
-          f"alter @Ikick[pulse] = [ 0 $peak {START_AT:.4e} {KICK_EDGE:.4g} {KICK_EDGE:.4g} 1f 1 ]",
-          f"tran {period / STEPS:.4e} {START_AT + START_CYCLES * period:.4e}",
+    c += [f"alter Vct dc={vctl:.5f}"]
+    if k == 0:
+        c += [f"ac lin 1 {CAP_FREQ:.4g} {CAP_FREQ:.4g}",
+              f"let cnode = imag(1/v({node}))/(2*pi*{CAP_FREQ:.4g})",
+              f"let peak = cnode*{START_KICK:.4g}/{KICK_EDGE:.4g}",
+              f"echo start_cap {k} $&cnode",
+              'set peak = "$&peak"',
+              "destroy all"]
+    c += [f"alter @Ikick[pulse] = [ 0 $peak {START_AT:.4e} {KICK_EDGE:.4g} {KICK_EDGE:.4g} 1f 1 ]",
+          f"tran {period / START_STEPS:.4e} {START_AT + START_CYCLES * period:.4e}",
           f"wrdata {fname} v(ckv)",
           "destroy all"]
     return c
@@ -320,12 +326,10 @@ def start_checks(label, vdd, points):
         w = line.split()
         if len(w) == 3 and w[0] == "start_cap":
             caps[int(w[1])] = float(w[2])
-    if sorted(caps) != list(range(len(points))) or not all(c > 0 for c in caps.values()):
-        raise spice.BenchError("start check: a point's node capacitance is missing or not positive")
-    low, high = min(caps.values()), max(caps.values())
+    if sorted(caps) != [0] or not caps[0] > 0:
+        raise spice.BenchError("start check: the first point's node capacitance is missing or not positive")
     spice.note(f"{label}: start kick {START_KICK * 1e3:g} mV on {noise.RING_NODES[0]}, node capacitance "
-               f"{low * 1e15:.1f} to {high * 1e15:.1f} fF ({low * START_KICK * 1e18:.0f} to "
-               f"{high * START_KICK * 1e18:.0f} aC)")
+               f"{caps[0] * 1e15:.1f} fF at the first point ({caps[0] * START_KICK * 1e18:.0f} aC at every point)")
 
     out = []
     for (band, vctl, freq), fn in zip(points, files):

@@ -113,18 +113,21 @@ def main():
             f"{length:.3f}")
     c.check("estimate run measures ring rises 2 to 4", "rise=2" in text and "rise=4" in text)
 
-    # start run: a fixed number of mapped periods after the kick, 50 steps a period
+    # start run: a fixed number of mapped periods after the kick, 25 steps a period
     text = "\n".join(osc.start_cmds(VDD, 3, 5, 0.4, 1 / 45e6, "start_003.dat"))
+    first = "\n".join(osc.start_cmds(VDD, 0, 0, 0.4, 1 / 45e6, "start_000.dat"))
     tran = re.search(r"^tran (\S+) (\S+)$", text, re.M)
     step, stop = float(tran.group(1)), float(tran.group(2))
     c.check("45 MHz start run: the kick, then 30 periods",
             abs(stop / (osc.START_AT + osc.START_CYCLES / 45e6) - 1) < 1e-4, f"{stop:.4g}")
-    c.check("45 MHz start run: 50 steps a period", abs(step * 45e6 * osc.STEPS - 1) < 1e-3, f"{step:.4g}")
+    c.check("45 MHz start run: 25 steps a period", abs(step * 45e6 * 25 - 1) < 1e-3, f"{step:.4g}")
     c.check("start run sets band 5 (bits 0 and 2) and 0.4 V",
             "alter Vbs0 dc=1.8" in text and "alter Vbs1 dc=0" in text and "alter Vbs2 dc=1.8" in text
             and "alter Vct dc=0.40000" in text)
-    c.check("start kick sized from the node's capacitance for 1 mV",
-            "let peak = cnode*0.001/5e-12" in text and "[ 0 $peak" in text)
+    c.check("first start point sizes the kick from the node's capacitance for 1 mV",
+            "let peak = cnode*0.001/5e-12" in first and "ac lin 1" in first and "[ 0 $peak" in first)
+    c.check("later start points reuse the first point's kick",
+            "ac lin" not in text and "let peak" not in text and "[ 0 $peak" in text)
     c.check("start run has no initial condition", "uic" not in text and ".ic" not in text)
 
     # band overlap
