@@ -226,23 +226,18 @@ def test_raw_voltages():
 def test_raw_voltages_garbled():
     with open(os.path.join(CASES, "seed.raw")) as f:
         text = f.read()
+    garbled = {
+        "short": text.replace("\t7.726411000000000e-01\n", ""),
+        "bad": text.replace("8.981052405070027e-01", "8.98x"),
+        "nan": text.replace("8.981052405070027e-01", "nan"),
+        "cut": text.split("Values:")[0],
+    }
     with tempfile.TemporaryDirectory() as d:
-        short = os.path.join(d, "short.raw")
-        with open(short, "w") as f:
-            f.write(text.replace("\t7.726411000000000e-01\n", ""))
-        assert raises(lambda: pump.raw_voltages(short))
-        bad = os.path.join(d, "bad.raw")
-        with open(bad, "w") as f:
-            f.write(text.replace("8.981052405070027e-01", "8.98x"))
-        assert raises(lambda: pump.raw_voltages(bad))
-        nan = os.path.join(d, "nan.raw")
-        with open(nan, "w") as f:
-            f.write(text.replace("8.981052405070027e-01", "nan"))
-        assert raises(lambda: pump.raw_voltages(nan))
-        cut = os.path.join(d, "cut.raw")
-        with open(cut, "w") as f:
-            f.write(text.split("Values:")[0])
-        assert raises(lambda: pump.raw_voltages(cut))
+        for name, body in garbled.items():
+            path = os.path.join(d, name + ".raw")
+            with open(path, "w") as f:
+                f.write(body)
+            assert raises(lambda: pump.raw_voltages(path)), name
         assert raises(lambda: pump.raw_voltages(os.path.join(d, "missing.raw")))
 
 

@@ -113,7 +113,11 @@ All counts are REF cycles (10 ns) unless stated. The model of lock time mirrors 
    late, so every window counts FB edges from two cycles before its base and judging cycles: a
    test's count holds FB edges from one cycle after the band change, the gain count's from the 14th
    cycle of its 16-cycle preset wait, and the first lock window takes in the two cycles before
-   closing. The ring's settling after a band change has not yet been measured against that one cycle. At each gate the count is compared with the target T_g = g N / Nint (8 fraction
+   closing. The ring's frequency 40 ns after a band change lies within 0.089% of the settled band at
+   every corner and temperature on the extraction (osc bench, band-step runs, 2026-12-22). The first
+   30 ns after that one cycle are not measured. They hold at most 12 FB edges even at the search's
+   fastest FB (about 400 MHz at ff), so an error there would have to exceed about 17% for the whole
+   30 ns to move a count by the 2 edges that a decision needs. At each gate the count is compared with the target T_g = g N / Nint (8 fraction
    bits): count - T_g >= 2 means the ring is fast and the tested bit is cleared; T_g - count >= 2
    means it is slow and the bit is kept; otherwise the test goes on to the next gate. At gate 64 with
    |count - T_64| < 2 the search ends on the tested band (exact match). A test therefore lasts
