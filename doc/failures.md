@@ -1175,3 +1175,9 @@ Each design failure met while building the IP: what failed, its cause, and the f
   from PB keeps the new extraction running at 311 MHz, and 1.6 uA fed into PB stops the old one
   (development deck, the same circuit). Open: the ring's start at low current when hot, not the
   DAC.
+- The loop's ring ran up to 5.8% above its fit under the preset (lostref at ss, 2026-12-21). Cause:
+  the band change that comes before the preset, which moved IREFN as above and recovered over
+  microseconds, while every fit starts from a DC point. Fix: the steered DAC. The osc bench's
+  band-step runs on the extraction then read at most 0.089% at every corner and temperature
+  (whole run of 564ce6c, 2026-12-22), and the lostref bench no longer needs a transistor run under
+  the preset to find its band.
