@@ -26,6 +26,9 @@ CHECK_EVERY = 2          # FB periods between a sequence run's checks of FB's pl
 OP_FILE = "phase_op.ic"  # the phase run's operating point (lower case: ngspice lowers its control lines)
 MASH_VALUES = 13         # one period of the MASH at F = 1/2 (12 values) and its wrap
 M_POWER = 10             # the phase run's second modulus, for the supply power at 1.0 GHz
+PHASE_MOVE = 2.5         # a phase run made again moves P this many CKV periods after FB's rise WARM + 1,
+                         # mid-way through FB's high time at modulus 5 (the move back then lands 7.5 CKV
+                         # periods into an FB period at M_POWER, whose open latch is its last period)
 TIME_TOL = 10e-12        # a change at the pins against its schedule
 RING_STEP = 8e-12        # 50 steps a cycle at 2.5 GHz, above the ring's top at every corner
 RING_CYCLES = 16         # the ring's run; the last 10 periods are measured (it runs steady from
@@ -46,14 +49,16 @@ FLOOR_FIRST = ((0.1e-9, 20e-9), (0.5e-9, 120e-9), (2e-9, 600e-9))   # first floo
                          # length), each for a slower ring than the one before: they give the period
                          # that the floor run steps by
 
-# FB's rising edge k0 = WARM follows the CKV edge that the phase run finds, at every frequency at
-# which the divider works (its start from the operating point counts CKV edges only). Its delay
-# behind that edge grows with frequency (465 ps at 1.0 GHz, 21 ps more at 3.05 GHz, tt), so it is
-# interpolated between runs, measured by a short run where a probe leaves their range, and a run
-# whose FB lands off its schedule runs once more with the delay it found.
-LAG_RANGE = 1.05         # a probe this far beyond the measured frequencies gets a short run first
-LAG_OFF = 0.4            # that run's rise WARM this many CKV periods off its place is on another edge
-LAG_WAIT = 1.0           # and the run ends this many CKV periods after the place
+# The CKV edge that FB's rising edge k0 = WARM follows depends on where the divider's count starts
+# from its operating point, which moves by whole CKV periods with the frequency and with CKV's
+# duty (ff: edge 25 at 1.0 GHz, 29 at 3.0 GHz), so a short run at the first modulus gives it at
+# each frequency before that frequency's sequence run. FB's delay behind the edge grows with
+# frequency (465 ps at 1.0 GHz, 21 ps more at 3.05 GHz, tt) and can exceed a CKV period, so the
+# short run tells the edge from the delay interpolated between runs, and a run whose FB lands off
+# its schedule runs once more with the start and delay it found.
+LAG_OFF = 0.25           # a rise this many CKV periods off that delay behind every CKV edge is off its edge
+START_LATE = 2           # the short run holds a start this many FB periods later than the phase run's
+LAG_WAIT = 1.0           # and ends this many CKV periods after that latest place
 
 
 def debruijn_pairs(symbols):
@@ -292,16 +297,19 @@ def latch_open(t, fb, vdd, times, margin):
     return False
 
 
-def phase_run(vdd, m0, label, shift=0.0):
+def phase_run(vdd, m0, label, t_move=None):
     """At F_PHASE: FB's first rising edges at the constant modulus m0 give the CKV edge that rise
     WARM follows and FB's delay behind it; every P bit then moves (m0 to M_POWER and back), which
     gives each pin's delay behind its source, and the supply power is taken at M_POWER. A pin that
-    moves while the latch is open drives the latched node too and reads slow, so the moves are
-    shifted and the run made once more if one lands there."""
+    moves while the latch is open drives the latched node too and reads slow, and where FB's edges
+    fall depends on the divider's start, so a run whose moves land in the open latch or come
+    before rise WARM + 1 is made once more with the moves placed from its own FB rises."""
     f = F_PHASE
     t = 1.0 / f
     run = spice.run_dir()
-    t_move = 2e-9 + (WARM + 3) * m0 * t + shift
+    again = t_move is not None
+    if not again:
+        t_move = 2e-9 + (WARM + 3) * m0 * t
     t_back = t_move + 4 * M_POWER * t
     old, new = bits(m0), bits(M_POWER)
     if any(a == b for a, b in zip(old, new)):
@@ -316,10 +324,15 @@ def phase_run(vdd, m0, label, shift=0.0):
     os.remove(out)
     rises = measure.edges(tt, fb, vdd / 2)
 
-    # the CKV edge under rise WARM: CKV's source falls (CKV rises) at (1.5 + j) t
+    # P moved before rise WARM + 1: once more, placed from this run's rises
     first = rises[rises < t_move]
     if len(first) < WARM + 2:
-        raise spice.BenchError(f"phase run: only {len(first)} FB edges before P moves")
+        if again:
+            raise spice.BenchError(f"phase run: only {len(first)} FB edges before P moves, twice")
+        spice.note(f"phase run: P moved after {len(first)} FB rises; once more, placed from them")
+        return phase_run(vdd, m0, label, phase_move(rises, t_move, t, m0))
+
+    # the CKV edge under rise WARM: CKV's source falls (CKV rises) at (1.5 + j) t
     per = np.diff(first[WARM - 3:WARM + 1]) / t
     if np.any(np.abs(per - m0) > 0.25):
         raise spice.BenchError(f"phase run: no steady division by {m0} ({np.round(per, 2)})")
@@ -339,10 +352,11 @@ def phase_run(vdd, m0, label, shift=0.0):
     if min(delay.values()) <= 0:
         raise spice.BenchError("phase run: a pin moved before its source")
     if latch_open(tt, fb, vdd, crossings, 0.25 * t):
-        if shift:
+        if again:
             raise spice.BenchError("phase run: P moved while the latch was open, twice")
-        spice.note("phase run: P moved while the latch was open; once more with the moves 2.5 CKV periods later")
-        return phase_run(vdd, m0, label, shift=2.5 * t)
+        spice.note(f"phase run: P moved while the latch was open; once more with the moves "
+                   f"{PHASE_MOVE} CKV periods after FB's rise {WARM + 1}")
+        return phase_run(vdd, m0, label, phase_move(rises, t_move, t, m0))
 
     # supply power at M_POWER, from the second FB period after the move on
     r = rises[(rises > t_move) & (rises < t_back)]
@@ -354,27 +368,84 @@ def phase_run(vdd, m0, label, shift=0.0):
         raise spice.BenchError(f"phase run: no steady division by {M_POWER} ({np.round(per, 2)})")
     sel = (tt >= r[0]) & (tt <= r[-1])
     power = vdd * -np.trapezoid(idd[sel], tt[sel]) / (r[-1] - r[0])
-    return dict(j0=j0, lags={f: lag}, delay=delay, power=power)
+    return dict(j0=j0, lags={f: lag}, starts={}, delay=delay, power=power)
 
 
-def run_at(f, seq, vdd, tag, label, ph):
-    """Divide the sequence at CKV frequency f, each change at the pins on its schedule: after
-    FB's rising edge by T_EARLY, or LEAD CKV periods before the next one, by turns. Returns a result
-    dict (a wrong division is a result; a failed simulation or a change off its schedule raises)."""
-    run = spice.run_dir()
+def phase_move(rises, t_move, t, m0):
+    """Where a phase run made again moves P: PHASE_MOVE CKV periods after FB's rise WARM + 1, from
+    the rises before the first run's moves at t_move, counted on by m0 CKV periods a rise where
+    fewer came. Garbled rises, or none before the moves, fail."""
+    r = np.asarray(rises, dtype=float)
+    if r.ndim != 1 or not np.all(np.isfinite(r)) or np.any(np.diff(r) <= 0):
+        raise spice.BenchError("phase run: FB's rises garbled")
+    r = r[r < t_move]
+    if r.size == 0:
+        raise spice.BenchError("phase run: FB did not rise before P moved")
+    k = min(WARM + 1, r.size - 1)
+    return float(r[k] + (WARM + 1 - k) * m0 * t + PHASE_MOVE * t)
+
+
+def ckv_edge(j, t):
+    """The time of CKV edge j as the bench counts them: CKV's source falls (CKV rises) at (1.5 + j) t."""
+    return (1.5 + j) * t
+
+
+def start_edge(rises, t, m0, lag):
+    """The CKV edge that FB's rise WARM follows from the start at the constant modulus m0, and FB's
+    delay behind it, told apart by the delay lag expected there: dict(edge, delay), or dict(why)
+    where FB does not divide by m0 over the three periods before rise WARM or rises off every CKV
+    edge. Garbled rises fail."""
+    r = np.asarray(rises, dtype=float)
+    if r.ndim != 1 or not np.all(np.isfinite(r)) or np.any(np.diff(r) <= 0):
+        raise spice.BenchError("FB's rises garbled")
+    if not (t > 0 and np.isfinite(lag)):
+        raise spice.BenchError("no CKV period or no expected FB delay to find FB's start")
+    if r.size < WARM + 1:
+        return dict(why=f"FB rose {r.size} times where {WARM + 1} were due")
+    per = np.diff(r[WARM - 3:WARM + 1]) / t
+    if np.any(np.abs(per - m0) > 0.25):
+        return dict(why=f"no steady division by {m0} from the start "
+                        f"({', '.join(f'{p:.2f}' for p in per)} CKV periods)")
+    edge = int(np.round((r[WARM] - ckv_edge(0, t) - lag) / t))
+    delay = float(r[WARM] - ckv_edge(edge, t))
+    if abs(delay - lag) > LAG_OFF * t:
+        return dict(why=f"FB's rise {WARM} {(delay - lag) / t:+.2f} CKV periods off its delay "
+                        f"behind CKV edge {edge}")
+    return dict(edge=edge, delay=delay)
+
+
+def start_run(f, m0, vdd, tag, label, ph):
+    """FB's start and delay at f from a short run at the constant modulus m0, kept in ph for the
+    sequence runs at f: None, or why the probe is wrong there."""
     t = 1.0 / f
-    m0 = seq[0]
-    k0 = WARM
-    print(f"{label}: {f / 1e9:.3f} GHz, {len(seq)} moduli")
+    out = os.path.join(spice.run_dir(), f"{tag}.dat")
+    lag = lag_at(ph, f)
+    print(f"{label}: {f / 1e9:.3f} GHz, FB's start and delay at modulus {m0}")
 
-    # FB's rising edges as they will be if every period divides right
-    r0 = (1.5 + ph["j0"]) * t + lag_at(ph, f)
+    # long enough for a start START_LATE FB periods later than the phase run's
+    tstop = ckv_edge(ph["j0"] + START_LATE * m0, t) + lag + LAG_WAIT * t
+    spice.run(div_deck(f"div start run {f / 1e9:.4f} GHz", f, vdd, tstop, const_points(m0, vdd), out), tag)
+    tt, _, fb, _, _ = waves(out)
+    os.remove(out)
+    st = start_edge(measure.edges(tt, fb, vdd / 2), t, m0, lag)
+    if "why" in st:
+        return st["why"]
+    ph["starts"][f], ph["lags"][f] = st["edge"], st["delay"]
+    spice.note(f"{f / 1e9:.3f} GHz: FB's rise {WARM} follows CKV edge {st['edge']}, "
+               f"{st['delay'] * 1e12:.0f} ps later")
+    return None
+
+
+def sequence_schedule(seq, r0, t, vdd, delay):
+    """P at the pins for the sequence from FB's rise at r0, each change after FB's rising edge by
+    T_EARLY or LEAD CKV periods before the next one, by turns, each source ahead by its pin's delay:
+    PWL points, the predicted rises, the modulus that each period from r0 on must count (latency
+    LATENCY) and the moves as (change, late, time at the pins, bit, level)."""
+    m0 = seq[0]
     exp = [m0] * LATENCY + list(seq)
     pred = [r0]
     for m in exp:
         pred.append(pred[-1] + m * t)
-
-    # the P schedule at the pins, each source ahead by its pin's delay
     pts = [[(0.0, vdd * b)] for b in bits(m0)]
     cur = bits(m0)
     moves = []
@@ -384,11 +455,74 @@ def run_at(f, seq, vdd, tag, label, ph):
         new = bits(seq[i])
         for b in range(4):
             if new[b] != cur[b]:
-                ts = tc - ph["delay"][(b, new[b])] - T_EDGE / 2
+                ts = tc - delay[(b, new[b])] - T_EDGE / 2
                 pts[b].append((ts, vdd * cur[b]))
                 pts[b].append((ts + T_EDGE, vdd * new[b]))
                 moves.append((i, late, tc, b, new[b]))
         cur = new
+    return pts, pred, exp, moves
+
+
+def sequence_wrong(ckv_rises, rises, k0, moduli):
+    """The wrong FB periods of a sequence run, period i from FB's rise k0 + i to the next holding
+    moduli[i] CKV rising edges: the count of errors and the wrong periods as (index, modulus,
+    count). Where FB stops rising, that period (count None) and every later one are errors.
+    Garbled edges fail."""
+    ck = np.asarray(ckv_rises, dtype=float)
+    fb = np.asarray(rises, dtype=float)
+    for name, e in (("CKV", ck), ("FB", fb)):
+        if e.ndim != 1 or e.size == 0 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+            raise spice.BenchError(f"sequence run: {name}'s edges missing or garbled")
+    errors, wrong = 0, []
+    for i, m in enumerate(moduli):
+        k = k0 + i
+        if k + 1 >= fb.size:
+            errors += len(moduli) - i
+            wrong.append((i, m, None))
+            break
+        n = int(np.count_nonzero((ck >= fb[k]) & (ck < fb[k + 1])))
+        if n != m:
+            errors += 1
+            wrong.append((i, m, n))
+    return errors, wrong
+
+
+def change_offsets(moves, crossings, rises, k0, t):
+    """Each change at the pins against FB's real rises, change i early after rise k0 + i or late
+    before rise k0 + i + 1: the early ones' delays, the late ones' leads and the largest offset
+    from T_EARLY or LEAD CKV periods (seconds). A crossing missing or not a number, or a change
+    with no rise to judge it by, fails."""
+    if len(moves) != len(crossings):
+        raise spice.BenchError(f"{len(moves)} changes and {len(crossings)} pin crossings")
+    early, lead = [], []
+    for (i, late, _, _, _), at in zip(moves, crossings):
+        k = k0 + i + (1 if late else 0)
+        if not np.isfinite(at) or k >= len(rises):
+            raise spice.BenchError(f"change {i}: no crossing, or no FB rise to judge it by")
+        if late:
+            lead.append(float(rises[k] - at))
+        else:
+            early.append(float(at - rises[k]))
+    off = max([abs(e - T_EARLY) for e in early] + [abs(x - LEAD * t) for x in lead], default=0.0)
+    return early, lead, off
+
+
+def run_at(f, seq, vdd, tag, label, ph):
+    """Divide the sequence at CKV frequency f from the start that its short run found, each change
+    at the pins on its schedule: after FB's rising edge by T_EARLY, or LEAD CKV periods before the
+    next one, by turns. Returns a result dict (a wrong division is a result; a failed simulation
+    or a change off its schedule raises; FB on another start or delay than the schedule's asks
+    for the run once more)."""
+    run = spice.run_dir()
+    t = 1.0 / f
+    m0 = seq[0]
+    k0 = WARM
+    print(f"{label}: {f / 1e9:.3f} GHz, {len(seq)} moduli")
+
+    # FB's rising edges as they will be if every period divides right, and the P schedule
+    start, lag = ph["starts"][f], lag_at(ph, f)
+    r0 = ckv_edge(start, t) + lag
+    pts, pred, exp, moves = sequence_schedule(seq, r0, t, vdd, ph["delay"])
 
     # FB is low for the last CKV period of each of its periods: low half a period ahead of each
     # second predicted rise, or some period divided wrong and the run stops there
@@ -404,46 +538,34 @@ def run_at(f, seq, vdd, tag, label, ph):
     ck_r = measure.edges(tt, ck, vdd / 2)
     res = dict(f=f, ok=False, errors=len(exp), periods=len(exp))
 
-    # FB's rise k0 where the phase run put it (a divider too slow to count from the start misses it)
-    if len(rises) <= k0 or abs(rises[k0] - r0) > 0.1 * t:
-        res["why"] = "FB's rise before the first change is off its CKV edge"
+    # FB's start from the rises before the first change, against the schedule's
+    st = start_edge(rises[rises < pred[1] + T_EARLY], t, m0, lag)
+    if "why" in st:
+        res["why"] = st["why"]
         return res
-    ph["lags"][f] = rises[k0] - (1.5 + ph["j0"]) * t
-    if abs(rises[k0] - r0) > TIME_TOL / 2:
-        res["retry"] = rises[k0] - r0
+    ph["starts"][f], ph["lags"][f] = st["edge"], st["delay"]
+    if st["edge"] != start:
+        res["retry"] = f"FB's rise {k0} on CKV edge {st['edge']}, not {start}"
+        return res
+    if abs(st["delay"] - lag) > TIME_TOL / 2:
+        res["retry"] = f"FB {(st['delay'] - lag) * 1e12:.0f} ps off its schedule"
         return res
 
     # CKV edges in periods k0 .. k0 + len(exp) - 1
-    errors, wrong = 0, []
-    for i, m in enumerate(exp):
-        k = k0 + i
-        if k + 1 >= len(rises):
-            errors += len(exp) - i
-            wrong.append((i, m, None))
-            break
-        n = int(np.count_nonzero((ck_r >= rises[k]) & (ck_r < rises[k + 1])))
-        if n != m:
-            errors += 1
-            wrong.append((i, m, n))
+    errors, wrong = sequence_wrong(ck_r, rises, k0, exp)
     res.update(errors=errors, ok=(errors == 0), wrong=wrong[:6])
 
     # every change up to the first wrong period on its schedule against FB's real edges
     last = wrong[0][0] if wrong else len(exp)
-    early, lead = [], []
-    for i, late, tc, b, level in moves:
-        if i + 1 >= last:
-            break
-        at = edge_after(tt, pins[b], vdd / 2, bool(level), tc - 0.5 * t, tc + 0.5 * t)
-        if late:
-            lead.append(rises[k0 + i + 1] - at)
-        else:
-            early.append(at - rises[k0 + i])
+    judged = [mv for mv in moves if mv[0] + 1 < last]
+    crossings = [edge_after(tt, pins[b], vdd / 2, bool(level), tc - 0.5 * t, tc + 0.5 * t)
+                 for _, _, tc, b, level in judged]
+    early, lead, off = change_offsets(judged, crossings, rises, k0, t)
     if early and lead:
         res["early_ps"] = (1e12 * min(early), 1e12 * max(early))
         res["lead_ckv"] = (min(lead) / t, max(lead) / t)
-        off = max(np.max(np.abs(np.array(early) - T_EARLY)), np.max(np.abs(np.array(lead) - LEAD * t)))
-        if off > TIME_TOL:
-            raise spice.BenchError(f"{tag}: a change reached the pins {off * 1e12:.0f} ps off its schedule")
+    if off > TIME_TOL:
+        raise spice.BenchError(f"{tag}: a change reached the pins {off * 1e12:.0f} ps off its schedule")
 
     # FB high time and power over the sequence, from the first change on
     highs = [(r, w / t) for r, w in zip(rises[k0:], measure.high_times(rises[k0:], falls))]
@@ -461,47 +583,19 @@ def lag_at(ph, f):
     return float(np.interp(1.0 / f, periods, lags))
 
 
-def lag_run(f, m0, vdd, tag, label, ph):
-    """FB's delay at f from a short run at the constant modulus m0; False if FB does not divide
-    by m0 there (the probe is then wrong)."""
-    t = 1.0 / f
-    out = os.path.join(spice.run_dir(), f"{tag}.dat")
-    print(f"{label}: {f / 1e9:.3f} GHz, FB's delay at modulus {m0}")
-
-    # end a period after rise WARM's expected place: a later rise fails the check below anyway
-    tstop = (1.5 + ph["j0"]) * t + lag_at(ph, f) + LAG_WAIT * t
-    spice.run(div_deck(f"div delay run {f / 1e9:.4f} GHz", f, vdd, tstop, const_points(m0, vdd), out), tag)
-    tt, _, fb, _, _ = waves(out)
-    os.remove(out)
-    rises = measure.edges(tt, fb, vdd / 2)
-    if len(rises) < WARM + 1:
-        return False
-    per = np.diff(rises[WARM - 3:WARM + 1]) / t
-    lag = rises[WARM] - (1.5 + ph["j0"]) * t
-    if np.any(np.abs(per - m0) > 0.25):
-        return False
-
-    # FB's rise WARM on another CKV edge: the divider miscounted as it started
-    if abs(lag - lag_at(ph, f)) > LAG_OFF * t:
-        return False
-    ph["lags"][f] = lag
-    return True
-
-
 def divide(f, seq, vdd, tag, label, ph):
-    """run_at with FB's delay known at f: a short run first where f leaves the measured range,
-    and once more if FB lands off its schedule."""
-    known = list(ph["lags"])
-    if f > LAG_RANGE * max(known) or f < min(known) / LAG_RANGE:
-        if not lag_run(f, seq[0], vdd, tag + "_lag", label, ph):
-            return dict(f=f, ok=False, errors=None, periods=0,
-                        why=f"no steady division by {seq[0]} from the start, or FB on another CKV edge")
+    """run_at with FB's start and delay known at f: a short run first at a frequency that has
+    none, and the sequence once more if FB lands off its schedule."""
+    if f not in ph["starts"]:
+        why = start_run(f, seq[0], vdd, tag + "_start", label, ph)
+        if why:
+            return dict(f=f, ok=False, errors=None, periods=0, why=why)
     r = run_at(f, seq, vdd, tag, label, ph)
     if "retry" in r:
-        spice.note(f"{f / 1e9:.3f} GHz: FB {r['retry'] * 1e12:.0f} ps off its schedule; once more")
+        spice.note(f"{f / 1e9:.3f} GHz: {r['retry']}; once more")
         r = run_at(f, seq, vdd, tag + "_again", label, ph)
         if "retry" in r:
-            raise spice.BenchError(f"{tag}: FB {r['retry'] * 1e12:.0f} ps off its schedule twice")
+            raise spice.BenchError(f"{tag}: {r['retry']}, twice")
     return r
 
 
