@@ -816,20 +816,19 @@ def wrong_periods(ckv_rises, fb_rises, moduli):
     return wrong
 
 
-def low_end(f, vdd, temp, label, ph, start):
-    """Every modulus and the changes between them at CKV f and temp, the first run's rise WARM
-    placed on CKV edge start: the wrong FB periods (up to three at the first modulus, then the
-    sequence's), how many were counted, and the edge that rise WARM's place ended on.
+def low_end(f, vdd, temp, label, ph):
+    """Every modulus and the changes between them at CKV f and temp: the wrong FB periods (up to
+    three at the first modulus, then the sequence's) and how many were counted.
 
-    At another frequency and temperature FB may start on another CKV edge than the run before.
-    A start a whole number of periods off leaves the schedule's phase right and is counted from the
-    rise at its place. Any other start has FB high half a CKV period before that place, where the
-    run stops, and runs again from the phase of FB's last rise."""
+    The start from the operating point is the phase run's, but at another temperature FB may
+    start on another CKV edge. A start a whole number of periods off leaves the schedule's phase
+    right and is counted from the rise at its place. Any other start has FB high half a CKV period
+    before that place, where the run stops, and runs again from the phase of FB's last rise."""
     t = 1.0 / f
     seq = low_sequence()
     m0 = seq[0]
     out = os.path.join(spice.run_dir(), "low.dat")
-    j0 = start
+    j0 = ph["j0"]
     lag = lag_at(ph, F_PHASE)
     for attempt in range(3):
         r0 = (1.5 + j0) * t + lag
@@ -867,10 +866,10 @@ def low_end(f, vdd, temp, label, ph, start):
     if k0 is None:
         moduli = [m0] * 3 + exp
         spice.note(f"low end at {temp:g} C: FB did not divide by {m0} from the operating point")
-        return [(i, m, None) for i, m in enumerate(moduli)], len(moduli), start
+        return [(i, m, None) for i, m in enumerate(moduli)], len(moduli)
     warm = min(3, k0)
     moduli = [m0] * warm + exp
-    return wrong_periods(ck_r, rises[k0 - warm:], moduli), len(moduli), j0
+    return wrong_periods(ck_r, rises[k0 - warm:], moduli), len(moduli)
 
 
 def first_rise(rises, at, within):
@@ -951,11 +950,10 @@ def main():
     cpu_top = cpu_seconds()
     failures = 0
     before = None
-    start = ph["j0"]
     for temp in LOW_TEMPS:
         floor, first, last, before = ring_floor(vdd, temp, label, before)
         f = floor / LOW_MARGIN
-        wrong, periods, start = low_end(f, vdd, temp, label, ph, start)
+        wrong, periods = low_end(f, vdd, temp, label, ph)
         failures += len(wrong)
         spice.note(f"low end at {temp:g} C: ring floor (band 0, VCTRL {FLOOR_VCTRL} V) {floor / 1e9:.4f} GHz "
                    f"(periods {first * 1e9:.3f} ns after the kick, {last * 1e9:.3f} ns at the end), "
