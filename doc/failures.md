@@ -1175,3 +1175,19 @@ Each design failure met while building the IP: what failed, its cause, and the f
   from PB keeps the new extraction running at 311 MHz, and 1.6 uA fed into PB stops the old one
   (development deck, the same circuit). Open: the ring's start at low current when hot, not the
   DAC.
+
+## div bench, FB's start edge
+- With ckv_drv's second-stage pfet at w = 3 (the restorer's p:n of 3), the div bench stopped at ff
+  (`signoff sim -j 1 --samples 0 signoff/pll.toml div --corner ff`, 2026-12-22, and the whole run
+  of that day): every fmax probe read wrong, then the 1.0 GHz run stopped 15 ps off its schedule.
+  Cause: the divider's count from its operating point started 4 CKV edges later (rise 4 on edge 25
+  at 1.0 GHz, 29 at 3.0 GHz, against 21 at both with w = 2.7), and the bench placed every run's P
+  changes on the phase run's edge and took any other start as a miscount. Fix: a short run at the
+  first modulus at each new frequency gives FB's start edge and delay there, and the sequence runs
+  are placed on them and checked against them; a phase run made again places its moves from its
+  own FB rises. fmax_ratio at ff is then 1.626 with either driver.
+- Open: at 1.0 GHz, ff, FB's delay behind its CKV edge moves with the changes of P: 399 to 418 ps
+  over the sequence, and a late change made 9.6 ps later moved the next rise 11.8 ps earlier
+  (the bench's 1.0 GHz decks rerun by hand, 2026-12-22). A run placed on FB's rises from the run
+  before was again 15 ps off, so that retry was not kept. The whole sequence at 1.0 GHz, which
+  runs only when every probe at the bar is wrong, stops with a change 15 ps off its schedule at ff.
