@@ -309,9 +309,10 @@ def phase_run(vdd, m0, label, t_move=None):
     run = spice.run_dir()
     again = t_move is not None
 
-    # first placement clear of the open latch for a start on CKV edge 21 (tt and ss) or 25 (ff)
+    # first placement: clear of the open latch for a start on CKV edge 21 (tt and ss) or 25 (ff),
+    # where a start on edge 23 had it 2.5 CKV periods earlier
     if not again:
-        t_move = 2e-9 + (WARM + 3) * m0 * t + PHASE_MOVE * t
+        t_move = 2e-9 + (WARM + 3) * m0 * t + 2.5 * t
     t_back = t_move + 4 * M_POWER * t
     old, new = bits(m0), bits(M_POWER)
     if any(a == b for a, b in zip(old, new)):
